@@ -1,0 +1,137 @@
+Design review findings
+======================
+
+The plan was reviewed twice before design work. The first review found R1 to R10, the second
+found S1 to S3. Each row gives the failing case, its severity, the fix (or why there is none) and
+the test or run that covers it. A row whose cover is not built yet names its line in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ICGx1's GCLK moves at both CLK edges, so no clock was found, and DFFASRHQNx1's RESETN,
+       which moves QN only as it falls, looked like a falling-edge clock.
+     - high
+     - Asynchronous pins are classified first. A clock must hold the output at its other edge
+       and while it is steady, in every state. The clock-gate form is a case of its own.
+     - ``tests/test_discover_logic.py`` (a reset flip-flop, where RESETN is found as
+       asynchronous before CLK as the clock). ICGx1 and DFFASRHQNx1 against the kit wait for
+       their cells: ``project:cell:ICGx1_ASAP7_75t_R`` and
+       ``project:cell:DFFASRHQNx1_ASAP7_75t_R``.
+   * - R2
+     - At a setup skew that brackets the boundary QN never switches, so the failed-point rule
+       dropped the cell. Hidden-power and clock-only events have no output crossing either.
+     - high
+     - A failed point is a simulator failure or a missing crossing that the event must have.
+       A probe that does not capture is a valid outcome. Still-output events split their static
+       power at the input's crossing.
+     - Still-output events: ``tests/test_measure.py`` (a crossing is required of an arc only)
+       and the CLK and D events of ``make sample``. The search:
+       ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+   * - R3
+     - A walk that started from the DC operating point could see QN as combinational.
+     - medium
+     - Discovery first fills a transition table from the all-zero vector. The Gray walk is then
+       run after a sequence that has just written 0 and again after one that has just written 1.
+     - ``tests/test_discover_logic.py`` (both starting values, and a single walk that shows one
+       output a vector) and ``tests/test_discover_cell.py`` (DFFHQNx2 in ngspice). DHLx1 waits
+       for ``project:cell:DHLx1_ASAP7_75t_R``.
+   * - R4
+     - The kit's tables are flat in the load (method A) and keep the clock energy in the arc, so
+       the comparison with the kit compared unlike quantities.
+     - high
+     - Method A is the default. The kit comparison adds each library's prediction for the same
+       event. signoff's rough energy item passed on ``make sample``, so no difference is declared.
+     - ``project:check:energy_vs_kit``.
+   * - R5
+     - Judged on total energy, the replay hid a dropped clock subtraction under the load's
+       C VDD², and a full C VDD² where half applies cancels over a rise and a fall.
+     - high
+     - The replay judges the cell's part edge by edge and always includes single edges at the
+       lightest load.
+     - ``project:check:energy_replay`` and the two ``project:fault`` rows.
+   * - R6
+     - Leakage alone broke a 0.1% tail at SLVT SS, and a negative hidden-power event can never
+       pass a relative test.
+     - medium
+     - The tail is tested on the current less its static part, against 1% of
+       max(abs(E), 0.05 fJ).
+     - ``tests/test_energy.py``: a negative event, a 200 nW static current, and a tail just past
+       the floor, which fails.
+   * - R7
+     - The 10 to 90% window had no interval for still-output events, ran backwards on a falling
+       output, and took a full-window clock energy off a truncated arc.
+     - medium
+     - The window is taken in time order, the clock energy over the same interval from the clock
+       edge, and hidden power keeps the full window.
+     - ``project:energy:window_10_90``.
+   * - R8
+     - The budget undercounted the searches (SDFHx1 has 24 constraint tables).
+     - high
+     - Searches start from the neighbouring point with a narrow bracket, and budgets count by
+       table and side state.
+     - ``reports/runtime.md`` holds DFFHQNx2's runs and CPU time per table kind and the CI time.
+       The searches themselves: ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+   * - R9
+     - ``make lib``, the committed sample and the rebuilt check contradicted each other.
+     - high
+     - ``make sample`` writes the committed sample. The full library is neither committed nor
+       in the rebuilt check.
+     - signoff's rebuilt item in CI.
+   * - R10
+     - DFFHQNx2's output tables run to 92.16 fF while the header's template stops at 46.08 fF.
+     - low
+     - Each table takes the kit's indices for that cell and table.
+     - ``tests/test_sample_library.py`` (every written table's indices equal the kit's) and
+       ``tests/test_kit.py``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - D changes while CLK is high and the master is closed. At the next falling edge the master
+       opens and flips with QN still. If the clock energy is measured only with D equal to the
+       stored value, that flip is in no table. The case held: in the still-output runs of
+       ``make sample`` the falling CLK at 5 ps takes 1.13 fJ (D=0, QN=0) and 0.98 fJ (D=1,
+       QN=1) where D differs from the stored value, against 0.72 and 0.74 fJ where it does not
+       (``build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv``).
+     - high
+     - Every clock edge that leaves the outputs still is measured in every state of D and QN,
+       and the clock pin's internal_power has ``when`` on both.
+     - ``tests/test_sample_library.py`` (the flip is in CLK's fall_power at every slew). The
+       replay's fixed list must hold this edge: ``project:check:energy_replay``.
+   * - S2
+     - ``make lib`` writes cells and corners outside the CI sample with no accuracy gate, so a
+       cell 15% off between grid points would be written and CI would stay green.
+     - high
+     - ``make lib`` must run signoff and every accuracy check per cell, flavour and corner, and
+       leave out and list a cell that misses. Every required timed path that CI does not time
+       keeps a pending row. Today ``make lib`` builds only DFFHQNx2, the CI sample.
+     - ``project:check:make_lib_gates`` and ``project:check:paths``.
+   * - S3
+     - Where the right result is a still output (removal against an active reset, ICGx1 setup
+       of a falling ENA and hold of a rising ENA), a delay-growth criterion has nothing to grow
+       from and returns the wrong boundary or none.
+     - high
+     - Such a search judges the final stored state and the output's excursion, held below a
+       stated share of VDD.
+     - ``project:arcs:constraints/still_output``.

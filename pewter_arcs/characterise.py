@@ -1,0 +1,443 @@
+"""Measurement plan of one cell at one corner, and its tables."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import energy as energymodule
+from .measure import MeasureError, average, delay_and_slew, integrate
+from .harness import tick_times
+from .sequence import Navigator, Sequencer
+from .spice import Failure, Job, run_jobs
+
+FEMTO = 1e15
+PICO = 1e12
+FAST_SLEW = 10e-12
+SHORT_WAIT = 150e-12
+QUIET = 60e-12
+STATIC_SPAN = 40e-12
+MAX_STEP = 1e-12
+CALIBRATION_SETTLE = 3e-9
+SETTLE_BASE = 200e-12
+SETTLE_SLEWS = 3.0
+STILL_SETTLE = 400e-12
+LEAKAGE_HOLD = 200e-9
+LEAKAGE_SPAN = 20e-9
+LEAKAGE_MAX_STEP = 1e-9
+LEAKAGE_GROWTH = 1.25
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Options:
+    split_model: bool = False
+    window: str = "full"
+    workers: int = None
+
+
+@dataclass
+class Result:
+    cell: str
+    tables: dict = field(default_factory=dict)
+    events: list = field(default_factory=list)
+    failures: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    indices: dict = field(default_factory=dict)
+    runs: dict = field(default_factory=dict)
+
+
+def state_text(state):
+    return " ".join(f"{pin}={level}" for pin, level in state.items())
+
+
+def kit_index(kit_tables, header, match, template):
+    """Indices of the kit's table that matches; the header's template where the kit has none."""
+    for key, indices in kit_tables.items():
+        if all(key[position] == value for position, value in match.items()) and indices:
+            return indices, "kit table"
+    found = header["templates"][template]
+    return {name: found[name] for name in ("index_1", "index_2") if name in found}, \
+        f"template {template}"
+
+
+class Plan:
+    def __init__(self, cell, description, simulator, header, kit_tables, options):
+        self.cell = cell
+        self.description = description
+        self.simulator = simulator
+        self.header = header
+        self.kit_tables = kit_tables
+        self.options = options
+        self.navigator = Navigator(description["machine"])
+        self.vdd = cell.vdd
+        self.result = Result(cell.name)
+
+    # indices
+    def arc_indices(self, arc):
+        match = {0: arc["pin"], 1: arc["related_pin"], 2: "timing", 3: arc["timing_type"], 6: "cell_rise"}
+        delay, source = kit_index(self.kit_tables, self.header, match, "delay_template_7x7")
+        match = {0: arc["pin"], 1: arc["related_pin"], 2: "internal_power", 6: "rise_power"}
+        power, power_source = kit_index(self.kit_tables, self.header, match, "power_template_7x7")
+        if power != delay:
+            raise CharacteriseError(f"{self.cell.name}: power and delay indices of "
+                                    f"{arc['related_pin']} to {arc['pin']} differ")
+        return delay, source
+
+    def pin_power_index(self, pin):
+        match = {0: pin, 2: "internal_power", 6: "fall_power"}
+        indices, source = kit_index(self.kit_tables, self.header, match, "passive_power_template_7x1")
+        return indices["index_1"], source
+
+    # settling
+    def settle(self, slew_out):
+        return SETTLE_BASE + SETTLE_SLEWS * slew_out
+
+    def sequencer(self, long_wait):
+        return Sequencer(self.cell, self.navigator, FAST_SLEW, SHORT_WAIT, long_wait)
+
+    def clock_arcs(self):
+        return [arc for arc in self.description["arcs"]
+                if arc["timing_type"] in ("rising_edge", "falling_edge")]
+
+    @staticmethod
+    def arc_events(arc):
+        """(input edge, output edge, side state) of each sensitising state of an edge arc."""
+        found = []
+        for edge, moves in arc["edges"].items():
+            for output_edge in ("rise", "fall"):
+                for state in moves.get(output_edge, []):
+                    found.append((edge, output_edge, state))
+        return found
+
+    def pre_node(self, pin, edge, state):
+        levels = {name: value for name, value in state.items() if name in self.navigator.inputs}
+        levels[pin] = 0 if edge == "rise" else 1
+        outs = {name: value for name, value in state.items() if name in self.navigator.outputs}
+        return self.navigator.node(levels, outs)
+
+    # arc runs
+    def arc_job(self, arc, slew, load, slew_out, name, max_step=MAX_STEP):
+        settle = self.settle(slew_out)
+        sequencer = self.sequencer(settle)
+        pin, output = arc["related_pin"], arc["pin"]
+        planned = []
+        events = sequencer.nearest_first(
+            self.arc_events(arc), lambda item: self.pre_node(pin, item[0], item[2]),
+            lambda item: self.navigator.step(self.pre_node(pin, item[0], item[2]), pin))
+        for edge, output_edge, state in events:
+            sequencer.go(self.pre_node(pin, edge, state))
+            made, before, after = sequencer.event(pin, slew, settle + QUIET + STATIC_SPAN)
+            planned.append((edge, output_edge, state, made))
+        schedule = sequencer.schedule
+        schedule.wait(SHORT_WAIT)
+        cell = self.cell
+
+        def make(step):
+            return cell.deck(f"arc {pin} to {output} {name}", schedule, {output: load},
+                             schedule.time, step)
+
+        def measure(waves):
+            sequencer.verify(waves)
+            power = energymodule.supply_power(waves, self.vdd)
+            found = []
+            for edge, output_edge, state, made in planned:
+                stop = made.end + settle
+                delay, transition, crossing = delay_and_slew(
+                    waves.time, waves[f"v({pin.lower()})"], waves[f"v({output.lower()})"],
+                    self.vdd, +1 if edge == "rise" else -1, +1 if output_edge == "rise" else -1,
+                    cell.thresholds, made.start, stop, name=output)
+                event = energymodule.event_energy(
+                    waves.time, power, made.start, stop, crossing["middle"],
+                    (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
+                found.append({"edge": edge, "output_edge": output_edge, "state": state,
+                              "delay": delay, "transition": transition, "energy": event,
+                              "end_of_output": crossing["late"] - made.start})
+            return found
+
+        return Job(name, cell.netlist, make, measure, max_step)
+
+    def calibrate(self, arc, delay_index):
+        """Output slew at the lightest and heaviest load, fitted linearly in the load."""
+        slew = delay_index["index_1"][0] * 1e-12
+        loads = [delay_index["index_2"][0] * 1e-15, delay_index["index_2"][-1] * 1e-15]
+        jobs = [self.arc_job(arc, slew, load, (CALIBRATION_SETTLE - SETTLE_BASE) / SETTLE_SLEWS,
+                             f"calibration {index}") for index, load in enumerate(loads)]
+        results = run_jobs(self.simulator, jobs, self.options.workers, label="calibration")
+        failed = [result for result in results if isinstance(result, Failure)]
+        if failed:
+            raise CharacteriseError(f"calibration failed: {failed}")
+        slews = [max(event["transition"] for event in result) for result in results]
+        gradient = (slews[1] - slews[0]) / (loads[1] - loads[0])
+        return lambda load: slews[0] + gradient * max(0.0, load - loads[0])
+
+    def arc_tables(self, arc):
+        delay_index, source = self.arc_indices(arc)
+        expected = self.calibrate(arc, delay_index)
+        slews = delay_index["index_1"]
+        loads = delay_index["index_2"]
+        jobs = []
+        for slew in slews:
+            for load in loads:
+                slew_out = expected(load * 1e-15)
+                jobs.append(self.arc_job(arc, slew * 1e-12, load * 1e-15, slew_out,
+                                         f"{slew:g}ps {load:g}fF"))
+        label = f"{arc['related_pin']} to {arc['pin']}"
+        results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
+        self.result.runs[label] = len(jobs)
+        key = (arc["pin"], arc["related_pin"], arc["timing_type"])
+        self.result.indices[key] = {"index_1": slews, "index_2": loads, "source": source}
+        return slews, loads, results
+
+    # still-output events: clock-only energy, hidden power and pin charge
+    def still_nodes(self, pin):
+        index = self.navigator.inputs.index(pin)
+        found = []
+        for (node, toggled), following in sorted(self.navigator.edges.items(), key=str):
+            if toggled == index and following[1] == node[1]:
+                found.append((node, following))
+        return found
+
+    def still_job(self, pin, slew, load_pin, load, name, max_step=MAX_STEP):
+        sequencer = self.sequencer(self.settle(0.0))
+        planned = []
+        for node, _ in sequencer.nearest_first(self.still_nodes(pin), lambda item: item[0],
+                                               lambda item: item[1]):
+            sequencer.go(node)
+            made, before, after = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
+            state = {name: level for name, level in zip(self.navigator.inputs, node[0]) if name != pin}
+            state.update(zip(self.navigator.outputs, node[1]))
+            planned.append(("rise" if made.direction > 0 else "fall", state, made))
+        schedule = sequencer.schedule
+        schedule.wait(SHORT_WAIT)
+        cell = self.cell
+
+        def make(step):
+            return cell.deck(f"still output {pin} {name}", schedule, {load_pin: load},
+                             schedule.time, step)
+
+        def measure(waves):
+            sequencer.verify(waves)
+            power = energymodule.supply_power(waves, self.vdd)
+            current = -waves[f"i(vin_{pin.lower()})"]
+            found = []
+            for edge, state, made in planned:
+                stop = made.end + STILL_SETTLE
+                event = energymodule.event_energy(
+                    waves.time, power, made.start, stop, made.middle,
+                    (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
+                charge = energymodule.less_static(
+                    waves.time, current, made.start, stop, made.middle,
+                    (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))[0]
+                found.append({"edge": edge, "state": state, "energy": event,
+                              "capacitance": abs(charge) / self.vdd})
+            return found
+
+        return Job(name, cell.netlist, make, measure, max_step)
+
+    def still_tables(self, pin, load_pin, load):
+        slews, source = self.pin_power_index(pin)
+        jobs = [self.still_job(pin, slew * 1e-12, load_pin, load, f"{slew:g}ps") for slew in slews]
+        label = f"{pin} still output"
+        results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
+        self.result.runs[label] = len(jobs)
+        self.result.indices[(pin, "", "internal_power")] = {"index_1": slews, "source": source}
+        return slews, results
+
+    # leakage
+    def leakage_job(self, node, name):
+        sequencer = self.sequencer(self.settle(0.0))
+        sequencer.go(node)
+        start = sequencer.schedule.time
+        sequencer.schedule.wait(LEAKAGE_HOLD)
+        sequencer.checks.append((sequencer.schedule.time, node[1]))
+        schedule = sequencer.schedule
+        cell = self.cell
+
+        ticks = tick_times(schedule.edges, schedule.time, MAX_STEP, SHORT_WAIT, LEAKAGE_GROWTH,
+                           LEAKAGE_MAX_STEP)
+
+        def make(step):
+            return cell.deck(f"leakage {name}", schedule, {}, schedule.time, step, ticks=ticks)
+
+        def measure(waves):
+            sequencer.verify(waves)
+            power = energymodule.supply_power(waves, self.vdd)
+            stop = start + LEAKAGE_HOLD
+            return {"late": average(waves.time, power, stop - LEAKAGE_SPAN, stop),
+                    "early": average(waves.time, power, stop - 2 * LEAKAGE_SPAN, stop - LEAKAGE_SPAN)}
+
+        return Job(name, cell.netlist, make, measure, LEAKAGE_MAX_STEP)
+
+    def leakage(self):
+        nodes = sorted(node for node in self.navigator.nodes)
+        jobs = [self.leakage_job(node, self.node_name(node)) for node in nodes]
+        results = run_jobs(self.simulator, jobs, self.options.workers, label="leakage")
+        self.result.runs["leakage"] = len(jobs)
+        rows = []
+        for node, value in zip(nodes, results):
+            if isinstance(value, Failure):
+                self.result.failures.append(value)
+                continue
+            state = dict(zip(self.navigator.inputs, node[0]))
+            state.update(zip(self.navigator.outputs, node[1]))
+            rows.append({"state": state, "power_pw": value["late"] * PICO,
+                         "drift_pw": (value["early"] - value["late"]) * PICO})
+        return rows
+
+    def node_name(self, node):
+        state = dict(zip(self.navigator.inputs, node[0]))
+        state.update(zip(self.navigator.outputs, node[1]))
+        return state_text(state).replace("=", "").replace(" ", "_")
+
+
+def characterise(cell, description, simulator, header, kit_tables, options):
+    plan = Plan(cell, description, simulator, header, kit_tables, options)
+    result = plan.result
+    vdd = cell.vdd
+
+    # still-output events on every input
+    still = {}
+    for pin in cell.inputs:
+        output = cell.outputs[0]
+        lightest = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+        slews, results = plan.still_tables(pin, output, lightest)
+        still[pin] = {}
+        for slew, found in zip(slews, results):
+            if isinstance(found, Failure):
+                result.failures.append(found)
+                continue
+            for event in found:
+                key = (event["edge"], state_text(event["state"]))
+                still[pin][(slew, key)] = event
+                kind = "clock" if description["pins"][pin].get("role") in ("clock", "enable") \
+                    else "hidden"
+                result.events.append(event_row(cell.name, kind, pin, "", "", event["edge"],
+                                               "still", event["state"], slew, lightest,
+                                               options.window, event["energy"], 0.0, None, vdd))
+        result.capacitance[pin] = {
+            edge: largest([event["capacitance"] for (slew, key), event in still[pin].items()
+                           if key[0] == edge], f"{pin} {edge} capacitance") * FEMTO
+            for edge in ("rise", "fall")}
+
+    # clock arcs
+    for arc in plan.clock_arcs():
+        pin, output = arc["related_pin"], arc["pin"]
+        slews, loads, results = plan.arc_tables(arc)
+        names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                 "rise_power", "fall_power")
+        grids = {name: np.full((len(slews), len(loads)), np.nan) for name in names}
+        for position, found in enumerate(results):
+            row, column = divmod(position, len(loads))
+            slew, load = slews[row], loads[column]
+            if isinstance(found, Failure):
+                result.failures.append(found)
+                continue
+            for output_edge in ("rise", "fall"):
+                events = [event for event in found if event["output_edge"] == output_edge]
+                if not events:
+                    continue
+                chosen_event = slowest(events)
+                for event in events:
+                    clock_state, clock_energy = plan_clock_energy(plan, still, pin, event, slew)
+                    e_load = energymodule.load_energy(output_edge, load * 1e-15, vdd, options.window)
+                    row_data = event_row(cell.name, "arc", pin, output, arc["timing_type"], event["edge"],
+                                         output_edge, event["state"], slew, load * 1e-15,
+                                         options.window, event["energy"], e_load, clock_energy, vdd)
+                    row_data["clock_state"] = clock_state
+                    result.events.append(row_data)
+                    if event is chosen_event:
+                        grids[f"cell_{output_edge}"][row, column] = event["delay"] * PICO
+                        grids[f"{output_edge}_transition"][row, column] = event["transition"] * PICO
+                        chosen = row_data["method_b_fJ"] if options.split_model else row_data["method_a_fJ"]
+                        grids[f"{output_edge}_power"][row, column] = chosen
+        result.tables[(output, pin, arc["timing_type"])] = {
+            "index_1": slews, "index_2": loads, "values": grids, "arc": arc}
+
+    # pin power tables from still-output events
+    for pin in cell.inputs:
+        slews, _ = plan.pin_power_index(pin)
+        states = sorted({key[1] for (slew, key) in still[pin]})
+        groups = {}
+        for state in states:
+            group = {}
+            for edge in ("rise", "fall"):
+                values = [still[pin].get((slew, (edge, state))) for slew in slews]
+                if all(value is not None for value in values):
+                    group[f"{edge}_power"] = [value["energy"].total for value in values]
+            groups[state] = group
+        role = description["pins"][pin].get("role")
+        result.tables[(pin, "", "internal_power")] = {"index_1": slews, "groups": groups,
+                                                      "written": role in ("clock", "enable")}
+
+    # clock pin energy in the states where its edge moves an output: the clock-only
+    # energy that was taken off the arc, so arc and pin add up to the measured event
+    for row in result.events:
+        if row["kind"] != "arc":
+            continue
+        table = result.tables[(row["related_pin"], "", "internal_power")]
+        group = table["groups"].setdefault(row["state"], {})
+        name = f"{row['edge']}_power"
+        source = table["groups"][row["clock_state"]][name]
+        if group.setdefault(name, source) != source:
+            raise CharacteriseError(f"{row['related_pin']} {name} in {row['state']} is taken "
+                                    "from two clock-only states")
+        group.setdefault("filled_from", {})[name] = row["clock_state"]
+
+    result.leakage = plan.leakage()
+    return result, plan
+
+
+def slowest(events):
+    """The sensitising state with the longest delay at one table point."""
+    if not events:
+        raise CharacteriseError("no event to pick the slowest from")
+    return max(events, key=lambda event: event["delay"])
+
+
+def largest(values, what):
+    if not values:
+        raise CharacteriseError(f"no measurement of {what}")
+    return max(values)
+
+
+def plan_clock_energy(plan, still, pin, event, slew):
+    """Clock-only energy to take off an arc event: same edge and slew, the same stored
+    outputs, and the other inputs as close to the arc's state as the output allows to hold."""
+    outputs = plan.navigator.outputs
+    candidates = []
+    for (index_slew, (edge, state_key)), found in still[pin].items():
+        if index_slew != slew or edge != event["edge"]:
+            continue
+        state = found["state"]
+        if any(state[name] != event["state"][name] for name in outputs):
+            continue
+        distance = sum(state[name] != event["state"].get(name) for name in state)
+        candidates.append((distance, state_key, found))
+    if not candidates:
+        raise CharacteriseError(f"no clock-only event of {pin} {event['edge']} at {slew} ps "
+                                f"for {state_text(event['state'])}")
+    candidates.sort(key=lambda item: (item[0], item[1]))
+    _, state_key, found = candidates[0]
+    return state_key, found["energy"].total
+
+
+def event_row(cell, kind, pin, output, timing_type, edge, output_edge, state, slew, load, window,
+              event, e_load, clock_energy, vdd):
+    e_clock = clock_energy or 0.0
+    e_cell = event.total - e_load
+    arc_energy = e_cell - e_clock
+    method_a, method_b = energymodule.split_results(arc_energy, output_edge, load, vdd)
+    return {"cell": cell, "related_pin": pin, "pin": output or pin,
+            "kind": kind,
+            "timing_type": timing_type, "edge": edge, "output_edge": output_edge,
+            "state": state_text(state), "slew_ps": slew, "load_fF": load * FEMTO,
+            "window": window, "window_start_ps": event.start * PICO,
+            "window_stop_ps": event.stop * PICO, "E_static_fJ": event.static,
+            "E_total_fJ": event.total, "E_load_fJ": e_load,
+            "E_clock_fJ": clock_energy if clock_energy is not None else "",
+            "E_cell_fJ": e_cell, "method_a_fJ": method_a, "method_b_fJ": method_b}

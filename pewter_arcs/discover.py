@@ -1,0 +1,495 @@
+"""Pins, sequential group, arcs and side states of a cell, found by simulation.
+
+The cell is treated as a machine whose observable state is its outputs. Short runs walk
+the input hypercube one toggle at a time; the transition table they fill answers every
+question that follows (memory, asynchronous pins, clocks, enables, captured function, arcs).
+"""
+
+import itertools
+import json
+from collections import deque
+from pathlib import Path
+
+import sympy
+
+from .measure import settled_level
+from .spice import Failure, Job, run_jobs
+
+HOLD = 200e-12
+EDGE_SLEW = 10e-12
+MAX_STEP = 2e-12
+MAX_ROUNDS = 8
+
+
+class DiscoveryError(Exception):
+    pass
+
+
+def gray_code(count):
+    return [tuple((index ^ (index >> 1)) >> bit & 1 for bit in reversed(range(count)))
+            for index in range(1 << count)]
+
+
+def euler_walk(count):
+    """A closed walk from the zero vector through every directed single-input toggle."""
+    remaining = {vector: list(range(count)) for vector in itertools.product((0, 1), repeat=count)}
+    stack = [((0,) * count, None)]
+    walk = []
+    while stack:
+        vector, pin = stack[-1]
+        if remaining[vector]:
+            toggle = remaining[vector].pop()
+            following = tuple(level ^ (index == toggle) for index, level in enumerate(vector))
+            stack.append((following, toggle))
+        else:
+            stack.pop()
+            if pin is not None:
+                walk.append(pin)
+    return list(reversed(walk))
+
+
+class Walker:
+    """Simulates toggle sequences from the all-zero vector and reads the settled outputs."""
+
+    def __init__(self, cell, simulator, workers=None):
+        self.cell = cell
+        self.simulator = simulator
+        self.workers = workers
+        self.inputs = cell.inputs
+        self.outputs = cell.outputs
+
+    def job(self, name, toggles):
+        cell = self.cell
+        schedule = cell.schedule({pin: 0 for pin in self.inputs})
+        schedule.wait(HOLD)
+        marks = [schedule.time]
+        for pin in toggles:
+            name_of = self.inputs[pin]
+            schedule.set(name_of, 1 - schedule.level(name_of), EDGE_SLEW)
+            schedule.wait(HOLD)
+            marks.append(schedule.time)
+        loads = {pin: 0.0 for pin in ()}
+
+        def make(step):
+            return cell.deck(f"discovery walk {name}", schedule, loads, schedule.time, step)
+
+        def measure(waves):
+            outs = []
+            for mark in marks:
+                levels = []
+                for pin in self.outputs:
+                    level = settled_level(waves.time, waves[f"v({pin.lower()})"], cell.vdd,
+                                          mark - 0.25 * HOLD, mark)
+                    levels.append("x" if level is None else level)
+                outs.append(tuple(levels))
+            return outs
+
+        return Job(name, cell.netlist, make, measure, MAX_STEP)
+
+    def run(self, sequences, label):
+        jobs = [self.job(f"{label}{index}", toggles) for index, toggles in enumerate(sequences)]
+        results = run_jobs(self.simulator, jobs, self.workers, label=f"discovery {label}")
+        failed = [result for result in results if isinstance(result, Failure)]
+        if failed:
+            raise DiscoveryError(f"discovery runs failed: {failed}")
+        return results
+
+
+class Machine:
+    """Transition table over nodes (input vector, output levels)."""
+
+    def __init__(self, count):
+        self.count = count
+        self.edges = {}
+        self.conflicts = []
+        self.start = None
+
+    def vector_after(self, vector, pin):
+        return tuple(level ^ (index == pin) for index, level in enumerate(vector))
+
+    def record(self, toggles, outs):
+        vector = (0,) * self.count
+        node = (vector, outs[0])
+        if self.start is None:
+            self.start = node
+        elif self.start != node:
+            self.conflicts.append(("start", self.start, node))
+        for pin, out in zip(toggles, outs[1:]):
+            vector = self.vector_after(vector, pin)
+            following = (vector, out)
+            known = self.edges.get((node, pin))
+            if known is not None and known != following:
+                self.conflicts.append((node, pin, known, following))
+            self.edges[(node, pin)] = following
+            node = following
+
+    def nodes(self):
+        found = {self.start}
+        for (node, _), following in self.edges.items():
+            found.add(node)
+            found.add(following)
+        return found
+
+    def path_to(self, target):
+        """Shortest known toggle sequence from the start node to target."""
+        previous = {self.start: None}
+        queue = deque([self.start])
+        while queue:
+            node = queue.popleft()
+            if node == target:
+                path = []
+                while previous[node] is not None:
+                    node, pin = previous[node]
+                    path.append(pin)
+                return list(reversed(path))
+            for pin in range(self.count):
+                following = self.edges.get((node, pin))
+                if following is not None and following not in previous:
+                    previous[following] = (node, pin)
+                    queue.append(following)
+        return None
+
+    def frontier(self):
+        return [(node, pin) for node in sorted(self.nodes(), key=str)
+                for pin in range(self.count) if (node, pin) not in self.edges]
+
+
+def explore(walker):
+    count = len(walker.inputs)
+    machine = Machine(count)
+    first = euler_walk(count)
+    machine.record(first, walker.run([first], "euler")[0])
+    for _ in range(MAX_ROUNDS):
+        sequences = []
+        for node, pin in machine.frontier():
+            path = machine.path_to(node)
+            if path is not None:
+                sequences.append(path + [pin])
+        if not sequences:
+            break
+        for toggles, outs in zip(sequences, walker.run(sequences, "explore")):
+            machine.record(toggles, outs)
+    else:
+        raise DiscoveryError(f"transition table still open after {MAX_ROUNDS} rounds")
+    if machine.conflicts:
+        raise DiscoveryError(f"outputs alone do not hold the state: {machine.conflicts[:3]}")
+    return machine
+
+
+def leading_sequence(machine, output, value):
+    """Toggles from the start that end where an output was just written to value."""
+    best = None
+    for (node, pin), following in machine.edges.items():
+        if node[1][output] != value and following[1][output] == value:
+            path = machine.path_to(node)
+            if path is not None and (best is None or len(path) + 1 < len(best)):
+                best = path + [pin]
+    return best
+
+
+def memory_walks(walker, machine):
+    """Gray walk after writing 0 and after writing 1; outputs that differ hold state."""
+    count = len(walker.inputs)
+    gray = gray_code(count) + [(0,) * count]
+    holding = {}
+    report = {}
+    for output_index, output in enumerate(walker.outputs):
+        leads = {value: leading_sequence(machine, output_index, value) for value in (0, 1)}
+        if any(lead is None for lead in leads.values()):
+            holding[output] = False
+            report[output] = "never written both ways"
+            continue
+        sequences = []
+        for value in (0, 1):
+            vector = (0,) * count
+            toggles = list(leads[value])
+            for pin in toggles:
+                vector = machine.vector_after(vector, pin)
+            for target in gray:
+                for pin in range(count):
+                    if vector[pin] != target[pin]:
+                        toggles.append(pin)
+                        vector = machine.vector_after(vector, pin)
+            sequences.append((toggles, len(leads[value])))
+        results = walker.run([toggles for toggles, _ in sequences], f"memory {output} ")
+        for (toggles, _), outs in zip(sequences, results):
+            machine.record(toggles, outs)
+        walks = [outs[lead:] for (toggles, lead), outs in zip(sequences, results)]
+        differs = any(first[output_index] != second[output_index]
+                      for first, second in zip(*walks))
+        holding[output] = differs
+        report[output] = {"after_writing_0": [outs[output_index] for outs in walks[0]],
+                          "after_writing_1": [outs[output_index] for outs in walks[1]]}
+    return holding, report
+
+
+def _moves(machine, node, pin, output):
+    following = machine.edges.get((node, pin))
+    return following is not None and following[1][output] != node[1][output]
+
+
+def classify(machine, inputs, outputs, output_index):
+    """Roles of the inputs for one output."""
+    nodes = machine.nodes()
+    count = len(inputs)
+    roles = {}
+
+    # asynchronous pins
+    asynchronous = {}
+    for pin in range(count):
+        for level in (0, 1):
+            seen = {node[1][output_index] for node in nodes if node[0][pin] == level}
+            vectors = {node[0] for node in nodes if node[0][pin] == level}
+            if len(seen) == 1 and "x" not in seen and len(vectors) == 1 << (count - 1):
+                if any(node[0][pin] != level for node in nodes):
+                    asynchronous[pin] = (level, seen.pop())
+    quiet = [node for node in nodes
+             if all(node[0][pin] != level for pin, (level, _) in asynchronous.items())]
+
+    def toggles_move(pin, level_of=None, target=None, direction=None):
+        found = False
+        for node in quiet:
+            if level_of is not None and node[0][level_of[0]] != level_of[1]:
+                continue
+            if direction is not None and node[0][pin] == (1 if direction > 0 else 0):
+                continue
+            if _moves(machine, node, pin, output_index):
+                following = machine.edges[(node, pin)]
+                if all(following[0][other] != level for other, (level, _) in asynchronous.items()):
+                    found = True
+        return found
+
+    candidates = [pin for pin in range(count) if pin not in asynchronous]
+    clock = None
+    for pin in candidates:
+        others = [other for other in candidates if other != pin]
+        steady_moves = any(toggles_move(other, (pin, level)) for other in others for level in (0, 1))
+        rising = toggles_move(pin, direction=+1)
+        falling = toggles_move(pin, direction=-1)
+        if not steady_moves and rising != falling:
+            clock = ("edge", pin, +1 if rising else -1)
+            break
+    if clock is None:
+        for pin in candidates:
+            others = [other for other in candidates if other != pin]
+            for level in (0, 1):
+                open_moves = any(toggles_move(other, (pin, level)) for other in others)
+                closed_moves = any(toggles_move(other, (pin, 1 - level)) for other in others)
+                closing = toggles_move(pin, direction=-1 if level else +1)
+                if open_moves and not closed_moves and not closing:
+                    clock = ("latch", pin, level)
+                    break
+            if clock:
+                break
+    if clock is None:
+        for pin in candidates:
+            others = [other for other in candidates if other != pin]
+            rising = toggles_move(pin, direction=+1)
+            falling = toggles_move(pin, direction=-1)
+            low_out = {node[1][output_index] for node in quiet if node[0][pin] == 0}
+            high_steady = any(toggles_move(other, (pin, 1)) for other in others)
+            if rising and falling and low_out == {0} and not high_steady:
+                clock = ("gate", pin, +1)
+                break
+    roles["asynchronous"] = asynchronous
+    roles["clock"] = clock
+    return roles
+
+
+def captured_function(machine, inputs, output_index, roles):
+    """Value the output takes after the capturing event, as a function of the data inputs."""
+    kind, clock, level = roles["clock"]
+    asynchronous = roles["asynchronous"]
+    data = [pin for pin in range(len(inputs)) if pin != clock and pin not in asynchronous]
+    table = {}
+    for (node, pin), following in machine.edges.items():
+        vector = node[0]
+        if any(vector[other] == active for other, (active, _) in asynchronous.items()):
+            continue
+        if kind == "edge" and pin == clock and vector[clock] == (0 if level > 0 else 1):
+            pass
+        elif kind == "latch" and pin != clock and vector[clock] == level:
+            vector = following[0]
+        elif kind == "gate" and pin == clock and vector[clock] == 0:
+            pass
+        else:
+            continue
+        key = tuple(vector[pin] for pin in data)
+        value = following[1][output_index]
+        if table.setdefault(key, value) != value:
+            raise DiscoveryError(f"captured value of {key} depends on the stored value")
+    if len(table) != 1 << len(data):
+        raise DiscoveryError(f"captured value known for {len(table)} of {1 << len(data)} "
+                             "data vectors")
+    symbols = [sympy.Symbol(inputs[pin]) for pin in data]
+    ones = [list(key) for key, value in table.items() if value == 1]
+    expression = sympy.simplify_logic(sympy.SOPform(symbols, ones), form="dnf") if ones \
+        else sympy.false
+    return liberty_expression(expression), [inputs[pin] for pin in data], table
+
+
+def liberty_expression(expression):
+    if expression is sympy.true:
+        return "1"
+    if expression is sympy.false:
+        return "0"
+    if isinstance(expression, sympy.Symbol):
+        return expression.name
+    if isinstance(expression, sympy.Not):
+        return "!" + liberty_expression(expression.args[0])
+    if isinstance(expression, sympy.And):
+        return " * ".join(_wrap(argument) for argument in sorted(expression.args, key=str))
+    if isinstance(expression, sympy.Or):
+        return " + ".join(liberty_expression(argument)
+                          for argument in sorted(expression.args, key=str))
+    raise DiscoveryError(f"cannot write {expression} in Liberty")
+
+
+def _wrap(expression):
+    text = liberty_expression(expression)
+    return f"({text})" if isinstance(expression, sympy.Or) else text
+
+
+def arcs_for(machine, inputs, outputs, output_index, roles):
+    """Every input edge that moves the output, with its sensitising states."""
+    output = outputs[output_index]
+    kind, clock, level = roles["clock"] or (None, None, None)
+    found = []
+    for pin in range(len(inputs)):
+        for direction in (+1, -1):
+            moves = {"rise": [], "fall": []}
+            for node in sorted(machine.nodes(), key=str):
+                vector, outs = node
+                if vector[pin] == (1 if direction > 0 else 0):
+                    continue
+                following = machine.edges.get((node, pin))
+                if following is None or following[1][output_index] == outs[output_index]:
+                    continue
+                state = {inputs[other]: vector[other] for other in range(len(inputs))
+                         if other != pin}
+                state[output] = outs[output_index]
+                moves["rise" if following[1][output_index] == 1 else "fall"].append(state)
+            if not moves["rise"] and not moves["fall"]:
+                continue
+            if pin in roles["asynchronous"]:
+                active, forced = roles["asynchronous"][pin]
+                if (1 if direction > 0 else 0) != active:
+                    continue
+                timing_type = "preset" if forced == 1 else "clear"
+            elif pin == clock and kind == "edge":
+                timing_type = "rising_edge" if direction > 0 else "falling_edge"
+            elif pin == clock and kind == "latch":
+                timing_type = "rising_edge" if direction > 0 else "falling_edge"
+            elif pin == clock and kind == "gate":
+                timing_type = "combinational"
+            else:
+                timing_type = "combinational"
+            found.append({"related_pin": inputs[pin], "pin": output,
+                          "edge": "rise" if direction > 0 else "fall",
+                          "timing_type": timing_type, "moves": moves})
+    merged = {}
+    for arc in found:
+        key = (arc["related_pin"], arc["timing_type"])
+        entry = merged.setdefault(key, {"related_pin": arc["related_pin"], "pin": output,
+                                        "timing_type": arc["timing_type"], "edges": {}})
+        entry["edges"][arc["edge"]] = arc["moves"]
+    arcs = []
+    for entry in merged.values():
+        senses = set()
+        for edge, moves in entry["edges"].items():
+            for out_edge, states in moves.items():
+                if states:
+                    senses.add("positive" if edge == out_edge else "negative")
+        if entry["timing_type"] in ("rising_edge", "falling_edge"):
+            entry["timing_sense"] = "non_unate"
+        elif senses == {"positive"}:
+            entry["timing_sense"] = "positive_unate"
+        elif senses == {"negative"}:
+            entry["timing_sense"] = "negative_unate"
+        else:
+            entry["timing_sense"] = "non_unate"
+        arcs.append(entry)
+    return arcs
+
+
+def constraint_arcs(inputs, roles, data):
+    kind, clock, level = roles["clock"]
+    found = []
+    if kind == "edge":
+        suffix = "rising" if level > 0 else "falling"
+    elif kind == "latch":
+        suffix = "falling" if level == 1 else "rising"
+    else:
+        suffix = "rising"
+    for pin in data:
+        for check in ("setup", "hold"):
+            found.append({"pin": pin, "related_pin": inputs[clock],
+                          "timing_type": f"{check}_{suffix}"})
+    for pin, (active, _) in roles["asynchronous"].items():
+        edge = "rising" if level > 0 else "falling"
+        for check in ("recovery", "removal"):
+            found.append({"pin": inputs[pin], "related_pin": inputs[clock],
+                          "timing_type": f"{check}_{edge}"})
+    found.append({"pin": inputs[clock], "related_pin": inputs[clock],
+                  "timing_type": "min_pulse_width"})
+    return found
+
+
+def discover(cell, simulator, build, workers=None):
+    walker = Walker(cell, simulator, workers)
+    machine = explore(walker)
+    holding, memory = memory_walks(walker, machine)
+    if machine.conflicts:
+        raise DiscoveryError(f"outputs alone do not hold the state: {machine.conflicts[:3]}")
+    description = {"cell": cell.name, "ports": cell.ports,
+                   "pins": {port: {"direction": {"input": "input", "output": "output"}.get(role, role),
+                                   "structure": role} for port, role in cell.roles.items()},
+                   "memory": memory, "outputs": {}, "arcs": [], "constraints": [],
+                   "nodes": len(machine.nodes()), "edges": len(machine.edges)}
+    for index, output in enumerate(cell.outputs):
+        if not holding[output]:
+            raise DiscoveryError(f"{output} holds no state; combinational cells are not handled")
+        roles = classify(machine, cell.inputs, cell.outputs, index)
+        if roles["clock"] is None:
+            raise DiscoveryError(f"{output} holds state but no clock or enable was recognised")
+        kind, clock, level = roles["clock"]
+        function, data, table = captured_function(machine, cell.inputs, index, roles)
+        clock_name = cell.inputs[clock]
+        for pin, (active, forced) in roles["asynchronous"].items():
+            description["pins"][cell.inputs[pin]]["role"] = "set" if forced == 1 else "reset"
+            description["pins"][cell.inputs[pin]]["active_level"] = active
+        description["pins"][clock_name]["role"] = {"edge": "clock", "latch": "enable",
+                                                   "gate": "clock"}[kind]
+        for name in data:
+            description["pins"][name].setdefault("role", "data")
+        description["pins"][output]["role"] = "output"
+        state = f"I{output}"
+        if kind == "edge":
+            group = {"type": "ff", "variables": [state, f"{state}N"],
+                     "clocked_on": clock_name if level > 0 else f"!{clock_name}",
+                     "next_state": function}
+        elif kind == "latch":
+            group = {"type": "latch", "variables": [state, f"{state}N"],
+                     "enable": clock_name if level == 1 else f"!{clock_name}",
+                     "data_in": function}
+        else:
+            group = {"type": "statetable", "clock_gating_integrated_cell": "latch_posedge_precontrol",
+                     "enable_function": function}
+        for pin, (active, forced) in roles["asynchronous"].items():
+            name = cell.inputs[pin]
+            group["preset" if forced == 1 else "clear"] = name if active else f"!{name}"
+        description["outputs"][output] = {"function": state, "group": group,
+                                          "clock": clock_name, "clock_kind": kind,
+                                          "active": level, "data": data}
+        description["arcs"] += arcs_for(machine, cell.inputs, cell.outputs, index, roles)
+        description["constraints"] += constraint_arcs(cell.inputs, roles, data)
+    description["machine"] = {
+        "inputs": cell.inputs, "outputs": cell.outputs,
+        "start": [list(machine.start[0]), list(machine.start[1])],
+        "edges": [[list(node[0]), list(node[1]), cell.inputs[pin], list(following[0]),
+                   list(following[1])]
+                  for (node, pin), following in sorted(machine.edges.items(), key=str)]}
+    path = Path(build) / "discover" / f"{cell.name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(description, indent=1, sort_keys=True) + "\n")
+    return description

@@ -1,0 +1,104 @@
+"""One characterisation: cells of one flavour at one corner, to Liberty and event data."""
+
+import csv
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+from . import discover as discovermodule
+from .characterise import Options, characterise
+from .harness import Cell
+from .liberty import write_library
+from .spice import Simulator
+
+EVENT_COLUMNS = [
+    "cell", "corner", "kind", "related_pin", "pin", "timing_type", "edge", "output_edge",
+    "state", "clock_state", "slew_ps", "load_fF", "window", "split_model", "window_start_ps",
+    "window_stop_ps", "E_static_fJ", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_cell_fJ",
+    "method_a_fJ", "method_b_fJ",
+]
+
+
+def library_name(flavour, corner):
+    return f"pewter_asap7_{flavour}_{corner}"
+
+
+def write_events(path, cell, corner, events, options):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=EVENT_COLUMNS)
+        writer.writeheader()
+        for row in events:
+            out = {key: row.get(key, "") for key in EVENT_COLUMNS}
+            out["corner"] = corner
+            out["split_model"] = "true" if options.split_model else "false"
+            for key, value in out.items():
+                if isinstance(value, float):
+                    out[key] = f"{value:.6g}"
+            writer.writerow(out)
+
+
+def table_failures(result):
+    """Names of tables that hold a point with no value."""
+    missing = []
+    for key, table in result.tables.items():
+        for name, grid in table.get("values", {}).items():
+            if any(math.isnan(value) for value in grid.flat):
+                missing.append(f"{'/'.join(part for part in key if part)} {name}")
+    return missing
+
+
+def run(kit, cells, build, output, options, banner, stream=sys.stderr):
+    build = Path(build)
+    simulator = Simulator(kit, build)
+    header = kit.header()
+    written = []
+    report = {"cells": {}, "failed": {}}
+    for requested in cells:
+        started = time.time()
+        runs_before, cpu_before = simulator.runs, simulator.cpu_seconds
+        cell = Cell(kit, requested, build)
+        print(f"{cell.name}: discovery", file=stream, flush=True)
+        description = discovermodule.discover(cell, simulator, build, options.workers)
+        discovery_runs = simulator.runs - runs_before
+        discovery_cpu = simulator.cpu_seconds - cpu_before
+        print(f"{cell.name}: measurement", file=stream, flush=True)
+        result, plan = characterise(cell, description, simulator, header,
+                                    kit.cell_tables(cell.name), options)
+        write_events(build / "data" / f"{cell.name}_{kit.corner}_events.csv", cell.name,
+                     kit.corner, result.events, options)
+        problems = [f"{failure.name}: {failure.reason}" for failure in result.failures]
+        problems += [f"table {name} has a point with no value" for name in table_failures(result)]
+        kinds = {}
+        for title, seconds in simulator.log[runs_before:]:
+            kind = " ".join(title.split()[1:2])
+            entry = kinds.setdefault(kind, {"runs": 0, "cpu_seconds": 0.0})
+            entry["runs"] += 1
+            entry["cpu_seconds"] += seconds
+        report["cells"][cell.name] = {
+            "runs": simulator.runs - runs_before, "reused": simulator.reused,
+            "cpu_seconds": simulator.cpu_seconds - cpu_before,
+            "wall_seconds": time.time() - started, "discovery_runs": discovery_runs,
+            "discovery_cpu_seconds": discovery_cpu, "by_kind": kinds,
+            "indices": {"/".join(part for part in key if part): value
+                        for key, value in result.indices.items()}}
+        if problems:
+            report["failed"][cell.name] = problems
+            print(f"{cell.name}: failed, left out of the library", file=stream)
+            for problem in problems:
+                print(f"  {problem}", file=stream)
+            continue
+        written.append((cell.name, kit.area(cell.name), description, result))
+
+    comment = (f"pewter-arcs: every value from ngspice runs of the kit's {kit.netlist.name}; "
+               f"switching_power_split_model {'true (method B)' if options.split_model else 'false (method A)'}; "
+               f"integration window {options.window}")
+    write_library(Path(output), library_name(kit.flavour, kit.corner), header, comment,
+                  written, banner)
+    report["peak_worker_megabytes"] = simulator.peak_kilobytes / 1024
+    report_path = build / "reports" / f"{Path(output).stem}.json"
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
+    return report

@@ -1,0 +1,160 @@
+"""Navigation over the discovered transition table, and schedules built from it."""
+
+from collections import deque
+
+from .measure import MeasureError, settled_level
+
+
+class SequenceError(Exception):
+    pass
+
+
+def _node(vector, outs):
+    return (tuple(vector), tuple(outs))
+
+
+class Navigator:
+    def __init__(self, machine):
+        self.inputs = list(machine["inputs"])
+        self.outputs = list(machine["outputs"])
+        self.edges = {}
+        for vector, outs, pin, next_vector, next_outs in machine["edges"]:
+            self.edges[(_node(vector, outs), self.inputs.index(pin))] = _node(next_vector, next_outs)
+        self.nodes = {node for node, _ in self.edges} | set(self.edges.values())
+
+    def node(self, levels, outs):
+        """Node for a dict of input levels and a dict (or tuple) of output levels."""
+        vector = tuple(levels[pin] for pin in self.inputs)
+        if isinstance(outs, dict):
+            outs = tuple(outs[pin] for pin in self.outputs)
+        return (vector, tuple(outs))
+
+    def step(self, node, pin):
+        following = self.edges.get((node, self.inputs.index(pin)))
+        if following is None:
+            raise SequenceError(f"no recorded move of {pin} from {node}")
+        return following
+
+    def path(self, source, target):
+        previous = {source: None}
+        queue = deque([source])
+        while queue:
+            node = queue.popleft()
+            if node == target:
+                toggles = []
+                while previous[node] is not None:
+                    node, pin = previous[node]
+                    toggles.append(self.inputs[pin])
+                return list(reversed(toggles))
+            for pin in range(len(self.inputs)):
+                following = self.edges.get((node, pin))
+                if following is not None and following not in previous:
+                    previous[following] = (node, pin)
+                    queue.append(following)
+        raise SequenceError(f"{target} cannot be reached from {source}")
+
+    def synchronising(self, vector):
+        """Toggles that bring every known node at this input vector to one node."""
+        starts = frozenset(node for node in self.nodes if node[0] == tuple(vector))
+        if not starts:
+            raise SequenceError(f"no known node at {vector}")
+        seen = {starts: []}
+        queue = deque([starts])
+        while queue:
+            group = queue.popleft()
+            if len(group) == 1:
+                return seen[group], next(iter(group))
+            for pin in range(len(self.inputs)):
+                following = set()
+                for node in group:
+                    after = self.edges.get((node, pin))
+                    if after is None:
+                        break
+                    following.add(after)
+                else:
+                    following = frozenset(following)
+                    if following not in seen:
+                        seen[following] = seen[group] + [self.inputs[pin]]
+                        queue.append(following)
+        raise SequenceError(f"no synchronising sequence from {sorted(starts)}")
+
+
+class Sequencer:
+    """Builds one run's schedule by walking the transition table.
+
+    Every toggle on the way is a fast edge; a toggle that moves an output waits long
+    enough for the output to settle into its load. Each stop records the output levels
+    it expects, so a run whose cell did not follow the table is rejected.
+    """
+
+    def __init__(self, cell, navigator, fast_slew, short_wait, long_wait):
+        self.cell = cell
+        self.navigator = navigator
+        self.fast_slew = fast_slew
+        self.short_wait = short_wait
+        self.long_wait = long_wait
+        zero = {pin: 0 for pin in navigator.inputs}
+        self.schedule = cell.schedule(zero)
+        self.schedule.wait(short_wait)
+        toggles, node = navigator.synchronising(tuple(zero[pin] for pin in navigator.inputs))
+        self.checks = []
+        for pin in toggles:
+            edge = self.schedule.set(pin, 1 - self.schedule.level(pin), fast_slew)
+            self.schedule.wait(edge.ramp + long_wait)
+        self.node = node
+        self.checks.append((self.schedule.time, node[1]))
+
+    def _toggle(self, pin, slew, wait=None):
+        following = self.navigator.step(self.node, pin)
+        moved = following[1] != self.node[1]
+        edge = self.schedule.set(pin, 1 - self.schedule.level(pin), slew)
+        self.schedule.wait(edge.ramp + (wait if wait is not None else
+                                        (self.long_wait if moved else self.short_wait)))
+        self.node = following
+        self.checks.append((self.schedule.time, following[1]))
+        return edge, following, moved
+
+    def cost(self, target):
+        """Output moves, then toggles, on the way from here to target."""
+        node = self.node
+        moves = 0
+        toggles = self.navigator.path(node, target)
+        for pin in toggles:
+            following = self.navigator.step(node, pin)
+            moves += following[1] != node[1]
+            node = following
+        return moves, len(toggles)
+
+    def nearest_first(self, items, target_of, after_of):
+        """Items in the order that a greedy walk visits their targets, cheapest hop first."""
+        start = self.node
+        remaining = list(items)
+        ordered = []
+        try:
+            while remaining:
+                best = min(remaining, key=lambda item: self.cost(target_of(item)))
+                remaining.remove(best)
+                ordered.append(best)
+                self.node = after_of(best)
+        finally:
+            self.node = start
+        return ordered
+
+    def go(self, target):
+        for pin in self.navigator.path(self.node, target):
+            self._toggle(pin, self.fast_slew)
+
+    def event(self, pin, slew, wait):
+        """The measured edge; returns the edge, the node before and the node after."""
+        before = self.node
+        edge, after, _ = self._toggle(pin, slew, wait)
+        return edge, before, after
+
+    def verify(self, waves, margin=20e-12):
+        """Each stop's outputs, just before the next edge, are what the table says."""
+        for time, outs in self.checks:
+            for pin, expected in zip(self.navigator.outputs, outs):
+                seen = settled_level(waves.time, waves[f"v({pin.lower()})"], self.cell.vdd,
+                                     time - margin, time)
+                if seen != expected:
+                    raise MeasureError(f"{pin} at {time:.4g} s is {seen}, the table says {expected}")

@@ -1,0 +1,155 @@
+"""ngspice runs: decks from templates, one folder a run, a pool of single-thread workers."""
+
+import concurrent.futures
+import functools
+import hashlib
+import os
+import string
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+from .raw import RawError, read_raw
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+RETRY_STEP_FACTOR = 0.25
+
+
+class SimulationError(Exception):
+    pass
+
+
+def render(template, **fields):
+    return string.Template((DECKS / template).read_text()).substitute(fields)
+
+
+@functools.lru_cache(maxsize=None)
+def file_digest(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+class Simulator:
+    """Runs decks in build/runs/<hash>/, where the hash covers the deck, models and netlist."""
+
+    def __init__(self, kit, build, ngspice="ngspice"):
+        self.kit = kit
+        self.build = Path(build)
+        self.ngspice = ngspice
+        self.runs = 0
+        self.reused = 0
+        self.cpu_seconds = 0.0
+        self.peak_kilobytes = 0
+        self.log = []
+        self.lock = threading.Lock()
+
+    def folder(self, deck, netlist):
+        digest = hashlib.sha256()
+        digest.update(deck.encode())
+        for path in (self.kit.models, self.kit.osdi, netlist):
+            digest.update(file_digest(str(path)).encode())
+        return self.build / "runs" / digest.hexdigest()[:20]
+
+    def run(self, deck, netlist):
+        """Simulate once; returns the waveforms or raises SimulationError."""
+        folder = self.folder(deck, netlist)
+        raw = folder / "out.raw"
+        done = folder / "done"
+        if done.is_file() and raw.is_file():
+            try:
+                waves = read_raw(raw)
+                with self.lock:
+                    self.reused += 1
+                return waves
+            except RawError:
+                pass
+        folder.mkdir(parents=True, exist_ok=True)
+        done.unlink(missing_ok=True)
+        raw.unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        (folder / ".spiceinit").write_text(
+            f"set num_threads=1\nosdi {self.kit.osdi}\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / "ngspice.log", "w") as log:
+            process = subprocess.Popen([self.ngspice, "-b", "-r", "out.raw", "deck.sp"],
+                                       cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.runs += 1
+            self.cpu_seconds += seconds
+            self.peak_kilobytes = max(self.peak_kilobytes, usage.ru_maxrss)
+            self.log.append((deck.splitlines()[0], seconds))
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited {process.returncode} in {folder}")
+        if not raw.is_file():
+            raise SimulationError(f"no raw file in {folder}")
+        try:
+            waves = read_raw(raw)
+        except RawError as error:
+            raise SimulationError(str(error)) from error
+        done.write_text("ok\n")
+        return waves
+
+
+class Job:
+    """One measured point: a deck maker, and a measure that may reject the run.
+
+    make(max_step) gives the deck text; measure(waves) gives the result or raises.
+    A failed point is retried once with a smaller maximum step, then reported.
+    """
+
+    def __init__(self, name, netlist, make, measure, max_step):
+        self.name = name
+        self.netlist = netlist
+        self.make = make
+        self.measure = measure
+        self.max_step = max_step
+
+
+class Failure:
+    def __init__(self, name, reason):
+        self.name = name
+        self.reason = reason
+
+    def __repr__(self):
+        return f"Failure({self.name}: {self.reason})"
+
+
+def execute(simulator, job):
+    from .measure import MeasureError
+
+    reasons = []
+    for step in (job.max_step, job.max_step * RETRY_STEP_FACTOR):
+        try:
+            waves = simulator.run(job.make(step), job.netlist)
+            return job.measure(waves)
+        except (SimulationError, MeasureError) as error:
+            reasons.append(f"max step {step:.3g} s: {error}")
+    return Failure(job.name, "; ".join(reasons))
+
+
+def run_jobs(simulator, jobs, workers=None, label="runs", stream=sys.stderr):
+    """Run every job on a pool with one worker a core; results in job order."""
+    workers = workers or os.cpu_count() or 1
+    results = [None] * len(jobs)
+    failures = 0
+    done = 0
+    step = max(1, len(jobs) // 10)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(execute, simulator, job): index for index, job in enumerate(jobs)}
+        for future in concurrent.futures.as_completed(futures):
+            index = futures[future]
+            results[index] = future.result()
+            done += 1
+            failures += isinstance(results[index], Failure)
+            if stream and (done % step == 0 or done == len(jobs)):
+                print(f"{label}: {done} of {len(jobs)} done, {failures} failed", file=stream,
+                      flush=True)
+    return results

@@ -1,0 +1,80 @@
+"""Piecewise-linear input schedules with straight ramps."""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Edge:
+    pin: str
+    start: float
+    direction: int
+    slew: float
+    ramp: float
+
+    @property
+    def end(self):
+        return self.start + self.ramp
+
+    @property
+    def middle(self):
+        return self.start + 0.5 * self.ramp
+
+
+@dataclass
+class Schedule:
+    """Inputs of one run. Times in seconds; slews between the header's slew thresholds."""
+
+    initial: dict
+    vdd: float
+    slew_span: float
+    edges: list = field(default_factory=list)
+    time: float = 0.0
+
+    def ramp(self, slew):
+        return slew / self.slew_span
+
+    def level(self, pin, at=None):
+        value = self.initial[pin]
+        for edge in self.edges:
+            if edge.pin == pin and (at is None or edge.start <= at):
+                value = 1 if edge.direction > 0 else 0
+        return value
+
+    def levels(self, at=None):
+        return {pin: self.level(pin, at) for pin in self.initial}
+
+    def edge(self, pin, direction, slew, start=None):
+        """Append an edge; a pin already at the target level is an error."""
+        start = self.time if start is None else start
+        target = 1 if direction > 0 else 0
+        if self.level(pin) == target:
+            raise ValueError(f"{pin} is already at {target}")
+        last = [edge for edge in self.edges if edge.pin == pin]
+        if last and start < last[-1].end:
+            raise ValueError(f"{pin} edge at {start} overlaps the previous one")
+        made = Edge(pin, start, direction, slew, self.ramp(slew))
+        self.edges.append(made)
+        return made
+
+    def set(self, pin, value, slew, start=None):
+        """Move pin to value if it is not there; returns the edge or None."""
+        if self.level(pin) == value:
+            return None
+        return self.edge(pin, +1 if value else -1, slew, start)
+
+    def wait(self, interval):
+        self.time += interval
+        return self.time
+
+    def pwl(self, pin):
+        points = [(0.0, self.initial[pin] * self.vdd)]
+        for edge in sorted((edge for edge in self.edges if edge.pin == pin), key=lambda e: e.start):
+            before = 0.0 if edge.direction > 0 else self.vdd
+            after = self.vdd - before
+            points.append((edge.start, before))
+            points.append((edge.end, after))
+        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+        return f"PWL({text})"
+
+    def sources(self):
+        return "\n".join(f"VIN_{pin} {pin.lower()} 0 {self.pwl(pin)}" for pin in self.initial)

@@ -1,0 +1,56 @@
+"""Discovery of DFFHQNx2 from its netlist with ngspice."""
+
+import json
+
+import pytest
+
+from pewter_arcs import discover
+from pewter_arcs.harness import Cell
+from pewter_arcs.netlist import structure
+
+
+@pytest.fixture(scope="module")
+def found(kit, build, simulator):
+    cell = Cell(kit, "DFFHQNx2", build)
+    return cell, discover.discover(cell, simulator, build, workers=2)
+
+
+def test_ports_through_the_parasitic_resistors(kit, build):
+    cell = Cell(kit, "DFFHQNx2", build)
+    assert cell.ports == ["VSS", "VDD", "CLK", "D", "QN"]
+    assert cell.roles == {"VSS": "ground", "VDD": "power", "CLK": "input", "D": "input",
+                          "QN": "output"}
+    text = cell.netlist.read_text()
+    assert "\nNM0 " in text and " W=" not in text
+
+
+def test_flip_flop_found_from_both_written_values(found, build):
+    cell, description = found
+    assert description["outputs"]["QN"]["group"] == {
+        "type": "ff", "variables": ["IQN", "IQNN"], "clocked_on": "CLK", "next_state": "!D"}
+    memory = description["memory"]["QN"]
+    # the same Gray walk, once after writing 0 and once after writing 1
+    assert memory["after_writing_0"][0] == 0 and memory["after_writing_1"][0] == 1
+    assert memory["after_writing_0"] != memory["after_writing_1"]
+    assert description["pins"]["CLK"]["role"] == "clock"
+    assert description["pins"]["D"]["role"] == "data"
+    saved = json.loads((build / "discover" / "DFFHQNx2_ASAP7_75t_R.json").read_text())
+    assert saved["outputs"] == description["outputs"]
+
+
+def test_clock_arc_and_side_states(found):
+    _, description = found
+    (arc,) = description["arcs"]
+    assert (arc["related_pin"], arc["pin"], arc["timing_type"], arc["timing_sense"]) == \
+        ("CLK", "QN", "rising_edge", "non_unate")
+    assert arc["edges"] == {"rise": {"rise": [{"D": 0, "QN": 0}], "fall": [{"D": 1, "QN": 1}]}}
+    kinds = {(item["pin"], item["timing_type"]) for item in description["constraints"]}
+    assert kinds == {("D", "setup_rising"), ("D", "hold_rising"), ("CLK", "min_pulse_width")}
+
+
+def test_structure_of_a_cut_with_no_cell_fails():
+    from pewter_arcs.netlist import NetlistError, cut_cell
+    with pytest.raises(NetlistError):
+        cut_cell(".subckt OTHER a b\n.ends\n", "DFFHQNx2_ASAP7_75t_R")
+    with pytest.raises(NetlistError):
+        structure(".subckt OTHER a b\n.ends\n", "DFFHQNx2_ASAP7_75t_R")

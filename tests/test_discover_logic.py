@@ -1,0 +1,151 @@
+"""Discovery's logic on cells modelled in Python, so every case runs without a simulator."""
+
+import pytest
+
+from pewter_arcs import discover
+
+
+class ModelWalker:
+    """Stands in for the simulator: next_state(state, before, after) and output(state, vector)."""
+
+    def __init__(self, inputs, outputs, next_state, output, start_state):
+        self.inputs = inputs
+        self.outputs = outputs
+        self.next_state = next_state
+        self.output = output
+        self.start_state = start_state
+        self.sequences = []
+
+    def run(self, sequences, label):
+        results = []
+        for toggles in sequences:
+            self.sequences.append(list(toggles))
+            vector = (0,) * len(self.inputs)
+            state = self.start_state
+            outs = [self.output(state, vector)]
+            for pin in toggles:
+                after = tuple(level ^ (index == pin) for index, level in enumerate(vector))
+                state = self.next_state(state, dict(zip(self.inputs, vector)),
+                                        dict(zip(self.inputs, after)))
+                vector = after
+                outs.append(self.output(state, vector))
+            results.append(outs)
+        return results
+
+
+def flip_flop(edge=+1, start=1):
+    def next_state(state, before, after):
+        if before["CLK"] != after["CLK"] and after["CLK"] == (1 if edge > 0 else 0):
+            return after["D"]
+        return state
+    return ModelWalker(["CLK", "D"], ["QN"], next_state, lambda state, vector: (1 - state,), start)
+
+
+def latch(start=0):
+    def next_state(state, before, after):
+        return after["D"] if after["CLK"] == 1 else state
+    return ModelWalker(["CLK", "D"], ["Q"], next_state, lambda state, vector: (state,), start)
+
+
+def reset_flop(start=1):
+    def next_state(state, before, after):
+        if after["RESETN"] == 0:
+            return 0
+        if before["CLK"] == 0 and after["CLK"] == 1:
+            return after["D"]
+        return state
+    return ModelWalker(["CLK", "D", "RESETN"], ["Q"], next_state,
+                       lambda state, vector: (0 if vector[2] == 0 else state,), start)
+
+
+def test_euler_walk_takes_every_toggle_once():
+    for count in (1, 2, 3, 4):
+        walk = discover.euler_walk(count)
+        assert len(walk) == count * (1 << count)
+        vector = (0,) * count
+        seen = set()
+        for pin in walk:
+            seen.add((vector, pin))
+            vector = tuple(level ^ (index == pin) for index, level in enumerate(vector))
+        assert len(seen) == len(walk) and vector == (0,) * count
+
+
+def test_gray_code_changes_one_bit():
+    code = discover.gray_code(3)
+    assert len(set(code)) == 8
+    for first, second in zip(code, code[1:]):
+        assert sum(a != b for a, b in zip(first, second)) == 1
+
+
+@pytest.mark.parametrize("start", [0, 1])
+@pytest.mark.parametrize("edge", [+1, -1])
+def test_flip_flop_clock_edge_and_function(edge, start):
+    walker = flip_flop(edge, start)
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    assert roles["clock"] == ("edge", 0, edge)
+    assert roles["asynchronous"] == {}
+    function, data, _ = discover.captured_function(machine, walker.inputs, 0, roles)
+    assert (function, data) == ("!D", ["D"])
+    arcs = discover.arcs_for(machine, walker.inputs, walker.outputs, 0, roles)
+    assert [(arc["related_pin"], arc["timing_type"], arc["timing_sense"]) for arc in arcs] == \
+        [("CLK", "rising_edge" if edge > 0 else "falling_edge", "non_unate")]
+    moves = arcs[0]["edges"]["rise" if edge > 0 else "fall"]
+    assert moves["rise"] == [{"D": 0, "QN": 0}] and moves["fall"] == [{"D": 1, "QN": 1}]
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_memory_from_both_written_values(start):
+    """A single Gray walk from the operating point shows one output a vector, as a
+    combinational cell would; the walks after writing 0 and 1 disagree."""
+    walker = flip_flop(+1, start)
+    single = walker.run([[1, 0, 1, 0]], "single")[0]
+    vectors = [(0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
+    seen = {}
+    for vector, outs in zip(vectors[:-1], single[:-1]):
+        assert seen.setdefault(vector, outs) == outs
+    machine = discover.explore(walker)
+    holding, report = discover.memory_walks(walker, machine)
+    assert holding == {"QN": True}
+    assert report["QN"]["after_writing_0"] != report["QN"]["after_writing_1"]
+    assert report["QN"]["after_writing_0"][0] == 0 and report["QN"]["after_writing_1"][0] == 1
+
+
+def test_latch_enable_level():
+    walker = latch()
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    assert roles["clock"] == ("latch", 0, 1)
+    function, _, _ = discover.captured_function(machine, walker.inputs, 0, roles)
+    assert function == "D"
+
+
+def test_asynchronous_reset_before_clock():
+    walker = reset_flop()
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    assert roles["asynchronous"] == {2: (0, 0)}
+    assert roles["clock"] == ("edge", 0, +1)
+    function, data, _ = discover.captured_function(machine, walker.inputs, 0, roles)
+    assert (function, data) == ("D", ["D"])
+
+
+def test_output_that_depends_on_a_hidden_state_is_refused():
+    calls = {"count": 0}
+
+    def next_state(state, before, after):
+        calls["count"] += 1
+        return (state + 1) % 3
+
+    walker = ModelWalker(["A"], ["Y"], next_state, lambda state, vector: (state % 2,), 0)
+    machine = discover.explore(walker)
+    discover.memory_walks(walker, machine)
+    assert machine.conflicts
+
+
+def test_liberty_expressions():
+    import sympy
+    a, b, c = sympy.symbols("A B C")
+    assert discover.liberty_expression(sympy.And(a, sympy.Not(b))) == "A * !B"
+    assert discover.liberty_expression(sympy.Or(sympy.And(a, b), c)) == "A * B + C"
+    assert discover.liberty_expression(sympy.And(a, sympy.Or(b, c))) == "A * (B + C)"
