@@ -62,8 +62,9 @@ def main():
 
     # the longest deck, run again on its own
     expected = plan.calibrate(arc, {"index_1": slews, "index_2": loads})
-    job = plan.arc_job(arc, slews[-1] * 1e-12, loads[-1] * 1e-15, expected(loads[-1] * 1e-15),
-                       "longest")
+    slew_out = expected(loads[-1] * 1e-15)
+    job = plan.arc_job(arc, slews[-1] * 1e-12, loads[-1] * 1e-15, slew_out, "longest",
+                       characterise.arc_step(slew_out))
     folder = build / "longest"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(job.make(job.max_step).replace("../../", str(build.resolve()) + "/"))

@@ -18,6 +18,8 @@ SHORT_WAIT = 150e-12
 QUIET = 60e-12
 STATIC_SPAN = 40e-12
 MAX_STEP = 1e-12
+MAX_ARC_STEP = 2e-12
+STEPS_PER_SLEW = 25
 CALIBRATION_SETTLE = 3e-9
 SETTLE_BASE = 200e-12
 SETTLE_SLEWS = 3.0
@@ -185,7 +187,7 @@ class Plan:
             for load in loads:
                 slew_out = expected(load * 1e-15)
                 jobs.append(self.arc_job(arc, slew * 1e-12, load * 1e-15, slew_out,
-                                         f"{slew:g}ps {load:g}fF"))
+                                         f"{slew:g}ps {load:g}fF", arc_step(slew_out)))
         label = f"{arc['related_pin']} to {arc['pin']}"
         results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
         self.result.runs[label] = len(jobs)
@@ -390,6 +392,15 @@ def characterise(cell, description, simulator, header, kit_tables, options):
 
     result.leakage = plan.leakage()
     return result, plan
+
+
+def arc_step(slew_out):
+    """Largest time step of an arc run: a 25th of the expected output slew, within 1 to 2 ps.
+
+    Steps of 5 ps and more stall BSIM-CMG's Newton after fast edges, and 1 ps keeps the
+    linear interpolation of crossings within 0.1 ps on a 22 ps output edge.
+    """
+    return min(MAX_ARC_STEP, max(MAX_STEP, slew_out / STEPS_PER_SLEW))
 
 
 def slowest(events):

@@ -151,7 +151,7 @@ def compare_cell(kit, cell, description):
     for key in sorted(mine_checks | set(kit_checks)):
         whens = ", ".join(when or "none" for when in kit_checks.get(key, []))
         constraint_rows.append(f"| {key[1]} | {key[0]} | {key[2]} | "
-                               f"{'found' if key in mine_checks else 'missing'} | "
+                               f"{'listed' if key in mine_checks else 'missing'} | "
                                f"{'yes (when: ' + whens + ')' if key in kit_checks else 'missing'} |")
         if key not in mine_checks:
             mismatches.append(f"constraint {key[2]} of {key[0]} against {key[1]} is in the kit only")
@@ -162,7 +162,7 @@ def compare_cell(kit, cell, description):
              "|---|---|---|---|---|", *rows, "",
              "| related pin | pin | timing type | sense here | sense in kit | sensitising states here |",
              "|---|---|---|---|---|---|", *arc_rows, "",
-             "| related pin | pin | constraint | here | in kit |", "|---|---|---|---|---|",
+             "| related pin | pin | constraint | listed here (not yet measured) | in kit |", "|---|---|---|---|---|",
              *constraint_rows, "", "Mismatches:", ""]
     lines += [f"- {item}" for item in mismatches] or ["- none: pins, arcs, timing types, senses and "
                                                       "constraint arcs agree with the kit."]

@@ -73,7 +73,7 @@ def run(kit, cells, build, output, options, banner, stream=sys.stderr):
         problems += [f"table {name} has a point with no value" for name in table_failures(result)]
         kinds = {}
         for title, seconds in simulator.log[runs_before:]:
-            kind = " ".join(title.split()[1:2])
+            kind = "calibration" if " calibration " in title else title.split()[1]
             entry = kinds.setdefault(kind, {"runs": 0, "cpu_seconds": 0.0})
             entry["runs"] += 1
             entry["cpu_seconds"] += seconds

@@ -47,3 +47,9 @@ def test_clock_energy_is_taken_from_the_same_stored_value(reverse):
     assert (state, value) == ("D=1 QN=0", 0.49)
     with pytest.raises(CharacteriseError, match="no clock-only event"):
         characterise.plan_clock_energy(StubPlan(), still, "CLK", arc_event, 20.0)
+
+
+def test_arc_step_limits():
+    assert characterise.arc_step(10e-12) == 1e-12
+    assert characterise.arc_step(40e-12) == pytest.approx(1.6e-12)
+    assert characterise.arc_step(400e-12) == 2e-12

@@ -1,0 +1,27 @@
+# Discovered arcs against the kit
+
+Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge.
+
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 8a9317f.
+
+## DFFHQNx2_ASAP7_75t_R
+
+| pin | direction here | role here | direction in kit | kit attribute |
+|---|---|---|---|---|
+| CLK | input | clock | input | clock |
+| D | input | data | input |  |
+| QN | output | output | output |  |
+
+| related pin | pin | timing type | sense here | sense in kit | sensitising states here |
+|---|---|---|---|---|---|
+| CLK | QN | rising_edge | non_unate | non_unate | CLK rise, QN fall: D=1 QN=1; CLK rise, QN rise: D=0 QN=0 |
+
+| related pin | pin | constraint | here | in kit |
+|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | found | yes (when: D, !D) |
+| CLK | D | hold_rising | found | yes (when: none) |
+| CLK | D | setup_rising | found | yes (when: none) |
+
+Mismatches:
+
+- none: pins, arcs, timing types, senses and constraint arcs agree with the kit.
