@@ -17,7 +17,7 @@ from pathlib import Path
 from pewter_arcs import characterise, discover
 from pewter_arcs.harness import Cell
 from pewter_arcs.kit import Kit
-from pewter_arcs.spice import Failure, Simulator
+from pewter_arcs.spice import Failure, Simulator, cores
 
 
 def cpu_of(command, folder):
@@ -84,7 +84,7 @@ def main():
         "longest_deck_repeats": arguments.repeats,
         "peak_worker_megabytes": max(simulator.peak_kilobytes / 1024,
                                      max(megabytes for _, megabytes in longest)),
-        "workers": arguments.workers or os.cpu_count(),
+        "workers": arguments.workers or cores(),
         "failed_points": sum(isinstance(result, Failure) for result in results),
     }
     Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)

@@ -1,12 +1,11 @@
 """Measurement plan of one cell at one corner, and its tables."""
 
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import energy as energymodule
-from .measure import MeasureError, average, delay_and_slew, integrate
+from .measure import average, delay_and_slew
 from .harness import tick_times
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
@@ -84,7 +83,7 @@ class Plan:
         match = {0: arc["pin"], 1: arc["related_pin"], 2: "timing", 3: arc["timing_type"], 6: "cell_rise"}
         delay, source = kit_index(self.kit_tables, self.header, match, "delay_template_7x7")
         match = {0: arc["pin"], 1: arc["related_pin"], 2: "internal_power", 6: "rise_power"}
-        power, power_source = kit_index(self.kit_tables, self.header, match, "power_template_7x7")
+        power, _ = kit_index(self.kit_tables, self.header, match, "power_template_7x7")
         if power != delay:
             raise CharacteriseError(f"{self.cell.name}: power and delay indices of "
                                     f"{arc['related_pin']} to {arc['pin']} differ")

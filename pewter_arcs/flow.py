@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from . import discover as discovermodule
-from .characterise import Options, characterise
+from .characterise import characterise
 from .harness import Cell
 from .liberty import write_library
 from .spice import Simulator

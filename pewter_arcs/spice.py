@@ -135,9 +135,15 @@ def execute(simulator, job):
     return Failure(job.name, "; ".join(reasons))
 
 
+def cores():
+    """Cores this process may run on, which under taskset or a container can be fewer than
+    the machine has."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_jobs(simulator, jobs, workers=None, label="runs", stream=sys.stderr):
     """Run every job on a pool with one worker a core; results in job order."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or cores()
     results = [None] * len(jobs)
     failures = 0
     done = 0

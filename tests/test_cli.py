@@ -1,5 +1,3 @@
-import json
-
 import pytest
 
 from pewter_arcs import cli

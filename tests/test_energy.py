@@ -5,7 +5,6 @@ from pewter_arcs import energy
 from pewter_arcs.characterise import event_row
 from pewter_arcs.measure import MeasureError
 from pewter_arcs.spice import Job, Simulator, execute, render
-from pewter_arcs.raw import read_raw
 
 VDD = 0.7
 FEMTO = 1e15

@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from pewter_arcs import kit as kitmodule
