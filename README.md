@@ -61,8 +61,9 @@ energy at the same slew and edge, so that a power engine adding both counts the 
 | false (method A, default) | E_cell,rise | E_cell,fall |
 | true (method B, `--split-model`) | E_cell,rise + ½ C VDD² | E_cell,fall − ½ C VDD² |
 
-Both results are in every event row. The setting and the integration window are written into the
-library's `comment`.
+Both results are in every event row, where `method_a_fJ` and `method_b_fJ` are E_cell less
+E_clock, the values that go into rise_power or fall_power. The setting and the integration window
+are written into the library's `comment`.
 
 ## Cells
 
