@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review found R1 to R10, the second
-found S1 to S3. Each row gives the failing case, its severity, the fix (or why there is none) and
-the test or run that covers it. A row whose cover is not built yet names its line in
+The plan had two reviews before design work, both made by reading the plan, the kit's files and
+the specification, with no simulation. The first found R1 to R10 and the second S1 to S3. Each
+row gives the failing case, its severity, the fix (or why there is none) and the test or run that
+covers it. A row whose cover is not built yet names its line in
 ``signoff/pending``.
 
 First review

@@ -134,16 +134,8 @@ class Plan:
             sequencer.go(self.pre_node(pin, edge, state))
             made, before, after = sequencer.event(pin, slew, settle + QUIET + STATIC_SPAN)
             planned.append((edge, output_edge, state, made))
-        schedule = sequencer.schedule
-        schedule.wait(SHORT_WAIT)
-        cell = self.cell
-
-        def make(step):
-            return cell.deck(f"arc {pin} to {output} {name}", schedule, {output: load},
-                             schedule.time, step)
 
         def measure(waves):
-            sequencer.verify(waves)
             power = energymodule.supply_power(waves, self.vdd)
             found = []
             for edge, output_edge, state, made in planned:
@@ -151,7 +143,7 @@ class Plan:
                 delay, transition, crossing = delay_and_slew(
                     waves.time, waves[f"v({pin.lower()})"], waves[f"v({output.lower()})"],
                     self.vdd, +1 if edge == "rise" else -1, +1 if output_edge == "rise" else -1,
-                    cell.thresholds, made.start, stop, name=output)
+                    self.cell.thresholds, made.start, stop, name=output)
                 event = energymodule.event_energy(
                     waves.time, power, made.start, stop, crossing["middle"],
                     (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
@@ -160,7 +152,22 @@ class Plan:
                               "end_of_output": crossing["late"] - made.start})
             return found
 
-        return Job(name, cell.netlist, make, measure, max_step)
+        return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure,
+                        max_step)
+
+    def job(self, title, sequencer, loads, measure, max_step):
+        """A run that ends the sequence with a short hold and checks the outputs it expects."""
+        schedule = sequencer.schedule
+        schedule.wait(SHORT_WAIT)
+
+        def make(step):
+            return self.cell.deck(title, schedule, loads, schedule.time, step)
+
+        def checked(waves):
+            sequencer.verify(waves)
+            return measure(waves)
+
+        return Job(title, self.cell.netlist, make, checked, max_step)
 
     def calibrate(self, arc, delay_index):
         """Output slew at the lightest and heaviest load, fitted linearly in the load."""
@@ -213,16 +220,7 @@ class Plan:
             state = {name: level for name, level in zip(self.navigator.inputs, node[0]) if name != pin}
             state.update(zip(self.navigator.outputs, node[1]))
             planned.append(("rise" if made.direction > 0 else "fall", state, made))
-        schedule = sequencer.schedule
-        schedule.wait(SHORT_WAIT)
-        cell = self.cell
-
-        def make(step):
-            return cell.deck(f"still output {pin} {name}", schedule, {load_pin: load},
-                             schedule.time, step)
-
         def measure(waves):
-            sequencer.verify(waves)
             power = energymodule.supply_power(waves, self.vdd)
             current = -waves[f"i(vin_{pin.lower()})"]
             found = []
@@ -238,7 +236,8 @@ class Plan:
                               "capacitance": abs(charge) / self.vdd})
             return found
 
-        return Job(name, cell.netlist, make, measure, max_step)
+        return self.job(f"still output {pin} {name}", sequencer, {load_pin: load}, measure,
+                        max_step)
 
     def still_tables(self, pin, load_pin, load):
         slews, source = self.pin_power_index(pin)

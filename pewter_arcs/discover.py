@@ -7,12 +7,12 @@ question that follows (memory, asynchronous pins, clocks, enables, captured func
 
 import itertools
 import json
-from collections import deque
 from pathlib import Path
 
 import sympy
 
 from .measure import settled_level
+from .sequence import shortest_toggles
 from .spice import Failure, Job, run_jobs
 
 HOLD = 200e-12
@@ -132,22 +132,7 @@ class Machine:
 
     def path_to(self, target):
         """Shortest known toggle sequence from the start node to target."""
-        previous = {self.start: None}
-        queue = deque([self.start])
-        while queue:
-            node = queue.popleft()
-            if node == target:
-                path = []
-                while previous[node] is not None:
-                    node, pin = previous[node]
-                    path.append(pin)
-                return list(reversed(path))
-            for pin in range(self.count):
-                following = self.edges.get((node, pin))
-                if following is not None and following not in previous:
-                    previous[following] = (node, pin)
-                    queue.append(following)
-        return None
+        return shortest_toggles(self.edges, self.count, self.start, target)
 
     def frontier(self):
         return [(node, pin) for node in sorted(self.nodes(), key=str)

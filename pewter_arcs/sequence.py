@@ -13,6 +13,26 @@ def _node(vector, outs):
     return (tuple(vector), tuple(outs))
 
 
+def shortest_toggles(edges, count, source, target):
+    """Fewest pin toggles from source to target over edges {(node, pin): node}, or None."""
+    previous = {source: None}
+    queue = deque([source])
+    while queue:
+        node = queue.popleft()
+        if node == target:
+            toggles = []
+            while previous[node] is not None:
+                node, pin = previous[node]
+                toggles.append(pin)
+            return list(reversed(toggles))
+        for pin in range(count):
+            following = edges.get((node, pin))
+            if following is not None and following not in previous:
+                previous[following] = (node, pin)
+                queue.append(following)
+    return None
+
+
 class Navigator:
     def __init__(self, machine):
         self.inputs = list(machine["inputs"])
@@ -36,22 +56,10 @@ class Navigator:
         return following
 
     def path(self, source, target):
-        previous = {source: None}
-        queue = deque([source])
-        while queue:
-            node = queue.popleft()
-            if node == target:
-                toggles = []
-                while previous[node] is not None:
-                    node, pin = previous[node]
-                    toggles.append(self.inputs[pin])
-                return list(reversed(toggles))
-            for pin in range(len(self.inputs)):
-                following = self.edges.get((node, pin))
-                if following is not None and following not in previous:
-                    previous[following] = (node, pin)
-                    queue.append(following)
-        raise SequenceError(f"{target} cannot be reached from {source}")
+        toggles = shortest_toggles(self.edges, len(self.inputs), source, target)
+        if toggles is None:
+            raise SequenceError(f"{target} cannot be reached from {source}")
+        return [self.inputs[pin] for pin in toggles]
 
     def synchronising(self, vector):
         """Toggles that bring every known node at this input vector to one node."""

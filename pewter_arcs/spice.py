@@ -141,9 +141,10 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def run_jobs(simulator, jobs, workers=None, label="runs", stream=sys.stderr):
+def run_jobs(simulator, jobs, workers=None, label="runs", stream=None):
     """Run every job on a pool with one worker a core; results in job order."""
     workers = workers or cores()
+    stream = stream or sys.stderr
     results = [None] * len(jobs)
     failures = 0
     done = 0
@@ -155,7 +156,7 @@ def run_jobs(simulator, jobs, workers=None, label="runs", stream=sys.stderr):
             results[index] = future.result()
             done += 1
             failures += isinstance(results[index], Failure)
-            if stream and (done % step == 0 or done == len(jobs)):
+            if done % step == 0 or done == len(jobs):
                 print(f"{label}: {done} of {len(jobs)} done, {failures} failed", file=stream,
                       flush=True)
     return results

@@ -17,7 +17,7 @@ def pulse_power(time, static, energy_fj, centre, width):
     return static + energy_fj / FEMTO * shape
 
 
-def test_method_a_and_b_by_hand():
+def test_method_a_and_b_closed_form():
     # 10 fF at 0.7 V: C VDD^2 = 4.9 fJ, half of it 2.45 fJ
     assert energy.split_results(1.0, "rise", 10e-15, VDD) == pytest.approx((1.0, 3.45))
     assert energy.split_results(1.0, "fall", 10e-15, VDD) == pytest.approx((1.0, -1.45))
@@ -28,7 +28,7 @@ def test_method_a_and_b_by_hand():
         energy.load_energy("up", 10e-15, VDD)
 
 
-def test_clock_subtraction_by_hand():
+def test_clock_subtraction_closed_form():
     event = energy.EventEnergy(0, 1, 0.5, 0, 0, 0.0, 6.0, 0.0)
     # rising output into 2 fF: load 0.98 fJ, cell 5.02 fJ, less the 0.7 fJ clock-only energy
     row = event_row("X", "arc", "CLK", "QN", "rising_edge", "rise", "rise", {"D": 0, "QN": 0},

@@ -21,7 +21,7 @@ def test_crossing_interpolates_linearly():
     assert crossings(time, value, 0.35, -1).size == 0
 
 
-def test_delay_and_slew_by_hand():
+def test_delay_and_slew_closed_form():
     time = np.linspace(0, 200e-12, 2001)
     clock = ramp(10e-12, 20e-12, True, time)        # crosses 50% at 20 ps
     output = ramp(50e-12, 40e-12, False, time)      # falls from 50 to 90 ps
@@ -64,7 +64,7 @@ def test_glitch_before_the_edge_is_skipped():
     assert edge["middle"] == pytest.approx(120e-12, abs=1e-15)
 
 
-def test_integral_by_hand_and_outside_the_run():
+def test_integral_closed_form_and_outside_the_run():
     time = np.array([0.0, 1.0, 2.0])
     value = np.array([0.0, 2.0, 2.0])
     # (1 + 2) / 2 * 0.5 + 2 * 0.5

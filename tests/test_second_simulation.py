@@ -1,5 +1,5 @@
 """One arc event and one clock-only event of DFFHQNx2, measured by the characterisation and
-again by a deck written apart from it, with the energy bookkeeping done by hand."""
+again by a deck written apart from it, whose energy bookkeeping is recomputed here."""
 
 import string
 import subprocess
@@ -88,10 +88,10 @@ def test_rising_output_event_and_its_bookkeeping(kit, tmp_path, plan):
                 if event["edge"] == "rise" and event["state"] == {"D": 1, "QN": 0})
     assert held["energy"].total == pytest.approx(quiet, rel=0.03)
 
-    # rise_power by hand: supply energy less C VDD^2 less the clock-only energy
+    # rise_power from the second simulation: supply energy less C VDD^2 less the clock-only energy
     row = characterise.event_row(cell.name, "arc", "CLK", "QN", "rising_edge", "rise", "rise",
                                  rise["state"], 5, LOAD, "full", rise["energy"],
                                  LOAD * VDD * VDD * 1e15, held["energy"].total, VDD)
-    by_hand = measured - LOAD * VDD * VDD * 1e15 - quiet
-    assert row["method_a_fJ"] == pytest.approx(by_hand, rel=0.05)
-    assert row["method_b_fJ"] == pytest.approx(by_hand + 0.5 * LOAD * VDD * VDD * 1e15, rel=0.05)
+    expected = measured - LOAD * VDD * VDD * 1e15 - quiet
+    assert row["method_a_fJ"] == pytest.approx(expected, rel=0.05)
+    assert row["method_b_fJ"] == pytest.approx(expected + 0.5 * LOAD * VDD * VDD * 1e15, rel=0.05)
