@@ -2,7 +2,7 @@
 
 Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 8a9317f.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 34970ca.
 
 ## DFFHQNx2_ASAP7_75t_R
 
@@ -16,11 +16,11 @@ Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 8a9317f.
 |---|---|---|---|---|---|
 | CLK | QN | rising_edge | non_unate | non_unate | CLK rise, QN fall: D=1 QN=1; CLK rise, QN rise: D=0 QN=0 |
 
-| related pin | pin | constraint | here | in kit |
+| related pin | pin | constraint | listed here (not yet measured) | in kit |
 |---|---|---|---|---|
-| CLK | CLK | min_pulse_width | found | yes (when: D, !D) |
-| CLK | D | hold_rising | found | yes (when: none) |
-| CLK | D | setup_rising | found | yes (when: none) |
+| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
+| CLK | D | hold_rising | listed | yes (when: none) |
+| CLK | D | setup_rising | listed | yes (when: none) |
 
 Mismatches:
 
