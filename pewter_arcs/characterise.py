@@ -179,7 +179,8 @@ class Plan:
         failed = [result for result in results if isinstance(result, Failure)]
         if failed:
             raise CharacteriseError(f"calibration failed: {failed}")
-        slews = [max(event["transition"] for event in result) for result in results]
+        slews = [largest([event["transition"] for event in result], "calibration slew")
+                 for result in results]
         gradient = (slews[1] - slews[0]) / (loads[1] - loads[0])
         return lambda load: slews[0] + gradient * max(0.0, load - loads[0])
 

@@ -53,3 +53,10 @@ def test_arc_step_limits():
     assert characterise.arc_step(10e-12) == 1e-12
     assert characterise.arc_step(40e-12) == pytest.approx(1.6e-12)
     assert characterise.arc_step(400e-12) == 2e-12
+
+
+def test_arc_step_just_past_each_limit():
+    assert characterise.arc_step(24e-12) == 1e-12
+    assert characterise.arc_step(26e-12) == pytest.approx(1.04e-12)
+    assert characterise.arc_step(49e-12) == pytest.approx(1.96e-12)
+    assert characterise.arc_step(51e-12) == 2e-12

@@ -149,3 +149,15 @@ def test_liberty_expressions():
     assert discover.liberty_expression(sympy.And(a, sympy.Not(b))) == "A * !B"
     assert discover.liberty_expression(sympy.Or(sympy.And(a, b), c)) == "A * B + C"
     assert discover.liberty_expression(sympy.And(a, sympy.Or(b, c))) == "A * (B + C)"
+
+
+def test_leading_sequence_is_the_shortest_write_in_both_orders():
+    walker = flip_flop(+1, 0)
+    machine = discover.explore(walker)
+    best = discover.leading_sequence(machine, 0, 0)
+    reordered = discover.Machine(machine.count)
+    reordered.start = machine.start
+    reordered.edges = dict(reversed(list(machine.edges.items())))
+    assert len(discover.leading_sequence(reordered, 0, 0)) == len(best)
+    # from QN = 1, QN = 0 is written by D up, then CLK up
+    assert best == [1, 0]

@@ -115,3 +115,14 @@ def test_load_share_on_an_rc_bench(kit, build, rising):
     assert found.total == pytest.approx(closed_form, abs=0.01 * 9.8 + 1e-3)
     cell_part = found.total - energy.load_energy(edge, load, VDD)
     assert abs(cell_part) < 0.01 * load * VDD * VDD * FEMTO
+
+
+def test_tail_just_past_one_percent_of_a_large_event_fails():
+    time = np.linspace(0, 1e-9, 20001)
+    # 1 fJ event: the tail may hold 0.01 fJ
+    base = pulse_power(time, 0.0, 1.0, 300e-12, 10e-12)
+    with pytest.raises(energy.SettlingError):
+        energy.event_energy(time, base + pulse_power(time, 0.0, 0.0102, 770e-12, 4e-12),
+                            200e-12, 800e-12, 250e-12, (100e-12, 200e-12), (850e-12, 950e-12))
+    energy.event_energy(time, base + pulse_power(time, 0.0, 0.0098, 770e-12, 4e-12),
+                        200e-12, 800e-12, 250e-12, (100e-12, 200e-12), (850e-12, 950e-12))

@@ -78,3 +78,12 @@ def test_unknown_flavour_and_corner():
         Kit("nokit", "tt")
     with pytest.raises(KitError, match="corner"):
         Kit("R", "nokit")
+
+
+def test_lef_without_the_cell_or_its_size_fails(tmp_path):
+    lef = tmp_path / "cells.lef"
+    lef.write_text("MACRO A_ASAP7_75t_R\n  CLASS CORE ;\nEND A_ASAP7_75t_R\n")
+    with pytest.raises(KitError, match="no SIZE"):
+        kitmodule.lef_area(lef, "A_ASAP7_75t_R")
+    with pytest.raises(KitError, match="no MACRO"):
+        kitmodule.lef_area(lef, "B_ASAP7_75t_R")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pewter_arcs.measure import (MeasureError, crossings, delay_and_slew, edge_times,
-                                 integrate)
+                                 integrate, settled_level)
 
 THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.1, "slew_upper": 0.9}
 VDD = 0.7
@@ -73,3 +73,10 @@ def test_integral_closed_form_and_outside_the_run():
         integrate(time, value, 0.5, 2.5)
     with pytest.raises(MeasureError, match="empty"):
         integrate(time, value, 1.5, 1.5)
+
+
+def test_settled_level_just_inside_and_past_each_rail_band():
+    time = np.array([0.0, 1.0])
+    for level, expected in ((0.069, 0), (0.071, None), (0.629, None), (0.631, 1)):
+        value = np.full(2, level)
+        assert settled_level(time, value, VDD, 0.0, 1.0) == expected
