@@ -52,7 +52,8 @@ First review
        the comparison with the kit compared unlike quantities.
      - high
      - Method A is the default. The kit comparison adds each library's prediction for the same
-       event. signoff's rough energy item passed on ``make sample``, so no difference is declared.
+       event. signoff's rough energy items passed on ``make sample`` at commit 9f7b865, so no
+       difference is declared.
      - ``project:check:energy_vs_kit``.
    * - R5
      - Judged on total energy, the replay hid a dropped clock subtraction under the load's
@@ -112,9 +113,9 @@ Second review
      - D changes while CLK is high and the master is closed. At the next falling edge the master
        opens and flips with QN still. If the clock energy is measured only with D equal to the
        stored value, that flip is in no table. The case held: in the still-output runs of
-       ``make sample`` the falling CLK at 5 ps takes 1.13 fJ (D=0, QN=0) and 0.98 fJ (D=1,
-       QN=1) where D differs from the stored value, against 0.72 and 0.74 fJ where it does not
-       (``build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv``).
+       ``make sample`` at commit 9f7b865 the falling CLK at 5 ps takes 1.13 fJ (D=0, QN=0) and
+       0.98 fJ (D=1, QN=1) where D differs from the stored value, against 0.72 and 0.74 fJ
+       where it does not (``build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv``).
      - high
      - Every clock edge that leaves the outputs still is measured in every state of D and QN,
        and the clock pin's internal_power has ``when`` on both.
