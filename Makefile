@@ -1,13 +1,19 @@
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := build/venv
 BIN := $(VENV)/bin
+RUN := $(BIN)/python -m pewter_arcs.cli
 CORNER := tt
 FLAVOUR := R
 SAMPLE_CELLS := DFFHQNx2
 LIB_CELLS := DFFHQNx2
 SAMPLE_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
+SPLIT_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
+WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
+SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
+EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
-.PHONY: install test sample sample-build lib report-arcs bench clean
+.PHONY: install test sample sample-build energy-libs check-energy energy-vs-kit energy-reports \
+	lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,18 +27,43 @@ test: install
 
 # CI builds the sample here and compares it with the committed copy
 sample-build: install
-	$(BIN)/pewter-arcs characterise $(SAMPLE_CELLS) --flavour $(FLAVOUR) --corner $(CORNER) \
-	  --output $(SAMPLE_LIB) --made-by "make sample"
+	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
 
 sample: sample-build
 	cp $(SAMPLE_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 
+# Energy tables of both split settings, remade from the cached runs. These targets take the
+# installed venv as it is, because signoff's planted faults run them in a copy of the project,
+# where a reinstall would reach the network.
+energy-libs:
+	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
+	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --split-model --output $(SPLIT_LIB) \
+	  --made-by "make energy-libs"
+
+check-energy:
+	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB)
+
+energy-vs-kit:
+	$(RUN) check energy-vs-kit $(SETTINGS) --library $(SAMPLE_LIB) \
+	  $(addprefix --events ,$(call EVENTS,)) --plot build/reports/energy_vs_kit.png
+
+# committed reports of the energy checks and of the two windows
+energy-reports: sample-build energy-libs
+	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --window 10-90 --output $(WINDOW_LIB) \
+	  --made-by "make energy-reports"
+	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB) \
+	  --report reports/energy_replay.md
+	$(RUN) check energy-vs-kit $(SETTINGS) --library $(SAMPLE_LIB) \
+	  $(addprefix --events ,$(call EVENTS,)) --report reports/energy_vs_kit.md \
+	  --plot build/reports/energy_vs_kit.png
+	$(RUN) report-window --full $(call EVENTS,) --windowed $(call EVENTS,_10_90) \
+	  --output reports/energy_window.md
+
 lib: install
-	$(BIN)/pewter-arcs characterise $(LIB_CELLS) --flavour $(FLAVOUR) --corner $(CORNER) \
-	  --made-by "make lib"
+	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"
 
 report-arcs: install
-	$(BIN)/pewter-arcs report-arcs $(LIB_CELLS) --flavour $(FLAVOUR)
+	$(RUN) report-arcs $(LIB_CELLS) --flavour $(FLAVOUR)
 
 bench: install
 	$(BIN)/python bench/delay_points.py

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan had two reviews before design work, both made by reading the plan, the kit's files and
-the specification, with no simulation. The first found R1 to R10 and the second S1 to S3. Each
+the specification, with no simulation. The first found R1 to R10 and the second S1 to S3. M1
+was found by measurement after the first cell. Each
 row gives the failing case, its severity, the fix (or why there is none) and the test or run that
 covers it. A row whose cover is not built yet names its line in
 ``signoff/pending``.
@@ -52,16 +53,25 @@ First review
        the comparison with the kit compared unlike quantities.
      - high
      - Method A is the default. The kit comparison adds each library's prediction for the same
-       event. signoff's rough energy items passed on ``make sample`` at commit 9f7b865, so no
-       difference is declared.
-     - ``project:check:energy_vs_kit``.
+       event, over every pg group. signoff's rough energy items passed on ``make sample`` at
+       commit 9f7b865, so no difference is declared.
+     - ``pewter-arcs check energy-vs-kit`` in CI (``make energy-vs-kit``), with
+       ``tests/test_energy_vs_kit.py``: one clock-only and one arc event of DFFHQNx2 against a
+       hand sum of the kit's VDD and VSS entries, a median just past 40%, and a garbled events
+       file, a library with no internal_power and a method B library, which must fail.
+       Results in ``reports/energy_vs_kit.md``.
    * - R5
      - Judged on total energy, the replay hid a dropped clock subtraction under the load's
        C VDD², and a full C VDD² where half applies cancels over a rise and a fall.
      - high
      - The replay judges the cell's part edge by edge and always includes single edges at the
        lightest load.
-     - ``project:check:energy_replay`` and the two ``project:fault`` rows.
+     - ``pewter-arcs check energy`` in CI on a method A and a method B library
+       (``make check-energy``), with ``tests/test_replay.py`` (hand sums in both settings, the
+       fixed list, the worst pick in both orders, bounds just past 5% and 0.05 fJ). signoff's
+       faults item plants ``tests/faults/drop_clock_subtraction.patch`` and
+       ``tests/faults/full_cv2_where_half.patch``, and each must fail the replay. Results in
+       ``reports/energy_replay.md``.
    * - R6
      - Leakage alone broke a 0.1% tail at SLVT SS, and a negative hidden-power event can never
        pass a relative test.
@@ -69,14 +79,16 @@ First review
      - The tail is tested on the current less its static part, against 1% of
        max(abs(E), 0.05 fJ).
      - ``tests/test_energy.py``: a negative event, a 200 nW static current, and a tail just past
-       the floor, which fails.
+       the floor, which fails. The replay's own tail test: ``tests/test_replay.py``.
    * - R7
      - The 10 to 90% window had no interval for still-output events, ran backwards on a falling
        output, and took a full-window clock energy off a truncated arc.
      - medium
      - The window is taken in time order, the clock energy over the same interval from the clock
        edge, and hidden power keeps the full window.
-     - ``project:energy:window_10_90``.
+     - ``tests/test_window.py``: k from the thresholds, an ngspice RC bench on a rising and a
+       falling output against the hand calculation, the window in time order, and the clock
+       interval. ``reports/energy_window.md`` compares both windows on DFFHQNx2.
    * - R8
      - The budget undercounted the searches (SDFHx1 has 24 constraint tables).
      - high
@@ -137,3 +149,25 @@ Second review
      - Such a search judges the final stored state and the output's excursion, held below a
        stated share of VDD.
      - ``project:arcs:constraints/still_output``.
+
+Found by measurement
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The kit comparison used each library's VDD groups. The kit splits every event between
+       VDD and VSS groups and OpenSTA adds both, so on VDD alone the kit reads about half of our
+       measured energy and the 40% median would fail on a convention.
+     - high
+     - Each library's prediction adds every pg group, as a power engine does.
+     - ``tests/test_energy_vs_kit.py``: the sum of both of the kit's groups for one event
+       against a hand sum, and the clock cycle of one DFFHQNx2 at 1 GHz against OpenSTA's
+       ``report_power``, for the kit's library and for our sample.

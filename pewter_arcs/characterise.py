@@ -147,9 +147,14 @@ class Plan:
                 event = energymodule.event_energy(
                     waves.time, power, made.start, stop, crossing["middle"],
                     (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
+                offsets = None
+                if self.options.window == "10-90":
+                    event = energymodule.windowed(waves.time, power, crossing["early"],
+                                                  crossing["late"], crossing["middle"], event)
+                    offsets = (event.start - made.middle, event.stop - made.middle)
                 found.append({"edge": edge, "output_edge": output_edge, "state": state,
                               "delay": delay, "transition": transition, "energy": event,
-                              "end_of_output": crossing["late"] - made.start})
+                              "offsets": offsets, "end_of_output": crossing["late"] - made.start})
             return found
 
         return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure,
@@ -233,7 +238,12 @@ class Plan:
                 charge = energymodule.less_static(
                     waves.time, current, made.start, stop, made.middle,
                     (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))[0]
-                found.append({"edge": edge, "state": state, "energy": event,
+                profile = None
+                if self.options.window != "full":
+                    inside = (waves.time >= made.start - STATIC_SPAN) & \
+                        (waves.time <= stop + QUIET + STATIC_SPAN)
+                    profile = (waves.time[inside] - made.middle, power[inside])
+                found.append({"edge": edge, "state": state, "energy": event, "profile": profile,
                               "capacitance": abs(charge) / self.vdd})
             return found
 
@@ -345,7 +355,8 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 chosen_event = slowest(events)
                 for event in events:
                     clock_state, clock_energy = plan_clock_energy(plan, still, pin, event, slew)
-                    e_load = energymodule.load_energy(output_edge, load * 1e-15, vdd, options.window)
+                    e_load = energymodule.load_energy(output_edge, load * 1e-15, vdd, options.window,
+                                                      cell.thresholds)
                     row_data = event_row(cell.name, "arc", pin, output, arc["timing_type"], event["edge"],
                                          output_edge, event["state"], slew, load * 1e-15,
                                          options.window, event["energy"], e_load, clock_energy, vdd)
@@ -433,7 +444,25 @@ def plan_clock_energy(plan, still, pin, event, slew):
                                 f"for {state_text(event['state'])}")
     candidates.sort(key=lambda item: (item[0], item[1]))
     _, state_key, found = candidates[0]
-    return state_key, found["energy"].total
+    if event.get("offsets") is None:
+        return state_key, found["energy"].total
+    return state_key, clock_energy_between(found, *event["offsets"])
+
+
+def clock_energy_between(found, first, last):
+    """Clock-only energy between two times measured from the clock's middle, in fJ: the same
+    interval as the switching event it is taken off."""
+    time, power = found["profile"]
+    if first < time[0] or first >= time[-1]:
+        raise CharacteriseError(f"interval {first:.4g}..{last:.4g} s from the clock edge starts "
+                                f"outside the clock-only run ({time[0]:.4g}..{time[-1]:.4g} s)")
+    # A heavy load's 90% crossing can come after the end of the clock-only profile, where the
+    # next event of that run begins. The clock-only event passed its settling test well
+    # before, so its energy less the held level is nil there and the interval is cut.
+    last = min(last, time[-1])
+    held = found["energy"]
+    return energymodule.interval_energy(time, power, first, last, 0.0, held.static_before,
+                                        held.static_after) * FEMTO
 
 
 def event_row(cell, kind, pin, output, timing_type, edge, output_edge, state, slew, load, window,

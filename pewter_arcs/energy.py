@@ -11,7 +11,7 @@ FEMTO = 1e15
 SETTLE_TAIL = 0.1
 SETTLE_SHARE = 0.01
 SETTLE_FLOOR_FJ = 0.05
-WINDOWS = ("full",)
+WINDOWS = ("full", "10-90")
 
 
 class SettlingError(MeasureError):
@@ -19,9 +19,20 @@ class SettlingError(MeasureError):
 
 
 def load_factor(window, thresholds=None):
-    """Share of C VDD^2 that VDD delivers to a rising load within the window."""
+    """Share of C VDD^2 that VDD delivers to a rising load within the window.
+
+    Between the output's slew thresholds the load charges from lower to upper times VDD, all
+    of it drawn from VDD, so the share is upper less lower (0.8 for 10 and 90%).
+    """
     if window == "full":
         return 1.0
+    if window == "10-90":
+        if thresholds is None:
+            raise ValueError("the 10-90 window needs the slew thresholds")
+        share = thresholds["slew_upper"] - thresholds["slew_lower"]
+        if not 0 < share < 1:
+            raise ValueError(f"slew thresholds give a load share of {share}")
+        return share
     raise ValueError(f"unknown integration window {window!r}")
 
 
@@ -74,10 +85,28 @@ def less_static(time, value, start, stop, split, before, after):
     return integrate(time, value, start, stop) - static, static, level_before, level_after
 
 
-def load_energy(output_edge, load_farads, vdd, window="full"):
+def interval_energy(time, power, start, stop, split, level_before, level_after):
+    """Integral over [start, stop] less the held levels, before's up to split, after's beyond."""
+    before = max(0.0, min(stop, split) - start)
+    after = max(0.0, stop - max(start, split))
+    return integrate(time, power, start, stop) - level_before * before - level_after * after
+
+
+def windowed(time, power, early, late, split, full):
+    """The event between the output's slew crossings, taken in time order, with the static
+    levels of the full-window event. No settling test: the window ends mid-event by design."""
+    start, stop = min(early, late), max(early, late)
+    total = interval_energy(time, power, start, stop, split, full.static_before, full.static_after)
+    static = full.static_before * max(0.0, min(stop, split) - start) + \
+        full.static_after * max(0.0, stop - max(start, split))
+    return EventEnergy(start, stop, split, full.static_before, full.static_after, static * FEMTO,
+                       total * FEMTO, 0.0)
+
+
+def load_energy(output_edge, load_farads, vdd, window="full", thresholds=None):
     """The load's share of the supply energy: k C VDD^2 on a rising output, else 0."""
     if output_edge == "rise":
-        return load_factor(window) * load_farads * vdd * vdd * FEMTO
+        return load_factor(window, thresholds) * load_farads * vdd * vdd * FEMTO
     if output_edge in ("fall", "still"):
         return 0.0
     raise ValueError(f"unknown output edge {output_edge!r}")

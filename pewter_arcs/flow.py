@@ -25,6 +25,13 @@ def library_name(flavour, corner):
     return f"pewter_asap7_{flavour}_{corner}"
 
 
+def events_name(cell, corner, options):
+    """The events file of a run; a split model or window other than the default is named."""
+    suffix = "_split" if options.split_model else ""
+    suffix += "_10_90" if options.window == "10-90" else ""
+    return f"{cell}_{corner}{suffix}_events.csv"
+
+
 def write_events(path, cell, corner, events, options):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
@@ -67,7 +74,7 @@ def run(kit, cells, build, output, options, banner, stream=sys.stderr):
         print(f"{cell.name}: measurement", file=stream, flush=True)
         result, plan = characterise(cell, description, simulator, header,
                                     kit.cell_tables(cell.name), options)
-        write_events(build / "data" / f"{cell.name}_{kit.corner}_events.csv", cell.name,
+        write_events(build / "data" / events_name(cell.name, kit.corner, options), cell.name,
                      kit.corner, result.events, options)
         problems = [f"{failure.name}: {failure.reason}" for failure in result.failures]
         problems += [f"table {name} has a point with no value" for name in table_failures(result)]

@@ -27,3 +27,31 @@ def simulator(kit, build):
 
 def pytest_configure(config):
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+
+def rising_flop_machine():
+    """Transition table of a rising-edge flip-flop with QN = !D after the edge."""
+    edges = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            for stored in (0, 1):
+                vector = [clock, data]
+                captured = 1 - data if clock == 0 else stored
+                edges.append([vector, [stored], "CLK", [1 - clock, data], [captured]])
+                edges.append([vector, [stored], "D", [clock, 1 - data], [stored]])
+    return {"inputs": ["CLK", "D"], "outputs": ["QN"], "start": [[0, 0], [1]], "edges": edges}
+
+
+@pytest.fixture
+def flop_description():
+    return {
+        "cell": "FLOP",
+        "machine": rising_flop_machine(),
+        "outputs": {"QN": {"clock": "CLK", "clock_kind": "edge", "active": 1, "data": ["D"],
+                           "function": "IQN",
+                           "group": {"type": "ff", "variables": ["IQN", "IQNN"],
+                                     "clocked_on": "CLK", "next_state": "!D"}}},
+        "arcs": [{"related_pin": "CLK", "pin": "QN", "timing_type": "rising_edge",
+                  "timing_sense": "non_unate",
+                  "edges": {"rise": {"rise": [{"D": 0, "QN": 0}], "fall": [{"D": 1, "QN": 1}]}}}],
+    }

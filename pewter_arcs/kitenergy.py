@@ -1,0 +1,244 @@
+"""Event energy of our library against the kit's, each summed as a power engine adds it.
+
+The kit keeps the clock energy in the clock-to-output arc and splits every event between a
+VDD and a VSS group, so table entries are not comparable one for one. For each measured event
+we add up, in each library, the output arc and every moved pin's internal power in that state,
+over every internal_power group of every pg pin, and compare the two sums.
+"""
+
+import bisect
+import csv
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import power as powermodule
+
+BOUND = 0.40
+BINS = [edge / 10 for edge in range(-6, 7)]
+COLUMNS = {"cell", "kind", "related_pin", "pin", "edge", "output_edge", "state", "slew_ps",
+           "load_fF", "method_a_fJ"}
+KINDS = ("arc", "clock", "hidden")
+
+
+class KitEnergyError(powermodule.PowerError):
+    pass
+
+
+@dataclass
+class Comparison:
+    table: str
+    row: dict
+    ours: float
+    kit: float
+    written: bool
+
+    @property
+    def error(self):
+        if self.kit == 0:
+            return float("inf") if self.ours != 0 else 0.0
+        return (self.ours - self.kit) / abs(self.kit)
+
+
+def parse_state(text, where):
+    state = {}
+    for item in text.split():
+        pin, _, level = item.partition("=")
+        if not pin or level not in ("0", "1"):
+            raise KitEnergyError(f"{where}: state {text!r} is garbled")
+        state[pin] = int(level)
+    if not state:
+        raise KitEnergyError(f"{where}: empty state")
+    return state
+
+
+def read_events(paths):
+    rows = []
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise KitEnergyError(f"events file missing: {path}")
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = COLUMNS - set(reader.fieldnames or [])
+            if missing:
+                raise KitEnergyError(f"{path}: columns missing: {', '.join(sorted(missing))}")
+            for number, row in enumerate(reader, start=2):
+                where = f"{path}:{number}"
+                if None in row or any(row[key] in (None, "") for key in COLUMNS):
+                    raise KitEnergyError(f"{where}: row is garbled or short")
+                if row["kind"] not in KINDS:
+                    raise KitEnergyError(f"{where}: unknown kind {row['kind']!r}")
+                try:
+                    row["slew"] = float(row["slew_ps"])
+                    row["load"] = float(row["load_fF"])
+                    row["event_fJ"] = float(row["method_a_fJ"])
+                except ValueError as error:
+                    raise KitEnergyError(f"{where}: {error}") from error
+                row["parsed_state"] = parse_state(row["state"], where)
+                row["where"] = where
+                rows.append(row)
+    if not rows:
+        raise KitEnergyError(f"no events in {', '.join(str(path) for path in paths)}")
+    return rows
+
+
+def table_name(row):
+    if row["kind"] == "arc":
+        return f"{row['related_pin']} to {row['pin']} {row['output_edge']}_power"
+    return f"{row['related_pin']} {row['edge']}_power, output still"
+
+
+def prediction(cell, row):
+    inputs = [powermodule.Edge(row["related_pin"], row["edge"], row["slew"])]
+    outputs = []
+    if row["kind"] == "arc":
+        outputs.append(powermodule.OutputMove(row["pin"], row["output_edge"], row["related_pin"],
+                                              row["slew"], row["load"]))
+    terms = powermodule.internal_terms(cell, row["parsed_state"], inputs, outputs)
+    return terms, sum(value for _, value in terms)
+
+
+def compare(ours, kit, rows):
+    found = []
+    for row in rows:
+        our_cell = ours.cell(row["cell"])
+        kit_cell = kit.cell(row["cell"])
+        written = bool(our_cell.internal.get(row["related_pin"])) or row["kind"] == "arc"
+        _, mine = prediction(our_cell, row)
+        _, theirs = prediction(kit_cell, row)
+        found.append(Comparison(table_name(row), row, mine, theirs, written))
+    return found
+
+
+def median_error(comparisons):
+    if not comparisons:
+        raise KitEnergyError("no event to take a median of")
+    return statistics.median(abs(item.error) for item in comparisons)
+
+
+def judge(comparisons):
+    """Median absolute error per table kind and overall, over the tables our library writes."""
+    written = [item for item in comparisons if item.written]
+    groups = {}
+    for item in written:
+        groups.setdefault(item.table, []).append(item)
+    rows = [(name, len(items), median_error(items)) for name, items in sorted(groups.items())]
+    rows.append(("overall", len(written), median_error(written)))
+    return [(name, count, median, median <= BOUND) for name, count, median in rows]
+
+
+def histogram(errors, width=40):
+    """Text histogram of relative errors in bins of 10%, with the overflow at each end."""
+    counts = [0] * (len(BINS) + 1)
+    for error in errors:
+        counts[bisect.bisect_right(BINS, error)] += 1
+    peak = max(counts) or 1
+    labels = [f"below {BINS[0]:+.0%}"] + \
+        [f"{low:+.0%} to {high:+.0%}" for low, high in zip(BINS, BINS[1:])] + \
+        [f"{BINS[-1]:+.0%} and above"]
+    return [f"{label:>14} {count:4d} {'#' * round(width * count / peak)}".rstrip()
+            for label, count in zip(labels, counts)]
+
+
+def entry_table(comparisons):
+    """Pin tables in states where the output stays still, compared entry by entry."""
+    rows = {}
+    for item in comparisons:
+        if item.row["kind"] == "arc" or not item.written:
+            continue
+        key = (item.row["related_pin"], item.row["edge"], item.row["state"])
+        rows.setdefault(key, []).append(item)
+    lines = []
+    for (pin, edge, state), items in sorted(rows.items()):
+        items.sort(key=lambda item: item.row["slew"])
+        cells = ", ".join(f"{item.row['slew']:g} ps {item.ours:.3f}/{item.kit:.3f} "
+                          f"({item.error:+.0%})" for item in items)
+        lines.append(f"| {pin} {edge}_power | {state} | {cells} |")
+    return lines
+
+
+def plot(comparisons, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    written = [item for item in comparisons if item.written]
+    names = sorted({item.table for item in written})
+    figure, axes = pyplot.subplots(1, len(names) + 1, figsize=(4 * (len(names) + 1), 3.2),
+                                   sharey=False)
+    for axis, name in zip(axes, names + ["overall"]):
+        errors = [100 * item.error for item in written if name in ("overall", item.table)]
+        axis.hist(errors, bins=[100 * edge for edge in BINS])
+        axis.axvline(-100 * BOUND, color="grey", linestyle="--")
+        axis.axvline(100 * BOUND, color="grey", linestyle="--")
+        axis.set_title(name, fontsize=9)
+        axis.set_xlabel("ours against the kit, %")
+    axes[0].set_ylabel("events")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    pyplot.close(figure)
+
+
+def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
+    import sys
+
+    stream = stream or sys.stdout
+    if ours.split_model is not False:
+        raise KitEnergyError(f"{ours.path}: the comparison with the kit takes a method A library")
+    theirs = powermodule.read_library(kit.liberty)
+    rows = read_events(arguments.events)
+    comparisons = compare(ours, theirs, rows)
+    verdicts = judge(comparisons)
+    unwritten = sorted({item.table for item in comparisons if not item.written})
+
+    lines = ["# Event energy against the kit", "", INTRODUCTION.format(kit=Path(kit.liberty).name),
+             f"Made by `{command}` at commit {commit}.", "",
+             "| table kind | events | median of abs(error) | bound | result |", "|---|---|---|---|---|"]
+    for name, count, median, passed in verdicts:
+        lines.append(f"| {name} | {count} | {median:.1%} | {BOUND:.0%} | "
+                     f"{'pass' if passed else 'MISS'} |")
+    if unwritten:
+        lines += ["", "Not compared, because our library does not write these tables yet "
+                  "(each has its row in `signoff/pending`): " + ", ".join(unwritten) + "."]
+    lines += ["", "## Error histogram, all compared events", "", "```"]
+    lines += histogram([item.error for item in comparisons if item.written])
+    lines += ["```", ""]
+    for name in sorted({item.table for item in comparisons if item.written}):
+        lines += [f"### {name}", "", "```"]
+        lines += histogram([item.error for item in comparisons if item.table == name])
+        lines += ["```", ""]
+    lines += ["## Pin tables where the output stays still, entry by entry", "",
+              "Each entry is ours/kit in fJ at that slew, with the error.", "",
+              "| table | state | entries |", "|---|---|---|"]
+    lines += entry_table(comparisons)
+    text = "\n".join(lines) + "\n"
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    if arguments.plot:
+        plot(comparisons, arguments.plot)
+
+    for name, count, median, passed in verdicts:
+        print(f"  {'pass' if passed else 'MISS'} {name}: median of abs(error) {median:.1%} "
+              f"over {count} events", file=stream)
+    for name in unwritten:
+        print(f"  not compared, not written in {ours.path}: {name}", file=stream)
+    if all(passed for *_, passed in verdicts):
+        print(f"energy vs kit: PASS, every median within {BOUND:.0%}", file=stream)
+        return 0
+    print(f"energy vs kit: FAIL, a median is over {BOUND:.0%}", file=stream)
+    return 1
+
+
+INTRODUCTION = """\
+For every event of the events file, each library's prediction is what a power engine adds up
+for that event: the output arc's internal power where the output moves, and the moving pin's
+internal power in that state, summed over every internal_power group of every pg pin, under
+method A. The kit's figures are the sums of its VDD and VSS groups ({kit}), as OpenSTA's
+report_power adds them. Ours are VDD groups only, because all our energy is measured at the VDD
+source. The error is ours less the kit's, over the kit's. The median of its absolute value must
+be at most 40% in every table kind and overall.
+"""

@@ -1,0 +1,169 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pewter_arcs import cli, kitenergy, power
+from pewter_arcs.kitenergy import Comparison, KitEnergyError
+
+ROOT = Path(__file__).parent.parent
+SAMPLE = ROOT / "lib" / "pewter_asap7_R_tt_sample.lib"
+CELL = "DFFHQNx2_ASAP7_75t_R"
+HEADER = ("cell,corner,kind,related_pin,pin,timing_type,edge,output_edge,state,clock_state,"
+          "slew_ps,load_fF,window,split_model,window_start_ps,window_stop_ps,E_static_fJ,"
+          "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ,method_b_fJ")
+CLOCK_ROW = f"{CELL},tt,clock,CLK,CLK,,rise,still,D=1 QN=0,,5,1.44,full,false,0,1,0,0.49,0,,0.49,0.49,0.49"
+ARC_ROW = (f"{CELL},tt,arc,CLK,QN,rising_edge,rise,rise,D=0 QN=0,D=1 QN=0,5,1.44,full,false,"
+           "0,1,0,1.84,0.71,0.49,1.14,0.64,1.0")
+
+
+@pytest.fixture(scope="module")
+def kit_library(kit):
+    return power.read_library(kit.liberty)
+
+
+def row_of(text, tmp_path):
+    path = tmp_path / "events.csv"
+    path.write_text(HEADER + "\n" + text + "\n")
+    return kitenergy.read_events([path])[0]
+
+
+def test_one_clock_event_against_a_hand_sum_of_both_groups(kit_library, tmp_path):
+    # the kit's CLK rise_power when (D * !QN) at 5 ps: 0.247681 (VDD) and 0.352914 (VSS)
+    terms, total = kitenergy.prediction(kit_library.cell(CELL), row_of(CLOCK_ROW, tmp_path))
+    assert total == pytest.approx(0.247681 + 0.352914, abs=1e-6)
+    assert sorted(label.split(", ")[-1] for label, _ in terms) == ["VDD", "VSS"]
+
+
+def test_one_arc_event_against_a_hand_sum_of_both_groups(kit_library, tmp_path):
+    # QN rise_power from CLK at 5 ps and 1.44 fF: 0.579509 (VDD) and 0.69081 (VSS); the
+    # kit's CLK rise_power when (!D * !QN) is 0 in both groups
+    terms, total = kitenergy.prediction(kit_library.cell(CELL), row_of(ARC_ROW, tmp_path))
+    assert total == pytest.approx(0.579509 + 0.69081, abs=1e-6)
+    assert len(terms) == 4
+
+
+def opensta_internal_watts(liberty, duty, tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    environment = dict(os.environ, PEWTER_LIBERTY=str(liberty),
+                       PEWTER_VERILOG=str(ROOT / "tests" / "cases" / "one_flop.v"),
+                       PEWTER_PERIOD="1000", PEWTER_SLEW="5", PEWTER_DUTY=str(duty))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit",
+                           str(ROOT / "sta" / "one_flop_power.tcl")], capture_output=True,
+                          text=True, env=environment, cwd=tmp_path, timeout=120)
+    assert done.returncode == 0, done.stderr
+    rows = [line.split() for line in done.stdout.splitlines() if line.strip().endswith(" flop")]
+    assert len(rows) == 1, done.stdout
+    return float(rows[0][0])
+
+
+@pytest.mark.parametrize("duty, state", [(1, "D=1 QN=0"), (0, "D=0 QN=1")])
+@pytest.mark.parametrize("which", ["kit", "ours"])
+def test_clock_cycle_against_opensta_report_power(kit, kit_library, tmp_path, duty, state, which):
+    """A second, independent sum: OpenSTA's internal power of one flop clocked at 1 GHz with
+    D held, against the two clock-only events of that state added up here."""
+    library = kit_library if which == "kit" else power.read_library(SAMPLE)
+    liberty = kit.liberty if which == "kit" else SAMPLE
+    total = 0.0
+    for edge in ("rise", "fall"):
+        row = row_of(CLOCK_ROW.replace(",rise,still,D=1 QN=0,", f",{edge},still,{state},"),
+                     tmp_path)
+        total += kitenergy.prediction(library.cell(CELL), row)[1]
+    watts = opensta_internal_watts(liberty, duty, tmp_path)
+    # fJ a cycle at 1 GHz is uW
+    assert watts * 1e6 == pytest.approx(total, rel=0.002)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CLOCK_ROW.replace(",5,1.44,", ",5,big,"), "could not convert"),
+    (CLOCK_ROW.replace("D=1 QN=0", "D=1 QN"), "garbled"),
+    (CLOCK_ROW.replace(",clock,", ",clocks,"), "unknown kind"),
+    (CLOCK_ROW.rsplit(",", 3)[0], "garbled or short"),
+])
+def test_garbled_events_fail_naming_the_line(tmp_path, text, message):
+    path = tmp_path / "events.csv"
+    path.write_text(HEADER + "\n" + CLOCK_ROW + "\n" + text + "\n")
+    with pytest.raises(KitEnergyError, match=f"events.csv:3.*{message}|{message}"):
+        kitenergy.read_events([path])
+
+
+def test_events_file_missing_or_without_columns_fails(tmp_path):
+    with pytest.raises(KitEnergyError, match="missing"):
+        kitenergy.read_events([tmp_path / "absent.csv"])
+    path = tmp_path / "events.csv"
+    path.write_text("cell,kind\nX,arc\n")
+    with pytest.raises(KitEnergyError, match="columns missing"):
+        kitenergy.read_events([path])
+    path.write_text(HEADER + "\n")
+    with pytest.raises(KitEnergyError, match="no events"):
+        kitenergy.read_events([path])
+
+
+def test_cli_fails_on_a_library_with_no_internal_power(tmp_path, capsys):
+    bare = tmp_path / "bare.lib"
+    text = SAMPLE.read_text()
+    cell = text.index(f"cell ({CELL})")
+    bare.write_text(text[:cell] + f"cell ({CELL}) {{\n area : 0.3;\n pin (CLK) {{ direction : input; }}\n"
+                    " pin (D) { direction : input; }\n pin (QN) { direction : output; }\n}\n}\n")
+    events = tmp_path / "events.csv"
+    events.write_text(HEADER + "\n" + CLOCK_ROW + "\n")
+    assert cli.main(["check", "energy-vs-kit", "--library", str(bare), "--events", str(events)]) == 2
+    assert f"{CELL} has no internal_power" in capsys.readouterr().err
+
+
+def test_cli_fails_on_a_garbled_events_file(tmp_path, capsys):
+    events = tmp_path / "events.csv"
+    events.write_text(HEADER + "\n" + CLOCK_ROW.replace("D=1 QN=0", "D=one") + "\n")
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(events)]) == 2
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_a_method_b_library_is_refused(tmp_path, capsys):
+    split = tmp_path / "split.lib"
+    split.write_text(SAMPLE.read_text().replace("switching_power_split_model false (method A)",
+                                                "switching_power_split_model true (method B)"))
+    events = tmp_path / "events.csv"
+    events.write_text(HEADER + "\n" + CLOCK_ROW + "\n")
+    assert cli.main(["check", "energy-vs-kit", "--library", str(split), "--events",
+                     str(events)]) == 2
+    assert "takes a method A library" in capsys.readouterr().err
+
+
+def comparison(ours, kit=1.0, table="CLK rise_power, output still"):
+    return Comparison(table, {"kind": "clock"}, ours, kit, True)
+
+
+def test_median_just_past_the_bound_fails():
+    passing = kitenergy.judge([comparison(1.3999), comparison(0.6001), comparison(1.2)])
+    assert all(passed for *_, passed in passing)
+    failing = kitenergy.judge([comparison(1.4001), comparison(0.5999), comparison(1.2)])
+    assert [passed for *_, passed in failing] == [False, False]
+
+
+def test_median_per_kind_and_overall():
+    items = [comparison(1.1, table="a"), comparison(1.5, table="a"), comparison(1.45, table="a"),
+             comparison(1.05, table="b")]
+    verdicts = {name: (count, median, passed) for name, count, median, passed in kitenergy.judge(items)}
+    assert verdicts["a"] == (3, pytest.approx(0.45), False)
+    assert verdicts["b"] == (1, pytest.approx(0.05), True)
+    assert verdicts["overall"][:2] == (4, pytest.approx((0.1 + 0.45) / 2))
+
+
+def test_unwritten_tables_are_left_out_of_the_median():
+    items = [comparison(1.1), Comparison("D rise_power, output still", {"kind": "hidden"}, 0.0, 0.03,
+                                         False)]
+    assert kitenergy.judge(items)[-1][:2] == ("overall", 1)
+
+
+def test_histogram_bins_at_their_edges():
+    lines = kitenergy.histogram([-0.61, -0.6, -0.05, 0.0, 0.6, 2.0])
+    counts = {line.split()[0] + " " + " ".join(line.split()[1:3]): int(line.split()[3])
+              for line in lines if "to" in line}
+    assert lines[0].split()[2] == "1"
+    assert counts["-60% to -50%"] == 1
+    assert counts["-10% to +0%"] == 1 and counts["+0% to +10%"] == 1
+    assert lines[-1].split()[3] == "2"

@@ -1,0 +1,183 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from pewter_arcs import power, replay
+from pewter_arcs.replay import Plan, Point, ReplayError, Verdict
+
+CASES = Path(__file__).parent / "cases"
+SAMPLE = Path(__file__).parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
+VDD = 0.7
+
+
+def tiny(tmp_path, split):
+    text = (CASES / "tiny_flop.lib").read_text()
+    if split:
+        text = text.replace("switching_power_split_model false (method A)",
+                            "switching_power_split_model true (method B)")
+    path = tmp_path / f"tiny_{split}.lib"
+    path.write_text(text)
+    return power.read_library(path)
+
+
+def plan_of(library, description):
+    return Plan(SimpleNamespace(name="FLOP"), description, library.cell("FLOP"), VDD)
+
+
+def point_of(plan, name_start, slew=30.0, load=3.0):
+    for point in plan.points():
+        if point.name.startswith(name_start):
+            return Point(point.name, "test", point.edges, slew, load)
+    raise AssertionError(f"no point {name_start}")
+
+
+@pytest.mark.parametrize("split", [False, True])
+def test_prediction_against_a_hand_sum(tmp_path, flop_description, split):
+    library = tiny(tmp_path, split)
+    plan = plan_of(library, flop_description)
+    # at 30 ps and 3 fF, off the grid and in the last interval of both axes:
+    # CLK rise_power when !D * !QN 0.55, QN rise_power 0.7425; C VDD^2 = 1.47 fJ
+    rise = point_of(plan, "CLK rise, QN rise, D=0 QN=0")
+    terms, predicted = plan.predict(library, rise)
+    assert sum(value for _, value in terms) == pytest.approx(1.2925)
+    assert predicted == pytest.approx(1.2925 + (0.735 - 1.47 if split else 0.0))
+    # CLK rise_power when D * QN 0.46, QN fall_power 1.335; a fall takes no load share
+    fall = point_of(plan, "CLK rise, QN fall, D=1 QN=1")
+    _, predicted = plan.predict(library, fall)
+    assert predicted == pytest.approx(1.795 + (0.735 if split else 0.0))
+    # whole cycle: the rise above, then CLK fall_power when !D * QN, 0.73
+    cycle = point_of(plan, "cycle: CLK rise, QN rise, D=0 QN=0")
+    _, predicted = plan.predict(library, cycle)
+    assert predicted == pytest.approx(1.2925 + 0.73 + (0.735 - 1.47 if split else 0.0))
+
+
+def test_library_that_does_not_state_its_split_setting_fails(tmp_path, flop_description):
+    path = tmp_path / "unstated.lib"
+    path.write_text((CASES / "tiny_flop.lib").read_text().replace(
+        "switching_power_split_model false (method A); ", ""))
+    library = power.read_library(path)
+    plan = plan_of(library, flop_description)
+    with pytest.raises(ReplayError, match="does not state"):
+        plan.predict(library, point_of(plan, "CLK rise, QN rise"))
+
+
+def test_fixed_list(tmp_path, flop_description):
+    plan = plan_of(tiny(tmp_path, False), flop_description)
+    fixed = [point for point in plan.points() if point.origin.startswith("fixed")]
+    names = [point.name for point in fixed]
+    # rising and falling output edges at the lightest load
+    for name in ("CLK rise, QN rise, D=0 QN=0", "CLK rise, QN fall, D=1 QN=1"):
+        point = fixed[names.index(name)]
+        assert (point.slew, point.load) == (10.0, 1.0)
+    # clock-only edges both ways, and the falling edge with D unlike the stored value
+    # (QN = !Q, so D=0 QN=0 holds Q=1), which flips the master with QN still
+    assert "CLK rise, outputs still, D=1 QN=0" in names
+    assert "CLK fall, outputs still, D=1 QN=0" in names
+    assert "CLK fall, outputs still, D=0 QN=0" in names
+    cycles = [point for point in fixed if point.origin == "fixed, whole cycle"]
+    assert len(cycles) == 1 and len(cycles[0].edges) == 2
+    first, second = cycles[0].edges
+    assert first.before[1] != first.after[1] and second.before[1] == second.after[1]
+
+
+def test_every_point_follows_a_clock_cycle_that_held_the_output(tmp_path, flop_description):
+    plan = plan_of(tiny(tmp_path, False), flop_description)
+    for point in plan.points():
+        toggles = plan.approach(point.edges[0].before)
+        node = plan.navigator.synchronising((0, 0))[1]
+        for pin in toggles[len(plan.navigator.synchronising((0, 0))[0]):]:
+            node = plan.navigator.step(node, pin)
+        assert node == point.edges[0].before
+        tail = toggles[-2:] if toggles[-1] == "CLK" else toggles[-3:-1]
+        assert tail == ["CLK", "CLK"], (point.name, toggles)
+        position = len(toggles) - (2 if toggles[-1] == "CLK" else 3)
+        node = plan.navigator.synchronising((0, 0))[1]
+        for pin in toggles[len(plan.navigator.synchronising((0, 0))[0]):position]:
+            node = plan.navigator.step(node, pin)
+        middle = plan.navigator.step(node, "CLK")
+        assert middle[1] == node[1] and plan.navigator.step(middle, "CLK") == node
+
+
+def test_drawn_points_are_off_the_grid_and_repeat(tmp_path, flop_description):
+    plan = plan_of(tiny(tmp_path, False), flop_description)
+    first = [(point.slew, point.load) for point in plan.points() if point.origin.startswith("drawn")]
+    second = [(point.slew, point.load) for point in plan.points() if point.origin.startswith("drawn")]
+    # three for each arc edge, one for each of the six clock-only edges
+    assert first == second and len(first) == 2 * replay.DRAWN_ARC_POINTS + 6
+    for slew, _ in first:
+        assert 10 <= slew <= 40 and all(abs(slew - grid) > 0.02 * grid for grid in (10, 20, 40))
+
+
+def verdict(measured, error):
+    return Verdict(Point("p", "test", [], 5.0, 1.44), measured, measured + error, [])
+
+
+def test_bound_just_past_five_percent_fails():
+    # 2 fJ: 5% is 0.1 fJ, above the 0.05 fJ floor
+    assert verdict(2.0, 0.0998).passed
+    assert not verdict(2.0, 0.1002).passed
+    assert not verdict(2.0, -0.1002).passed
+
+
+def test_bound_just_past_the_floor_fails():
+    assert verdict(0.5, 0.0499).passed
+    assert not verdict(0.5, 0.0501).passed
+    assert not verdict(-0.04, 0.0501).passed
+
+
+def test_worst_pick_in_both_orders():
+    # the larger error in fJ is the smaller share of its bound
+    large = verdict(2.0, 0.08)      # 0.8 of 0.1 fJ
+    tight = verdict(0.5, -0.045)    # 0.9 of 0.05 fJ
+    assert replay.worst([large, tight]) is tight
+    assert replay.worst([tight, large]) is tight
+    with pytest.raises(ReplayError):
+        replay.worst([])
+
+
+def test_unsettled_window_fails(tmp_path, flop_description):
+    library = tiny(tmp_path, False)
+    plan = plan_of(library, flop_description)
+    point = point_of(plan, "CLK rise, QN rise", slew=10.0, load=1.0)
+    found = {"start": 0.0, "stop": 1e-9, "middles": [0.1e-9], "energy": 1.0e-15,
+             "tail_span": 0.1e-9}
+    after = 250e-12 * 0.1e-9
+    # cell part 1.0 less 0.49 load share: 1% of it is 0.0051 fJ
+    found["tail"] = after + 0.0049e-15
+    # less 250 pW, the cell's default leakage, over the 1 ns window
+    assert replay.measured_cell_part(plan, library, point, found) == pytest.approx(0.50975)
+    found["tail"] = after + 0.0053e-15
+    with pytest.raises(ReplayError, match="not settled"):
+        replay.measured_cell_part(plan, library, point, found)
+
+
+def test_replay_deck_is_its_own(kit, build, flop_description):
+    from pewter_arcs.harness import Cell
+
+    library = power.read_library(SAMPLE)
+    cell = Cell(kit, "DFFHQNx2", build)
+    description = dict(flop_description, cell=cell.name)
+    plan = Plan(cell, description, library.cell(cell.name), VDD)
+    point = plan.points()[0]
+    deck = plan.job(kit, point, "deck test").make(replay.MAX_STEP)
+    assert deck.startswith("pewter-arcs energy replay deck test")
+    assert ".tran 5e-13" in deck and "0 5e-13" in deck
+    assert "chgtol" not in deck and "method=gear" not in deck
+    assert "i(VSUPPLY)" in deck and f"CLOAD qn 0 {point.load * 1e-15:.6g}" in deck
+
+
+def test_missing_discovery_fails(kit, tmp_path):
+    from pewter_arcs.spice import Simulator
+
+    library = power.read_library(SAMPLE)
+    with pytest.raises(ReplayError, match="no discovery result"):
+        replay.replay(kit, Simulator(kit, tmp_path), [library], tmp_path)
+
+
+def test_cli_fails_on_a_missing_library(tmp_path, capsys):
+    from pewter_arcs import cli
+
+    assert cli.main(["check", "energy", "--library", str(tmp_path / "absent.lib"),
+                     "--build", str(tmp_path)]) == 2
+    assert "Liberty file missing" in capsys.readouterr().err

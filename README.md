@@ -22,8 +22,9 @@ Both create `build/venv` and install the package into it. They need the tools li
 
 | tool | used for |
 |---|---|
-| Python 3.11 or newer, with `venv` | the package (numpy, sympy, liberty-parser, pytest) |
+| Python 3.11 or newer, with `venv` | the package (numpy, sympy, liberty-parser, matplotlib, pytest) |
 | ngspice with OSDI and KLU | every simulation, with the kit's `bsimcmg.osdi` |
+| OpenSTA (`sta`) | the tests' second sum of internal power (`sta/one_flop_power.tcl`) |
 | `signoff` | the project's sign-off of the written Liberty |
 
 `make sample` writes `build/lib/pewter_asap7_R_tt_sample.lib` and copies it to the committed
@@ -33,19 +34,35 @@ sample `lib/pewter_asap7_R_tt_sample.lib`. `make lib` builds every cell that is 
 ## Sign-off
 
 `signoff run signoff/pewter.toml` re-simulates the written library and judges it. Only a last line
-of `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs the tests, builds the sample afresh, runs the
-sign-off whole, and prints `signoff/pending`, the list of everything that is not built or not met
-yet. No release is made while that list holds a row.
+of `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs the tests, builds the sample afresh, runs our
+energy checks and the sign-off whole, and prints `signoff/pending`, the list of everything that
+is not built or not met yet. No release is made while that list holds a row.
+
+| check | command | bound |
+|---|---|---|
+| energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
+| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
+| planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
+
+The replay simulates single edges, and one whole clock cycle, with its own deck template
+(`decks/replay_edge.sp`) and judges each against what a power engine adds up from the library.
+Its fixed list holds the rising and falling output edges at the lightest load, every clock-only
+edge (among them the falling clock with D unlike the stored value, which flips the master while
+QN holds) and the whole cycle, and further points are drawn off the grid with a fixed seed.
+`make energy-reports` remakes `reports/energy_replay.md`, `reports/energy_vs_kit.md` and
+`reports/energy_window.md` from the cached runs.
 
 ## Outputs
 
 | file | contents |
 |---|---|
 | `build/discover/<cell>.json` | pins with roles, sequential group, arcs with sense and sensitising states, constraint arcs, the transition table |
-| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_cell and both split results |
+| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_cell and both split results; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
 | `build/lib/*.lib` | Liberty, one library per flavour and corner |
 | `reports/arcs_vs_kit.md` | discovered pins and arcs against the kit's Liberty (`make report-arcs`) |
 | `reports/runtime.md` | runs and CPU time per table kind, and the CI time |
+| `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
+| `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
 
 ## Energy
 
@@ -64,6 +81,12 @@ energy at the same slew and edge, so that a power engine adding both counts the 
 Both results are in every event row, where `method_a_fJ` and `method_b_fJ` are E_cell less
 E_clock, the values that go into rise_power or fall_power. The setting and the integration window
 are written into the library's `comment`.
+
+The library integrates each event over its full window. `--window 10-90` integrates a switching
+event only between the output's 10% and 90% crossings, in time order. The load's share is then
+(upper less lower threshold) C VDD² on a rising output, 0.8 with the kit's thresholds, and the
+clock-only energy is taken over the same interval from the clock's 50% crossing. Still-output
+events keep the full window.
 
 ## Cells
 
