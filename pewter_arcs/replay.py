@@ -444,6 +444,8 @@ def replay_command(kit, libraries, arguments, command, commit, stream=None):
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.report).write_text(text)
     total = sum(len(verdicts) for verdicts in results.values())
+    print(f"energy replay: {simulator.runs} runs, {simulator.cpu_seconds:.1f} CPU s, "
+          f"{simulator.reused} reused", file=stream)
     if failed:
         print(f"energy replay: FAIL, {failed} of {total} points miss max(5%, 0.05 fJ)", file=stream)
         return 1

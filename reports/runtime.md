@@ -32,9 +32,24 @@ da7b0a2, in a fresh folder so that nothing is reused.
 | longest deck (320 ps into 92.16 fF), median CPU s of 5 runs | 3.23 | |
 | peak memory of one worker | 98 MB | 300 MB |
 
+## Energy checks
+
+The replay's 21 direct runs (0.5 ps step cap) are shared by the method A and method B
+libraries, so the second library costs no simulation. Its figures are the median of three cold
+runs of `make check-energy` (replay run folders removed before each) on cores 0 and 1, in a clean
+clone at commit c37fe5c.
+
+| step of `.ci/run` | CPU s | wall s on 2 cores |
+|---|---|---|
+| `make check-energy`, cold | 172.8 | 90.3 |
+| `make energy-libs` (both split settings from the cached runs), one run | | 9.8 |
+| `make energy-vs-kit`, one run | | 6.5 |
+| signoff's faults item (two planted faults, from the cached runs), one run | | 32 |
+
 ## CI time
 
 | machine | command | commit | wall |
 |---|---|---|---|
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone | 4fa59ac | 182 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone | da7b0a2 | 256 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with the energy checks and planted faults | c37fe5c | 428 s |
