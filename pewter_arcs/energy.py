@@ -85,20 +85,24 @@ def less_static(time, value, start, stop, split, before, after):
     return integrate(time, value, start, stop) - static, static, level_before, level_after
 
 
+def held_energy(start, stop, split, level_before, level_after):
+    """Energy of the held levels over [start, stop], before's up to split, after's beyond."""
+    return level_before * max(0.0, min(stop, split) - start) + \
+        level_after * max(0.0, stop - max(start, split))
+
+
 def interval_energy(time, power, start, stop, split, level_before, level_after):
-    """Integral over [start, stop] less the held levels, before's up to split, after's beyond."""
-    before = max(0.0, min(stop, split) - start)
-    after = max(0.0, stop - max(start, split))
-    return integrate(time, power, start, stop) - level_before * before - level_after * after
+    """Integral over [start, stop] less the held levels."""
+    return integrate(time, power, start, stop) - held_energy(start, stop, split, level_before,
+                                                             level_after)
 
 
 def windowed(time, power, early, late, split, full):
     """The event between the output's slew crossings, taken in time order, with the static
     levels of the full-window event. No settling test: the window ends mid-event by design."""
     start, stop = min(early, late), max(early, late)
-    total = interval_energy(time, power, start, stop, split, full.static_before, full.static_after)
-    static = full.static_before * max(0.0, min(stop, split) - start) + \
-        full.static_after * max(0.0, stop - max(start, split))
+    static = held_energy(start, stop, split, full.static_before, full.static_after)
+    total = integrate(time, power, start, stop) - static
     return EventEnergy(start, stop, split, full.static_before, full.static_after, static * FEMTO,
                        total * FEMTO, 0.0)
 
