@@ -28,6 +28,9 @@ def paired(full_rows, windowed_rows):
         pairs.append((row, other))
     if not pairs:
         raise KitEnergyError("no arc event in the full-window file")
+    if len(pairs) != len(windowed):
+        raise KitEnergyError(f"the 10-90 files hold {len(windowed)} arc events, the full-window "
+                             f"files {len(pairs)}")
     return pairs
 
 

@@ -121,3 +121,33 @@ def test_window_report_pairs_every_arc(tmp_path):
     other[0]["slew"] = 10.0
     with pytest.raises(kitenergy.KitEnergyError, match="no 10-90 event"):
         window.paired(full, other)
+
+
+def test_a_windowed_arc_with_no_full_window_partner_fails(tmp_path):
+    full = kitenergy.read_events([events(tmp_path / "full.csv", "full", 1.8)])
+    windowed = kitenergy.read_events([events(tmp_path / "w.csv", "10-90", 0.9)])
+    extra = dict(windowed[0], slew=10.0)
+    with pytest.raises(kitenergy.KitEnergyError, match="hold 2 arc events"):
+        window.paired(full, windowed + [extra])
+
+
+def still_rows(path, totals):
+    lines = [HEADER] + [f"X,clock,CLK,CLK,rise,still,D=1 QN=0,{slew},1.44,full,{total},0,,"
+                        f"{total},{total}" for slew, total in totals]
+    path.write_text("\n".join(lines) + "\n")
+    return kitenergy.read_events([path])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_still_rows_give_the_largest_difference_in_either_order(tmp_path, order):
+    full = still_rows(tmp_path / "full.csv", [(5, 0.49), (10, 0.48)])
+    # 0.01 fJ apart at 5 ps and 0.03 fJ at 10 ps, the rows in either order
+    windowed = still_rows(tmp_path / "w.csv", [(5, 0.50), (10, 0.45)][::order])
+    assert window.still_rows_agree(full, windowed) == pytest.approx(0.03)
+
+
+def test_still_row_missing_from_the_full_file_fails(tmp_path):
+    full = still_rows(tmp_path / "full.csv", [(5, 0.49)])
+    windowed = still_rows(tmp_path / "w.csv", [(5, 0.49), (10, 0.48)])
+    with pytest.raises(kitenergy.KitEnergyError, match="missing from the full file"):
+        window.still_rows_agree(full, windowed)
