@@ -12,8 +12,8 @@ WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
 SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
-.PHONY: install test sample sample-build energy-libs check-energy energy-vs-kit energy-reports \
-	lib report-arcs bench clean
+.PHONY: install test sample sample-build energy-libs check-energy check-events energy-vs-kit \
+	energy-reports step-report lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -29,8 +29,12 @@ test: install
 sample-build: install
 	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
 
-sample: sample-build
+# the committed sample: both split settings and the event data of the sample cells
+sample: sample-build energy-libs
 	cp $(SAMPLE_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
+	cp $(SPLIT_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
+	head -n 1 $(firstword $(call EVENTS,)) > lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv
+	tail -q -n +2 $(call EVENTS,) >> lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv
 
 # Energy tables of both split settings, remade from the cached runs. These targets take the
 # installed venv as it is, because signoff's planted faults run them in a copy of the project,
@@ -42,6 +46,10 @@ energy-libs:
 
 check-energy:
 	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB)
+
+check-events:
+	$(RUN) check events $(SETTINGS) $(addprefix --events ,$(call EVENTS,)) \
+	  --library $(SAMPLE_LIB) --library $(SPLIT_LIB)
 
 energy-vs-kit:
 	$(RUN) check energy-vs-kit $(SETTINGS) --library $(SAMPLE_LIB) \
@@ -58,6 +66,10 @@ energy-reports: sample-build energy-libs
 	  --plot build/reports/energy_vs_kit.png
 	$(RUN) report-window --full $(call EVENTS,) --windowed $(call EVENTS,_10_90) \
 	  --output reports/energy_window.md
+
+# step settings of each deck kind against fine-step runs, outside CI
+step-report: install
+	$(RUN) check steps $(SETTINGS) --report reports/step_settings.md
 
 lib: install
 	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"

@@ -1,4 +1,5 @@
-"""Cost of DFFHQNx2's measurement runs: CPU per delay-table point, runs per table, memory.
+"""Cost of DFFHQNx2's measurement runs: CPU per delay-table point, per still-output event and
+per leakage state, runs per table, memory.
 
 Runs in a fresh folder so that nothing is reused, and repeats the longest deck
 (320 ps into 92.16 fF) on its own to give its median run time.
@@ -56,15 +57,20 @@ def main():
     points = len(slews) * len(loads)
 
     mark = len(simulator.log)
+    still_events = 0
     for pin in cell.inputs:
-        plan.still_tables(pin, "QN", loads[0] * 1e-15)
+        _, found = plan.still_tables(pin, "QN", loads[0] * 1e-15)
+        still_events += sum(len(events) for events in found if not isinstance(events, Failure))
     still_seconds = [seconds for _, seconds in simulator.log[mark:]]
+
+    mark = len(simulator.log)
+    leakage_rows = plan.leakage()
+    leakage_seconds = [seconds for _, seconds in simulator.log[mark:]]
 
     # the longest deck, run again on its own
     expected = plan.calibrate(arc, {"index_1": slews, "index_2": loads})
     slew_out = expected(loads[-1] * 1e-15)
-    job = plan.arc_job(arc, slews[-1] * 1e-12, loads[-1] * 1e-15, slew_out, "longest",
-                       characterise.arc_step(slew_out))
+    job = plan.arc_job(arc, slews[-1] * 1e-12, loads[-1] * 1e-15, slew_out, "longest")
     folder = build / "longest"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(job.make(job.max_step).replace("../../", str(build.resolve()) + "/"))
@@ -80,6 +86,10 @@ def main():
         "delay_table_wall_seconds": wall,
         "still_output_runs": len(still_seconds),
         "still_output_cpu_seconds_median": statistics.median(still_seconds),
+        "still_output_events": still_events,
+        "still_output_cpu_seconds_per_event": sum(still_seconds) / still_events,
+        "leakage_states": len(leakage_rows),
+        "leakage_cpu_seconds_per_state_median": statistics.median(leakage_seconds),
         "longest_deck_cpu_seconds_median": statistics.median(seconds for seconds, _ in longest),
         "longest_deck_repeats": arguments.repeats,
         "peak_worker_megabytes": max(simulator.peak_kilobytes / 1024,

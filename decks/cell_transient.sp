@@ -1,7 +1,11 @@
 pewter-arcs ${title}
+* Step settings of every characterisation deck. With the default chgtol (1e-14 C, far above
+* these devices' gate charges) the step doubles after a ramp until Newton fails; chgtol=1e-16
+* and trtol=0.15 let it grow safely. Each deck kind is checked against the fine-step
+* reference template before it uses them (pewter-arcs check steps).
 .include "${models}"
 .include "${netlist}"
-.option klu method=gear ${options}
+.option klu method=gear trtol=0.15 chgtol=1e-16 ${options}
 .temp ${temperature}
 VDD vdd 0 ${vdd}
 VSS vss 0 0

@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 The plan had two reviews before design work, both made by reading the plan, the kit's files and
-the specification, with no simulation. The first found R1 to R10 and the second S1 to S3. M1
-was found by measurement after the first cell. Each
-row gives the failing case, its severity, the fix (or why there is none) and the test or run that
-covers it. A row whose cover is not built yet names its line in
-``signoff/pending``.
+the specification, with no simulation. The first found R1 to R10 and the second S1 to S5. After
+the first cell a third review of the changed plan found C1 to C5, and M1 was found by
+measurement at the same time. Each row gives the failing case, its severity, the fix (or why
+there is none) and the test or run that covers it. A row whose cover is not built yet names its
+line in ``signoff/pending``.
 
 First review
 ------------
@@ -131,8 +131,8 @@ Second review
      - high
      - Every clock edge that leaves the outputs still is measured in every state of D and QN,
        and the clock pin's internal_power has ``when`` on both.
-     - ``tests/test_sample_library.py`` (the flip is in CLK's fall_power at every slew). The
-       replay's fixed list must hold this edge: ``project:check:energy_replay``.
+     - ``tests/test_sample_library.py`` (the flip is in CLK's fall_power at every slew) and
+       the replay's fixed list, which holds this edge (``make check-energy``).
    * - S2
      - ``make lib`` writes cells and corners outside the CI sample with no accuracy gate, so a
        cell 15% off between grid points would be written and CI would stay green.
@@ -149,6 +149,97 @@ Second review
      - Such a search judges the final stored state and the output's excursion, held below a
        stated share of VDD.
      - ``project:arcs:constraints/still_output``.
+   * - S4
+     - Which of the written figures does anything re-simulate? signoff's arcs item simulates
+       pin capacitance, leakage and each pin's rise plus fall energy again, within a factor of
+       1.35, which catches a factor of 2 and a wrong sign. It cannot see a swapped edge of
+       hidden power, whose rise (about -0.04 fJ on D) and fall (about +0.045 fJ) nearly cancel
+       in the sum, nor the exact bound of a constraint.
+     - medium
+     - A second simulation per input pin kind and edge, to 10% or 3 aJ, comes with each cell
+       (C4). The exact bounds of constraints come with the constraint arcs.
+     - Clock pin: ``tests/test_second_simulation.py`` (one clock-only and one arc event of
+       DFFHQNx2 against a deck written apart). D's hidden power:
+       ``project:power:DFFHQNx2_ASAP7_75t_R/D``. Constraints:
+       ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+   * - S5
+     - Nothing tied the event data to the libraries: a row of the events file could disagree
+       with the entry that a power engine reads, or its own terms could fail to add up.
+     - medium
+     - Every arc and clock row's ``method_a_fJ`` and ``method_b_fJ`` equal the entries of a
+       method A and a method B library at the same grid point, and E_total less E_load less
+       E_clock plus E_excess equals ``method_a_fJ``, within the rounding of six digits.
+     - ``tests/test_eventcheck.py`` on the committed sample (with copies altered by 0.01 fJ in
+       five columns, libraries in the wrong order, a garbled row and a point off the grid, all
+       of which fail) and ``make check-events`` on the sample that CI builds.
+
+Review of the changes after the first cell
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The clock-only ``when`` named D and the stored value only. On SDFHx1, SE=1 with SI equal
+       to Q holds Q while SE=0 with D unlike Q moves it, yet both fell under one ``when``. On
+       ICGx1 with the enable high, GCLK moves at both clock edges, so no clock-only event
+       exists.
+     - high
+     - The ``when`` names every input of ``next_state``, every asynchronous pin and the stored
+       value. Where the edge moves the output, the clock pin carries the E_clock that was taken
+       off that state's arc. A clock gate's clock energy in the enabled state is the CLK to GCLK
+       arc's own.
+     - ``tests/test_characterise_picks.py`` (a synthetic scan flip-flop with a reset: the
+       ``when`` names D, RESETN, SE, SI and QN, a holding and a moving state get different
+       groups, and a function of an unknown pin fails). The replay of SDFHx1 and ICGx1 edges in
+       each side state comes with their cells: ``project:cell:SDFHx1_ASAP7_75t_R`` and
+       ``project:cell:ICGx1_ASAP7_75t_R``.
+   * - C2
+     - Mapping and timed paths are CI checks at every landing, yet the order of work put them
+       after four more cells, although DFFHQNx2 alone supports a shift register.
+     - high
+     - Mapping and the first timed paths come right after the step settings, on DFFHQNx2.
+     - ``project:check:map`` and ``project:check:paths``.
+   * - C3
+     - With full constraint grids, DFFHQNx2, DHLx1 and ICGx1 need 90 to 110 CPU minutes, 45 to
+       55 minutes on 2 cores before any check.
+     - high
+     - The CI sample writes constraint tables on a 3 by 3 grid of the kit's indices, and
+       ``make lib`` the full grid. CI time is measured on 2 cores at every landing that adds
+       work.
+     - The 2-core CI time in ``reports/runtime.md``. The 3 by 3 grid comes with the
+       constraint arcs: ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+   * - C4
+     - Hidden power of D is about -0.04 fJ rising and +0.045 fJ falling, so the replay's
+       0.05 fJ floor passes a factor of 2 and signoff's sum cannot see a swapped edge. The step
+       settings were accepted on arc decks only. The 0.03 fJ history effect at the clock edge
+       after a toggle is also under the floor.
+     - high
+     - One second simulation per input pin kind and edge, to 10% or 3 aJ. Each deck kind is
+       checked against a fine-step run before it takes the step settings. Every measured edge
+       follows a settled clock cycle, the toggle's excess at the next clock edge is added to
+       the arc, and a whole-cycle replay must match.
+     - The settings check per deck kind in ``reports/step_settings.md`` (``make step-report``)
+       with ``tests/test_steps.py`` (each limit and a point just past it). The history:
+       ``tests/test_history.py`` (the schedules that the plan builds) and the replay's
+       whole-cycle point in ``make check-energy``. The hidden-power simulation per pin kind:
+       ``project:power:DFFHQNx2_ASAP7_75t_R/D``.
+   * - C5
+     - ``abstol=1e-11`` in leakage decks was checked at TT only. At FF and 0 C the kit gives
+       DFFLQNx1 108 pW (about 140 pA), where 1e-11 A is 7% of the current. At TT it is already
+       too coarse: our least leakage of DFFHQNx2 is 184.6 pW, 264 pA, where 1e-11 A is 3.8%.
+     - medium
+     - abstol is set by corner, at most 1% of the least leakage current of the cell, and the
+       leakage plan fails a cell whose least current is below 100 times it.
+     - ``tests/test_steps.py`` (the check just past 1%, and a plan whose least current is just
+       below 100 times abstol, which fails). Leakage of DFFLQNx1 at FF against a run with the
+       default abstol comes with that corner: ``project:corner:ff``.
 
 Found by measurement
 --------------------

@@ -1,5 +1,6 @@
 """Measurement plan of one cell at one corner, and its tables."""
 
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -9,6 +10,7 @@ from .measure import average, delay_and_slew
 from .harness import tick_times
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
+from . import steps as stepsmodule
 
 FEMTO = 1e15
 PICO = 1e12
@@ -16,16 +18,12 @@ FAST_SLEW = 10e-12
 SHORT_WAIT = 150e-12
 QUIET = 60e-12
 STATIC_SPAN = 40e-12
-MAX_STEP = 1e-12
-MAX_ARC_STEP = 2e-12
-STEPS_PER_SLEW = 25
 CALIBRATION_SETTLE = 3e-9
 SETTLE_BASE = 200e-12
 SETTLE_SLEWS = 3.0
 STILL_SETTLE = 400e-12
 LEAKAGE_HOLD = 200e-9
 LEAKAGE_SPAN = 20e-9
-LEAKAGE_MAX_STEP = 1e-9
 LEAKAGE_GROWTH = 1.25
 
 
@@ -67,8 +65,9 @@ def kit_index(kit_tables, header, match, template):
 
 
 class Plan:
-    def __init__(self, cell, description, simulator, header, kit_tables, options):
+    def __init__(self, cell, description, simulator, header, kit_tables, options, settings=None):
         self.cell = cell
+        self.settings = settings or stepsmodule.SETTINGS
         self.description = description
         self.simulator = simulator
         self.header = header
@@ -77,6 +76,10 @@ class Plan:
         self.navigator = Navigator(description["machine"])
         self.vdd = cell.vdd
         self.result = Result(cell.name)
+        clocks = {found["clock"] for found in description["outputs"].values() if found.get("clock")}
+        if len(clocks) != 1:
+            raise CharacteriseError(f"{cell.name}: expected one clock, found {sorted(clocks)}")
+        self.clock = clocks.pop()
 
     # indices
     def arc_indices(self, arc):
@@ -122,7 +125,7 @@ class Plan:
         return self.navigator.node(levels, outs)
 
     # arc runs
-    def arc_job(self, arc, slew, load, slew_out, name, max_step=MAX_STEP):
+    def arc_job(self, arc, slew, load, slew_out, name):
         settle = self.settle(slew_out)
         sequencer = self.sequencer(settle)
         pin, output = arc["related_pin"], arc["pin"]
@@ -131,14 +134,20 @@ class Plan:
             self.arc_events(arc), lambda item: self.pre_node(pin, item[0], item[2]),
             lambda item: self.navigator.step(self.pre_node(pin, item[0], item[2]), pin))
         for edge, output_edge, state in events:
-            sequencer.go(self.pre_node(pin, edge, state))
+            sequencer.settled(self.pre_node(pin, edge, state), self.clock)
             made, before, after = sequencer.event(pin, slew, settle + QUIET + STATIC_SPAN)
-            planned.append((edge, output_edge, state, made))
+            following = self.navigator.edges.get((after, self.navigator.inputs.index(pin)))
+            then = None
+            if pin == self.clock and following is not None and following[1] == after[1]:
+                # the first clock edge after the toggle, whose excess goes to this arc
+                then, _, _ = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
+                then = (then, self.still_state(after, pin))
+            planned.append((edge, output_edge, state, made, then))
 
         def measure(waves):
             power = energymodule.supply_power(waves, self.vdd)
             found = []
-            for edge, output_edge, state, made in planned:
+            for edge, output_edge, state, made, then in planned:
                 stop = made.end + settle
                 delay, transition, crossing = delay_and_slew(
                     waves.time, waves[f"v({pin.lower()})"], waves[f"v({output.lower()})"],
@@ -152,27 +161,45 @@ class Plan:
                     event = energymodule.windowed(waves.time, power, crossing["early"],
                                                   crossing["late"], crossing["middle"], event)
                     offsets = (event.start - made.middle, event.stop - made.middle)
+                following = None
+                if then is not None:
+                    next_edge, next_state = then
+                    next_stop = next_edge.end + STILL_SETTLE
+                    following = {
+                        "edge": "rise" if next_edge.direction > 0 else "fall", "state": next_state,
+                        "energy": energymodule.event_energy(
+                            waves.time, power, next_edge.start, next_stop, next_edge.middle,
+                            (next_edge.start - STATIC_SPAN, next_edge.start),
+                            (next_stop + QUIET, next_stop + QUIET + STATIC_SPAN))}
                 found.append({"edge": edge, "output_edge": output_edge, "state": state,
                               "delay": delay, "transition": transition, "energy": event,
-                              "offsets": offsets, "end_of_output": crossing["late"] - made.start})
+                              "offsets": offsets, "end_of_output": crossing["late"] - made.start,
+                              "following": following})
             return found
 
-        return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure,
-                        max_step)
+        return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure, "arc")
 
-    def job(self, title, sequencer, loads, measure, max_step):
+    def still_state(self, node, pin):
+        """Side state of a still-output event of pin at node: the other inputs and the outputs."""
+        state = {name: level for name, level in zip(self.navigator.inputs, node[0]) if name != pin}
+        state.update(zip(self.navigator.outputs, node[1]))
+        return state
+
+    def job(self, title, sequencer, loads, measure, kind):
         """A run that ends the sequence with a short hold and checks the outputs it expects."""
         schedule = sequencer.schedule
         schedule.wait(SHORT_WAIT)
+        setting = self.settings[kind]
 
         def make(step):
-            return self.cell.deck(title, schedule, loads, schedule.time, step)
+            return self.cell.deck(title, schedule, loads, schedule.time, step,
+                                  template=setting.template)
 
         def checked(waves):
             sequencer.verify(waves)
             return measure(waves)
 
-        return Job(title, self.cell.netlist, make, checked, max_step)
+        return Job(title, self.cell.netlist, make, checked, setting.max_step)
 
     def calibrate(self, arc, delay_index):
         """Output slew at the lightest and heaviest load, fitted linearly in the load."""
@@ -199,7 +226,7 @@ class Plan:
             for load in loads:
                 slew_out = expected(load * 1e-15)
                 jobs.append(self.arc_job(arc, slew * 1e-12, load * 1e-15, slew_out,
-                                         f"{slew:g}ps {load:g}fF", arc_step(slew_out)))
+                                         f"{slew:g}ps {load:g}fF"))
         label = f"{arc['related_pin']} to {arc['pin']}"
         results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
         self.result.runs[label] = len(jobs)
@@ -216,16 +243,16 @@ class Plan:
                 found.append((node, following))
         return found
 
-    def still_job(self, pin, slew, load_pin, load, name, max_step=MAX_STEP):
+    def still_job(self, pin, slew, load_pin, load, name):
         sequencer = self.sequencer(self.settle(0.0))
         planned = []
         for node, _ in sequencer.nearest_first(self.still_nodes(pin), lambda item: item[0],
                                                lambda item: item[1]):
-            sequencer.go(node)
+            sequencer.settled(node, self.clock)
             made, before, after = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
-            state = {name: level for name, level in zip(self.navigator.inputs, node[0]) if name != pin}
-            state.update(zip(self.navigator.outputs, node[1]))
-            planned.append(("rise" if made.direction > 0 else "fall", state, made))
+            planned.append(("rise" if made.direction > 0 else "fall", self.still_state(node, pin),
+                            made))
+
         def measure(waves):
             power = energymodule.supply_power(waves, self.vdd)
             current = -waves[f"i(vin_{pin.lower()})"]
@@ -248,7 +275,7 @@ class Plan:
             return found
 
         return self.job(f"still output {pin} {name}", sequencer, {load_pin: load}, measure,
-                        max_step)
+                        "still")
 
     def still_tables(self, pin, load_pin, load):
         slews, source = self.pin_power_index(pin)
@@ -260,7 +287,7 @@ class Plan:
         return slews, results
 
     # leakage
-    def leakage_job(self, node, name):
+    def leakage_job(self, node, name, abstol):
         sequencer = self.sequencer(self.settle(0.0))
         sequencer.go(node)
         start = sequencer.schedule.time
@@ -269,11 +296,14 @@ class Plan:
         schedule = sequencer.schedule
         cell = self.cell
 
-        ticks = tick_times(schedule.edges, schedule.time, MAX_STEP, SHORT_WAIT, LEAKAGE_GROWTH,
-                           LEAKAGE_MAX_STEP)
+        setting = self.settings["leakage"]
+        ticks = tick_times(schedule.edges, schedule.time, setting.fine, SHORT_WAIT, LEAKAGE_GROWTH,
+                           setting.max_step)
+        options = "" if abstol is None else f"abstol={abstol:.3g}"
 
         def make(step):
-            return cell.deck(f"leakage {name}", schedule, {}, schedule.time, step, ticks=ticks)
+            return cell.deck(f"leakage {name}", schedule, {}, schedule.time, step, ticks=ticks,
+                             template=setting.template, options=options)
 
         def measure(waves):
             sequencer.verify(waves)
@@ -282,11 +312,12 @@ class Plan:
             return {"late": average(waves.time, power, stop - LEAKAGE_SPAN, stop),
                     "early": average(waves.time, power, stop - 2 * LEAKAGE_SPAN, stop - LEAKAGE_SPAN)}
 
-        return Job(name, cell.netlist, make, measure, LEAKAGE_MAX_STEP)
+        return Job(name, cell.netlist, make, measure, setting.max_step)
 
     def leakage(self):
         nodes = sorted(node for node in self.navigator.nodes)
-        jobs = [self.leakage_job(node, self.node_name(node)) for node in nodes]
+        abstol = stepsmodule.abstol(self.cell.kit.corner)
+        jobs = [self.leakage_job(node, self.node_name(node), abstol) for node in nodes]
         results = run_jobs(self.simulator, jobs, self.options.workers, label="leakage")
         self.result.runs["leakage"] = len(jobs)
         rows = []
@@ -298,6 +329,12 @@ class Plan:
             state.update(zip(self.navigator.outputs, node[1]))
             rows.append({"state": state, "power_pw": value["late"] * PICO,
                          "drift_pw": (value["early"] - value["late"]) * PICO})
+        if rows:
+            least = min(row["power_pw"] for row in rows) / PICO / self.vdd
+            try:
+                stepsmodule.check_abstol(least, abstol)
+            except stepsmodule.StepError as error:
+                raise CharacteriseError(f"{self.cell.name} leakage: {error}") from error
         return rows
 
     def node_name(self, node):
@@ -355,11 +392,13 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 chosen_event = slowest(events)
                 for event in events:
                     clock_state, clock_energy = plan_clock_energy(plan, still, pin, event, slew)
+                    excess = toggle_excess(still, pin, event, slew, options.window)
                     e_load = energymodule.load_energy(output_edge, load * 1e-15, vdd, options.window,
                                                       cell.thresholds)
                     row_data = event_row(cell.name, "arc", pin, output, arc["timing_type"], event["edge"],
                                          output_edge, event["state"], slew, load * 1e-15,
-                                         options.window, event["energy"], e_load, clock_energy, vdd)
+                                         options.window, event["energy"], e_load, clock_energy, vdd,
+                                         excess)
                     row_data["clock_state"] = clock_state
                     result.events.append(row_data)
                     if event is chosen_event:
@@ -373,6 +412,9 @@ def characterise(cell, description, simulator, header, kit_tables, options):
     # pin power tables from still-output events
     for pin in cell.inputs:
         slews, _ = plan.pin_power_index(pin)
+        role = description["pins"][pin].get("role")
+        written = role in ("clock", "enable")
+        keyed = when_key(description, pin) if written else (lambda state: state)
         states = sorted({key[1] for (slew, key) in still[pin]})
         groups = {}
         for state in states:
@@ -381,20 +423,22 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 values = [still[pin].get((slew, (edge, state))) for slew in slews]
                 if all(value is not None for value in values):
                     group[f"{edge}_power"] = [value["energy"].total for value in values]
-            groups[state] = group
-        role = description["pins"][pin].get("role")
+            if groups.setdefault(keyed(state), group) != group:
+                raise CharacteriseError(f"{pin}: two states with unlike energy fall under one "
+                                        f"when, {keyed(state)}")
         result.tables[(pin, "", "internal_power")] = {"index_1": slews, "groups": groups,
-                                                      "written": role in ("clock", "enable")}
+                                                      "written": written}
 
     # clock pin energy in the states where its edge moves an output: the clock-only
     # energy that was taken off the arc, so arc and pin add up to the measured event
     for row in result.events:
         if row["kind"] != "arc":
             continue
+        keyed = when_key(description, row["related_pin"])
         table = result.tables[(row["related_pin"], "", "internal_power")]
-        group = table["groups"].setdefault(row["state"], {})
+        group = table["groups"].setdefault(keyed(row["state"]), {})
         name = f"{row['edge']}_power"
-        source = table["groups"][row["clock_state"]][name]
+        source = table["groups"][keyed(row["clock_state"])][name]
         if group.setdefault(name, source) != source:
             raise CharacteriseError(f"{row['related_pin']} {name} in {row['state']} is taken "
                                     "from two clock-only states")
@@ -404,13 +448,46 @@ def characterise(cell, description, simulator, header, kit_tables, options):
     return result, plan
 
 
-def arc_step(slew_out):
-    """Largest time step of an arc run: a 25th of the expected output slew, within 1 to 2 ps.
+def clock_when_pins(description, pin):
+    """Pins that the clock pin's `when` names: every input of next_state (of data_in on a
+    latch, of the enable function on a clock gate), every asynchronous pin and the stored
+    value, so that a state that holds the output and one that moves it are never merged."""
+    machine = description["machine"]
+    inputs, outputs = machine["inputs"], machine["outputs"]
+    named = set()
+    for output, found in description["outputs"].items():
+        if found.get("clock") != pin:
+            continue
+        group = found["group"]
+        variables = set(group.get("variables", []))
+        for key in ("next_state", "data_in", "enable_function", "clear", "preset"):
+            for name in re.findall(r"[A-Za-z_][A-Za-z0-9_]*", group.get(key, "")):
+                if name in variables:
+                    continue
+                if name not in inputs:
+                    raise CharacteriseError(f"{output}: {key} names {name}, which is no input")
+                named.add(name)
+        named.add(output)
+    if not named:
+        raise CharacteriseError(f"{pin} clocks no output")
+    named |= {name for name in inputs
+              if description["pins"].get(name, {}).get("role") in ("set", "reset")}
+    named.discard(pin)
+    return [name for name in inputs if name in named] + [name for name in outputs if name in named]
 
-    Steps of 5 ps and more stall BSIM-CMG's Newton after fast edges, and 1 ps keeps the
-    linear interpolation of crossings within 0.1 ps on a 22 ps output edge.
-    """
-    return min(MAX_ARC_STEP, max(MAX_STEP, slew_out / STEPS_PER_SLEW))
+
+def when_key(description, pin):
+    """State text of an event reduced to the pins of the clock pin's `when`."""
+    pins = clock_when_pins(description, pin)
+
+    def keyed(text):
+        levels = dict(item.split("=") for item in text.split())
+        missing = [name for name in pins if name not in levels]
+        if missing:
+            raise CharacteriseError(f"state {text!r} lacks {', '.join(missing)}")
+        return " ".join(f"{name}={levels[name]}" for name in pins)
+
+    return keyed
 
 
 def slowest(events):
@@ -465,11 +542,26 @@ def clock_energy_between(found, first, last):
                                         held.static_after) * FEMTO
 
 
+def toggle_excess(still, pin, event, slew, window):
+    """What the first clock edge after the output toggle costs over the same edge after a
+    settled cycle, in fJ. The toggle causes it, so it is booked to the arc. The 10 to 90%
+    window ends before that edge, so it books none."""
+    following = event.get("following")
+    if following is None or window != "full":
+        return None
+    key = (following["edge"], state_text(following["state"]))
+    settled = still[pin].get((slew, key))
+    if settled is None:
+        raise CharacteriseError(f"no settled clock-only event of {pin} {key[0]} at {slew} ps "
+                                f"for {key[1]}")
+    return following["energy"].total - settled["energy"].total
+
+
 def event_row(cell, kind, pin, output, timing_type, edge, output_edge, state, slew, load, window,
-              event, e_load, clock_energy, vdd):
+              event, e_load, clock_energy, vdd, excess=None):
     e_clock = clock_energy or 0.0
     e_cell = event.total - e_load
-    arc_energy = e_cell - e_clock
+    arc_energy = e_cell - e_clock + (excess or 0.0)
     method_a, method_b = energymodule.split_results(arc_energy, output_edge, load, vdd)
     return {"cell": cell, "related_pin": pin, "pin": output or pin,
             "kind": kind,
@@ -479,4 +571,5 @@ def event_row(cell, kind, pin, output, timing_type, edge, output_edge, state, sl
             "window_stop_ps": event.stop * PICO, "E_static_fJ": event.static,
             "E_total_fJ": event.total, "E_load_fJ": e_load,
             "E_clock_fJ": clock_energy if clock_energy is not None else "",
+            "E_excess_fJ": excess if excess is not None else "",
             "E_cell_fJ": e_cell, "method_a_fJ": method_a, "method_b_fJ": method_b}

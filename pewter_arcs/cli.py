@@ -8,8 +8,10 @@ from .characterise import Options
 from .kit import Kit, KitError
 from .power import PowerError
 from .replay import ReplayError
+from .steps import StepError
+from .libdiff import DiffError
 
-CHECK_ERRORS = (KitError, PowerError, ReplayError)
+CHECK_ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError)
 
 SAMPLE = ["DFFHQNx2"]
 
@@ -50,6 +52,12 @@ def main(argv=None):
                         help="events files of the 10-90 window")
     window.add_argument("--output", default="reports/energy_window.md")
 
+    change = commands.add_parser("report-change", help="change of every table between two "
+                                 "Liberty files of the same cells")
+    change.add_argument("before")
+    change.add_argument("after")
+    change.add_argument("--full", action="store_true", help="every table, not only the summary")
+
     check = commands.add_parser("check", help="acceptance checks of a written library")
     checks = check.add_subparsers(dest="check", required=True)
     replay = checks.add_parser("energy", help="energy replay against direct ngspice runs")
@@ -70,6 +78,23 @@ def main(argv=None):
     kit_energy.add_argument("--report", help="markdown report to write")
     kit_energy.add_argument("--plot", help="PNG of the error histograms")
 
+    events = checks.add_parser("events", help="event data against a method A and a method B "
+                               "library")
+    events.add_argument("--events", action="append", required=True)
+    events.add_argument("--library", action="append", required=True,
+                        help="the method A library, then the method B library")
+    events.add_argument("--flavour", default="R")
+    events.add_argument("--corner", default="tt")
+
+    step_check = checks.add_parser("steps", help="step settings of each deck kind against "
+                                   "fine-step runs")
+    step_check.add_argument("--cell", default="DFFHQNx2")
+    step_check.add_argument("--flavour", default="R")
+    step_check.add_argument("--corner", default="tt")
+    step_check.add_argument("--build", default="build")
+    step_check.add_argument("--workers", type=int, default=None)
+    step_check.add_argument("--report", help="markdown report to write")
+
     arguments = parser.parse_args(argv)
     arguments.words = list(sys.argv[1:] if argv is None else argv)
     try:
@@ -77,6 +102,8 @@ def main(argv=None):
             return report_window_command(arguments)
         if arguments.command == "check":
             return check_command(arguments)
+        if arguments.command == "report-change":
+            return report_change_command(arguments)
         if arguments.command == "characterise":
             return characterise_command(arguments)
         if arguments.command == "discover":
@@ -121,6 +148,15 @@ def provenance(arguments):
     return command, commit
 
 
+def report_change_command(arguments):
+    from .libdiff import changes, report
+
+    summary, lines = report(changes(arguments.before, arguments.after), arguments.before,
+                            arguments.after)
+    print("\n".join(summary + ([""] + lines if arguments.full else [])))
+    return 0
+
+
 def report_window_command(arguments):
     from .window import window_report
 
@@ -136,6 +172,14 @@ def check_command(arguments):
 
     command, commit = provenance(arguments)
     kit = Kit(arguments.flavour, arguments.corner)
+    if arguments.check == "events":
+        from .eventcheck import EventCheckError, check_command as events_command
+        if len(arguments.library) != 2:
+            raise EventCheckError("give the method A library, then the method B library")
+        return events_command(arguments.events, *[power.read_library(path)
+                                                  for path in arguments.library])
+    if arguments.check == "steps":
+        return steps_command(kit, arguments, command, commit)
     if arguments.check == "energy":
         from .replay import replay_command
         libraries = [power.read_library(path) for path in arguments.library]
@@ -143,6 +187,21 @@ def check_command(arguments):
     from .kitenergy import energy_vs_kit_command
     return energy_vs_kit_command(kit, power.read_library(arguments.library), arguments,
                                  command, commit)
+
+
+def steps_command(kit, arguments, command, commit):
+    from . import steps
+
+    comparisons, figures = steps.run_check(kit, kit.confirm(arguments.cell), arguments.build,
+                                           arguments.workers)
+    text, passed = steps.report(comparisons, figures, arguments.cell, command, commit)
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+        print(f"wrote {arguments.report}")
+    print(text)
+    print(f"step settings: {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
 
 
 def discover_command(arguments):

@@ -14,10 +14,10 @@ import sympy
 from .measure import settled_level
 from .sequence import shortest_toggles
 from .spice import Failure, Job, run_jobs
+from . import steps as stepsmodule
 
 HOLD = 200e-12
 EDGE_SLEW = 10e-12
-MAX_STEP = 2e-12
 MAX_ROUNDS = 8
 
 
@@ -51,8 +51,9 @@ def euler_walk(count):
 class Walker:
     """Simulates toggle sequences from the all-zero vector and reads the settled outputs."""
 
-    def __init__(self, cell, simulator, workers=None):
+    def __init__(self, cell, simulator, workers=None, setting=None):
         self.cell = cell
+        self.setting = setting or stepsmodule.SETTINGS["discovery"]
         self.simulator = simulator
         self.workers = workers
         self.inputs = cell.inputs
@@ -71,7 +72,8 @@ class Walker:
         loads = {pin: 0.0 for pin in ()}
 
         def make(step):
-            return cell.deck(f"discovery walk {name}", schedule, loads, schedule.time, step)
+            return cell.deck(f"discovery walk {name}", schedule, loads, schedule.time, step,
+                             template=self.setting.template)
 
         def measure(waves):
             outs = []
@@ -84,7 +86,7 @@ class Walker:
                 outs.append(tuple(levels))
             return outs
 
-        return Job(name, cell.netlist, make, measure, MAX_STEP)
+        return Job(name, cell.netlist, make, measure, self.setting.max_step)
 
     def run(self, sequences, label):
         jobs = [self.job(f"{label}{index}", toggles) for index, toggles in enumerate(sequences)]
@@ -420,8 +422,8 @@ def constraint_arcs(inputs, roles, data):
     return found
 
 
-def discover(cell, simulator, build, workers=None):
-    walker = Walker(cell, simulator, workers)
+def discover(cell, simulator, build, workers=None, setting=None):
+    walker = Walker(cell, simulator, workers, setting)
     machine = explore(walker)
     holding, memory = memory_walks(walker, machine)
     if machine.conflicts:

@@ -16,7 +16,8 @@ from .spice import Simulator
 EVENT_COLUMNS = [
     "cell", "corner", "kind", "related_pin", "pin", "timing_type", "edge", "output_edge",
     "state", "clock_state", "slew_ps", "load_fF", "window", "split_model", "window_start_ps",
-    "window_stop_ps", "E_static_fJ", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_cell_fJ",
+    "window_stop_ps", "E_static_fJ", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_excess_fJ",
+    "E_cell_fJ",
     "method_a_fJ", "method_b_fJ",
 ]
 

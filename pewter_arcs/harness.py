@@ -38,7 +38,7 @@ class Cell:
         return Schedule(dict(initial), self.vdd, self.slew_span)
 
     def deck(self, title, schedule, loads, stop, max_step, template="cell_transient.sp",
-             extra_saves=(), ticks=None):
+             extra_saves=(), ticks=None, options=""):
         nodes = {self.power[0]: "vdd", self.ground[0]: "vss"}
         ports = " ".join(nodes.get(port, port.lower()) for port in self.ports)
         load_lines = "\n".join(f"CLOAD_{pin} {pin.lower()} 0 {farads:.6g}"
@@ -53,7 +53,7 @@ class Cell:
         # and with them the run hashes, the same in every checkout
         netlist = Path("..") / ".." / self.netlist.relative_to(self.build)
         return render(template, title=title, models=self.kit.models, netlist=netlist,
-                      options="", temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
+                      options=options, temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
                       sources=sources, ports=ports, cell=self.name,
                       loads=load_lines, saves=" ".join(saves), step=f"{min(max_step, 1e-12):.4g}",
                       stop=f"{stop + 1e-12:.9g}", max_step=f"{max_step:.4g}")

@@ -52,32 +52,41 @@ def parse_state(text, where):
     return state
 
 
+def event_rows(path, required, optional=(), error=KitEnergyError):
+    """Rows of one events file with every required column filled, each with its place in the
+    file and its parsed state."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"events file missing: {path}")
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [name for name in [*required, *optional] if name not in (reader.fieldnames or [])]
+        if missing:
+            raise error(f"{path}: columns missing: {', '.join(sorted(missing))}")
+        for number, row in enumerate(reader, start=2):
+            where = f"{path}:{number}"
+            if None in row or any(row[key] in (None, "") for key in required):
+                raise error(f"{where}: row is garbled or short")
+            row["parsed_state"] = parse_state(row["state"], where)
+            row["where"] = where
+            rows.append(row)
+    return rows
+
+
 def read_events(paths):
     rows = []
     for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise KitEnergyError(f"events file missing: {path}")
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            missing = COLUMNS - set(reader.fieldnames or [])
-            if missing:
-                raise KitEnergyError(f"{path}: columns missing: {', '.join(sorted(missing))}")
-            for number, row in enumerate(reader, start=2):
-                where = f"{path}:{number}"
-                if None in row or any(row[key] in (None, "") for key in COLUMNS):
-                    raise KitEnergyError(f"{where}: row is garbled or short")
-                if row["kind"] not in KINDS:
-                    raise KitEnergyError(f"{where}: unknown kind {row['kind']!r}")
-                try:
-                    row["slew"] = float(row["slew_ps"])
-                    row["load"] = float(row["load_fF"])
-                    row["event_fJ"] = float(row["method_a_fJ"])
-                except ValueError as error:
-                    raise KitEnergyError(f"{where}: {error}") from error
-                row["parsed_state"] = parse_state(row["state"], where)
-                row["where"] = where
-                rows.append(row)
+        for row in event_rows(path, sorted(COLUMNS)):
+            if row["kind"] not in KINDS:
+                raise KitEnergyError(f"{row['where']}: unknown kind {row['kind']!r}")
+            try:
+                row["slew"] = float(row["slew_ps"])
+                row["load"] = float(row["load_fF"])
+                row["event_fJ"] = float(row["method_a_fJ"])
+            except ValueError as error:
+                raise KitEnergyError(f"{row['where']}: {error}") from error
+            rows.append(row)
     if not rows:
         raise KitEnergyError(f"no events in {', '.join(str(path) for path in paths)}")
     return rows

@@ -190,13 +190,14 @@ class Plan:
             edge = self.measured(self.clock, node)
             found.append(Point(self.edge_name(edge), "fixed", [edge],
                                self.pin_table(self.clock).index_1[0], lightest))
-        pin, node = arcs[0]
-        first = self.measured(pin, node)
-        second = self.measured(self.clock, first.after)
-        table = self.output_table(pin)
-        found.append(Point(f"cycle: {self.edge_name(first)}, then {self.edge_name(second)}",
-                           "fixed, whole cycle", [first, second], table.index_1[0],
-                           table.index_2[0]))
+        # every toggling edge with the clock edge after it, whose excess the arc carries
+        for pin, node in arcs:
+            first = self.measured(pin, node)
+            second = self.measured(self.clock, first.after)
+            table = self.output_table(pin)
+            found.append(Point(f"cycle: {self.edge_name(first)}, then {self.edge_name(second)}",
+                               "fixed, whole cycle", [first, second], table.index_1[0],
+                               table.index_2[0]))
 
         # drawn off the grid
         for pin, node in arcs:

@@ -55,6 +55,29 @@ class Navigator:
             raise SequenceError(f"no recorded move of {pin} from {node}")
         return following
 
+    def holds_cycle(self, node, pin):
+        """Two toggles of pin from node come back to node with every output still."""
+        middle = self.edges.get((node, self.inputs.index(pin)))
+        if middle is None or middle[1] != node[1]:
+            return False
+        return self.edges.get((middle, self.inputs.index(pin))) == node
+
+    def settled_entries(self, target, clock):
+        """Ways into target whose last clock cycle held every output: (node, toggles after the
+        cycle). target itself when its own cycle holds, else a neighbour with the same outputs
+        that one toggle of another input turns into target."""
+        if self.holds_cycle(target, clock):
+            return [(target, [])]
+        found = []
+        for (node, pin), following in sorted(self.edges.items(), key=str):
+            name = self.inputs[pin]
+            if following == target and name != clock and node[1] == target[1] and \
+                    self.holds_cycle(node, clock):
+                found.append((node, [name]))
+        if not found:
+            raise SequenceError(f"no clock cycle that holds the outputs leads to {target}")
+        return found
+
     def path(self, source, target):
         toggles = shortest_toggles(self.edges, len(self.inputs), source, target)
         if toggles is None:
@@ -151,6 +174,19 @@ class Sequencer:
     def go(self, target):
         for pin in self.navigator.path(self.node, target):
             self._toggle(pin, self.fast_slew)
+
+    def settled(self, target, clock):
+        """Go to target through a clock cycle that held every output, so that every measured
+        edge has the same history: a clock edge costs more right after an output toggle."""
+        entries = self.navigator.settled_entries(target, clock)
+        node, toggles = min(entries, key=lambda entry: (self.cost(entry[0]), str(entry)))
+        self.go(node)
+        self._toggle(clock, self.fast_slew)
+        self._toggle(clock, self.fast_slew)
+        for pin in toggles:
+            self._toggle(pin, self.fast_slew)
+        if self.node != target:
+            raise SequenceError(f"settled approach ends at {self.node}, not {target}")
 
     def event(self, pin, slew, wait):
         """The measured edge; returns the edge, the node before and the node after."""

@@ -49,14 +49,64 @@ def test_clock_energy_is_taken_from_the_same_stored_value(reverse):
         characterise.plan_clock_energy(StubPlan(), still, "CLK", arc_event, 20.0)
 
 
-def test_arc_step_limits():
-    assert characterise.arc_step(10e-12) == 1e-12
-    assert characterise.arc_step(40e-12) == pytest.approx(1.6e-12)
-    assert characterise.arc_step(400e-12) == 2e-12
+def arc_with_following(total):
+    return {"edge": "rise", "state": {"D": 0, "QN": 0},
+            "following": {"edge": "fall", "state": {"D": 0, "QN": 1},
+                          "energy": EventEnergy(0, 1, 0.5, 0, 0, 0.0, total, 0.0)}}
 
 
-def test_arc_step_just_past_each_limit():
-    assert characterise.arc_step(24e-12) == 1e-12
-    assert characterise.arc_step(26e-12) == pytest.approx(1.04e-12)
-    assert characterise.arc_step(49e-12) == pytest.approx(1.96e-12)
-    assert characterise.arc_step(51e-12) == 2e-12
+@pytest.mark.parametrize("first, settled", [(1.154, 1.122), (1.122, 1.154)])
+def test_toggle_excess_is_the_first_edge_over_the_settled_one(first, settled):
+    still = {"CLK": {(5.0, ("fall", "D=0 QN=1")): clock_event({"D": 0, "QN": 1}, settled),
+                     (10.0, ("fall", "D=0 QN=1")): clock_event({"D": 0, "QN": 1}, 9.0)}}
+    excess = characterise.toggle_excess(still, "CLK", arc_with_following(first), 5.0, "full")
+    assert excess == pytest.approx(first - settled)
+    assert characterise.toggle_excess(still, "CLK", arc_with_following(first), 5.0, "10-90") is None
+    with pytest.raises(CharacteriseError, match="no settled clock-only event"):
+        characterise.toggle_excess(still, "CLK", arc_with_following(first), 20.0, "full")
+
+
+def test_excess_is_booked_to_the_arc():
+    event = EventEnergy(0, 1, 0.5, 0, 0, 0.0, 2.0, 0.0)
+    row = characterise.event_row("X", "arc", "CLK", "QN", "rising_edge", "rise", "fall",
+                                 {"D": 1, "QN": 1}, 5.0, 1.44e-15, "full", event, 0.0, 0.5, 0.7,
+                                 excess=0.03)
+    assert row["method_a_fJ"] == pytest.approx(2.0 - 0.5 + 0.03)
+    assert row["E_excess_fJ"] == 0.03
+    still = characterise.event_row("X", "clock", "CLK", "", "", "fall", "still", {"D": 1, "QN": 1},
+                                   5.0, 1.44e-15, "full", event, 0.0, None, 0.7)
+    assert still["E_excess_fJ"] == "" and still["method_a_fJ"] == pytest.approx(2.0)
+
+
+def scan_description():
+    """A scan flip-flop with an active-low reset: QN = !(SE ? SI : D) after CLK rises."""
+    return {
+        "machine": {"inputs": ["CLK", "D", "RESETN", "SE", "SI", "TIE"], "outputs": ["QN"]},
+        "pins": {"CLK": {"role": "clock"}, "D": {"role": "data"}, "RESETN": {"role": "reset"},
+                 "SE": {"role": "data"}, "SI": {"role": "data"}, "TIE": {}},
+        "outputs": {"QN": {"clock": "CLK", "group": {
+            "type": "ff", "variables": ["IQN", "IQNN"], "clocked_on": "CLK",
+            "next_state": "!((D*!SE)+(SE*SI))", "clear": "!RESETN"}}},
+    }
+
+
+def test_clock_when_names_next_state_inputs_asynchronous_pins_and_stored_value():
+    description = scan_description()
+    assert characterise.clock_when_pins(description, "CLK") == ["D", "RESETN", "SE", "SI", "QN"]
+    keyed = characterise.when_key(description, "CLK")
+    # SE=1 with SI equal to Q holds QN; SE=0 with D unlike Q moves it: never one when
+    holds = keyed("D=1 RESETN=1 SE=1 SI=0 TIE=0 QN=1")
+    moves = keyed("D=0 RESETN=1 SE=0 SI=0 TIE=0 QN=1")
+    assert holds != moves
+    assert keyed("D=1 RESETN=1 SE=1 SI=0 TIE=1 QN=1") == holds
+    with pytest.raises(CharacteriseError, match="lacks SE"):
+        keyed("D=1 RESETN=1 SI=0 QN=1")
+
+
+def test_clock_when_rejects_a_function_of_an_unknown_pin():
+    description = scan_description()
+    description["outputs"]["QN"]["group"]["next_state"] = "!(D*EN)"
+    with pytest.raises(CharacteriseError, match="EN, which is no input"):
+        characterise.clock_when_pins(description, "CLK")
+    with pytest.raises(CharacteriseError, match="clocks no output"):
+        characterise.clock_when_pins(scan_description(), "D")

@@ -76,9 +76,12 @@ def test_fixed_list(tmp_path, flop_description):
     assert "CLK fall, outputs still, D=1 QN=0" in names
     assert "CLK fall, outputs still, D=0 QN=0" in names
     cycles = [point for point in fixed if point.origin == "fixed, whole cycle"]
-    assert len(cycles) == 1 and len(cycles[0].edges) == 2
-    first, second = cycles[0].edges
-    assert first.before[1] != first.after[1] and second.before[1] == second.after[1]
+    # one whole cycle for each toggling edge, the toggle then the clock edge after it
+    assert len(cycles) == 2
+    for cycle in cycles:
+        first, second = cycle.edges
+        assert first.before[1] != first.after[1] and second.before[1] == second.after[1]
+        assert second.pin == "CLK" and second.edge != first.edge
 
 
 def test_every_point_follows_a_clock_cycle_that_held_the_output(tmp_path, flop_description):

@@ -1,0 +1,89 @@
+"""Change of every written table and figure between two Liberty files of the same cells."""
+
+import numpy as np
+
+from .kit import parse_liberty_file
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+          "fall_power")
+KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew",
+         "fall_transition": "slew", "rise_power": "energy", "fall_power": "energy"}
+UNITS = {"delay": "ps", "slew": "ps", "energy": "fJ", "capacitance": "fF", "leakage": "pW"}
+
+
+class DiffError(Exception):
+    pass
+
+
+def _text(value):
+    return None if value is None else str(value).strip().strip('"')
+
+
+def figures(path):
+    """{(cell, pin, group label, table): (kind, values as an array)} of one library."""
+    library = parse_liberty_file(str(path))
+    found = {}
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0])
+        for group in cell.get_groups("leakage_power"):
+            found[(name, "", f"when {_text(group['when'])}", "leakage")] = \
+                ("leakage", np.array([float(group["value"])]))
+        for pin in cell.get_groups("pin"):
+            pin_name = str(pin.args[0])
+            for key in ("rise_capacitance", "fall_capacitance"):
+                if pin[key] is not None:
+                    found[(name, pin_name, "", key)] = ("capacitance", np.array([float(pin[key])]))
+            for kind in ("timing", "internal_power"):
+                for group in pin.get_groups(kind):
+                    label = f"{kind} from {_text(group['related_pin']) or '-'}, " \
+                            f"when {_text(group['when']) or '1'}"
+                    for table in group.groups:
+                        if table.group_name in TABLES:
+                            key = (name, pin_name, label, table.group_name)
+                            if key in found:
+                                raise DiffError(f"{path}: {key} is written twice")
+                            found[key] = (KINDS[table.group_name],
+                                          np.array(table.get_array("values"), dtype=float))
+    if not found:
+        raise DiffError(f"{path}: no table")
+    return found
+
+
+def changes(before_path, after_path):
+    before, after = figures(before_path), figures(after_path)
+    if set(before) != set(after):
+        only = sorted(set(before) ^ set(after))
+        raise DiffError(f"the libraries hold different tables, for example {only[:2]}")
+    rows = []
+    for key in sorted(before):
+        kind, old = before[key]
+        _, new = after[key]
+        if old.shape != new.shape:
+            raise DiffError(f"{key}: shape {old.shape} against {new.shape}")
+        change = new - old
+        worst = int(np.argmax(np.abs(change)))
+        reference = old.reshape(-1)[worst]
+        rows.append({"key": key, "kind": kind, "change": float(change.reshape(-1)[worst]),
+                     "before": float(reference),
+                     "share": float(abs(change.reshape(-1)[worst]) / abs(reference))
+                     if reference else float("inf")})
+    return rows
+
+
+def report(rows, before_name, after_name):
+    lines = [f"| cell | pin | group | table | worst change | at a value of | share |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cell, pin, label, table = row["key"]
+        unit = UNITS[row["kind"]]
+        lines.append(f"| {cell} | {pin} | {label} | {table} | {row['change']:+.4g} {unit} | "
+                     f"{row['before']:.4g} {unit} | {100 * row['share']:.2f}% |")
+    summary = ["| kind | tables | worst change | where |", "|---|---|---|---|"]
+    for kind in ("delay", "slew", "energy", "capacitance", "leakage"):
+        found = [row for row in rows if row["kind"] == kind]
+        if not found:
+            continue
+        row = max(found, key=lambda item: abs(item["change"]))
+        summary.append(f"| {kind} | {len(found)} | {row['change']:+.4g} {UNITS[kind]} | "
+                       f"{row['key'][1]} {row['key'][2]} {row['key'][3]} |")
+    return summary, lines

@@ -1,0 +1,312 @@
+"""Simulator step settings of each deck kind, and their check against fine-step runs.
+
+The step options (trtol, chgtol) are written in the deck template. A deck kind takes them
+with its larger step cap only after the check below has passed on a fixed list of points;
+a kind that misses keeps a finer step and the report says so.
+"""
+
+from dataclasses import dataclass
+
+TEMPLATE = "cell_transient.sp"
+REFERENCE_TEMPLATE = "cell_transient_reference.sp"
+REFERENCE_STEP = 0.25e-12
+LEAKAGE_TOP_STEP = 1e-9
+PICO = 1e12
+
+# abstol of leakage decks by corner: at most 1% of the least leakage current of the cell
+ABSTOL_SHARE = 0.01
+ABSTOL = {"tt": 1e-12}
+
+
+class StepError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DeckSetting:
+    template: str
+    max_step: float
+    fine: float = 1e-12
+
+
+# fine: the step held over each edge of a leakage deck before it grows to max_step
+SETTINGS = {
+    "arc": DeckSetting(TEMPLATE, 10e-12),
+    "still": DeckSetting(TEMPLATE, 10e-12),
+    "discovery": DeckSetting(TEMPLATE, 10e-12),
+    "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
+}
+
+REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
+             for kind in ("arc", "still", "discovery")}
+# a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
+REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
+
+
+def abstol(corner):
+    if corner not in ABSTOL:
+        raise StepError(f"no leakage abstol for corner {corner}")
+    return ABSTOL[corner]
+
+
+def check_abstol(least_current, tolerance):
+    """The leakage plan's check: abstol at most 1% of the least leakage current."""
+    if least_current is None or not least_current > 0:
+        raise StepError(f"least leakage current {least_current} A cannot bound abstol")
+    if tolerance > ABSTOL_SHARE * least_current:
+        raise StepError(f"abstol {tolerance:.3g} A is over 1% of the least leakage current "
+                        f"{least_current:.3g} A")
+
+
+# check limits: (absolute, share of the reference); the larger one applies
+LIMITS = {
+    "delay": (0.5e-12, 0.0),
+    "slew": (0.5e-12, 0.0),
+    "arc energy": (0.01, 0.01),
+    "clock-only energy": (0.01, 0.01),
+    "hidden-power energy": (0.003, 0.02),
+    "leakage": (0.0, 0.01),
+    "description": (0.0, 0.0),
+}
+UNITS = {"delay": "ps", "slew": "ps", "arc energy": "fJ", "clock-only energy": "fJ",
+         "hidden-power energy": "fJ", "leakage": "pW", "description": "differing fields"}
+
+
+@dataclass
+class Comparison:
+    kind: str
+    point: str
+    quantity: str
+    reference: float
+    value: float
+
+    @property
+    def error(self):
+        return self.value - self.reference
+
+    @property
+    def bound(self):
+        absolute, share = LIMITS[self.quantity]
+        return max(absolute, share * abs(self.reference))
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.bound
+
+    def shown(self, value):
+        scale = PICO if UNITS[self.quantity] == "ps" else 1.0
+        return f"{value * scale:.4g}"
+
+
+def compare(kind, point, quantity, reference, value):
+    if quantity not in LIMITS:
+        raise StepError(f"no limit for {quantity}")
+    for number in (reference, value):
+        if number is None or number != number:
+            raise StepError(f"{kind} {point} {quantity}: no value to compare")
+    return Comparison(kind, point, quantity, reference, value)
+
+
+def worst(comparisons):
+    """The comparison whose error takes the largest share of its bound."""
+    if not comparisons:
+        raise StepError("no comparison to judge")
+    return max(comparisons, key=share)
+
+
+def share(item):
+    if item.bound > 0:
+        return abs(item.error) / item.bound
+    return float("inf") if item.error else 0.0
+
+
+def kind_verdicts(comparisons, kinds):
+    """Per deck kind: passed or missed, and its worst comparison; a kind with none fails."""
+    verdicts = {}
+    for kind in kinds:
+        found = [item for item in comparisons if item.kind == kind]
+        if not found:
+            raise StepError(f"deck kind {kind} has no compared point")
+        verdicts[kind] = (all(item.passed for item in found), worst(found), found)
+    return verdicts
+
+
+# the check itself: production settings against the fine-step reference on fixed points
+def arc_points(index_1, index_2):
+    """Corners of the table and its middle point."""
+    middle_1, middle_2 = index_1[len(index_1) // 2], index_2[len(index_2) // 2]
+    return [(index_1[0], index_2[0]), (index_1[0], index_2[-1]), (index_1[-1], index_2[0]),
+            (index_1[-1], index_2[-1]), (middle_1, middle_2)]
+
+
+def still_slews(index_1):
+    return [index_1[0], index_1[len(index_1) // 2], index_1[-1]]
+
+
+def description_differences(first, second):
+    keys = ("pins", "outputs", "arcs", "constraints", "memory", "machine")
+    return [key for key in keys if first.get(key) != second.get(key)]
+
+
+def run_check(kit, cell_name, build, workers=None):
+    """Comparisons of every deck kind of one cell; runs the production and reference decks."""
+    from pathlib import Path
+
+    from . import characterise, discover
+    from .harness import Cell
+    from .spice import Failure, Simulator, run_jobs
+
+    build = Path(build)
+    simulator = Simulator(kit, build)
+    cell = Cell(kit, cell_name, build)
+    header = kit.header()
+    kit_tables = kit.cell_tables(cell.name)
+    comparisons = []
+
+    description = discover.discover(cell, simulator, build / "steps" / "production", workers,
+                                    SETTINGS["discovery"])
+    reference = discover.discover(cell, simulator, build / "steps" / "reference", workers,
+                                  REFERENCE["discovery"])
+    differences = description_differences(reference, description)
+    comparisons.append(Comparison("discovery", "cell description", "description", 0.0,
+                                  float(len(differences))))
+
+    options = characterise.Options(workers=workers)
+    plans = {name: characterise.Plan(cell, description, simulator, header, kit_tables, options,
+                                     settings)
+             for name, settings in (("production", SETTINGS), ("reference", REFERENCE))}
+    production = plans["production"]
+    arc = production.clock_arcs()[0]
+    index, _ = production.arc_indices(arc)
+    expected = production.calibrate(arc, index)
+    lightest = index["index_2"][0] * 1e-15
+    output = arc["pin"]
+
+    work = []
+    for slew, load in arc_points(index["index_1"], index["index_2"]):
+        point = f"{arc['related_pin']} {slew:g} ps {load:g} fF"
+        work.append(("arc", point, [plans[name].arc_job(arc, slew * 1e-12, load * 1e-15,
+                                                        expected(load * 1e-15), f"steps {point}")
+                                    for name in ("production", "reference")]))
+    for pin in cell.inputs:
+        slews, _ = production.pin_power_index(pin)
+        for slew in still_slews(slews):
+            point = f"{pin} {slew:g} ps"
+            work.append(("still", point, [plans[name].still_job(pin, slew * 1e-12, output, lightest,
+                                                                f"steps {point}")
+                                          for name in ("production", "reference")]))
+    tolerance = abstol(kit.corner)
+    for node in sorted(production.navigator.nodes):
+        point = production.node_name(node)
+        work.append(("leakage", point, [production.leakage_job(node, f"steps {point}", tolerance),
+                                        plans["reference"].leakage_job(node, f"steps {point}",
+                                                                       None)]))
+    jobs = [job for _, _, pair in work for job in pair]
+    results = run_jobs(simulator, jobs, workers, label="step settings")
+    failed = [result for result in results if isinstance(result, Failure)]
+    if failed:
+        raise StepError(f"step settings check: {len(failed)} runs failed: {failed[:2]}")
+    for position, (kind, point, _) in enumerate(work):
+        ours, theirs = results[2 * position], results[2 * position + 1]
+        if kind == "arc":
+            comparisons += arc_comparisons(point, theirs, ours)
+        elif kind == "still":
+            comparisons += still_comparisons(point, theirs, ours, description)
+        else:
+            comparisons.append(compare("leakage", point, "leakage", theirs["late"] * PICO,
+                                       ours["late"] * PICO))
+    points = {"discovery": 1}
+    for kind, _, _ in work:
+        points[kind] = points.get(kind, 0) + 1
+    return comparisons, {"runs": simulator.runs, "cpu_seconds": simulator.cpu_seconds,
+                         "points": points}
+
+
+def matched(reference, value, key, point):
+    if len(reference) != len(value):
+        raise StepError(f"{point}: {len(value)} events against {len(reference)} in the reference")
+    for theirs, ours in zip(reference, value):
+        if key(theirs) != key(ours):
+            raise StepError(f"{point}: events out of step, {key(theirs)} against {key(ours)}")
+        yield theirs, ours
+
+
+def arc_comparisons(point, reference, value):
+    found = []
+    for theirs, ours in matched(reference, value,
+                                lambda event: (event["edge"], event["output_edge"],
+                                               sorted(event["state"].items())), point):
+        name = f"{point}, {ours['edge']} to {ours['output_edge']} " + \
+            " ".join(f"{pin}={level}" for pin, level in ours["state"].items())
+        found.append(compare("arc", name, "delay", theirs["delay"], ours["delay"]))
+        found.append(compare("arc", name, "slew", theirs["transition"], ours["transition"]))
+        found.append(compare("arc", name, "arc energy", theirs["energy"].total,
+                             ours["energy"].total))
+        if (theirs["following"] is None) != (ours["following"] is None):
+            raise StepError(f"{name}: the following clock edge is in one run only")
+        if ours["following"] is not None:
+            found.append(compare("arc", f"{name}, next clock edge", "clock-only energy",
+                                 theirs["following"]["energy"].total,
+                                 ours["following"]["energy"].total))
+    return found
+
+
+def still_comparisons(point, reference, value, description):
+    found = []
+    pin = point.split()[0]
+    role = description["pins"][pin].get("role")
+    quantity = "clock-only energy" if role in ("clock", "enable") else "hidden-power energy"
+    for theirs, ours in matched(reference, value,
+                                lambda event: (event["edge"], sorted(event["state"].items())),
+                                point):
+        name = f"{point}, {ours['edge']} " + \
+            " ".join(f"{pin}={level}" for pin, level in ours["state"].items())
+        found.append(compare("still", name, quantity, theirs["energy"].total,
+                             ours["energy"].total))
+    return found
+
+
+KINDS = ("discovery", "arc", "still", "leakage")
+
+
+def report(comparisons, figures, cell_name, command, commit):
+    verdicts = kind_verdicts(comparisons, KINDS)
+    lines = [f"# Step settings of {cell_name} against fine-step runs", "",
+             f"Made by `{command}` at commit {commit}. Each deck kind runs a fixed list of points",
+             "with its settings and again with `decks/cell_transient_reference.sp` (the simulator's",
+             "default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and",
+             f"then grows). {figures['runs']} runs, {figures['cpu_seconds']:.0f} CPU s.", "",
+             "| deck kind | template | step cap | points | worst quantity | reference | ours | error "
+             "| bound | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for kind in KINDS:
+        passed, item, found = verdicts[kind]
+        setting = SETTINGS[kind]
+        unit = UNITS[item.quantity]
+        lines.append(
+            f"| {kind} | {setting.template} | {setting.max_step * PICO:g} ps | "
+            f"{figures['points'][kind]} | {item.quantity}, {item.point} | "
+            f"{item.shown(item.reference)} {unit} | {item.shown(item.value)} {unit} | "
+            f"{item.shown(item.error)} {unit} | {item.shown(item.bound)} {unit} | "
+            f"{'pass' if passed else 'MISS'} |")
+    lines += ["", "Points: discovery runs every walk of the cell with both settings and compares the",
+              "descriptions; arc runs the corners and the middle of the CLK to output table; still",
+              "runs each input at its first, middle and last slew; leakage runs every state.", "",
+              "Worst of each quantity:", "",
+              "| deck kind | quantity | compared | worst point | error | bound |",
+              "|---|---|---|---|---|---|"]
+    for kind in KINDS:
+        for quantity in LIMITS:
+            found = [item for item in comparisons if item.kind == kind and item.quantity == quantity]
+            if not found:
+                continue
+            item = worst(found)
+            unit = UNITS[quantity]
+            lines.append(f"| {kind} | {quantity} | {len(found)} | {item.point} | "
+                         f"{item.shown(item.error)} {unit} | {item.shown(item.bound)} {unit} |")
+    misses = [item for item in comparisons if not item.passed]
+    lines += ["", f"Misses: {len(misses)}."]
+    for item in misses:
+        unit = UNITS[item.quantity]
+        lines.append(f"- {item.kind}, {item.point}, {item.quantity}: error {item.shown(item.error)} "
+                     f"{unit} against {item.shown(item.bound)} {unit}")
+    return "\n".join(lines) + "\n", all(verdicts[kind][0] for kind in KINDS)

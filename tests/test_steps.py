@@ -1,0 +1,113 @@
+import pytest
+
+from pewter_arcs import characterise, steps
+from pewter_arcs.harness import Cell
+from pewter_arcs.spice import Failure, Simulator, execute
+from pewter_arcs.steps import StepError, compare, kind_verdicts, worst
+
+
+@pytest.mark.parametrize("quantity, reference, inside, outside", [
+    ("delay", 60e-12, 60.49e-12, 60.51e-12),
+    ("slew", 20e-12, 19.51e-12, 19.49e-12),
+    ("arc energy", 3.0, 3.029, 3.031),
+    ("arc energy", 0.5, 0.5099, 0.5101),
+    ("clock-only energy", 1.2, 1.2119, 1.2121),
+    ("clock-only energy", -0.4, -0.4099, -0.4101),
+    ("hidden-power energy", 0.04, 0.0429, 0.0431),
+    ("hidden-power energy", -0.2, -0.2039, -0.2041),
+    ("leakage", 184.6, 186.4, 186.5),
+])
+def test_each_limit_and_just_past_it(quantity, reference, inside, outside):
+    assert compare("arc", "p", quantity, reference, inside).passed
+    assert not compare("arc", "p", quantity, reference, outside).passed
+
+
+def test_worst_in_both_orders_and_a_kind_that_misses():
+    small = compare("arc", "a", "delay", 60e-12, 60.2e-12)
+    large = compare("arc", "b", "arc energy", 1.0, 1.009)
+    assert worst([small, large]) is large and worst([large, small]) is large
+    missed = compare("still", "c", "hidden-power energy", 0.04, 0.0432)
+    verdicts = kind_verdicts([small, large, missed], ["arc", "still"])
+    assert verdicts["arc"][0] and not verdicts["still"][0]
+    with pytest.raises(StepError, match="no compared point"):
+        kind_verdicts([small], ["arc", "leakage"])
+    with pytest.raises(StepError):
+        worst([])
+
+
+def test_missing_value_or_quantity_fails():
+    with pytest.raises(StepError, match="no value"):
+        compare("arc", "p", "delay", 60e-12, None)
+    with pytest.raises(StepError, match="no value"):
+        compare("arc", "p", "delay", float("nan"), 60e-12)
+    with pytest.raises(StepError, match="no limit"):
+        compare("arc", "p", "energy", 1.0, 1.0)
+
+
+def test_abstol_is_at_most_one_percent_of_the_least_leakage_current():
+    steps.check_abstol(264e-12, 2.64e-12)
+    with pytest.raises(StepError, match="over 1%"):
+        steps.check_abstol(99e-12, 1e-12)
+    with pytest.raises(StepError, match="cannot bound"):
+        steps.check_abstol(None, 1e-12)
+    with pytest.raises(StepError, match="no leakage abstol"):
+        steps.abstol("nokit")
+
+
+def test_leakage_plan_check_fails_below_a_hundred_times_abstol(flop_description, monkeypatch):
+    class Kit:
+        corner = "tt"
+
+    class StubCell:
+        name = "FLOP"
+        vdd = 0.7
+        kit = Kit()
+
+    plan = characterise.Plan.__new__(characterise.Plan)
+    plan.cell = StubCell()
+    plan.vdd = 0.7
+    plan.navigator = characterise.Navigator(flop_description["machine"])
+    plan.result = characterise.Result("FLOP")
+    plan.options = characterise.Options()
+    plan.simulator = None
+    plan.leakage_job = lambda node, name, abstol: (node, abstol)
+    tolerance = steps.abstol("tt")
+    # least current just under 100 times abstol at 0.7 V
+    power = 0.99 * 100 * tolerance * 0.7
+    monkeypatch.setattr(characterise, "run_jobs", lambda simulator, jobs, workers, label:
+                        [{"late": power, "early": power} for _ in jobs])
+    with pytest.raises(characterise.CharacteriseError, match="over 1%"):
+        plan.leakage()
+    power = 1.01 * 100 * tolerance * 0.7
+    assert len(plan.leakage()) == len(plan.navigator.nodes)
+
+
+@pytest.fixture(scope="module")
+def dff(kit, build):
+    return Cell(kit, "DFFHQNx2", build)
+
+
+def test_decks_carry_the_step_options(dff):
+    deck = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 10e-12)
+    assert ".option klu method=gear trtol=0.15 chgtol=1e-16" in deck
+    assert deck.rstrip().splitlines()[-2].endswith(" 1e-11")
+    reference = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 0.25e-12,
+                         template=steps.REFERENCE_TEMPLATE)
+    assert "trtol" not in reference and "chgtol" not in reference
+    for kind in ("arc", "still", "discovery"):
+        assert steps.SETTINGS[kind].template == steps.TEMPLATE
+
+
+def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_path, dff,
+                                                                      flop_description):
+    simulator = Simulator(kit, tmp_path, ngspice="false")
+    description = dict(flop_description)
+    plan = characterise.Plan(dff, description, simulator, kit.header(), {},
+                             characterise.Options(workers=1))
+    arc = description["arcs"][0]
+    job = plan.arc_job(arc, 5e-12, 1.44e-15, 20e-12, "made to fail")
+    assert job.max_step == steps.SETTINGS["arc"].max_step
+    found = execute(simulator, job)
+    assert isinstance(found, Failure)
+    assert "max step 1e-11 s" in found.reason and "max step 2.5e-12 s" in found.reason
+    assert simulator.runs == 2

@@ -28,7 +28,9 @@ Both create `build/venv` and install the package into it. They need the tools li
 | `signoff` | the project's sign-off of the written Liberty |
 
 `make sample` writes `build/lib/pewter_asap7_R_tt_sample.lib` and copies it to the committed
-sample `lib/pewter_asap7_R_tt_sample.lib`. `make lib` builds every cell that is built so far into
+sample `lib/pewter_asap7_R_tt_sample.lib`, with the method B library
+(`lib/pewter_asap7_R_tt_sample_split.lib`) and the event data of the same runs
+(`lib/pewter_asap7_R_tt_sample_events.csv`). `make lib` builds every cell that is built so far into
 `build/lib/pewter_asap7_R_tt.lib`, which is not committed.
 
 ## Sign-off
@@ -43,6 +45,7 @@ is not built or not met yet. No release is made while that list holds a row.
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
+| event data against the method A and method B libraries | `make check-events` | every arc and clock row equal to its entry within rounding |
 
 The replay simulates single edges, and one whole clock cycle, with its own deck template
 (`decks/replay_edge.sp`) and judges each against what a power engine adds up from the library.
@@ -52,15 +55,39 @@ QN holds) and the whole cycle, and further points are drawn off the grid with a 
 `make energy-reports` remakes `reports/energy_replay.md`, `reports/energy_vs_kit.md` and
 `reports/energy_window.md` from the cached runs.
 
+## Simulator settings
+
+Every characterisation deck comes from `decks/cell_transient.sp`, which sets
+`.option trtol=0.15 chgtol=1e-16`. With ngspice's default chgtol (1e-14 C, far above these
+devices' gate charges) the step doubles after a ramp until Newton fails and ngspice reports
+"timestep too small" at the first internal node it checks. With the two options the step can
+grow to the cap below. A failed run is retried once with a quarter of the cap.
+
+| deck kind | step cap | other options |
+|---|---|---|
+| arc (delay, slew, arc energy, the clock edge after the toggle) | 10 ps | |
+| still output (clock-only and hidden-power events, pin charge) | 10 ps | |
+| discovery walks | 10 ps | |
+| leakage (200 ns hold) | 10 ps over each edge, then growing to 1 ns | abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it (DFFHQNx2's is 264 pA) |
+
+Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances,
+`decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
+delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hidden power within
+2% or 3 aJ, leakage within 1%, and the discovered description unchanged. `make step-report`
+runs the check and writes `reports/step_settings.md`. The energy replay keeps its own template
+and a 0.5 ps cap with default tolerances, so it judges these settings too.
+
 ## Outputs
 
 | file | contents |
 |---|---|
 | `build/discover/<cell>.json` | pins with roles, sequential group, arcs with sense and sensitising states, constraint arcs, the transition table |
-| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_cell and both split results; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
+| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_excess, E_cell and both split results; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
 | `build/lib/*.lib` | Liberty, one library per flavour and corner |
 | `reports/arcs_vs_kit.md` | discovered pins and arcs against the kit's Liberty (`make report-arcs`) |
-| `reports/runtime.md` | runs and CPU time per table kind, and the CI time |
+| `lib/pewter_asap7_R_tt_sample*.lib`, `lib/pewter_asap7_R_tt_sample_events.csv` | the committed sample (`make sample`): method A, method B and the event data |
+| `reports/runtime.md` | runs and CPU time per table kind, the step settings before and after, and the CI time |
+| `reports/step_settings.md` | each deck kind against fine-step runs (`make step-report`) |
 | `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
 | `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
 
@@ -70,16 +97,28 @@ Internal energy follows the reference thread on internal power of library cells 
 The VDD source's energy over the event's window, less the static power of the states before and
 after the edge, is the event's total. A rising output takes C VDD² of it into the load. The
 clock pin's own energy, measured with the clock toggling while D and QN hold still, is written as
-the clock pin's internal_power with `when` on D and QN, and is taken off the clock-to-output arc's
-energy at the same slew and edge, so that a power engine adding both counts the clock once.
+the clock pin's internal_power and is taken off the clock-to-output arc's energy at the same slew
+and edge, so that a power engine adding both counts the clock once. Its `when` names every input
+of `next_state`, every asynchronous pin and the stored value (D and QN on DFFHQNx2), so that a
+state that holds the output and one that moves it never share a group.
+
+A clock edge costs more right after the output toggled. Every measured edge, clock-only or arc,
+therefore follows a clock cycle in which the outputs held (two clock edges, then at most one
+toggle of another input). In the arc's run the clock edge after the toggle is measured as well,
+and its excess over the clock-only energy of the same edge, state and slew after a settled cycle
+(`E_excess_fJ`, about 0.03 fJ on DFFHQNx2) is added to the arc's entry at that slew and load. A
+power engine that adds the toggling edge's arc and clock entries and then the next clock edge's
+entry thus adds up the measured cycle, which the energy replay's whole-cycle point judges. In
+the 10 to 90% mode the excess flows outside the window and is not added.
 
 | `switching_power_split_model` | rise_power | fall_power |
 |---|---|---|
 | false (method A, default) | E_cell,rise | E_cell,fall |
 | true (method B, `--split-model`) | E_cell,rise + ½ C VDD² | E_cell,fall − ½ C VDD² |
 
-Both results are in every event row, where `method_a_fJ` and `method_b_fJ` are E_cell less
-E_clock, the values that go into rise_power or fall_power. The setting and the integration window
+Both results are in every event row, where `method_a_fJ` is E_cell less E_clock plus
+E_excess, the value that goes into rise_power or fall_power, and `method_b_fJ` adds the split
+term. The setting and the integration window
 are written into the library's `comment`.
 
 The library integrates each event over its full window. `--window 10-90` integrates a switching
