@@ -218,8 +218,8 @@ def run_check(kit, cell_name, build, workers=None):
     points = {"discovery": 1}
     for kind, _, _ in work:
         points[kind] = points.get(kind, 0) + 1
-    return comparisons, {"runs": simulator.runs, "cpu_seconds": simulator.cpu_seconds,
-                         "points": points}
+    return comparisons, {"runs": simulator.runs, "reused": simulator.reused,
+                         "cpu_seconds": simulator.cpu_seconds, "points": points}
 
 
 def matched(reference, value, key, point):
@@ -275,7 +275,9 @@ def report(comparisons, figures, cell_name, command, commit):
              f"Made by `{command}` at commit {commit}. Each deck kind runs a fixed list of points",
              "with its settings and again with `decks/cell_transient_reference.sp` (the simulator's",
              "default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and",
-             f"then grows). {figures['runs']} runs, {figures['cpu_seconds']:.0f} CPU s.", "",
+             f"then grows). {figures['runs'] + figures['reused']} runs: {figures['runs']} simulated "
+             f"in this call ({figures['cpu_seconds']:.0f} CPU s), {figures['reused']} reused from "
+             "the run cache.", "",
              "| deck kind | template | step cap | points | worst quantity | reference | ours | error "
              "| bound | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
     for kind in KINDS:
