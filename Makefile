@@ -12,7 +12,7 @@ WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
 SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
-.PHONY: install test sample sample-build energy-libs check-energy check-events energy-vs-kit \
+.PHONY: install test sample sample-build energy-libs split-lib check-energy check-events energy-vs-kit \
 	energy-reports step-report lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
@@ -30,7 +30,7 @@ sample-build: install
 	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
 
 # the committed sample: both split settings and the event data of the sample cells
-sample: sample-build energy-libs
+sample: sample-build split-lib
 	cp $(SAMPLE_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 	cp $(SPLIT_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
 	head -n 1 $(firstword $(call EVENTS,)) > lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv
@@ -39,10 +39,12 @@ sample: sample-build energy-libs
 # Energy tables of both split settings, remade from the cached runs. These targets take the
 # installed venv as it is, because signoff's planted faults run them in a copy of the project,
 # where a reinstall would reach the network.
-energy-libs:
+energy-libs: split-lib
 	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
+
+split-lib:
 	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --split-model --output $(SPLIT_LIB) \
-	  --made-by "make energy-libs"
+	  --made-by "make sample"
 
 check-energy:
 	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB)
