@@ -153,8 +153,9 @@ Second review
      - Which of the written figures does anything re-simulate? signoff's arcs item simulates
        pin capacitance, leakage and each pin's rise plus fall energy again, within a factor of
        1.35, which catches a factor of 2 and a wrong sign. It cannot see a swapped edge of
-       hidden power, whose rise (about -0.04 fJ on D) and fall (about +0.045 fJ) nearly cancel
-       in the sum, nor the exact bound of a constraint.
+       hidden power, whose rise (about -0.04 fJ on D) and fall (about +0.045 fJ, figures of the
+       design review of the architecture, C4) nearly cancel in the sum, nor the exact bound of
+       a constraint.
      - medium
      - A second simulation per input pin kind and edge, to 10% or 3 aJ, comes with each cell
        (C4). The exact bounds of constraints come with the constraint arcs.
@@ -208,7 +209,7 @@ Review of the changes after the first cell
      - ``project:check:map`` and ``project:check:paths``.
    * - C3
      - With full constraint grids, DFFHQNx2, DHLx1 and ICGx1 need 90 to 110 CPU minutes, 45 to
-       55 minutes on 2 cores before any check.
+       55 minutes on 2 cores before any check (the reviewer's estimate at 1.2 s a run).
      - high
      - The CI sample writes constraint tables on a 3 by 3 grid of the kit's indices, and
        ``make lib`` the full grid. CI time is measured on 2 cores at every landing that adds
@@ -216,7 +217,8 @@ Review of the changes after the first cell
      - The 2-core CI time in ``reports/runtime.md``. The 3 by 3 grid comes with the
        constraint arcs: ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
    * - C4
-     - Hidden power of D is about -0.04 fJ rising and +0.045 fJ falling, so the replay's
+     - Hidden power of D is about -0.04 fJ rising and +0.045 fJ falling (the reviewer's
+       figures), so the replay's
        0.05 fJ floor passes a factor of 2 and signoff's sum cannot see a swapped edge. The step
        settings were accepted on arc decks only. The 0.03 fJ history effect at the clock edge
        after a toggle is also under the floor.
@@ -233,7 +235,8 @@ Review of the changes after the first cell
    * - C5
      - ``abstol=1e-11`` in leakage decks was checked at TT only. At FF and 0 C the kit gives
        DFFLQNx1 108 pW (about 140 pA), where 1e-11 A is 7% of the current. At TT it is already
-       too coarse: our least leakage of DFFHQNx2 is 184.6 pW, 264 pA, where 1e-11 A is 3.8%.
+       too coarse: the least leakage of DFFHQNx2 in ``make sample`` at commit ec3a9d7 is 184.6 pW,
+       264 pA, where 1e-11 A is 3.8%.
      - medium
      - abstol is set by corner, at most 1% of the least leakage current of the cell, and the
        leakage plan fails a cell whose least current is below 100 times it.

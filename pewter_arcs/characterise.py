@@ -423,9 +423,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 values = [still[pin].get((slew, (edge, state))) for slew in slews]
                 if all(value is not None for value in values):
                     group[f"{edge}_power"] = [value["energy"].total for value in values]
-            if groups.setdefault(keyed(state), group) != group:
-                raise CharacteriseError(f"{pin}: two states with unlike energy fall under one "
-                                        f"when, {keyed(state)}")
+            add_group(groups, keyed(state), group, pin)
         result.tables[(pin, "", "internal_power")] = {"index_1": slews, "groups": groups,
                                                       "written": written}
 
@@ -474,6 +472,12 @@ def clock_when_pins(description, pin):
               if description["pins"].get(name, {}).get("role") in ("set", "reset")}
     named.discard(pin)
     return [name for name in inputs if name in named] + [name for name in outputs if name in named]
+
+
+def add_group(groups, key, group, pin):
+    """One power group a when; two states with unlike energy under one when fail."""
+    if groups.setdefault(key, group) != group:
+        raise CharacteriseError(f"{pin}: two states with unlike energy fall under one when, {key}")
 
 
 def when_key(description, pin):

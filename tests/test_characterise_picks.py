@@ -110,3 +110,12 @@ def test_clock_when_rejects_a_function_of_an_unknown_pin():
         characterise.clock_when_pins(description, "CLK")
     with pytest.raises(CharacteriseError, match="clocks no output"):
         characterise.clock_when_pins(scan_description(), "D")
+
+
+@pytest.mark.parametrize("first, second", [(0.49, 0.51), (0.51, 0.49)])
+def test_two_states_with_unlike_energy_under_one_when_fail(first, second):
+    groups = {}
+    characterise.add_group(groups, "D=1 QN=1", {"rise_power": [first]}, "CLK")
+    characterise.add_group(groups, "D=1 QN=1", {"rise_power": [first]}, "CLK")
+    with pytest.raises(CharacteriseError, match="under one when"):
+        characterise.add_group(groups, "D=1 QN=1", {"rise_power": [second]}, "CLK")

@@ -47,11 +47,15 @@ is not built or not met yet. No release is made while that list holds a row.
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
 | event data against the method A and method B libraries | `make check-events` | every arc and clock row equal to its entry within rounding |
 
-The replay simulates single edges, and one whole clock cycle, with its own deck template
-(`decks/replay_edge.sp`) and judges each against what a power engine adds up from the library.
-Its fixed list holds the rising and falling output edges at the lightest load, every clock-only
-edge (among them the falling clock with D unlike the stored value, which flips the master while
-QN holds) and the whole cycle, and further points are drawn off the grid with a fixed seed.
+The replay simulates single edges and whole clock cycles with its own deck template
+(`decks/replay_edge.sp`), each after a clock cycle that held the outputs, and judges each
+against what a power engine adds up from the library. Its fixed list holds the rising and falling
+output edges at the lightest load, every clock-only edge (among them the falling clock with D
+unlike the stored value, which flips the master while QN holds) and, for each edge that toggles
+the output, the toggle with the clock edge after it. Further points are drawn off the grid with
+a fixed seed. A single toggling edge carries the excess that the library books to its arc but
+that flows at the next clock edge, up to 0.030 fJ on QN's fall, so the whole cycle is where that
+booking is judged.
 `make energy-reports` remakes `reports/energy_replay.md`, `reports/energy_vs_kit.md` and
 `reports/energy_window.md` from the cached runs.
 
@@ -68,7 +72,7 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | arc (delay, slew, arc energy, the clock edge after the toggle) | 10 ps | |
 | still output (clock-only and hidden-power events, pin charge) | 10 ps | |
 | discovery walks | 10 ps | |
-| leakage (200 ns hold) | 10 ps over each edge, then growing to 1 ns | abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it (DFFHQNx2's is 264 pA) |
+| leakage (200 ns hold) | 10 ps over each edge, then growing to 1 ns | abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it (DFFHQNx2's is 264 pA in `make sample` at commit ec3a9d7) |
 
 Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances,
 `decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
@@ -106,7 +110,8 @@ A clock edge costs more right after the output toggled. Every measured edge, clo
 therefore follows a clock cycle in which the outputs held (two clock edges, then at most one
 toggle of another input). In the arc's run the clock edge after the toggle is measured as well,
 and its excess over the clock-only energy of the same edge, state and slew after a settled cycle
-(`E_excess_fJ`, about 0.03 fJ on DFFHQNx2) is added to the arc's entry at that slew and load. A
+(`E_excess_fJ`, 0.027 to 0.030 fJ on DFFHQNx2's QN fall and 0.004 to 0.006 fJ on its rise in
+`make sample` at commit ec3a9d7) is added to the arc's entry at that slew and load. A
 power engine that adds the toggling edge's arc and clock entries and then the next clock edge's
 entry thus adds up the measured cycle, which the energy replay's whole-cycle point judges. In
 the 10 to 90% mode the excess flows outside the window and is not added.

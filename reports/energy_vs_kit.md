@@ -8,15 +8,15 @@ report_power adds them. Ours are VDD groups only, because all our energy is meas
 source. The error is ours less the kit's, over the kit's. The median of its absolute value must
 be at most 40% in every table kind and overall.
 
-Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit c37fe5c.
+Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 4e3dcdc.
 
 | table kind | events | median of abs(error) | bound | result |
 |---|---|---|---|---|
-| CLK fall_power, output still | 28 | 11.3% | 40% | pass |
-| CLK rise_power, output still | 14 | 19.5% | 40% | pass |
-| CLK to QN fall_power | 49 | 9.4% | 40% | pass |
-| CLK to QN rise_power | 49 | 10.6% | 40% | pass |
-| overall | 140 | 10.6% | 40% | pass |
+| CLK fall_power, output still | 28 | 11.0% | 40% | pass |
+| CLK rise_power, output still | 14 | 19.9% | 40% | pass |
+| CLK to QN fall_power | 49 | 7.3% | 40% | pass |
+| CLK to QN rise_power | 49 | 10.4% | 40% | pass |
+| overall | 140 | 10.1% | 40% | pass |
 
 Not compared, because our library does not write these tables yet (each has its row in `signoff/pending`): D fall_power, output still, D rise_power, output still.
 
@@ -27,12 +27,12 @@ Not compared, because our library does not write these tables yet (each has its 
   -60% to -50%    0
   -50% to -40%    0
   -40% to -30%    0
-  -30% to -20%    5 ###
-  -20% to -10%   66 ########################################
-   -10% to +0%   41 #########################
+  -30% to -20%    7 #####
+  -20% to -10%   43 ############################
+   -10% to +0%   62 ########################################
    +0% to +10%    6 ####
-  +10% to +20%   17 ##########
-  +20% to +30%    5 ###
+  +10% to +20%   22 ##############
+  +20% to +30%    0
   +30% to +40%    0
   +40% to +50%    0
   +50% to +60%    0
@@ -49,9 +49,9 @@ Not compared, because our library does not write these tables yet (each has its 
   -30% to -20%    0
   -20% to -10%    0
    -10% to +0%    0
-   +0% to +10%    6 ##############
-  +10% to +20%   17 ########################################
-  +20% to +30%    5 ############
+   +0% to +10%    6 ###########
+  +10% to +20%   22 ########################################
+  +20% to +30%    0
   +30% to +40%    0
   +40% to +50%    0
   +50% to +60%    0
@@ -65,8 +65,8 @@ Not compared, because our library does not write these tables yet (each has its 
   -60% to -50%    0
   -50% to -40%    0
   -40% to -30%    0
-  -30% to -20%    5 ######################
-  -20% to -10%    9 ########################################
+  -30% to -20%    7 ########################################
+  -20% to -10%    7 ########################################
    -10% to +0%    0
    +0% to +10%    0
   +10% to +20%    0
@@ -85,8 +85,8 @@ Not compared, because our library does not write these tables yet (each has its 
   -50% to -40%    0
   -40% to -30%    0
   -30% to -20%    0
-  -20% to -10%   17 #####################
-   -10% to +0%   32 ########################################
+  -20% to -10%    2 ##
+   -10% to +0%   47 ########################################
    +0% to +10%    0
   +10% to +20%    0
   +20% to +30%    0
@@ -104,8 +104,8 @@ Not compared, because our library does not write these tables yet (each has its 
   -50% to -40%    0
   -40% to -30%    0
   -30% to -20%    0
-  -20% to -10%   40 ########################################
-   -10% to +0%    9 #########
+  -20% to -10%   34 ########################################
+   -10% to +0%   15 ##################
    +0% to +10%    0
   +10% to +20%    0
   +20% to +30%    0
@@ -121,9 +121,9 @@ Each entry is ours/kit in fJ at that slew, with the error.
 
 | table | state | entries |
 |---|---|---|
-| CLK fall_power | D=0 QN=0 | 5 ps 1.132/1.023 (+11%), 10 ps 1.126/1.016 (+11%), 20 ps 1.117/1.003 (+11%), 40 ps 1.110/0.997 (+11%), 80 ps 1.107/1.000 (+11%), 160 ps 1.120/1.021 (+10%), 320 ps 1.165/1.085 (+7%) |
-| CLK fall_power | D=0 QN=1 | 5 ps 0.720/0.615 (+17%), 10 ps 0.714/0.608 (+17%), 20 ps 0.705/0.595 (+18%), 40 ps 0.698/0.592 (+18%), 80 ps 0.699/0.598 (+17%), 160 ps 0.717/0.623 (+15%), 320 ps 0.768/0.692 (+11%) |
-| CLK fall_power | D=1 QN=0 | 5 ps 0.737/0.607 (+22%), 10 ps 0.731/0.600 (+22%), 20 ps 0.723/0.588 (+23%), 40 ps 0.714/0.585 (+22%), 80 ps 0.713/0.591 (+21%), 160 ps 0.725/0.617 (+17%), 320 ps 0.763/0.685 (+11%) |
-| CLK fall_power | D=1 QN=1 | 5 ps 0.981/0.893 (+10%), 10 ps 0.975/0.884 (+10%), 20 ps 0.966/0.873 (+11%), 40 ps 0.955/0.864 (+11%), 80 ps 0.954/0.871 (+10%), 160 ps 0.973/0.901 (+8%), 320 ps 1.031/0.983 (+5%) |
-| CLK rise_power | D=0 QN=1 | 5 ps 0.485/0.598 (-19%), 10 ps 0.479/0.592 (-19%), 20 ps 0.470/0.581 (-19%), 40 ps 0.461/0.578 (-20%), 80 ps 0.460/0.581 (-21%), 160 ps 0.474/0.600 (-21%), 320 ps 0.520/0.660 (-21%) |
-| CLK rise_power | D=1 QN=0 | 5 ps 0.492/0.601 (-18%), 10 ps 0.487/0.595 (-18%), 20 ps 0.479/0.584 (-18%), 40 ps 0.470/0.581 (-19%), 80 ps 0.469/0.585 (-20%), 160 ps 0.483/0.603 (-20%), 320 ps 0.527/0.663 (-20%) |
+| CLK fall_power | D=0 QN=0 | 5 ps 1.133/1.023 (+11%), 10 ps 1.126/1.016 (+11%), 20 ps 1.116/1.003 (+11%), 40 ps 1.108/0.997 (+11%), 80 ps 1.106/1.000 (+11%), 160 ps 1.119/1.021 (+10%), 320 ps 1.164/1.085 (+7%) |
+| CLK fall_power | D=0 QN=1 | 5 ps 0.719/0.615 (+17%), 10 ps 0.712/0.608 (+17%), 20 ps 0.703/0.595 (+18%), 40 ps 0.695/0.592 (+17%), 80 ps 0.697/0.598 (+17%), 160 ps 0.715/0.623 (+15%), 320 ps 0.766/0.692 (+11%) |
+| CLK fall_power | D=1 QN=0 | 5 ps 0.706/0.607 (+16%), 10 ps 0.699/0.600 (+16%), 20 ps 0.690/0.588 (+17%), 40 ps 0.683/0.585 (+17%), 80 ps 0.685/0.591 (+16%), 160 ps 0.704/0.617 (+14%), 320 ps 0.756/0.685 (+10%) |
+| CLK fall_power | D=1 QN=1 | 5 ps 0.980/0.893 (+10%), 10 ps 0.973/0.884 (+10%), 20 ps 0.962/0.873 (+10%), 40 ps 0.952/0.864 (+10%), 80 ps 0.951/0.871 (+9%), 160 ps 0.969/0.901 (+8%), 320 ps 1.028/0.983 (+5%) |
+| CLK rise_power | D=0 QN=1 | 5 ps 0.482/0.598 (-19%), 10 ps 0.476/0.592 (-20%), 20 ps 0.467/0.581 (-20%), 40 ps 0.458/0.578 (-21%), 80 ps 0.459/0.581 (-21%), 160 ps 0.472/0.600 (-21%), 320 ps 0.518/0.660 (-22%) |
+| CLK rise_power | D=1 QN=0 | 5 ps 0.489/0.601 (-19%), 10 ps 0.484/0.595 (-19%), 20 ps 0.476/0.584 (-19%), 40 ps 0.466/0.581 (-20%), 80 ps 0.467/0.585 (-20%), 160 ps 0.481/0.603 (-20%), 320 ps 0.526/0.663 (-21%) |

@@ -1,50 +1,109 @@
 # Runtime of DFFHQNx2 at TT
 
 Every run is one ngspice process on one thread in its own folder, and the pool runs one worker
-a core. A delay-table point is one run that measures both output edges. Arc runs step at most a
-25th of the expected output slew, within 1 to 2 ps, and each event waits 200 ps plus three
-expected output slews to settle, so the heavy-load points dominate.
+a core. A delay-table point is one run that measures both output edges. Since commit ec3a9d7
+every characterisation deck sets `.option trtol=0.15 chgtol=1e-16` and caps the step at 10 ps
+(leakage: 10 ps over each edge, then growing to 1 ns). Before it, arc runs stepped at most a 25th
+of the expected output slew, within 1 to 2 ps, and still-output and discovery runs at 1 and 2 ps.
+Since the same commit every measured edge follows a clock cycle that held the outputs, and each
+arc event is followed by the next clock edge, whose excess over the settled clock-only energy is
+booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
+2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
+
+## Step settings, before and after
+
+`bench/delay_points.py` run twice at the same time in fresh folders, three workers each: before
+at commit 7fda6a5 on cores 2 to 4, after from the working tree committed as ec3a9d7 on cores 5
+to 7 (`taskset -c ... build/venv/bin/python bench/delay_points.py --workers 3`).
+
+| figure | before (7fda6a5) | after (ec3a9d7) | after / before |
+|---|---|---|---|
+| CPU s per delay-table point, median of 49 runs | 2.19 | 1.96 | 0.89 |
+| CPU s per still-output event (14 runs, 98 events) | 0.745 | 0.508 | 0.68 |
+| CPU s per leakage state, median of 8 runs | 4.60 | 2.25 | 0.49 |
+| longest deck (320 ps into 92.16 fF), median CPU s of 5 runs | 2.18 | 2.37 | 1.09 |
+| failed points | 0 | 0 | |
+
+A first bench of 7fda6a5 at another time, with other work on the machine, gave 1.42 CPU s a
+delay point, so single bench runs spread widely. Paired runs of single decks are steadier: each
+deck before and after in turn, 7 pairs after one warm-up pair, one core each, five decks at once,
+whole-process CPU from the operating system. Medians:
+
+| deck | before CPU s | after CPU s | after / before, median of pairs |
+|---|---|---|---|
+| arc, 5 ps into 1.44 fF | 2.37 | 1.68 | 0.67 |
+| arc, 40 ps into 11.52 fF | 1.60 | 1.87 | 1.15 |
+| arc, 320 ps into 92.16 fF | 3.40 | 1.85 | 0.59 |
+| still output, CLK at 40 ps (7 events) | 3.96 | 2.14 | 0.52 |
+| leakage, CLK=1 D=0 QN=1 | 2.30 | 1.82 | 0.81 |
+
+The 1 s target for a delay point is still missed and stays in `signoff/pending`. The arc deck at
+40 ps rejects 229 of 1,262 time points where the step grows to 10 ps next to a fast edge
+(`.option acct`), against none before.
+
+## Change of every written table
+
+`pewter-arcs report-change` of the committed sample at 7fda6a5 against the sample that
+`make sample` wrote at ec3a9d7 (both `lib/pewter_asap7_R_tt_sample.lib`), worst change of
+each table kind:
+
+| kind | tables | worst change | where |
+|---|---|---|---|
+| delay | 2 | +0.363 ps of 155.3 ps | QN cell_fall from CLK |
+| slew | 2 | +0.470 ps of 67.2 ps | QN rise_transition from CLK |
+| energy | 10 | -0.0325 fJ of 0.723 fJ | CLK fall_power, when D * !QN |
+| pin capacitance | 4 | -0.00155 fF of 0.550 fF | D rise_capacitance |
+| leakage | 8 | +0.338 pW of 184.6 pW | when CLK * !D * QN |
+
+The energy changes come mostly from the history. CLK fall_power when D * !QN was measured after a
+toggle and is now measured after a settled cycle (-0.032 fJ). QN fall_power carries the toggle's
+excess at the next clock edge (+0.027 to +0.030 fJ in `E_excess_fJ`), and QN rise_power +0.025 fJ
+at most (excess +0.004 to +0.006 fJ, the rest from the arc edge's own history). The other CLK
+entries moved by 0.0019 to 0.0039 fJ. The step settings alone, on fixed points against fine-step
+runs, are in `reports/step_settings.md`: at most 0.31 ps of slew, 0.23 ps of delay, 0.0046 fJ of
+arc energy and 0.0022 fJ of hidden power.
 
 ## Runs and CPU time per table kind
 
-From `build/reports/pewter_asap7_R_tt_sample.json` of `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`
-in a clean clone at commit da7b0a2 (two cores, nothing reused).
+Before: `taskset -c 0,1 pewter-arcs characterise DFFHQNx2` at commit 7fda6a5 in a fresh build
+folder. After: `build/reports/pewter_asap7_R_tt_sample.json` of
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone at commit 4e3dcdc. Two cores,
+nothing reused, the same 84 runs.
 
-| table kind | runs | CPU s |
-|---|---|---|
-| discovery (transition table and memory walks) | 11 | 9.7 |
-| calibration of the expected output slew | 2 | 18.1 |
-| CLK to QN delay, slew and energy (7 by 7 points) | 49 | 104.9 |
-| still-output events (CLK clock-only and D hidden, 7 slews each) with pin charge | 14 | 71.0 |
-| leakage (8 states, 200 ns hold each) | 8 | 106.5 |
-| all | 84 | 310.3 |
+| table kind | runs | CPU s before (7fda6a5) | CPU s after (4e3dcdc) |
+|---|---|---|---|
+| discovery (transition table and memory walks) | 11 | 11.0 | 9.8 |
+| calibration of the expected output slew | 2 | 20.8 | 5.4 |
+| CLK to QN delay, slew and energy (7 by 7 points) | 49 | 113.1 | 92.2 |
+| still-output events (CLK clock-only and D hidden, 7 slews each) with pin charge | 14 | 87.5 | 52.3 |
+| leakage (8 states, 200 ns hold each) | 8 | 108.9 | 109.3 |
+| all | 84 | 341.3 | 268.9 |
 
-## Benchmark
+Leakage did not gain. Two of its eight states (CLK=1 D=1, QN at either level) take 30 to 48 CPU s
+in both settings, against 1 to 2.4 s for the others (single runs of the decks of both commits).
+In them the stack node between devices m21 and m22 (`n_17_1`) still drifts at 200 ns, the step
+stays near 60 ps through the hold and Newton takes about 40 iterations a step. With
+`abstol=1e-11` the same deck takes 15 s, but that is 3.8% of the cell's least leakage current
+at TT, over the 1% rule, so abstol stays at 1e-12.
 
-From `taskset -c 2-7 build/venv/bin/python bench/delay_points.py` (six workers) at commit
-da7b0a2, in a fresh folder so that nothing is reused.
+## Other runs
 
-| figure | measured | target |
-|---|---|---|
-| CPU s per delay-table point, median of 49 runs | 2.37 | 1 (missed, listed in `signoff/pending`) |
-| CPU s per delay-table point, mean | 2.38 | |
-| runs per delay table | 49, plus 2 calibration runs per arc | |
-| longest deck (320 ps into 92.16 fF), median CPU s of 5 runs | 3.23 | |
-| peak memory of one worker | 98 MB | 300 MB |
+| run | command | commit | figure |
+|---|---|---|---|
+| step settings check, cold (62 runs, fine-step references at 0.25 ps) | `pewter-arcs check steps --workers 4` | working tree at 7fda6a5 with the new decks | 666 CPU s |
+| discovery of SDFHx1, 2 ps cap | `pewter-arcs discover SDFHx1 --workers 4` | 7fda6a5 | 67 runs, 2,134 user CPU s, 32 states |
+| discovery of SDFHx1, step settings | `pewter-arcs discover SDFHx1 --workers 4` | working tree committed as ec3a9d7 | 67 runs, 251 user CPU s, the same description |
 
 ## Energy checks
 
-The replay's 21 direct runs (0.5 ps step cap) are shared by the method A and method B
-libraries, so the second library costs no simulation. Its figures are the median of three cold
-runs of `make check-energy` (replay run folders removed before each) on cores 0 and 1, in a clean
-clone at commit c37fe5c.
+The replay's direct runs (0.5 ps step cap, default tolerances) are shared by the method A and
+method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggling edge, 22 runs.
 
-| step of `.ci/run` | CPU s | wall s on 2 cores |
-|---|---|---|
-| `make check-energy`, cold | 172.8 | 90.3 |
-| `make energy-libs` (both split settings from the cached runs), one run | | 9.8 |
-| `make energy-vs-kit`, one run | | 6.5 |
-| signoff's faults item (two planted faults, from the cached runs), one run | | 32 |
+| step of `.ci/run` | commit | CPU s | wall s on 2 cores |
+|---|---|---|---|
+| `make check-energy`, cold, median of 3 | c37fe5c | 172.8 | 90.3 |
+| `make check-energy`, cold, one run inside CI | 6957fc4 | 181.9 | |
+| `make check-energy`, cold, one run inside CI | 4e3dcdc | 184.5 | |
 
 ## CI time
 
@@ -52,4 +111,6 @@ clone at commit c37fe5c.
 |---|---|---|---|
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone | 4fa59ac | 182 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone | da7b0a2 | 256 s |
-| 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with the energy checks and planted faults | c37fe5c | 428 s |
+| 2 cores | the same, with the energy checks and planted faults | c37fe5c | 428 s |
+| 2 cores | the same, with the step settings, the history and the event check | 6957fc4 | 384 s |
+| 2 cores | the same, building only the method B library after the sample | 4e3dcdc | 391 s |
