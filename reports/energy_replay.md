@@ -9,7 +9,7 @@ state, and the split model's switching term (method A: C VDD² on a rising outpu
 half of C VDD² a toggle), less the same load share, interpolated as OpenSTA does. Every point
 must be within max(5%, 0.05 fJ) of the measured part.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 4e3dcdc.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 8324cb7.
 
 ## pewter_asap7_R_tt_sample.lib
 

@@ -5,11 +5,12 @@ the end of its settling interval. The 10 to 90% window, an option of the charact
 (`--window 10-90`), integrates a switching event only between the output's 10% and 90%
 crossings, taken in time order. The load then takes (0.9 - 0.1) C VDD² of a rising output and
 nothing of a falling one, and the clock-only energy taken off the arc is integrated over the
-same interval, measured from the clock's 50% crossing. Energies are in fJ, and "arc" is
-E_cell less E_clock, the method A entry of the table. The 10 to 90% window leaves out what flows
-before the output moves, such as the clock buffers and the master latch.
+same interval, measured from the clock's 50% crossing. Energies are in fJ, and "arc" is the
+method A entry of the table: E_cell less E_clock, plus in the full window the toggle's excess at
+the next clock edge, which flows outside the 10 to 90% window. That window also leaves out what
+flows before the output moves, such as the clock buffers and the master latch.
 
-Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 4e3dcdc.
+Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 8324cb7.
 
 | cell | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |
 |---|---|---|---|---|---|---|---|---|---|---|
