@@ -1,15 +1,18 @@
 # Energy replay
 
-Each point is a single edge, or one whole clock cycle, simulated directly after a settled state
-with its own deck template (`decks/replay_edge.sp`, 0.5 ps step cap, default tolerances). The
+Each point is a single edge, or a whole clock cycle (an edge that toggles the output and the
+clock edge after it), simulated directly after a clock cycle that held the outputs, with its own
+deck template (`decks/replay_edge.sp`, 0.5 ps step cap, default tolerances). The
 measured part of the cell is the VDD energy over the window less the load's C VDD² on a rising
 output and less the library's leakage. The library's part is what a power engine adds for the
 same edges: the arc's internal power, the internal power of every pin that moved in that
 state, and the split model's switching term (method A: C VDD² on a rising output, method B:
 half of C VDD² a toggle), less the same load share, interpolated as OpenSTA does. Every point
-must be within max(5%, 0.05 fJ) of the measured part.
+must be within max(5%, 0.05 fJ) of the measured part. The library books to each arc the
+excess that the first clock edge after the toggle costs, so a single toggling edge reads that
+excess high, and the whole cycle judges the booking.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 8324cb7.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 8c2c2e2.
 
 ## pewter_asap7_R_tt_sample.lib
 

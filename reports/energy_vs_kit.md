@@ -8,7 +8,7 @@ report_power adds them. Ours are VDD groups only, because all our energy is meas
 source. The error is ours less the kit's, over the kit's. The median of its absolute value must
 be at most 40% in every table kind and overall.
 
-Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 8324cb7.
+Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 8c2c2e2.
 
 | table kind | events | median of abs(error) | bound | result |
 |---|---|---|---|---|

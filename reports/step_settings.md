@@ -1,6 +1,6 @@
 # Step settings of DFFHQNx2 against fine-step runs
 
-Made by `pewter-arcs check steps --report reports/step_settings.md` at commit 8324cb7. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps --report reports/step_settings.md` at commit 8c2c2e2. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and
 then grows). 62 runs: 0 simulated in this call (0 CPU s), 62 reused from the run cache.
