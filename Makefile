@@ -13,7 +13,7 @@ SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
 .PHONY: install test sample sample-build energy-libs split-lib check-energy check-events energy-vs-kit \
-	energy-reports step-report lib report-arcs bench clean
+	energy-reports step-report check-map check-paths lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -69,12 +69,20 @@ energy-reports: sample-build energy-libs
 	$(RUN) report-window --full $(call EVENTS,) --windowed $(call EVENTS,_10_90) \
 	  --output reports/energy_window.md
 
+# a small design mapped by Yosys, and whole timed paths, on the sample
+check-map:
+	$(RUN) check map $(SAMPLE_LIB) $(SETTINGS) --cells $(SAMPLE_CELLS)
+
+check-paths:
+	$(RUN) check paths $(SAMPLE_LIB) $(SETTINGS)
+
 # step settings of each deck kind against fine-step runs, outside CI
 step-report: install
 	$(RUN) check steps $(SETTINGS) --report reports/step_settings.md
 
 lib: install
 	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"
+	$(RUN) check map build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) --cells $(LIB_CELLS)
 
 report-arcs: install
 	$(RUN) report-arcs $(LIB_CELLS) --flavour $(FLAVOUR)

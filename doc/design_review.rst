@@ -140,7 +140,8 @@ Second review
      - ``make lib`` must run signoff and every accuracy check per cell, flavour and corner, and
        leave out and list a cell that misses. Every required timed path that CI does not time
        keeps a pending row. Today ``make lib`` builds only DFFHQNx2, the CI sample.
-     - ``project:check:make_lib_gates`` and ``project:check:paths``.
+     - ``project:check:make_lib_gates``, and the paths that CI does not time yet:
+       ``project:check:paths/latch_into_flip_flop`` and ``project:check:paths/gated_clock``.
    * - S3
      - Where the right result is a still output (removal against an active reset, ICGx1 setup
        of a falling ENA and hold of a rising ENA), a delay-growth criterion has nothing to grow
@@ -206,7 +207,12 @@ Review of the changes after the first cell
        after four more cells, although DFFHQNx2 alone supports a shift register.
      - high
      - Mapping and the first timed paths come right after the step settings, on DFFHQNx2.
-     - ``project:check:map`` and ``project:check:paths``.
+     - ``make check-map`` and ``make check-paths`` in CI after signoff (the mapping of a
+       four-stage shift register onto the sample, and its three register-to-register paths,
+       OpenSTA against ngspice), with ``tests/test_mapcheck.py`` and
+       ``tests/test_pathcheck.py``. The latch into flip-flop and gated-clock paths come with
+       their cells: ``project:check:paths/latch_into_flip_flop`` and
+       ``project:check:paths/gated_clock``.
    * - C3
      - With full constraint grids, DFFHQNx2, DHLx1 and ICGx1 need 90 to 110 CPU minutes, 45 to
        55 minutes on 2 cores before any check (the reviewer's estimate at 1.2 s a run).

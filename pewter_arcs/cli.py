@@ -10,8 +10,10 @@ from .power import PowerError
 from .replay import ReplayError
 from .steps import StepError
 from .libdiff import DiffError
+from .mapcheck import MapError
+from .pathcheck import PathError
 
-CHECK_ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError)
+CHECK_ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError, MapError, PathError)
 
 SAMPLE = ["DFFHQNx2"]
 
@@ -85,6 +87,20 @@ def main(argv=None):
                         help="the method A library, then the method B library")
     events.add_argument("--flavour", default="R")
     events.add_argument("--corner", default="tt")
+
+    mapping = checks.add_parser("map", help="a small design mapped by Yosys onto a library")
+    mapping.add_argument("library")
+    mapping.add_argument("--cells", nargs="*", help="cells the library must hold (default: "
+                         "those it holds)")
+    mapping.add_argument("--flavour", default="R")
+    mapping.add_argument("--corner", default="tt")
+    mapping.add_argument("--build", default="build")
+
+    paths = checks.add_parser("paths", help="whole timed paths, OpenSTA against ngspice")
+    paths.add_argument("library")
+    paths.add_argument("--flavour", default="R")
+    paths.add_argument("--corner", default="tt")
+    paths.add_argument("--build", default="build")
 
     step_check = checks.add_parser("steps", help="step settings of each deck kind against "
                                    "fine-step runs")
@@ -178,6 +194,13 @@ def check_command(arguments):
             raise EventCheckError("give the method A library, then the method B library")
         return events_command(arguments.events, *[power.read_library(path)
                                                   for path in arguments.library])
+    if arguments.check == "paths":
+        from .pathcheck import paths_command
+        return paths_command(arguments.library, kit, arguments.build)
+    if arguments.check == "map":
+        from .mapcheck import map_command
+        cells = [kit.full_name(name) for name in arguments.cells] if arguments.cells else None
+        return map_command(arguments.library, kit, arguments.build, cells)
     if arguments.check == "steps":
         return steps_command(kit, arguments, command, commit)
     if arguments.check == "energy":

@@ -64,6 +64,13 @@ class Kit:
     def liberty(self):
         return _one(self.liberty_pattern, "SEQ Liberty")
 
+    def logic_libraries(self):
+        """The kit's combinational Liberty files of this flavour and corner (gzipped)."""
+        flow = _environment("FLOW_HOME") / "platforms" / "asap7" / "lib" / "NLDM"
+        return [_one(flow / f"asap7sc7p5t_{group}_{FLAVOURS[self.flavour]}_"
+                            f"{CORNERS[self.corner]}_nldm_*.lib.gz", f"{group} Liberty")
+                for group in ("AO", "INVBUF", "OA", "SIMPLE")]
+
     @property
     def lef(self):
         return _one(self.lef_pattern, "cell LEF")

@@ -190,6 +190,7 @@ class CellPower:
     directions: dict = field(default_factory=dict)
     internal: dict = field(default_factory=dict)
     transitions: dict = field(default_factory=dict)
+    delays: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     cell_leakage: float = None
 
@@ -287,6 +288,9 @@ def read_library(path):
                 for table in timing.groups:
                     if table.group_name in ("rise_transition", "fall_transition"):
                         found.transitions.setdefault((pin_name, related), {})[
+                            table.group_name] = _table(table, templates, path)
+                    elif table.group_name in ("cell_rise", "cell_fall"):
+                        found.delays.setdefault((pin_name, related), {})[
                             table.group_name] = _table(table, templates, path)
         cells[name] = found
     if not cells:

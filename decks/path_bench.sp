@@ -1,0 +1,15 @@
+pewter-arcs path bench ${title}
+* Direct run of the timed path check: the kit's netlist of each cell, lumped net capacitors,
+* an ideal clock ramp, the simulator's default tolerances and a fine step cap.
+.include "${models}"
+.include "${netlist}"
+.option klu method=gear
+.temp ${temperature}
+VDD vdd 0 ${vdd}
+VSS vss 0 0
+${sources}
+${instances}
+${capacitors}
+.save ${saves}
+.tran ${step} ${stop} 0 ${max_step}
+.end

@@ -1,0 +1,60 @@
+from pathlib import Path
+
+import pytest
+
+from pewter_arcs.mapcheck import MapError, check_map, log_problems, netlist_problems
+
+SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
+CELL = "DFFHQNx2_ASAP7_75t_R"
+
+
+def test_the_design_maps_on_the_sample(kit, build):
+    problems, counts = check_map(SAMPLE, kit, build, [CELL])
+    assert problems == []
+    assert counts["rising_shift"][CELL] == 4
+
+
+def test_a_sample_with_the_cell_renamed_fails_naming_the_register(kit, build, tmp_path):
+    renamed = tmp_path / "renamed.lib"
+    renamed.write_text(SAMPLE.read_text().replace(f"cell ({CELL})", "cell (DFFHQNx2_RENAMED)"))
+    problems, _ = check_map(renamed, kit, build, [CELL])
+    assert f"{CELL} is not in renamed.lib" in problems
+    assert any(problem.startswith("register stage[0] of rising_shift maps onto "
+                                  "DFFHQNx2_RENAMED") for problem in problems)
+    # keyed by what the library holds, the renamed cell has no register kind
+    problems, _ = check_map(renamed, kit, build)
+    assert "DFFHQNx2_RENAMED has no register kind in the check's table" in problems
+
+
+def test_a_missing_library_fails(kit, build, tmp_path):
+    with pytest.raises(MapError, match="missing"):
+        check_map(tmp_path / "none.lib", kit, build, [CELL])
+
+
+def test_every_log_line_is_placed():
+    assert log_problems("\n\n") == []
+    assert log_problems("Warning: Cell type DFF has no pin X.") == \
+        ["yosys: Warning: Cell type DFF has no pin X."]
+    assert log_problems("ERROR: Assertion failed.")[0].startswith("yosys: ERROR")
+    assert "cannot be placed" in log_problems("3.1. Executing ABC pass.")[0]
+
+
+def netlist(*cells):
+    return {"modules": {"rising_shift": {"cells": {name: {"type": kind} for name, kind in cells}}}}
+
+
+def test_registers_left_internal_or_short_fail():
+    held, logic = {CELL}, {"INVx1_ASAP7_75t_R"}
+    problems, counts = netlist_problems(
+        netlist(("stage[0]$_DFF_P_", "$_DFF_P_"), ("stage[1]$_DFF_P_", CELL),
+                ("$abc$1", "INVx1_ASAP7_75t_R"), ("$abc$2", "MYSTERY")),
+        "rising_shift", CELL, 2, held, logic)
+    assert "register stage[0] of rising_shift is left as Yosys's $_DFF_P_" in problems
+    assert "cell $abc$2 of rising_shift is MYSTERY, in neither library" in problems
+    assert "rising_shift: 1 registers on DFFHQNx2_ASAP7_75t_R, the design has 2" in problems
+    assert counts[CELL] == 1
+    problems, _ = netlist_problems(netlist(("a$_DFF_P_", CELL), ("b$_DFF_P_", CELL)),
+                                   "rising_shift", CELL, 2, held, logic)
+    assert problems == []
+    with pytest.raises(MapError, match="no module"):
+        netlist_problems(netlist(), "other", CELL, 2, held, logic)

@@ -24,7 +24,8 @@ Both create `build/venv` and install the package into it. They need the tools li
 |---|---|
 | Python 3.11 or newer, with `venv` | the package (numpy, sympy, liberty-parser, matplotlib, pytest) |
 | ngspice with OSDI and KLU | every simulation, with the kit's `bsimcmg.osdi` |
-| OpenSTA (`sta`) | the tests' second sum of internal power (`sta/one_flop_power.tcl`) |
+| OpenSTA (`sta`) | the path check (`sta/paths.tcl`) and the tests' second sum of internal power (`sta/one_flop_power.tcl`) |
+| Yosys | the mapping check (`yosys/map.tcl`) |
 | `signoff` | the project's sign-off of the written Liberty |
 
 `make sample` writes `build/lib/pewter_asap7_R_tt_sample.lib` and copies it to the committed
@@ -46,6 +47,8 @@ is not built or not met yet. No release is made while that list holds a row.
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
 | event data against the method A and method B libraries | `make check-events` | every arc and clock row equal to its entry within rounding |
+| a small design mapped by Yosys onto the sample | `make check-map` | every register on a written cell, no warning, every log line placed |
+| whole timed paths, OpenSTA against ngspice | `make check-paths` | every path and edge within 10% |
 
 The replay simulates single edges and whole clock cycles with its own deck template
 (`decks/replay_edge.sp`), each after a clock cycle that held the outputs, and judges each
@@ -58,6 +61,22 @@ that flows at the next clock edge, up to 0.030 fJ on QN's fall, so the whole cyc
 booking is judged.
 `make energy-reports` remakes `reports/energy_replay.md`, `reports/energy_vs_kit.md` and
 `reports/energy_window.md` from the cached runs.
+
+The mapping check (`pewter-arcs check map LIB`) maps `tests/cases/map_design.v` with
+`yosys/map.tcl`: registers by `dfflibmap` onto the written library, logic by `abc` onto the
+kit's combinational Liberty of the same flavour and corner. The register kinds that the design
+holds follow a table in the check keyed by the cells that the library holds (a rising-edge
+shift register for DFFHQNx2), and a register left as a Yosys cell, one on another cell, a
+warning or a line of Yosys's output that the check cannot place fails it. `make lib` runs it
+on the full library.
+
+The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register as
+Verilog and its nets as a SPEF of lumped capacitors (2, 10 and 40 fF between the stages), times
+the data arrival at each capturing D pin with OpenSTA (`sta/paths.tcl`, an ideal clock with a
+20 ps slew), and runs the same cells and capacitors in ngspice from the kit's netlist
+(`decks/path_bench.sp`, default tolerances, 1 ps step cap) with data that moves every stage both
+ways. Each path and edge in every judged cycle must agree within 10%. `reports/paths.md` holds
+the figures.
 
 ## Simulator settings
 

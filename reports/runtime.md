@@ -114,3 +114,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | the same, with the energy checks and planted faults | c37fe5c | 428 s |
 | 2 cores | the same, with the step settings, the history and the event check | 6957fc4 | 384 s |
 | 2 cores | the same, building only the method B library after the sample | 4e3dcdc | 391 s |
+| 2 cores | the same, last commit of the step settings and history | 7c517d3 | 411 s |
