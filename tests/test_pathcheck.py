@@ -120,4 +120,4 @@ def test_one_bench_arrival_against_the_characterisation_run(kit, build, simulato
     rising = next(event for event in events if event["output_edge"] == "rise")
     measured = rising["delay"] * 1e12
     for value in found[("n2", "rise")]:
-        assert value == pytest.approx(measured, rel=0.025)
+        assert value == pytest.approx(measured, rel=0.01)

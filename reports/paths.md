@@ -1,0 +1,60 @@
+# Mapping and timed paths on the sample
+
+The mapping check maps `tests/cases/map_design.v` onto the written library with
+`yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register with OpenSTA
+(`sta/paths.tcl`, our Liberty, a SPEF of lumped net capacitors that the check writes, an ideal
+clock with a 20 ps slew) and with ngspice (`decks/path_bench.sp`, the kit's netlist of the same
+cells and capacitors, default tolerances, 1 ps step cap). Arrivals run from the clock's 50%
+crossing to the capturing D pin's 50% crossing. The data toggles every cycle, so every stage
+moves both ways. Cycles 4 to 9 are judged, each against the bound of 10%.
+
+## Paths
+
+From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
+--flavour R --corner tt`) at commit 4ed5362. ngspice gave the same arrival in every judged cycle
+of a path and edge to 0.01 ps.
+
+| path | net | D edge | OpenSTA ps | ngspice ps | error |
+|---|---|---|---|---|---|
+| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.25 | +0.50% |
+| s1/CLK to s2/D | n1, 2 fF | fall | 70.06 | 69.78 | +0.40% |
+| s2/CLK to s3/D | n2, 10 fF | rise | 88.51 | 88.36 | +0.18% |
+| s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
+| s3/CLK to s4/D | n3, 40 fF | rise | 152.37 | 152.17 | +0.13% |
+| s3/CLK to s4/D | n3, 40 fF | fall | 150.25 | 150.29 | -0.02% |
+
+Worst: s1/CLK to s2/D, D rising, +0.50%.
+
+The SPEF joins each driving pin to its load pin with a resistance of 1 milliohm. Without it the
+reduced net held only the lumped capacitor, and OpenSTA left the D pin's 0.55 fF out of the
+load: the s2 to s3 arrival read 87.10 ps where the table at 20 ps and 10.55 fF gives 88.51 ps.
+`tests/test_pathcheck.py` holds that arrival against the hand interpolation of the written
+cell_rise table (to 0.01 ps), and the ngspice arrival against the characterisation's own run of
+CLK to QN at 20 ps and 10.55 fF (to 1%).
+
+## Mapped cells
+
+From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample.lib
+--flavour R --corner tt --cells DFFHQNx2`) at commit 4ed5362.
+
+| design module | register kind | cells |
+|---|---|---|
+| rising_shift | rising edge | DFFHQNx2_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 3, XNOR2xp5_ASAP7_75t_R 1 |
+
+The written cell has QN only, so the logic that abc maps around the registers holds
+inverters.
+
+## Time added to CI
+
+Each check from a fresh build folder (`rm -rf` of it, then `pewter-arcs check paths` or
+`check map` on the committed sample), whole-process figures, median of 3 runs (paths) and 5
+runs (map) after one warm-up run, at commit 4ed5362:
+
+| check | 2 cores (`taskset -c 0,1`), wall s | 8 cores, wall s |
+|---|---|---|
+| `check paths` (one ngspice run of 6.3 ns, and OpenSTA) | 44.0 | 42.6 |
+| `check map` (Yosys, with the kit's Liberty unpacked) | 4.7 | 3.9 |
+
+The path bench is one single-thread run, so more cores do not shorten it. The tests that come
+with the checks run the bench once more in their own folder. The whole `.ci/run` times are in
+`reports/runtime.md`.
