@@ -56,5 +56,6 @@ runs (map) after one warm-up run, at commit 4ed5362:
 | `check map` (Yosys, with the kit's Liberty unpacked) | 4.7 | 3.9 |
 
 The path bench is one single-thread run, so more cores do not shorten it. The tests that come
-with the checks run the bench once more in their own folder. The whole `.ci/run` times are in
-`reports/runtime.md`.
+with the checks run the bench once more in their own folder. The whole `.ci/run` at commit
+5eb304e took 446 s on 2 cores and 363 s on 8 (clean clones, empty HOME), against 411 s on 2
+cores at 7c517d3 before the checks; the 8-core figure before them was not measured.

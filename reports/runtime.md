@@ -115,3 +115,5 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | the same, with the step settings, the history and the event check | 6957fc4 | 384 s |
 | 2 cores | the same, building only the method B library after the sample | 4e3dcdc | 391 s |
 | 2 cores | the same, last commit of the step settings and history | 7c517d3 | 411 s |
+| 2 cores | the same, with the mapping and path checks and their tests | 5eb304e | 446 s |
+| 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 5eb304e | 363 s |
