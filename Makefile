@@ -4,16 +4,18 @@ BIN := $(VENV)/bin
 RUN := $(BIN)/python -m pewter_arcs.cli
 CORNER := tt
 FLAVOUR := R
-SAMPLE_CELLS := DFFHQNx2
-LIB_CELLS := DFFHQNx2
+SAMPLE_CELLS := DFFHQNx2 DFFLQNx1
+LIB_CELLS := DFFHQNx2 DFFLQNx1
 SAMPLE_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 SPLIT_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
 WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
 SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
+# the sample writes constraint tables on the kit's first, middle and last points
+SAMPLE_SETTINGS := $(SETTINGS) --constraint-grid 3x3
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
 .PHONY: install test sample sample-build energy-libs split-lib check-energy check-events energy-vs-kit \
-	energy-reports step-report check-map check-paths lib report-arcs bench clean
+	energy-reports step-report constraints-report check-map check-paths lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,7 +29,7 @@ test: install
 
 # CI builds the sample here and compares it with the committed copy
 sample-build: install
-	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
+	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
 
 # the committed sample: both split settings and the event data of the sample cells
 sample: sample-build split-lib
@@ -40,10 +42,10 @@ sample: sample-build split-lib
 # installed venv as it is, because signoff's planted faults run them in a copy of the project,
 # where a reinstall would reach the network.
 energy-libs: split-lib
-	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
+	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
 
 split-lib:
-	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --split-model --output $(SPLIT_LIB) \
+	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --split-model --output $(SPLIT_LIB) \
 	  --made-by "make sample"
 
 check-energy:
@@ -59,7 +61,7 @@ energy-vs-kit:
 
 # committed reports of the energy checks and of the two windows
 energy-reports: sample-build energy-libs
-	$(RUN) characterise $(SAMPLE_CELLS) $(SETTINGS) --window 10-90 --output $(WINDOW_LIB) \
+	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --window 10-90 --output $(WINDOW_LIB) \
 	  --made-by "make energy-reports"
 	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB) \
 	  --report reports/energy_replay.md
@@ -75,6 +77,9 @@ check-map:
 
 check-paths:
 	$(RUN) check paths $(SAMPLE_LIB) $(SETTINGS)
+
+constraints-report: install
+	$(RUN) report-constraints $(SAMPLE_LIB) $(SETTINGS) --output reports/constraints_vs_kit.md
 
 # step settings of each deck kind against fine-step runs, outside CI
 step-report: install

@@ -4,7 +4,7 @@ Design review findings
 The plan had two reviews before design work, both made by reading the plan, the kit's files and
 the specification, with no simulation. The first found R1 to R10 and the second S1 to S5. After
 the first cell a third review of the changed plan found C1 to C5, and M1 was found by
-measurement at the same time. Each row gives the failing case, its severity, the fix (or why
+measurement at the same time; M2 was found by measurement with the hidden power of D. Each row gives the failing case, its severity, the fix (or why
 there is none) and the test or run that covers it. A row whose cover is not built yet names its
 line in ``signoff/pending``.
 
@@ -38,16 +38,18 @@ First review
        A probe that does not capture is a valid outcome. Still-output events split their static
        power at the input's crossing.
      - Still-output events: ``tests/test_measure.py`` (a crossing is required of an arc only)
-       and the CLK and D events of ``make sample``. The search:
-       ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+       and the CLK and D events of ``make sample``. The search: ``tests/test_search.py`` (a
+       probe that never captures below a skew is a boundary, not a failed point) and the
+       setup, hold and pulse-width tables of DFFHQNx2 and DFFLQNx1 in ``make sample``.
    * - R3
      - A walk that started from the DC operating point could see QN as combinational.
      - medium
      - Discovery first fills a transition table from the all-zero vector. The Gray walk is then
        run after a sequence that has just written 0 and again after one that has just written 1.
      - ``tests/test_discover_logic.py`` (both starting values, and a single walk that shows one
-       output a vector) and ``tests/test_discover_cell.py`` (DFFHQNx2 in ngspice). DHLx1 waits
-       for ``project:cell:DHLx1_ASAP7_75t_R``.
+       output a vector) and ``tests/test_discover_cell.py`` (DFFHQNx2 and DFFLQNx1 in
+       ngspice, rising against falling edge). DHLx1 waits for
+       ``project:cell:DHLx1_ASAP7_75t_R``.
    * - R4
      - The kit's tables are flat in the load (method A) and keep the clock energy in the arc, so
        the comparison with the kit compared unlike quantities.
@@ -94,8 +96,10 @@ First review
      - high
      - Searches start from the neighbouring point with a narrow bracket, and budgets count by
        table and side state.
-     - ``reports/runtime.md`` holds DFFHQNx2's runs and CPU time per table kind and the CI time.
-       The searches themselves: ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+     - ``reports/runtime.md`` holds the runs and CPU time per table kind, per constraint table
+       and side state, the runs per search (median and worst), and the CI time.
+       ``tests/test_search.py`` holds a seeded bracket that misses on either side, and one with
+       no boundary after its widenings, which is reported.
    * - R9
      - ``make lib``, the committed sample and the rebuilt check contradicted each other.
      - high
@@ -161,9 +165,11 @@ Second review
      - A second simulation per input pin kind and edge, to 10% or 3 aJ, comes with each cell
        (C4). The exact bounds of constraints come with the constraint arcs.
      - Clock pin: ``tests/test_second_simulation.py`` (one clock-only and one arc event of
-       DFFHQNx2 against a deck written apart). D's hidden power:
-       ``project:power:DFFHQNx2_ASAP7_75t_R/D``. Constraints:
-       ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+       DFFHQNx2 against a deck written apart). D's hidden power: ``tests/test_hidden_power.py``
+       (each edge in each state against a fine-step run, to 10% or 3 aJ, and the signs of the
+       two edges with the clock high). Constraints: ``tests/test_constraints.py`` (direct runs
+       at each setup and hold value of DFFHQNx2 at 5 ps, D rising and falling, plus and minus
+       the search tolerance, fall on the two sides of the 10% growth).
    * - S5
      - Nothing tied the event data to the libraries: a row of the events file could disagree
        with the entry that a power engine reads, or its own terms could fail to add up.
@@ -220,8 +226,8 @@ Review of the changes after the first cell
      - The CI sample writes constraint tables on a 3 by 3 grid of the kit's indices, and
        ``make lib`` the full grid. CI time is measured on 2 cores at every landing that adds
        work.
-     - The 2-core CI time in ``reports/runtime.md``. The 3 by 3 grid comes with the
-       constraint arcs: ``project:arcs:DFFHQNx2_ASAP7_75t_R/constraints``.
+     - The 2-core CI time in ``reports/runtime.md``, and ``tests/test_sample_library.py``
+       (every constraint table of the sample on the kit's first, middle and last points).
    * - C4
      - Hidden power of D is about -0.04 fJ rising and +0.045 fJ falling (the reviewer's
        figures), so the replay's
@@ -237,7 +243,7 @@ Review of the changes after the first cell
        with ``tests/test_steps.py`` (each limit and a point just past it). The history:
        ``tests/test_history.py`` (the schedules that the plan builds) and the replay's
        whole-cycle point in ``make check-energy``. The hidden-power simulation per pin kind:
-       ``project:power:DFFHQNx2_ASAP7_75t_R/D``.
+       ``tests/test_hidden_power.py``, with D's edges in the replay's fixed list.
    * - C5
      - ``abstol=1e-11`` in leakage decks was checked at TT only. At FF and 0 C the kit gives
        DFFLQNx1 108 pW (about 140 pA), where 1e-11 A is 7% of the current. At TT it is already
@@ -271,3 +277,20 @@ Found by measurement
      - ``tests/test_energy_vs_kit.py``: the sum of both of the kit's groups for one event
        against a hand sum, and the clock cycle of one DFFHQNx2 at 1 GHz against OpenSTA's
        ``report_power``, for the kit's library and for our sample.
+   * - M2
+     - With D's hidden power written, the kit comparison read D's tables 133% (rise) and 251%
+       (fall) off at the median (``make energy-vs-kit`` on a trial library from the cached
+       runs of commit df23f8c). The kit's VDD group of an input pin's event holds about half
+       of our VDD energy, as in M1, but its VSS group counts the current into VSS at VDD, so
+       the two together hold the VDD energy plus half of VDD times the charge that the moving
+       input passed into the cell. On D with the clock high that term is larger than the
+       energy and flips its sign.
+     - high
+     - The kit comparison adds half of VDD times the pin's charge, measured in the same run
+       and written to every event row (``Q_pin_fC``), to our prediction. The term cancels over
+       a rise and a fall. Without it ``reports/energy_vs_kit.md`` at commit 8c2c2e2 (DFFHQNx2)
+       read 11.0% and 19.9% on CLK's still events (fall, rise) and 7.3% and 10.4% on the arcs;
+       with it, at the commit that wrote D (DFFHQNx2 and DFFLQNx1), the same report reads
+       MEDIANS.
+     - ``tests/test_energy_vs_kit.py`` (the term by hand on a rising and a falling clock edge)
+       and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.

@@ -36,6 +36,7 @@ class Options:
     split_model: bool = False
     window: str = "full"
     workers: int = None
+    constraint_grid: str = "full"
 
 
 @dataclass
@@ -48,6 +49,8 @@ class Result:
     leakage: list = field(default_factory=list)
     indices: dict = field(default_factory=dict)
     runs: dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)
+    left_out: list = field(default_factory=list)
 
 
 def state_text(state):
@@ -156,6 +159,10 @@ class Plan:
                 event = energymodule.event_energy(
                     waves.time, power, made.start, stop, crossing["middle"],
                     (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
+                charge = energymodule.less_static(
+                    waves.time, -waves[f"i(vin_{pin.lower()})"], made.start, stop, made.middle,
+                    (made.start - STATIC_SPAN, made.start),
+                    (stop + QUIET, stop + QUIET + STATIC_SPAN))[0]
                 offsets = None
                 if self.options.window == "10-90":
                     event = energymodule.windowed(waves.time, power, crossing["early"],
@@ -174,7 +181,7 @@ class Plan:
                 found.append({"edge": edge, "output_edge": output_edge, "state": state,
                               "delay": delay, "transition": transition, "energy": event,
                               "offsets": offsets, "end_of_output": crossing["late"] - made.start,
-                              "following": following})
+                              "following": following, "charge": charge})
             return found
 
         return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure, "arc")
@@ -271,7 +278,7 @@ class Plan:
                         (waves.time <= stop + QUIET + STATIC_SPAN)
                     profile = (waves.time[inside] - made.middle, power[inside])
                 found.append({"edge": edge, "state": state, "energy": event, "profile": profile,
-                              "capacitance": abs(charge) / self.vdd})
+                              "capacitance": abs(charge) / self.vdd, "charge": charge})
             return found
 
         return self.job(f"still output {pin} {name}", sequencer, {load_pin: load}, measure,
@@ -364,9 +371,11 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 still[pin][(slew, key)] = event
                 kind = "clock" if description["pins"][pin].get("role") in ("clock", "enable") \
                     else "hidden"
-                result.events.append(event_row(cell.name, kind, pin, "", "", event["edge"],
-                                               "still", event["state"], slew, lightest,
-                                               options.window, event["energy"], 0.0, None, vdd))
+                row = event_row(cell.name, kind, pin, "", "", event["edge"], "still",
+                                event["state"], slew, lightest, options.window, event["energy"],
+                                0.0, None, vdd)
+                row["Q_pin_fC"] = event["charge"] * FEMTO
+                result.events.append(row)
         result.capacitance[pin] = {
             edge: largest([event["capacitance"] for (slew, key), event in still[pin].items()
                            if key[0] == edge], f"{pin} {edge} capacitance") * FEMTO
@@ -400,6 +409,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                                          options.window, event["energy"], e_load, clock_energy, vdd,
                                          excess)
                     row_data["clock_state"] = clock_state
+                    row_data["Q_pin_fC"] = event["charge"] * FEMTO
                     result.events.append(row_data)
                     if event is chosen_event:
                         grids[f"cell_{output_edge}"][row, column] = event["delay"] * PICO
@@ -413,8 +423,9 @@ def characterise(cell, description, simulator, header, kit_tables, options):
     for pin in cell.inputs:
         slews, _ = plan.pin_power_index(pin)
         role = description["pins"][pin].get("role")
-        written = role in ("clock", "enable")
-        keyed = when_key(description, pin) if written else (lambda state: state)
+        written = role in ("clock", "enable", "data")
+        clocked = role in ("clock", "enable")
+        keyed = when_key(description, pin) if clocked else (lambda state: state)
         states = sorted({key[1] for (slew, key) in still[pin]})
         groups = {}
         for state in states:
@@ -442,8 +453,62 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                                     "from two clock-only states")
         group.setdefault("filled_from", {})[name] = row["clock_state"]
 
+    constraint_arcs(plan, result)
     result.leakage = plan.leakage()
     return result, plan
+
+
+def sampled(axis, grid):
+    """The kit's axis, or its first, middle and last points on the 3 by 3 grid."""
+    if grid == "full":
+        return list(axis)
+    if grid == "3x3":
+        return list(axis) if len(axis) <= 3 else [axis[0], axis[len(axis) // 2], axis[-1]]
+    raise CharacteriseError(f"unknown constraint grid {grid!r}")
+
+
+def constraint_arcs(plan, result):
+    """Setup, hold and pulse-width tables; a table with a failed search leaves its arc out."""
+    from . import constraints as constraintmodule
+
+    grid = plan.options.constraint_grid
+
+    def axes(probe):
+        timing_type = {"pulse": "min_pulse_width"}.get(probe.check)
+        if timing_type is None:
+            timing_type = next(arc["timing_type"] for arc in plan.description["constraints"]
+                               if arc["pin"] == probe.pin and
+                               arc["timing_type"].startswith(probe.check))
+        match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type, 6: "rise_constraint"}
+        template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
+            "constraint_template_7x7"
+        indices, _ = kit_index(plan.kit_tables, plan.header, match, template)
+        if probe.check == "pulse":
+            return [None], sampled(indices["index_1"], grid)
+        return sampled(indices["index_1"], grid), sampled(indices["index_2"], grid)
+
+    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+    tables = constraintmodule.constraint_tables(plan, axes, load)
+    for name, (probe, first, second, rows) in sorted(tables.items()):
+        timing_type = "min_pulse_width" if probe.check == "pulse" else next(
+            arc["timing_type"] for arc in plan.description["constraints"]
+            if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
+        when = state_text(probe.when) if probe.when else ""
+        key = (probe.pin, probe.clock, timing_type, when)
+        entry = result.constraints.setdefault(key, {
+            "index_1": second if probe.check == "pulse" else first,
+            "index_2": None if probe.check == "pulse" else second,
+            "template": "mpw_constraint_template_7x7" if probe.check == "pulse"
+            else "constraint_template_7x7", "failed": [], "runs": {}})
+        points = [point for row in rows for point in row]
+        entry["failed"] += [point.reason for point in points if point.reason]
+        entry["runs"][probe.edge] = [point.runs for point in points]
+        values = [[point.value for point in row] for row in rows]
+        entry[f"{probe.edge}_constraint"] = values[0] if probe.check == "pulse" else values
+        result.runs[name] = sum(point.runs for point in points)
+    for key, entry in sorted(result.constraints.items()):
+        if entry["failed"]:
+            result.left_out.append((key, entry["failed"]))
 
 
 def clock_when_pins(description, pin):

@@ -1,6 +1,6 @@
-"""Event data against the written libraries: every arc and clock row of an events file is the
-entry of a method A and a method B library at the same grid point, and its bookkeeping adds up
-(E_total - E_load - E_clock + E_excess = method_a_fJ)."""
+"""Event data against the written libraries: every row of an events file (arc, clock-only and
+hidden power) is the entry of a method A and a method B library at the same grid point, and its
+bookkeeping adds up (E_total - E_load - E_clock + E_excess = method_a_fJ)."""
 
 import math
 from pathlib import Path
@@ -87,7 +87,7 @@ def library_entry(cell, row):
 
 
 def check(rows, library_a, library_b):
-    """Problems found, as text; an empty list passes. Rows of kind hidden are not written."""
+    """Problems found, as text; an empty list passes."""
     if library_a.split_model is not False or library_b.split_model is not True:
         raise EventCheckError(f"need a method A and a method B library, got "
                               f"{library_a.path} ({library_a.split_model}) and "
@@ -95,8 +95,8 @@ def check(rows, library_a, library_b):
     problems = []
     checked = 0
     for row in rows:
-        if row["kind"] not in ("arc", "clock"):
-            continue
+        if row["kind"] not in ("arc", "clock", "hidden"):
+            raise EventCheckError(f"{row['where']}: unknown kind {row['kind']!r}")
         checked += 1
         terms = [row[name] for name in ("E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_excess_fJ")]
         booked = terms[0] - terms[1] - terms[2] + terms[3]
@@ -109,7 +109,7 @@ def check(rows, library_a, library_b):
                 problems.append(f"{row['where']}: {column} {row[column]:.6g} fJ, "
                                 f"{Path(library.path).name} holds {value:.6g} fJ")
     if not checked:
-        raise EventCheckError("no arc or clock row to check")
+        raise EventCheckError("no row to check")
     return problems, checked
 
 

@@ -18,7 +18,7 @@ EVENT_COLUMNS = [
     "state", "clock_state", "slew_ps", "load_fF", "window", "split_model", "window_start_ps",
     "window_stop_ps", "E_static_fJ", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_excess_fJ",
     "E_cell_fJ",
-    "method_a_fJ", "method_b_fJ",
+    "method_a_fJ", "method_b_fJ", "Q_pin_fC",
 ]
 
 
@@ -77,6 +77,11 @@ def run(kit, cells, build, output, options, banner, stream=sys.stderr):
                                     kit.cell_tables(cell.name), options)
         write_events(build / "data" / events_name(cell.name, kit.corner, options), cell.name,
                      kit.corner, result.events, options)
+        for (pin, related, timing_type, when), reasons in result.left_out:
+            print(f"{cell.name}: {timing_type} of {pin} from {related}"
+                  f"{' when ' + when if when else ''} left out of the library:", file=stream)
+            for reason in reasons:
+                print(f"  {reason}", file=stream)
         problems = [f"{failure.name}: {failure.reason}" for failure in result.failures]
         problems += [f"table {name} has a point with no value" for name in table_failures(result)]
         kinds = {}
@@ -90,6 +95,17 @@ def run(kit, cells, build, output, options, banner, stream=sys.stderr):
             "cpu_seconds": simulator.cpu_seconds - cpu_before,
             "wall_seconds": time.time() - started, "discovery_runs": discovery_runs,
             "discovery_cpu_seconds": discovery_cpu, "by_kind": kinds,
+            "constraint_runs": {
+                "/".join(part for part in key if part): entry["runs"]
+                for key, entry in result.constraints.items()},
+            "constraint_tables": {
+                name: {"runs": runs, "cpu_seconds": sum(
+                    seconds for title, seconds in simulator.log[runs_before:]
+                    if title.startswith(f"pewter-arcs constraint {name} "))}
+                for name, runs in result.runs.items()
+                if name.startswith(("setup", "hold", "pulse"))},
+            "left_out": [{"arc": "/".join(part for part in key if part), "reasons": reasons}
+                         for key, reasons in result.left_out],
             "indices": {"/".join(part for part in key if part): value
                         for key, value in result.indices.items()}}
         if problems:

@@ -17,7 +17,7 @@ from . import power as powermodule
 BOUND = 0.40
 BINS = [edge / 10 for edge in range(-6, 7)]
 COLUMNS = {"cell", "kind", "related_pin", "pin", "edge", "output_edge", "state", "slew_ps",
-           "load_fF", "method_a_fJ"}
+           "load_fF", "method_a_fJ", "Q_pin_fC"}
 KINDS = ("arc", "clock", "hidden")
 
 
@@ -84,6 +84,7 @@ def read_events(paths):
                 row["slew"] = float(row["slew_ps"])
                 row["load"] = float(row["load_fF"])
                 row["event_fJ"] = float(row["method_a_fJ"])
+                row["charge_fC"] = float(row["Q_pin_fC"])
             except ValueError as error:
                 raise KitEnergyError(f"{row['where']}: {error}") from error
             rows.append(row)
@@ -108,7 +109,17 @@ def prediction(cell, row):
     return terms, sum(value for _, value in terms)
 
 
-def compare(ours, kit, rows):
+def pin_charge_term(row, vdd):
+    """Half of VDD times the charge that the moving input pin passed into the cell, in fJ.
+
+    The kit's VSS group of an event counts the current into VSS at VDD, so its VDD and VSS
+    groups together hold the VDD energy plus this term (design review M2); it is added to our
+    prediction so that both sums count the same thing. It cancels over a rise and a fall.
+    """
+    return 0.5 * vdd * row["charge_fC"]
+
+
+def compare(ours, kit, rows, vdd):
     found = []
     for row in rows:
         our_cell = ours.cell(row["cell"])
@@ -116,7 +127,8 @@ def compare(ours, kit, rows):
         written = bool(our_cell.internal.get(row["related_pin"])) or row["kind"] == "arc"
         _, mine = prediction(our_cell, row)
         _, theirs = prediction(kit_cell, row)
-        found.append(Comparison(table_name(row), row, mine, theirs, written))
+        found.append(Comparison(table_name(row), row, mine + pin_charge_term(row, vdd), theirs,
+                                written))
     return found
 
 
@@ -199,7 +211,7 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
         raise KitEnergyError(f"{ours.path}: the comparison with the kit takes a method A library")
     theirs = powermodule.read_library(kit.liberty)
     rows = read_events(arguments.events)
-    comparisons = compare(ours, theirs, rows)
+    comparisons = compare(ours, theirs, rows, kit.header()["operating_conditions"]["voltage"])
     verdicts = judge(comparisons)
     unwritten = sorted({item.table for item in comparisons if not item.written})
 
@@ -248,6 +260,9 @@ for that event: the output arc's internal power where the output moves, and the 
 internal power in that state, summed over every internal_power group of every pg pin, under
 method A. The kit's figures are the sums of its VDD and VSS groups ({kit}), as OpenSTA's
 report_power adds them. Ours are VDD groups only, because all our energy is measured at the VDD
-source. The error is ours less the kit's, over the kit's. The median of its absolute value must
-be at most 40% in every table kind and overall.
+source. The kit's VSS group counts the current into VSS at VDD, so its two groups together hold
+the VDD energy plus half of VDD times the charge that the moving input pin passed into the cell;
+we add that term, measured in the same run (`Q_pin_fC`), to our prediction. The error is ours
+less the kit's, over the kit's. The median of its absolute value must be at most 40% in every
+table kind and overall.
 """

@@ -151,6 +151,18 @@ def cell_group(writer, cell, area, description, result):
         writer.line(f"capacitance : {number(max(capacitance['rise'], capacitance['fall']))};")
         writer.line(f"rise_capacitance : {number(capacitance['rise'])};")
         writer.line(f"fall_capacitance : {number(capacitance['fall'])};")
+        for (constrained, related, timing_type, when), entry in sorted(result.constraints.items()):
+            if constrained != pin or entry["failed"]:
+                continue
+            writer.open("timing ()")
+            writer.line(f'related_pin : "{related}";')
+            writer.line(f"timing_type : {timing_type};")
+            if when:
+                writer.line(f'when : "{when_text(when)}";')
+            for name in ("rise_constraint", "fall_constraint"):
+                writer.table(name, entry["template"], entry["index_1"], entry["index_2"],
+                             entry[name])
+            writer.close()
         table = result.tables.get((pin, "", "internal_power"))
         if table and table.get("written"):
             for state, group in sorted(table["groups"].items()):

@@ -19,9 +19,9 @@ DESIGN = ROOT / "tests" / "cases" / "map_design.v"
 SCRIPT = ROOT / "yosys" / "map.tcl"
 
 # register kind of each cell, by its name without the kit's suffix
-KINDS = {"DFFHQNx2": "rising edge"}
+KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge"}
 # the design module of each kind, and how many registers it holds
-MODULES = {"rising edge": ("rising_shift", 4)}
+MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4)}
 
 CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", re.M)
 SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")

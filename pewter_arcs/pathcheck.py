@@ -95,7 +95,9 @@ PLACED = [
     re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+clock \S+ \((rise|fall) edge\)$"),
     re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+clock network delay \(ideal\)$"),
     re.compile(r"^\s*-?[\d.]+\s+data (required|arrival) time$"),
-    re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+library setup time$"),
+    re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+library (setup|hold) time$"),
+    re.compile(r"^\s*-?[\d.]+\s+-?[\d.]+\s+clock reconvergence pessimism$"),
+    re.compile(r"^\s*-?[\d.]+\s+[\^v]\s+\S+/\S+\s+\(\S+\)$"),
     re.compile(r"^\s*-?[\d.]+\s+slack \((MET|VIOLATED)\)$"),
     re.compile(r"^\(Path is unconstrained\)$"),
 ]

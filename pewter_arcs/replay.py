@@ -57,6 +57,7 @@ class Point:
     slew: float
     load: float
     settles: list = field(default_factory=list)
+    cell: str = ""
 
 
 @dataclass
@@ -131,10 +132,16 @@ class Plan:
                         found.append((arc["related_pin"], self.node(arc["related_pin"], edge, state)))
         return found
 
-    def still_nodes(self):
-        index = self.inputs.index(self.clock)
-        return [node for (node, pin), following in sorted(self.navigator.edges.items(), key=str)
-                if pin == index and following[1] == node[1]]
+    def still_nodes(self, pin=None):
+        index = self.inputs.index(pin or self.clock)
+        return [node for (node, toggled), following in sorted(self.navigator.edges.items(), key=str)
+                if toggled == index and following[1] == node[1]]
+
+    def data_pins(self):
+        """Inputs other than the clock whose own internal_power the library writes."""
+        return [pin for pin in self.inputs if pin != self.clock and any(
+            group.rise is not None and group.rise.index_1 is not None
+            for group in self.library_cell.internal.get(pin, []))]
 
     def holds_a_cycle(self, node):
         index = self.inputs.index(self.clock)
@@ -190,6 +197,12 @@ class Plan:
             edge = self.measured(self.clock, node)
             found.append(Point(self.edge_name(edge), "fixed", [edge],
                                self.pin_table(self.clock).index_1[0], lightest))
+        for pin in self.data_pins():
+            for node in self.still_nodes(pin):
+                edge = self.measured(pin, node)
+                found.append(Point(self.edge_name(edge), "fixed", [edge],
+                                   self.pin_table(pin).index_1[0], lightest))
+
         # every toggling edge with the clock edge after it, whose excess the arc carries
         for pin, node in arcs:
             first = self.measured(pin, node)
@@ -212,6 +225,13 @@ class Plan:
             for _ in range(DRAWN_STILL_POINTS):
                 found.append(Point(self.edge_name(edge), f"drawn, seed {SEED}", [edge],
                                    off_grid(random, slews), lightest))
+        for pin in self.data_pins():
+            slews = self.pin_table(pin).index_1
+            for node in self.still_nodes(pin):
+                edge = self.measured(pin, node)
+                for _ in range(DRAWN_STILL_POINTS):
+                    found.append(Point(self.edge_name(edge), f"drawn, seed {SEED}", [edge],
+                                       off_grid(random, slews), lightest))
         return found
 
     def edge_name(self, edge):
@@ -378,6 +398,8 @@ def replay(kit, simulator, libraries, build, workers=None, stream=None):
             cell = Cell(kit, name, build)
             plan = Plan(cell, description, library_cell, header_vdd)
             points = plan.points()
+            for point in points:
+                point.cell = name
             jobs = [plan.job(kit, point, f"{name} {index} {point.name}")
                     for index, point in enumerate(points)]
             found = run_jobs(simulator, jobs, workers, label=f"replay {name}", stream=stream)
@@ -394,14 +416,14 @@ def replay(kit, simulator, libraries, build, workers=None, stream=None):
 # command
 def verdict_row(verdict):
     point = verdict.point
-    return (f"| {point.name} | {point.origin} | {point.slew:g} | {point.load:g} | "
+    return (f"| {point.cell} | {point.name} | {point.origin} | {point.slew:g} | {point.load:g} | "
             f"{verdict.measured:.4f} | {verdict.predicted:.4f} | {verdict.error:+.4f} | "
             f"{verdict.bound:.4f} | {'pass' if verdict.passed else 'MISS'} |")
 
 
-def worst_text(cell, verdict):
+def worst_text(verdict):
     point = verdict.point
-    return (f"{cell}, {point.name}, slew {point.slew:g} ps, load {point.load:g} fF: "
+    return (f"{point.cell}, {point.name}, slew {point.slew:g} ps, load {point.load:g} fF: "
             f"measured {verdict.measured:.4f} fJ, library {verdict.predicted:.4f} fJ, "
             f"error {verdict.error:+.4f} fJ against a bound of {verdict.bound:.4f} fJ")
 
@@ -425,21 +447,22 @@ def replay_command(kit, libraries, arguments, command, commit, stream=None):
         failed += len(misses)
         lines += [f"## {Path(library.path).name}", "",
                   f"switching_power_split_model {setting}, {len(verdicts)} points, cells "
-                  f"{', '.join(cells)}. Worst point: {worst_text(', '.join(cells), chosen)}.", "",
-                  "| edge and state before it | origin | slew ps | load fF | measured fJ | "
+                  f"{', '.join(cells)}. Worst point: {worst_text(chosen)}.", "",
+                  "| cell | edge and state before it | origin | slew ps | load fF | measured fJ | "
                   "library fJ | error fJ | bound fJ | result |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         lines += [verdict_row(verdict) for verdict in verdicts]
         lines.append("")
         print(f"energy replay of {library.path} (switching_power_split_model {setting})",
               file=stream)
         for verdict in verdicts:
             point = verdict.point
-            print(f"  {'pass' if verdict.passed else 'MISS'} {point.name} [{point.origin}] "
+            print(f"  {'pass' if verdict.passed else 'MISS'} {point.cell}: {point.name} "
+                  f"[{point.origin}] "
                   f"slew {point.slew:g} ps load {point.load:g} fF: measured {verdict.measured:.4f} "
                   f"library {verdict.predicted:.4f} error {verdict.error:+.4f} "
                   f"bound {verdict.bound:.4f} fJ", file=stream)
-        print(f"  worst: {worst_text(', '.join(cells), chosen)}", file=stream)
+        print(f"  worst: {worst_text(chosen)}", file=stream)
     if arguments.report:
         text = "# Energy replay\n\n" + REPORT_INTRODUCTION + "\n" + "\n".join(lines)
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)

@@ -5,6 +5,7 @@ with its larger step cap only after the check below has passed on a fixed list o
 a kind that misses keeps a finer step and the report says so.
 """
 
+import math
 from dataclasses import dataclass
 
 TEMPLATE = "cell_transient.sp"
@@ -34,11 +35,12 @@ SETTINGS = {
     "arc": DeckSetting(TEMPLATE, 10e-12),
     "still": DeckSetting(TEMPLATE, 10e-12),
     "discovery": DeckSetting(TEMPLATE, 10e-12),
+    "constraint": DeckSetting(TEMPLATE, 10e-12),
     "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
 }
 
 REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
-             for kind in ("arc", "still", "discovery")}
+             for kind in ("arc", "still", "discovery", "constraint")}
 # a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
 REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
 
@@ -195,6 +197,16 @@ def run_check(kit, cell_name, build, workers=None):
             work.append(("still", point, [plans[name].still_job(pin, slew * 1e-12, output, lightest,
                                                                 f"steps {point}")
                                           for name in ("production", "reference")]))
+    from . import constraints as constraintmodule
+    runners = {name: constraintmodule.Runner(plan, lightest) for name, plan in plans.items()}
+    probes = {probe.name: probe for probe in constraintmodule.probes(production)}
+    for name, skews in CONSTRAINT_POINTS:
+        probe = probes[name]
+        for skew in skews:
+            point = f"{name} at {skew:g} ps, slews 5 ps"
+            work.append(("constraint", point, [runners[which].job(probe, skew, 5.0, 5.0,
+                                                                  f"steps {skew:g}")
+                                               for which in ("production", "reference")]))
     tolerance = abstol(kit.corner)
     for node in sorted(production.navigator.nodes):
         point = production.node_name(node)
@@ -212,6 +224,8 @@ def run_check(kit, cell_name, build, workers=None):
             comparisons += arc_comparisons(point, theirs, ours)
         elif kind == "still":
             comparisons += still_comparisons(point, theirs, ours, description)
+        elif kind == "constraint":
+            comparisons.append(constraint_comparison(point, theirs, ours))
         else:
             comparisons.append(compare("leakage", point, "leakage", theirs["late"] * PICO,
                                        ours["late"] * PICO))
@@ -251,6 +265,16 @@ def arc_comparisons(point, reference, value):
     return found
 
 
+def constraint_comparison(point, reference, value):
+    """A probe's clock-to-output delay, or for a pulse whether the cell captured."""
+    if point.startswith("pulse"):
+        return Comparison("constraint", point, "description", 0.0,
+                          float(math.isfinite(reference) != math.isfinite(value)))
+    if not (math.isfinite(reference) and math.isfinite(value)):
+        raise StepError(f"{point}: the probe did not capture ({reference}, {value})")
+    return compare("constraint", point, "delay", reference, value)
+
+
 def still_comparisons(point, reference, value, description):
     found = []
     pin = point.split()[0]
@@ -266,7 +290,10 @@ def still_comparisons(point, reference, value, description):
     return found
 
 
-KINDS = ("discovery", "arc", "still", "leakage")
+KINDS = ("discovery", "arc", "still", "constraint", "leakage")
+# probes near and clear of the boundaries that the sample's searches found at 5 ps slews
+CONSTRAINT_POINTS = [("setup D rise", (30.0, 12.0)), ("hold D fall", (30.0, 14.0)),
+                     ("pulse CLK rise when D=1", (45.0, 60.0))]
 
 
 def report(comparisons, figures, cell_name, command, commit):
@@ -292,7 +319,9 @@ def report(comparisons, figures, cell_name, command, commit):
             f"{'pass' if passed else 'MISS'} |")
     lines += ["", "Points: discovery runs every walk of the cell with both settings and compares the",
               "descriptions; arc runs the corners and the middle of the CLK to output table; still",
-              "runs each input at its first, middle and last slew; leakage runs every state.", "",
+              "runs each input at its first, middle and last slew; constraint runs setup and hold",
+              "probes near and clear of the boundary and a pulse on either side of it; leakage runs",
+              "every state.", "",
               "Worst of each quantity:", "",
               "| deck kind | quantity | compared | worst point | error | bound |",
               "|---|---|---|---|---|---|"]

@@ -43,14 +43,15 @@ class Schedule:
     def levels(self, at=None):
         return {pin: self.level(pin, at) for pin in self.initial}
 
-    def edge(self, pin, direction, slew, start=None):
-        """Append an edge; a pin already at the target level is an error."""
+    def edge(self, pin, direction, slew, start=None, overlap=False):
+        """Append an edge; a pin already at the target level is an error. With overlap, the
+        edge may start before the previous one ends, and the ramps add (a narrow pulse)."""
         start = self.time if start is None else start
         target = 1 if direction > 0 else 0
         if self.level(pin) == target:
             raise ValueError(f"{pin} is already at {target}")
         last = [edge for edge in self.edges if edge.pin == pin]
-        if last and start < last[-1].end:
+        if last and start < (last[-1].start if overlap else last[-1].end):
             raise ValueError(f"{pin} edge at {start} overlaps the previous one")
         made = Edge(pin, start, direction, slew, self.ramp(slew))
         self.edges.append(made)
@@ -67,13 +68,23 @@ class Schedule:
         return self.time
 
     def pwl(self, pin):
-        points = [(0.0, self.initial[pin] * self.vdd)]
-        for edge in sorted((edge for edge in self.edges if edge.pin == pin), key=lambda e: e.start):
-            before = 0.0 if edge.direction > 0 else self.vdd
-            after = self.vdd - before
-            points.append((edge.start, before))
-            points.append((edge.end, after))
-        text = " ".join(f"{time:.9g} {value:.6g}" for time, value in points)
+        """The pin's waveform: the sum of its ramps, so ramps that overlap make a pulse whose
+        top is cut short."""
+        edges = sorted((edge for edge in self.edges if edge.pin == pin), key=lambda e: e.start)
+        times = sorted({0.0} | {edge.start for edge in edges} | {edge.end for edge in edges})
+
+        def value(time):
+            level = self.initial[pin] * self.vdd
+            for edge in edges:
+                share = min(max((time - edge.start) / edge.ramp, 0.0), 1.0)
+                level += edge.direction * share * self.vdd
+            # rails exactly, not a rounding residue of the sum
+            for rail in (0.0, self.vdd):
+                if abs(level - rail) < 1e-9 * self.vdd:
+                    level = rail
+            return level
+
+        text = " ".join(f"{time:.9g} {value(time):.6g}" for time in times)
         return f"PWL({text})"
 
     def sources(self):

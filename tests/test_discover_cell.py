@@ -54,3 +54,16 @@ def test_structure_of_a_cut_with_no_cell_fails():
         cut_cell(".subckt OTHER a b\n.ends\n", "DFFHQNx2_ASAP7_75t_R")
     with pytest.raises(NetlistError):
         structure(".subckt OTHER a b\n.ends\n", "DFFHQNx2_ASAP7_75t_R")
+
+
+def test_falling_edge_flip_flop_against_the_rising_one(kit, build, simulator, found):
+    _, rising = found
+    cell = Cell(kit, "DFFLQNx1", build)
+    falling = discover.discover(cell, simulator, build, workers=2)
+    assert falling["outputs"]["QN"]["group"]["clocked_on"] == "!CLK"
+    assert rising["outputs"]["QN"]["group"]["clocked_on"] == "CLK"
+    assert falling["pins"]["CLK"]["role"] == "clock"
+    (arc,) = falling["arcs"]
+    assert arc["timing_type"] == "falling_edge" and list(arc["edges"]) == ["fall"]
+    kinds = {(item["pin"], item["timing_type"]) for item in falling["constraints"]}
+    assert kinds == {("D", "setup_falling"), ("D", "hold_falling"), ("CLK", "min_pulse_width")}

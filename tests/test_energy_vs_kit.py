@@ -13,10 +13,11 @@ SAMPLE = ROOT / "lib" / "pewter_asap7_R_tt_sample.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
 HEADER = ("cell,corner,kind,related_pin,pin,timing_type,edge,output_edge,state,clock_state,"
           "slew_ps,load_fF,window,split_model,window_start_ps,window_stop_ps,E_static_fJ,"
-          "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ,method_b_fJ")
-CLOCK_ROW = f"{CELL},tt,clock,CLK,CLK,,rise,still,D=1 QN=0,,5,1.44,full,false,0,1,0,0.49,0,,0.49,0.49,0.49"
+          "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ,method_b_fJ,Q_pin_fC")
+CLOCK_ROW = (f"{CELL},tt,clock,CLK,CLK,,rise,still,D=1 QN=0,,5,1.44,full,false,0,1,0,0.49,0,,0.49,"
+             "0.49,0.49,0.33")
 ARC_ROW = (f"{CELL},tt,arc,CLK,QN,rising_edge,rise,rise,D=0 QN=0,D=1 QN=0,5,1.44,full,false,"
-           "0,1,0,1.84,0.71,0.49,1.14,0.64,1.0")
+           "0,1,0,1.84,0.71,0.49,1.14,0.64,1.0,0.33")
 
 
 @pytest.fixture(scope="module")
@@ -82,6 +83,7 @@ def test_clock_cycle_against_opensta_report_power(kit, kit_library, tmp_path, du
     (CLOCK_ROW.replace("D=1 QN=0", "D=1 QN"), "garbled"),
     (CLOCK_ROW.replace(",clock,", ",clocks,"), "unknown kind"),
     (CLOCK_ROW.rsplit(",", 3)[0], "garbled or short"),
+    (CLOCK_ROW.rsplit(",", 1)[0] + ",", "garbled or short"),
 ])
 def test_garbled_events_fail_naming_the_line(tmp_path, text, message):
     path = tmp_path / "events.csv"
@@ -167,3 +169,18 @@ def test_histogram_bins_at_their_edges():
     assert counts["-60% to -50%"] == 1
     assert counts["-10% to +0%"] == 1 and counts["+0% to +10%"] == 1
     assert lines[-1].split()[3] == "2"
+
+
+def test_our_prediction_carries_half_vdd_times_the_pin_charge(kit_library, tmp_path):
+    """The kit's VSS group counts the current into VSS at VDD (design review M2): ours gains
+    0.5 VDD Q_pin, here 0.5 x 0.7 V x 0.33 fC, and a falling pin's negative charge lowers it."""
+    ours = power.read_library(SAMPLE)
+    row = row_of(CLOCK_ROW, tmp_path)
+    _, plain = kitenergy.prediction(ours.cell(CELL), row)
+    (item,) = kitenergy.compare(ours, kit_library, [row], 0.7)
+    assert item.ours == pytest.approx(plain + 0.1155, abs=1e-9)
+    falling = row_of(CLOCK_ROW.replace(",rise,still,", ",fall,still,").rsplit(",", 1)[0] + ",-0.33",
+                     tmp_path)
+    _, plain = kitenergy.prediction(ours.cell(CELL), falling)
+    (item,) = kitenergy.compare(ours, kit_library, [falling], 0.7)
+    assert item.ours == pytest.approx(plain - 0.1155, abs=1e-9)

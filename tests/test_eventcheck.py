@@ -34,16 +34,17 @@ def altered(tmp_path, column, change, kind="arc"):
     return path
 
 
-def test_every_arc_and_clock_row_is_an_entry_of_both_libraries(libraries):
+def test_every_row_is_an_entry_of_both_libraries(libraries):
     rows = read_rows(EVENTS)
     problems, checked = check(rows, *libraries)
     assert problems == []
-    assert checked == sum(row["kind"] in ("arc", "clock") for row in rows)
+    assert checked == len(rows) and {row["kind"] for row in rows} == {"arc", "clock", "hidden"}
     assert any(row["E_excess_fJ"] != 0 for row in rows if row["kind"] == "arc")
 
 
 @pytest.mark.parametrize("column, kind", [("method_a_fJ", "arc"), ("method_b_fJ", "arc"),
                                           ("method_a_fJ", "clock"), ("E_total_fJ", "arc"),
+                                          ("method_b_fJ", "hidden"),
                                           ("E_excess_fJ", "arc")])
 def test_a_row_altered_by_a_hundredth_of_a_femtojoule_fails(tmp_path, libraries, column, kind):
     path = altered(tmp_path, column, lambda text: f"{float(text) + 0.01:.6g}", kind)

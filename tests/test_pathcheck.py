@@ -121,3 +121,38 @@ def test_one_bench_arrival_against_the_characterisation_run(kit, build, simulato
     measured = rising["delay"] * 1e12
     for value in found[("n2", "rise")]:
         assert value == pytest.approx(measured, rel=0.01)
+
+
+CONSTRAINED = """path s1/CLK s2/D rise
+Startpoint: s1 (rising edge-triggered flip-flop clocked by clock)
+Endpoint: s2 (rising edge-triggered flip-flop clocked by clock)
+Path Group: clock
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock clock (rise edge)
+   0.000000    0.000000   clock network delay (ideal)
+   0.000000    0.000000 ^ s1/CLK (DFFHQNx2_ASAP7_75t_R)
+  65.578377   65.578377 ^ s1/QN (DFFHQNx2_ASAP7_75t_R)
+   0.000000   65.578377 ^ s2/D (DFFHQNx2_ASAP7_75t_R)
+              65.578377   data arrival time
+
+ 600.000000  600.000000   clock clock (rise edge)
+   0.000000  600.000000   clock network delay (ideal)
+   0.000000  600.000000   clock reconvergence pessimism
+             600.000000 ^ s2/CLK (DFFHQNx2_ASAP7_75t_R)
+ -11.875634  588.124390   library setup time
+             588.124390   data required time
+-----------------------------------------------------------------
+             588.124390   data required time
+             -65.578377   data arrival time
+-----------------------------------------------------------------
+             522.546021   slack (MET)
+"""
+
+
+def test_a_constrained_path_reads_its_arrival_not_its_required_time():
+    assert parse_sta(CONSTRAINED) == {("s1/CLK", "s2/D", "rise"): 65.578377}
+    with pytest.raises(PathError, match="cannot be placed"):
+        parse_sta(CONSTRAINED.replace("clock reconvergence pessimism", "clock uncertainty"))

@@ -111,3 +111,15 @@ def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_p
     assert isinstance(found, Failure)
     assert "max step 1e-11 s" in found.reason and "max step 2.5e-12 s" in found.reason
     assert simulator.runs == 2
+
+
+def test_constraint_probes_compare_delays_or_capture():
+    from pewter_arcs.steps import constraint_comparison
+
+    assert constraint_comparison("setup D rise at 30 ps", 60e-12, 60.4e-12).passed
+    assert not constraint_comparison("setup D rise at 30 ps", 60e-12, 60.6e-12).passed
+    assert constraint_comparison("pulse CLK rise at 45 ps", float("inf"), float("inf")).passed
+    assert not constraint_comparison("pulse CLK rise at 45 ps", 0.0, float("inf")).passed
+    assert not constraint_comparison("pulse CLK rise at 45 ps", float("inf"), 0.0).passed
+    with pytest.raises(StepError, match="did not capture"):
+        constraint_comparison("setup D rise at 12 ps", float("inf"), 61e-12)

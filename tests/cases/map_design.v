@@ -13,3 +13,17 @@ module rising_shift (clk, d, mode, q);
   end
   assign q = stage[3];
 endmodule
+
+// falling-edge shift register of four stages, with logic between the second and third
+module falling_shift (clk, d, mode, q);
+  input clk, d, mode;
+  output q;
+  reg [3:0] stage;
+  always @(negedge clk) begin
+    stage[0] <= d;
+    stage[1] <= stage[0];
+    stage[2] <= stage[1] & mode;
+    stage[3] <= stage[2];
+  end
+  assign q = stage[3];
+endmodule

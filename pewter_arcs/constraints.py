@@ -1,0 +1,277 @@
+"""Constraint arcs: setup and hold of each captured input against the clock edge that captures
+it, and the clock's minimum pulse width, each a boundary search of short ngspice runs.
+
+Setup and hold: the criterion is a 10% growth of the clock-to-output delay over its value at
+a long skew. Pulse width: the shortest pulse at which the cell still captures and the output
+settles within 10% of a rail. Every search of a table row starts from its neighbour's result
+with a narrow bracket; the first point of a row starts wider.
+"""
+
+import concurrent.futures
+import math
+from dataclasses import dataclass, field
+
+from .measure import MeasureError, first_crossing, last_crossing, settled_level
+from .search import CRITERION, SearchError, search
+from .spice import Failure, Job, execute
+
+PICO = 1e12
+TOLERANCE_PS = 0.5
+FIRST_HALF_WIDTH_PS = 20.0
+SEED_HALF_WIDTH_PS = 4.0
+WIDENINGS = 5
+LONG_SKEW_PS = 400.0
+LONG_PULSE_PS = 600.0
+LEAD = 30e-12
+PROBE_SETTLE = 400e-12
+FIRST_SEED_PS = {"setup": 20.0, "hold": 0.0, "pulse": 40.0}
+PASS_GROWTH = -1.0
+
+
+class ConstraintError(Exception):
+    pass
+
+
+@dataclass
+class Probe:
+    """One constraint table: its kind, the pins and edges, and the node it starts from."""
+    check: str           # setup, hold or pulse
+    pin: str             # constrained pin (the clock itself for a pulse)
+    clock: str
+    edge: str            # constrained pin's edge; for a pulse, rise is a high pulse
+    node: tuple
+    output: str
+    direction: int       # the output's move when the cell captures
+    expected: int        # the output's level after it
+    when: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        when = " ".join(f"{pin}={level}" for pin, level in self.when.items())
+        return f"{self.check} {self.pin} {self.edge}" + (f" when {when}" if when else "")
+
+
+def clock_edge(timing_type):
+    return "rise" if timing_type.endswith("rising") else "fall"
+
+
+def probes(plan):
+    """Every constraint table of the cell, with the node each probe starts from."""
+    navigator = plan.navigator
+    inputs, outputs = navigator.inputs, navigator.outputs
+    found = []
+    for arc in plan.description["constraints"]:
+        kind = arc["timing_type"]
+        if kind.startswith(("setup", "hold")):
+            check = kind.split("_")[0]
+            capture = clock_edge(kind)
+            for edge in ("rise", "fall"):
+                found.append(setup_hold_probe(navigator, check, arc["pin"], arc["related_pin"],
+                                              edge, capture))
+        elif kind == "min_pulse_width":
+            others = [pin for pin in inputs if pin != arc["pin"]]
+            for edge in ("rise", "fall"):
+                for levels in sorted({tuple(node[0][inputs.index(pin)] for pin in others)
+                                      for node in navigator.nodes}):
+                    found.append(pulse_probe(navigator, arc["pin"], edge,
+                                             dict(zip(others, levels))))
+        else:
+            raise ConstraintError(f"{kind} of {arc['pin']} is not searched yet")
+    return found
+
+
+def moved(before, after, outputs):
+    changes = [(pin, b, a) for pin, b, a in zip(outputs, before[1], after[1]) if b != a]
+    if len(changes) != 1:
+        raise ConstraintError(f"{len(changes)} outputs move from {before} to {after}")
+    pin, old, new = changes[0]
+    return pin, (+1 if new > old else -1), new
+
+
+def setup_hold_probe(navigator, check, pin, clock, edge, capture):
+    inputs = navigator.inputs
+    old = 0 if edge == "rise" else 1
+    before = 0 if capture == "rise" else 1
+    for node in sorted(navigator.nodes):
+        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != before:
+            continue
+        if check == "setup":
+            start = navigator.edges.get((node, inputs.index(pin)))
+            if start is None or start[1] != node[1]:
+                continue
+        else:
+            start = node
+        after = navigator.edges.get((start, inputs.index(clock)))
+        if after is None or after[1] == start[1]:
+            continue
+        output, direction, expected = moved(start, after, navigator.outputs)
+        return Probe(check, pin, clock, edge, node, output, direction, expected)
+    raise ConstraintError(f"no state where the {capture} of {clock} captures {pin} {edge} "
+                          f"({check})")
+
+
+def pulse_probe(navigator, clock, edge, when):
+    inputs = navigator.inputs
+    before = 0 if edge == "rise" else 1
+    for node in sorted(navigator.nodes):
+        if node[0][inputs.index(clock)] != before or \
+                any(node[0][inputs.index(pin)] != level for pin, level in when.items()):
+            continue
+        middle = navigator.edges.get((node, inputs.index(clock)))
+        if middle is None:
+            continue
+        after = navigator.edges.get((middle, inputs.index(clock)))
+        if after is None or after[1] == node[1]:
+            continue
+        output, direction, expected = moved(node, after, navigator.outputs)
+        return Probe("pulse", clock, clock, edge, node, output, direction, expected, dict(when))
+    raise ConstraintError(f"no state where a {edge} pulse of {clock} moves an output "
+                          f"with {when}")
+
+
+class Runner:
+    """Probe runs of one cell: each builds a deck with the plan's sequencer and settings."""
+
+    def __init__(self, plan, load):
+        self.plan = plan
+        self.cell = plan.cell
+        self.load = load
+
+    def job(self, probe, skew_ps, pin_slew_ps, clock_slew_ps, name):
+        plan, cell = self.plan, self.cell
+        sequencer = plan.sequencer(PROBE_SETTLE)
+        sequencer.settled(probe.node, plan.clock)
+        schedule = sequencer.schedule
+        base = schedule.time + LEAD
+        skew = skew_ps * 1e-12
+        clock_ramp = schedule.ramp(clock_slew_ps * 1e-12)
+        into = +1 if probe.edge == "rise" else -1
+        if probe.check == "pulse":
+            # the ramps add where they overlap, so the width between the 50% crossings is
+            # the skew for any pulse wider than half a ramp
+            first = base + 0.5 * clock_ramp
+            second = first + skew
+            schedule.edge(probe.clock, into, clock_slew_ps * 1e-12, start=first - 0.5 * clock_ramp)
+            schedule.edge(probe.clock, -into, clock_slew_ps * 1e-12,
+                          start=second - 0.5 * clock_ramp, overlap=True)
+            end = second + 0.5 * clock_ramp
+            clock_middle = first
+        else:
+            pin_ramp = schedule.ramp(pin_slew_ps * 1e-12)
+            offset = skew if probe.check == "setup" else -skew
+            clock_middle = base + max(0.5 * clock_ramp, 0.5 * pin_ramp + offset)
+            data_middle = clock_middle - offset
+            capture = +1 if self.capture_edge() == "rise" else -1
+            schedule.edge(probe.pin, into, pin_slew_ps * 1e-12, start=data_middle - 0.5 * pin_ramp)
+            schedule.edge(probe.clock, capture, clock_slew_ps * 1e-12,
+                          start=clock_middle - 0.5 * clock_ramp)
+            end = max(data_middle + 0.5 * pin_ramp, clock_middle + 0.5 * clock_ramp)
+        schedule.time = end + PROBE_SETTLE
+        stop = schedule.time
+        setting = plan.settings["constraint"]
+        loads = {probe.output: self.load}
+        thresholds = cell.thresholds
+
+        def make(step):
+            return cell.deck(f"constraint {probe.name} {name}", schedule, loads, stop, step,
+                             template=setting.template)
+
+        def measure(waves):
+            sequencer.verify(waves)
+            level = settled_level(waves.time, waves[f"v({probe.output.lower()})"], cell.vdd,
+                                  stop - 50e-12, stop)
+            if probe.check == "pulse":
+                return 0.0 if level == probe.expected else math.inf
+            direction = +1 if self.capture_edge() == "rise" else -1
+            clock = first_crossing(waves.time, waves[f"v({probe.clock.lower()})"],
+                                   thresholds["input"] * cell.vdd, direction,
+                                   clock_middle - clock_ramp, clock_middle + clock_ramp)
+            if clock is None:
+                raise MeasureError(f"{probe.clock} never crosses its threshold")
+            if level != probe.expected:
+                return math.inf
+            out = last_crossing(waves.time, waves[f"v({probe.output.lower()})"],
+                                thresholds["output"] * cell.vdd, probe.direction, clock, stop)
+            return math.inf if out is None else out - clock
+
+        return Job(f"constraint {probe.name} {name}", cell.netlist, make, measure,
+                   setting.max_step)
+
+    def capture_edge(self):
+        outputs = self.plan.description["outputs"]
+        active = {found["active"] for found in outputs.values()}
+        if len(active) != 1:
+            raise ConstraintError("outputs disagree on the clock's active level")
+        return "rise" if active.pop() > 0 else "fall"
+
+    def run(self, job):
+        found = execute(self.plan.simulator, job)
+        if isinstance(found, Failure):
+            raise ConstraintError(f"{found.name}: {found.reason}")
+        return found
+
+
+@dataclass
+class Point:
+    value: float = None
+    runs: int = 0
+    reason: str = None
+
+
+def search_row(runner, probe, pin_slew, clock_slews):
+    """One row of a table (one constrained-pin slew), each point seeded from the one before."""
+    found = []
+    seed, half = FIRST_SEED_PS[probe.check], FIRST_HALF_WIDTH_PS
+    row = f"{pin_slew:g}ps " if pin_slew is not None else ""
+    for clock_slew in clock_slews:
+        point = Point()
+        try:
+            reference_skew = LONG_PULSE_PS if probe.check == "pulse" else LONG_SKEW_PS
+            reference = runner.run(runner.job(probe, reference_skew, pin_slew, clock_slew,
+                                              f"{row}{clock_slew:g}ps reference"))
+            point.runs += 1
+            if not math.isfinite(reference):
+                raise SearchError(f"the cell does not capture at {reference_skew:g} ps")
+
+            def probe_at(skew):
+                if probe.check == "pulse" and \
+                        skew < 0.5 * clock_slew / runner.cell.slew_span:
+                    # narrower than half a ramp, the pulse never reaches its threshold
+                    return math.inf
+                value = runner.run(runner.job(probe, skew, pin_slew, clock_slew,
+                                              f"{row}{clock_slew:g}ps {skew:.4f}"))
+                if probe.check == "pulse":
+                    return PASS_GROWTH if value == 0.0 else math.inf
+                return value / reference - 1.0
+
+            result = search(probe_at, seed, half, WIDENINGS, TOLERANCE_PS)
+            point.value = result.value
+            point.runs += result.runs
+            seed, half = result.value, SEED_HALF_WIDTH_PS
+        except (SearchError, ConstraintError) as error:
+            point.reason = f"{probe.name} at {row}{clock_slew:g}ps: {error}"
+        found.append(point)
+    return found
+
+
+def constraint_tables(plan, grid, load, workers=None):
+    """{probe name: (probe, index_1, index_2, points)}; rows of every table run in parallel.
+
+    grid(probe) gives (constrained-pin slews, related-pin slews); a pulse table has one axis.
+    """
+    runner = Runner(plan, load)
+    tables = {}
+    rows = []
+    for probe in probes(plan):
+        first, second = grid(probe)
+        tables[probe.name] = (probe, first, second, [None] * len(first))
+        for position, pin_slew in enumerate(first):
+            rows.append((probe, position, pin_slew, second))
+    workers = workers or plan.options.workers
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(search_row, runner, probe, pin_slew, second): (probe, position)
+                   for probe, position, pin_slew, second in rows}
+        for future in concurrent.futures.as_completed(futures):
+            probe, position = futures[future]
+            tables[probe.name][3][position] = future.result()
+    return tables

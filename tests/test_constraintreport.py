@@ -1,0 +1,29 @@
+import numpy as np
+import pytest
+
+from pewter_arcs.constraintreport import ConstraintReportError, compare, report
+
+KEY = ("FLOP", "D", "CLK", "setup_rising", "", "rise_constraint")
+KIT = {KEY: ([5.0, 10.0, 20.0], [5.0, 10.0, 20.0],
+             np.array([[11.0, 10.0, 8.0], [12.0, 11.0, 9.0], [13.0, 12.0, 10.0]]))}
+
+
+@pytest.mark.parametrize("first, last", [(1.5, -2.5), (-2.5, 1.5)])
+def test_worst_error_in_either_corner(first, last):
+    ours = {KEY: ([5.0, 20.0], [5.0, 20.0],
+                  np.array([[11.0 + first, 8.0], [13.0, 10.0 + last]]))}
+    ((key, errors, worst),) = compare(ours, KIT)
+    assert len(errors) == 4 and worst[1] == -2.5
+    assert worst[0] == ((5.0, 5.0) if first == -2.5 else (20.0, 20.0))
+    text = report(compare(ours, KIT), "pewter-arcs report-constraints x", "abc")
+    assert "| setup rise | 1 | 4 | 0.75 ps | -2.50 ps |" in text
+
+
+def test_a_table_the_kit_lacks_or_a_point_off_its_axis_fails():
+    other = ("FLOP", "D", "CLK", "hold_rising", "", "rise_constraint")
+    with pytest.raises(ConstraintReportError, match="no table"):
+        compare({other: ([5.0], [5.0], np.array([[1.0]]))}, KIT)
+    with pytest.raises(ConstraintReportError, match="not on the kit's axis"):
+        compare({KEY: ([7.0], [5.0], np.array([[1.0]]))}, KIT)
+    with pytest.raises(ConstraintReportError, match="no constraint table"):
+        compare({}, KIT)

@@ -1,0 +1,88 @@
+"""Constraint probes: the states they start from, and the exact bound of written values."""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from pewter_arcs import characterise, constraints, discover
+from pewter_arcs.harness import Cell
+
+SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
+
+
+class StubCell:
+    name = "FLOP"
+    vdd = 0.7
+
+
+def stub_plan(description):
+    plan = characterise.Plan.__new__(characterise.Plan)
+    plan.description = description
+    plan.navigator = characterise.Navigator(description["machine"])
+    return plan
+
+
+def test_probes_start_where_the_capture_moves_the_output(flop_description):
+    description = dict(flop_description)
+    description["constraints"] = [
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
+        {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising"},
+        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}]
+    found = {probe.name: probe for probe in constraints.probes(stub_plan(description))}
+    # QN = !D after the rising edge: setup of a rising D starts at D=0 with QN=1
+    setup = found["setup D rise"]
+    assert setup.node == ((0, 0), (1,)) and (setup.direction, setup.expected) == (-1, 0)
+    # hold of a rising D captures the old 0, so it starts at D=0 with QN=0
+    hold = found["hold D rise"]
+    assert hold.node == ((0, 0), (0,)) and (hold.direction, hold.expected) == (+1, 1)
+    assert found["hold D fall"].node == ((0, 1), (1,))
+    assert sorted(name for name in found if name.startswith("pulse")) == [
+        "pulse CLK fall when D=0", "pulse CLK fall when D=1", "pulse CLK rise when D=0",
+        "pulse CLK rise when D=1"]
+    low = found["pulse CLK fall when D=1"]
+    assert low.node[0] == (1, 1) and low.expected == 0
+
+
+def test_an_unsearched_constraint_fails(flop_description):
+    description = dict(flop_description)
+    description["constraints"] = [{"pin": "D", "related_pin": "CLK",
+                                   "timing_type": "recovery_rising"}]
+    with pytest.raises(constraints.ConstraintError, match="not searched yet"):
+        constraints.probes(stub_plan(description))
+
+
+def written(kind, edge):
+    """The sample's value at the first slew of both axes."""
+    text = SAMPLE.read_text()
+    block = text[text.index(f"timing_type : {kind};"):]
+    block = block[block.index(f"{edge}_constraint"):]
+    return float(re.search(r'values \( \\\s*"([-\d.e]+),', block).group(1))
+
+
+@pytest.fixture(scope="module")
+def runner(kit, build, simulator):
+    cell = Cell(kit, "DFFHQNx2", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    plan = characterise.Plan(cell, description, simulator, kit.header(),
+                             kit.cell_tables(cell.name), characterise.Options(workers=2))
+    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+    return plan, constraints.Runner(plan, load)
+
+
+@pytest.mark.parametrize("kind, edge", [("setup_rising", "rise"), ("setup_rising", "fall"),
+                                        ("hold_rising", "rise"), ("hold_rising", "fall")])
+def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runner, kind, edge):
+    plan, run = runner
+    check = kind.split("_")[0]
+    probe = next(probe for probe in constraints.probes(plan)
+                 if probe.name == f"{check} D {edge}")
+    value = written(kind, edge)
+    slew = 5.0
+    reference = run.run(run.job(probe, constraints.LONG_SKEW_PS, slew, slew, "bound reference"))
+    short = run.run(run.job(probe, value - constraints.TOLERANCE_PS, slew, slew, "bound short"))
+    long = run.run(run.job(probe, value + constraints.TOLERANCE_PS, slew, slew, "bound long"))
+    assert math.isfinite(reference)
+    assert short / reference - 1.0 > constraints.CRITERION
+    assert long / reference - 1.0 < constraints.CRITERION

@@ -1,0 +1,36 @@
+"""Hidden power of D on DFFHQNx2, rising and falling, against a second simulation with a
+0.25 ps step cap and the simulator's default tolerances (design review C4)."""
+
+import pytest
+
+from pewter_arcs import characterise, discover, steps
+from pewter_arcs.harness import Cell
+from pewter_arcs.spice import Failure, execute
+
+SLEW = 5e-12
+LOAD = 1.44e-15
+SHARE = 0.10
+FLOOR_FJ = 0.003
+
+
+def events(plan, simulator):
+    job = plan.still_job("D", SLEW, "QN", LOAD, "second simulation")
+    found = execute(simulator, job)
+    assert not isinstance(found, Failure), found
+    return {(event["edge"], characterise.state_text(event["state"])): event["energy"].total
+            for event in found}
+
+
+def test_hidden_power_of_d_against_a_fine_step_run(kit, build, simulator):
+    cell = Cell(kit, "DFFHQNx2", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    plans = [characterise.Plan(cell, description, simulator, kit.header(),
+                               kit.cell_tables(cell.name), characterise.Options(workers=2),
+                               settings) for settings in (steps.SETTINGS, steps.REFERENCE)]
+    ours, reference = (events(plan, simulator) for plan in plans)
+    assert set(ours) == set(reference) and len(ours) == 8
+    assert {edge for edge, _ in ours} == {"rise", "fall"}
+    for key, value in reference.items():
+        assert abs(ours[key] - value) <= max(SHARE * abs(value), FLOOR_FJ), key
+    # with the clock high the master is shut: rising D draws charge back into VDD
+    assert reference[("rise", "CLK=1 QN=1")] < 0 < reference[("fall", "CLK=1 QN=1")]

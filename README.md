@@ -46,7 +46,7 @@ is not built or not met yet. No release is made while that list holds a row.
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
-| event data against the method A and method B libraries | `make check-events` | every arc and clock row equal to its entry within rounding |
+| event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding |
 | a small design mapped by Yosys onto the sample | `make check-map` | every register on a written cell, no warning, every log line placed |
 | whole timed paths, OpenSTA against ngspice | `make check-paths` | every path and edge within 10% |
 
@@ -105,14 +105,32 @@ and a 0.5 ps cap with default tolerances, so it judges these settings too.
 | file | contents |
 |---|---|
 | `build/discover/<cell>.json` | pins with roles, sequential group, arcs with sense and sensitising states, constraint arcs, the transition table |
-| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_excess, E_cell and both split results; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
+| `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_excess, E_cell, both split results and the moving pin's charge; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
 | `build/lib/*.lib` | Liberty, one library per flavour and corner |
 | `reports/arcs_vs_kit.md` | discovered pins and arcs against the kit's Liberty (`make report-arcs`) |
 | `lib/pewter_asap7_R_tt_sample*.lib`, `lib/pewter_asap7_R_tt_sample_events.csv` | the committed sample (`make sample`): method A, method B and the event data |
 | `reports/runtime.md` | runs and CPU time per table kind, the step settings before and after, and the CI time |
 | `reports/step_settings.md` | each deck kind against fine-step runs (`make step-report`) |
+| `reports/constraints_vs_kit.md` | written constraints against the kit's (`make constraints-report`) |
 | `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
 | `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
+
+## Constraints
+
+Setup and hold of D, rising and falling, against the capturing clock edge, and the clock's
+minimum pulse width high and low in each state of D, are boundary searches of short ngspice
+runs (`pewter_arcs/constraints.py`, `pewter_arcs/search.py`).
+
+| arc | criterion | search |
+|---|---|---|
+| setup, hold | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket from the neighbouring point (plus and minus 4 ps; 20 ps around a first guess at the start of a row), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
+| min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
+
+A search whose bracket holds no boundary after its widenings is a failed search: its table is
+left out of the library and listed, by arc and point, in the run's output and its report. The
+sample writes constraint tables on the kit's first, middle and last index of each axis
+(3 by 3); `make lib` writes the kit's full grid. `pewter-arcs report-constraints LIB` compares
+the written values with the kit's at the same points (`reports/constraints_vs_kit.md`).
 
 ## Energy
 
@@ -134,6 +152,14 @@ and its excess over the clock-only energy of the same edge, state and slew after
 power engine that adds the toggling edge's arc and clock entries and then the next clock edge's
 entry thus adds up the measured cycle, which the energy replay's whole-cycle point judges. In
 the 10 to 90% mode the excess flows outside the window and is not added.
+
+D's hidden power is measured with the output still and the clock steady at each level, and
+written as D's internal_power with `when` on the clock and QN. With the clock high it is small
+and of opposite sign on the two edges (a rising D draws charge back into VDD), so the event data
+carry the charge that the moving pin passed into the cell (`Q_pin_fC`) as well. The kit's
+Liberty counts the current into VSS at VDD in a second group, so its two groups together hold the
+VDD energy plus half of VDD times that charge; `pewter-arcs check energy-vs-kit` adds the same
+term to our prediction before it compares (design review M2). It cancels over a rise and a fall.
 
 | `switching_power_split_model` | rise_power | fall_power |
 |---|---|---|
@@ -164,4 +190,5 @@ $ pewter-arcs characterise ASYNC_DFFHx1
 pewter-arcs: ASYNC_DFFHx1_ASAP7_75t_R is not in asap7sc7p5t_28_R.sp; nearest kit cells: SDFHx1_ASAP7_75t_R, ...
 ```
 
-Only DFFHQNx2 at TT with the R flavour is built so far. `signoff/pending` lists the rest.
+DFFHQNx2 and the falling-edge DFFLQNx1 are built at TT with the R flavour, both in the CI
+sample. `signoff/pending` lists the rest.
