@@ -290,7 +290,8 @@ Found by measurement
        and written to every event row (``Q_pin_fC``), to our prediction. The term cancels over
        a rise and a fall. Without it ``reports/energy_vs_kit.md`` at commit 8c2c2e2 (DFFHQNx2)
        read 11.0% and 19.9% on CLK's still events (fall, rise) and 7.3% and 10.4% on the arcs;
-       with it, at the commit that wrote D (DFFHQNx2 and DFFLQNx1), the same report reads
-       MEDIANS.
+       with it, at commit 49a3b10 (DFFHQNx2 and DFFLQNx1), the same report reads 2.1% and
+       1.6% on CLK's still events, 1.8% and 1.4% on the arcs, 6.4% and 13.8% on D, and 2.1%
+       overall.
      - ``tests/test_energy_vs_kit.py`` (the term by hand on a rising and a falling clock edge)
        and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.

@@ -100,13 +100,14 @@ def test_events_file_names():
 
 
 HEADER = ("cell,kind,related_pin,pin,edge,output_edge,state,slew_ps,load_fF,window,"
-          "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ")
+          "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ,Q_pin_fC")
 
 
 def events(path, window_name, arc_total):
     path.write_text(HEADER + "\n" +
-                    f"X,arc,CLK,QN,rise,rise,D=0 QN=0,5,1.44,{window_name},{arc_total},0.7,0.5,1.1,0.6\n"
-                    f"X,clock,CLK,CLK,rise,still,D=1 QN=0,5,1.44,full,0.49,0,,0.49,0.49\n")
+                    f"X,arc,CLK,QN,rise,rise,D=0 QN=0,5,1.44,{window_name},{arc_total},0.7,0.5,1.1,0.6,"
+                    "0.33\n"
+                    f"X,clock,CLK,CLK,rise,still,D=1 QN=0,5,1.44,full,0.49,0,,0.49,0.49,0.33\n")
     return path
 
 
@@ -133,7 +134,7 @@ def test_a_windowed_arc_with_no_full_window_partner_fails(tmp_path):
 
 def still_rows(path, totals):
     lines = [HEADER] + [f"X,clock,CLK,CLK,rise,still,D=1 QN=0,{slew},1.44,full,{total},0,,"
-                        f"{total},{total}" for slew, total in totals]
+                        f"{total},{total},0.33" for slew, total in totals]
     path.write_text("\n".join(lines) + "\n")
     return kitenergy.read_events([path])
 

@@ -5,20 +5,23 @@ for that event: the output arc's internal power where the output moves, and the 
 internal power in that state, summed over every internal_power group of every pg pin, under
 method A. The kit's figures are the sums of its VDD and VSS groups (asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib), as OpenSTA's
 report_power adds them. Ours are VDD groups only, because all our energy is measured at the VDD
-source. The error is ours less the kit's, over the kit's. The median of its absolute value must
-be at most 40% in every table kind and overall.
+source. The kit's VSS group counts the current into VSS at VDD, so its two groups together hold
+the VDD energy plus half of VDD times the charge that the moving input pin passed into the cell;
+we add that term, measured in the same run (`Q_pin_fC`), to our prediction. The error is ours
+less the kit's, over the kit's. The median of its absolute value must be at most 40% in every
+table kind and overall.
 
-Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 8c2c2e2.
+Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --events build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 49a3b10.
 
 | table kind | events | median of abs(error) | bound | result |
 |---|---|---|---|---|
-| CLK fall_power, output still | 28 | 11.0% | 40% | pass |
-| CLK rise_power, output still | 14 | 19.9% | 40% | pass |
-| CLK to QN fall_power | 49 | 7.3% | 40% | pass |
-| CLK to QN rise_power | 49 | 10.4% | 40% | pass |
-| overall | 140 | 10.1% | 40% | pass |
-
-Not compared, because our library does not write these tables yet (each has its row in `signoff/pending`): D fall_power, output still, D rise_power, output still.
+| CLK fall_power, output still | 42 | 2.1% | 40% | pass |
+| CLK rise_power, output still | 42 | 1.6% | 40% | pass |
+| CLK to QN fall_power | 98 | 1.8% | 40% | pass |
+| CLK to QN rise_power | 98 | 1.4% | 40% | pass |
+| D fall_power, output still | 56 | 6.4% | 40% | pass |
+| D rise_power, output still | 56 | 13.8% | 40% | pass |
+| overall | 392 | 2.1% | 40% | pass |
 
 ## Error histogram, all compared events
 
@@ -27,16 +30,16 @@ Not compared, because our library does not write these tables yet (each has its 
   -60% to -50%    0
   -50% to -40%    0
   -40% to -30%    0
-  -30% to -20%    7 #####
-  -20% to -10%   43 ############################
-   -10% to +0%   62 ########################################
-   +0% to +10%    6 ####
-  +10% to +20%   22 ##############
-  +20% to +30%    0
-  +30% to +40%    0
+  -30% to -20%    9 ##
+  -20% to -10%    7 #
+   -10% to +0%  233 ########################################
+   +0% to +10%  115 ####################
+  +10% to +20%    1
+  +20% to +30%   12 ##
+  +30% to +40%    1
   +40% to +50%    0
   +50% to +60%    0
-+60% and above    0
++60% and above   14 ##
 ```
 
 ### CLK fall_power, output still
@@ -48,9 +51,9 @@ Not compared, because our library does not write these tables yet (each has its 
   -40% to -30%    0
   -30% to -20%    0
   -20% to -10%    0
-   -10% to +0%    0
-   +0% to +10%    6 ###########
-  +10% to +20%   22 ########################################
+   -10% to +0%   37 ########################################
+   +0% to +10%    5 #####
+  +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0
   +40% to +50%    0
@@ -65,10 +68,10 @@ Not compared, because our library does not write these tables yet (each has its 
   -60% to -50%    0
   -50% to -40%    0
   -40% to -30%    0
-  -30% to -20%    7 ########################################
-  -20% to -10%    7 ########################################
-   -10% to +0%    0
-   +0% to +10%    0
+  -30% to -20%    0
+  -20% to -10%    0
+   -10% to +0%   33 ########################################
+   +0% to +10%    9 ###########
   +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0
@@ -85,9 +88,9 @@ Not compared, because our library does not write these tables yet (each has its 
   -50% to -40%    0
   -40% to -30%    0
   -30% to -20%    0
-  -20% to -10%    2 ##
-   -10% to +0%   47 ########################################
-   +0% to +10%    0
+  -20% to -10%    0
+   -10% to +0%   17 ########
+   +0% to +10%   81 ########################################
   +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0
@@ -104,9 +107,9 @@ Not compared, because our library does not write these tables yet (each has its 
   -50% to -40%    0
   -40% to -30%    0
   -30% to -20%    0
-  -20% to -10%   34 ########################################
-   -10% to +0%   15 ##################
-   +0% to +10%    0
+  -20% to -10%    0
+   -10% to +0%   95 ########################################
+   +0% to +10%    3 #
   +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0
@@ -115,15 +118,63 @@ Not compared, because our library does not write these tables yet (each has its 
 +60% and above    0
 ```
 
+### D fall_power, output still
+
+```
+    below -60%    0
+  -60% to -50%    0
+  -50% to -40%    0
+  -40% to -30%    0
+  -30% to -20%    0
+  -20% to -10%    2 ###
+   -10% to +0%   23 ########################################
+   +0% to +10%   17 ##############################
+  +10% to +20%    1 ##
+  +20% to +30%   12 #####################
+  +30% to +40%    1 ##
+  +40% to +50%    0
+  +50% to +60%    0
++60% and above    0
+```
+
+### D rise_power, output still
+
+```
+    below -60%    0
+  -60% to -50%    0
+  -50% to -40%    0
+  -40% to -30%    0
+  -30% to -20%    9 #############
+  -20% to -10%    5 #######
+   -10% to +0%   28 ########################################
+   +0% to +10%    0
+  +10% to +20%    0
+  +20% to +30%    0
+  +30% to +40%    0
+  +40% to +50%    0
+  +50% to +60%    0
++60% and above   14 ####################
+```
+
 ## Pin tables where the output stays still, entry by entry
 
 Each entry is ours/kit in fJ at that slew, with the error.
 
 | table | state | entries |
 |---|---|---|
-| CLK fall_power | D=0 QN=0 | 5 ps 1.133/1.023 (+11%), 10 ps 1.126/1.016 (+11%), 20 ps 1.116/1.003 (+11%), 40 ps 1.108/0.997 (+11%), 80 ps 1.106/1.000 (+11%), 160 ps 1.119/1.021 (+10%), 320 ps 1.164/1.085 (+7%) |
-| CLK fall_power | D=0 QN=1 | 5 ps 0.719/0.615 (+17%), 10 ps 0.712/0.608 (+17%), 20 ps 0.703/0.595 (+18%), 40 ps 0.695/0.592 (+17%), 80 ps 0.697/0.598 (+17%), 160 ps 0.715/0.623 (+15%), 320 ps 0.766/0.692 (+11%) |
-| CLK fall_power | D=1 QN=0 | 5 ps 0.706/0.607 (+16%), 10 ps 0.699/0.600 (+16%), 20 ps 0.690/0.588 (+17%), 40 ps 0.683/0.585 (+17%), 80 ps 0.685/0.591 (+16%), 160 ps 0.704/0.617 (+14%), 320 ps 0.756/0.685 (+10%) |
-| CLK fall_power | D=1 QN=1 | 5 ps 0.980/0.893 (+10%), 10 ps 0.973/0.884 (+10%), 20 ps 0.962/0.873 (+10%), 40 ps 0.952/0.864 (+10%), 80 ps 0.951/0.871 (+9%), 160 ps 0.969/0.901 (+8%), 320 ps 1.028/0.983 (+5%) |
-| CLK rise_power | D=0 QN=1 | 5 ps 0.482/0.598 (-19%), 10 ps 0.476/0.592 (-20%), 20 ps 0.467/0.581 (-20%), 40 ps 0.458/0.578 (-21%), 80 ps 0.459/0.581 (-21%), 160 ps 0.472/0.600 (-21%), 320 ps 0.518/0.660 (-22%) |
-| CLK rise_power | D=1 QN=0 | 5 ps 0.489/0.601 (-19%), 10 ps 0.484/0.595 (-19%), 20 ps 0.476/0.584 (-19%), 40 ps 0.466/0.581 (-20%), 80 ps 0.467/0.585 (-20%), 160 ps 0.481/0.603 (-20%), 320 ps 0.526/0.663 (-21%) |
+| CLK fall_power | D=0 QN=0 | 5 ps 1.018/1.023 (-0%), 10 ps 1.011/1.016 (-1%), 20 ps 1.002/1.003 (-0%), 40 ps 0.993/0.997 (-0%), 80 ps 0.991/1.000 (-1%), 160 ps 1.004/1.021 (-2%), 320 ps 1.049/1.085 (-3%) |
+| CLK fall_power | D=0 QN=1 | 5 ps 0.604/0.615 (-2%), 5 ps 0.585/0.588 (-1%), 10 ps 0.597/0.608 (-2%), 10 ps 0.579/0.580 (-0%), 20 ps 0.588/0.595 (-1%), 20 ps 0.573/0.572 (+0%), 40 ps 0.580/0.592 (-2%), 40 ps 0.566/0.568 (-0%), 80 ps 0.582/0.598 (-3%), 80 ps 0.567/0.576 (-1%), 160 ps 0.600/0.623 (-4%), 160 ps 0.585/0.601 (-3%), 320 ps 0.651/0.692 (-6%), 320 ps 0.634/0.668 (-5%) |
+| CLK fall_power | D=1 QN=0 | 5 ps 0.591/0.607 (-3%), 5 ps 0.598/0.595 (+1%), 10 ps 0.584/0.600 (-3%), 10 ps 0.592/0.585 (+1%), 20 ps 0.575/0.588 (-2%), 20 ps 0.585/0.578 (+1%), 40 ps 0.568/0.585 (-3%), 40 ps 0.577/0.574 (+1%), 80 ps 0.571/0.591 (-3%), 80 ps 0.579/0.580 (-0%), 160 ps 0.589/0.617 (-5%), 160 ps 0.596/0.605 (-1%), 320 ps 0.641/0.685 (-6%), 320 ps 0.646/0.673 (-4%) |
+| CLK fall_power | D=1 QN=1 | 5 ps 0.865/0.893 (-3%), 10 ps 0.858/0.884 (-3%), 20 ps 0.847/0.873 (-3%), 40 ps 0.837/0.864 (-3%), 80 ps 0.836/0.871 (-4%), 160 ps 0.854/0.901 (-5%), 320 ps 0.913/0.983 (-7%) |
+| CLK rise_power | D=0 QN=0 | 5 ps 0.964/0.961 (+0%), 10 ps 0.959/0.954 (+1%), 20 ps 0.950/0.943 (+1%), 40 ps 0.938/0.936 (+0%), 80 ps 0.935/0.935 (-0%), 160 ps 0.947/0.955 (-1%), 320 ps 0.994/1.020 (-3%) |
+| CLK rise_power | D=0 QN=1 | 5 ps 0.597/0.598 (-0%), 5 ps 0.605/0.609 (-1%), 10 ps 0.591/0.592 (-0%), 10 ps 0.599/0.603 (-1%), 20 ps 0.582/0.581 (+0%), 20 ps 0.592/0.595 (-1%), 40 ps 0.572/0.578 (-1%), 40 ps 0.583/0.595 (-2%), 80 ps 0.574/0.581 (-1%), 80 ps 0.586/0.596 (-2%), 160 ps 0.587/0.600 (-2%), 160 ps 0.600/0.618 (-3%), 320 ps 0.632/0.660 (-4%), 320 ps 0.645/0.678 (-5%) |
+| CLK rise_power | D=1 QN=0 | 5 ps 0.604/0.601 (+1%), 5 ps 0.592/0.603 (-2%), 10 ps 0.599/0.595 (+1%), 10 ps 0.587/0.597 (-2%), 20 ps 0.591/0.584 (+1%), 20 ps 0.580/0.589 (-2%), 40 ps 0.581/0.581 (+0%), 40 ps 0.570/0.586 (-3%), 80 ps 0.582/0.585 (-0%), 80 ps 0.572/0.589 (-3%), 160 ps 0.596/0.603 (-1%), 160 ps 0.586/0.609 (-4%), 320 ps 0.641/0.663 (-3%), 320 ps 0.631/0.670 (-6%) |
+| CLK rise_power | D=1 QN=1 | 5 ps 0.896/0.919 (-2%), 10 ps 0.890/0.913 (-3%), 20 ps 0.884/0.905 (-2%), 40 ps 0.876/0.902 (-3%), 80 ps 0.879/0.908 (-3%), 160 ps 0.894/0.930 (-4%), 320 ps 0.940/0.992 (-5%) |
+| D fall_power | CLK=0 QN=0 | 5 ps 0.372/0.350 (+6%), 5 ps -0.016/-0.023 (+29%), 10 ps 0.368/0.346 (+6%), 10 ps -0.018/-0.024 (+23%), 20 ps 0.365/0.342 (+7%), 20 ps -0.019/-0.025 (+23%), 40 ps 0.363/0.340 (+7%), 40 ps -0.019/-0.025 (+22%), 80 ps 0.366/0.346 (+6%), 80 ps -0.020/-0.026 (+22%), 160 ps 0.389/0.377 (+3%), 160 ps -0.021/-0.026 (+20%), 320 ps 0.458/0.463 (-1%), 320 ps -0.022/-0.027 (+19%) |
+| D fall_power | CLK=0 QN=1 | 5 ps 0.328/0.350 (-6%), 5 ps -0.022/-0.023 (+3%), 10 ps 0.325/0.346 (-6%), 10 ps -0.024/-0.024 (-1%), 20 ps 0.321/0.342 (-6%), 20 ps -0.025/-0.025 (+0%), 40 ps 0.319/0.340 (-6%), 40 ps -0.025/-0.025 (-1%), 80 ps 0.323/0.346 (-7%), 80 ps -0.026/-0.026 (+1%), 160 ps 0.346/0.377 (-8%), 160 ps -0.026/-0.026 (+0%), 320 ps 0.416/0.463 (-10%), 320 ps -0.026/-0.027 (+2%) |
+| D fall_power | CLK=1 QN=0 | 5 ps -0.014/-0.020 (+30%), 5 ps 0.378/0.356 (+6%), 10 ps -0.016/-0.021 (+24%), 10 ps 0.374/0.352 (+6%), 20 ps -0.016/-0.022 (+24%), 20 ps 0.371/0.348 (+7%), 40 ps -0.017/-0.022 (+23%), 40 ps 0.369/0.346 (+7%), 80 ps -0.017/-0.023 (+24%), 80 ps 0.372/0.352 (+6%), 160 ps -0.017/-0.023 (+25%), 160 ps 0.395/0.383 (+3%), 320 ps -0.017/-0.024 (+27%), 320 ps 0.464/0.469 (-1%) |
+| D fall_power | CLK=1 QN=1 | 5 ps -0.021/-0.020 (-5%), 5 ps 0.334/0.356 (-6%), 10 ps -0.022/-0.021 (-8%), 10 ps 0.331/0.352 (-6%), 20 ps -0.023/-0.022 (-7%), 20 ps 0.327/0.348 (-6%), 40 ps -0.024/-0.022 (-8%), 40 ps 0.325/0.346 (-6%), 80 ps -0.024/-0.023 (-6%), 80 ps 0.329/0.352 (-7%), 160 ps -0.024/-0.023 (-6%), 160 ps 0.352/0.383 (-8%), 320 ps -0.025/-0.024 (-5%), 320 ps 0.422/0.469 (-10%) |
+| D rise_power | CLK=0 QN=0 | 5 ps 0.397/0.416 (-4%), 5 ps 0.029/0.036 (-21%), 10 ps 0.394/0.413 (-5%), 10 ps 0.027/0.034 (-20%), 20 ps 0.391/0.409 (-4%), 20 ps 0.026/0.033 (-22%), 40 ps 0.389/0.407 (-5%), 40 ps 0.025/0.033 (-23%), 80 ps 0.392/0.412 (-5%), 80 ps 0.024/0.032 (-23%), 160 ps 0.410/0.436 (-6%), 160 ps 0.024/0.030 (-21%), 320 ps 0.471/0.513 (-8%), 320 ps 0.024/0.030 (-19%) |
+| D rise_power | CLK=0 QN=1 | 5 ps 0.408/0.416 (-2%), 5 ps 0.074/0.036 (+104%), 10 ps 0.404/0.413 (-2%), 10 ps 0.074/0.034 (+120%), 20 ps 0.401/0.409 (-2%), 20 ps 0.074/0.033 (+125%), 40 ps 0.399/0.407 (-2%), 40 ps 0.074/0.033 (+128%), 80 ps 0.402/0.412 (-2%), 80 ps 0.074/0.032 (+133%), 160 ps 0.419/0.436 (-4%), 160 ps 0.074/0.030 (+142%), 320 ps 0.480/0.513 (-6%), 320 ps 0.074/0.030 (+147%) |
+| D rise_power | CLK=1 QN=0 | 5 ps 0.026/0.033 (-21%), 5 ps 0.394/0.413 (-5%), 10 ps 0.024/0.030 (-20%), 10 ps 0.391/0.410 (-4%), 20 ps 0.023/0.030 (-22%), 20 ps 0.388/0.406 (-4%), 40 ps 0.023/0.030 (-24%), 40 ps 0.385/0.404 (-5%), 80 ps 0.022/0.028 (-21%), 80 ps 0.388/0.408 (-5%), 160 ps 0.022/0.027 (-20%), 160 ps 0.406/0.432 (-6%), 320 ps 0.022/0.027 (-19%), 320 ps 0.466/0.509 (-8%) |
+| D rise_power | CLK=1 QN=1 | 5 ps 0.084/0.033 (+157%), 5 ps 0.405/0.413 (-2%), 10 ps 0.084/0.030 (+177%), 10 ps 0.401/0.410 (-2%), 20 ps 0.084/0.030 (+183%), 20 ps 0.398/0.406 (-2%), 40 ps 0.084/0.030 (+185%), 40 ps 0.396/0.404 (-2%), 80 ps 0.084/0.028 (+200%), 80 ps 0.398/0.408 (-2%), 160 ps 0.084/0.027 (+209%), 160 ps 0.416/0.432 (-4%), 320 ps 0.083/0.027 (+212%), 320 ps 0.476/0.509 (-6%) |

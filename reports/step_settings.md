@@ -1,9 +1,9 @@
 # Step settings of DFFHQNx2 against fine-step runs
 
-Made by `pewter-arcs check steps --workers 3 --report reports/step_settings.md` at commit df23f8c. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps --report reports/step_settings.md` at commit 49a3b10. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and
-then grows). 74 runs: 12 simulated in this call (47 CPU s), 62 reused from the run cache.
+then grows). 74 runs: 0 simulated in this call (0 CPU s), 74 reused from the run cache.
 
 | deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
