@@ -184,3 +184,21 @@ def test_cli_fails_on_a_missing_library(tmp_path, capsys):
     assert cli.main(["check", "energy", "--library", str(tmp_path / "absent.lib"),
                      "--build", str(tmp_path)]) == 2
     assert "Liberty file missing" in capsys.readouterr().err
+
+
+def test_data_edges_join_the_fixed_list_where_the_library_writes_them(flop_description):
+    sample = power.read_library(Path(__file__).parent.parent / "lib" /
+                                "pewter_asap7_R_tt_sample.lib")
+    plan = Plan(SimpleNamespace(name="DFFHQNx2_ASAP7_75t_R"), flop_description,
+                sample.cell("DFFHQNx2_ASAP7_75t_R"), VDD)
+    assert plan.data_pins() == ["D"]
+    fixed = [point for point in plan.points() if point.origin == "fixed"]
+    data = [point for point in fixed if point.edges[0].pin == "D"]
+    # D rises and falls in each of the four states of CLK and QN, QN still
+    assert len(data) == 8
+    assert {point.edges[0].edge for point in data} == {"rise", "fall"}
+    _, predicted = plan.predict(sample, data[0])
+    assert predicted != 0
+    # the tiny library writes no D power, so it has no data edge
+    assert not any(point.edges[0].pin == "D" for point in
+                   plan_of(power.read_library(CASES / "tiny_flop.lib"), flop_description).points())

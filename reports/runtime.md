@@ -86,6 +86,39 @@ stays near 60 ps through the hold and Newton takes about 40 iterations a step. W
 `abstol=1e-11` the same deck takes 15 s, but that is 3.8% of the cell's least leakage current
 at TT, over the 1% rule, so abstol stays at 1e-12.
 
+## Constraint searches
+
+Each search runs a reference probe at a long skew (400 ps; a 600 ps pulse) and then its
+bracket and Brent steps, one run a probe.
+
+The sample's 3 by 3 grids, from `build/reports/pewter_asap7_R_tt_sample.json` of
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone at commit 341685d (two cores,
+nothing reused). Runs and CPU s per table and side state:
+
+| table | DFFHQNx2 runs | DFFHQNx2 CPU s | DFFLQNx1 runs | DFFLQNx1 CPU s |
+|---|---|---|---|---|
+| setup, D rise | 102 | 77.7 | 95 | 89.0 |
+| setup, D fall | 94 | 110.2 | 101 | 125.9 |
+| hold, D rise | 113 | 147.0 | 97 | 129.0 |
+| hold, D fall | 104 | 87.9 | 109 | 109.3 |
+| pulse high (rise_constraint), when !D | 46 | 57.7 | 49 | 46.3 |
+| pulse high (rise_constraint), when D | 44 | 39.6 | 47 | 31.6 |
+| pulse low (fall_constraint), when !D | 45 | 50.9 | 42 | 48.4 |
+| pulse low (fall_constraint), when D | 50 | 38.3 | 47 | 39.2 |
+| all constraint runs | 564 | 609.3 | 552 | 618.7 |
+| the whole cell | 648 | 812.0 | 636 | 792.8 |
+
+Runs per search, sample: 48 searches a cell, median 12 and worst 23 (DFFHQNx2), median 12 and
+worst 22 (DFFLQNx1). A row's first point starts from a guess with a 20 ps bracket, and on a
+3 by 3 grid a third of the points are first points.
+
+The full grid of `make lib` (7 by 7, 7 slews for the pulses), from
+`build/reports/pewter_asap7_R_tt.json` of `taskset -c 3-7 make lib`, run from the working tree
+before commit 49a3b10 with the constraint code of that commit:
+224 searches a cell, median 10 and worst 20 runs each, 2,166 runs (DFFHQNx2) and 2,248 runs
+(DFFLQNx1). That `make lib` ran 1,897 and 1,969 new runs, 2,297 and 2,913 CPU s, the rest reused
+from the sample. No search failed and no arc was left out.
+
 ## Other runs
 
 | run | command | commit | figure |
@@ -117,3 +150,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | the same, last commit of the step settings and history | 7c517d3 | 411 s |
 | 2 cores | the same, with the mapping and path checks and their tests | 5eb304e | 446 s |
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 5eb304e | 363 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with constraints, DFFLQNx1 in the sample and D's hidden power | 341685d | 1,424 s |
