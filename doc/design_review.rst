@@ -293,5 +293,5 @@ Found by measurement
        with it, at commit 49a3b10 (DFFHQNx2 and DFFLQNx1), the same report reads 2.1% and
        1.6% on CLK's still events, 1.8% and 1.4% on the arcs, 6.4% and 13.8% on D, and 2.1%
        overall.
-     - ``tests/test_energy_vs_kit.py`` (the term by hand on a rising and a falling clock edge)
-       and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.
+     - ``tests/test_energy_vs_kit.py`` (the term from its definition on a rising and a
+       falling clock edge) and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.
