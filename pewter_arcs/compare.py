@@ -162,7 +162,7 @@ def compare_cell(kit, cell, description):
              "|---|---|---|---|---|", *rows, "",
              "| related pin | pin | timing type | sense here | sense in kit | sensitising states here |",
              "|---|---|---|---|---|---|", *arc_rows, "",
-             "| related pin | pin | constraint | listed here (not yet measured) | in kit |", "|---|---|---|---|---|",
+             "| related pin | pin | constraint | discovered here | in kit |", "|---|---|---|---|---|",
              *constraint_rows, "", "Mismatches:", ""]
     lines += [f"- {item}" for item in mismatches] or ["- none: pins, arcs, timing types, senses and "
                                                       "constraint arcs agree with the kit."]

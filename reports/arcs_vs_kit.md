@@ -2,7 +2,7 @@
 
 Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 34970ca.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R` at commit bad70dc with uncommitted changes.
 
 ## DFFHQNx2_ASAP7_75t_R
 
@@ -16,11 +16,33 @@ Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R` at commit 34970ca.
 |---|---|---|---|---|---|
 | CLK | QN | rising_edge | non_unate | non_unate | CLK rise, QN fall: D=1 QN=1; CLK rise, QN rise: D=0 QN=0 |
 
-| related pin | pin | constraint | listed here (not yet measured) | in kit |
+| related pin | pin | constraint | discovered here | in kit |
 |---|---|---|---|---|
 | CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
 | CLK | D | hold_rising | listed | yes (when: none) |
 | CLK | D | setup_rising | listed | yes (when: none) |
+
+Mismatches:
+
+- none: pins, arcs, timing types, senses and constraint arcs agree with the kit.
+
+## DFFLQNx1_ASAP7_75t_R
+
+| pin | direction here | role here | direction in kit | kit attribute |
+|---|---|---|---|---|
+| CLK | input | clock | input | clock |
+| D | input | data | input |  |
+| QN | output | output | output |  |
+
+| related pin | pin | timing type | sense here | sense in kit | sensitising states here |
+|---|---|---|---|---|---|
+| CLK | QN | falling_edge | non_unate | non_unate | CLK fall, QN fall: D=1 QN=1; CLK fall, QN rise: D=0 QN=0 |
+
+| related pin | pin | constraint | discovered here | in kit |
+|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
+| CLK | D | hold_falling | listed | yes (when: none) |
+| CLK | D | setup_falling | listed | yes (when: none) |
 
 Mismatches:
 
