@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 
 from .measure import MeasureError, first_crossing, last_crossing, settled_level
 from .search import CRITERION, SearchError, search
-from .spice import Failure, Job, execute
+from .spice import Failure, Job, cores, execute
 
 PICO = 1e12
 TOLERANCE_PS = 0.5
@@ -238,6 +238,7 @@ def search_row(runner, probe, pin_slew, clock_slews):
                         skew < 0.5 * clock_slew / runner.cell.slew_span:
                     # narrower than half a ramp, the pulse never reaches its threshold
                     return math.inf
+                point.runs += 1
                 value = runner.run(runner.job(probe, skew, pin_slew, clock_slew,
                                               f"{row}{clock_slew:g}ps {skew:.4f}"))
                 if probe.check == "pulse":
@@ -246,7 +247,6 @@ def search_row(runner, probe, pin_slew, clock_slews):
 
             result = search(probe_at, seed, half, WIDENINGS, TOLERANCE_PS)
             point.value = result.value
-            point.runs += result.runs
             seed, half = result.value, SEED_HALF_WIDTH_PS
         except (SearchError, ConstraintError) as error:
             point.reason = f"{probe.name} at {row}{clock_slew:g}ps: {error}"
@@ -267,7 +267,8 @@ def constraint_tables(plan, grid, load, workers=None):
         tables[probe.name] = (probe, first, second, [None] * len(first))
         for position, pin_slew in enumerate(first):
             rows.append((probe, position, pin_slew, second))
-    workers = workers or plan.options.workers
+    # one search a core, each running its probes one after another
+    workers = workers or plan.options.workers or cores()
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(search_row, runner, probe, pin_slew, second): (probe, position)
                    for probe, position, pin_slew, second in rows}

@@ -86,3 +86,30 @@ def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runner, ki
     assert math.isfinite(reference)
     assert short / reference - 1.0 > constraints.CRITERION
     assert long / reference - 1.0 < constraints.CRITERION
+
+
+class StubRunner:
+    """Probes that capture from 30 ps of pulse width; counts the runs it makes."""
+
+    class cell:
+        slew_span = 0.8
+
+    def __init__(self):
+        self.runs = 0
+
+    def job(self, probe, skew, pin_slew, clock_slew, name):
+        return skew
+
+    def run(self, skew):
+        self.runs += 1
+        return 0.0 if skew >= 30.0 else math.inf
+
+
+def test_a_pulse_search_counts_only_the_runs_it_makes():
+    probe = constraints.Probe("pulse", "CLK", "CLK", "rise", ((0, 1), (1,)), "QN", -1, 0,
+                              {"D": 1})
+    runner = StubRunner()
+    # at 40 ps the ramp is 50 ps, so pulses under 25 ps are failures without a run
+    (point,) = constraints.search_row(runner, probe, None, [40.0])
+    assert abs(point.value - 30.0) <= constraints.TOLERANCE_PS
+    assert point.runs == runner.runs and point.reason is None
