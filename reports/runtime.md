@@ -101,22 +101,27 @@ nothing reused). Runs and CPU s per table and side state:
 | setup, D fall | 94 | 110.2 | 101 | 125.9 |
 | hold, D rise | 113 | 147.0 | 97 | 129.0 |
 | hold, D fall | 104 | 87.9 | 109 | 109.3 |
-| pulse high (rise_constraint), when !D | 46 | 57.7 | 49 | 46.3 |
-| pulse high (rise_constraint), when D | 44 | 39.6 | 47 | 31.6 |
-| pulse low (fall_constraint), when !D | 45 | 50.9 | 42 | 48.4 |
-| pulse low (fall_constraint), when D | 50 | 38.3 | 47 | 39.2 |
+| pulse high (rise_constraint), when !D | 39 | 57.7 | 39 | 46.3 |
+| pulse high (rise_constraint), when D | 36 | 39.6 | 36 | 31.6 |
+| pulse low (fall_constraint), when !D | 37 | 50.9 | 35 | 48.4 |
+| pulse low (fall_constraint), when D | 39 | 38.3 | 40 | 39.2 |
 | all constraint runs | 564 | 609.3 | 552 | 618.7 |
 | the whole cell | 648 | 812.0 | 636 | 792.8 |
 
-Runs per search, sample: 48 searches a cell, median 12 and worst 23 (DFFHQNx2), median 12 and
-worst 22 (DFFLQNx1). A row's first point starts from a guess with a 20 ps bracket, and on a
+Runs per search, sample: 48 searches a cell, median 12 and worst 17 (DFFHQNx2), median 12 and
+worst 16 (DFFLQNx1). The CPU seconds come from the CI run above. Its run counts for the pulse
+tables also counted the probes narrower than half a ramp, which fail without a run; the counts
+here are those of commit 4df38d7, which counts only the runs made, from the same cached runs
+(`make sample-build`), and they add up to the 564 and 552 runs of the CI run's own count. That CI run also ran
+up to 12 searches at once on its 2 cores, the thread pool's default, where one a core was meant;
+4df38d7 runs one a core. A row's first point starts from a guess with a 20 ps bracket, and on a
 3 by 3 grid a third of the points are first points.
 
 The full grid of `make lib` (7 by 7, 7 slews for the pulses), from
 `build/reports/pewter_asap7_R_tt.json` of `taskset -c 3-7 make lib`, run from the working tree
 before commit 49a3b10 with the constraint code of that commit:
-224 searches a cell, median 10 and worst 20 runs each, 2,166 runs (DFFHQNx2) and 2,248 runs
-(DFFLQNx1). That `make lib` ran 1,897 and 1,969 new runs, 2,297 and 2,913 CPU s, the rest reused
+224 searches a cell, median 10 and worst 15 runs each, 2,101 runs (DFFHQNx2) and 2,183 runs
+(DFFLQNx1), recounted at commit 4df38d7 from the cached runs (`make lib`). That `make lib` ran 1,897 and 1,969 new runs, 2,297 and 2,913 CPU s, the rest reused
 from the sample. No search failed and no arc was left out.
 
 ## Other runs
