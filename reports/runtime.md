@@ -157,3 +157,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 5eb304e | 363 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with constraints, DFFLQNx1 in the sample and D's hidden power | 341685d | 1,424 s |
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 0016359 | 780 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, one constraint search a core | ea2d625 | 1,562 s |
