@@ -46,10 +46,11 @@ First review
      - medium
      - Discovery first fills a transition table from the all-zero vector. The Gray walk is then
        run after a sequence that has just written 0 and again after one that has just written 1.
-     - ``tests/test_discover_logic.py`` (both starting values, and a single walk that shows one
-       output a vector) and ``tests/test_discover_cell.py`` (DFFHQNx2 and DFFLQNx1 in
-       ngspice, rising against falling edge). DHLx1 waits for
-       ``project:cell:DHLx1_ASAP7_75t_R``.
+     - ``tests/test_discover_logic.py`` (a flip-flop and a latch from both starting values,
+       and a single walk that shows one output a vector) and ``tests/test_discover_cell.py``
+       (DFFHQNx2 and DFFLQNx1 in ngspice, rising against falling edge, and DHLx1, whose
+       operating point leaves Q high with CLK and D low, so one Gray walk from it reads
+       Q = D + !CLK, while the walks after writing 0 and 1 find the latch).
    * - R4
      - The kit's tables are flat in the load (method A) and keep the clock energy in the arc, so
        the comparison with the kit compared unlike quantities.
@@ -205,8 +206,9 @@ Review of the changes after the first cell
        arc's own.
      - ``tests/test_characterise_picks.py`` (a synthetic scan flip-flop with a reset: the
        ``when`` names D, RESETN, SE, SI and QN, a holding and a moving state get different
-       groups, and a function of an unknown pin fails). The replay of SDFHx1 and ICGx1 edges in
-       each side state comes with their cells: ``project:cell:SDFHx1_ASAP7_75t_R`` and
+       groups, and a function of an unknown pin fails). The energy replay covers DHLx1's edges
+       in each side state, with the groups that carry rise_power only where D is unlike Q.
+       The replay of SDFHx1 and ICGx1 edges in each side state comes with their cells: ``project:cell:SDFHx1_ASAP7_75t_R`` and
        ``project:cell:ICGx1_ASAP7_75t_R``.
    * - C2
      - Mapping and timed paths are CI checks at every landing, yet the order of work put them
@@ -216,9 +218,9 @@ Review of the changes after the first cell
      - ``make check-map`` and ``make check-paths`` in CI after signoff (the mapping of a
        four-stage shift register onto the sample, and its three register-to-register paths,
        OpenSTA against ngspice), with ``tests/test_mapcheck.py`` and
-       ``tests/test_pathcheck.py``. The latch into flip-flop and gated-clock paths come with
-       their cells: ``project:check:paths/latch_into_flip_flop`` and
-       ``project:check:paths/gated_clock``.
+       ``tests/test_pathcheck.py``. The design gained two latches on DHLx1, and the path
+       check a DHLx1 latch into a DFFHQNx2 flip-flop. The gated-clock path comes with its
+       cell: ``project:check:paths/gated_clock``.
    * - C3
      - With full constraint grids, DFFHQNx2, DHLx1 and ICGx1 need 90 to 110 CPU minutes, 45 to
        55 minutes on 2 cores before any check (the reviewer's estimate at 1.2 s a run).

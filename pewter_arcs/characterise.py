@@ -111,6 +111,11 @@ class Plan:
         return [arc for arc in self.description["arcs"]
                 if arc["timing_type"] in ("rising_edge", "falling_edge")]
 
+    def timed_arcs(self):
+        """Clock arcs first, then combinational arcs (a latch's data to output)."""
+        return self.clock_arcs() + [arc for arc in self.description["arcs"]
+                                    if arc["timing_type"] == "combinational"]
+
     @staticmethod
     def arc_events(arc):
         """(input edge, output edge, side state) of each sensitising state of an edge arc."""
@@ -139,12 +144,12 @@ class Plan:
         for edge, output_edge, state in events:
             sequencer.settled(self.pre_node(pin, edge, state), self.clock)
             made, before, after = sequencer.event(pin, slew, settle + QUIET + STATIC_SPAN)
-            following = self.navigator.edges.get((after, self.navigator.inputs.index(pin)))
+            following = self.navigator.edges.get((after, self.navigator.inputs.index(self.clock)))
             then = None
-            if pin == self.clock and following is not None and following[1] == after[1]:
+            if following is not None and following[1] == after[1]:
                 # the first clock edge after the toggle, whose excess goes to this arc
-                then, _, _ = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
-                then = (then, self.still_state(after, pin))
+                then, _, _ = sequencer.event(self.clock, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
+                then = (then, self.still_state(after, self.clock))
             planned.append((edge, output_edge, state, made, then))
 
         def measure(waves):
@@ -381,8 +386,8 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                            if key[0] == edge], f"{pin} {edge} capacitance") * FEMTO
             for edge in ("rise", "fall")}
 
-    # clock arcs
-    for arc in plan.clock_arcs():
+    # clock arcs, then a latch's data to output
+    for arc in plan.timed_arcs():
         pin, output = arc["related_pin"], arc["pin"]
         slews, loads, results = plan.arc_tables(arc)
         names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
@@ -400,15 +405,18 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                     continue
                 chosen_event = slowest(events)
                 for event in events:
-                    clock_state, clock_energy = plan_clock_energy(plan, still, pin, event, slew)
-                    excess = toggle_excess(still, pin, event, slew, options.window)
+                    clock_state, clock_energy = None, None
+                    if pin == plan.clock:
+                        clock_state, clock_energy = plan_clock_energy(plan, still, pin, event,
+                                                                      slew)
+                    excess = toggle_excess(still, plan.clock, event, slew, options.window)
                     e_load = energymodule.load_energy(output_edge, load * 1e-15, vdd, options.window,
                                                       cell.thresholds)
                     row_data = event_row(cell.name, "arc", pin, output, arc["timing_type"], event["edge"],
                                          output_edge, event["state"], slew, load * 1e-15,
                                          options.window, event["energy"], e_load, clock_energy, vdd,
                                          excess)
-                    row_data["clock_state"] = clock_state
+                    row_data["clock_state"] = clock_state or ""
                     row_data["Q_pin_fC"] = event["charge"] * FEMTO
                     result.events.append(row_data)
                     if event is chosen_event:
@@ -441,7 +449,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
     # clock pin energy in the states where its edge moves an output: the clock-only
     # energy that was taken off the arc, so arc and pin add up to the measured event
     for row in result.events:
-        if row["kind"] != "arc":
+        if row["kind"] != "arc" or row["related_pin"] != plan.clock:
             continue
         keyed = when_key(description, row["related_pin"])
         table = result.tables[(row["related_pin"], "", "internal_power")]
@@ -611,17 +619,18 @@ def clock_energy_between(found, first, last):
                                         held.static_after) * FEMTO
 
 
-def toggle_excess(still, pin, event, slew, window):
+def toggle_excess(still, clock, event, slew, window):
     """What the first clock edge after the output toggle costs over the same edge after a
-    settled cycle, in fJ. The toggle causes it, so it is booked to the arc. The 10 to 90%
-    window ends before that edge, so it books none."""
+    settled cycle, in fJ. The toggle causes it, so it is booked to the arc, whether the clock
+    or a latch's data moved the output. The 10 to 90% window ends before that edge, so it
+    books none."""
     following = event.get("following")
     if following is None or window != "full":
         return None
     key = (following["edge"], state_text(following["state"]))
-    settled = still[pin].get((slew, key))
+    settled = still[clock].get((slew, key))
     if settled is None:
-        raise CharacteriseError(f"no settled clock-only event of {pin} {key[0]} at {slew} ps "
+        raise CharacteriseError(f"no settled clock-only event of {clock} {key[0]} at {slew} ps "
                                 f"for {key[1]}")
     return following["energy"].total - settled["energy"].total
 

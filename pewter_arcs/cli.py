@@ -17,7 +17,7 @@ from .constraintreport import ConstraintReportError
 CHECK_ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError, MapError, PathError,
                 ConstraintReportError)
 
-SAMPLE = ["DFFHQNx2", "DFFLQNx1"]
+SAMPLE = ["DFFHQNx2", "DFFLQNx1", "DHLx1"]
 
 
 def main(argv=None):

@@ -2,13 +2,17 @@
 it, and the clock's minimum pulse width, each a boundary search of short ngspice runs.
 
 Setup and hold: the criterion is a 10% growth of the clock-to-output delay over its value at
-a long skew. Pulse width: the shortest pulse at which the cell still captures and the output
-settles within 10% of a rail. Every search of a table row starts from its neighbour's result
-with a narrow bracket; the first point of a row starts wider.
+a long skew. A latch's setup against its closing edge grows the data-to-output delay instead,
+and its hold has a still output: the stored value must stay and the output's excursion must
+stay under a tenth of VDD, which the search reads as growth reaching 10% at that excursion.
+Pulse width: the shortest pulse at which the cell still captures and the output settles
+within 10% of a rail. Every search of a table row starts from its neighbour's result with a
+narrow bracket; the first point of a row starts wider.
 """
 
 import concurrent.futures
 import math
+import sys
 from dataclasses import dataclass, field
 
 from .measure import MeasureError, first_crossing, last_crossing, settled_level
@@ -26,6 +30,7 @@ LEAD = 30e-12
 PROBE_SETTLE = 400e-12
 FIRST_SEED_PS = {"setup": 20.0, "hold": 0.0, "pulse": 40.0}
 PASS_GROWTH = -1.0
+STILL_SHARE = 0.10
 
 
 class ConstraintError(Exception):
@@ -44,6 +49,9 @@ class Probe:
     direction: int       # the output's move when the cell captures
     expected: int        # the output's level after it
     when: dict = field(default_factory=dict)
+    capture: str = "rise"          # the clock edge that setup and hold refer to
+    origin: str = "clock"          # the delay runs from the clock's crossing, or the data's
+    criterion: str = "delay"       # delay growth, or a still output (a latch's hold)
 
     @property
     def name(self):
@@ -53,6 +61,24 @@ class Probe:
 
 def clock_edge(timing_type):
     return "rise" if timing_type.endswith("rising") else "fall"
+
+
+def clock_kind(description, clock):
+    kinds = {found["clock_kind"] for found in description["outputs"].values()
+             if found.get("clock") == clock}
+    if len(kinds) != 1:
+        raise ConstraintError(f"outputs disagree on what {clock} is: {sorted(kinds)}")
+    return kinds.pop()
+
+
+def pulse_edges(description, clock):
+    """High and low pulses of an edge clock. A latch enable has only the pulse that opens it:
+    a pulse that closes it and opens it again moves nothing."""
+    if clock_kind(description, clock) != "latch":
+        return ("rise", "fall")
+    active = {found["active"] for found in description["outputs"].values()
+              if found.get("clock") == clock}
+    return ("rise",) if active == {1} else ("fall",)
 
 
 def probes(plan):
@@ -65,12 +91,14 @@ def probes(plan):
         if kind.startswith(("setup", "hold")):
             check = kind.split("_")[0]
             capture = clock_edge(kind)
+            latch = clock_kind(plan.description, arc["related_pin"]) == "latch"
+            make = latch_probe if latch else setup_hold_probe
             for edge in ("rise", "fall"):
-                found.append(setup_hold_probe(navigator, check, arc["pin"], arc["related_pin"],
-                                              edge, capture))
+                found.append(make(navigator, check, arc["pin"], arc["related_pin"], edge,
+                                  capture))
         elif kind == "min_pulse_width":
             others = [pin for pin in inputs if pin != arc["pin"]]
-            for edge in ("rise", "fall"):
+            for edge in pulse_edges(plan.description, arc["pin"]):
                 for levels in sorted({tuple(node[0][inputs.index(pin)] for pin in others)
                                       for node in navigator.nodes}):
                     found.append(pulse_probe(navigator, arc["pin"], edge,
@@ -105,8 +133,45 @@ def setup_hold_probe(navigator, check, pin, clock, edge, capture):
         if after is None or after[1] == start[1]:
             continue
         output, direction, expected = moved(start, after, navigator.outputs)
-        return Probe(check, pin, clock, edge, node, output, direction, expected)
+        return Probe(check, pin, clock, edge, node, output, direction, expected,
+                     capture=capture)
     raise ConstraintError(f"no state where the {capture} of {clock} captures {pin} {edge} "
+                          f"({check})")
+
+
+def latch_probe(navigator, check, pin, clock, edge, capture):
+    """Setup: the pin's edge passes through the open latch and the closing edge keeps it; the
+    delay runs from the pin's crossing. Hold: the pin moves after the closing edge and the
+    output must stay at the value stored."""
+    inputs = navigator.inputs
+    old = 0 if edge == "rise" else 1
+    open_level = 1 if capture == "fall" else 0
+    for node in sorted(navigator.nodes):
+        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != open_level:
+            continue
+        if check == "setup":
+            start = navigator.edges.get((node, inputs.index(pin)))
+            if start is None or start[1] == node[1]:
+                continue
+            closed = navigator.edges.get((start, inputs.index(clock)))
+            if closed is None or closed[1] != start[1]:
+                continue
+            output, direction, expected = moved(node, start, navigator.outputs)
+            return Probe(check, pin, clock, edge, node, output, direction, expected,
+                         capture=capture, origin="data")
+        closed = navigator.edges.get((node, inputs.index(clock)))
+        if closed is None or closed[1] != node[1]:
+            continue
+        after = navigator.edges.get((closed, inputs.index(pin)))
+        passed = navigator.edges.get((node, inputs.index(pin)))
+        if after is None or after[1] != closed[1] or passed is None or passed[1] == node[1]:
+            continue
+        # the output that the pin would move through the open latch must hold its level
+        output, direction, _ = moved(node, passed, navigator.outputs)
+        level = node[1][navigator.outputs.index(output)]
+        return Probe(check, pin, clock, edge, node, output, direction, level,
+                     capture=capture, criterion="still")
+    raise ConstraintError(f"no state where the {capture} of {clock} closes on {pin} {edge} "
                           f"({check})")
 
 
@@ -161,7 +226,7 @@ class Runner:
             offset = skew if probe.check == "setup" else -skew
             clock_middle = base + max(0.5 * clock_ramp, 0.5 * pin_ramp + offset)
             data_middle = clock_middle - offset
-            capture = +1 if self.capture_edge() == "rise" else -1
+            capture = +1 if probe.capture == "rise" else -1
             schedule.edge(probe.pin, into, pin_slew_ps * 1e-12, start=data_middle - 0.5 * pin_ramp)
             schedule.edge(probe.clock, capture, clock_slew_ps * 1e-12,
                           start=clock_middle - 0.5 * clock_ramp)
@@ -178,37 +243,56 @@ class Runner:
 
         def measure(waves):
             sequencer.verify(waves)
-            level = settled_level(waves.time, waves[f"v({probe.output.lower()})"], cell.vdd,
-                                  stop - 50e-12, stop)
+            output = waves[f"v({probe.output.lower()})"]
+            level = settled_level(waves.time, output, cell.vdd, stop - 50e-12, stop)
             if probe.check == "pulse":
                 return 0.0 if level == probe.expected else math.inf
-            direction = +1 if self.capture_edge() == "rise" else -1
-            clock = first_crossing(waves.time, waves[f"v({probe.clock.lower()})"],
-                                   thresholds["input"] * cell.vdd, direction,
-                                   clock_middle - clock_ramp, clock_middle + clock_ramp)
-            if clock is None:
-                raise MeasureError(f"{probe.clock} never crosses its threshold")
             if level != probe.expected:
                 return math.inf
-            out = last_crossing(waves.time, waves[f"v({probe.output.lower()})"],
-                                thresholds["output"] * cell.vdd, probe.direction, clock, stop)
-            return math.inf if out is None else out - clock
+            if probe.criterion == "still":
+                return excursion(waves.time, output, probe.expected * cell.vdd, base)
+            if probe.origin == "data":
+                into_level = +1 if probe.edge == "rise" else -1
+                origin = first_crossing(waves.time, waves[f"v({probe.pin.lower()})"],
+                                        thresholds["input"] * cell.vdd, into_level,
+                                        data_middle - pin_ramp, data_middle + pin_ramp)
+                name = probe.pin
+            else:
+                origin = first_crossing(waves.time, waves[f"v({probe.clock.lower()})"],
+                                        thresholds["input"] * cell.vdd, capture,
+                                        clock_middle - clock_ramp, clock_middle + clock_ramp)
+                name = probe.clock
+            if origin is None:
+                raise MeasureError(f"{name} never crosses its threshold")
+            out = last_crossing(waves.time, output, thresholds["output"] * cell.vdd,
+                                probe.direction, origin, stop)
+            return math.inf if out is None else out - origin
 
         return Job(f"constraint {probe.name} {name}", cell.netlist, make, measure,
                    setting.max_step)
-
-    def capture_edge(self):
-        outputs = self.plan.description["outputs"]
-        active = {found["active"] for found in outputs.values()}
-        if len(active) != 1:
-            raise ConstraintError("outputs disagree on the clock's active level")
-        return "rise" if active.pop() > 0 else "fall"
 
     def run(self, job):
         found = execute(self.plan.simulator, job)
         if isinstance(found, Failure):
             raise ConstraintError(f"{found.name}: {found.reason}")
         return found
+
+
+def excursion(time, values, level, start):
+    """Largest distance of a waveform from its held level after start, in V."""
+    inside = time >= start
+    if not inside.any():
+        raise ConstraintError(f"no time point after {start:.4g} s")
+    return float(abs(values[inside] - level).max())
+
+
+def still_growth(excursion, vdd):
+    """A still output's excursion read as growth: the criterion exactly at STILL_SHARE of VDD."""
+    if not math.isfinite(excursion):
+        return math.inf
+    if excursion < 0:
+        raise ConstraintError(f"negative excursion {excursion}")
+    return CRITERION * excursion / (STILL_SHARE * vdd)
 
 
 @dataclass
@@ -232,6 +316,9 @@ def search_row(runner, probe, pin_slew, clock_slews):
             point.runs += 1
             if not math.isfinite(reference):
                 raise SearchError(f"the cell does not capture at {reference_skew:g} ps")
+            if probe.criterion == "still" and \
+                    still_growth(reference, runner.cell.vdd) >= CRITERION:
+                raise SearchError(f"the output moves {reference:.3g} V at {reference_skew:g} ps")
 
             def probe_at(skew):
                 if probe.check == "pulse" and \
@@ -243,6 +330,8 @@ def search_row(runner, probe, pin_slew, clock_slews):
                                               f"{row}{clock_slew:g}ps {skew:.4f}"))
                 if probe.check == "pulse":
                     return PASS_GROWTH if value == 0.0 else math.inf
+                if probe.criterion == "still":
+                    return still_growth(value, runner.cell.vdd)
                 return value / reference - 1.0
 
             result = search(probe_at, seed, half, WIDENINGS, TOLERANCE_PS)
@@ -272,7 +361,10 @@ def constraint_tables(plan, grid, load, workers=None):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(search_row, runner, probe, pin_slew, second): (probe, position)
                    for probe, position, pin_slew, second in rows}
-        for future in concurrent.futures.as_completed(futures):
+        for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
             probe, position = futures[future]
             tables[probe.name][3][position] = future.result()
+            failed = sum(point.reason is not None for point in tables[probe.name][3][position])
+            print(f"constraint rows: {done} of {len(futures)} done, {probe.name} row "
+                  f"{position} with {failed} failed searches", file=sys.stderr, flush=True)
     return tables

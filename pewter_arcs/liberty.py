@@ -159,9 +159,11 @@ def cell_group(writer, cell, area, description, result):
             writer.line(f"timing_type : {timing_type};")
             if when:
                 writer.line(f'when : "{when_text(when)}";')
+            # a latch enable's pulse width has only the pulse that opens it
             for name in ("rise_constraint", "fall_constraint"):
-                writer.table(name, entry["template"], entry["index_1"], entry["index_2"],
-                             entry[name])
+                if name in entry:
+                    writer.table(name, entry["template"], entry["index_1"], entry["index_2"],
+                                 entry[name])
             writer.close()
         table = result.tables.get((pin, "", "internal_power"))
         if table and table.get("written"):
@@ -169,9 +171,11 @@ def cell_group(writer, cell, area, description, result):
                 writer.open("internal_power ()")
                 writer.line(f'when : "{when_text(state)}";')
                 writer.line("related_pg_pin : VDD;")
+                # a latch enable has no closing edge in a state that its opening edge moves
                 for name in ("rise_power", "fall_power"):
-                    writer.table(name, "passive_power_template_7x1", table["index_1"], None,
-                                 group[name])
+                    if name in group:
+                        writer.table(name, "passive_power_template_7x1", table["index_1"],
+                                     None, group[name])
                 writer.close()
         writer.close()
 

@@ -19,12 +19,14 @@ DESIGN = ROOT / "tests" / "cases" / "map_design.v"
 SCRIPT = ROOT / "yosys" / "map.tcl"
 
 # register kind of each cell, by its name without the kit's suffix
-KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge"}
+KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge", "DHLx1": "high latch"}
 # the design module of each kind, and how many registers it holds
-MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4)}
+MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4),
+           "high latch": ("high_latch", 2)}
 
 CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", re.M)
 SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")
+LEGALIZE = re.compile(r"^ERROR: FF (\S+) \(type (\S+)\) cannot be legalized", re.M)
 
 
 class MapError(Exception):
@@ -74,6 +76,11 @@ def log_problems(text):
     return problems
 
 
+def storage(kind):
+    """What a Yosys cell holds: a latch or an edge register."""
+    return "latch" if "LATCH" in kind.upper() else "register"
+
+
 def register_name(cell_name):
     return cell_name.split("$")[0] or cell_name
 
@@ -90,7 +97,8 @@ def netlist_problems(netlist, module, expected_cell, count, held, logic):
         kind = cell.get("type", "")
         counts[kind] += 1
         if kind.startswith("$"):
-            problems.append(f"register {register_name(name)} of {module} is left as Yosys's {kind}")
+            problems.append(f"{storage(kind)} {register_name(name)} of {module} is left as "
+                            f"Yosys's {kind}")
         elif kind in held:
             if kind == expected_cell:
                 mapped += 1
@@ -143,6 +151,9 @@ def check_map(library, kit, build, cells=None, yosys="yosys"):
         text = done.stdout + done.stderr
         (folder / f"{library.stem}_{module}.log").write_text(text)
         problems += log_problems(text)
+        for name, kind in LEGALIZE.findall(text):
+            problems.append(f"{storage(kind)} {register_name(name.split('.', 1)[-1])} of {module} "
+                            f"is left as Yosys's {kind}: no cell of {library.name} takes it")
         if done.returncode != 0 and not any(line.startswith("ERROR:")
                                             for line in text.splitlines()):
             problems.append(f"yosys exited {done.returncode} on {module} with no error line")

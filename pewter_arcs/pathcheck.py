@@ -20,16 +20,27 @@ BOUND = 0.10
 PICO = 1e12
 FEMTO = 1e-15
 
-# the shift register: stages in order, each driving the next through a net of its own length
+# clock, data and output pin of each cell
+PINS = {"DFFHQNx2": ("CLK", "D", "QN"), "DHLx1": ("CLK", "D", "Q")}
+
+# the design: a four-stage shift register, and a latch that drives a flip-flop, on one clock
 TOP = "shift_paths"
-CELL = "DFFHQNx2"
-STAGES = ["s1", "s2", "s3", "s4"]
-NETS = {"n1": 2.0, "n2": 10.0, "n3": 40.0, "q": 2.0}
+CLOCK = "clock"
+DATA = "d"
+INSTANCES = {"s1": ("DFFHQNx2", "d", "n1"), "s2": ("DFFHQNx2", "n1", "n2"),
+             "s3": ("DFFHQNx2", "n2", "n3"), "s4": ("DFFHQNx2", "n3", "q"),
+             "l1": ("DHLx1", "d", "nl"), "f1": ("DFFHQNx2", "nl", "ql")}
+NETS = {"n1": 2.0, "n2": 10.0, "n3": 40.0, "q": 2.0, "nl": 10.0, "ql": 2.0}
+CELLS = sorted(PINS)
+
 CLOCK_SLEW_PS = 20.0
 PERIOD_PS = 600.0
 CYCLES = 10
 FIRST_JUDGED_CYCLE = 4
 DATA_SLEW_PS = 20.0
+# The data moves a quarter period after each falling clock edge, in the middle of the low
+# phase, because the latch holds against the falling edge and the flip-flops against the rising.
+DATA_AFTER_FALL = 0.25
 MAX_STEP = 1e-12
 
 
@@ -37,33 +48,78 @@ class PathError(Exception):
     pass
 
 
-def stage_nets():
-    """(stage, net into D, net out of QN) for each stage."""
-    inputs = ["d"] + list(NETS)[:len(STAGES) - 1]
-    return list(zip(STAGES, inputs, NETS))
+@dataclass(frozen=True)
+class TimedPath:
+    start: str
+    cell: str
+    clock: str
+    output: str
+    end: str
+    data: str
+    net: str
+
+    @property
+    def source(self):
+        return f"{self.start}/{self.clock}"
+
+    @property
+    def sink(self):
+        return f"{self.end}/{self.data}"
 
 
-def fixed_paths():
-    """(launching stage, capturing stage, net) of every register-to-register path."""
-    found = []
-    for (stage, _, net), (following, into, _) in zip(stage_nets(), stage_nets()[1:]):
-        if into != net:
-            raise PathError(f"{following} is not driven by {stage}")
-        found.append((stage, following, net))
+def instance_pins(name):
+    """{pin: net} of an instance."""
+    cell, into, out = INSTANCES[name]
+    clock, data, output = PINS[cell]
+    return {clock: CLOCK, data: into, output: out}
+
+
+def loads():
+    """{net: (instance, data pin)} of every net that ends on a data pin inside the design."""
+    found = {}
+    for name, (cell, into, _) in INSTANCES.items():
+        if into == DATA:
+            continue
+        if into in found:
+            raise PathError(f"{into} drives both {found[into][0]} and {name}")
+        found[into] = (name, PINS[cell][1])
     return found
 
 
-def verilog(cell):
-    lines = [f"// Written by pewter-arcs check paths; the shift register of the path check.",
-             f"module {TOP} (clock, d, q);", "  input clock, d;", "  output q;",
-             f"  wire {', '.join(net for net in NETS if net != 'q')};"]
-    for stage, into, out in stage_nets():
-        lines.append(f"  {cell} {stage} (.CLK(clock), .D({into}), .QN({out}));")
+def fixed_paths():
+    """Every register-to-register path, in the order of INSTANCES."""
+    ends = loads()
+    found = []
+    for name, (cell, _, out) in INSTANCES.items():
+        if out not in NETS:
+            raise PathError(f"{out} out of {name} has no capacitance")
+        if out in ends:
+            clock, _, output = PINS[cell]
+            end, data = ends[out]
+            found.append(TimedPath(name, cell, clock, output, end, data, out))
+    return found
+
+
+def outputs():
+    ends = loads()
+    return [out for _, _, out in INSTANCES.values() if out not in ends]
+
+
+def verilog(names):
+    """The design, with names mapping each cell of PINS to its kit name."""
+    inside = [net for net in NETS if net not in outputs()]
+    lines = ["// Written by pewter-arcs check paths; the design of the path check.",
+             f"module {TOP} ({', '.join([CLOCK, DATA] + outputs())});",
+             f"  input {CLOCK}, {DATA};", f"  output {', '.join(outputs())};",
+             f"  wire {', '.join(inside)};"]
+    for name, (cell, _, _) in INSTANCES.items():
+        pins = ", ".join(f".{pin}({net})" for pin, net in instance_pins(name).items())
+        lines.append(f"  {names[cell]} {name} ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
 
-def spef(cell):
+def spef(names):
     """Lumped capacitance of each net at its driving pin, in fF. A resistance of a milliohm
     joins the driving pin to the load pin, so that the load's pin capacitance stays on the net
     that a parasitic reduction sees; its delay is nil."""
@@ -72,16 +128,18 @@ def spef(cell):
              '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /", "*DELIMITER :",
              "*BUS_DELIMITER [ ]", "*T_UNIT 1 PS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM",
              "*L_UNIT 1 HENRY", ""]
-    loads = {into: stage for stage, into, _ in stage_nets()}
-    for stage, _, net in stage_nets():
-        lines += [f"*D_NET {net} {NETS[net]:g}", "*CONN", f"*I {stage}:QN O *D {cell}"]
-        if net in loads:
-            lines.append(f"*I {loads[net]}:D I *D {cell}")
+    ends = loads()
+    for name, (cell, _, net) in INSTANCES.items():
+        driver = f"{name}:{PINS[cell][2]}"
+        lines += [f"*D_NET {net} {NETS[net]:g}", "*CONN", f"*I {driver} O *D {names[cell]}"]
+        if net in ends:
+            end, data = ends[net]
+            lines.append(f"*I {end}:{data} I *D {names[INSTANCES[end][0]]}")
         else:
             lines.append(f"*P {net} O")
-        lines += ["*CAP", f"1 {stage}:QN {NETS[net]:g}"]
-        if net in loads:
-            lines += ["*RES", f"1 {stage}:QN {loads[net]}:D 0.001"]
+        lines += ["*CAP", f"1 {driver} {NETS[net]:g}"]
+        if net in ends:
+            lines += ["*RES", f"1 {driver} {ends[net][0]}:{ends[net][1]} 0.001"]
         lines += ["*END", ""]
     return "\n".join(lines)
 
@@ -143,15 +201,16 @@ def parse_sta(text):
     return found
 
 
-def run_sta(library, folder, cell, sta="sta"):
+def run_sta(library, folder, names, sta="sta"):
+    """Arrivals of every fixed path; names maps each cell of PINS to its kit name."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist, parasitics = folder / f"{TOP}.v", folder / f"{TOP}.spef"
-    netlist.write_text(verilog(cell))
-    parasitics.write_text(spef(cell))
-    paths = ";".join(f"{start}/CLK {end}/D" for start, end, _ in fixed_paths())
+    netlist.write_text(verilog(names))
+    parasitics.write_text(spef(names))
+    paths = ";".join(f"{path.source} {path.sink}" for path in fixed_paths())
     environment = dict(os.environ, PEWTER_LIBERTY=str(Path(library).resolve()),
                        PEWTER_VERILOG=str(netlist), PEWTER_SPEF=str(parasitics),
-                       PEWTER_TOP=TOP, PEWTER_CLOCK="clock", PEWTER_PERIOD=f"{PERIOD_PS:g}",
+                       PEWTER_TOP=TOP, PEWTER_CLOCK=CLOCK, PEWTER_PERIOD=f"{PERIOD_PS:g}",
                        PEWTER_SLEW=f"{CLOCK_SLEW_PS:g}", PEWTER_PATHS=paths)
     try:
         done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
@@ -168,7 +227,7 @@ def run_sta(library, folder, cell, sta="sta"):
 
 # ngspice
 def bench_schedule(vdd, slew_span):
-    """PWL text of the clock and the data input: data toggles at every falling clock edge."""
+    """Points of the clock and the data input, the clock's nominal rises and the stop time."""
     period = PERIOD_PS * 1e-12
     ramp = CLOCK_SLEW_PS * 1e-12 / slew_span
     data_ramp = DATA_SLEW_PS * 1e-12 / slew_span
@@ -182,7 +241,8 @@ def bench_schedule(vdd, slew_span):
         rises.append(start + 0.5 * ramp)
         fall = start + 0.5 * period
         clock += [(fall, vdd), (fall + ramp, 0.0)]
-        data += [(fall, level * vdd), (fall + data_ramp, (1 - level) * vdd)]
+        toggle = fall + DATA_AFTER_FALL * period
+        data += [(toggle, level * vdd), (toggle + data_ramp, (1 - level) * vdd)]
         level = 1 - level
     stop = (CYCLES + 0.5) * period
     return clock, data, rises, stop
@@ -192,23 +252,39 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
-def bench_deck(kit, cell):
-    clock, data, rises, stop = bench_schedule(cell.vdd, cell.slew_span)
-    nodes = {cell.power[0]: "vdd", cell.ground[0]: "vss"}
+def bench_netlist(cells, build):
+    """One file that holds the prepared netlist of every cell, for the deck to include and
+    the simulator to hash."""
+    path = Path(build) / "paths" / "cells.sp"
+    text = "".join(cells[cell].netlist.read_text() for cell in CELLS)
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return path
+
+
+def bench_deck(kit, cells, netlist):
+    """The deck and the clock's nominal rises; cells maps each cell of PINS to its Cell."""
+    first = cells[CELLS[0]]
+    clock, data, rises, stop = bench_schedule(first.vdd, first.slew_span)
     instances = []
-    for stage, into, out in stage_nets():
-        pins = dict(nodes, CLK="clock", D=into, QN=out)
-        missing = [port for port in cell.ports if port not in pins]
+    for name, (cell, _, _) in INSTANCES.items():
+        prepared = cells[cell]
+        pins = dict(instance_pins(name))
+        pins.update({prepared.power[0]: "vdd", prepared.ground[0]: "vss"})
+        missing = [port for port in prepared.ports if port not in pins]
         if missing:
-            raise PathError(f"{cell.name} has ports {missing} that the bench does not drive")
-        instances.append(f"X{stage.upper()} {' '.join(pins[port] for port in cell.ports)} "
-                         f"{cell.name}")
+            raise PathError(f"{prepared.name} has ports {missing} that the bench does not drive")
+        instances.append(f"X{name.upper()} {' '.join(pins[port] for port in prepared.ports)} "
+                         f"{prepared.name}")
     capacitors = [f"C{net.upper()} {net} 0 {farads * FEMTO:.6g}" for net, farads in NETS.items()]
-    saves = " ".join(f"v({node})" for node in ["clock", "d"] + list(NETS))
-    netlist = Path("..") / ".." / cell.netlist.relative_to(cell.build)
-    deck = render("path_bench.sp", title=TOP, models=kit.models, netlist=netlist,
-                  temperature=f"{cell.temperature:g}", vdd=f"{cell.vdd:g}",
-                  sources=f"VCLOCK clock 0 {pwl(clock)}\nVDATA d 0 {pwl(data)}",
+    saves = " ".join(f"v({node})" for node in [CLOCK, DATA] + list(NETS))
+
+    # run folders sit two levels below build/, as the cells' own decks do
+    include = Path("..") / ".." / netlist.relative_to(first.build)
+    deck = render("path_bench.sp", title=TOP, models=kit.models, netlist=include,
+                  temperature=f"{first.temperature:g}", vdd=f"{first.vdd:g}",
+                  sources=f"VCLOCK {CLOCK} 0 {pwl(clock)}\nVDATA {DATA} 0 {pwl(data)}",
                   instances="\n".join(instances), capacitors="\n".join(capacitors),
                   saves=saves, step=f"{MAX_STEP:.4g}", stop=f"{stop:.9g}",
                   max_step=f"{MAX_STEP:.4g}")
@@ -220,13 +296,13 @@ def spice_arrivals(waves, rises, vdd, threshold=0.5):
     found = {}
     period = PERIOD_PS * 1e-12
     for cycle, nominal in enumerate(rises):
-        clock = first_crossing(waves.time, waves["v(clock)"], threshold * vdd, +1,
+        clock = first_crossing(waves.time, waves[f"v({CLOCK})"], threshold * vdd, +1,
                                nominal - 0.25 * period, nominal + 0.25 * period)
         if clock is None:
             raise PathError(f"the clock does not rise in cycle {cycle}")
         if cycle < FIRST_JUDGED_CYCLE:
             continue
-        for _, _, net in fixed_paths():
+        for net in [path.net for path in fixed_paths()]:
             moved = []
             for direction, edge in ((+1, "rise"), (-1, "fall")):
                 crossing = first_crossing(waves.time, waves[f"v({net})"], threshold * vdd,
@@ -262,15 +338,16 @@ class Comparison:
 def compare(sta, spice):
     """One comparison a path, edge and judged cycle; a path missing from either side fails."""
     found = []
-    for start, end, net in fixed_paths():
+    for path in fixed_paths():
         for edge in ("rise", "fall"):
-            key = (f"{start}/CLK", f"{end}/D", edge)
+            key = (path.source, path.sink, edge)
             if key not in sta:
                 raise PathError(f"OpenSTA reports no {edge} path from {key[0]} to {key[1]}")
-            if not spice.get((net, edge)):
-                raise PathError(f"ngspice shows no {edge} of {net} from {start} to {end}")
-            found += [Comparison(start, end, net, edge, sta[key], value)
-                      for value in spice[(net, edge)]]
+            if not spice.get((path.net, edge)):
+                raise PathError(f"ngspice shows no {edge} of {path.net} from {path.start} "
+                                f"to {path.end}")
+            found += [Comparison(path.start, path.end, path.net, edge, sta[key], value)
+                      for value in spice[(path.net, edge)]]
     return found
 
 
@@ -283,12 +360,13 @@ def worst(comparisons):
 def check_paths(library, kit, build, simulator):
     from .harness import Cell
 
-    cell = Cell(kit, CELL, build)
-    folder = Path(build) / "paths"
-    sta = run_sta(library, folder, cell.name)
-    deck, rises = bench_deck(kit, cell)
-    waves = simulator.run(deck, cell.netlist)
-    spice = spice_arrivals(waves, rises, cell.vdd, cell.thresholds["input"])
+    cells = {cell: Cell(kit, cell, build) for cell in CELLS}
+    sta = run_sta(library, Path(build) / "paths", {cell: cells[cell].name for cell in CELLS})
+    netlist = bench_netlist(cells, build)
+    deck, rises = bench_deck(kit, cells, netlist)
+    waves = simulator.run(deck, netlist)
+    first = cells[CELLS[0]]
+    spice = spice_arrivals(waves, rises, first.vdd, first.thresholds["input"])
     return compare(sta, spice)
 
 
@@ -300,8 +378,9 @@ def paths_command(library, kit, build):
         comparisons = check_paths(library, kit, build, simulator)
     except SimulationError as error:
         raise PathError(f"path bench: {error}") from error
-    for start, end, net, edge in sorted({(item.start, item.end, item.net, item.edge)
-                                         for item in comparisons}):
+    order = [(path.start, path.end, path.net, edge) for path in fixed_paths()
+             for edge in ("rise", "fall")]
+    for start, end, net, edge in order:
         group = [item for item in comparisons
                  if (item.start, item.end, item.net, item.edge) == (start, end, net, edge)]
         item = worst(group)

@@ -124,7 +124,7 @@ class Plan:
     def arc_nodes(self):
         found = []
         for arc in self.description["arcs"]:
-            if arc["timing_type"] not in ("rising_edge", "falling_edge"):
+            if arc["timing_type"] not in ("rising_edge", "falling_edge", "combinational"):
                 continue
             for edge, moves in sorted(arc["edges"].items()):
                 for output_edge in ("rise", "fall"):

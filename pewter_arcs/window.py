@@ -47,6 +47,15 @@ def still_rows_agree(full_rows, windowed_rows):
     return worst
 
 
+def clock_text(row):
+    """E_clock of an arc row; a latch's data-to-output arc has no clock term."""
+    if row["E_clock_fJ"] == "":
+        if row.get("timing_type") != "combinational":
+            raise KitEnergyError(f"{row['where']}: no E_clock on a {row.get('timing_type')} arc")
+        return "none"
+    return f"{float(row['E_clock_fJ']):.3f}"
+
+
 def window_report(full_paths, windowed_paths, command, commit):
     full_rows = read_events(full_paths)
     windowed_rows = read_events(windowed_paths)
@@ -56,20 +65,20 @@ def window_report(full_paths, windowed_paths, command, commit):
     cells = sorted({row["cell"] for row, _ in pairs})
     lines = [f"# Integration windows on {', '.join(cells)}", "", INTRODUCTION, "",
              f"Made by `{command}` at commit {commit}.", "",
-             "| cell | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | "
-             "E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| cell | related pin | output edge | slew ps | load fF | E_cell full | E_clock full | "
+             "arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for edge in ("rise", "fall"):
-        for full, windowed in sorted(pairs, key=lambda pair: (pair[0]["cell"], pair[0]["slew"],
-                                                              pair[0]["load"])):
+        for full, windowed in sorted(pairs, key=lambda pair: (
+                pair[0]["cell"], pair[0]["related_pin"], pair[0]["slew"], pair[0]["load"])):
             if full["output_edge"] != edge or full["slew"] not in SLEWS or \
                     full["load"] not in chosen_loads:
                 continue
             ratio = float(windowed["method_a_fJ"]) / float(full["method_a_fJ"])
-            lines.append(f"| {full['cell']} | {edge} | {full['slew']:g} | {full['load']:g} | "
-                         f"{float(full['E_cell_fJ']):.3f} | {float(full['E_clock_fJ']):.3f} | "
-                         f"{float(full['method_a_fJ']):.3f} | {float(windowed['E_cell_fJ']):.3f} | "
-                         f"{float(windowed['E_clock_fJ']):.3f} | "
+            lines.append(f"| {full['cell']} | {full['related_pin']} | {edge} | {full['slew']:g} | "
+                         f"{full['load']:g} | {float(full['E_cell_fJ']):.3f} | "
+                         f"{clock_text(full)} | {float(full['method_a_fJ']):.3f} | "
+                         f"{float(windowed['E_cell_fJ']):.3f} | {clock_text(windowed)} | "
                          f"{float(windowed['method_a_fJ']):.3f} | {ratio:.2f} |")
     lines += ["", "| output edge | events | median arc 10-90 / full | median E_load 10-90 / full |",
               "|---|---|---|---|"]

@@ -55,3 +55,36 @@ def flop_description():
                   "timing_sense": "non_unate",
                   "edges": {"rise": {"rise": [{"D": 0, "QN": 0}], "fall": [{"D": 1, "QN": 1}]}}}],
     }
+
+
+@pytest.fixture
+def latch_description():
+    """A high-transparent latch, Q = D while CLK is high, as discovery describes it."""
+    edges = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            for stored in ((0, 1) if clock == 0 else (data,)):
+                vector = [clock, data]
+                edges.append([vector, [stored], "CLK", [1 - clock, data],
+                              [data if clock == 0 else stored]])
+                edges.append([vector, [stored], "D", [clock, 1 - data],
+                              [1 - data if clock == 1 else stored]])
+    return {"cell": "LATCH",
+            "machine": {"inputs": ["CLK", "D"], "outputs": ["Q"], "start": [[0, 0], [0]],
+                        "edges": edges},
+            "outputs": {"Q": {"clock": "CLK", "clock_kind": "latch", "active": 1, "data": ["D"],
+                              "function": "IQ",
+                              "group": {"type": "latch", "variables": ["IQ", "IQN"],
+                                        "enable": "CLK", "data_in": "D"}}},
+            "arcs": [
+                {"related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge",
+                 "timing_sense": "non_unate",
+                 "edges": {"rise": {"rise": [{"D": 1, "Q": 0}], "fall": [{"D": 0, "Q": 1}]}}},
+                {"related_pin": "D", "pin": "Q", "timing_type": "combinational",
+                 "timing_sense": "positive_unate",
+                 "edges": {"rise": {"rise": [{"CLK": 1, "Q": 0}], "fall": []},
+                           "fall": {"rise": [], "fall": [{"CLK": 1, "Q": 1}]}}}],
+            "constraints": [
+                {"pin": "D", "related_pin": "CLK", "timing_type": "setup_falling"},
+                {"pin": "D", "related_pin": "CLK", "timing_type": "hold_falling"},
+                {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}]}

@@ -45,6 +45,57 @@ def test_probes_start_where_the_capture_moves_the_output(flop_description):
     assert low.node[0] == (1, 1) and low.expected == 0
 
 
+def test_latch_probes_refer_to_the_closing_edge(latch_description):
+    found = {probe.name: probe for probe in constraints.probes(stub_plan(latch_description))}
+    # setup: D passes the open latch, the delay runs from D, the falling CLK keeps it
+    setup = found["setup D rise"]
+    assert setup.node == ((1, 0), (0,)) and setup.capture == "fall"
+    assert (setup.origin, setup.criterion, setup.direction, setup.expected) == \
+        ("data", "delay", +1, 1)
+    assert found["setup D fall"].node == ((1, 1), (1,))
+    # hold: D moves after the falling CLK and Q must keep the old value
+    hold = found["hold D rise"]
+    assert hold.node == ((1, 0), (0,)) and hold.capture == "fall"
+    assert (hold.criterion, hold.expected) == ("still", 0)
+    assert (found["hold D fall"].criterion, found["hold D fall"].expected) == ("still", 1)
+    # only the pulse that opens the latch
+    assert sorted(name for name in found if name.startswith("pulse")) == [
+        "pulse CLK rise when D=0", "pulse CLK rise when D=1"]
+    assert found["pulse CLK rise when D=1"].node == ((0, 1), (0,))
+
+
+def test_flip_flop_probes_keep_the_clock_origin(flop_description):
+    description = dict(flop_description, constraints=[
+        {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"}])
+    for probe in constraints.probes(stub_plan(description)):
+        assert (probe.origin, probe.criterion, probe.capture) == ("clock", "delay", "rise")
+
+
+def test_still_output_excursion_read_as_growth():
+    limit = constraints.STILL_SHARE * 0.7
+    assert constraints.still_growth(0.0, 0.7) == 0.0
+    assert constraints.still_growth(0.999 * limit, 0.7) < constraints.CRITERION
+    assert constraints.still_growth(1.001 * limit, 0.7) > constraints.CRITERION
+    assert constraints.still_growth(math.inf, 0.7) == math.inf
+    with pytest.raises(constraints.ConstraintError):
+        constraints.still_growth(-0.01, 0.7)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_excursion_is_the_largest_in_either_order(reverse):
+    import numpy as np
+
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    dip, bump = [0.7, 0.55, 0.7, 0.66, 0.7], [0.7, 0.66, 0.7, 0.55, 0.7]
+    values = np.array(bump if reverse else dip)
+    assert constraints.excursion(time, values, 0.7, 0.5) == pytest.approx(0.15)
+    # before start nothing counts
+    assert constraints.excursion(time, values, 0.7, 1.5) == pytest.approx(0.15 if reverse
+                                                                          else 0.04)
+    with pytest.raises(constraints.ConstraintError):
+        constraints.excursion(time, values, 0.7, 5.0)
+
+
 def test_an_unsearched_constraint_fails(flop_description):
     description = dict(flop_description)
     description["constraints"] = [{"pin": "D", "related_pin": "CLK",
@@ -53,9 +104,10 @@ def test_an_unsearched_constraint_fails(flop_description):
         constraints.probes(stub_plan(description))
 
 
-def written(kind, edge):
+def written(kind, edge, cell="DFFHQNx2"):
     """The sample's value at the first slew of both axes."""
     text = SAMPLE.read_text()
+    text = text[text.index(f"cell ({cell}_ASAP7_75t_R)"):]
     block = text[text.index(f"timing_type : {kind};"):]
     block = block[block.index(f"{edge}_constraint"):]
     return float(re.search(r'values \( \\\s*"([-\d.e]+),', block).group(1))
@@ -86,6 +138,41 @@ def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runner, ki
     assert math.isfinite(reference)
     assert short / reference - 1.0 > constraints.CRITERION
     assert long / reference - 1.0 < constraints.CRITERION
+
+
+@pytest.fixture(scope="module")
+def latch_runner(kit, build, simulator):
+    cell = Cell(kit, "DHLx1", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    plan = characterise.Plan(cell, description, simulator, kit.header(),
+                             kit.cell_tables(cell.name), characterise.Options(workers=2))
+    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+    return plan, constraints.Runner(plan, load)
+
+
+@pytest.mark.parametrize("kind, edge", [("setup_falling", "rise"), ("setup_falling", "fall"),
+                                        ("hold_falling", "rise"), ("hold_falling", "fall")])
+def test_the_written_latch_bound_lies_within_the_tolerance_of_the_criterion(latch_runner, kind,
+                                                                             edge):
+    """DHLx1 against its closing edge: setup by the growth of D to Q, hold by a still Q."""
+    plan, run = latch_runner
+    check = kind.split("_")[0]
+    probe = next(probe for probe in constraints.probes(plan)
+                 if probe.name == f"{check} D {edge}")
+    value = written(kind, edge, "DHLx1")
+    slew = 5.0
+
+    def growth(skew, name):
+        found = run.run(run.job(probe, skew, slew, slew, name))
+        if probe.criterion == "still":
+            return constraints.still_growth(found, plan.cell.vdd)
+        return found / reference - 1.0
+
+    reference = run.run(run.job(probe, constraints.LONG_SKEW_PS, slew, slew, "bound reference"))
+    assert math.isfinite(reference)
+    assert growth(constraints.LONG_SKEW_PS, "bound reference") < constraints.CRITERION
+    assert growth(value - constraints.TOLERANCE_PS, "bound short") > constraints.CRITERION
+    assert growth(value + constraints.TOLERANCE_PS, "bound long") < constraints.CRITERION
 
 
 class StubRunner:

@@ -67,3 +67,54 @@ def test_falling_edge_flip_flop_against_the_rising_one(kit, build, simulator, fo
     assert arc["timing_type"] == "falling_edge" and list(arc["edges"]) == ["fall"]
     kinds = {(item["pin"], item["timing_type"]) for item in falling["constraints"]}
     assert kinds == {("D", "setup_falling"), ("D", "hold_falling"), ("CLK", "min_pulse_width")}
+
+
+@pytest.fixture(scope="module")
+def latch(kit, build, simulator):
+    cell = Cell(kit, "DHLx1", build)
+    return cell, discover.discover(cell, simulator, build, workers=2)
+
+
+def test_latch_found_from_both_written_values(latch):
+    _, description = latch
+    assert description["outputs"]["Q"]["group"] == {
+        "type": "latch", "variables": ["IQ", "IQN"], "enable": "CLK", "data_in": "D"}
+    assert description["pins"]["CLK"]["role"] == "enable"
+    assert description["pins"]["D"]["role"] == "data"
+    memory = description["memory"]["Q"]
+    assert memory["after_writing_0"][0] == 0 and memory["after_writing_1"][0] == 1
+    assert memory["after_writing_0"] != memory["after_writing_1"]
+
+
+def test_latch_arcs_and_constraints(latch, found):
+    _, description = latch
+    arcs = {(arc["related_pin"], arc["timing_type"], arc["timing_sense"]): arc["edges"]
+            for arc in description["arcs"]}
+    assert arcs == {
+        ("CLK", "rising_edge", "non_unate"): {
+            "rise": {"rise": [{"D": 1, "Q": 0}], "fall": [{"D": 0, "Q": 1}]}},
+        ("D", "combinational", "positive_unate"): {
+            "rise": {"rise": [{"CLK": 1, "Q": 0}], "fall": []},
+            "fall": {"rise": [], "fall": [{"CLK": 1, "Q": 1}]}}}
+    kinds = {(item["pin"], item["timing_type"]) for item in description["constraints"]}
+    assert kinds == {("D", "setup_falling"), ("D", "hold_falling"), ("CLK", "min_pulse_width")}
+    # the contrast: DFFHQNx2's CLK is an edge clock and its D reaches QN through no arc
+    _, flop = found
+    assert flop["pins"]["CLK"]["role"] == "clock"
+    assert {arc["timing_type"] for arc in flop["arcs"]} == {"rising_edge"}
+
+
+def test_latch_operating_point_alone_misleads(kit, build, simulator, latch):
+    """One Gray walk from the operating point meets each input vector once, so it reads the
+    latch as a function of its inputs; only the walks after writing 0 and 1 show the state."""
+    cell, description = latch
+    walker = discover.Walker(cell, simulator, workers=2)
+    (single,) = walker.run([[1, 0, 1, 0]], "single ")
+    vectors = [(0, 0), (0, 1), (1, 1), (1, 0)]
+    table = dict(zip(vectors, single[:-1]))
+    assert len(table) == 4
+    # read as a function, Q = D + !CLK; the stored value is not seen
+    assert table == {(0, 0): (1,), (0, 1): (1,), (1, 1): (1,), (1, 0): (0,)}
+    # the operating point leaves Q high with CLK and D low, a value nothing wrote
+    assert description["machine"]["start"] == [[0, 0], [1]]
+    assert description["memory"]["Q"]["after_writing_0"][0] == 0

@@ -111,13 +111,52 @@ def test_memory_from_both_written_values(start):
     assert report["QN"]["after_writing_0"][0] == 0 and report["QN"]["after_writing_1"][0] == 1
 
 
-def test_latch_enable_level():
-    walker = latch()
+@pytest.mark.parametrize("start", [0, 1])
+def test_latch_enable_level(start):
+    walker = latch(start)
     machine = discover.explore(walker)
     roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
     assert roles["clock"] == ("latch", 0, 1)
     function, _, _ = discover.captured_function(machine, walker.inputs, 0, roles)
     assert function == "D"
+    arcs = {(arc["related_pin"], arc["timing_type"], arc["timing_sense"]): arc["edges"]
+            for arc in discover.arcs_for(machine, walker.inputs, walker.outputs, 0, roles)}
+    assert set(arcs) == {("CLK", "rising_edge", "non_unate"),
+                         ("D", "combinational", "positive_unate")}
+    # the latch opens with D unlike Q; D passes while CLK is high
+    assert arcs[("CLK", "rising_edge", "non_unate")] == {
+        "rise": {"rise": [{"D": 1, "Q": 0}], "fall": [{"D": 0, "Q": 1}]}}
+    assert arcs[("D", "combinational", "positive_unate")] == {
+        "rise": {"rise": [{"CLK": 1, "Q": 0}], "fall": []},
+        "fall": {"rise": [], "fall": [{"CLK": 1, "Q": 1}]}}
+    kinds = {(found["pin"], found["timing_type"])
+             for found in discover.constraint_arcs(walker.inputs, roles, ["D"])}
+    assert kinds == {("D", "setup_falling"), ("D", "hold_falling"), ("CLK", "min_pulse_width")}
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_latch_holds_state_where_the_operating_point_misleads(start):
+    """From either operating point one Gray walk gives one output a vector, as a combinational
+    cell would; the walks after writing 0 and after writing 1 disagree."""
+    walker = latch(start)
+    single = walker.run([[1, 0, 1, 0]], "single")[0]
+    vectors = [(0, 0), (0, 1), (1, 1), (1, 0)]
+    assert len(set(vectors)) == len(vectors) == len(single[:-1])
+    machine = discover.explore(walker)
+    holding, report = discover.memory_walks(walker, machine)
+    assert holding == {"Q": True}
+    assert report["Q"]["after_writing_0"][0] == 0 and report["Q"]["after_writing_1"][0] == 1
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_edge_clock_is_no_latch_enable(start):
+    """The contrast: a flip-flop's clock holds the output while high, so it is an edge."""
+    walker = flip_flop(+1, start)
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    assert roles["clock"][0] == "edge"
+    arcs = discover.arcs_for(machine, walker.inputs, walker.outputs, 0, roles)
+    assert all(arc["timing_type"] != "combinational" for arc in arcs)
 
 
 def test_asynchronous_reset_before_clock():

@@ -1,5 +1,5 @@
-"""Hidden power of D on DFFHQNx2, rising and falling, against a second simulation with a
-0.25 ps step cap and the simulator's default tolerances (design review C4)."""
+"""Hidden power of D on DFFHQNx2 and on the closed DHLx1, rising and falling, against a second
+simulation with a 0.25 ps step cap and the simulator's default tolerances (design review C4)."""
 
 import pytest
 
@@ -13,8 +13,8 @@ SHARE = 0.10
 FLOOR_FJ = 0.003
 
 
-def events(plan, simulator):
-    job = plan.still_job("D", SLEW, "QN", LOAD, "second simulation")
+def events(plan, simulator, output="QN", load=LOAD):
+    job = plan.still_job("D", SLEW, output, load, "second simulation")
     found = execute(simulator, job)
     assert not isinstance(found, Failure), found
     return {(event["edge"], characterise.state_text(event["state"])): event["energy"].total
@@ -34,3 +34,17 @@ def test_hidden_power_of_d_against_a_fine_step_run(kit, build, simulator):
         assert abs(ours[key] - value) <= max(SHARE * abs(value), FLOOR_FJ), key
     # with the clock high the master is shut: rising D draws charge back into VDD
     assert reference[("rise", "CLK=1 QN=1")] < 0 < reference[("fall", "CLK=1 QN=1")]
+
+
+def test_hidden_power_of_the_closed_latch_against_a_fine_step_run(kit, build, simulator):
+    cell = Cell(kit, "DHLx1", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    plans = [characterise.Plan(cell, description, simulator, kit.header(),
+                               kit.cell_tables(cell.name), characterise.Options(workers=2),
+                               settings) for settings in (steps.SETTINGS, steps.REFERENCE)]
+    ours, reference = (events(plan, simulator, "Q", 0.72e-15) for plan in plans)
+    # D moves Q whenever CLK is high, so every still event has the latch closed
+    assert set(ours) == set(reference) == {(edge, f"CLK=0 Q={stored}") for edge in ("rise", "fall")
+                                           for stored in (0, 1)}
+    for key, value in reference.items():
+        assert abs(ours[key] - value) <= max(SHARE * abs(value), FLOOR_FJ), key

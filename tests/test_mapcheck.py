@@ -6,6 +6,7 @@ from pewter_arcs.mapcheck import MapError, check_map, log_problems, netlist_prob
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
+LATCH = "DHLx1_ASAP7_75t_R"
 
 
 def test_the_design_maps_on_the_sample(kit, build):
@@ -24,6 +25,33 @@ def test_a_sample_with_the_cell_renamed_fails_naming_the_register(kit, build, tm
     # keyed by what the library holds, the renamed cell has no register kind
     problems, _ = check_map(renamed, kit, build)
     assert "DFFHQNx2_RENAMED has no register kind in the check's table" in problems
+
+
+def without_cell(text, cell):
+    """The Liberty text with one cell group cut out, braces counted."""
+    start = text.index(f"  cell ({cell})")
+    depth, position = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+        if depth == 0:
+            return text[:start] + text[text.index("\n", position) + 1:]
+
+
+def test_the_latch_maps_on_the_sample(kit, build):
+    problems, counts = check_map(SAMPLE, kit, build, [LATCH])
+    assert problems == []
+    assert counts["high_latch"][LATCH] == 2
+
+
+def test_a_sample_without_the_latch_fails_naming_the_latch(kit, build, tmp_path):
+    cut = tmp_path / "no_latch.lib"
+    cut.write_text(without_cell(SAMPLE.read_text(), LATCH))
+    assert f"cell ({LATCH})" not in cut.read_text() and f"cell ({CELL})" in cut.read_text()
+    problems, _ = check_map(cut, kit, build, [CELL, LATCH])
+    assert f"{LATCH} is not in no_latch.lib" in problems
+    assert any(problem.startswith("latch held[0] of high_latch is left as Yosys's $_DLATCH")
+               for problem in problems), problems
 
 
 def test_a_missing_library_fails(kit, build, tmp_path):

@@ -202,3 +202,22 @@ def test_data_edges_join_the_fixed_list_where_the_library_writes_them(flop_descr
     # the tiny library writes no D power, so it has no data edge
     assert not any(point.edges[0].pin == "D" for point in
                    plan_of(power.read_library(CASES / "tiny_flop.lib"), flop_description).points())
+
+
+def test_latch_points_hold_data_to_output_and_the_closing_edge(latch_description):
+    sample = power.read_library(SAMPLE)
+    plan = Plan(SimpleNamespace(name="DHLx1_ASAP7_75t_R"), latch_description,
+                sample.cell("DHLx1_ASAP7_75t_R"), VDD)
+    fixed = [point for point in plan.points() if point.origin.startswith("fixed")]
+    names = [point.name for point in fixed]
+    assert "D rise, Q rise, CLK=1 Q=0" in names and "D fall, Q fall, CLK=1 Q=1" in names
+    cycles = [point for point in fixed if point.origin == "fixed, whole cycle"]
+    # each toggle, by CLK or through the open latch by D, then the closing edge
+    assert sorted(point.edges[0].pin for point in cycles) == ["CLK", "CLK", "D", "D"]
+    assert all(point.edges[1].pin == "CLK" and point.edges[1].edge == "fall"
+               for point in cycles)
+    # D's own power is written only while the latch is closed
+    data = [point for point in fixed if point.origin == "fixed" and point.edges[0].pin == "D"]
+    assert len(data) == 4 and all(point.edges[0].before[0][0] == 0 for point in data)
+    terms, _ = plan.predict(sample, point_of(plan, "D rise, Q rise", 5.0, 0.72))
+    assert [label.split(",")[0] for label, _ in terms] == ["Q rise_power from D"]

@@ -152,3 +152,13 @@ def test_still_row_missing_from_the_full_file_fails(tmp_path):
     windowed = still_rows(tmp_path / "w.csv", [(5, 0.49), (10, 0.48)])
     with pytest.raises(kitenergy.KitEnergyError, match="missing from the full file"):
         window.still_rows_agree(full, windowed)
+
+
+def test_clock_term_of_an_arc_row():
+    row = {"where": "row 2", "E_clock_fJ": "", "timing_type": "combinational"}
+    assert window.clock_text(row) == "none"
+    assert window.clock_text(dict(row, E_clock_fJ="0.3691", timing_type="rising_edge")) == "0.369"
+    with pytest.raises(kitenergy.KitEnergyError, match="rising_edge"):
+        window.clock_text(dict(row, timing_type="rising_edge"))
+    with pytest.raises(kitenergy.KitEnergyError, match="None"):
+        window.clock_text({"where": "row 3", "E_clock_fJ": ""})

@@ -2,7 +2,8 @@
 # combinational Liberty. Run as yosys -q -c yosys/map.tcl with the PEWTER_ variables set by
 # pewter-arcs check map, which reads the netlist and every line that Yosys prints.
 yosys read_liberty -lib $::env(PEWTER_LIBERTY)
-yosys read_verilog $::env(PEWTER_DESIGN)
+# read_slang, because read_verilog warns of every latch, even one written as always_latch
+yosys read_slang $::env(PEWTER_DESIGN) --top $::env(PEWTER_TOP)
 yosys synth -top $::env(PEWTER_TOP) -flatten
 # name each register after the wire it drives
 yosys rename -wire {t:$_DFF*} {t:$_SDFF*} {t:$_DLATCH*} {t:$_ALDFF*}

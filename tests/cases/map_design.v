@@ -27,3 +27,15 @@ module falling_shift (clk, d, mode, q);
   end
   assign q = stage[3];
 endmodule
+
+// two latches, transparent while enable is high, one behind logic
+module high_latch (enable, d, mode, q);
+  input enable, mode;
+  input [1:0] d;
+  output [1:0] q;
+  reg [1:0] held;
+  always_latch
+    if (enable)
+      held = {d[1] ^ mode, d[0]};
+  assign q = held;
+endmodule

@@ -14,7 +14,7 @@ Two commands, from the repository's root:
 
 | purpose | command |
 |---|---|
-| install and run the main job on the default sample (DFFHQNx2 at TT), writing the Liberty | `make sample` |
+| install and run the main job on the default sample (DFFHQNx2, DFFLQNx1 and DHLx1 at TT), writing the Liberty | `make sample` |
 | install and pass the tests | `make test` |
 
 Both create `build/venv` and install the package into it. They need the tools listed below on
@@ -47,7 +47,7 @@ is not built or not met yet. No release is made while that list holds a row.
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
 | event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding |
-| a small design mapped by Yosys onto the sample | `make check-map` | every register on a written cell, no warning, every log line placed |
+| a small design mapped by Yosys onto the sample | `make check-map` | every register and latch on a written cell, no warning, every log line placed |
 | whole timed paths, OpenSTA against ngspice | `make check-paths` | every path and edge within 10% |
 
 The replay simulates single edges and whole clock cycles with its own deck template
@@ -66,17 +66,21 @@ The mapping check (`pewter-arcs check map LIB`) maps `tests/cases/map_design.v` 
 `yosys/map.tcl`: registers by `dfflibmap` onto the written library, logic by `abc` onto the
 kit's combinational Liberty of the same flavour and corner. The register kinds that the design
 holds follow a table in the check keyed by the cells that the library holds (a rising-edge
-shift register for DFFHQNx2), and a register left as a Yosys cell, one on another cell, a
-warning or a line of Yosys's output that the check cannot place fails it. `make lib` runs it
-on the full library.
+shift register for DFFHQNx2, a falling-edge one for DFFLQNx1 and two latches transparent
+while their enable is high for DHLx1), and a register or latch left as a Yosys cell, one on
+another cell, a warning or a line of Yosys's output that the check cannot place fails it. The
+design is read with `read_slang`, because `read_verilog` warns of every latch, even one
+written as `always_latch`. `make lib` runs the check on the full library.
 
-The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register as
-Verilog and its nets as a SPEF of lumped capacitors (2, 10 and 40 fF between the stages), times
+The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register and a
+DHLx1 latch that drives a DFFHQNx2 flip-flop as Verilog, and their nets as a SPEF of lumped
+capacitors (2, 10 and 40 fF between the stages, 10 fF from the latch to the flip-flop). It times
 the data arrival at each capturing D pin with OpenSTA (`sta/paths.tcl`, an ideal clock with a
-20 ps slew), and runs the same cells and capacitors in ngspice from the kit's netlist
-(`decks/path_bench.sp`, default tolerances, 1 ps step cap) with data that moves every stage both
-ways. Each path and edge in every judged cycle must agree within 10%. `reports/paths.md` holds
-the figures.
+20 ps slew), and runs the same cells and capacitors in ngspice from the kit's netlists
+(`decks/path_bench.sp`, default tolerances, 1 ps step cap). The data moves both ways every
+cycle, a quarter period after the falling clock edge, clear of the latch's hold against that
+edge, so the latch opens with D unlike Q at every rising edge. Each path and edge in every
+judged cycle must agree within 10%. `reports/paths.md` holds the figures.
 
 ## Simulator settings
 
@@ -119,12 +123,18 @@ and a 0.5 ps cap with default tolerances, so it judges these settings too.
 
 Setup and hold of D, rising and falling, against the capturing clock edge, and the clock's
 minimum pulse width high and low in each state of D, are boundary searches of short ngspice
-runs (`pewter_arcs/constraints.py`, `pewter_arcs/search.py`).
+runs (`pewter_arcs/constraints.py`, `pewter_arcs/search.py`). A latch's setup and hold refer to
+its closing edge (the falling CLK of DHLx1).
 
 | arc | criterion | search |
 |---|---|---|
-| setup, hold | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket from the neighbouring point (plus and minus 4 ps; 20 ps around a first guess at the start of a row), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
+| setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket from the neighbouring point (plus and minus 4 ps; 20 ps around a first guess at the start of a row), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
+| setup of a latch | D passes the open latch and the closing edge keeps it; the D-to-Q delay, from D's crossing, grows by 10% over its value at a 400 ps skew | the same search |
+| hold of a latch | D moves after the closing edge and Q must keep the stored value; the largest excursion of Q from its rail is read as growth, 10% at a tenth of VDD, and a wrong final value is unbounded | the same search |
 | min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
+
+A latch has only the pulse that opens it (high on DHLx1, in each state of D). A low pulse closes
+it and opens it again with D unchanged, so it moves nothing and has no failure to find.
 
 A search whose bracket holds no boundary after its widenings is a failed search: its table is
 left out of the library and listed, by arc and point, in the run's output and its report. The
@@ -154,7 +164,9 @@ entry thus adds up the measured cycle, which the energy replay's whole-cycle poi
 the 10 to 90% mode the excess flows outside the window and is not added.
 
 D's hidden power is measured with the output still and the clock steady at each level, and
-written as D's internal_power with `when` on the clock and QN. With the clock high it is small
+written as D's internal_power with `when` on the clock and QN. On DHLx1 D moves Q whenever CLK
+is high, so its hidden power exists only with the latch closed (`when` on !CLK and Q), and with
+CLK high D's energy is the D-to-Q arc's own. With the clock high it is small
 and of opposite sign on the two edges (a rising D draws charge back into VDD), so the event data
 carry the charge that the moving pin passed into the cell (`Q_pin_fC`) as well. The kit's
 Liberty counts the current into VSS at VDD in a second group, so its two groups together hold the
@@ -190,5 +202,13 @@ $ pewter-arcs characterise ASYNC_DFFHx1
 pewter-arcs: ASYNC_DFFHx1_ASAP7_75t_R is not in asap7sc7p5t_28_R.sp; nearest kit cells: SDFHx1_ASAP7_75t_R, ...
 ```
 
-DFFHQNx2 and the falling-edge DFFLQNx1 are built at TT with the R flavour, both in the CI
-sample. `signoff/pending` lists the rest.
+DFFHQNx2, the falling-edge DFFLQNx1 and the high-transparent latch DHLx1 are built at TT with
+the R flavour, all three in the CI sample. `signoff/pending` lists the rest.
+
+DHLx1 is found as a latch from its netlist: Q follows D only while CLK is high, so CLK is its
+enable (`latch` with `enable : "CLK"` and `data_in : "D"`). Its arcs are CLK to Q
+(rising_edge, the latch opening with D unlike Q) and D to Q (combinational, positive_unate,
+with CLK high). The D-to-Q energy is the event less the load's share, with no clock term, plus
+the excess of the first closing edge after the toggle. CLK's own energy is measured in the
+states where Q holds (D equal to Q) and taken off the CLK-to-Q arc. Where D is unlike Q only
+the opening edge exists, so that group carries rise_power only.

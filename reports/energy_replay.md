@@ -12,11 +12,11 @@ must be within max(5%, 0.05 fJ) of the measured part. The library books to each 
 excess that the first clock edge after the toggle costs, so a single toggling edge reads that
 excess high, and the whole cycle judges the booking.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 49a3b10.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 381ce56.
 
 ## pewter_asap7_R_tt_sample.lib
 
-switching_power_split_model false (method A), 76 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R. Worst point: DFFHQNx2_ASAP7_75t_R, CLK rise, QN fall, D=1 QN=1, slew 30.893 ps, load 6.786 fF: measured 1.1769 fJ, library 1.2038 fJ, error +0.0269 fJ against a bound of 0.0588 fJ.
+switching_power_split_model false (method A), 112 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R. Worst point: DHLx1_ASAP7_75t_R, D rise, Q rise, CLK=1 Q=0, slew 221.332 ps, load 1.345 fF: measured 0.5124 fJ, library 0.5374 fJ, error +0.0250 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,10 +96,46 @@ switching_power_split_model false (method A), 76 points, cells DFFHQNx2_ASAP7_75
 | DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2662 | -0.0043 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5103 | -0.0079 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4709 | 0.4630 | -0.0078 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8772 | +0.0234 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9353 | -0.0016 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7281 | -0.0034 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5137 | +0.0211 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3692 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3386 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5630 | -0.0033 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5891 | -0.0024 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0457 | -0.0023 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0772 | -0.0011 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | 0.0842 | 0.0814 | -0.0027 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0947 | -0.0007 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | cycle: CLK rise, Q rise, D=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.4739 | 1.4663 | -0.0076 | 0.0737 | pass |
+| DHLx1_ASAP7_75t_R | cycle: CLK rise, Q fall, D=0 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.5075 | 1.4983 | -0.0092 | 0.0754 | pass |
+| DHLx1_ASAP7_75t_R | cycle: D fall, Q fall, CLK=1 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.3022 | 1.2912 | -0.0111 | 0.0651 | pass |
+| DHLx1_ASAP7_75t_R | cycle: D rise, Q rise, CLK=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.1127 | 1.1028 | -0.0099 | 0.0556 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8888 | +0.0196 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8666 | 0.8885 | +0.0219 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9042 | +0.0188 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9316 | -0.0002 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9548 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9385 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7347 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7473 | -0.0003 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7491 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5226 | +0.0170 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5374 | +0.0250 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5149 | +0.0169 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0014 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3319 | -0.0022 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5482 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5728 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0460 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0805 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0014 | 0.0500 | pass |
 
 ## pewter_asap7_R_tt_sample_split.lib
 
-switching_power_split_model true (method B), 76 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R. Worst point: DFFHQNx2_ASAP7_75t_R, CLK rise, QN fall, D=1 QN=1, slew 30.893 ps, load 6.786 fF: measured 1.1769 fJ, library 1.2038 fJ, error +0.0269 fJ against a bound of 0.0588 fJ.
+switching_power_split_model true (method B), 112 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R. Worst point: DHLx1_ASAP7_75t_R, D rise, Q rise, CLK=1 Q=0, slew 221.332 ps, load 1.345 fF: measured 0.5124 fJ, library 0.5374 fJ, error +0.0250 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -179,3 +215,39 @@ switching_power_split_model true (method B), 76 points, cells DFFHQNx2_ASAP7_75t
 | DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2662 | -0.0043 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5103 | -0.0079 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4709 | 0.4630 | -0.0078 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8772 | +0.0234 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9353 | -0.0016 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7281 | -0.0034 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5137 | +0.0211 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3692 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3386 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5630 | -0.0033 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5891 | -0.0024 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0457 | -0.0023 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0772 | -0.0011 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | 0.0842 | 0.0814 | -0.0027 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0947 | -0.0007 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | cycle: CLK rise, Q rise, D=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.4739 | 1.4663 | -0.0076 | 0.0737 | pass |
+| DHLx1_ASAP7_75t_R | cycle: CLK rise, Q fall, D=0 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.5075 | 1.4983 | -0.0092 | 0.0754 | pass |
+| DHLx1_ASAP7_75t_R | cycle: D fall, Q fall, CLK=1 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.3022 | 1.2912 | -0.0111 | 0.0651 | pass |
+| DHLx1_ASAP7_75t_R | cycle: D rise, Q rise, CLK=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.1127 | 1.1028 | -0.0099 | 0.0556 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8888 | +0.0196 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8666 | 0.8885 | +0.0219 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9042 | +0.0188 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9316 | -0.0002 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9548 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9385 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7347 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7473 | -0.0003 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7491 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5226 | +0.0170 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5374 | +0.0250 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5149 | +0.0169 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0014 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3319 | -0.0022 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5482 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5728 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0460 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0805 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0014 | 0.0500 | pass |
