@@ -1,6 +1,6 @@
 # Constraints against the kit
 
-Made by `pewter-arcs report-constraints build/lib/pewter_asap7_R_tt_sample.lib --flavour R --corner tt --output reports/constraints_vs_kit.md` at commit 381ce56. Each written value against the kit's table
+Made by `pewter-arcs report-constraints build/lib/pewter_asap7_R_tt_sample.lib --flavour R --corner tt --output reports/constraints_vs_kit.md` at commit 5d2429f. Each written value against the kit's table
 entry at the same index point, in ps (ours less the kit's). signoff compares
 constraints only roughly; the exact bound of ours is held by its own tests.
 

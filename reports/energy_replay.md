@@ -12,7 +12,7 @@ must be within max(5%, 0.05 fJ) of the measured part. The library books to each 
 excess that the first clock edge after the toggle costs, so a single toggling edge reads that
 excess high, and the whole cycle judges the booking.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 381ce56.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 5d2429f.
 
 ## pewter_asap7_R_tt_sample.lib
 

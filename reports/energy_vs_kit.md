@@ -11,7 +11,7 @@ we add that term, measured in the same run (`Q_pin_fC`), to our prediction. The 
 less the kit's, over the kit's. The median of its absolute value must be at most 40% in every
 table kind and overall.
 
-Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --events build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv --events build/data/DHLx1_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 381ce56.
+Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --events build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv --events build/data/DHLx1_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 5d2429f.
 
 | table kind | events | median of abs(error) | bound | result |
 |---|---|---|---|---|

@@ -10,7 +10,7 @@ method A entry of the table: E_cell less E_clock, plus in the full window the to
 the next clock edge, which flows outside the 10 to 90% window. That window also leaves out what
 flows before the output moves, such as the clock buffers and the master latch.
 
-Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 381ce56.
+Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 5d2429f.
 
 | cell | related pin | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,29 +1,35 @@
 # Mapping and timed paths on the sample
 
 The mapping check maps `tests/cases/map_design.v` onto the written library with
-`yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register with OpenSTA
-(`sta/paths.tcl`, our Liberty, a SPEF of lumped net capacitors that the check writes, an ideal
-clock with a 20 ps slew) and with ngspice (`decks/path_bench.sp`, the kit's netlist of the same
-cells and capacitors, default tolerances, 1 ps step cap). Arrivals run from the clock's 50%
-crossing to the capturing D pin's 50% crossing. The data toggles every cycle, so every stage
-moves both ways. Cycles 4 to 9 are judged, each against the bound of 10%.
+`yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register and a DHLx1 latch
+that drives a DFFHQNx2 flip-flop with OpenSTA (`sta/paths.tcl`, our Liberty, a SPEF of lumped
+net capacitors that the check writes, an ideal clock with a 20 ps slew) and with ngspice
+(`decks/path_bench.sp`, the kit's netlists of the same cells and capacitors, default
+tolerances, 1 ps step cap). Arrivals run from the clock's 50% crossing to the capturing D pin's
+50% crossing. The data toggles every cycle, a quarter period after the falling clock edge, so
+every stage moves both ways and the latch opens with D unlike Q at every rising edge. Cycles 4
+to 9 are judged, each against the bound of 10%.
 
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt`) at commit 4ed5362. ngspice gave the same arrival in every judged cycle
+--flavour R --corner tt`) at commit 5d2429f. ngspice gave the same arrival in every judged cycle
 of a path and edge to 0.01 ps.
 
 | path | net | D edge | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.25 | +0.50% |
-| s1/CLK to s2/D | n1, 2 fF | fall | 70.06 | 69.78 | +0.40% |
+| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.26 | +0.49% |
+| s1/CLK to s2/D | n1, 2 fF | fall | 70.06 | 69.82 | +0.34% |
 | s2/CLK to s3/D | n2, 10 fF | rise | 88.51 | 88.36 | +0.18% |
 | s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
 | s3/CLK to s4/D | n3, 40 fF | rise | 152.37 | 152.17 | +0.13% |
 | s3/CLK to s4/D | n3, 40 fF | fall | 150.25 | 150.29 | -0.02% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.61 | 83.03 | +0.70% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.08 | 75.97 | +0.14% |
 
-Worst: s1/CLK to s2/D, D rising, +0.50%.
+Worst: l1/CLK to f1/D, D rising, +0.70%. Until commit 381ce56 the data toggled at the falling
+clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
+rising_edge arc (CLK to Q). No latch is an endpoint, so OpenSTA prints no time-borrowing lines.
 
 The SPEF joins each driving pin to its load pin with a resistance of 1 milliohm. Without it the
 reduced net held only the lumped capacitor, and OpenSTA left the D pin's 0.55 fF out of the
@@ -35,14 +41,19 @@ CLK to QN at 20 ps and 10.55 fF (to 1%).
 ## Mapped cells
 
 From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --cells DFFHQNx2`) at commit 4ed5362.
+--flavour R --corner tt --cells DFFHQNx2 DFFLQNx1 DHLx1`) at commit 5d2429f.
 
 | design module | register kind | cells |
 |---|---|---|
 | rising_shift | rising edge | DFFHQNx2_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 3, XNOR2xp5_ASAP7_75t_R 1 |
+| falling_shift | falling edge | DFFLQNx1_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 4, NOR2xp33_ASAP7_75t_R 1 |
+| high_latch | latch, transparent while high | DHLx1_ASAP7_75t_R 2, XOR2xp5_ASAP7_75t_R 1 |
 
-The written cell has QN only, so the logic that abc maps around the registers holds
-inverters.
+The written flip-flops have QN only, so the logic that abc maps around them holds inverters.
+The design is read with `read_slang`, because `read_verilog` warns of every latch, even one
+written as `always_latch`, and the check fails on any warning. A copy of the sample without
+DHLx1 fails with `latch held[0] of high_latch is left as Yosys's $_DLATCH_P_` (from Yosys's
+error that it cannot legalize the latch), tested in `tests/test_mapcheck.py`.
 
 ## Time added to CI
 
@@ -54,6 +65,11 @@ runs (map) after one warm-up run, at commit 4ed5362:
 |---|---|---|
 | `check paths` (one ngspice run of 6.3 ns, and OpenSTA) | 44.0 | 42.6 |
 | `check map` (Yosys, with the kit's Liberty unpacked) | 4.7 | 3.9 |
+
+With the latch path (commit 5d2429f, the same method on cores 2 and 3 while a 2-core CI ran on
+cores 0 and 1): `check paths` 50.1 s (runs of 50.1, 44.5 and 55.4 s) and `check map`
+with three modules 4.3 s, medians after one warm-up run. The 8-core figures were not measured
+again.
 
 The path bench is one single-thread run, so more cores do not shorten it. The tests that come
 with the checks run the bench once more in their own folder. The whole `.ci/run` at commit

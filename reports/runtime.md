@@ -1,4 +1,4 @@
-# Runtime of DFFHQNx2 at TT
+# Runtime of the sample cells at TT
 
 Every run is one ngspice process on one thread in its own folder, and the pool runs one worker
 a core. A delay-table point is one run that measures both output edges. Since commit ec3a9d7
@@ -124,6 +124,40 @@ before commit 49a3b10 with the constraint code of that commit:
 (DFFLQNx1), recounted at commit 4df38d7 from the cached runs (`make lib`). That `make lib` ran 1,897 and 1,969 new runs, 2,297 and 2,913 CPU s, the rest reused
 from the sample. No search failed and no arc was left out.
 
+## DHLx1
+
+From `build/reports/pewter_asap7_R_tt_sample.json` of
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone at commit 5d2429f (two cores,
+nothing reused, sample settings with 3 by 3 constraint grids). The latch has two timed arcs, so
+it runs twice the arc points of a flip-flop, and its leakage states settle in about a second.
+
+| table kind | runs | CPU s |
+|---|---|---|
+| discovery (transition table and memory walks) | 7 | 3.8 |
+| calibration of the expected output slew (two arcs) | 4 | 5.7 |
+| CLK to Q and D to Q delay, slew and energy (7 by 7 points each) | 98 | 99.2 |
+| still-output events (CLK clock-only and D hidden, 7 slews each) with pin charge | 14 | 18.0 |
+| leakage (6 states, 200 ns hold each) | 6 | 6.6 |
+| setup, D rise | 100 | 42.6 |
+| setup, D fall | 99 | 54.7 |
+| hold, D rise | 112 | 49.2 |
+| hold, D fall | 88 | 44.9 |
+| pulse high (rise_constraint), when !D | 38 | 23.6 |
+| pulse high (rise_constraint), when D | 36 | 19.2 |
+| all | 602 | 367.6 |
+
+The cell took 192.8 s of wall time on the two cores, against 407.6 s for DFFHQNx2 and 392.6 s
+for DFFLQNx1 in the same run. Runs per search: 42 searches, median 11.5, worst 17, none failed.
+The latch has no low pulse, so it has two pulse tables where a flip-flop has four.
+
+The full grid (7 by 7, 7 slews for the pulses), `taskset -c 2-7 pewter-arcs characterise DHLx1
+--workers 6 --output build/lib/dhl_full.lib` from the working tree at commit 5d2429f, its
+other tables reused from the sample: 210 searches, median 9 and worst 16 runs, 1,784 new
+constraint runs and 911 CPU s (170.6 s of wall time on 6 cores). No search failed and no arc
+was left out. The mapping check passed on that library, and against the kit's tables the
+median of abs(error) was 1.84 ps (setup rise), 1.07 ps (setup fall), 3.87 ps (hold rise),
+1.50 ps (hold fall) and 4.33 ps (pulse).
+
 ## Other runs
 
 | run | command | commit | figure |
@@ -158,3 +192,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with constraints, DFFLQNx1 in the sample and D's hidden power | 341685d | 1,424 s |
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 0016359 | 780 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, one constraint search a core | ea2d625 | 1,562 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with DHLx1 in the sample, the latch in the mapped design and the latch into flip-flop path; cores 2 to 7 ran other characterisations and path timings for part of the run | 5d2429f | 1,772 s |
