@@ -114,53 +114,39 @@ def written(kind, edge, cell="DFFHQNx2"):
 
 
 @pytest.fixture(scope="module")
-def runner(kit, build, simulator):
-    cell = Cell(kit, "DFFHQNx2", build)
-    description = discover.discover(cell, simulator, build, workers=2)
-    plan = characterise.Plan(cell, description, simulator, kit.header(),
-                             kit.cell_tables(cell.name), characterise.Options(workers=2))
-    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
-    return plan, constraints.Runner(plan, load)
+def runners(kit, build, simulator):
+    """A plan and probe runner of a cell, made once a cell."""
+    made = {}
+
+    def runner(name):
+        if name not in made:
+            cell = Cell(kit, name, build)
+            description = discover.discover(cell, simulator, build, workers=2)
+            plan = characterise.Plan(cell, description, simulator, kit.header(),
+                                     kit.cell_tables(cell.name), characterise.Options(workers=2))
+            load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+            made[name] = (plan, constraints.Runner(plan, load))
+        return made[name]
+
+    return runner
 
 
-@pytest.mark.parametrize("kind, edge", [("setup_rising", "rise"), ("setup_rising", "fall"),
-                                        ("hold_rising", "rise"), ("hold_rising", "fall")])
-def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runner, kind, edge):
-    plan, run = runner
+@pytest.mark.parametrize("cell, kind, edge", [
+    ("DFFHQNx2", "setup_rising", "rise"), ("DFFHQNx2", "setup_rising", "fall"),
+    ("DFFHQNx2", "hold_rising", "rise"), ("DFFHQNx2", "hold_rising", "fall"),
+    ("DHLx1", "setup_falling", "rise"), ("DHLx1", "setup_falling", "fall"),
+    ("DHLx1", "hold_falling", "rise"), ("DHLx1", "hold_falling", "fall")])
+def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runners, cell, kind, edge):
+    """Direct runs half the tolerance either side of the sample's value at 5 ps. DHLx1 refers to
+    its closing edge: setup by the growth of D to Q, hold by a still Q."""
+    plan, run = runners(cell)
     check = kind.split("_")[0]
     probe = next(probe for probe in constraints.probes(plan)
                  if probe.name == f"{check} D {edge}")
-    value = written(kind, edge)
+    value = written(kind, edge, cell)
     slew = 5.0
     reference = run.run(run.job(probe, constraints.LONG_SKEW_PS, slew, slew, "bound reference"))
-    short = run.run(run.job(probe, value - constraints.TOLERANCE_PS, slew, slew, "bound short"))
-    long = run.run(run.job(probe, value + constraints.TOLERANCE_PS, slew, slew, "bound long"))
     assert math.isfinite(reference)
-    assert short / reference - 1.0 > constraints.CRITERION
-    assert long / reference - 1.0 < constraints.CRITERION
-
-
-@pytest.fixture(scope="module")
-def latch_runner(kit, build, simulator):
-    cell = Cell(kit, "DHLx1", build)
-    description = discover.discover(cell, simulator, build, workers=2)
-    plan = characterise.Plan(cell, description, simulator, kit.header(),
-                             kit.cell_tables(cell.name), characterise.Options(workers=2))
-    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
-    return plan, constraints.Runner(plan, load)
-
-
-@pytest.mark.parametrize("kind, edge", [("setup_falling", "rise"), ("setup_falling", "fall"),
-                                        ("hold_falling", "rise"), ("hold_falling", "fall")])
-def test_the_written_latch_bound_lies_within_the_tolerance_of_the_criterion(latch_runner, kind,
-                                                                             edge):
-    """DHLx1 against its closing edge: setup by the growth of D to Q, hold by a still Q."""
-    plan, run = latch_runner
-    check = kind.split("_")[0]
-    probe = next(probe for probe in constraints.probes(plan)
-                 if probe.name == f"{check} D {edge}")
-    value = written(kind, edge, "DHLx1")
-    slew = 5.0
 
     def growth(skew, name):
         found = run.run(run.job(probe, skew, slew, slew, name))
@@ -168,11 +154,10 @@ def test_the_written_latch_bound_lies_within_the_tolerance_of_the_criterion(latc
             return constraints.still_growth(found, plan.cell.vdd)
         return found / reference - 1.0
 
-    reference = run.run(run.job(probe, constraints.LONG_SKEW_PS, slew, slew, "bound reference"))
-    assert math.isfinite(reference)
-    assert growth(constraints.LONG_SKEW_PS, "bound reference") < constraints.CRITERION
     assert growth(value - constraints.TOLERANCE_PS, "bound short") > constraints.CRITERION
     assert growth(value + constraints.TOLERANCE_PS, "bound long") < constraints.CRITERION
+    if probe.criterion == "still":
+        assert constraints.still_growth(reference, plan.cell.vdd) < constraints.CRITERION
 
 
 class StubRunner:

@@ -193,3 +193,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | 0016359 | 780 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, one constraint search a core | ea2d625 | 1,562 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with DHLx1 in the sample, the latch in the mapped design and the latch into flip-flop path; cores 2 to 7 ran other characterisations and path timings for part of the run | 5d2429f | 1,772 s |
+| 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | d961608 | 959 s |
