@@ -461,9 +461,43 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                                     "from two clock-only states")
         group.setdefault("filled_from", {})[name] = row["clock_state"]
 
+    for pin in cell.inputs:
+        table = result.tables[(pin, "", "internal_power")]
+        if not table["written"]:
+            continue
+        clocked = description["pins"][pin].get("role") in ("clock", "enable")
+        keyed = when_key(description, pin) if clocked else (lambda state: state)
+        problems = missing_edges(plan.navigator, pin, table["groups"], keyed, clocked)
+        if problems:
+            raise CharacteriseError(f"{pin} internal_power: {'; '.join(problems)}")
+
     constraint_arcs(plan, result)
     result.leakage = plan.leakage()
     return result, plan
+
+
+def missing_edges(navigator, pin, groups, keyed, moving):
+    """Problems of a pin's power groups: each must hold a table for every edge of the pin that
+    the transition table has in its state, and none other. Still edges count, and moving edges
+    too where the pin carries the energy taken off its arc (a clock). A latch enable has no
+    closing edge where its opening edge moved the output, so that group holds rise_power only."""
+    index = navigator.inputs.index(pin)
+    expected = {}
+    for (node, toggled), following in navigator.edges.items():
+        if toggled != index or (not moving and following[1] != node[1]):
+            continue
+        state = {name: level for name, level in zip(navigator.inputs, node[0]) if name != pin}
+        state.update(zip(navigator.outputs, node[1]))
+        edge = "fall" if node[0][index] else "rise"
+        expected.setdefault(keyed(state_text(state)), set()).add(f"{edge}_power")
+    problems = []
+    for key in sorted(set(expected) | set(groups)):
+        held = {name for name in groups.get(key, {}) if name.endswith("_power")}
+        wanted = expected.get(key, set())
+        if held != wanted:
+            problems.append(f"when {key} holds {sorted(held)}, the transition table gives "
+                            f"{sorted(wanted)}")
+    return problems
 
 
 def sampled(axis, grid):

@@ -119,3 +119,33 @@ def test_two_states_with_unlike_energy_under_one_when_fail(first, second):
     characterise.add_group(groups, "D=1 QN=1", {"rise_power": [first]}, "CLK")
     with pytest.raises(CharacteriseError, match="under one when"):
         characterise.add_group(groups, "D=1 QN=1", {"rise_power": [second]}, "CLK")
+
+
+def test_power_groups_hold_every_edge_of_their_state(latch_description, flop_description):
+    from pewter_arcs.sequence import Navigator
+
+    pins = {"pins": {"CLK": {"role": "enable"}, "D": {"role": "data"}}}
+    latch = Navigator(latch_description["machine"])
+    keyed = characterise.when_key(dict(latch_description, **pins), "CLK")
+    table = [0.1] * 7
+    both = {"rise_power": table, "fall_power": table}
+    clock = {"D=0 Q=0": both, "D=1 Q=1": both, "D=1 Q=0": {"rise_power": table},
+             "D=0 Q=1": {"rise_power": table}}
+    assert characterise.missing_edges(latch, "CLK", clock, keyed, True) == []
+    # a missing table, and one that no edge of the state can use, both fail
+    short = dict(clock, **{"D=1 Q=1": {"rise_power": table}})
+    assert "when D=1 Q=1" in characterise.missing_edges(latch, "CLK", short, keyed, True)[0]
+    extra = dict(clock, **{"D=1 Q=0": both})
+    assert "when D=1 Q=0" in characterise.missing_edges(latch, "CLK", extra, keyed, True)[0]
+    # D's own power exists only with the latch closed, a missing state fails
+    data = {"CLK=0 Q=0": both, "CLK=0 Q=1": both}
+    assert characterise.missing_edges(latch, "D", data, lambda state: state, False) == []
+    assert characterise.missing_edges(latch, "D", {"CLK=0 Q=0": both}, lambda state: state,
+                                      False)
+    # every flip-flop state has both clock edges
+    flop = Navigator(flop_description["machine"])
+    flop_keyed = characterise.when_key(dict(flop_description, **pins), "CLK")
+    groups = {f"D={d} QN={q}": both for d in (0, 1) for q in (0, 1)}
+    assert characterise.missing_edges(flop, "CLK", groups, flop_keyed, True) == []
+    groups["D=0 QN=0"] = {"rise_power": table}
+    assert characterise.missing_edges(flop, "CLK", groups, flop_keyed, True)

@@ -211,4 +211,7 @@ enable (`latch` with `enable : "CLK"` and `data_in : "D"`). Its arcs are CLK to 
 with CLK high). The D-to-Q energy is the event less the load's share, with no clock term, plus
 the excess of the first closing edge after the toggle. CLK's own energy is measured in the
 states where Q holds (D equal to Q) and taken off the CLK-to-Q arc. Where D is unlike Q only
-the opening edge exists, so that group carries rise_power only.
+the opening edge exists, so that group carries rise_power only. Before a library is written,
+every power group of an input is held against the transition table: it must have a table for
+each edge that the pin has in its state, and no other, so a missing table stops the run
+instead of being left out.
