@@ -4,7 +4,8 @@ Design review findings
 The plan had two reviews before design work, both made by reading the plan, the kit's files and
 the specification, with no simulation. The first found R1 to R10 and the second S1 to S5. After
 the first cell a third review of the changed plan found C1 to C5, and M1 was found by
-measurement at the same time; M2 was found by measurement with the hidden power of D. Each row gives the failing case, its severity, the fix (or why
+measurement at the same time; M2 was found by measurement with the hidden power of D, and M5
+by a trial of two runs in one build folder. Each row gives the failing case, its severity, the fix (or why
 there is none) and the test or run that covers it. A row whose cover is not built yet names its
 line in ``signoff/pending``.
 
@@ -297,3 +298,17 @@ Found by measurement
        overall.
      - ``tests/test_energy_vs_kit.py`` (the term from its definition on a rising and a
        falling clock edge) and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.
+   * - M5
+     - Two characterisations of DHLx1 in one build folder both exited 0 and ran 233 decks
+       twice, and their library differed from a single run's in 105 lines (leakage by up to
+       8.2%). One run read the other's half-written run folders, and ``check energy`` passed
+       the result.
+     - high
+     - A run folder is filled under a temporary name and renamed into place once its raw file
+       has been read whole, with a mark of the raw file's size and digest; a folder without
+       the mark or whose raw file no longer matches it is run again. A build folder serves
+       one command at a time: the command holds a lock for its whole run, and a second one
+       stops with exit status 2 and names the process that holds it.
+     - ``tests/test_runs.py``: two ``characterise`` runs started together, of which one stops
+       naming the other, and run folders without their mark, with a raw file cut short or
+       altered, or half-made, which are run again.

@@ -10,7 +10,7 @@ from .measure import average, delay_and_slew
 from .harness import tick_times
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
-from . import steps as stepsmodule
+from . import decks as decksmodule
 
 FEMTO = 1e15
 PICO = 1e12
@@ -70,7 +70,7 @@ def kit_index(kit_tables, header, match, template):
 class Plan:
     def __init__(self, cell, description, simulator, header, kit_tables, options, settings=None):
         self.cell = cell
-        self.settings = settings or stepsmodule.SETTINGS
+        self.settings = settings or decksmodule.SETTINGS
         self.description = description
         self.simulator = simulator
         self.header = header
@@ -328,7 +328,7 @@ class Plan:
 
     def leakage(self):
         nodes = sorted(node for node in self.navigator.nodes)
-        abstol = stepsmodule.abstol(self.cell.kit.corner)
+        abstol = decksmodule.abstol(self.cell.kit.corner)
         jobs = [self.leakage_job(node, self.node_name(node), abstol) for node in nodes]
         results = run_jobs(self.simulator, jobs, self.options.workers, label="leakage")
         self.result.runs["leakage"] = len(jobs)
@@ -344,8 +344,8 @@ class Plan:
         if rows:
             least = min(row["power_pw"] for row in rows) / PICO / self.vdd
             try:
-                stepsmodule.check_abstol(least, abstol)
-            except stepsmodule.StepError as error:
+                decksmodule.check_abstol(least, abstol)
+            except decksmodule.DeckError as error:
                 raise CharacteriseError(f"{self.cell.name} leakage: {error}") from error
         return rows
 

@@ -4,146 +4,208 @@ import argparse
 import sys
 from pathlib import Path
 
-from .characterise import Options
-from .kit import Kit, KitError
+from .buildfolder import BuildFolder, BuildFolderError, writable_file
+from .characterise import CharacteriseError, Options
+from .constraintreport import ConstraintReportError
+from .decks import DeckError
+from .discover import DiscoveryError
+from .kit import CORNERS, FLAVOURS, Kit, KitError
+from .libdiff import DiffError
+from .liberty import LibertyError
+from .mapcheck import MapError
+from .netlist import NetlistError
+from .pathcheck import PathError
+from .pending import PendingError
 from .power import PowerError
 from .replay import ReplayError
+from .spice import SimulationError, cores
 from .steps import StepError
-from .libdiff import DiffError
-from .mapcheck import MapError
-from .pathcheck import PathError
-from .constraintreport import ConstraintReportError
 
-CHECK_ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError, MapError, PathError,
-                ConstraintReportError)
+ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError, MapError, PathError,
+          ConstraintReportError, DiscoveryError, CharacteriseError, SimulationError, NetlistError,
+          DeckError, PendingError, BuildFolderError, LibertyError)
 
 SAMPLE = ["DFFHQNx2", "DFFLQNx1", "DHLx1"]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pewter-arcs")
-    commands = parser.add_subparsers(dest="command", required=True)
+def count_of_workers(text):
+    try:
+        value = int(text)
+    except ValueError:
+        value = 0
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of workers; give 1 or more")
+    return value
+
+
+def add_kit(parser, corner=True):
+    parser.add_argument("--flavour", default="R", choices=sorted(FLAVOURS),
+                        help="threshold flavour of the kit's cells: R, L or SL (default R)")
+    if corner:
+        parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                            help="process corner: tt, ff or ss (default tt)")
+
+
+def add_build(parser):
+    parser.add_argument("--build", default="build",
+                        help="build folder, which holds the run cache runs/ (default build); "
+                        "one command at a time may use it")
+
+
+def add_workers(parser):
+    parser.add_argument("--workers", type=count_of_workers, default=None,
+                        help="ngspice runs at once, 1 or more (default one a core this process "
+                        f"may use, {cores()} here)")
+
+
+def build_parser():
+    parser = argparse.ArgumentParser(
+        prog="pewter-arcs", description="Characterises ASAP7 sequential cells from their "
+        "transistor netlists with ngspice and writes Liberty.",
+        epilog="Exit status: 0 done or passed, 1 a check failed or a cell was left out, "
+        "2 a usage error or a run that could not go on.")
+    commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND",
+                                     help="one of the commands below")
 
     run = commands.add_parser("characterise", help="cells to Liberty and event data")
-    run.add_argument("cells", nargs="*", help="cell names (default: the CI sample)")
-    run.add_argument("--flavour", default="R")
-    run.add_argument("--corner", default="tt")
-    run.add_argument("--build", default="build")
-    run.add_argument("--output", help="Liberty path (default build/lib/pewter_asap7_<flavour>_<corner>.lib)")
+    run.add_argument("cells", nargs="*", help="cell names, short (DFFHQNx2) or the kit's full "
+                     f"name (default: the CI sample, {' '.join(SAMPLE)})")
+    add_kit(run)
+    add_build(run)
+    run.add_argument("--output", help="Liberty path (default "
+                     "BUILD/lib/pewter_asap7_FLAVOUR_CORNER.lib)")
     run.add_argument("--split-model", action="store_true",
-                     help="switching_power_split_model true (method B)")
+                     help="switching_power_split_model true (method B); method A without it")
     run.add_argument("--window", choices=("full", "10-90"), default="full",
-                     help="integration window of switching events")
-    run.add_argument("--workers", type=int, default=None)
+                     help="integration window of switching events: full (default) or 10-90, "
+                     "between the output's 10%% and 90%% crossings")
+    add_workers(run)
     run.add_argument("--constraint-grid", choices=("full", "3x3"), default="full",
-                     help="constraint tables on the kit's full grid or its first, middle "
-                     "and last points")
+                     help="constraint tables on the kit's full grid (default) or on 3x3, its "
+                     "first, middle and last points, which make sample uses")
     run.add_argument("--made-by", default="pewter-arcs characterise",
-                     help="command named in the file's banner")
+                     help="command named in the file's banner (default pewter-arcs characterise)")
 
-    find = commands.add_parser("discover", help="pins, arcs and side states only")
-    find.add_argument("cells", nargs="+")
-    find.add_argument("--flavour", default="R")
-    find.add_argument("--build", default="build")
-    find.add_argument("--workers", type=int, default=None)
+    find = commands.add_parser("discover", help="pins, arcs and side states only, into "
+                               "BUILD/discover/CELL.json")
+    find.add_argument("cells", nargs="+", help="cell names, short or the kit's full name")
+    add_kit(find, corner=False)
+    add_build(find)
+    add_workers(find)
 
     compare = commands.add_parser("report-arcs", help="discovered arcs against the kit's Liberty")
-    compare.add_argument("cells", nargs="+")
-    compare.add_argument("--flavour", default="R")
-    compare.add_argument("--build", default="build")
-    compare.add_argument("--output", default="reports/arcs_vs_kit.md")
+    compare.add_argument("cells", nargs="+", help="cell names that discovery has run on")
+    add_kit(compare, corner=False)
+    compare.add_argument("--build", default="build",
+                         help="build folder whose discover/ is read (default build)")
+    compare.add_argument("--output", default="reports/arcs_vs_kit.md",
+                         help="markdown report (default reports/arcs_vs_kit.md)")
 
-    window = commands.add_parser("report-window", help="full against 10 to 90% window")
+    window = commands.add_parser("report-window", help="full against 10 to 90%% window")
     window.add_argument("--full", nargs="+", required=True, help="events files of the full window")
     window.add_argument("--windowed", nargs="+", required=True,
                         help="events files of the 10-90 window")
-    window.add_argument("--output", default="reports/energy_window.md")
+    window.add_argument("--output", default="reports/energy_window.md",
+                        help="markdown report (default reports/energy_window.md)")
 
     constraint_report = commands.add_parser("report-constraints", help="written constraints "
                                             "against the kit's tables")
-    constraint_report.add_argument("library")
-    constraint_report.add_argument("--flavour", default="R")
-    constraint_report.add_argument("--corner", default="tt")
-    constraint_report.add_argument("--output", default="reports/constraints_vs_kit.md")
+    constraint_report.add_argument("library", help="a written Liberty file")
+    add_kit(constraint_report)
+    constraint_report.add_argument("--output", default="reports/constraints_vs_kit.md",
+                                   help="markdown report (default reports/constraints_vs_kit.md)")
 
     change = commands.add_parser("report-change", help="change of every table between two "
                                  "Liberty files of the same cells")
-    change.add_argument("before")
-    change.add_argument("after")
+    change.add_argument("before", help="the earlier Liberty file")
+    change.add_argument("after", help="the later Liberty file")
     change.add_argument("--full", action="store_true", help="every table, not only the summary")
 
     check = commands.add_parser("check", help="acceptance checks of a written library")
-    checks = check.add_subparsers(dest="check", required=True)
+    checks = check.add_subparsers(dest="check", required=True, metavar="CHECK",
+                                  help="one of the checks below")
     replay = checks.add_parser("energy", help="energy replay against direct ngspice runs")
     replay.add_argument("--library", action="append", required=True,
                         help="a written Liberty file; repeat for each split setting")
-    replay.add_argument("--flavour", default="R")
-    replay.add_argument("--corner", default="tt")
-    replay.add_argument("--build", default="build")
-    replay.add_argument("--workers", type=int, default=None)
+    add_kit(replay)
+    add_build(replay)
+    add_workers(replay)
     replay.add_argument("--report", help="markdown report to write")
 
     kit_energy = checks.add_parser("energy-vs-kit", help="event energy against the kit's Liberty")
     kit_energy.add_argument("--library", required=True, help="a method A Liberty file")
     kit_energy.add_argument("--events", action="append", required=True,
-                            help="an events file of the same characterisation")
-    kit_energy.add_argument("--flavour", default="R")
-    kit_energy.add_argument("--corner", default="tt")
+                            help="an events file of the same characterisation; repeat for each "
+                            "cell")
+    add_kit(kit_energy)
     kit_energy.add_argument("--report", help="markdown report to write")
     kit_energy.add_argument("--plot", help="PNG of the error histograms")
 
     events = checks.add_parser("events", help="event data against a method A and a method B "
-                               "library")
-    events.add_argument("--events", action="append", required=True)
+                               "library, both ways")
+    events.add_argument("--events", action="append", required=True,
+                        help="an events file; repeat for each cell")
     events.add_argument("--library", action="append", required=True,
                         help="the method A library, then the method B library")
-    events.add_argument("--flavour", default="R")
-    events.add_argument("--corner", default="tt")
+    add_kit(events)
 
     mapping = checks.add_parser("map", help="a small design mapped by Yosys onto a library")
-    mapping.add_argument("library")
+    mapping.add_argument("library", help="a written Liberty file")
     mapping.add_argument("--cells", nargs="*", help="cells the library must hold (default: "
                          "those it holds)")
-    mapping.add_argument("--flavour", default="R")
-    mapping.add_argument("--corner", default="tt")
-    mapping.add_argument("--build", default="build")
+    add_kit(mapping)
+    add_build(mapping)
 
     paths = checks.add_parser("paths", help="whole timed paths, OpenSTA against ngspice")
-    paths.add_argument("library")
-    paths.add_argument("--flavour", default="R")
-    paths.add_argument("--corner", default="tt")
-    paths.add_argument("--build", default="build")
+    paths.add_argument("library", help="a written Liberty file")
+    add_kit(paths)
+    add_build(paths)
 
     step_check = checks.add_parser("steps", help="step settings of each deck kind against "
                                    "fine-step runs")
-    step_check.add_argument("--cell", default="DFFHQNx2")
-    step_check.add_argument("--flavour", default="R")
-    step_check.add_argument("--corner", default="tt")
-    step_check.add_argument("--build", default="build")
-    step_check.add_argument("--workers", type=int, default=None)
+    step_check.add_argument("--cell", default="DFFHQNx2", help="cell whose points are run "
+                            "(default DFFHQNx2)")
+    add_kit(step_check)
+    add_build(step_check)
+    add_workers(step_check)
     step_check.add_argument("--report", help="markdown report to write")
+    return parser
 
-    arguments = parser.parse_args(argv)
+
+def main(argv=None):
+    arguments = build_parser().parse_args(argv)
     arguments.words = list(sys.argv[1:] if argv is None else argv)
     try:
-        if arguments.command == "report-window":
-            return report_window_command(arguments)
-        if arguments.command == "check":
-            return check_command(arguments)
-        if arguments.command == "report-change":
-            return report_change_command(arguments)
-        if arguments.command == "report-constraints":
-            return report_constraints_command(arguments)
-        if arguments.command == "characterise":
-            return characterise_command(arguments)
-        if arguments.command == "discover":
-            return discover_command(arguments)
-        if arguments.command == "report-arcs":
-            return report_arcs_command(arguments)
-    except CHECK_ERRORS as error:
+        for name in ("output", "report", "plot"):
+            if getattr(arguments, name, None):
+                writable_file(getattr(arguments, name), f"--{name}")
+        return dispatch(arguments)
+    except ERRORS as error:
         print(f"pewter-arcs: {error}", file=sys.stderr)
         return 2
-    return 1
+
+
+def dispatch(arguments):
+    return {"characterise": characterise_command, "discover": discover_command,
+            "report-arcs": report_arcs_command, "report-window": report_window_command,
+            "report-constraints": report_constraints_command,
+            "report-change": report_change_command,
+            "check": check_command}[arguments.command](arguments)
+
+
+def claim(arguments):
+    """The build folder, held for the rest of the command; simulating commands take it."""
+    return BuildFolder(arguments.build, " ".join(["pewter-arcs"] + arguments.words))
+
+
+def announce(cells, flavour, corner):
+    """First line of a run that builds what is not signed off; the text, or empty."""
+    from . import pending
+
+    notice = pending.warning(pending.unsigned(cells, flavour, corner))
+    if notice:
+        print(f"pewter-arcs: {notice}", file=sys.stderr, flush=True)
+    return notice
 
 
 def characterise_command(arguments):
@@ -151,13 +213,16 @@ def characterise_command(arguments):
 
     kit = Kit(arguments.flavour, arguments.corner)
     cells = [kit.confirm(name) for name in (arguments.cells or SAMPLE)]
-    output = arguments.output or Path(arguments.build) / "lib" / \
-        f"{library_name(kit.flavour, kit.corner)}.lib"
+    notice = announce(cells, kit.flavour, kit.corner)
+    output = Path(arguments.output or Path(arguments.build) / "lib" /
+                  f"{library_name(kit.flavour, kit.corner)}.lib")
     options = Options(split_model=arguments.split_model, window=arguments.window,
                       workers=arguments.workers, constraint_grid=arguments.constraint_grid)
     banner = [f"Generated by pewter-arcs ({arguments.made_by}); do not edit.",
               f"Cells: {', '.join(cells)}. Corner {kit.corner}, flavour {kit.flavour}."]
-    report = run(kit, cells, arguments.build, output, options, banner)
+    with claim(arguments):
+        writable_file(output, "Liberty output")
+        report = run(kit, cells, arguments.build, output, options, banner, notice=notice)
     if report["failed"]:
         print(f"pewter-arcs: cells left out: {', '.join(report['failed'])}", file=sys.stderr)
         return 1
@@ -223,17 +288,21 @@ def check_command(arguments):
                                                   for path in arguments.library])
     if arguments.check == "paths":
         from .pathcheck import paths_command
-        return paths_command(arguments.library, kit, arguments.build)
+        with claim(arguments):
+            return paths_command(arguments.library, kit, arguments.build)
     if arguments.check == "map":
         from .mapcheck import map_command
         cells = [kit.full_name(name) for name in arguments.cells] if arguments.cells else None
-        return map_command(arguments.library, kit, arguments.build, cells)
+        with claim(arguments):
+            return map_command(arguments.library, kit, arguments.build, cells)
     if arguments.check == "steps":
-        return steps_command(kit, arguments, command, commit)
+        with claim(arguments):
+            return steps_command(kit, arguments, command, commit)
     if arguments.check == "energy":
         from .replay import replay_command
         libraries = [power.read_library(path) for path in arguments.library]
-        return replay_command(kit, libraries, arguments, command, commit)
+        with claim(arguments):
+            return replay_command(kit, libraries, arguments, command, commit)
     from .kitenergy import energy_vs_kit_command
     return energy_vs_kit_command(kit, power.read_library(arguments.library), arguments,
                                  command, commit)
@@ -261,10 +330,13 @@ def discover_command(arguments):
 
     kit = Kit(arguments.flavour)
     cells = [kit.confirm(name) for name in arguments.cells]
-    simulator = Simulator(kit, arguments.build)
-    for name in cells:
-        discover(Cell(kit, name, arguments.build), simulator, arguments.build, arguments.workers)
-        print(f"wrote {Path(arguments.build) / 'discover' / (name + '.json')}")
+    announce(cells, kit.flavour, kit.corner)
+    with claim(arguments):
+        simulator = Simulator(kit, arguments.build)
+        for name in cells:
+            discover(Cell(kit, name, arguments.build), simulator, arguments.build,
+                     arguments.workers)
+            print(f"wrote {Path(arguments.build) / 'discover' / (name + '.json')}")
     return 0
 
 

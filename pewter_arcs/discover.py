@@ -11,10 +11,11 @@ from pathlib import Path
 
 import sympy
 
+from . import decks as decksmodule
+from . import pending
 from .measure import settled_level
 from .sequence import shortest_toggles
 from .spice import Failure, Job, run_jobs
-from . import steps as stepsmodule
 
 HOLD = 200e-12
 EDGE_SLEW = 10e-12
@@ -53,7 +54,7 @@ class Walker:
 
     def __init__(self, cell, simulator, workers=None, setting=None):
         self.cell = cell
-        self.setting = setting or stepsmodule.SETTINGS["discovery"]
+        self.setting = setting or decksmodule.SETTINGS["discovery"]
         self.simulator = simulator
         self.workers = workers
         self.inputs = cell.inputs
@@ -93,7 +94,8 @@ class Walker:
         results = run_jobs(self.simulator, jobs, self.workers, label=f"discovery {label}")
         failed = [result for result in results if isinstance(result, Failure)]
         if failed:
-            raise DiscoveryError(f"discovery runs failed: {failed}")
+            raise DiscoveryError(f"{self.cell.name}: {len(failed)} of {len(jobs)} discovery runs "
+                                 f"failed, the first {failed[0].name}: {failed[0].reason}")
         return results
 
 
@@ -399,6 +401,41 @@ def arcs_for(machine, inputs, outputs, output_index, roles):
     return arcs
 
 
+def stateless(machine, inputs, output_index, output):
+    """What an output that holds no state did in the walks, in one line."""
+    moves = {}
+    for (node, pin), following in sorted(machine.edges.items(), key=str):
+        before, after = node[1][output_index], following[1][output_index]
+        if before == after or "x" in (before, after):
+            continue
+        edge = f"{inputs[pin]} {'rise' if node[0][pin] == 0 else 'fall'}"
+        state = " ".join(f"{inputs[other]}={level}" for other, level in enumerate(node[0])
+                         if other != pin)
+        moves.setdefault((f"{'rose' if after == 1 else 'fell'}", edge), []).append(state)
+    levels = {node[1][output_index] for node in machine.nodes()}
+    if not moves:
+        return f"{output} never moved, at {'/'.join(str(level) for level in sorted(levels, key=str))} " \
+            f"in all {len(machine.nodes())} states reached"
+    said = [f"{output} {direction} at {edge} ({', '.join(states[:3])}"
+            f"{f' and {len(states) - 3} more' if len(states) > 3 else ''})"
+            for (direction, edge), states in sorted(moves.items())]
+    directions = {direction for direction, _ in moves}
+    if len(directions) == 1:
+        said.append(f"it never {'fell' if directions == {'rose'} else 'rose'}")
+        return "; ".join(said)
+    by_vector = {}
+    for vector, outs in machine.nodes():
+        by_vector.setdefault(vector, set()).add(outs[output_index])
+    if all(len(found) == 1 for found in by_vector.values()):
+        symbols = [sympy.Symbol(name) for name in inputs]
+        ones = [list(vector) for vector, found in by_vector.items() if found == {1}]
+        expression = sympy.simplify_logic(sympy.SOPform(symbols, ones), form="dnf") if ones \
+            else sympy.false
+        said.append(f"it takes one value at each input vector, {output} = "
+                    f"{liberty_expression(expression)}, so it holds no state")
+    return "; ".join(said)
+
+
 def constraint_arcs(inputs, roles, data):
     kind, clock, level = roles["clock"]
     found = []
@@ -423,6 +460,21 @@ def constraint_arcs(inputs, roles, data):
 
 
 def discover(cell, simulator, build, workers=None, setting=None):
+    """The cell's description, written to build/discover/<cell>.json. A failure names the
+    cell and, for a cell that is not built yet, its row of signoff/pending."""
+    try:
+        return describe(cell, simulator, build, workers, setting)
+    except DiscoveryError as error:
+        text = str(error)
+        if not text.startswith(cell.name):
+            text = f"{cell.name}: {text}"
+        row = pending.cell_row(cell.name)
+        if row:
+            text += f"; the cell is not built yet (signoff/pending: {row})"
+        raise DiscoveryError(text) from error
+
+
+def describe(cell, simulator, build, workers=None, setting=None):
     walker = Walker(cell, simulator, workers, setting)
     machine = explore(walker)
     holding, memory = memory_walks(walker, machine)
@@ -435,7 +487,9 @@ def discover(cell, simulator, build, workers=None, setting=None):
                    "nodes": len(machine.nodes()), "edges": len(machine.edges)}
     for index, output in enumerate(cell.outputs):
         if not holding[output]:
-            raise DiscoveryError(f"{output} holds no state; combinational cells are not handled")
+            raise DiscoveryError(f"{cell.name}: no sequential cell fits what discovery found: "
+                                 f"{stateless(machine, cell.inputs, index, output)}; "
+                                 "combinational cells are not handled")
         roles = classify(machine, cell.inputs, cell.outputs, index)
         if roles["clock"] is None:
             raise DiscoveryError(f"{output} holds state but no clock or enable was recognised")

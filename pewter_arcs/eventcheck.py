@@ -1,12 +1,13 @@
-"""Event data against the written libraries: every row of an events file (arc, clock-only and
-hidden power) is the entry of a method A and a method B library at the same grid point, and its
-bookkeeping adds up (E_total - E_load - E_clock + E_excess = method_a_fJ)."""
+"""Event data against the written libraries, both ways: every row of an events file (arc,
+clock-only and hidden power) is the entry of a method A and a method B library at the same grid
+point, its bookkeeping adds up (E_total - E_load - E_clock + E_excess = method_a_fJ), and every
+internal_power entry of both libraries has its row."""
 
 import math
 from pathlib import Path
 
 from . import power as powermodule
-from .kitenergy import event_rows
+from .kitenergy import event_rows, missing_rows
 
 COLUMNS = ("cell", "kind", "related_pin", "pin", "edge", "output_edge", "state", "slew_ps",
            "load_fF", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_excess_fJ", "method_a_fJ",
@@ -14,6 +15,7 @@ COLUMNS = ("cell", "kind", "related_pin", "pin", "edge", "output_edge", "state",
 NUMBERS = ("slew_ps", "load_fF", "E_total_fJ", "E_load_fJ", "method_a_fJ", "method_b_fJ")
 OPTIONAL = ("E_clock_fJ", "E_excess_fJ")
 DIGITS = 6
+SHOWN = 40
 
 
 class EventCheckError(powermodule.PowerError):
@@ -110,6 +112,9 @@ def check(rows, library_a, library_b):
                                 f"{Path(library.path).name} holds {value:.6g} fJ")
     if not checked:
         raise EventCheckError("no row to check")
+    for library in (library_a, library_b):
+        problems += [f"{Path(library.path).name}: {entry} has no events row"
+                     for entry in missing_rows(library, rows)]
     return problems, checked
 
 
@@ -118,8 +123,10 @@ def check_command(paths, library_a, library_b):
     for path in paths:
         rows += read_rows(path)
     problems, checked = check(rows, library_a, library_b)
-    for problem in problems:
+    for problem in problems[:SHOWN]:
         print(problem)
+    if len(problems) > SHOWN:
+        print(f"... and {len(problems) - SHOWN} more problems")
     verdict = "PASS" if not problems else "FAIL"
     print(f"events against libraries: {verdict}, {checked} rows, {len(problems)} problems")
     return 0 if not problems else 1

@@ -58,7 +58,8 @@ def table_failures(result):
     return missing
 
 
-def run(kit, cells, build, output, options, banner, stream=sys.stderr):
+def run(kit, cells, build, output, options, banner, stream=None, notice=""):
+    stream = stream or sys.stderr
     build = Path(build)
     simulator = Simulator(kit, build)
     header = kit.header()
@@ -119,6 +120,8 @@ def run(kit, cells, build, output, options, banner, stream=sys.stderr):
     comment = (f"pewter-arcs: every value from ngspice runs of the kit's {kit.netlist.name}; "
                f"switching_power_split_model {'true (method B)' if options.split_model else 'false (method A)'}; "
                f"integration window {options.window}")
+    if notice:
+        comment += f"; {notice}"
     write_library(Path(output), library_name(kit.flavour, kit.corner), header, comment,
                   written, banner)
     report["peak_worker_megabytes"] = simulator.peak_kilobytes / 1024

@@ -93,6 +93,65 @@ def read_events(paths):
     return rows
 
 
+def close(first, second):
+    return abs(first - second) <= 1e-6 * max(abs(first), abs(second), 1e-12)
+
+
+def table_points(table):
+    """(slew, load) of every entry of a power table; load is None on a pin's own table."""
+    axes = [powermodule.AXES.get(name) for name in table.variables]
+    if table.index_1 is None or None in axes or len(axes) != (1 if table.index_2 is None else 2):
+        raise KitEnergyError(f"a table on {table.variables} has no slew and load index")
+    if table.index_2 is None:
+        return [(slew, None) for slew in table.index_1]
+    points = [(first, second) for first in table.index_1 for second in table.index_2]
+    return points if axes[0] == "slew" else [(slew, load) for load, slew in points]
+
+
+def covers(group, pin, row):
+    """Whether an events row is an event of a power group of a pin: an arc of the output from
+    the group's related pin, or an edge of an input pin in a state where the group's when
+    holds, the input's own still edge or, for a clock, the clock-only part of its arc."""
+    if group.related_pin:
+        if row["kind"] != "arc" or row["pin"] != pin or row["related_pin"] != group.related_pin:
+            return False
+    elif row["related_pin"] != pin or (row["kind"] == "arc" and not row.get("clock_state")):
+        return False
+    return group.when is None or powermodule.when_holds(group.when, row["parsed_state"])
+
+
+def missing_rows(library, rows):
+    """Every internal_power entry of the library that no events row holds, as text."""
+    missing = []
+    for cell_name, cell in sorted(library.cells.items()):
+        held = [row for row in rows if row["cell"] == cell_name]
+        for pin, groups in sorted(cell.internal.items()):
+            for group in groups:
+                found = [row for row in held if covers(group, pin, row)]
+                for edge, table in (("rise", group.rise), ("fall", group.fall)):
+                    if table is None:
+                        continue
+                    edge_key = "output_edge" if group.related_pin else "edge"
+                    moved = [row for row in found if row[edge_key] == edge]
+                    for slew, load in table_points(table):
+                        if not any(close(float(row["slew_ps"]), slew) and
+                                   (load is None or close(float(row["load_fF"]), load))
+                                   for row in moved):
+                            where = f"from {group.related_pin}" if group.related_pin else \
+                                f"when {group.when or '1'}"
+                            at = f"{slew:g} ps" + ("" if load is None else f", {load:g} fF")
+                            missing.append(f"{cell_name} {pin} {edge}_power {where} at {at}")
+    return missing
+
+
+def refuse_short(library, rows, error=KitEnergyError, shown=5):
+    """Stops where an events file lacks an event of an entry of the library."""
+    missing = missing_rows(library, rows)
+    if missing:
+        raise error(f"the events files lack {len(missing)} entries of {library.path}, "
+                    f"such as {'; '.join(missing[:shown])}")
+
+
 def table_name(row):
     if row["kind"] == "arc":
         return f"{row['related_pin']} to {row['pin']} {row['output_edge']}_power"
@@ -211,6 +270,7 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
         raise KitEnergyError(f"{ours.path}: the comparison with the kit takes a method A library")
     theirs = powermodule.read_library(kit.liberty)
     rows = read_events(arguments.events)
+    refuse_short(ours, rows)
     comparisons = compare(ours, theirs, rows, kit.header()["operating_conditions"]["voltage"])
     verdicts = judge(comparisons)
     unwritten = sorted({item.table for item in comparisons if not item.written})

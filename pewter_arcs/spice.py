@@ -4,6 +4,8 @@ import concurrent.futures
 import functools
 import hashlib
 import os
+import re
+import shutil
 import string
 import subprocess
 import sys
@@ -34,12 +36,20 @@ def file_digest(path):
 
 
 class Simulator:
-    """Runs decks in build/runs/<hash>/, where the hash covers the deck, models and netlist."""
+    """Runs decks in build/runs/<hash>/, where the hash covers the deck, models and netlist.
+
+    A run is made in a folder of its own name (<hash>.partial-<process>-<thread>) and renamed
+    into place only once its raw file has been read whole, with a mark that holds the raw
+    file's size and digest. A folder without that mark, or whose raw file no longer matches
+    it, is run again and never read. A run that ngspice fails is kept as <hash>.failed.
+    """
 
     def __init__(self, kit, build, ngspice="ngspice"):
         self.kit = kit
         self.build = Path(build)
         self.ngspice = ngspice
+        if shutil.which(ngspice) is None:
+            raise SimulationError(f"{ngspice} is not on PATH; install ngspice with OSDI and KLU")
         self.runs = 0
         self.reused = 0
         self.cpu_seconds = 0.0
@@ -57,26 +67,21 @@ class Simulator:
     def run(self, deck, netlist):
         """Simulate once; returns the waveforms or raises SimulationError."""
         folder = self.folder(deck, netlist)
-        raw = folder / "out.raw"
-        done = folder / "done"
-        if done.is_file() and raw.is_file():
-            try:
-                waves = read_raw(raw)
-                with self.lock:
-                    self.reused += 1
-                return waves
-            except RawError:
-                pass
-        folder.mkdir(parents=True, exist_ok=True)
-        done.unlink(missing_ok=True)
-        raw.unlink(missing_ok=True)
-        (folder / "deck.sp").write_text(deck)
-        (folder / ".spiceinit").write_text(
+        waves = completed(folder)
+        if waves is not None:
+            with self.lock:
+                self.reused += 1
+            return waves
+        work = folder.with_name(f"{folder.name}.partial-{os.getpid()}-{threading.get_ident()}")
+        shutil.rmtree(work, ignore_errors=True)
+        work.mkdir(parents=True)
+        (work / "deck.sp").write_text(deck)
+        (work / ".spiceinit").write_text(
             f"set num_threads=1\nosdi {self.kit.osdi}\n")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(folder / "ngspice.log", "w") as log:
-            process = subprocess.Popen([self.ngspice, "-b", "-r", "out.raw", "deck.sp"],
-                                       cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+        with open(work / "ngspice.log", "w") as log:
+            process = subprocess.Popen([self.ngspice, "-b", "-r", RAW, "deck.sp"],
+                                       cwd=work, stdout=log, stderr=subprocess.STDOUT,
                                        env=environment)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
@@ -86,16 +91,71 @@ class Simulator:
             self.cpu_seconds += seconds
             self.peak_kilobytes = max(self.peak_kilobytes, usage.ru_maxrss)
             self.log.append((deck.splitlines()[0], seconds))
+        problem = None
         if process.returncode != 0:
-            raise SimulationError(f"ngspice exited {process.returncode} in {folder}")
-        if not raw.is_file():
-            raise SimulationError(f"no raw file in {folder}")
-        try:
-            waves = read_raw(raw)
-        except RawError as error:
-            raise SimulationError(str(error)) from error
-        done.write_text("ok\n")
+            problem = f"ngspice exited {process.returncode}"
+        elif not (work / RAW).is_file():
+            problem = "ngspice wrote no raw file"
+        else:
+            try:
+                waves = read_raw(work / RAW)
+            except RawError as error:
+                problem = str(error).replace(str(work / RAW), "raw file")
+        if problem is not None:
+            kept = folder.with_name(f"{folder.name}.failed")
+            with self.lock:
+                shutil.rmtree(kept, ignore_errors=True)
+                os.rename(work, kept)
+            said = ngspice_error(kept / "ngspice.log")
+            raise SimulationError(f"{problem}{': ' + repr(said) if said else ''} "
+                                  f"(run folder {kept})")
+        (work / MARK).write_text(mark_text(work / RAW))
+        with self.lock:
+            if folder.exists():
+                if completed(folder) is not None:
+                    shutil.rmtree(work)
+                    return waves
+                shutil.rmtree(folder)
+            os.rename(work, folder)
         return waves
+
+
+RAW = "out.raw"
+MARK = "complete"
+
+
+def mark_text(raw):
+    return f"{raw.stat().st_size} {file_digest.__wrapped__(str(raw))}\n"
+
+
+def completed(folder):
+    """The waveforms of a finished run folder, or None where the folder is not one."""
+    raw, mark = folder / RAW, folder / MARK
+    if not (mark.is_file() and raw.is_file()):
+        return None
+    if mark.read_text() != mark_text(raw):
+        return None
+    try:
+        return read_raw(raw)
+    except RawError:
+        return None
+
+
+def ngspice_error(log):
+    """ngspice's own first error line in a run's log, with the lines it introduces."""
+    try:
+        lines = [line.strip() for line in log.read_text(errors="replace").splitlines()]
+    except OSError:
+        return None
+    for index, line in enumerate(lines):
+        if re.search(r"\berror\b|could not find|unknown subckt|no such", line, re.I):
+            said = [line]
+            # "Error on line 405 or its substitute:" names the line and the cause below it
+            for following in lines[index + 1:index + 3] if line.endswith(":") else []:
+                if following:
+                    said.append(following)
+            return " ".join(said)
+    return None
 
 
 class Job:

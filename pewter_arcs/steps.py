@@ -1,63 +1,19 @@
-"""Simulator step settings of each deck kind, and their check against fine-step runs.
-
-The step options (trtol, chgtol) are written in the deck template. A deck kind takes them
-with its larger step cap only after the check below has passed on a fixed list of points;
-a kind that misses keeps a finer step and the report says so.
-"""
+"""Step settings of each deck kind against fine-step runs on a fixed list of points."""
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
-TEMPLATE = "cell_transient.sp"
-REFERENCE_TEMPLATE = "cell_transient_reference.sp"
-REFERENCE_STEP = 0.25e-12
-LEAKAGE_TOP_STEP = 1e-9
+from . import characterise, constraints as constraintmodule, discover
+from .decks import REFERENCE, SETTINGS, abstol
+from .harness import Cell
+from .spice import Failure, Simulator, run_jobs
+
 PICO = 1e12
-
-# abstol of leakage decks by corner: at most 1% of the least leakage current of the cell
-ABSTOL_SHARE = 0.01
-ABSTOL = {"tt": 1e-12}
 
 
 class StepError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class DeckSetting:
-    template: str
-    max_step: float
-    fine: float = 1e-12
-
-
-# fine: the step held over each edge of a leakage deck before it grows to max_step
-SETTINGS = {
-    "arc": DeckSetting(TEMPLATE, 10e-12),
-    "still": DeckSetting(TEMPLATE, 10e-12),
-    "discovery": DeckSetting(TEMPLATE, 10e-12),
-    "constraint": DeckSetting(TEMPLATE, 10e-12),
-    "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
-}
-
-REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
-             for kind in ("arc", "still", "discovery", "constraint")}
-# a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
-REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
-
-
-def abstol(corner):
-    if corner not in ABSTOL:
-        raise StepError(f"no leakage abstol for corner {corner}")
-    return ABSTOL[corner]
-
-
-def check_abstol(least_current, tolerance):
-    """The leakage plan's check: abstol at most 1% of the least leakage current."""
-    if least_current is None or not least_current > 0:
-        raise StepError(f"least leakage current {least_current} A cannot bound abstol")
-    if tolerance > ABSTOL_SHARE * least_current:
-        raise StepError(f"abstol {tolerance:.3g} A is over 1% of the least leakage current "
-                        f"{least_current:.3g} A")
 
 
 # check limits: (absolute, share of the reference); the larger one applies
@@ -152,12 +108,6 @@ def description_differences(first, second):
 
 def run_check(kit, cell_name, build, workers=None):
     """Comparisons of every deck kind of one cell; runs the production and reference decks."""
-    from pathlib import Path
-
-    from . import characterise, discover
-    from .harness import Cell
-    from .spice import Failure, Simulator, run_jobs
-
     build = Path(build)
     simulator = Simulator(kit, build)
     cell = Cell(kit, cell_name, build)
@@ -197,7 +147,6 @@ def run_check(kit, cell_name, build, workers=None):
             work.append(("still", point, [plans[name].still_job(pin, slew * 1e-12, output, lightest,
                                                                 f"steps {point}")
                                           for name in ("production", "reference")]))
-    from . import constraints as constraintmodule
     runners = {name: constraintmodule.Runner(plan, lightest) for name, plan in plans.items()}
     probes = {probe.name: probe for probe in constraintmodule.probes(production)}
     for name, skews in CONSTRAINT_POINTS:

@@ -60,3 +60,117 @@ def test_report_without_discovery_fails(kit, tmp_path):
     from pewter_arcs.compare import arcs_report
     with pytest.raises(FileNotFoundError):
         arcs_report(kit, ["DFFHQNx2_ASAP7_75t_R"], tmp_path)
+
+
+def subcommands(parser, words=()):
+    """Every command line that ends at a parser: the command and each of its subcommands."""
+    import argparse
+
+    yield list(words)
+    for action in parser._actions:
+        if isinstance(action, argparse._SubParsersAction):
+            for name, child in action.choices.items():
+                yield from subcommands(child, [*words, name])
+
+
+def test_help_of_the_command_and_every_subcommand(capsys):
+    lines = list(subcommands(cli.build_parser()))
+    assert ["check", "steps"] in lines and len(lines) == 14
+    for words in lines:
+        with pytest.raises(SystemExit) as caught:
+            cli.main([*words, "--help"])
+        assert caught.value.code == 0, words
+        text = capsys.readouterr().out
+        assert "usage: pewter-arcs" in text
+
+
+def test_every_option_has_help_naming_its_values(capsys):
+    import argparse
+
+    for words in subcommands(cli.build_parser()):
+        parser = cli.build_parser()
+        for word in words:
+            parser = next(action for action in parser._actions
+                          if isinstance(action, argparse._SubParsersAction)).choices[word]
+        for action in parser._actions:
+            assert action.help, (words, action.dest)
+    with pytest.raises(SystemExit):
+        cli.main(["characterise", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    for named in ("R, L or SL", "tt, ff or ss", "1 or more", "(default build)",
+                  "full grid (default) or on 3x3"):
+        assert named in text
+
+
+@pytest.mark.parametrize("count", ["0", "-1", "two"])
+def test_workers_below_one_are_refused(count, capsys, tmp_path):
+    with pytest.raises(SystemExit) as caught:
+        cli.main(["characterise", "DHLx1", "--workers", count, "--build", str(tmp_path)])
+    assert caught.value.code == 2
+    assert f"'{count}' is not a count of workers; give 1 or more" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def one_line(text):
+    lines = text.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("pewter-arcs: "), lines
+    return lines[0]
+
+
+def test_ngspice_missing_stops_before_any_run(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(["characterise", "DHLx1", "--build", str(tmp_path / "build")]) == 2
+    assert "ngspice is not on PATH" in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+@pytest.mark.parametrize("option", ["--output", "--build"])
+def test_a_path_that_cannot_be_written_stops_before_any_run(option, capsys, tmp_path):
+    (tmp_path / "file").write_text("")
+    words = ["characterise", "DHLx1", "--build", str(tmp_path / "build")]
+    words += [option, str(tmp_path / "file" / "below")]
+    assert cli.main(words) == 2
+    assert "cannot be written" in one_line(capsys.readouterr().err)
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_a_report_that_cannot_be_written_stops_a_check(capsys, tmp_path):
+    assert cli.main(["check", "energy", "--library", "x.lib", "--build", str(tmp_path),
+                     "--report", str(tmp_path)]) == 2
+    assert "--report" in one_line(capsys.readouterr().err)
+
+
+def test_discovery_failure_names_the_pending_row(monkeypatch, tmp_path):
+    from pewter_arcs import discover
+
+    class Stub:
+        name = "ICGx1_ASAP7_75t_R"
+
+    def fails(*arguments):
+        raise discover.DiscoveryError("GCLK holds state but no clock or enable was recognised")
+
+    monkeypatch.setattr(discover, "describe", fails)
+    with pytest.raises(discover.DiscoveryError) as caught:
+        discover.discover(Stub(), None, tmp_path)
+    assert str(caught.value) == (
+        "ICGx1_ASAP7_75t_R: GCLK holds state but no clock or enable was recognised; the cell "
+        "is not built yet (signoff/pending: project:cell:ICGx1_ASAP7_75t_R)")
+    Stub.name = "DFFHQNx2_ASAP7_75t_R"
+    with pytest.raises(discover.DiscoveryError) as caught:
+        discover.discover(Stub(), None, tmp_path)
+    assert "signoff/pending" not in str(caught.value)
+
+
+def test_a_run_of_what_is_not_signed_off_says_so_first(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(["characterise", "SDFHx1", "--corner", "ff", "--build", str(tmp_path)]) == 2
+    first = capsys.readouterr().err.splitlines()[0]
+    assert first == ("pewter-arcs: not signed off: SDFHx1_ASAP7_75t_R (signoff/pending: "
+                     "project:cell:SDFHx1_ASAP7_75t_R), corner ff (signoff/pending: "
+                     "project:corner:ff)")
+
+
+def test_a_signed_off_run_says_nothing_first(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    assert cli.main(["characterise", "DHLx1", "--build", str(tmp_path)]) == 2
+    assert "not signed off" not in capsys.readouterr().err

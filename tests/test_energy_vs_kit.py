@@ -184,3 +184,29 @@ def test_our_prediction_carries_half_vdd_times_the_pin_charge(kit_library, tmp_p
     _, plain = kitenergy.prediction(ours.cell(CELL), falling)
     (item,) = kitenergy.compare(ours, kit_library, [falling], 0.7)
     assert item.ours == pytest.approx(plain - 0.1155, abs=1e-9)
+
+
+def shortened_events(tmp_path, keep):
+    lines = (ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv").read_text() \
+        .splitlines(keepends=True)
+    path = tmp_path / "shortened.csv"
+    path.write_text(lines[0] + "".join(row for position, row in enumerate(lines[1:])
+                                       if keep(position, len(lines) - 1)))
+    return path
+
+
+@pytest.mark.parametrize("keep", [lambda position, count: position < count // 2,
+                                  lambda position, count: position != count // 2],
+                         ids=["cut at a line boundary", "one row deleted from the middle"])
+def test_an_events_file_that_lost_rows_is_refused(tmp_path, capsys, keep):
+    events = shortened_events(tmp_path, keep)
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(events)]) == 2
+    assert "the events files lack" in capsys.readouterr().err
+
+
+def test_the_whole_events_file_is_taken(tmp_path, capsys):
+    events = shortened_events(tmp_path, lambda position, count: True)
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(events)]) == 0
+    assert "energy vs kit: PASS" in capsys.readouterr().out

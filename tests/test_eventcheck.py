@@ -77,3 +77,59 @@ def test_rounding_bound():
     assert half_unit(0.682022) == pytest.approx(5e-7)
     assert same(0.682022, 12.4991 - 11.2896 - 0.52744, [12.4991, 11.2896, 0.52744])
     assert not same(0.682022, 12.4991 - 11.2896 - 0.52744 + 2e-4, [12.4991, 11.2896, 0.52744])
+
+
+def shortened(tmp_path, keep):
+    """A copy of the events file with only the rows that keep(position, count) chooses."""
+    lines = EVENTS.read_text().splitlines(keepends=True)
+    rows = lines[1:]
+    path = tmp_path / "shortened.csv"
+    path.write_text(lines[0] + "".join(row for position, row in enumerate(rows)
+                                       if keep(position, len(rows))))
+    return path
+
+
+def test_a_file_cut_at_a_line_boundary_fails(tmp_path, libraries):
+    path = shortened(tmp_path, lambda position, count: position < count // 2)
+    problems, checked = check(read_rows(path), *libraries)
+    assert checked == len(read_rows(EVENTS)) // 2
+    assert any("has no events row" in problem for problem in problems)
+
+
+def test_one_row_deleted_from_the_middle_fails(tmp_path, libraries):
+    rows = read_rows(EVENTS)
+    middle = len(rows) // 2
+    gone = rows[middle]
+    path = shortened(tmp_path, lambda position, count: position != middle)
+    problems, _ = check(read_rows(path), *libraries)
+    expected = "from" if gone["kind"] == "arc" else "when"
+    assert len(problems) == 2 and all(gone["cell"] in problem and expected in problem
+                                      for problem in problems)
+
+
+@pytest.mark.parametrize("kind", ["clock", "hidden"])
+def test_a_still_row_deleted_fails_in_both_libraries(tmp_path, libraries, kind):
+    rows = read_rows(EVENTS)
+    target = next(position for position, row in enumerate(rows) if row["kind"] == kind)
+    path = shortened(tmp_path, lambda position, count: position != target)
+    problems, _ = check(read_rows(path), *libraries)
+    assert [problem.split(":")[0] for problem in problems] == [LIBRARY_A.name, LIBRARY_B.name]
+    assert all(f"{rows[target]['related_pin']} {rows[target]['edge']}_power when" in problem
+               for problem in problems)
+
+
+def test_the_clock_entry_of_a_moving_state_is_held_by_its_arc_rows(tmp_path, libraries):
+    rows = read_rows(EVENTS)
+    arc = next(row for row in rows if row["kind"] == "arc" and row["clock_state"])
+
+    def same_state_and_slew(row):
+        return all(row[key] == arc[key] for key in ("cell", "kind", "related_pin", "edge",
+                                                    "state", "slew_ps"))
+
+    gone = [position for position, row in enumerate(rows) if same_state_and_slew(row)]
+    path = shortened(tmp_path, lambda position, count: position not in gone)
+    problems, _ = check(read_rows(path), *libraries)
+    # every load of the arc's entry, and the clock pin's entry of that state, in both libraries
+    clock = [problem for problem in problems
+             if f"{arc['related_pin']} {arc['edge']}_power when" in problem]
+    assert len(gone) == 7 and len(problems) == 2 * 7 + 2 and len(clock) == 2

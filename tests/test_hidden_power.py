@@ -1,7 +1,7 @@
 """Hidden power of D on DFFHQNx2 and on the closed DHLx1, rising and falling, against a second
 simulation with a 0.25 ps step cap and the simulator's default tolerances (design review C4)."""
 
-from pewter_arcs import characterise, discover, steps
+from pewter_arcs import characterise, decks, discover
 from pewter_arcs.harness import Cell
 from pewter_arcs.spice import Failure, execute
 
@@ -16,7 +16,7 @@ def both_settings(kit, build, simulator, name, output, load):
     cell = Cell(kit, name, build)
     description = discover.discover(cell, simulator, build, workers=2)
     found = []
-    for settings in (steps.SETTINGS, steps.REFERENCE):
+    for settings in (decks.SETTINGS, decks.REFERENCE):
         plan = characterise.Plan(cell, description, simulator, kit.header(),
                                  kit.cell_tables(cell.name), characterise.Options(workers=2),
                                  settings)

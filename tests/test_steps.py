@@ -1,6 +1,6 @@
 import pytest
 
-from pewter_arcs import characterise, steps
+from pewter_arcs import characterise, decks, steps
 from pewter_arcs.harness import Cell
 from pewter_arcs.spice import Failure, Simulator, execute
 from pewter_arcs.steps import StepError, compare, kind_verdicts, worst
@@ -45,13 +45,13 @@ def test_missing_value_or_quantity_fails():
 
 
 def test_abstol_is_at_most_one_percent_of_the_least_leakage_current():
-    steps.check_abstol(264e-12, 2.64e-12)
-    with pytest.raises(StepError, match="over 1%"):
-        steps.check_abstol(99e-12, 1e-12)
-    with pytest.raises(StepError, match="cannot bound"):
-        steps.check_abstol(None, 1e-12)
-    with pytest.raises(StepError, match="no leakage abstol"):
-        steps.abstol("nokit")
+    decks.check_abstol(264e-12, 2.64e-12)
+    with pytest.raises(decks.DeckError, match="over 1%"):
+        decks.check_abstol(99e-12, 1e-12)
+    with pytest.raises(decks.DeckError, match="cannot bound"):
+        decks.check_abstol(None, 1e-12)
+    with pytest.raises(decks.DeckError, match="no leakage abstol"):
+        decks.abstol("nokit")
 
 
 def test_leakage_plan_check_fails_below_a_hundred_times_abstol(flop_description, monkeypatch):
@@ -71,7 +71,7 @@ def test_leakage_plan_check_fails_below_a_hundred_times_abstol(flop_description,
     plan.options = characterise.Options()
     plan.simulator = None
     plan.leakage_job = lambda node, name, abstol: (node, abstol)
-    tolerance = steps.abstol("tt")
+    tolerance = decks.abstol("tt")
     # least current just under 100 times abstol at 0.7 V
     power = 0.99 * 100 * tolerance * 0.7
     monkeypatch.setattr(characterise, "run_jobs", lambda simulator, jobs, workers, label:
@@ -92,10 +92,10 @@ def test_decks_carry_the_step_options(dff):
     assert ".option klu method=gear trtol=0.15 chgtol=1e-16" in deck
     assert deck.rstrip().splitlines()[-2].endswith(" 1e-11")
     reference = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 0.25e-12,
-                         template=steps.REFERENCE_TEMPLATE)
+                         template=decks.REFERENCE_TEMPLATE)
     assert "trtol" not in reference and "chgtol" not in reference
     for kind in ("arc", "still", "discovery"):
-        assert steps.SETTINGS[kind].template == steps.TEMPLATE
+        assert decks.SETTINGS[kind].template == decks.TEMPLATE
 
 
 def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_path, dff,
@@ -106,7 +106,7 @@ def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_p
                              characterise.Options(workers=1))
     arc = description["arcs"][0]
     job = plan.arc_job(arc, 5e-12, 1.44e-15, 20e-12, "made to fail")
-    assert job.max_step == steps.SETTINGS["arc"].max_step
+    assert job.max_step == decks.SETTINGS["arc"].max_step
     found = execute(simulator, job)
     assert isinstance(found, Failure)
     assert "max step 1e-11 s" in found.reason and "max step 2.5e-12 s" in found.reason

@@ -1,0 +1,58 @@
+"""Simulator settings of each deck kind: the template, the step cap and the leakage abstol.
+
+The step options (trtol, chgtol) are written in the deck template. A deck kind takes them
+with its larger step cap only after the step check has passed on a fixed list of points; a
+kind that misses keeps a finer step and the check's report says so.
+"""
+
+from dataclasses import dataclass
+
+TEMPLATE = "cell_transient.sp"
+REFERENCE_TEMPLATE = "cell_transient_reference.sp"
+REFERENCE_STEP = 0.25e-12
+LEAKAGE_TOP_STEP = 1e-9
+
+# abstol of leakage decks by corner: at most 1% of the least leakage current of the cell
+ABSTOL_SHARE = 0.01
+ABSTOL = {"tt": 1e-12}
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class DeckSetting:
+    template: str
+    max_step: float
+    fine: float = 1e-12
+
+
+# fine: the step held over each edge of a leakage deck before it grows to max_step
+SETTINGS = {
+    "arc": DeckSetting(TEMPLATE, 10e-12),
+    "still": DeckSetting(TEMPLATE, 10e-12),
+    "discovery": DeckSetting(TEMPLATE, 10e-12),
+    "constraint": DeckSetting(TEMPLATE, 10e-12),
+    "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
+}
+
+REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
+             for kind in ("arc", "still", "discovery", "constraint")}
+# a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
+REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
+
+
+def abstol(corner):
+    if corner not in ABSTOL:
+        raise DeckError(f"no leakage abstol for corner {corner}")
+    return ABSTOL[corner]
+
+
+def check_abstol(least_current, tolerance):
+    """The leakage plan's check: abstol at most 1% of the least leakage current."""
+    if least_current is None or not least_current > 0:
+        raise DeckError(f"least leakage current {least_current} A cannot bound abstol")
+    if tolerance > ABSTOL_SHARE * least_current:
+        raise DeckError(f"abstol {tolerance:.3g} A is over 1% of the least leakage current "
+                        f"{least_current:.3g} A")

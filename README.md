@@ -22,7 +22,7 @@ Both create `build/venv` and install the package into it. They need the tools li
 
 | tool | used for |
 |---|---|
-| Python 3.11 or newer, with `venv` | the package (numpy, sympy, liberty-parser, matplotlib, pytest) |
+| Python 3.11 or newer, with `venv` | the package (NumPy, SciPy, SymPy, liberty-parser, Matplotlib, pytest) |
 | ngspice with OSDI and KLU | every simulation, with the kit's `bsimcmg.osdi` |
 | OpenSTA (`sta`) | the path check (`sta/paths.tcl`) and the tests' second sum of internal power (`sta/one_flop_power.tcl`) |
 | Yosys | the mapping check (`yosys/map.tcl`) |
@@ -34,6 +34,50 @@ sample `lib/pewter_asap7_R_tt_sample.lib`, with the method B library
 (`lib/pewter_asap7_R_tt_sample_events.csv`). `make lib` builds every cell that is built so far into
 `build/lib/pewter_asap7_R_tt.lib`, which is not committed.
 
+## Running it
+
+The command is `build/venv/bin/pewter-arcs`, or `pewter-arcs` once the venv is activated
+(`. build/venv/bin/activate`). `pewter-arcs --help` lists the commands, and `--help` after any
+of them lists its options with their valid values. Cells are named short (`DHLx1`) or by the
+kit's full name (`DHLx1_ASAP7_75t_R`), and `<cell>` in every file name below is the full name.
+One cell, written on the kit's full constraint grid:
+
+```
+$ build/venv/bin/pewter-arcs characterise DHLx1 --build build/example
+wrote build/example/lib/pewter_asap7_R_tt.lib
+```
+
+EXAMPLE_RUN
+
+`--constraint-grid` chooses the grid of the constraint tables. The command's default is `full`,
+the kit's whole grid. `make sample` passes `3x3` (the kit's first, middle and last index points)
+to keep CI within its time, so the committed sample and a plain `characterise` differ there.
+
+The build folder (`--build`, default `build`) holds the run cache `build/runs/`. Every ngspice
+run has a folder there named by a hash of its deck, models and netlist, and a finished folder
+is reused, so a run that was stopped repeats only the simulations it had not finished. A run
+folder is filled under a temporary name and renamed into place only when its raw file is
+complete, so a half-made folder is never read; one that ngspice failed is kept as
+`<hash>.failed` and named in the error. Do not edit or copy files into `build/runs/`. It can be
+deleted whole when no command is running, at the cost of running everything again.
+
+A build folder serves one command at a time. A second `characterise`, `discover`, `check energy`,
+`check map`, `check paths` or `check steps` on a folder that is in use stops at once with exit
+status 2 and names the process that holds it:
+
+```
+pewter-arcs: build folder build is in use by process 4711 (pewter-arcs characterise DHLx1); wait for it to end or give another --build
+```
+
+A run of a cell, corner or flavour that is not signed off yet (see `signoff/pending`) says so on
+its first line and in the written library's `comment`, naming the row of the pending list.
+
+| exit status | meaning |
+|---|---|
+| 0 | the command did its work, or the check passed |
+| 1 | a check failed, or a cell was left out of the written library |
+| 2 | a usage error, or an error that stopped the run before it could finish (a missing tool, a path that cannot be written, a build folder in use, a netlist that ngspice rejects, a cell that discovery cannot place), told in one line |
+
 ## Sign-off
 
 `signoff run signoff/pewter.toml` re-simulates the written library and judges it. Only a last line
@@ -44,9 +88,9 @@ is not built or not met yet. No release is made while that list holds a row.
 | check | command | bound |
 |---|---|---|
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
-| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall |
+| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
-| event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding |
+| event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding, and every internal_power entry of both libraries held by a row |
 | a small design mapped by Yosys onto the sample | `make check-map` | every register and latch on a written cell, no warning, every log line placed |
 | whole timed paths, OpenSTA against ngspice | `make check-paths` | every path and edge within 10% |
 
@@ -108,6 +152,8 @@ and a 0.5 ps cap with default tolerances, so it judges these settings too.
 
 | file | contents |
 |---|---|
+| `build/cells/<flavour>/<cell>.sp` | the cell's subcircuit and its `PM_` parasitics, cut from the kit's netlist for the OSDI models |
+| `build/runs/<hash>/` | the run cache: one folder an ngspice run, with its deck, log and raw file |
 | `build/discover/<cell>.json` | pins with roles, sequential group, arcs with sense and sensitising states, constraint arcs, the transition table |
 | `build/data/<cell>_<corner>_events.csv` | every measured event with its window, E_total, E_load, E_clock, E_excess, E_cell, both split results and the moving pin's charge; a run with `--split-model` or `--window 10-90` writes `_split` or `_10_90` before `_events` |
 | `build/lib/*.lib` | Liberty, one library per flavour and corner |
@@ -117,6 +163,7 @@ and a 0.5 ps cap with default tolerances, so it judges these settings too.
 | `reports/step_settings.md` | each deck kind against fine-step runs (`make step-report`) |
 | `reports/constraints_vs_kit.md` | written constraints against the kit's (`make constraints-report`) |
 | `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
+| `build/reports/<library>.json` | runs, CPU seconds and indices of each cell of a `characterise` run, by table kind |
 | `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
 
 ## Constraints
