@@ -14,7 +14,7 @@ SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
 SAMPLE_SETTINGS := $(SETTINGS) --constraint-grid 3x3
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
-.PHONY: install test sample sample-build energy-libs split-lib check-energy check-events energy-vs-kit \
+.PHONY: install test sample sample-build check-workers energy-libs split-lib check-energy check-events energy-vs-kit \
 	energy-reports step-report constraints-report check-map check-paths lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
@@ -30,6 +30,15 @@ test: install
 # CI builds the sample here and compares it with the committed copy
 sample-build: install
 	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --output $(SAMPLE_LIB) --made-by "make sample"
+
+# The sample again with one worker, from the same run folders: a deck that depended on the order
+# in which pool jobs end would be a new run and a different file.
+ONE_WORKER_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_one_worker.lib
+check-workers:
+	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --workers 1 --output $(ONE_WORKER_LIB) \
+	  --made-by "make sample"
+	cmp $(SAMPLE_LIB) $(ONE_WORKER_LIB)
+	@echo "workers: PASS, the sample with one worker is byte-equal"
 
 # the committed sample: both split settings and the event data of the sample cells
 sample: sample-build split-lib
@@ -83,7 +92,7 @@ constraints-report: install
 
 # step settings of each deck kind against fine-step runs, outside CI
 step-report: install
-	$(RUN) check steps $(SETTINGS) --report reports/step_settings.md
+	$(RUN) check steps $(SAMPLE_CELLS) $(SETTINGS) --report reports/step_settings.md
 
 lib: install
 	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"

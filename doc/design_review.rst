@@ -259,6 +259,48 @@ Review of the changes after the first cell
        below 100 times abstol, which fails). Leakage of DFFLQNx1 at FF against a run with the
        default abstol comes with that corner: ``project:corner:ff``.
 
+Review of the changes after the third cell
+------------------------------------------
+
+A reviewer who had only the requirements and the plan worked cases through the changes by
+reading, arithmetic and the kit's Liberty, with no simulation. The rows below are those that
+the work on cheaper searches has taken up; the others of that review wait for the constraint
+tables that hold between points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D2
+     - A reference probe shared by setup and hold would mix output edges. On DFFHQNx2 at one
+       CLK slew, setup of a rising D captures 1 (QN falls) and hold of a rising D captures 0
+       (QN rises); the kit's two CLK to QN edges differ by 5% at 1.44 fF and 9% at 92.16 fF,
+       so one reference would apply 5% or 15% growth instead of 10%.
+     - high
+     - The long-skew reference is keyed by constraint kind, pin and edge, the output edge the
+       probe expects, the load, the side state and the related-pin slew, and by the
+       constrained pin's slew where the delay runs from that pin (a latch's setup). One run
+       a key serves every search with it.
+     - ``tests/test_constraints.py``: setup and hold of a rising D on DFFHQNx2 expect opposite
+       QN edges and have different keys, the key of a latch's setup follows the data slew,
+       and a key is run once.
+   * - D5
+     - Brackets seeded from whichever neighbours had finished made the tables depend on the
+       pool: builds with different worker counts would differ in searches, and signoff's
+       rebuilt check would fail on a clean landing.
+     - high
+     - Each point is seeded from neighbours that a fixed order names (the plane through the
+       three before it inside a table, the line through the two before it along the first
+       row or column) and waits for them.
+     - ``tests/test_constraints.py``: a made-up boundary whose probes end in a seeded random
+       order gives the same tables with one worker and with four; ``make check-workers`` in
+       CI builds the sample again with one worker and compares it byte for byte.
+
 Found by measurement
 --------------------
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from . import energy as energymodule
 from .measure import average, delay_and_slew
-from .harness import tick_times
+from .harness import SavedState, tick_times
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
 from . import decks as decksmodule
@@ -25,6 +25,9 @@ STILL_SETTLE = 400e-12
 LEAKAGE_HOLD = 200e-9
 LEAKAGE_SPAN = 20e-9
 LEAKAGE_GROWTH = 1.25
+# a restarted arc run begins this long before its first edge, so that the static span before
+# the edge lies inside it
+RESTART_LEAD = 60e-12
 
 
 class CharacteriseError(Exception):
@@ -133,16 +136,24 @@ class Plan:
         return self.navigator.node(levels, outs)
 
     # arc runs
-    def arc_job(self, arc, slew, load, slew_out, name):
+    def arc_job(self, arc, slew, load, slew_out, name, setup_slew=None):
+        """The arc's edges in every sensitising state at one point. The walk up to the first
+        event settles as if for setup_slew, which a table gives for its heaviest load, so the
+        set-up run that a restarted deck starts from is the same at every point."""
         settle = self.settle(slew_out)
-        sequencer = self.sequencer(settle)
+        sequencer = self.sequencer(self.settle(setup_slew if setup_slew is not None else slew_out))
         pin, output = arc["related_pin"], arc["pin"]
         planned = []
         events = sequencer.nearest_first(
             self.arc_events(arc), lambda item: self.pre_node(pin, item[0], item[2]),
             lambda item: self.navigator.step(self.pre_node(pin, item[0], item[2]), pin))
+        start = None
         for edge, output_edge, state in events:
             sequencer.settled(self.pre_node(pin, edge, state), self.clock)
+            if start is None:
+                start = self.saved_state(f"set-up arc {pin} to {output}", sequencer,
+                                         sequencer.schedule.time - RESTART_LEAD)
+                sequencer.long_wait = settle
             made, before, after = sequencer.event(pin, slew, settle + QUIET + STATIC_SPAN)
             following = self.navigator.edges.get((after, self.navigator.inputs.index(self.clock)))
             then = None
@@ -189,7 +200,8 @@ class Plan:
                               "following": following, "charge": charge})
             return found
 
-        return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure, "arc")
+        return self.job(f"arc {pin} to {output} {name}", sequencer, {output: load}, measure, "arc",
+                        start)
 
     def still_state(self, node, pin):
         """Side state of a still-output event of pin at node: the other inputs and the outputs."""
@@ -197,18 +209,39 @@ class Plan:
         state.update(zip(self.navigator.outputs, node[1]))
         return state
 
-    def job(self, title, sequencer, loads, measure, kind):
-        """A run that ends the sequence with a short hold and checks the outputs it expects."""
+    def saved_state(self, title, sequencer, cut):
+        """The state at cut of the sequence so far, made by a set-up run; None for a deck kind
+        that runs whole."""
+        schedule = sequencer.schedule
+        part = type(schedule)(dict(schedule.initial), schedule.vdd, schedule.slew_span,
+                              list(schedule.edges), cut)
+        return SavedState(self.cell, self.simulator, f"{title} {self.cell.name}", part,
+                          lambda waves: sequencer.verify(waves, until=cut),
+                          self.settings["setup"])
+
+    def job(self, title, sequencer, loads, measure, kind, start=None):
+        """A run that ends the sequence with a short hold and checks the outputs it expects.
+        A deck kind that restarts begins at start, the state its set-up run left."""
         schedule = sequencer.schedule
         schedule.wait(SHORT_WAIT)
         setting = self.settings[kind]
+        if not setting.restart:
+            start = None
 
         def make(step):
-            return self.cell.deck(title, schedule, loads, schedule.time, step,
-                                  template=setting.template)
+            if start is None:
+                return self.cell.deck(title, schedule, loads, schedule.time, step,
+                                      template=setting.template)
+            part = schedule.after(start.time)
+            return self.cell.deck(title, part, loads, part.time, step, template=setting.template,
+                                  initial=start.voltages(step))
 
         def checked(waves):
-            sequencer.verify(waves)
+            if start is not None:
+                waves = waves.shifted(start.time)
+                sequencer.verify(waves, after=start.time)
+            else:
+                sequencer.verify(waves)
             return measure(waves)
 
         return Job(title, self.cell.netlist, make, checked, setting.max_step)
@@ -233,12 +266,13 @@ class Plan:
         expected = self.calibrate(arc, delay_index)
         slews = delay_index["index_1"]
         loads = delay_index["index_2"]
+        heaviest = expected(max(loads) * 1e-15)
         jobs = []
         for slew in slews:
             for load in loads:
                 slew_out = expected(load * 1e-15)
                 jobs.append(self.arc_job(arc, slew * 1e-12, load * 1e-15, slew_out,
-                                         f"{slew:g}ps {load:g}fF"))
+                                         f"{slew:g}ps {load:g}fF", heaviest))
         label = f"{arc['related_pin']} to {arc['pin']}"
         results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
         self.result.runs[label] = len(jobs)
@@ -299,11 +333,11 @@ class Plan:
         return slews, results
 
     # leakage
-    def leakage_job(self, node, name, abstol):
+    def leakage_job(self, node, name, abstol, hold=LEAKAGE_HOLD):
         sequencer = self.sequencer(self.settle(0.0))
         sequencer.go(node)
         start = sequencer.schedule.time
-        sequencer.schedule.wait(LEAKAGE_HOLD)
+        sequencer.schedule.wait(hold)
         sequencer.checks.append((sequencer.schedule.time, node[1]))
         schedule = sequencer.schedule
         cell = self.cell
@@ -320,9 +354,10 @@ class Plan:
         def measure(waves):
             sequencer.verify(waves)
             power = energymodule.supply_power(waves, self.vdd)
-            stop = start + LEAKAGE_HOLD
-            return {"late": average(waves.time, power, stop - LEAKAGE_SPAN, stop),
-                    "early": average(waves.time, power, stop - 2 * LEAKAGE_SPAN, stop - LEAKAGE_SPAN)}
+            stop = start + hold
+            span = LEAKAGE_SPAN * hold / LEAKAGE_HOLD
+            return {"late": average(waves.time, power, stop - span, stop),
+                    "early": average(waves.time, power, stop - 2 * span, stop - span)}
 
         return Job(name, cell.netlist, make, measure, setting.max_step)
 

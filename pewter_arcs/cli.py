@@ -163,8 +163,8 @@ def build_parser():
 
     step_check = checks.add_parser("steps", help="step settings of each deck kind against "
                                    "fine-step runs")
-    step_check.add_argument("--cell", default="DFFHQNx2", help="cell whose points are run "
-                            "(default DFFHQNx2)")
+    step_check.add_argument("cells", nargs="*", help="cells whose points are run, each from "
+                            f"its own description (default: the CI sample, {' '.join(SAMPLE)})")
     add_kit(step_check)
     add_build(step_check)
     add_workers(step_check)
@@ -311,9 +311,15 @@ def check_command(arguments):
 def steps_command(kit, arguments, command, commit):
     from . import steps
 
-    comparisons, figures = steps.run_check(kit, kit.confirm(arguments.cell), arguments.build,
-                                           arguments.workers)
-    text, passed = steps.report(comparisons, figures, arguments.cell, command, commit)
+    texts, verdicts = [], []
+    for name in arguments.cells or SAMPLE:
+        comparisons, figures = steps.run_check(kit, kit.confirm(name), arguments.build,
+                                               arguments.workers)
+        text, passed = steps.report(comparisons, figures, kit.confirm(name), command, commit)
+        texts.append(text)
+        verdicts.append(passed)
+    text = "# Step settings of each deck kind against fine-step runs\n\n" + "\n".join(texts)
+    passed = all(verdicts)
     if arguments.report:
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.report).write_text(text)

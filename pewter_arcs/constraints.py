@@ -13,6 +13,7 @@ narrow bracket; the first point of a row starts wider.
 import concurrent.futures
 import math
 import sys
+import threading
 from dataclasses import dataclass, field
 
 from .measure import MeasureError, first_crossing, last_crossing, settled_level
@@ -23,6 +24,8 @@ PICO = 1e12
 TOLERANCE_PS = 0.5
 FIRST_HALF_WIDTH_PS = 20.0
 SEED_HALF_WIDTH_PS = 4.0
+LINE_HALF_WIDTH_PS = 1.0
+PLANE_HALF_WIDTH_PS = 0.5
 WIDENINGS = 5
 LONG_SKEW_PS = 400.0
 LONG_PULSE_PS = 600.0
@@ -201,11 +204,23 @@ class Runner:
         self.plan = plan
         self.cell = plan.cell
         self.load = load
+        self.starts = {}
+        self.lock = threading.Lock()
+
+    def start(self, probe, sequencer):
+        """One set-up run a table: the settled cycle into the probe's node, the same for
+        every skew and slew."""
+        with self.lock:
+            if probe.name not in self.starts:
+                self.starts[probe.name] = self.plan.saved_state(
+                    f"set-up constraint {probe.name}", sequencer, sequencer.schedule.time)
+            return self.starts[probe.name]
 
     def job(self, probe, skew_ps, pin_slew_ps, clock_slew_ps, name):
         plan, cell = self.plan, self.cell
         sequencer = plan.sequencer(PROBE_SETTLE)
         sequencer.settled(probe.node, plan.clock)
+        start = self.start(probe, sequencer)
         schedule = sequencer.schedule
         base = schedule.time + LEAD
         skew = skew_ps * 1e-12
@@ -236,13 +251,23 @@ class Runner:
         setting = plan.settings["constraint"]
         loads = {probe.output: self.load}
         thresholds = cell.thresholds
+        if not setting.restart:
+            start = None
 
         def make(step):
-            return cell.deck(f"constraint {probe.name} {name}", schedule, loads, stop, step,
-                             template=setting.template)
+            if start is None:
+                return cell.deck(f"constraint {probe.name} {name}", schedule, loads, stop, step,
+                                 template=setting.template)
+            part = schedule.after(start.time)
+            return cell.deck(f"constraint {probe.name} {name}", part, loads, part.time, step,
+                             template=setting.template, initial=start.voltages(step))
 
         def measure(waves):
-            sequencer.verify(waves)
+            if start is None:
+                sequencer.verify(waves)
+            else:
+                waves = waves.shifted(start.time)
+                sequencer.verify(waves, after=start.time)
             output = waves[f"v({probe.output.lower()})"]
             level = settled_level(waves.time, output, cell.vdd, stop - 50e-12, stop)
             if probe.check == "pulse":
@@ -302,69 +327,191 @@ class Point:
     reason: str = None
 
 
-def search_row(runner, probe, pin_slew, clock_slews):
-    """One row of a table (one constrained-pin slew), each point seeded from the one before."""
-    found = []
-    seed, half = FIRST_SEED_PS[probe.check], FIRST_HALF_WIDTH_PS
+def reference_key(probe, load, clock_slew, pin_slew):
+    """What the long-skew reference depends on: the constraint kind, the output edge that the
+    probe expects (the captured value), the load, the side state and the related-pin slew.
+    A delay measured from the constrained pin's crossing depends on its slew too."""
+    when = " ".join(f"{pin}={level}" for pin, level in probe.when.items())
+    return (probe.check, probe.pin, probe.edge, probe.output, probe.direction, probe.expected,
+            load, when, clock_slew, pin_slew if probe.origin == "data" else None)
+
+
+def seed(values, row, column, first, second):
+    """Seed and half width of a point's search from points that the fixed order has already
+    found. Inside a table: the plane through the three neighbours before it, moved by the mean
+    of the plane's own misses at the two neighbours that have one. Along the first row or
+    column: the mean of two lines through the two points before it, one in the slew and one in
+    the index, because the boundary bends between the two on the kit's doubling axes. Next to
+    the first point: that point. None where a named neighbour has no value."""
+    def at(i, j):
+        return values[i][j]
+
+    def plane(i, j):
+        return at(i - 1, j) + at(i, j - 1) - at(i - 1, j - 1)
+
+    if row > 0 and column > 0:
+        named = [(row - 1, column), (row, column - 1), (row - 1, column - 1)]
+        if any(at(*point) is None for point in named):
+            return None
+        misses = [at(i, j) - plane(i, j) for i, j in named[:2]
+                  if i > 0 and j > 0 and None not in (at(i - 1, j), at(i, j - 1), at(i - 1, j - 1))]
+        return plane(row, column) + (sum(misses) / len(misses) if misses else 0.0), \
+            PLANE_HALF_WIDTH_PS * max(spread(first, row), spread(second, column))
+    if row == 0 and column == 0:
+        return None
+    axis, position = (second, column) if row == 0 else (first, row)
+
+    def along(step):
+        return at(row, column - step) if row == 0 else at(row - step, column)
+
+    if position >= 2 and along(1) is not None and along(2) is not None:
+        ratio = (axis[position] - axis[position - 1]) / (axis[position - 1] - axis[position - 2])
+        return along(1) + 0.5 * (ratio + 1.0) * (along(1) - along(2)), \
+            LINE_HALF_WIDTH_PS * spread(axis, position)
+    if along(1) is not None:
+        return along(1), SEED_HALF_WIDTH_PS
+    return None
+
+
+def spread(axis, position):
+    """How much wider than the kit's doubling steps an axis steps into a position: the step
+    over the one before it, over two, and never below one. The kit's 7-point axes give one,
+    the 3 by 3 sample's 5, 40, 320 ps gives four at its last point."""
+    if position < 2:
+        return 1.0
+    ratio = (axis[position] - axis[position - 1]) / (axis[position - 1] - axis[position - 2])
+    return max(1.0, ratio / 2.0)
+
+
+def neighbours(row, column):
+    """The points whose values a point's seed is made from, which it waits for."""
+    if row > 0 and column > 0:
+        return [(row - 1, column), (row, column - 1), (row - 1, column - 1)]
+    if row == 0 and column > 0:
+        return [(0, column - step) for step in (1, 2) if column - step >= 0]
+    if column == 0 and row > 0:
+        return [(row - step, 0) for step in (1, 2) if row - step >= 0]
+    return []
+
+
+class References:
+    """Long-skew reference probes, one a key, shared by every search with that key."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.found = {}
+        self.locks = {}
+        self.lock = threading.Lock()
+
+    def get(self, probe, clock_slew, pin_slew):
+        key = reference_key(probe, self.runner.load, clock_slew, pin_slew)
+        with self.lock:
+            gate = self.locks.setdefault(key, threading.Lock())
+        with gate:
+            if key not in self.found:
+                skew = LONG_PULSE_PS if probe.check == "pulse" else LONG_SKEW_PS
+                row = f"{pin_slew:g}ps " if pin_slew is not None else ""
+                value = self.runner.run(self.runner.job(
+                    probe, skew, pin_slew, clock_slew, f"{row}{clock_slew:g}ps reference"))
+                self.found[key] = (value, skew, True)
+                return value, skew, True
+            value, skew, _ = self.found[key]
+            return value, skew, False
+
+
+def search_point(runner, references, probe, pin_slew, clock_slew, start, half,
+                 reference_pin_slew=None):
+    """One point's boundary, searched from a seed. The reference run counts to the first
+    search that needs it; where the delay runs from the clock, every row shares the reference
+    made at the table's first constrained-pin slew."""
+    point = Point()
     row = f"{pin_slew:g}ps " if pin_slew is not None else ""
-    for clock_slew in clock_slews:
-        point = Point()
-        try:
-            reference_skew = LONG_PULSE_PS if probe.check == "pulse" else LONG_SKEW_PS
-            reference = runner.run(runner.job(probe, reference_skew, pin_slew, clock_slew,
-                                              f"{row}{clock_slew:g}ps reference"))
+    if probe.origin == "data" or reference_pin_slew is None:
+        reference_pin_slew = pin_slew
+    try:
+        reference, reference_skew, made = references.get(probe, clock_slew, reference_pin_slew)
+        point.runs += made
+        if not math.isfinite(reference):
+            raise SearchError(f"the cell does not capture at {reference_skew:g} ps")
+        if probe.criterion == "still" and still_growth(reference, runner.cell.vdd) >= CRITERION:
+            raise SearchError(f"the output moves {reference:.3g} V at {reference_skew:g} ps")
+
+        def probe_at(skew):
+            if probe.check == "pulse" and skew < 0.5 * clock_slew / runner.cell.slew_span:
+                # narrower than half a ramp, the pulse never reaches its threshold
+                return math.inf
             point.runs += 1
-            if not math.isfinite(reference):
-                raise SearchError(f"the cell does not capture at {reference_skew:g} ps")
-            if probe.criterion == "still" and \
-                    still_growth(reference, runner.cell.vdd) >= CRITERION:
-                raise SearchError(f"the output moves {reference:.3g} V at {reference_skew:g} ps")
+            value = runner.run(runner.job(probe, skew, pin_slew, clock_slew,
+                                          f"{row}{clock_slew:g}ps {skew:.4f}"))
+            if probe.check == "pulse":
+                return PASS_GROWTH if value == 0.0 else math.inf
+            if probe.criterion == "still":
+                return still_growth(value, runner.cell.vdd)
+            return value / reference - 1.0
 
-            def probe_at(skew):
-                if probe.check == "pulse" and \
-                        skew < 0.5 * clock_slew / runner.cell.slew_span:
-                    # narrower than half a ramp, the pulse never reaches its threshold
-                    return math.inf
-                point.runs += 1
-                value = runner.run(runner.job(probe, skew, pin_slew, clock_slew,
-                                              f"{row}{clock_slew:g}ps {skew:.4f}"))
-                if probe.check == "pulse":
-                    return PASS_GROWTH if value == 0.0 else math.inf
-                if probe.criterion == "still":
-                    return still_growth(value, runner.cell.vdd)
-                return value / reference - 1.0
-
-            result = search(probe_at, seed, half, WIDENINGS, TOLERANCE_PS)
-            point.value = result.value
-            seed, half = result.value, SEED_HALF_WIDTH_PS
-        except (SearchError, ConstraintError) as error:
-            point.reason = f"{probe.name} at {row}{clock_slew:g}ps: {error}"
-        found.append(point)
-    return found
+        point.value = search(probe_at, start, half, WIDENINGS, TOLERANCE_PS).value
+    except (SearchError, ConstraintError) as error:
+        point.reason = f"{probe.name} at {row}{clock_slew:g}ps: {error}"
+    return point
 
 
 def constraint_tables(plan, grid, load, workers=None):
-    """{probe name: (probe, index_1, index_2, points)}; rows of every table run in parallel.
+    """{probe name: (probe, index_1, index_2, points)}.
 
     grid(probe) gives (constrained-pin slews, related-pin slews); a pulse table has one axis.
+    Every point's search is seeded from the neighbours that the fixed order names and waits
+    for them, so no value depends on which run of the pool ends first.
     """
     runner = Runner(plan, load)
+    references = References(runner)
     tables = {}
-    rows = []
+    waiting = {}
     for probe in probes(plan):
         first, second = grid(probe)
-        tables[probe.name] = (probe, first, second, [None] * len(first))
-        for position, pin_slew in enumerate(first):
-            rows.append((probe, position, pin_slew, second))
-    # one search a core, each running its probes one after another
+        tables[probe.name] = (probe, first, second,
+                              [[None] * len(second) for _ in first])
+        for row in range(len(first)):
+            for column in range(len(second)):
+                waiting[(probe.name, row, column)] = set(
+                    (probe.name, *point) for point in neighbours(row, column))
     workers = workers or plan.options.workers or cores()
+    done = set()
+    counts = {name: 0 for name in tables}
+
+    def submit(pool, key):
+        name, row, column = key
+        probe, first, second, points = tables[name]
+        values = [[None if found is None else found.value for found in line] for line in points]
+        seeded = seed(values, row, column, first, second)
+        if seeded is None:
+            seeded = FIRST_SEED_PS[probe.check], FIRST_HALF_WIDTH_PS
+        return pool.submit(search_point, runner, references, probe, first[row], second[column],
+                           *seeded, first[0])
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(search_row, runner, probe, pin_slew, second): (probe, position)
-                   for probe, position, pin_slew, second in rows}
-        for done, future in enumerate(concurrent.futures.as_completed(futures), start=1):
-            probe, position = futures[future]
-            tables[probe.name][3][position] = future.result()
-            failed = sum(point.reason is not None for point in tables[probe.name][3][position])
-            print(f"constraint rows: {done} of {len(futures)} done, {probe.name} row "
-                  f"{position} with {failed} failed searches", file=sys.stderr, flush=True)
+        futures = {}
+        for key in sorted(waiting, key=lambda item: (item[1] + item[2], item)):
+            if not waiting[key]:
+                futures[submit(pool, key)] = key
+        for key in futures.values():
+            del waiting[key]
+        while futures:
+            finished, _ = concurrent.futures.wait(futures, return_when="FIRST_COMPLETED")
+            for future in sorted(finished, key=lambda item: futures[item]):
+                name, row, column = futures.pop(future)
+                tables[name][3][row][column] = future.result()
+                done.add((name, row, column))
+                counts[name] += 1
+                probe, first, second, points = tables[name]
+                if counts[name] == len(first) * len(second):
+                    failed = sum(point.reason is not None for line in points for point in line)
+                    print(f"constraint tables: {name} done, {failed} failed searches",
+                          file=sys.stderr, flush=True)
+            ready = sorted((key for key, needs in waiting.items() if needs <= done),
+                           key=lambda item: (item[1] + item[2], item))
+            for key in ready:
+                del waiting[key]
+                futures[submit(pool, key)] = key
+    if waiting:
+        raise ConstraintError(f"{len(waiting)} constraint points never became ready")
     return tables

@@ -8,6 +8,7 @@ kind that misses keeps a finer step and the check's report says so.
 from dataclasses import dataclass
 
 TEMPLATE = "cell_transient.sp"
+RESTART_TEMPLATE = "cell_restart.sp"
 REFERENCE_TEMPLATE = "cell_transient_reference.sp"
 REFERENCE_STEP = 0.25e-12
 LEAKAGE_TOP_STEP = 1e-9
@@ -26,19 +27,26 @@ class DeckSetting:
     template: str
     max_step: float
     fine: float = 1e-12
+    restart: bool = False
 
 
 # fine: the step held over each edge of a leakage deck before it grows to max_step
+# restart: the run starts from the state that a set-up run of kind "setup" left
 SETTINGS = {
-    "arc": DeckSetting(TEMPLATE, 10e-12),
+    "arc": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
     "still": DeckSetting(TEMPLATE, 10e-12),
     "discovery": DeckSetting(TEMPLATE, 10e-12),
-    "constraint": DeckSetting(TEMPLATE, 10e-12),
+    "constraint": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
+    "setup": DeckSetting(TEMPLATE, 10e-12),
     "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
 }
 
+# the same runs made whole, each from time zero, against which the restarted kinds are checked
+WHOLE = dict(SETTINGS, arc=DeckSetting(TEMPLATE, 10e-12),
+             constraint=DeckSetting(TEMPLATE, 10e-12))
+
 REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
-             for kind in ("arc", "still", "discovery", "constraint")}
+             for kind in ("arc", "still", "discovery", "constraint", "setup")}
 # a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
 REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
 

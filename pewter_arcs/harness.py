@@ -1,5 +1,6 @@
 """A prepared cell with its supplies, and the transient decks that drive it."""
 
+import threading
 from pathlib import Path
 
 from . import kit as kitmodule
@@ -38,7 +39,7 @@ class Cell:
         return Schedule(dict(initial), self.vdd, self.slew_span)
 
     def deck(self, title, schedule, loads, stop, max_step, template="cell_transient.sp",
-             extra_saves=(), ticks=None, options=""):
+             extra_saves=(), ticks=None, options="", initial=None, save_all=False):
         nodes = {self.power[0]: "vdd", self.ground[0]: "vss"}
         ports = " ".join(nodes.get(port, port.lower()) for port in self.ports)
         load_lines = "\n".join(f"CLOAD_{pin} {pin.lower()} 0 {farads:.6g}"
@@ -46,6 +47,8 @@ class Cell:
         saves = [f"v({port.lower()})" for port in self.inputs + self.outputs]
         saves += ["i(VDD)", "i(VSS)"] + [f"i(VIN_{pin})" for pin in self.inputs]
         saves += list(extra_saves)
+        if save_all:
+            saves = ["all"]
         sources = schedule.sources()
         if ticks:
             sources += "\n" + tick_source(ticks)
@@ -55,8 +58,45 @@ class Cell:
         return render(template, title=title, models=self.kit.models, netlist=netlist,
                       options=options, temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
                       sources=sources, ports=ports, cell=self.name,
-                      loads=load_lines, saves=" ".join(saves), step=f"{min(max_step, 1e-12):.4g}",
+                      loads=load_lines, saves=" ".join(saves),
+                      step=f"{max_step if initial else min(max_step, 1e-12):.4g}",
+                      initial="\n".join(f".ic {name}={value:.7g}"
+                                        for name, value in sorted((initial or {}).items())),
                       stop=f"{stop + 1e-12:.9g}", max_step=f"{max_step:.4g}")
+
+
+class SavedState:
+    """The node voltages that a set-up run leaves at its end, from which later runs start.
+
+    Every job that starts from the same set-up renders the same set-up deck, so they share
+    one run folder; the voltages are read once a step setting. Devices' internal nodes are
+    left out, because the operating point of the later run solves them.
+    """
+
+    def __init__(self, cell, simulator, title, schedule, verify, setting):
+        self.cell = cell
+        self.simulator = simulator
+        self.title = title
+        self.schedule = Schedule(dict(schedule.initial), schedule.vdd, schedule.slew_span,
+                                 list(schedule.edges), schedule.time)
+        self.time = schedule.time
+        self.verify = verify
+        self.setting = setting
+        self.found = {}
+        self.lock = threading.Lock()
+
+    def voltages(self, max_step):
+        with self.lock:
+            if max_step not in self.found:
+                deck = self.cell.deck(self.title, self.schedule, {}, self.time, max_step,
+                                      template=self.setting.template, save_all=True)
+                waves = self.simulator.run(deck, self.cell.netlist)
+                self.verify(waves)
+                kept = {f"v({port.lower()})" for port in self.cell.outputs}
+                self.found[max_step] = {
+                    name: float(waves.data[-1, index]) for index, name in enumerate(waves.names)
+                    if (name.startswith("v(xdut.") and "#" not in name) or name in kept}
+            return self.found[max_step]
 
 
 def tick_times(edges, stop, fine, span, growth, top):

@@ -5,10 +5,12 @@ import numpy as np
 from .kit import parse_liberty_file
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
-          "fall_power")
+          "fall_power", "rise_constraint", "fall_constraint")
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew",
-         "fall_transition": "slew", "rise_power": "energy", "fall_power": "energy"}
-UNITS = {"delay": "ps", "slew": "ps", "energy": "fJ", "capacitance": "fF", "leakage": "pW"}
+         "fall_transition": "slew", "rise_power": "energy", "fall_power": "energy",
+         "rise_constraint": "constraint", "fall_constraint": "constraint"}
+UNITS = {"delay": "ps", "slew": "ps", "energy": "fJ", "constraint": "ps", "capacitance": "fF",
+         "leakage": "pW"}
 
 
 class DiffError(Exception):
@@ -35,8 +37,9 @@ def figures(path):
                     found[(name, pin_name, "", key)] = ("capacitance", np.array([float(pin[key])]))
             for kind in ("timing", "internal_power"):
                 for group in pin.get_groups(kind):
-                    label = f"{kind} from {_text(group['related_pin']) or '-'}, " \
-                            f"when {_text(group['when']) or '1'}"
+                    label = f"{kind} {_text(group['timing_type']) or ''} from " \
+                            f"{_text(group['related_pin']) or '-'}, " \
+                            f"when {_text(group['when']) or '1'}".replace("  ", " ")
                     for table in group.groups:
                         if table.group_name in TABLES:
                             key = (name, pin_name, label, table.group_name)
@@ -79,7 +82,7 @@ def report(rows, before_name, after_name):
         lines.append(f"| {cell} | {pin} | {label} | {table} | {row['change']:+.4g} {unit} | "
                      f"{row['before']:.4g} {unit} | {100 * row['share']:.2f}% |")
     summary = ["| kind | tables | worst change | where |", "|---|---|---|---|"]
-    for kind in ("delay", "slew", "energy", "capacitance", "leakage"):
+    for kind in ("delay", "slew", "energy", "constraint", "capacitance", "leakage"):
         found = [row for row in rows if row["kind"] == kind]
         if not found:
             continue

@@ -8,14 +8,27 @@ class RawError(Exception):
 
 
 class Waveforms:
-    def __init__(self, title, names, data):
+    def __init__(self, title, names, data, plot=""):
         self.title = title
         self.names = names
         self.data = data
+        self.plot = plot
+
+    @property
+    def operating_point(self):
+        return self.plot.lower() == "operating point"
 
     @property
     def time(self):
+        if self.operating_point:
+            raise RawError("an operating point has no time axis")
         return self.data[:, 0]
+
+    def shifted(self, offset):
+        """The same waveforms with offset added to every time point."""
+        data = self.data.copy()
+        data[:, 0] += offset
+        return Waveforms(self.title, self.names, data, self.plot)
 
     def __getitem__(self, name):
         key = name.lower()
@@ -66,6 +79,10 @@ def read_raw(path):
     if len(payload) < expected:
         raise RawError(f"{path}: truncated, {len(payload)} of {expected} data bytes")
     data = np.frombuffer(payload[:expected], dtype="<f8").reshape(points, count)
-    if points < 2 or not np.all(np.diff(data[:, 0]) >= 0):
+    plot = fields.get("Plotname", "")
+    if plot.lower() == "operating point":
+        if points != 1:
+            raise RawError(f"{path}: an operating point with {points} points")
+    elif points < 2 or names[0] != "time" or not np.all(np.diff(data[:, 0]) >= 0):
         raise RawError(f"{path}: time axis is not increasing")
-    return Waveforms(fields.get("Title", ""), names, data.copy())
+    return Waveforms(fields.get("Title", ""), names, data.copy(), plot)

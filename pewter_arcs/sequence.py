@@ -194,9 +194,12 @@ class Sequencer:
         edge, after, _ = self._toggle(pin, slew, wait)
         return edge, before, after
 
-    def verify(self, waves, margin=20e-12):
-        """Each stop's outputs, just before the next edge, are what the table says."""
+    def verify(self, waves, margin=20e-12, after=None, until=None):
+        """Each stop's outputs, just before the next edge, are what the table says; with after
+        or until, only the stops in that part of the run."""
         for time, outs in self.checks:
+            if (after is not None and time <= after) or (until is not None and time > until):
+                continue
             for pin, expected in zip(self.navigator.outputs, outs):
                 seen = settled_level(waves.time, waves[f"v({pin.lower()})"], self.cell.vdd,
                                      time - margin, time)

@@ -56,6 +56,7 @@ class Simulator:
         self.peak_kilobytes = 0
         self.log = []
         self.lock = threading.Lock()
+        self.gates = {}
 
     def folder(self, deck, netlist):
         digest = hashlib.sha256()
@@ -65,8 +66,15 @@ class Simulator:
         return self.build / "runs" / digest.hexdigest()[:20]
 
     def run(self, deck, netlist):
-        """Simulate once; returns the waveforms or raises SimulationError."""
+        """Simulate once; returns the waveforms or raises SimulationError. Threads that ask
+        for the same deck at once wait for one run and read it."""
         folder = self.folder(deck, netlist)
+        with self.lock:
+            gate = self.gates.setdefault(folder.name, threading.Lock())
+        with gate:
+            return self.simulate(deck, folder)
+
+    def simulate(self, deck, folder):
         waves = completed(folder)
         if waves is not None:
             with self.lock:

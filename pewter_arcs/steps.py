@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, constraints as constraintmodule, discover
-from .decks import REFERENCE, SETTINGS, abstol
+from .decks import REFERENCE, SETTINGS, WHOLE, abstol
 from .harness import Cell
-from .spice import Failure, Simulator, run_jobs
+from .spice import Failure, Simulator, cores, run_jobs
 
 PICO = 1e12
 
@@ -24,10 +24,12 @@ LIMITS = {
     "clock-only energy": (0.01, 0.01),
     "hidden-power energy": (0.003, 0.02),
     "leakage": (0.0, 0.01),
+    "boundary": (constraintmodule.TOLERANCE_PS / PICO, 0.0),
     "description": (0.0, 0.0),
 }
 UNITS = {"delay": "ps", "slew": "ps", "arc energy": "fJ", "clock-only energy": "fJ",
-         "hidden-power energy": "fJ", "leakage": "pW", "description": "differing fields"}
+         "hidden-power energy": "fJ", "leakage": "pW", "boundary": "ps",
+         "description": "differing fields"}
 
 
 @dataclass
@@ -107,7 +109,9 @@ def description_differences(first, second):
 
 
 def run_check(kit, cell_name, build, workers=None):
-    """Comparisons of every deck kind of one cell; runs the production and reference decks."""
+    """Comparisons of every deck kind of one cell, at points taken from its own description:
+    each kind's settings against fine-step runs, and each restarted kind against the same run
+    made whole."""
     build = Path(build)
     simulator = Simulator(kit, build)
     cell = Cell(kit, cell_name, build)
@@ -126,20 +130,23 @@ def run_check(kit, cell_name, build, workers=None):
     options = characterise.Options(workers=workers)
     plans = {name: characterise.Plan(cell, description, simulator, header, kit_tables, options,
                                      settings)
-             for name, settings in (("production", SETTINGS), ("reference", REFERENCE))}
+             for name, settings in (("production", SETTINGS), ("reference", REFERENCE),
+                                    ("whole", WHOLE))}
     production = plans["production"]
-    arc = production.clock_arcs()[0]
-    index, _ = production.arc_indices(arc)
-    expected = production.calibrate(arc, index)
-    lightest = index["index_2"][0] * 1e-15
-    output = arc["pin"]
+    lightest = production.arc_indices(production.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+    output = production.clock_arcs()[0]["pin"]
 
     work = []
-    for slew, load in arc_points(index["index_1"], index["index_2"]):
-        point = f"{arc['related_pin']} {slew:g} ps {load:g} fF"
-        work.append(("arc", point, [plans[name].arc_job(arc, slew * 1e-12, load * 1e-15,
-                                                        expected(load * 1e-15), f"steps {point}")
-                                    for name in ("production", "reference")]))
+    for arc in production.timed_arcs():
+        index, _ = production.arc_indices(arc)
+        expected = production.calibrate(arc, index)
+        for slew, load in arc_points(index["index_1"], index["index_2"]):
+            point = f"{arc['related_pin']} to {arc['pin']} {slew:g} ps {load:g} fF"
+            jobs = {name: plans[name].arc_job(arc, slew * 1e-12, load * 1e-15,
+                                              expected(load * 1e-15), f"steps {point}")
+                    for name in ("production", "reference", "whole")}
+            work.append(("arc", point, [jobs["production"], jobs["reference"]]))
+            work.append(("arc restart", point, [jobs["production"], jobs["whole"]]))
     for pin in cell.inputs:
         slews, _ = production.pin_power_index(pin)
         for slew in still_slews(slews):
@@ -147,15 +154,6 @@ def run_check(kit, cell_name, build, workers=None):
             work.append(("still", point, [plans[name].still_job(pin, slew * 1e-12, output, lightest,
                                                                 f"steps {point}")
                                           for name in ("production", "reference")]))
-    runners = {name: constraintmodule.Runner(plan, lightest) for name, plan in plans.items()}
-    probes = {probe.name: probe for probe in constraintmodule.probes(production)}
-    for name, skews in CONSTRAINT_POINTS:
-        probe = probes[name]
-        for skew in skews:
-            point = f"{name} at {skew:g} ps, slews 5 ps"
-            work.append(("constraint", point, [runners[which].job(probe, skew, 5.0, 5.0,
-                                                                  f"steps {skew:g}")
-                                               for which in ("production", "reference")]))
     tolerance = abstol(kit.corner)
     for node in sorted(production.navigator.nodes):
         point = production.node_name(node)
@@ -169,20 +167,86 @@ def run_check(kit, cell_name, build, workers=None):
         raise StepError(f"step settings check: {len(failed)} runs failed: {failed[:2]}")
     for position, (kind, point, _) in enumerate(work):
         ours, theirs = results[2 * position], results[2 * position + 1]
-        if kind == "arc":
-            comparisons += arc_comparisons(point, theirs, ours)
+        if kind in ("arc", "arc restart"):
+            comparisons += arc_comparisons(point, theirs, ours, kind)
         elif kind == "still":
             comparisons += still_comparisons(point, theirs, ours, description)
-        elif kind == "constraint":
-            comparisons.append(constraint_comparison(point, theirs, ours))
         else:
             comparisons.append(compare("leakage", point, "leakage", theirs["late"] * PICO,
                                        ours["late"] * PICO))
+    found = constraint_checks(plans, lightest, workers)
+    comparisons += found
     points = {"discovery": 1}
     for kind, _, _ in work:
         points[kind] = points.get(kind, 0) + 1
+    for item in found:
+        points[item.kind] = points.get(item.kind, 0) + 1
     return comparisons, {"runs": simulator.runs, "reused": simulator.reused,
                          "cpu_seconds": simulator.cpu_seconds, "points": points}
+
+
+def constraint_axes(plan, probe):
+    """The kit's first and last points of a constraint table's axes."""
+    timing_type = "min_pulse_width" if probe.check == "pulse" else next(
+        arc["timing_type"] for arc in plan.description["constraints"]
+        if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
+    match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type, 6: "rise_constraint"}
+    template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
+        "constraint_template_7x7"
+    indices, _ = characterise.kit_index(plan.kit_tables, plan.header, match, template)
+    if probe.check == "pulse":
+        return [None], indices["index_1"]
+    return indices["index_1"], indices["index_2"]
+
+
+def constraint_checks(plans, load, workers):
+    """Every table's search at its first and last corner, restarted against whole runs, to
+    within the search's tolerance; and for the first table of each kind, probes just clear of
+    the boundary and far from it against fine-step runs."""
+    import concurrent.futures
+
+    runners = {name: constraintmodule.Runner(plan, load) for name, plan in plans.items()}
+    references = {name: constraintmodule.References(runner) for name, runner in runners.items()}
+    searches = []
+    for probe in constraintmodule.probes(plans["production"]):
+        first, second = constraint_axes(plans["production"], probe)
+        for pin_slew, clock_slew in ((first[0], second[0]), (first[-1], second[-1])):
+            searches.append((probe, pin_slew, clock_slew))
+
+    def boundary(name, probe, pin_slew, clock_slew):
+        return constraintmodule.search_point(
+            runners[name], references[name], probe, pin_slew, clock_slew,
+            constraintmodule.FIRST_SEED_PS[probe.check], constraintmodule.FIRST_HALF_WIDTH_PS)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or cores()) as pool:
+        pairs = [(item, pool.submit(boundary, "production", *item),
+                  pool.submit(boundary, "whole", *item)) for item in searches]
+        found = []
+        for (probe, pin_slew, clock_slew), ours, theirs in pairs:
+            ours, theirs = ours.result(), theirs.result()
+            at = f"{probe.name}, slews {'' if pin_slew is None else f'{pin_slew:g} and '}" \
+                f"{clock_slew:g} ps"
+            for point in (ours, theirs):
+                if point.reason:
+                    raise StepError(f"constraint search {at}: {point.reason}")
+            found.append(compare("constraint restart", at, "boundary", theirs.value / PICO,
+                                 ours.value / PICO))
+
+        kinds = {}
+        for (probe, pin_slew, clock_slew), point in zip(searches[::2], [item[1].result()
+                                                                         for item in pairs[::2]]):
+            kinds.setdefault(probe.check, (probe, pin_slew, clock_slew, point.value))
+        probes = []
+        for probe, pin_slew, clock_slew, value in kinds.values():
+            for skew in (value + NEAR_PS, value + FAR_PS):
+                at = f"{probe.name} at {skew:.4g} ps, slews " \
+                    f"{'' if pin_slew is None else f'{pin_slew:g} and '}{clock_slew:g} ps"
+                probes.append((at, [pool.submit(runners[name].run, runners[name].job(
+                    probe, skew, pin_slew, clock_slew, f"steps {skew:.4f}"))
+                    for name in ("production", "reference")]))
+        for at, (ours, theirs) in probes:
+            found.append(constraint_comparison(at, theirs.result(), ours.result()))
+    return found
 
 
 def matched(reference, value, key, point):
@@ -194,21 +258,21 @@ def matched(reference, value, key, point):
         yield theirs, ours
 
 
-def arc_comparisons(point, reference, value):
+def arc_comparisons(point, reference, value, kind="arc"):
     found = []
     for theirs, ours in matched(reference, value,
                                 lambda event: (event["edge"], event["output_edge"],
                                                sorted(event["state"].items())), point):
         name = f"{point}, {ours['edge']} to {ours['output_edge']} " + \
             " ".join(f"{pin}={level}" for pin, level in ours["state"].items())
-        found.append(compare("arc", name, "delay", theirs["delay"], ours["delay"]))
-        found.append(compare("arc", name, "slew", theirs["transition"], ours["transition"]))
-        found.append(compare("arc", name, "arc energy", theirs["energy"].total,
+        found.append(compare(kind, name, "delay", theirs["delay"], ours["delay"]))
+        found.append(compare(kind, name, "slew", theirs["transition"], ours["transition"]))
+        found.append(compare(kind, name, "arc energy", theirs["energy"].total,
                              ours["energy"].total))
         if (theirs["following"] is None) != (ours["following"] is None):
             raise StepError(f"{name}: the following clock edge is in one run only")
         if ours["following"] is not None:
-            found.append(compare("arc", f"{name}, next clock edge", "clock-only energy",
+            found.append(compare(kind, f"{name}, next clock edge", "clock-only energy",
                                  theirs["following"]["energy"].total,
                                  ours["following"]["energy"].total))
     return found
@@ -239,26 +303,30 @@ def still_comparisons(point, reference, value, description):
     return found
 
 
-KINDS = ("discovery", "arc", "still", "constraint", "leakage")
-# probes near and clear of the boundaries that the sample's searches found at 5 ps slews
-CONSTRAINT_POINTS = [("setup D rise", (30.0, 12.0)), ("hold D fall", (30.0, 14.0)),
-                     ("pulse CLK rise when D=1", (45.0, 60.0))]
+KINDS = ("discovery", "arc", "arc restart", "still", "constraint", "constraint restart",
+         "leakage")
+# probes this far past the boundary that the production search found, in ps
+NEAR_PS = 2.0
+FAR_PS = 15.0
 
 
 def report(comparisons, figures, cell_name, command, commit):
     verdicts = kind_verdicts(comparisons, KINDS)
-    lines = [f"# Step settings of {cell_name} against fine-step runs", "",
+    lines = [f"## {cell_name}", "",
              f"Made by `{command}` at commit {commit}. Each deck kind runs a fixed list of points",
              "with its settings and again with `decks/cell_transient_reference.sp` (the simulator's",
              "default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and",
-             f"then grows). {figures['runs'] + figures['reused']} runs: {figures['runs']} simulated "
+             "then grows). Arc and constraint runs start from the state that a set-up run left",
+             "(`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs",
+             "made whole from time zero with the same settings.",
+             f"{figures['runs'] + figures['reused']} runs: {figures['runs']} simulated "
              f"in this call ({figures['cpu_seconds']:.0f} CPU s), {figures['reused']} reused from "
              "the run cache.", "",
              "| deck kind | template | step cap | points | worst quantity | reference | ours | error "
              "| bound | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
     for kind in KINDS:
         passed, item, found = verdicts[kind]
-        setting = SETTINGS[kind]
+        setting = SETTINGS[kind.split()[0]]
         unit = UNITS[item.quantity]
         lines.append(
             f"| {kind} | {setting.template} | {setting.max_step * PICO:g} ps | "
@@ -266,11 +334,12 @@ def report(comparisons, figures, cell_name, command, commit):
             f"{item.shown(item.reference)} {unit} | {item.shown(item.value)} {unit} | "
             f"{item.shown(item.error)} {unit} | {item.shown(item.bound)} {unit} | "
             f"{'pass' if passed else 'MISS'} |")
-    lines += ["", "Points: discovery runs every walk of the cell with both settings and compares the",
-              "descriptions; arc runs the corners and the middle of the CLK to output table; still",
-              "runs each input at its first, middle and last slew; constraint runs setup and hold",
-              "probes near and clear of the boundary and a pulse on either side of it; leakage runs",
-              "every state.", "",
+    lines += ["", "Points, all taken from the cell's own description: discovery runs every walk of "
+              "the cell with both settings and compares the descriptions; arc runs the corners and "
+              "the middle of each timed arc's table; still runs each input at its first, middle and "
+              f"last slew; constraint restart searches every constraint table at its first and last "
+              f"corner; constraint runs, for the first table of each kind, probes {NEAR_PS:g} ps and "
+              f"{FAR_PS:g} ps past the boundary found; leakage runs every state.", "",
               "Worst of each quantity:", "",
               "| deck kind | quantity | compared | worst point | error | bound |",
               "|---|---|---|---|---|---|"]

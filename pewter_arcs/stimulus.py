@@ -89,3 +89,17 @@ class Schedule:
 
     def sources(self):
         return "\n".join(f"VIN_{pin} {pin.lower()} 0 {self.pwl(pin)}" for pin in self.initial)
+
+    def after(self, time):
+        """The schedule from time on, moved to start at zero: the levels at time become the
+        initial levels. An edge that is still ramping at time cannot be cut."""
+        for edge in self.edges:
+            if edge.start < time < edge.end:
+                raise ValueError(f"{edge.pin} ramps across the cut at {time:.4g} s")
+        initial = dict(self.initial)
+        for edge in self.edges:
+            if edge.end <= time:
+                initial[edge.pin] = 1 if edge.direction > 0 else 0
+        moved = [Edge(edge.pin, edge.start - time, edge.direction, edge.slew, edge.ramp)
+                 for edge in self.edges if edge.start >= time]
+        return Schedule(initial, self.vdd, self.slew_span, moved, max(self.time - time, 0.0))

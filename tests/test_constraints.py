@@ -166,6 +166,8 @@ class StubRunner:
     class cell:
         slew_span = 0.8
 
+    load = 1.44e-15
+
     def __init__(self):
         self.runs = 0
 
@@ -182,6 +184,133 @@ def test_a_pulse_search_counts_only_the_runs_it_makes():
                               {"D": 1})
     runner = StubRunner()
     # at 40 ps the ramp is 50 ps, so pulses under 25 ps are failures without a run
-    (point,) = constraints.search_row(runner, probe, None, [40.0])
+    point = constraints.search_point(runner, constraints.References(runner), probe, None, 40.0,
+                                     constraints.FIRST_SEED_PS["pulse"],
+                                     constraints.FIRST_HALF_WIDTH_PS)
     assert abs(point.value - 30.0) <= constraints.TOLERANCE_PS
     assert point.runs == runner.runs and point.reason is None
+
+
+def test_setup_and_hold_of_a_rising_d_use_references_of_opposite_edges(runners):
+    plan, run = runners("DFFHQNx2")
+    found = {probe.name: probe for probe in constraints.probes(plan)}
+    setup, hold = found["setup D rise"], found["hold D rise"]
+    # setup captures the new 1 (QN falls), hold captures the old 0 (QN rises)
+    assert (setup.direction, hold.direction) == (-1, +1)
+    keys = [constraints.reference_key(probe, run.load, 5.0, 5.0) for probe in (setup, hold)]
+    assert keys[0] != keys[1]
+    # the clock-to-output reference does not depend on the constrained pin's slew
+    assert constraints.reference_key(setup, run.load, 5.0, 320.0) == keys[0]
+    assert constraints.reference_key(setup, run.load, 10.0, 5.0) != keys[0]
+
+
+def test_a_latch_setup_reference_depends_on_the_data_slew(latch_description):
+    setup = {probe.name: probe for probe in
+             constraints.probes(stub_plan(latch_description))}["setup D rise"]
+    assert setup.origin == "data"
+    assert constraints.reference_key(setup, 0.72e-15, 5.0, 5.0) != \
+        constraints.reference_key(setup, 0.72e-15, 5.0, 320.0)
+
+
+class CountingRunner:
+    load = 1.44e-15
+
+    class cell:
+        vdd = 0.7
+        slew_span = 0.8
+
+    def __init__(self):
+        self.made = []
+
+    def job(self, probe, skew, pin_slew, clock_slew, name):
+        return (skew, pin_slew, clock_slew)
+
+    def run(self, job):
+        self.made.append(job)
+        return 60e-12
+
+
+def test_one_reference_run_a_key():
+    runner = CountingRunner()
+    references = constraints.References(runner)
+    probe = constraints.Probe("setup", "D", "CLK", "rise", ((0, 0), (1,)), "QN", -1, 0)
+    assert references.get(probe, 5.0, 5.0)[2] is True
+    assert references.get(probe, 5.0, 80.0)[2] is False
+    assert references.get(probe, 10.0, 5.0)[2] is True
+    assert [job[2] for job in runner.made] == [5.0, 10.0]
+
+
+def test_seed_from_the_plane_the_line_and_the_one_before():
+    first, second = [5.0, 10.0, 20.0], [5.0, 10.0, 20.0]
+    values = [[10.0, 12.0, 15.0], [11.0, 13.5, None], [None, None, None]]
+    # plane through the three neighbours before it; no neighbour has a plane of its own
+    assert constraints.seed(values, 1, 1, first, second) == (
+        12.0 + 11.0 - 10.0, constraints.PLANE_HALF_WIDTH_PS)
+    # along the first row, the mean of the lines in the slew (+4) and in the index (+2)
+    assert constraints.seed(values, 0, 2, first, second) == (
+        12.0 + 0.5 * (2.0 + 1.0) * (12.0 - 10.0), constraints.LINE_HALF_WIDTH_PS)
+    assert constraints.seed(values, 1, 0, first, second) == (10.0, constraints.SEED_HALF_WIDTH_PS)
+    assert constraints.seed(values, 0, 0, first, second) is None
+    # a named neighbour without a value gives no seed
+    assert constraints.seed(values, 2, 1, first, second) is None
+    # the plane at (2, 2) moves by the mean of its misses at (1, 2) and (2, 1)
+    values = [[10.0, 12.0, 15.0], [11.0, 13.5, 17.0], [12.5, 15.5, None]]
+    misses = (17.0 - (15.0 + 13.5 - 12.0)) + (15.5 - (13.5 + 12.5 - 11.0))
+    assert constraints.seed(values, 2, 2, first, second) == pytest.approx(
+        (17.0 + 15.5 - 13.5 + misses / 2, constraints.PLANE_HALF_WIDTH_PS))
+    assert constraints.neighbours(2, 2) == [(1, 2), (2, 1), (1, 1)]
+    # a sparser axis than the kit's doubling steps widens the bracket by its step ratio
+    sparse = [5.0, 40.0, 320.0]
+    assert constraints.spread(sparse, 2) == 4.0 and constraints.spread(first, 2) == 1.0
+    assert constraints.spread(sparse, 1) == 1.0
+    assert constraints.seed([[50.0, 53.0, None]], 0, 2, [None], sparse)[1] == \
+        4.0 * constraints.LINE_HALF_WIDTH_PS
+    assert constraints.neighbours(0, 3) == [(0, 2), (0, 1)]
+    assert constraints.neighbours(1, 0) == [(0, 0)]
+
+
+def test_the_tables_do_not_depend_on_the_order_runs_end(monkeypatch):
+    """Searches on a made-up boundary whose probes end in a seeded random order: one worker
+    and four give the same values."""
+    import random
+    import time
+
+    def boundary(pin_slew, clock_slew):
+        return 3.0 + 0.11 * pin_slew - 0.07 * clock_slew + 0.0004 * pin_slew * clock_slew
+
+    class Runner:
+        load = 1.44e-15
+
+        class cell:
+            vdd = 0.7
+            slew_span = 0.8
+
+        def __init__(self, plan, load):
+            self.random = random.Random(7)
+
+        def job(self, probe, skew, pin_slew, clock_slew, name):
+            return skew, pin_slew, clock_slew
+
+        def run(self, job):
+            skew, pin_slew, clock_slew = job
+            time.sleep(self.random.random() * 0.002)
+            if skew >= constraints.LONG_SKEW_PS:
+                return 60e-12
+            return 60e-12 * (1.0 + 0.2 * (skew < boundary(pin_slew, clock_slew)))
+
+    probe = constraints.Probe("setup", "D", "CLK", "rise", ((0, 0), (1,)), "QN", -1, 0)
+    monkeypatch.setattr(constraints, "Runner", Runner)
+    monkeypatch.setattr(constraints, "probes", lambda plan: [probe])
+    axis = [5.0, 10.0, 20.0, 40.0, 80.0]
+
+    class Plan:
+        class options:
+            workers = None
+
+    tables = [constraints.constraint_tables(Plan, lambda found: (axis, axis), 1.44e-15, workers)
+              for workers in (1, 4)]
+    values = [[[point.value for point in row] for row in table["setup D rise"][3]]
+              for table in tables]
+    assert values[0] == values[1]
+    assert all(abs(value - boundary(pin, clock)) <= constraints.TOLERANCE_PS
+               for row, pin in zip(values[0], axis) for value, clock in zip(row, axis))

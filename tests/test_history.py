@@ -59,8 +59,13 @@ def history(found, index):
 
 
 def plan_of(description):
+    """A plan whose decks run whole, so that each deck holds the walk before its edges; a
+    restarted deck is the same schedule cut where its set-up run ends."""
+    from pewter_arcs import decks
+
     cell = StubCell()
-    return cell, characterise.Plan(cell, description, None, {}, {}, characterise.Options())
+    return cell, characterise.Plan(cell, description, None, {}, {}, characterise.Options(),
+                                   decks.WHOLE)
 
 
 def test_every_clock_only_edge_follows_a_held_cycle(flop_description):

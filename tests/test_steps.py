@@ -94,8 +94,15 @@ def test_decks_carry_the_step_options(dff):
     reference = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 0.25e-12,
                          template=decks.REFERENCE_TEMPLATE)
     assert "trtol" not in reference and "chgtol" not in reference
-    for kind in ("arc", "still", "discovery"):
+    for kind in ("still", "discovery", "setup"):
         assert decks.SETTINGS[kind].template == decks.TEMPLATE
+    restarted = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 10e-12,
+                         template=decks.RESTART_TEMPLATE, initial={"v(xdut.n_m0_g)": 0.7})
+    assert ".option klu method=gear trtol=0.15 chgtol=1e-16" in restarted
+    assert ".ic v(xdut.n_m0_g)=0.7" in restarted
+    for kind in ("arc", "constraint"):
+        assert decks.SETTINGS[kind].template == decks.RESTART_TEMPLATE
+        assert decks.SETTINGS[kind].restart and not decks.WHOLE[kind].restart
 
 
 def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_path, dff,
@@ -123,3 +130,41 @@ def test_constraint_probes_compare_delays_or_capture():
     assert not constraint_comparison("pulse CLK rise at 45 ps", float("inf"), 0.0).passed
     with pytest.raises(StepError, match="did not capture"):
         constraint_comparison("setup D rise at 12 ps", float("inf"), 61e-12)
+
+
+@pytest.fixture(scope="module")
+def dff_plans(kit, build, simulator, dff):
+    from pewter_arcs import discover
+
+    description = discover.discover(dff, simulator, build, workers=2)
+    return {name: characterise.Plan(dff, description, simulator, kit.header(),
+                                    kit.cell_tables(dff.name), characterise.Options(workers=2),
+                                    settings)
+            for name, settings in (("restart", decks.SETTINGS), ("whole", decks.WHOLE))}
+
+
+def test_a_restarted_arc_run_matches_the_whole_run(dff_plans, simulator):
+    """CLK to QN at 40 ps into 11.52 fF, both output edges, from the saved state and whole."""
+    found = {}
+    for name, plan in dff_plans.items():
+        arc = plan.clock_arcs()[0]
+        job = plan.arc_job(arc, 40e-12, 11.52e-15, 30e-12, "restart check")
+        found[name] = execute(simulator, job)
+        assert not isinstance(found[name], Failure)
+    deck = dff_plans["restart"].arc_job(dff_plans["restart"].clock_arcs()[0], 40e-12, 11.52e-15,
+                                        30e-12, "restart check").make(10e-12)
+    assert ".ic v(qn)=" in deck and "#" not in deck.split(".ic", 1)[1]
+    comparisons = steps.arc_comparisons("40 ps 11.52 fF", found["whole"], found["restart"],
+                                        "arc restart")
+    assert len(comparisons) == 2 * 4 and all(item.passed for item in comparisons)
+
+
+def test_a_restarted_probe_matches_the_whole_run(dff_plans, simulator):
+    from pewter_arcs import constraints
+
+    found = {}
+    for name, plan in dff_plans.items():
+        runner = constraints.Runner(plan, 1.44e-15)
+        probe = next(probe for probe in constraints.probes(plan) if probe.name == "setup D fall")
+        found[name] = runner.run(runner.job(probe, 15.0, 20.0, 40.0, "restart check"))
+    assert abs(found["restart"] - found["whole"]) < 0.1e-12

@@ -47,7 +47,8 @@ $ build/venv/bin/pewter-arcs characterise DHLx1 --build build/example
 wrote build/example/lib/pewter_asap7_R_tt.lib
 ```
 
-EXAMPLE_RUN
+In a fresh build folder on two cores (`taskset -c 2,3`) at commit dae6bc4 this took 8 min 25 s
+of wall time and 997 CPU s, in 2,103 ngspice runs, most of them the constraint searches.
 
 `--constraint-grid` chooses the grid of the constraint tables. The command's default is `full`,
 the kit's whole grid. `make sample` passes `3x3` (the kit's first, middle and last index points)
@@ -87,6 +88,7 @@ is not built or not met yet. No release is made while that list holds a row.
 
 | check | command | bound |
 |---|---|---|
+| the sample built again with one worker, from the same run folders | `make check-workers` | byte-equal to the sample as CI built it |
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
@@ -128,15 +130,17 @@ judged cycle must agree within 10%. `reports/paths.md` holds the figures.
 
 ## Simulator settings
 
-Every characterisation deck comes from `decks/cell_transient.sp`, which sets
-`.option trtol=0.15 chgtol=1e-16`. With ngspice's default chgtol (1e-14 C, far above these
+Every characterisation deck comes from `decks/cell_transient.sp`, or for the kinds that start
+from a saved state from `decks/cell_restart.sp`, and both set `.option trtol=0.15 chgtol=1e-16`. With ngspice's default chgtol (1e-14 C, far above these
 devices' gate charges) the step doubles after a ramp until Newton fails and ngspice reports
 "timestep too small" at the first internal node it checks. With the two options the step can
 grow to the cap below. A failed run is retried once with a quarter of the cap.
 
 | deck kind | step cap | other options |
 |---|---|---|
-| arc (delay, slew, arc energy, the clock edge after the toggle) | 10 ps | |
+| set-up (the walk into a state, saving every node at its end) | 10 ps | `.save all` |
+| arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 10 ps | `.ic` of every node; the first step is the cap |
+| constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
 | still output (clock-only and hidden-power events, pin charge) | 10 ps | |
 | discovery walks | 10 ps | |
 | leakage (200 ns hold) | 10 ps over each edge, then growing to 1 ns | abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it (DFFHQNx2's is 264 pA in `make sample` at commit ec3a9d7) |
@@ -144,8 +148,12 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances,
 `decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
 delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hidden power within
-2% or 3 aJ, leakage within 1%, and the discovered description unchanged. `make step-report`
-runs the check and writes `reports/step_settings.md`. The energy replay keeps its own template
+2% or 3 aJ, leakage within 1%, and the discovered description unchanged. The kinds that start
+from a saved state are held as well against the same runs made whole with the same settings:
+the arc kind to the limits above, and each constraint table's search at its first and last
+corner to within the search's 0.5 ps. `make step-report` runs the check on every cell of the
+sample, at points taken from each cell's own description, and writes
+`reports/step_settings.md`. The energy replay keeps its own template
 and a 0.5 ps cap with default tolerances, so it judges these settings too.
 
 ## Outputs
@@ -175,13 +183,38 @@ its closing edge (the falling CLK of DHLx1).
 
 | arc | criterion | search |
 |---|---|---|
-| setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket from the neighbouring point (plus and minus 4 ps; 20 ps around a first guess at the start of a row), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
+| setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket around a seed from the points before it (below), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
 | setup of a latch | D passes the open latch and the closing edge keeps it; the D-to-Q delay, from D's crossing, grows by 10% over its value at a 400 ps skew | the same search |
 | hold of a latch | D moves after the closing edge and Q must keep the stored value; the largest excursion of Q from its rail is read as growth, 10% at a tenth of VDD, and a wrong final value is unbounded | the same search |
 | min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
 
 A latch has only the pulse that opens it (high on DHLx1, in each state of D). A low pulse closes
 it and opens it again with D unchanged, so it moves nothing and has no failure to find.
+
+The points of a table are searched in a fixed order, each seeded from points already found:
+
+| point | seed | bracket |
+|---|---|---|
+| the first of the table | 20 ps setup, 0 ps hold, 40 ps pulse | plus and minus 20 ps |
+| second along the first row or column | the point before it | plus and minus 4 ps |
+| further along the first row or column | the line through the two points before it, in the slew's units | plus and minus 2 ps |
+| inside the table | the plane through its three neighbours before it, v(i-1, j) + v(i, j-1) - v(i-1, j-1) | plus and minus 1 ps |
+
+A point waits for the neighbours it is seeded from, so the tables and their run folders are the
+same with any number of workers. The reference run at the long skew is made once for each
+constraint kind, output edge, load, side state and related-pin slew, and every search with that
+key uses it (the constrained pin's slew joins the key where the delay runs from that pin, as in
+a latch's setup). Setup and hold of one data edge capture opposite values, so their references
+never coincide.
+
+Probes start from a saved state. One set-up run a table walks the cell into the probe's state
+through a clock cycle that held the outputs, and saves every node; each probe then starts from
+those node voltages (`.ic` in `decks/cell_restart.sp`) with the lead, the two edges and the
+settling time only. The operating point that ngspice solves at the start holds every listed
+node and solves the devices' internal nodes around them. Those internal nodes of the OSDI
+devices are left out of the list, because ngspice takes no `.ic` on them. `pewter-arcs check steps`
+holds every table's search at its first and last corner against the same search made of whole
+runs, to within the search's 0.5 ps.
 
 A search whose bracket holds no boundary after its widenings is a failed search: its table is
 left out of the library and listed, by arc and point, in the run's output and its report. The
