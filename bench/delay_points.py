@@ -1,5 +1,5 @@
 """Cost of DFFHQNx2's measurement runs: CPU per delay-table point, per still-output event and
-per leakage state, runs per table, memory.
+per leakage state (median and worst), runs per table, memory.
 
 Runs in a fresh folder so that nothing is reused, and repeats the longest deck
 (320 ps into 92.16 fF) on its own to give its median run time.
@@ -90,6 +90,7 @@ def main():
         "still_output_cpu_seconds_per_event": sum(still_seconds) / still_events,
         "leakage_states": len(leakage_rows),
         "leakage_cpu_seconds_per_state_median": statistics.median(leakage_seconds),
+        "leakage_cpu_seconds_per_state_worst": max(leakage_seconds),
         "longest_deck_cpu_seconds_median": statistics.median(seconds for seconds, _ in longest),
         "longest_deck_repeats": arguments.repeats,
         "peak_worker_megabytes": max(simulator.peak_kilobytes / 1024,

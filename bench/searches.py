@@ -33,17 +33,7 @@ def bench_cell(kit, name, build, workers):
                                        if probe.name in TABLES[name]]
     try:
         def grid(probe):
-            timing_type = "min_pulse_width" if probe.check == "pulse" else next(
-                arc["timing_type"] for arc in description["constraints"]
-                if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
-            match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type,
-                     6: "rise_constraint"}
-            template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
-                "constraint_template_7x7"
-            indices, _ = characterise.kit_index(plan.kit_tables, plan.header, match, template)
-            if probe.check == "pulse":
-                return [None], indices["index_1"]
-            return indices["index_1"], indices["index_2"]
+            return plan.constraint_indices(probe)
 
         load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
         mark = len(simulator.log)

@@ -98,6 +98,20 @@ class Plan:
                                     f"{arc['related_pin']} to {arc['pin']} differ")
         return delay, source
 
+    def constraint_indices(self, probe):
+        """The kit's constrained-pin and related-pin slews of a constraint table; a pulse
+        table has only the related pin's, and [None] for the other axis."""
+        timing_type = "min_pulse_width" if probe.check == "pulse" else next(
+            arc["timing_type"] for arc in self.description["constraints"]
+            if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
+        match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type, 6: "rise_constraint"}
+        template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
+            "constraint_template_7x7"
+        indices, _ = kit_index(self.kit_tables, self.header, match, template)
+        if probe.check == "pulse":
+            return [None], indices["index_1"]
+        return indices["index_1"], indices["index_2"]
+
     def pin_power_index(self, pin):
         match = {0: pin, 2: "internal_power", 6: "fall_power"}
         indices, source = kit_index(self.kit_tables, self.header, match, "passive_power_template_7x1")
@@ -551,18 +565,8 @@ def constraint_arcs(plan, result):
     grid = plan.options.constraint_grid
 
     def axes(probe):
-        timing_type = {"pulse": "min_pulse_width"}.get(probe.check)
-        if timing_type is None:
-            timing_type = next(arc["timing_type"] for arc in plan.description["constraints"]
-                               if arc["pin"] == probe.pin and
-                               arc["timing_type"].startswith(probe.check))
-        match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type, 6: "rise_constraint"}
-        template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
-            "constraint_template_7x7"
-        indices, _ = kit_index(plan.kit_tables, plan.header, match, template)
-        if probe.check == "pulse":
-            return [None], sampled(indices["index_1"], grid)
-        return sampled(indices["index_1"], grid), sampled(indices["index_2"], grid)
+        first, second = plan.constraint_indices(probe)
+        return (first if first == [None] else sampled(first, grid)), sampled(second, grid)
 
     load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
     tables = constraintmodule.constraint_tables(plan, axes, load)

@@ -32,8 +32,10 @@ class DeckSetting:
 
 # fine: the step held over each edge of a leakage deck before it grows to max_step
 # restart: the run starts from the state that a set-up run of kind "setup" left
+# A restarted arc run steps at most 7 ps: at 10 ps its output slew of DFFHQNx2 at 40 ps into
+# 11.52 fF read 0.52 ps from the fine-step run, over the 0.5 ps bound.
 SETTINGS = {
-    "arc": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
+    "arc": DeckSetting(RESTART_TEMPLATE, 7e-12, restart=True),
     "still": DeckSetting(TEMPLATE, 10e-12),
     "discovery": DeckSetting(TEMPLATE, 10e-12),
     "constraint": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
@@ -41,9 +43,10 @@ SETTINGS = {
     "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
 }
 
-# the same runs made whole, each from time zero, against which the restarted kinds are checked
-WHOLE = dict(SETTINGS, arc=DeckSetting(TEMPLATE, 10e-12),
-             constraint=DeckSetting(TEMPLATE, 10e-12))
+# the same runs made whole, each from time zero with the same step cap, against which the
+# restarted kinds are checked
+WHOLE = {kind: DeckSetting(TEMPLATE, setting.max_step, setting.fine) if setting.restart
+         else setting for kind, setting in SETTINGS.items()}
 
 REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
              for kind in ("arc", "still", "discovery", "constraint", "setup")}

@@ -185,20 +185,6 @@ def run_check(kit, cell_name, build, workers=None):
                          "cpu_seconds": simulator.cpu_seconds, "points": points}
 
 
-def constraint_axes(plan, probe):
-    """The kit's first and last points of a constraint table's axes."""
-    timing_type = "min_pulse_width" if probe.check == "pulse" else next(
-        arc["timing_type"] for arc in plan.description["constraints"]
-        if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
-    match = {0: probe.pin, 1: probe.clock, 2: "timing", 3: timing_type, 6: "rise_constraint"}
-    template = "mpw_constraint_template_7x7" if probe.check == "pulse" else \
-        "constraint_template_7x7"
-    indices, _ = characterise.kit_index(plan.kit_tables, plan.header, match, template)
-    if probe.check == "pulse":
-        return [None], indices["index_1"]
-    return indices["index_1"], indices["index_2"]
-
-
 def constraint_checks(plans, load, workers):
     """Every table's search at its first and last corner, restarted against whole runs, to
     within the search's tolerance; and for the first table of each kind, probes just clear of
@@ -209,7 +195,7 @@ def constraint_checks(plans, load, workers):
     references = {name: constraintmodule.References(runner) for name, runner in runners.items()}
     searches = []
     for probe in constraintmodule.probes(plans["production"]):
-        first, second = constraint_axes(plans["production"], probe)
+        first, second = plans["production"].constraint_indices(probe)
         for pin_slew, clock_slew in ((first[0], second[0]), (first[-1], second[-1])):
             searches.append((probe, pin_slew, clock_slew))
 
@@ -241,11 +227,12 @@ def constraint_checks(plans, load, workers):
             for skew in (value + NEAR_PS, value + FAR_PS):
                 at = f"{probe.name} at {skew:.4g} ps, slews " \
                     f"{'' if pin_slew is None else f'{pin_slew:g} and '}{clock_slew:g} ps"
-                probes.append((at, [pool.submit(runners[name].run, runners[name].job(
+                probes.append((at, probe, [pool.submit(runners[name].run, runners[name].job(
                     probe, skew, pin_slew, clock_slew, f"steps {skew:.4f}"))
                     for name in ("production", "reference")]))
-        for at, (ours, theirs) in probes:
-            found.append(constraint_comparison(at, theirs.result(), ours.result()))
+        for at, probe, (ours, theirs) in probes:
+            vdd = runners["production"].cell.vdd if probe.criterion == "still" else None
+            found.append(constraint_comparison(at, theirs.result(), ours.result(), vdd))
     return found
 
 
@@ -278,11 +265,18 @@ def arc_comparisons(point, reference, value, kind="arc"):
     return found
 
 
-def constraint_comparison(point, reference, value):
-    """A probe's clock-to-output delay, or for a pulse whether the cell captured."""
+def constraint_comparison(point, reference, value, vdd=None):
+    """A probe's clock-to-output delay; for a pulse whether the cell captured, and for a still
+    output (a latch's hold) whether its excursion stays under the criterion's tenth of VDD."""
     if point.startswith("pulse"):
         return Comparison("constraint", point, "description", 0.0,
                           float(math.isfinite(reference) != math.isfinite(value)))
+    if vdd is not None:
+        def held(excursion):
+            return constraintmodule.still_growth(excursion, vdd) < constraintmodule.CRITERION
+
+        return Comparison("constraint", point, "description", 0.0,
+                          float(held(reference) != held(value)))
     if not (math.isfinite(reference) and math.isfinite(value)):
         raise StepError(f"{point}: the probe did not capture ({reference}, {value})")
     return compare("constraint", point, "delay", reference, value)

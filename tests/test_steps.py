@@ -116,7 +116,9 @@ def test_a_run_made_to_fail_is_retried_with_a_smaller_step_then_fails(kit, tmp_p
     assert job.max_step == decks.SETTINGS["arc"].max_step
     found = execute(simulator, job)
     assert isinstance(found, Failure)
-    assert "max step 1e-11 s" in found.reason and "max step 2.5e-12 s" in found.reason
+    step = decks.SETTINGS["arc"].max_step
+    assert f"max step {step:.3g} s" in found.reason and \
+        f"max step {step * 0.25:.3g} s" in found.reason
     assert simulator.runs == 2
 
 
@@ -130,6 +132,11 @@ def test_constraint_probes_compare_delays_or_capture():
     assert not constraint_comparison("pulse CLK rise at 45 ps", float("inf"), 0.0).passed
     with pytest.raises(StepError, match="did not capture"):
         constraint_comparison("setup D rise at 12 ps", float("inf"), 61e-12)
+    # a still output: both excursions on the same side of a tenth of VDD, just past it each way
+    assert constraint_comparison("hold D rise at 18 ps", 0.0040, 0.0069, 0.7).passed
+    assert not constraint_comparison("hold D rise at 18 ps", 0.0040, 0.0701, 0.7).passed
+    assert not constraint_comparison("hold D rise at 18 ps", 0.0701, 0.0040, 0.7).passed
+    assert not constraint_comparison("hold D rise at 18 ps", float("inf"), 0.004, 0.7).passed
 
 
 @pytest.fixture(scope="module")

@@ -139,7 +139,7 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | deck kind | step cap | other options |
 |---|---|---|
 | set-up (the walk into a state, saving every node at its end) | 10 ps | `.save all` |
-| arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 10 ps | `.ic` of every node; the first step is the cap |
+| arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 7 ps | `.ic` of every node; the first step is the cap. At 10 ps the output slew of DFFHQNx2 at 40 ps into 11.52 fF read 0.52 ps from the fine-step run |
 | constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
 | still output (clock-only and hidden-power events, pin charge) | 10 ps | |
 | discovery walks | 10 ps | |

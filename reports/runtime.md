@@ -10,6 +10,135 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## Searches, probes and delay points from saved states, before and after
+
+Since commit b98ed6c a constraint search starts from a bracket around a seed from the points
+next to it, in a fixed order (README, Constraints), every search with the same key shares one
+reference run, and probes and delay points start from the node voltages that one set-up run a
+table left (`decks/cell_restart.sp`). Restarted arc runs step at most 7 ps since the commit
+after it (README, Simulator settings). Leakage decks did not change.
+
+| figure | before (d0f5868) | after | target | measured by |
+|---|---|---|---|---|
+| runs per constraint search on the full grid, median of 203 | 9 | 4 | 4 | `bench/searches.py --workers 2` |
+| CPU s per constraint probe, median | 0.559 | 0.178 | 0.5 | the same |
+| CPU of those 203 searches | 1,087 s | 192 s | | the same |
+| CPU s per delay-table point, median of 49 | 1.154 | 0.805 | 1.0 | `bench/delay_points.py --workers 2` |
+| CPU s per leakage state, worst of 8 | 39.1 | 41.5 | 2 | the same; the leakage decks are the same in both |
+| DFFHQNx2 at R TT, full grids, every arc | 2,232 CPU s | 369 CPU s | 600 CPU s | `pewter-arcs characterise DFFHQNx2 DFFLQNx1 DHLx1` on 4 cores |
+
+Each bench ran before from a worktree of d0f5868 on cores 6 and 7 and after from this
+session's working tree on cores 4 and 5, both at the same time and in fresh folders. The search
+bench's after side ran the constraint code of b98ed6c; the delay-point bench's after side ran
+the code of the commit after it, with the 7 ps cap. The delay point meets its target, so its
+row left `signoff/pending`; leakage misses its target and keeps a row (below). Single runs of
+the benches spread widely on this shared machine: the same delay-point bench gave 1.49 and
+1.15 CPU s before, in two runs an hour apart.
+
+Single decks, each pair run in turn nine times after a warm-up on one core (whole-process CPU,
+medians, and the median of the ratios of the pairs), restarted deck of b98ed6c (10 ps cap)
+against the whole deck of d0f5868 at the same point:
+
+| deck | restarted CPU s | whole CPU s | restarted / whole |
+|---|---|---|---|
+| DFFHQNx2 CLK to QN, 40 ps into 11.52 fF | 0.938 | 1.601 | 0.60 |
+| DFFHQNx2 CLK to QN, 320 ps into 92.16 fF | 1.238 | 1.960 | 0.69 |
+| DHLx1 D to Q, 40 ps into 5.76 fF | 0.583 | 0.868 | 0.68 |
+| DFFHQNx2 setup, D rise, reference probe at 400 ps, slews 5 ps | 0.305 | 0.756 | 0.42 |
+| DHLx1 hold, D rise, reference probe at 400 ps, slews 5 ps | 0.259 | 0.334 | 0.79 |
+
+The 7 ps cap then cost the two DFFHQNx2 arc decks 1.06 and 1.19 times their 10 ps cost
+(median ratios of seven pairs), 1.17 and 1.52 times at 5 ps. The machine was shared with other
+runs and the spread of single runs was wide (0.36 to 0.81 for the first ratio above), so only
+medians are quoted.
+
+The first step of a restarted deck is its step cap. With ngspice's 1 ps first step, DHLx1's
+restarted probes took about 30 Newton iterations a time point once the output had settled,
+against three in a whole run (`.option acct`), and cost 0.70 CPU s against 0.32 s for whole
+runs; with the first step at the cap they cost 0.13 s. The trapezoidal rule cured it too, but
+moved DHLx1's D to Q rise slew at 40 ps into 5.76 fF by 0.52 ps against the whole gear run,
+past the 0.5 ps bound, so gear stays. A restarted arc run at a 10 ps cap read DFFHQNx2's QN
+rise slew at 40 ps into 11.52 fF 0.52 ps from the fine-step run (0.48 ps for the whole run at
+10 ps), so restarted arc runs take a 7 ps cap (0.39 ps there, `reports/step_settings.md`).
+
+### Runs and CPU per table kind, full grids
+
+`pewter-arcs characterise DFFHQNx2 DFFLQNx1 DHLx1 --made-by "make lib"` in fresh build folders on
+cores 0 to 3, before from a worktree of d0f5868 and after from this session's working tree with
+the 7 ps arc cap (the runs of `build/reports/pewter_asap7_R_tt.json`). No search failed and no
+table was left out in either. A run of the after side at b98ed6c itself, with the 10 ps arc cap
+and other runs on the other four cores, took 520, 445 and 302 CPU s for the three cells, so
+whole-cell CPU spreads by a third between runs here.
+
+| table kind | DFFHQNx2 before | after | DFFLQNx1 before | after | DHLx1 before | after |
+|---|---|---|---|---|---|---|
+| discovery | 11 runs, 10 s | 11, 6 s | 11, 8 s | 11, 7 s | 7, 4 s | 7, 2 s |
+| calibration | 2, 4 s | 2, 2 s | 2, 6 s | 2, 2 s | 4, 5 s | 4, 3 s |
+| set-up runs of saved states | | 10, 6 s | | 10, 10 s | | 10, 4 s |
+| delay, slew and energy tables | 49, 89 s | 49, 40 s | 49, 74 s | 49, 51 s | 98, 84 s | 98, 50 s |
+| still-output events | 14, 46 s | 14, 31 s | 14, 39 s | 14, 38 s | 14, 18 s | 14, 14 s |
+| leakage | 8, 76 s | 8, 61 s | 8, 20 s | 8, 15 s | 6, 6 s | 6, 4 s |
+| constraint probes | 2,101, 2,007 s | 1,093, 222 s | 2,183, 2,118 s | 1,134, 266 s | 1,974, 931 s | 1,128, 151 s |
+| the whole cell | 2,185, 2,232 s | 1,187, 369 s | 2,267, 2,263 s | 1,228, 389 s | 2,103, 1,048 s | 1,267, 228 s |
+| wall time on 4 cores | 615 s | 117 s | 605 s | 107 s | 287 s | 66 s |
+
+DFFHQNx2 at R TT with every arc on full grids now takes 369 CPU s (520 in the other run)
+against the target of 600.
+
+### Change of every written table
+
+`pewter-arcs report-change` of the two full libraries above (before, after), worst change of
+each kind:
+
+| kind | tables | worst change | where |
+|---|---|---|---|
+| delay | 8 | +0.175 ps | DHLx1 Q cell_rise from D |
+| slew | 8 | -0.374 ps | DFFHQNx2 QN rise_transition from CLK |
+| energy | 50 | +0.0116 fJ | DFFHQNx2 QN rise_power from CLK, at 5 ps and 11.52 fF |
+| constraint | 22 | -0.433 ps | hold_rising of D, rise_constraint |
+| capacitance | 12 | 0 | |
+| leakage | 22 | 0 | |
+
+The same report of the committed sample at d0f5868 against the sample that `make sample` wrote
+with the 7 ps cap gives the same worst delay, slew and energy changes and -0.328 ps for
+constraints. Constraints move by less than the search's 0.5 ps, and delay and slew by less than
+the 0.5 ps of the deck-kind limit. The energy limit is 1% or 0.01 fJ of the event's measured
+energy: the entry that moved 0.0116 fJ belongs to an event of 6.80 fJ (0.17%), though it is
+1.8% of the entry itself, which is that energy less the load's 5.64 fJ and the clock's share.
+At that point the fine-step run (0.25 ps, default tolerances) measured 6.8030 fJ, the whole
+10 ps run of d0f5868's settings 6.7857 fJ and the restarted 7 ps run 6.7972 fJ, so the entry
+moved towards the fine-step value (the plan's arc job at that point with each setting, run in
+this session from a script that is not in the repository). Leakage decks are unchanged, so leakage is too.
+
+### Leakage from the operating point, not taken
+
+A state's leakage from the DC operating point, its nodes started from a short set-up run with
+`.nodeset`, takes 0.02 s of analysis against up to 50 CPU s for a 200 ns hold. It was held
+against a 2 us transient hold in every state of DFFHQNx2 (`bench/leakage_operating_point.py`,
+working tree of this session before b98ed6c), and missed the 1% bound in the four states with
+CLK low:
+
+| state | 2 us transient, pW | operating point, pW | error | source residue, pA |
+|---|---|---|---|---|
+| CLK0_D0_QN0 | 232.6 | 250.4 | +7.6% | -30.9 |
+| CLK0_D0_QN1 | 202.3 | 221.3 | +9.4% | -32.8 |
+| CLK0_D1_QN0 | 216.6 | 231.9 | +7.0% | -26.1 |
+| CLK0_D1_QN1 | 226.1 | 240.3 | +6.3% | -25.1 |
+| CLK1_D0_QN0 | 210.0 | 210.2 | +0.1% | -1.2 |
+| CLK1_D0_QN1 | 180.4 | 182.6 | +1.2% | -1.3 |
+| CLK1_D1_QN0 | 183.4 | 184.3 | +0.5% | -1.7 |
+| CLK1_D1_QN1 | 196.0 | 196.5 | +0.3% | -2.0 |
+
+The operating point is the higher, and by about VDD times the source residue: at the operating
+point the currents of all sources do not add to zero, so 25 to 33 pA leaves the circuit through
+something other than its sources in those states. Raising the whole circuit by 1 V raised that
+residue from 27 to 81 pA in CLK0_D0_QN1, so it is a conductance to the ground node that the DC
+solution holds and the transient does not. `.option gmin` did not change it. The transient has
+its own spread: the same state started from the operating point settled at 194, 202 or 209 pW
+with a 1 ps, 1 ns or 10 ps step cap. These last three findings come from edited copies of the
+bench's decks, run directly with ngspice in the same session, and are not in the repository. The cause was not found, so leakage stays a 200 ns hold and
+its CPU figure stays unmet.
+
 ## Step settings, before and after
 
 `bench/delay_points.py` run twice at the same time in fresh folders, three workers each: before
@@ -194,3 +323,5 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, one constraint search a core | ea2d625 | 1,562 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone, with DHLx1 in the sample, the latch in the mapped design and the latch into flip-flop path; cores 2 to 7 ran other characterisations and path timings for part of the run | 5d2429f | 1,772 s |
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | d961608 | 959 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` in a clean clone, with the one-command build folder, the run folders renamed into place and the events held both ways; other characterisations on cores 0 to 3 and 6 to 7 for part of the run | dae6bc4 | 1,415 s |
+| 2 cores | the same, with seeded searches, shared references, saved states and the sample built again with one worker; benches on the other cores for part of the run | b98ed6c | 1,104 s |
