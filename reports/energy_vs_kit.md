@@ -11,20 +11,20 @@ we add that term, measured in the same run (`Q_pin_fC`), to our prediction. The 
 less the kit's, over the kit's. The median of its absolute value must be at most 40% in every
 table kind and overall.
 
-Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --events build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv --events build/data/DHLx1_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 5d2429f.
+Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --events build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv --events build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv --events build/data/DHLx1_ASAP7_75t_R_tt_events.csv --report reports/energy_vs_kit.md --plot build/reports/energy_vs_kit.png` at commit 7405668.
 
 | table kind | events | median of abs(error) | bound | result |
 |---|---|---|---|---|
 | CLK fall_power, output still | 56 | 1.8% | 40% | pass |
 | CLK rise_power, output still | 56 | 2.0% | 40% | pass |
-| CLK to Q fall_power | 49 | 0.4% | 40% | pass |
-| CLK to Q rise_power | 49 | 0.8% | 40% | pass |
-| CLK to QN fall_power | 98 | 1.8% | 40% | pass |
-| CLK to QN rise_power | 98 | 1.4% | 40% | pass |
+| CLK to Q fall_power | 49 | 0.5% | 40% | pass |
+| CLK to Q rise_power | 49 | 0.6% | 40% | pass |
+| CLK to QN fall_power | 98 | 1.9% | 40% | pass |
+| CLK to QN rise_power | 98 | 1.2% | 40% | pass |
 | D fall_power, output still | 70 | 6.4% | 40% | pass |
 | D rise_power, output still | 70 | 20.6% | 40% | pass |
 | D to Q fall_power | 49 | 2.5% | 40% | pass |
-| D to Q rise_power | 49 | 0.9% | 40% | pass |
+| D to Q rise_power | 49 | 1.3% | 40% | pass |
 | overall | 644 | 1.9% | 40% | pass |
 
 ## Error histogram, all compared events
@@ -36,8 +36,8 @@ Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build
   -40% to -30%    0
   -30% to -20%   16 ##
   -20% to -10%    7 #
-   -10% to +0%  357 ########################################
-   +0% to +10%  222 #########################
+   -10% to +0%  343 ########################################
+   +0% to +10%  236 ############################
   +10% to +20%    2
   +20% to +30%   17 ##
   +30% to +40%    2
@@ -112,8 +112,8 @@ Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build
   -40% to -30%    0
   -30% to -20%    0
   -20% to -10%    0
-   -10% to +0%   46 ########################################
-   +0% to +10%    3 ###
+   -10% to +0%   40 ########################################
+   +0% to +10%    9 #########
   +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0
@@ -226,8 +226,8 @@ Made by `pewter-arcs check energy-vs-kit --flavour R --corner tt --library build
   -40% to -30%    0
   -30% to -20%    0
   -20% to -10%    0
-   -10% to +0%   19 #########################
-   +0% to +10%   30 ########################################
+   -10% to +0%   11 ############
+   +0% to +10%   38 ########################################
   +10% to +20%    0
   +20% to +30%    0
   +30% to +40%    0

@@ -2,13 +2,13 @@
 
 ## DFFHQNx2_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit b98ed6c. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit 7405668. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and
 then grows). Arc and constraint runs start from the state that a set-up run left
 (`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs
 made whole from time zero with the same settings.
-477 runs: 5 simulated in this call (7 CPU s), 472 reused from the run cache.
+477 runs: 0 simulated in this call (0 CPU s), 477 reused from the run cache.
 
 | deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -46,13 +46,13 @@ Misses: 0.
 
 ## DFFLQNx1_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit b98ed6c. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit 7405668. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and
 then grows). Arc and constraint runs start from the state that a set-up run left
 (`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs
 made whole from time zero with the same settings.
-492 runs: 5 simulated in this call (8 CPU s), 487 reused from the run cache.
+492 runs: 0 simulated in this call (0 CPU s), 492 reused from the run cache.
 
 | deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -90,13 +90,13 @@ Misses: 0.
 
 ## DHLx1_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit b98ed6c. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 --flavour R --corner tt --report reports/step_settings.md` at commit 7405668. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and
 then grows). Arc and constraint runs start from the state that a set-up run left
 (`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs
 made whole from time zero with the same settings.
-392 runs: 10 simulated in this call (9 CPU s), 382 reused from the run cache.
+392 runs: 0 simulated in this call (0 CPU s), 392 reused from the run cache.
 
 | deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
