@@ -10,11 +10,18 @@ SAMPLE_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 SPLIT_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
 WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
 SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
-# the sample writes constraint tables on the kit's first, middle and last points
-SAMPLE_SETTINGS := $(SETTINGS) --constraint-grid 3x3
+# The sample writes a fixed list of constraint tables, on the kit's full grid, refined: each
+# constraint kind, criterion and capturing clock edge of the sample's cells at least once.
+SAMPLE_CONSTRAINTS := DFFHQNx2:setup_D_rise DFFHQNx2:setup_D_fall \
+	DFFLQNx1:hold_D_rise DFFLQNx1:hold_D_fall \
+	DHLx1:setup_D_rise DHLx1:setup_D_fall DHLx1:hold_D_rise DHLx1:hold_D_fall \
+	DFFHQNx2:pulse_CLK_rise_when_D=1 DFFHQNx2:pulse_CLK_fall_when_D=1 \
+	DFFLQNx1:pulse_CLK_rise_when_D=0 DFFLQNx1:pulse_CLK_fall_when_D=0 \
+	DHLx1:pulse_CLK_rise_when_D=1
+SAMPLE_SETTINGS := $(SETTINGS) --constraint-tables $(SAMPLE_CONSTRAINTS)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
-.PHONY: install test sample sample-build check-workers energy-libs split-lib check-energy check-events energy-vs-kit \
+.PHONY: install test sample sample-build check-workers check-constraints energy-libs split-lib check-energy check-events energy-vs-kit \
 	energy-reports step-report constraints-report check-map check-paths lib report-arcs bench clean
 
 $(BIN)/pewter-arcs: pyproject.toml
@@ -57,6 +64,10 @@ split-lib:
 	$(RUN) characterise $(SAMPLE_CELLS) $(SAMPLE_SETTINGS) --split-model --output $(SPLIT_LIB) \
 	  --made-by "make sample"
 
+# the constraint gate on the sample, which must hold every table of its fixed list
+check-constraints:
+	$(RUN) check constraints $(SAMPLE_LIB) $(SETTINGS) --tables $(SAMPLE_CONSTRAINTS)
+
 check-energy:
 	$(RUN) check energy $(SETTINGS) --library $(SAMPLE_LIB) --library $(SPLIT_LIB)
 
@@ -96,6 +107,8 @@ step-report: install
 
 lib: install
 	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"
+	$(RUN) check constraints build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) \
+	  --report reports/constraint_gate_lib.md
 	$(RUN) check map build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) --cells $(LIB_CELLS)
 
 report-arcs: install

@@ -45,9 +45,9 @@ def bench_cell(kit, name, build, workers):
     logged = simulator.log[mark:]
     probes = [seconds for title, seconds in logged if title.startswith("pewter-arcs constraint")]
     setups = [seconds for title, seconds in logged if not title.startswith("pewter-arcs constraint")]
-    points = [point for _, _, _, rows in tables.values() for row in rows for point in row]
-    values = {name: [[point.value for point in row] for row in rows]
-              for name, (_, _, _, rows) in tables.items()}
+    points = [point for table in tables.values() for row in table[3] for point in row]
+    values = {name: [[point.value for point in row] for row in table[3]]
+              for name, table in tables.items()}
     return {"searches": len(points), "failed": sum(point.reason is not None for point in points),
             "runs": len(logged), "probe_runs": len(probes), "setup_runs": len(setups),
             "runs_per_search": [point.runs for point in points],

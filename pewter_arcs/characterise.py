@@ -40,6 +40,7 @@ class Options:
     window: str = "full"
     workers: int = None
     constraint_grid: str = "full"
+    constraint_tables: tuple = None
 
 
 @dataclass
@@ -568,9 +569,19 @@ def constraint_arcs(plan, result):
         first, second = plan.constraint_indices(probe)
         return (first if first == [None] else sampled(first, grid)), sampled(second, grid)
 
+    only = None
+    if plan.options.constraint_tables is not None:
+        only = set()
+        for name in plan.options.constraint_tables:
+            cell, _, table = name.partition(":")
+            if plan.cell.name in (cell, plan.cell.kit.full_name(cell)):
+                only.add(table.replace("_", " "))
     load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
-    tables = constraintmodule.constraint_tables(plan, axes, load)
-    for name, (probe, first, second, rows) in sorted(tables.items()):
+    try:
+        tables = constraintmodule.constraint_tables(plan, axes, load, only=only)
+    except constraintmodule.ConstraintError as error:
+        raise CharacteriseError(f"{plan.cell.name}: {error}") from error
+    for name, (probe, first, second, rows, misses, added) in sorted(tables.items()):
         timing_type = "min_pulse_width" if probe.check == "pulse" else next(
             arc["timing_type"] for arc in plan.description["constraints"]
             if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
@@ -583,9 +594,14 @@ def constraint_arcs(plan, result):
             else "constraint_template_7x7", "failed": [], "runs": {}})
         points = [point for row in rows for point in row]
         entry["failed"] += [point.reason for point in points if point.reason]
+        if not any(point.reason for point in points):
+            entry["failed"] += misses
         entry["runs"][probe.edge] = [point.runs for point in points]
+        entry.setdefault("added", {})[probe.edge] = added
         values = [[point.value for point in row] for row in rows]
         entry[f"{probe.edge}_constraint"] = values[0] if probe.check == "pulse" else values
+        entry[f"{probe.edge}_index_1"] = second if probe.check == "pulse" else first
+        entry[f"{probe.edge}_index_2"] = None if probe.check == "pulse" else second
         result.runs[name] = sum(point.runs for point in points)
     for key, entry in sorted(result.constraints.items()):
         if entry["failed"]:

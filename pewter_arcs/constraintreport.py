@@ -47,6 +47,10 @@ def constraint_tables(path, cells=None):
     return found
 
 
+def on_axis(axis, value):
+    return any(abs(point - value) <= 1e-6 * max(abs(point), 1.0) for point in axis)
+
+
 def position(axis, value, where):
     for index, point in enumerate(axis):
         if abs(point - value) <= 1e-6 * max(abs(point), 1.0):
@@ -63,12 +67,17 @@ def compare(ours, kit):
         kit_first, kit_second, kit_values = kit[key]
         errors = []
         for row, slew in enumerate(first):
+            # points that refinement added lie between the kit's points and are not compared
+            if not on_axis(kit_first, slew):
+                continue
             i = position(kit_first, slew, key)
             if second is None:
                 kit_value = kit_values.reshape(-1)[i]
                 errors.append(((slew,), values.reshape(-1)[row] - kit_value, kit_value))
                 continue
             for column, other in enumerate(second):
+                if not on_axis(kit_second, other):
+                    continue
                 j = position(kit_second, other, key)
                 kit_value = kit_values.reshape(len(kit_first), len(kit_second))[i, j]
                 ours_value = values.reshape(len(first), len(second))[row, column]

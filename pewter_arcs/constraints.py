@@ -32,6 +32,9 @@ LONG_PULSE_PS = 600.0
 LEAD = 30e-12
 PROBE_SETTLE = 400e-12
 FIRST_SEED_PS = {"setup": 20.0, "hold": 0.0, "pulse": 40.0}
+BOUND_SHARE = 0.05
+BOUND_PS = 2.0
+ADDED_POINTS = 2
 PASS_GROWTH = -1.0
 STILL_SHARE = 0.10
 
@@ -420,7 +423,7 @@ class References:
 
 
 def search_point(runner, references, probe, pin_slew, clock_slew, start, half,
-                 reference_pin_slew=None):
+                 reference_pin_slew=None, tolerance=TOLERANCE_PS):
     """One point's boundary, searched from a seed. The reference run counts to the first
     search that needs it; where the delay runs from the clock, every row shares the reference
     made at the table's first constrained-pin slew."""
@@ -449,24 +452,33 @@ def search_point(runner, references, probe, pin_slew, clock_slew, start, half,
                 return still_growth(value, runner.cell.vdd)
             return value / reference - 1.0
 
-        point.value = search(probe_at, start, half, WIDENINGS, TOLERANCE_PS).value
+        point.value = search(probe_at, start, half, WIDENINGS, tolerance).value
     except (SearchError, ConstraintError) as error:
         point.reason = f"{probe.name} at {row}{clock_slew:g}ps: {error}"
     return point
 
 
-def constraint_tables(plan, grid, load, workers=None):
-    """{probe name: (probe, index_1, index_2, points)}.
+def constraint_tables(plan, grid, load, workers=None, only=None):
+    """{probe name: (probe, index_1, index_2, points)}, refined between points, with the
+    intervals that refinement could not bring within the bound.
 
     grid(probe) gives (constrained-pin slews, related-pin slews); a pulse table has one axis.
     Every point's search is seeded from the neighbours that the fixed order names and waits
-    for them, so no value depends on which run of the pool ends first.
+    for them, so no value depends on which run of the pool ends first. only, where given,
+    names the tables to search.
     """
     runner = Runner(plan, load)
     references = References(runner)
     tables = {}
     waiting = {}
-    for probe in probes(plan):
+    chosen = probes(plan)
+    if only is not None:
+        unknown = sorted(set(only) - {probe.name for probe in chosen})
+        if unknown:
+            raise ConstraintError(f"no constraint table {', '.join(unknown)}; the cell has "
+                                  f"{', '.join(sorted(probe.name for probe in chosen))}")
+        chosen = [probe for probe in chosen if probe.name in only]
+    for probe in chosen:
         first, second = grid(probe)
         tables[probe.name] = (probe, first, second,
                               [[None] * len(second) for _ in first])
@@ -514,4 +526,154 @@ def constraint_tables(plan, grid, load, workers=None):
                 futures[submit(pool, key)] = key
     if waiting:
         raise ConstraintError(f"{len(waiting)} constraint points never became ready")
-    return tables
+    refined = {name: Table(probe, list(first), list(second), points)
+               for name, (probe, first, second, points) in tables.items()}
+    refine(runner, references, refined, workers)
+    return {name: (table.probe, table.first, table.second, table.points, table.misses(),
+                   dict(table.added))
+            for name, table in refined.items()}
+
+
+# refinement between grid points
+def bound(value):
+    """The bound of a constraint between points: 5% or 2 ps, whichever is larger."""
+    return max(BOUND_SHARE * abs(value), BOUND_PS)
+
+
+def quadratic_at(xs, ys, x):
+    """The parabola through three points, at x."""
+    total = 0.0
+    for i in range(3):
+        term = ys[i]
+        for j in range(3):
+            if j != i:
+                term *= (x - xs[j]) / (xs[i] - xs[j])
+        total += term
+    return total
+
+
+def interval_estimates(axis, line):
+    """(estimate, parabola value) at the centre of each interval of one line of a table: the
+    distance between the line's own interpolation there and the parabola through the three
+    nearest grid values, which stands in for the boundary between points."""
+    found = []
+    for k in range(len(axis) - 1):
+        centre = 0.5 * (axis[k] + axis[k + 1])
+        triples = [triple for triple in ((k - 1, k, k + 1), (k, k + 1, k + 2))
+                   if triple[0] >= 0 and triple[2] < len(axis)]
+        if not triples:
+            found.append((0.0, 0.5 * (line[k] + line[k + 1])))
+            continue
+        outer = lambda triple: abs(axis[triple[0] if triple[0] < k else triple[2]] - centre)
+        triple = min(triples, key=lambda item: (outer(item), item))
+        value = quadratic_at([axis[i] for i in triple], [line[i] for i in triple], centre)
+        found.append((abs(value - 0.5 * (line[k] + line[k + 1])), value))
+    return found
+
+
+def worst_intervals(axis, lines):
+    """Per interval of an axis, over every line along it: (share of the bound, estimate,
+    parabola value) of the line where the estimate takes the largest share of its bound."""
+    worst = []
+    for k in range(len(axis) - 1):
+        found = [interval_estimates(axis, line)[k] for line in lines]
+        estimate, value = max(found, key=lambda item: (item[0] / bound(item[1]), item[0]))
+        worst.append((estimate / bound(value), estimate, value))
+    return worst
+
+
+@dataclass
+class Table:
+    """One constraint table while it is refined: its axes and its points by position."""
+    probe: Probe
+    first: list
+    second: list
+    points: list
+    added: dict = field(default_factory=lambda: {"first": 0, "second": 0})
+    left_out: list = field(default_factory=list)
+
+    def values(self):
+        return [[point.value for point in row] for row in self.points]
+
+    def lines(self, axis):
+        values = self.values()
+        if axis == "second":
+            return values
+        return [list(column) for column in zip(*values)]
+
+    def candidate(self):
+        """The axis and interval whose estimate takes the largest share of its bound, where
+        that share is over a half and the axis has room for another point; or None."""
+        best = None
+        for axis in ("first", "second"):
+            index = getattr(self, axis)
+            if index == [None] or self.added[axis] >= ADDED_POINTS:
+                continue
+            for k, (share, estimate, value) in enumerate(worst_intervals(index,
+                                                                         self.lines(axis))):
+                if share > 0.5 and (best is None or share > best[0]):
+                    best = (share, axis, k, estimate)
+        return best
+
+    def misses(self):
+        """Intervals whose estimate is still over the bound, as text."""
+        found = []
+        for axis in ("first", "second"):
+            index = getattr(self, axis)
+            if index == [None]:
+                continue
+            for k, (share, estimate, value) in enumerate(worst_intervals(index,
+                                                                         self.lines(axis))):
+                if share > 1.0:
+                    name = "constrained-pin slew" if axis == "first" else "related-pin slew"
+                    found.append(f"{self.probe.name}: {name} {index[k]:g} to {index[k + 1]:g} ps, "
+                                 f"estimate {estimate:.2f} ps against a bound of "
+                                 f"{bound(value):.2f} ps")
+        return found
+
+
+def refine(runner, references, tables, workers):
+    """Adds the centre of the interval that most needs it to each table, up to two points an
+    axis, while an estimate is over half the bound; each added line is searched from the
+    parabola's values. Rounds run over every table at once, in a fixed order."""
+    for _ in range(2 * ADDED_POINTS):
+        work = []
+        for name, table in sorted(tables.items()):
+            if any(point.reason for row in table.points for point in row):
+                continue
+            found = table.candidate()
+            if found is None:
+                continue
+            _, axis, k, _ = found
+            index = getattr(table, axis)
+            centre = 0.5 * (index[k] + index[k + 1])
+            seeds = [value for _, value in (interval_estimates(index, line)[k]
+                                            for line in table.lines(axis))]
+            work.append((name, axis, k, centre, seeds))
+        if not work:
+            return
+        jobs = []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            for name, axis, k, centre, seeds in work:
+                table = tables[name]
+                other = table.second if axis == "first" else table.first
+                for position, value in zip(range(len(other)), seeds):
+                    pin_slew = centre if axis == "first" else other[position]
+                    clock_slew = other[position] if axis == "first" else centre
+                    jobs.append(pool.submit(search_point, runner, references, table.probe,
+                                            pin_slew, clock_slew, value, LINE_HALF_WIDTH_PS,
+                                            table.first[0]))
+            found = iter([job.result() for job in jobs])
+        for name, axis, k, centre, seeds in work:
+            table = tables[name]
+            line = [next(found) for _ in seeds]
+            table.added[axis] += 1
+            if axis == "first":
+                table.first.insert(k + 1, centre)
+                table.points.insert(k + 1, line)
+            else:
+                table.second.insert(k + 1, centre)
+                for row, point in zip(table.points, line):
+                    row.insert(k + 1, point)
+            print(f"constraint tables: {name} gains {'constrained' if axis == 'first' else 'related'}"
+                  f"-pin slew {centre:g} ps", file=sys.stderr, flush=True)

@@ -99,6 +99,9 @@ def run(kit, cells, build, output, options, banner, stream=None, notice=""):
             "constraint_runs": {
                 "/".join(part for part in key if part): entry["runs"]
                 for key, entry in result.constraints.items()},
+            "constraint_added_points": {
+                "/".join(part for part in key if part): entry.get("added", {})
+                for key, entry in result.constraints.items()},
             "constraint_tables": {
                 name: {"runs": runs, "cpu_seconds": sum(
                     seconds for title, seconds in simulator.log[runs_before:]

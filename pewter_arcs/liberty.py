@@ -162,8 +162,10 @@ def cell_group(writer, cell, area, description, result):
             # a latch enable's pulse width has only the pulse that opens it
             for name in ("rise_constraint", "fall_constraint"):
                 if name in entry:
-                    writer.table(name, entry["template"], entry["index_1"], entry["index_2"],
-                                 entry[name])
+                    edge = name.split("_")[0]
+                    writer.table(name, entry["template"],
+                                 entry.get(f"{edge}_index_1", entry["index_1"]),
+                                 entry.get(f"{edge}_index_2", entry["index_2"]), entry[name])
             writer.close()
         table = result.tables.get((pin, "", "internal_power"))
         if table and table.get("written"):

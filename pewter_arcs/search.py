@@ -27,10 +27,12 @@ class Found:
     runs: int
     widenings: int
     probes: dict = field(default_factory=dict)
+    bracket: float = None
 
 
 def search(probe, seed, half_width, widenings, tolerance, criterion=CRITERION):
-    """The skew where probe(skew) crosses the criterion, to within tolerance (same units).
+    """The skew where probe(skew) crosses the criterion: the passing end of a final bracket
+    narrower than tolerance (same units).
 
     Starts from [seed - half_width, seed + half_width]; each widening moves the side that
     holds no boundary out by the current width and doubles it. A bracket that holds no boundary
@@ -66,8 +68,9 @@ def search(probe, seed, half_width, widenings, tolerance, criterion=CRITERION):
         if high_excess > 0:
             high += width
         width *= 2
-    if high_excess == 0:
-        value = high
-    else:
-        value = brentq(excess, low, high, xtol=tolerance)
-    return Found(value, len(probes), used, dict(probes))
+    if high_excess != 0:
+        brentq(excess, low, high, xtol=tolerance)
+    # the passing end of the final bracket, so the cell is known to work at the written value
+    value = min(skew for skew, growth in probes.items() if min(growth, CEILING) <= criterion)
+    failing = max(skew for skew, growth in probes.items() if min(growth, CEILING) > criterion)
+    return Found(value, len(probes), used, dict(probes), value - failing)

@@ -23,7 +23,15 @@ def test_a_table_the_kit_lacks_or_a_point_off_its_axis_fails():
     other = ("FLOP", "D", "CLK", "hold_rising", "", "rise_constraint")
     with pytest.raises(ConstraintReportError, match="no table"):
         compare({other: ([5.0], [5.0], np.array([[1.0]]))}, KIT)
-    with pytest.raises(ConstraintReportError, match="not on the kit's axis"):
+    # a table whose every point lies between the kit's has nothing to compare
+    with pytest.raises(ConstraintReportError, match="no point"):
         compare({KEY: ([7.0], [5.0], np.array([[1.0]]))}, KIT)
     with pytest.raises(ConstraintReportError, match="no constraint table"):
         compare({}, KIT)
+
+
+def test_points_that_refinement_added_are_passed_over():
+    ours = {KEY: ([5.0, 7.5, 10.0], [5.0, 20.0],
+                  np.array([[11.0, 8.0], [50.0, 50.0], [12.5, 9.0]]))}
+    ((key, errors, worst),) = compare(ours, KIT)
+    assert len(errors) == 4 and worst[1] == 0.5 and worst[0] == (10.0, 5.0)

@@ -104,18 +104,23 @@ def test_an_unsearched_constraint_fails(flop_description):
         constraints.probes(stub_plan(description))
 
 
-def written(kind, edge, cell="DFFHQNx2"):
-    """The sample's value at the first slew of both axes."""
+def written(kind, edge, cell="DFFHQNx2", when=None):
+    """The sample's value at the first slew of both axes (of its one axis for a pulse)."""
     text = SAMPLE.read_text()
     text = text[text.index(f"cell ({cell}_ASAP7_75t_R)"):]
-    block = text[text.index(f"timing_type : {kind};"):]
+    text = text[:text.index("\n  cell (") if "\n  cell (" in text else len(text)]
+    block = text[text.index(f"timing_type : {kind};" + (f'\n        when : "{when}";'
+                                                         if when else "")):]
     block = block[block.index(f"{edge}_constraint"):]
-    return float(re.search(r'values \( \\\s*"([-\d.e]+),', block).group(1))
+    return float(re.search(r'values \(\s*\\?\s*"([-\d.e]+)[,"]', block).group(1))
 
 
 @pytest.fixture(scope="module")
 def runners(kit, build, simulator):
-    """A plan and probe runner of a cell, made once a cell."""
+    """A plan and probe runner of a cell, made once a cell, whose probes run whole from time
+    zero, not from the saved state that characterisation uses."""
+    from pewter_arcs import decks
+
     made = {}
 
     def runner(name):
@@ -123,7 +128,8 @@ def runners(kit, build, simulator):
             cell = Cell(kit, name, build)
             description = discover.discover(cell, simulator, build, workers=2)
             plan = characterise.Plan(cell, description, simulator, kit.header(),
-                                     kit.cell_tables(cell.name), characterise.Options(workers=2))
+                                     kit.cell_tables(cell.name), characterise.Options(workers=2),
+                                     decks.WHOLE)
             load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
             made[name] = (plan, constraints.Runner(plan, load))
         return made[name]
@@ -133,12 +139,13 @@ def runners(kit, build, simulator):
 
 @pytest.mark.parametrize("cell, kind, edge", [
     ("DFFHQNx2", "setup_rising", "rise"), ("DFFHQNx2", "setup_rising", "fall"),
-    ("DFFHQNx2", "hold_rising", "rise"), ("DFFHQNx2", "hold_rising", "fall"),
+    ("DFFLQNx1", "hold_falling", "rise"), ("DFFLQNx1", "hold_falling", "fall"),
     ("DHLx1", "setup_falling", "rise"), ("DHLx1", "setup_falling", "fall"),
     ("DHLx1", "hold_falling", "rise"), ("DHLx1", "hold_falling", "fall")])
 def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runners, cell, kind, edge):
-    """Direct runs half the tolerance either side of the sample's value at 5 ps. DHLx1 refers to
-    its closing edge: setup by the growth of D to Q, hold by a still Q."""
+    """Direct runs at the sample's value at 5 ps, which is the passing end of its search, and
+    one tolerance short of it. DHLx1 refers to its closing edge: setup by the growth of D to
+    Q, hold by a still Q."""
     plan, run = runners(cell)
     check = kind.split("_")[0]
     probe = next(probe for probe in constraints.probes(plan)
@@ -155,7 +162,7 @@ def test_the_written_bound_lies_within_the_tolerance_of_the_criterion(runners, c
         return found / reference - 1.0
 
     assert growth(value - constraints.TOLERANCE_PS, "bound short") > constraints.CRITERION
-    assert growth(value + constraints.TOLERANCE_PS, "bound long") < constraints.CRITERION
+    assert growth(value, "bound written") <= constraints.CRITERION
     if probe.criterion == "still":
         assert constraints.still_growth(reference, plan.cell.vdd) < constraints.CRITERION
 
@@ -314,3 +321,102 @@ def test_the_tables_do_not_depend_on_the_order_runs_end(monkeypatch):
     assert values[0] == values[1]
     assert all(abs(value - boundary(pin, clock)) <= constraints.TOLERANCE_PS
                for row, pin in zip(values[0], axis) for value, clock in zip(row, axis))
+
+
+def test_the_estimate_against_a_hand_calculation():
+    axis = [5.0, 10.0, 20.0, 40.0]
+    line = [10.0, 12.0, 15.0, 30.0]
+    # last interval: the parabola through (10, 12), (20, 15), (40, 30) is
+    # 12 - 0.15 x + 0.015 x^2, which gives 21 at the centre, 30, where the line gives 22.5
+    estimate, value = constraints.interval_estimates(axis, line)[2]
+    assert value == pytest.approx(21.0) and estimate == pytest.approx(1.5)
+    # first interval: the parabola through (5, 10), (10, 12), (20, 15) is
+    # 23/3 + 0.5 x - x^2 / 150, which gives 11.0417 at 7.5, where the line gives 11
+    estimate, value = constraints.interval_estimates(axis, line)[0]
+    assert value == pytest.approx(23.0 / 3.0 + 3.75 - 56.25 / 150.0)
+    assert estimate == pytest.approx(value - 11.0)
+
+
+def test_the_bound_and_the_worst_line_in_either_order():
+    assert constraints.bound(40.0) == pytest.approx(2.0)
+    assert constraints.bound(41.0) == pytest.approx(2.05)
+    assert constraints.bound(-60.0) == pytest.approx(3.0)
+    axis = [5.0, 10.0, 20.0]
+    flat, bent = [1.0, 1.0, 1.0], [1.0, 3.0, 9.0]
+    for lines in ([flat, bent], [bent, flat]):
+        share, estimate, _ = constraints.worst_intervals(axis, lines)[1]
+        # the parabola through the bent line is -1/3 + 0.2 x + x^2 / 75: 17/3 at 15, line 6
+        assert estimate == pytest.approx(1.0 / 3.0) and share == pytest.approx(1.0 / 6.0)
+
+
+class CurvedRunner:
+    """Probes of a made-up boundary v(pin, clock); a search passes where the skew reaches it."""
+    load = 1.44e-15
+
+    class cell:
+        vdd = 0.7
+        slew_span = 0.8
+
+    def __init__(self, boundary):
+        self.boundary = boundary
+        self.searched = []
+
+    def job(self, probe, skew, pin_slew, clock_slew, name):
+        return skew, pin_slew, clock_slew
+
+    def run(self, job):
+        skew, pin_slew, clock_slew = job
+        if skew >= constraints.LONG_SKEW_PS:
+            return 60e-12
+        return 60e-12 * (1.0 + 0.2 * (skew < self.boundary(pin_slew, clock_slew)))
+
+
+def refined(boundary, first, second):
+    probe = constraints.Probe("setup", "D", "CLK", "rise", ((0, 0), (1,)), "QN", -1, 0)
+    runner = CurvedRunner(boundary)
+    references = constraints.References(runner)
+    points = [[constraints.search_point(runner, references, probe, pin, clock,
+                                        boundary(pin, clock), 2.0)
+               for clock in second] for pin in first]
+    table = constraints.Table(probe, list(first), list(second), points)
+    constraints.refine(runner, references, {"t": table}, 2)
+    return table
+
+
+def test_a_gentle_table_gains_no_point():
+    table = refined(lambda pin, clock: 20.0 + 0.05 * pin - 0.03 * clock,
+                    [5.0, 10.0, 20.0, 40.0], [5.0, 10.0, 20.0, 40.0])
+    assert table.added == {"first": 0, "second": 0} and table.misses() == []
+
+
+def test_a_bent_axis_gains_its_centre_and_every_search_is_in_the_table():
+    # bent in the related-pin slew only: 1.2 ps between points at 30 ps, over half the bound
+    table = refined(lambda pin, clock: 10.0 + 0.012 * clock ** 2,
+                    [5.0, 10.0, 20.0], [5.0, 10.0, 20.0, 40.0])
+    assert table.added["first"] == 0 and table.added["second"] >= 1
+    assert 30.0 in table.second
+    assert all(len(row) == len(table.second) for row in table.points)
+    assert all(point.value is not None for row in table.points for point in row)
+
+
+def test_a_table_that_refinement_cannot_bring_within_the_bound_is_listed():
+    # after 180 and 250 ps join each axis, 110 ps still reads 4.9 ps off against 2 ps
+    table = refined(lambda pin, clock: 0.001 * (clock - 5.0) ** 2 + 0.001 * (pin - 5.0) ** 2,
+                    [5.0, 40.0, 320.0], [5.0, 40.0, 320.0])
+    assert table.added == {"first": 2, "second": 2}
+    misses = table.misses()
+    assert misses and all("against a bound of" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("cell, edge, level", [
+    ("DFFHQNx2", "rise", 1), ("DFFHQNx2", "fall", 1), ("DFFLQNx1", "rise", 0),
+    ("DFFLQNx1", "fall", 0), ("DHLx1", "rise", 1)])
+def test_a_direct_run_at_each_written_pulse_width_captures(runners, cell, edge, level):
+    """Whole runs at the sample's pulse width at 5 ps, and one tolerance short of it."""
+    plan, run = runners(cell)
+    probe = next(probe for probe in constraints.probes(plan)
+                 if probe.name == f"pulse CLK {edge} when D={level}")
+    value = written("min_pulse_width", edge, cell, "D" if level else "!D")
+    assert run.run(run.job(probe, value, None, 5.0, "pulse written")) == 0.0
+    assert math.isinf(run.run(run.job(probe, value - constraints.TOLERANCE_PS, None, 5.0,
+                                      "pulse short")))

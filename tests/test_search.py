@@ -47,3 +47,13 @@ def test_a_probe_with_no_value_or_bad_settings_fails():
         search(lambda skew: None, 0.0, 5.0, 3, 0.25)
     with pytest.raises(SearchError, match="bad search settings"):
         search(smooth(1.0), 0.0, 0.0, 3, 0.25)
+
+
+@pytest.mark.parametrize("boundary", [23.7, 23.05, 24.45])
+def test_the_written_value_is_the_passing_end_of_the_final_bracket(boundary):
+    found = search(smooth(boundary), 20.0, 5.0, 4, 0.5)
+    assert found.value >= boundary and found.value - boundary <= 0.5
+    assert smooth(boundary)(found.value) <= CRITERION
+    assert found.probes[found.value] <= CRITERION and found.bracket <= 0.5
+    # every probe short of the written value failed
+    assert all(growth > CRITERION for skew, growth in found.probes.items() if skew < found.value)

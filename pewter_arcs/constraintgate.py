@@ -1,0 +1,234 @@
+"""The constraint gate: each written constraint table against direct searches at fixed points
+that the table never saw, held to 5% or 2 ps of the direct value, whichever is larger.
+
+A direct search starts every probe from time zero through a whole set-up cycle (no saved
+state), runs its own reference probe and a wide bracket, and stops at 0.25 ps, so it shares
+none of the shortcuts of the searches that made the table.
+"""
+
+import concurrent.futures
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import characterise, constraints, decks, discover
+from .constraintreport import constraint_tables
+from .harness import Cell
+from .kit import KitError
+from .spice import Simulator, cores
+from .tables import TableError, lookup
+
+TOLERANCE_PS = 0.25
+HALF_WIDTH_PS = 10.0
+CHECKS = {"setup": "setup", "hold": "hold", "min_pulse_width": "pulse"}
+# how far through the last interval the corner points sit
+LATE = 0.95
+
+
+class GateError(Exception):
+    pass
+
+
+@dataclass
+class GatePoint:
+    table: str
+    pin_slew: float
+    clock_slew: float
+    written: float
+    direct: float = None
+    reason: str = None
+
+    @property
+    def error(self):
+        return self.written - self.direct
+
+    @property
+    def bound(self):
+        return constraints.bound(self.direct)
+
+    @property
+    def share(self):
+        return abs(self.error) / self.bound
+
+    @property
+    def passed(self):
+        return self.reason is None and abs(self.error) <= self.bound
+
+    def text(self):
+        at = f"{'' if self.pin_slew is None else f'{self.pin_slew:.4g} and '}{self.clock_slew:.4g} ps"
+        if self.reason:
+            return f"{self.table} at {at}: {self.reason}"
+        return (f"{self.table} at {at}: written {self.written:.3f} ps, direct {self.direct:.3f} "
+                f"ps, error {self.error:+.3f} ps against {self.bound:.3f} ps")
+
+
+def between(axis, k):
+    """A point inside interval k of an axis that no refinement adds: the geometric mean of
+    its ends (refinement adds the arithmetic centre)."""
+    low, high = axis[k], axis[k + 1]
+    return math.sqrt(low * high) if low > 0 else low + (high - low) / 3.0
+
+
+def near(axis, k, share):
+    """The point share of the way through interval k of an axis."""
+    return axis[k] + share * (axis[k + 1] - axis[k])
+
+
+def gate_points(first, second):
+    """(constrained-pin slew, related-pin slew) of the fixed points of a table, none on its
+    grid: one inside the middle interval of both axes, where the table bends most between
+    points, and one in the last interval of each axis, close to the last related-pin (or
+    constrained-pin) slew and the first of the other, so that a wrong entry at a corner
+    shows there at nine tenths of its size. A pulse table has one axis: one point in its
+    middle interval and one close to its last point."""
+    if len(second) < 2 or (first is not None and len(first) < 2):
+        raise GateError(f"a table with axes {first} and {second} has no interval to gate")
+    last, middle = len(second) - 2, (len(second) - 1) // 2
+    if first is None:
+        return [(None, between(second, middle)), (None, near(second, last, LATE))]
+    first_last, first_middle = len(first) - 2, (len(first) - 1) // 2
+    return [(between(first, first_middle), between(second, middle)),
+            (near(first, 0, 1.0 - LATE), near(second, last, LATE)),
+            (near(first, first_last, LATE), near(second, 0, 1.0 - LATE))]
+
+
+def parse_when(text):
+    state = {}
+    for item in (text or "").replace("&", "*").split("*"):
+        item = item.strip()
+        if not item:
+            continue
+        if item.startswith("!"):
+            state[item[1:].strip()] = 0
+        else:
+            state[item] = 1
+    return state
+
+
+def probe_name(pin, timing_type, when, table):
+    check = next((name for prefix, name in CHECKS.items() if timing_type.startswith(prefix)),
+                 None)
+    if check is None:
+        raise GateError(f"{timing_type} of {pin} is not gated yet")
+    edge = table.split("_")[0]
+    state = " ".join(f"{name}={level}" for name, level in parse_when(when).items())
+    return f"{check} {pin} {edge}" + (f" when {state}" if state else "")
+
+
+def written_tables(path):
+    """{(cell, probe name): (first axis or None, second axis, values)} of a library."""
+    try:
+        found = constraint_tables(str(path))
+    except KitError as error:
+        raise GateError(str(error)) from error
+    tables = {}
+    for (cell, pin, related, timing_type, when, table), (index_1, index_2, values) in \
+            found.items():
+        name = probe_name(pin, timing_type, when, table)
+        if index_1 is None:
+            raise GateError(f"{cell} {name} has no index")
+        if index_2 is None:
+            tables[(cell, name)] = (None, index_1, values.reshape(-1))
+        else:
+            tables[(cell, name)] = (index_1, index_2, values)
+    if not tables:
+        raise GateError(f"{path}: no constraint table to gate")
+    return tables
+
+
+def interpolated(first, second, values, pin_slew, clock_slew):
+    try:
+        if first is None:
+            return float(lookup(second, None, values, clock_slew))
+        return float(lookup(first, second, values, pin_slew, clock_slew))
+    except TableError as error:
+        raise GateError(str(error)) from error
+
+
+def run_gate(kit, library, build, workers=None, required=(), select=None):
+    """Every gate point of every constraint table of a library, searched directly; select,
+    where given, names the (cell, table) pairs to search."""
+    tables = written_tables(library)
+    missing = sorted(set(required) - {f"{cell}:{name}" for cell, name in tables})
+    if missing:
+        raise GateError(f"{library} lacks {', '.join(missing)}")
+    simulator = Simulator(kit, build)
+    runners = {}
+    work = []
+    for (cell_name, name), (first, second, values) in sorted(tables.items()):
+        if select is not None and (cell_name, name) not in select:
+            continue
+        if cell_name not in runners:
+            cell = Cell(kit, cell_name, build)
+            description = discover.discover(cell, simulator, build, workers)
+            plan = characterise.Plan(cell, description, simulator, kit.header(),
+                                     kit.cell_tables(cell.name),
+                                     characterise.Options(workers=workers), decks.WHOLE)
+            load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
+            runner = constraints.Runner(plan, load)
+            runners[cell_name] = (runner, {probe.name: probe
+                                           for probe in constraints.probes(plan)})
+        runner, probes = runners[cell_name]
+        if name not in probes:
+            raise GateError(f"{cell_name} has no constraint table {name} to search")
+        for pin_slew, clock_slew in gate_points(first, second):
+            point = GatePoint(f"{cell_name} {name}", pin_slew, clock_slew,
+                              interpolated(first, second, values, pin_slew, clock_slew))
+            work.append((runner, probes[name], point))
+
+    def direct(item):
+        runner, probe, point = item
+        found = constraints.search_point(runner, constraints.References(runner), probe,
+                                         point.pin_slew, point.clock_slew, point.written,
+                                         HALF_WIDTH_PS, point.pin_slew, TOLERANCE_PS)
+        point.direct, point.reason = found.value, found.reason
+        return point
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or cores()) as pool:
+        return list(pool.map(direct, work))
+
+
+def worst(points):
+    """The point whose error takes the largest share of its bound; a point with no direct
+    value comes first."""
+    if not points:
+        raise GateError("no gate point to judge")
+    failed = [point for point in points if point.reason]
+    if failed:
+        return failed[0]
+    return max(points, key=lambda point: point.share)
+
+
+def report(points, library, command, commit):
+    lines = ["# Constraint gate", "",
+             f"Made by `{command}` at commit {commit}, on `{Path(library).name}`. Each point is a "
+             "direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a "
+             "point the table never saw; the written value is the table's bilinear value there. "
+             "The bound is 5% or 2 ps of the direct value, whichever is larger.", "",
+             "| table | constrained-pin slew, ps | related-pin slew, ps | written, ps | direct, "
+             "ps | error, ps | bound, ps | verdict |", "|---|---|---|---|---|---|---|---|"]
+    for point in points:
+        pin = "" if point.pin_slew is None else f"{point.pin_slew:.4g}"
+        if point.reason:
+            lines.append(f"| {point.table} | {pin} | {point.clock_slew:.4g} | {point.written:.3f}"
+                         f" | | | | failed: {point.reason} |")
+            continue
+        lines.append(f"| {point.table} | {pin} | {point.clock_slew:.4g} | {point.written:.3f} | "
+                     f"{point.direct:.3f} | {point.error:+.3f} | {point.bound:.3f} | "
+                     f"{'pass' if point.passed else 'MISS'} |")
+    return "\n".join(lines) + "\n"
+
+
+def gate_command(kit, library, build, workers, required, report_path, command, commit):
+    points = run_gate(kit, library, build, workers, required)
+    for point in points:
+        print(f"  {'pass' if point.passed else 'MISS'} {point.text()}")
+    if report_path:
+        Path(report_path).write_text(report(points, library, command, commit))
+    print(f"  worst: {worst(points).text()}")
+    if all(point.passed for point in points):
+        print(f"constraints: PASS, {len(points)} points within 5% or 2 ps")
+        return 0
+    print(f"constraints: FAIL, {sum(not point.passed for point in points)} of {len(points)} "
+          "points outside 5% or 2 ps")
+    return 1

@@ -183,7 +183,7 @@ its closing edge (the falling CLK of DHLx1).
 
 | arc | criterion | search |
 |---|---|---|
-| setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket around a seed from the points before it (below), up to 5 widenings that double it, then Brent's method (SciPy) to 0.5 ps |
+| setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket around a seed from the points before it (below), up to 5 widenings that double it, then Brent's method (SciPy) until the bracket is under 0.5 ps; the bracket's passing end is written, so the cell works at the written value |
 | setup of a latch | D passes the open latch and the closing edge keeps it; the D-to-Q delay, from D's crossing, grows by 10% over its value at a 400 ps skew | the same search |
 | hold of a latch | D moves after the closing edge and Q must keep the stored value; the largest excursion of Q from its rail is read as growth, 10% at a tenth of VDD, and a wrong final value is unbounded | the same search |
 | min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
@@ -217,10 +217,47 @@ holds every table's search at its first and last corner against the same search 
 runs, to within the search's 0.5 ps.
 
 A search whose bracket holds no boundary after its widenings is a failed search: its table is
-left out of the library and listed, by arc and point, in the run's output and its report. The
-sample writes constraint tables on the kit's first, middle and last index of each axis
-(3 by 3); `make lib` writes the kit's full grid. `pewter-arcs report-constraints LIB` compares
-the written values with the kit's at the same points (`reports/constraints_vs_kit.md`).
+left out of the library and listed, by arc and point, in the run's output and its report.
+
+Every table is written on the kit's full grid and refined between its points. For each interval
+of each axis, on every line of the table along that axis, the parabola through the three
+nearest grid values stands in for the boundary at the interval's centre, and its distance from
+the line's own interpolation there estimates the bilinear error. The bound between points is 5%
+or 2 ps of the value, whichever is larger. Where the worst estimate of an axis is over half the
+bound, the centre of that interval is searched along the whole line (seeded from the
+parabolas) and becomes an index point of that table, up to two added points an axis, one at a
+time. A table whose estimate is still over the bound after that is left out and listed by
+arc, axis and interval with its estimate. Every centre that is searched is added, so no search
+is left unjudged. A table can therefore carry its own `index_1` and `index_2`.
+
+`pewter-arcs check constraints LIB` (`make check-constraints` on the sample, and `make lib`)
+is the gate. It searches every constraint table of the library directly at fixed points that
+no table holds: one inside the middle interval of both axes, and one in the last interval of
+each axis, 95% of the way to its last slew and 5% from the first slew of the other axis (a
+pulse table: its middle interval and 95% through its last). A direct search runs whole from
+time zero, with its own reference probe and a 10 ps bracket, to 0.25 ps. The table's bilinear
+value must lie within 5% or 2 ps of the direct value, whichever is larger, and a miss fails
+the gate. `--tables` names tables that the library must hold.
+
+CI's sample writes a fixed list of constraint tables, each on the full grid, refined and gated,
+because every table of the three cells would not fit CI's time. The list holds each constraint
+kind, criterion and capturing clock edge of the sample's cells at least once:
+
+| table | kind and criterion |
+|---|---|
+| DFFHQNx2 setup of D, rise and fall | setup against the rising edge, clock-to-output growth |
+| DFFLQNx1 hold of D, rise and fall | hold against the falling edge, clock-to-output growth |
+| DHLx1 setup of D, rise and fall | setup against the latch's closing edge, growth of D to Q from D |
+| DHLx1 hold of D, rise and fall | hold against the closing edge, a still Q |
+| DFFHQNx2 pulse of CLK, high and low, when D | pulse widths of a rising-edge flip-flop |
+| DFFLQNx1 pulse of CLK, high and low, when !D | pulse widths of a falling-edge flip-flop |
+| DHLx1 pulse of CLK, high, when D | the pulse that opens a latch |
+
+`--constraint-tables` selects tables this way for any run. `make lib` writes every table of every
+cell and gates them all (`reports/constraint_gate_lib.md`). `--constraint-grid 3x3` writes the
+kit's first, middle and last index of each axis instead, and then refinement leaves out most
+tables. `pewter-arcs report-constraints LIB` compares the written values with the kit's at the
+same points (`reports/constraints_vs_kit.md`).
 
 ## Energy
 
