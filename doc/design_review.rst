@@ -4,8 +4,9 @@ Design review findings
 The plan had two reviews before design work, both made by reading the plan, the kit's files and
 the specification, with no simulation. The first found R1 to R10 and the second S1 to S5. After
 the first cell a third review of the changed plan found C1 to C5, and M1 was found by
-measurement at the same time; M2 was found by measurement with the hidden power of D, and M5
-by a trial of two runs in one build folder. Each row gives the failing case, its severity, the fix (or why
+measurement at the same time; M2 was found by measurement with the hidden power of D, M3 and
+M4 by decks and a bisection written apart from the project, and M5 by a trial of two runs in
+one build folder. Each row gives the failing case, its severity, the fix (or why
 there is none) and the test or run that covers it. A row whose cover is not built yet names its
 line in ``signoff/pending``.
 
@@ -264,8 +265,8 @@ Review of the changes after the third cell
 
 A reviewer who had only the requirements and the plan worked cases through the changes by
 reading, arithmetic and the kit's Liberty, with no simulation. The rows below are those that
-the work on cheaper searches has taken up; the others of that review wait for the constraint
-tables that hold between points.
+the work on cheaper searches and on constraint tables between points has taken up; D4 waits
+for ``make lib`` to cut and write again (``signoff/pending``: project:check:make_lib_gates).
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +277,17 @@ tables that hold between points.
      - severity
      - fix
      - covered by
+   * - D1
+     - The kit's 7 by 7 constraint values cut to 3 by 3 miss half the bound in all 92
+       constraint tables of the six cells, and a greedy refinement on them would end at 35 to
+       49 points a table, which CI cannot hold.
+     - high
+     - Constraint tables are written on the kit's full grid and refined from their own values.
+       CI's sample holds a fixed list of tables, each kind, criterion and clock edge at least
+       once; ``make lib`` writes and gates the rest. Searches and probes got cheaper first
+       (D2, D5 and saved states).
+     - The constraint gate in CI on the sample's list (``make check-constraints``) and in
+       ``make lib``; ``reports/runtime.md`` for the CI time.
    * - D2
      - A reference probe shared by setup and hold would mix output edges. On DFFHQNx2 at one
        CLK slew, setup of a rising D captures 1 (QN falls) and hold of a rising D captures 0
@@ -289,6 +301,20 @@ tables that hold between points.
      - ``tests/test_constraints.py``: setup and hold of a rising D on DFFHQNx2 expect opposite
        QN edges and have different keys, the key of a latch's setup follows the data slew,
        and a key is run once.
+   * - D3
+     - A refinement that stopped at its count would discard its evidence: centre searches that
+       were not added are points the table never saw, and the gate's fixed points need not
+       fall in that interval (on the kit's DFFHQNx2 hold fall cut to 3 by 3 the bilinear value
+       is 8.7 ps optimistic at 320 and 160 ps).
+     - high
+     - Refinement decides from the table's own values, by the parabola through the three
+       nearest grid values at each interval's centre, without searching. Every centre that is
+       searched is added to the table, up to two an axis, so no search is left unjudged; a
+       table whose estimate is still over the bound is left out and listed.
+     - ``tests/test_constraints.py``: the estimate against a hand calculation on a line whose
+       points all differ, the bound just past its limit, the worst line in either order, a
+       gentle table that gains nothing, a bent axis whose searched centre is in the table,
+       and a table that cannot be brought within the bound, which is listed.
    * - D5
      - Brackets seeded from whichever neighbours had finished made the tables depend on the
        pool: builds with different worker counts would differ in searches, and signoff's
@@ -340,6 +366,31 @@ Found by measurement
        overall.
      - ``tests/test_energy_vs_kit.py`` (the term from its definition on a rising and a
        falling clock edge) and ``make energy-vs-kit`` in CI; ``reports/energy_vs_kit.md``.
+   * - M3
+     - Constraint tables between points. At eight points off the 3 by 3 sample grid, own
+       searches to 0.25 ps differed from the bilinear value by up to 4.7 ps, three of them
+       optimistic by more than 2 ps; at twelve grid points the written values were within
+       0.75 ps, eight of them on the optimistic side.
+     - high
+     - Full grids with refinement, the passing end of each search's final bracket written,
+       and the constraint gate: direct searches from whole runs at fixed points off the grid,
+       held to 5% or 2 ps.
+     - ``make check-constraints`` in CI; ``tests/test_constraints.py``: direct runs at the
+       written value of one table of each kind per cell pass, and one tolerance short fail;
+       ``tests/test_constraint_gate.py``: a sample copy with one entry moved by 3 ps fails.
+   * - M4
+     - DFFHQNx2's high pulse. A second simulation written apart from the project failed at the
+       written min_pulse_width (rise_constraint) at four points, 0.9 to 2.9 ps short, while
+       DFFLQNx1's and DHLx1's pulses agreed within 0.4 ps.
+     - medium
+     - Not reproduced here. Direct whole runs of our own probe capture at every written pulse
+       width of the sample's pulse tables at 5 ps and fail 0.5 ps short of it, and the gate's
+       direct searches of the pulse tables agree within 0.31 ps (``make check-constraints`` at
+       commit cfc326d). The second simulation's decks are not in the project, so the
+       difference between its probe and ours was not found; it is listed in
+       ``signoff/pending``.
+     - ``tests/test_constraints.py``: a direct run at each written pulse width of the sample
+       (DFFHQNx2 high and low, DFFLQNx1 high and low, DHLx1 high) captures.
    * - M5
      - Two characterisations of DHLx1 in one build folder both exited 0 and ran 233 decks
        twice, and their library differed from a single run's in 105 lines (leakage by up to

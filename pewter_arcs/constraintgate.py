@@ -199,7 +199,26 @@ def worst(points):
     return max(points, key=lambda point: point.share)
 
 
-def report(points, library, command, commit):
+def added_points(tables, templates):
+    """Per table, the slews of its axes that the header's template lacks, which refinement
+    added: rows of (table, constrained-pin slews added, related-pin slews added)."""
+    template = templates["constraint_template_7x7"]
+    pulse = templates["mpw_constraint_template_7x7"]
+    rows = []
+    for (cell, name), (first, second, _) in sorted(tables.items()):
+        if first is None:
+            rows.append((f"{cell} {name}", [],
+                         [x for x in second if not any(abs(x - y) < 1e-9
+                                                       for y in pulse["index_1"])]))
+            continue
+        rows.append((f"{cell} {name}",
+                     [x for x in first if not any(abs(x - y) < 1e-9 for y in template["index_1"])],
+                     [x for x in second if not any(abs(x - y) < 1e-9
+                                                   for y in template["index_2"])]))
+    return rows
+
+
+def report(points, library, command, commit, added=()):
     lines = ["# Constraint gate", "",
              f"Made by `{command}` at commit {commit}, on `{Path(library).name}`. Each point is a "
              "direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a "
@@ -216,6 +235,13 @@ def report(points, library, command, commit):
         lines.append(f"| {point.table} | {pin} | {point.clock_slew:.4g} | {point.written:.3f} | "
                      f"{point.direct:.3f} | {point.error:+.3f} | {point.bound:.3f} | "
                      f"{'pass' if point.passed else 'MISS'} |")
+    if added:
+        lines += ["", "Slews that refinement added to each table, beyond the header's template:",
+                  "", "| table | constrained-pin slews added, ps | related-pin slews added, ps |",
+                  "|---|---|---|"]
+        for table, first, second in added:
+            lines.append(f"| {table} | {', '.join(f'{x:g}' for x in first) or 'none'} | "
+                         f"{', '.join(f'{x:g}' for x in second) or 'none'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -224,7 +250,8 @@ def gate_command(kit, library, build, workers, required, report_path, command, c
     for point in points:
         print(f"  {'pass' if point.passed else 'MISS'} {point.text()}")
     if report_path:
-        Path(report_path).write_text(report(points, library, command, commit))
+        added = added_points(written_tables(library), kit.header()["templates"])
+        Path(report_path).write_text(report(points, library, command, commit, added))
     print(f"  worst: {worst(points).text()}")
     if all(point.passed for point in points):
         print(f"constraints: PASS, {len(points)} points within 5% or 2 ps")

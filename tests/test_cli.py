@@ -75,7 +75,7 @@ def subcommands(parser, words=()):
 
 def test_help_of_the_command_and_every_subcommand(capsys):
     lines = list(subcommands(cli.build_parser()))
-    assert ["check", "steps"] in lines and len(lines) == 14
+    assert ["check", "steps"] in lines and ["check", "constraints"] in lines and len(lines) == 15
     for words in lines:
         with pytest.raises(SystemExit) as caught:
             cli.main([*words, "--help"])

@@ -98,3 +98,11 @@ def test_a_sample_copy_with_one_entry_moved_by_three_picoseconds_fails(kit, tmp_
     failed = [point for point in points if not point.passed]
     assert [(point.pin_slew < 10.0, point.clock_slew > 160.0) for point in failed] == \
         [(True, True)]
+
+
+def test_added_slews_are_those_the_template_lacks(kit):
+    tables = {("C", "setup D rise"): ([5.0, 10.0, 240.0, 320.0], [5.0, 120.0, 320.0], None),
+              ("C", "pulse CLK rise when D=1"): (None, [5.0, 60.0, 320.0], None)}
+    rows = constraintgate.added_points(tables, kit.header()["templates"])
+    assert rows == [("C pulse CLK rise when D=1", [], [60.0]),
+                    ("C setup D rise", [240.0], [120.0])]

@@ -51,8 +51,10 @@ In a fresh build folder on two cores (`taskset -c 2,3`) at commit dae6bc4 this t
 of wall time and 997 CPU s, in 2,103 ngspice runs, most of them the constraint searches.
 
 `--constraint-grid` chooses the grid of the constraint tables. The command's default is `full`,
-the kit's whole grid. `make sample` passes `3x3` (the kit's first, middle and last index points)
-to keep CI within its time, so the committed sample and a plain `characterise` differ there.
+the kit's whole grid, refined between points; `3x3` takes the kit's first, middle and last
+index points. `make sample` keeps the full grid but passes `--constraint-tables` with a fixed
+list of tables (Constraints) to keep CI within its time, so the committed sample holds fewer
+constraint tables than a plain `characterise`.
 
 The build folder (`--build`, default `build`) holds the run cache `build/runs/`. Every ngspice
 run has a folder there named by a hash of its deck, models and netlist, and a finished folder
@@ -89,6 +91,7 @@ is not built or not met yet. No release is made while that list holds a row.
 | check | command | bound |
 |---|---|---|
 | the sample built again with one worker, from the same run folders | `make check-workers` | byte-equal to the sample as CI built it |
+| constraint tables against direct searches at points they never saw, on the sample's fixed list | `make check-constraints` | every point within 5% or 2 ps, whichever is larger |
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
 | event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
@@ -170,6 +173,7 @@ and a 0.5 ps cap with default tolerances, so it judges these settings too.
 | `reports/runtime.md` | runs and CPU time per table kind, the step settings before and after, and the CI time |
 | `reports/step_settings.md` | each deck kind against fine-step runs (`make step-report`) |
 | `reports/constraints_vs_kit.md` | written constraints against the kit's (`make constraints-report`) |
+| `reports/constraint_gate_lib.md` | the constraint gate on the full library of `make lib` |
 | `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
 | `build/reports/<library>.json` | runs, CPU seconds and indices of each cell of a `characterise` run, by table kind |
 | `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
