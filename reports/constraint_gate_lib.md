@@ -1,6 +1,6 @@
 # Constraint gate
 
-Made by `pewter-arcs check constraints build/lib/pewter_asap7_R_tt.lib --flavour R --corner tt --report reports/constraint_gate_lib.md` at commit cfc326d, on `pewter_asap7_R_tt.lib`. Each point is a direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a point the table never saw; the written value is the table's bilinear value there. The bound is 5% or 2 ps of the direct value, whichever is larger.
+Made by `pewter-arcs check constraints build/lib/pewter_asap7_R_tt.lib --flavour R --corner tt --report reports/constraint_gate_lib.md` at commit ab16297, on `pewter_asap7_R_tt.lib`. Each point is a direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a point the table never saw; the written value is the table's bilinear value there. The bound is 5% or 2 ps of the direct value, whichever is larger.
 
 | table | constrained-pin slew, ps | related-pin slew, ps | written, ps | direct, ps | error, ps | bound, ps | verdict |
 |---|---|---|---|---|---|---|---|
@@ -60,3 +60,30 @@ Made by `pewter-arcs check constraints build/lib/pewter_asap7_R_tt.lib --flavour
 | DHLx1_ASAP7_75t_R setup D rise | 56.57 | 97.98 | -12.982 | -13.178 | +0.196 | 2.000 | pass |
 | DHLx1_ASAP7_75t_R setup D rise | 5.25 | 316 | -46.667 | -46.621 | -0.046 | 2.331 | pass |
 | DHLx1_ASAP7_75t_R setup D rise | 316 | 5.25 | 40.461 | 40.369 | +0.092 | 2.018 | pass |
+
+Slews that refinement added to each table, beyond the header's template:
+
+| table | constrained-pin slews added, ps | related-pin slews added, ps |
+|---|---|---|
+| DFFHQNx2_ASAP7_75t_R hold D fall | none | 120, 240 |
+| DFFHQNx2_ASAP7_75t_R hold D rise | none | none |
+| DFFHQNx2_ASAP7_75t_R pulse CLK fall when D=0 | none | none |
+| DFFHQNx2_ASAP7_75t_R pulse CLK fall when D=1 | none | none |
+| DFFHQNx2_ASAP7_75t_R pulse CLK rise when D=0 | none | 60 |
+| DFFHQNx2_ASAP7_75t_R pulse CLK rise when D=1 | none | 60, 120 |
+| DFFHQNx2_ASAP7_75t_R setup D fall | 240 | 120, 240 |
+| DFFHQNx2_ASAP7_75t_R setup D rise | none | none |
+| DFFLQNx1_ASAP7_75t_R hold D fall | none | none |
+| DFFLQNx1_ASAP7_75t_R hold D rise | none | 120, 240 |
+| DFFLQNx1_ASAP7_75t_R pulse CLK fall when D=0 | none | none |
+| DFFLQNx1_ASAP7_75t_R pulse CLK fall when D=1 | none | 60 |
+| DFFLQNx1_ASAP7_75t_R pulse CLK rise when D=0 | none | none |
+| DFFLQNx1_ASAP7_75t_R pulse CLK rise when D=1 | none | none |
+| DFFLQNx1_ASAP7_75t_R setup D fall | none | 240 |
+| DFFLQNx1_ASAP7_75t_R setup D rise | none | 120, 240 |
+| DHLx1_ASAP7_75t_R hold D fall | none | none |
+| DHLx1_ASAP7_75t_R hold D rise | 240 | 120, 240 |
+| DHLx1_ASAP7_75t_R pulse CLK rise when D=0 | none | none |
+| DHLx1_ASAP7_75t_R pulse CLK rise when D=1 | none | none |
+| DHLx1_ASAP7_75t_R setup D fall | none | 240 |
+| DHLx1_ASAP7_75t_R setup D rise | 240 | 120, 240 |
