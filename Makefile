@@ -116,6 +116,7 @@ report-arcs: install
 
 bench: install
 	$(BIN)/python bench/delay_points.py
+	$(BIN)/python bench/searches.py
 
 clean:
 	rm -rf build/runs build/lib build/data build/discover build/cells build/reports

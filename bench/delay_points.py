@@ -98,12 +98,17 @@ def main():
         "workers": arguments.workers or cores(),
         "failed_points": sum(isinstance(result, Failure) for result in results),
     }
-    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.json).write_text(json.dumps(figures, indent=1) + "\n")
+    show(figures, arguments.json, figures)
+    return 0
+
+
+def show(figures, path, kept):
+    """Writes kept to the JSON file and prints the figures, one a line."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(kept, indent=1) + "\n")
     width = max(len(key) for key in figures)
     for key, value in figures.items():
         print(f"{key:<{width}}  {value:.4g}" if isinstance(value, float) else f"{key:<{width}}  {value}")
-    return 0
 
 
 if __name__ == "__main__":

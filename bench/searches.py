@@ -6,13 +6,13 @@ and probes, so the same script measures an earlier commit of the package (PYTHON
 """
 
 import argparse
-import json
 import shutil
 import statistics
 import sys
 import time
 from pathlib import Path
 
+from delay_points import show
 from pewter_arcs import characterise, constraints, discover
 from pewter_arcs.harness import Cell
 from pewter_arcs.kit import Kit
@@ -79,12 +79,7 @@ def main():
         "wall_seconds": sum(cell["wall_seconds"] for cell in found.values()),
         "workers": arguments.workers or cores(),
     }
-    Path(arguments.json).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.json).write_text(json.dumps({"figures": figures, "cells": found}, indent=1)
-                                    + "\n")
-    width = max(len(key) for key in figures)
-    for key, value in figures.items():
-        print(f"{key:<{width}}  {value:.4g}" if isinstance(value, float) else f"{key:<{width}}  {value}")
+    show(figures, arguments.json, {"figures": figures, "cells": found})
     return 0
 
 

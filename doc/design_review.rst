@@ -385,8 +385,8 @@ Found by measurement
      - medium
      - Not reproduced here. Direct whole runs of our own probe capture at every written pulse
        width of the sample's pulse tables at 5 ps and fail 0.5 ps short of it, and the gate's
-       direct searches of the pulse tables agree within 0.31 ps (``make check-constraints`` at
-       commit cfc326d). The second simulation's decks are not in the project, so the
+       direct searches agree within 0.31 ps on DFFHQNx2's pulse tables and within 0.75 ps on
+       every pulse table of the sample (``make check-constraints`` in CI at commit ab16297). The second simulation's decks are not in the project, so the
        difference between its probe and ours was not found; it is listed in
        ``signoff/pending``.
      - ``tests/test_constraints.py``: a direct run at each written pulse width of the sample

@@ -47,8 +47,9 @@ $ build/venv/bin/pewter-arcs characterise DHLx1 --build build/example
 wrote build/example/lib/pewter_asap7_R_tt.lib
 ```
 
-In a fresh build folder on two cores (`taskset -c 2,3`) at commit dae6bc4 this took 8 min 25 s
-of wall time and 997 CPU s, in 2,103 ngspice runs, most of them the constraint searches.
+In a fresh build folder on two cores (`taskset -c 2,3`) at commit c222400 this took 1 min 59 s
+of wall time and 226 CPU s, in 1,526 ngspice runs, most of them the constraint searches (8 min
+25 s and 997 CPU s at commit dae6bc4, before the searches were seeded and probes restarted).
 
 `--constraint-grid` chooses the grid of the constraint tables. The command's default is `full`,
 the kit's whole grid, refined between points; `3x3` takes the kit's first, middle and last

@@ -10,6 +10,38 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## Constraint tables on the full grid, refined and gated
+
+Since commit cfc326d each search writes the passing end of its final bracket, every constraint
+table is written on the kit's full grid and refined between its points, and the gate searches
+each table directly at fixed points off its grid (README, Constraints). CI's sample writes a
+fixed list of thirteen constraint tables instead of every table on 3 by 3 grids.
+
+`make lib` at ab16297 (cores 0 to 5, its runs reused from the sample where the decks agree):
+every constraint table of the three cells, 22 tables, none left out, and the gate passed all 56
+points, the worst DFFLQNx1's low pulse when !D at 56.57 ps, +0.75 ps against a bound of 2.76 ps
+(`reports/constraint_gate_lib.md`, which lists the slews that refinement added to each table).
+Refinement added slews to 11 of the 22 tables, at most two an axis, mostly 120 and 240 ps on
+the related-pin slew, where the kit's doubling steps are widest.
+
+The sample's fixed list in CI (`build/reports/pewter_asap7_R_tt_sample.json` of
+`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` in a clean clone at ab16297, two cores, nothing
+reused). Runs and CPU s of each constraint table, its refinement included:
+
+| cell | table | runs | CPU s |
+|---|---|---|---|
+| DFFHQNx2 | setup of D, rise / fall | 205 / 295 | 45.5 / 65.2 |
+| DFFHQNx2 | pulse when D, high / low | 82 / 68 | 16.6 / 11.8 |
+| DFFLQNx1 | hold of D, rise / fall | 267 / 215 | 59.0 / 48.3 |
+| DFFLQNx1 | pulse when !D, high / low | 73 / 77 | 14.3 / 15.8 |
+| DHLx1 | setup of D, rise / fall | 385 / 335 | 51.1 / 45.9 |
+| DHLx1 | hold of D, rise / fall | 314 / 205 | 38.3 / 23.2 |
+| DHLx1 | pulse when D, high | 70 | 8.6 |
+
+The three cells took 278, 241 and 246 CPU s in all (151, 129 and 131 s of wall time). In the
+same run the gate searched 34 points of the sample's thirteen tables and passed them all, the
+worst DFFLQNx1's low pulse when !D at 56.57 ps, +0.75 ps against 2.76 ps.
+
 ## Searches, probes and delay points from saved states, before and after
 
 Since commit b98ed6c a constraint search starts from a bracket around a seed from the points
@@ -325,3 +357,5 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 8 cores | `HOME=$(mktemp -d) bash .ci/run` in a clean clone, the same | d961608 | 959 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` in a clean clone, with the one-command build folder, the run folders renamed into place and the events held both ways; other characterisations on cores 0 to 3 and 6 to 7 for part of the run | dae6bc4 | 1,415 s |
 | 2 cores | the same, with seeded searches, shared references, saved states and the sample built again with one worker; benches on the other cores for part of the run | b98ed6c | 1,104 s |
+| 2 cores | the same, restarted arc runs at a 7 ps cap | 7405668 | 1,000 s |
+| 2 cores | `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` in a clean clone, with the sample's fixed list of full-grid constraint tables, refinement and the constraint gate; other runs on cores 0 to 5 for part of the run | ab16297 | 1,165 s |
