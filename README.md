@@ -65,9 +65,9 @@ complete, so a half-made folder is never read; one that ngspice failed is kept a
 `<hash>.failed` and named in the error. Do not edit or copy files into `build/runs/`. It can be
 deleted whole when no command is running, at the cost of running everything again.
 
-A build folder serves one command at a time. A second `characterise`, `discover`, `check energy`,
-`check map`, `check paths` or `check steps` on a folder that is in use stops at once with exit
-status 2 and names the process that holds it:
+A build folder serves one command at a time. A second `characterise`, `discover`,
+`check constraints`, `check energy`, `check map`, `check paths` or `check steps` on a folder that
+is in use stops at once with exit status 2 and names the process that holds it:
 
 ```
 pewter-arcs: build folder build is in use by process 4711 (pewter-arcs characterise DHLx1); wait for it to end or give another --build
