@@ -616,7 +616,10 @@ class Table:
         return best
 
     def misses(self):
-        """Intervals whose estimate is still over the bound, as text."""
+        """Intervals whose estimate is still over the bound, as text; a table with a failed
+        search has none to give, because it is left out for that search."""
+        if any(point.value is None for row in self.points for point in row):
+            return []
         found = []
         for axis in ("first", "second"):
             index = getattr(self, axis)
@@ -657,7 +660,7 @@ def refine(runner, references, tables, workers):
             for name, axis, k, centre, seeds in work:
                 table = tables[name]
                 other = table.second if axis == "first" else table.first
-                for position, value in zip(range(len(other)), seeds):
+                for position, value in enumerate(seeds):
                     pin_slew = centre if axis == "first" else other[position]
                     clock_slew = other[position] if axis == "first" else centre
                     jobs.append(pool.submit(search_point, runner, references, table.probe,

@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from . import power as powermodule
-from .kitenergy import event_rows, missing_rows
+from .kitenergy import close, event_rows, missing_rows
 
 COLUMNS = ("cell", "kind", "related_pin", "pin", "edge", "output_edge", "state", "slew_ps",
            "load_fF", "E_total_fJ", "E_load_fJ", "E_clock_fJ", "E_excess_fJ", "method_a_fJ",
@@ -53,7 +53,7 @@ def same(first, second, terms=()):
 
 def position(axis, value, where):
     for index, point in enumerate(axis or []):
-        if abs(point - value) <= 1e-6 * max(abs(point), 1e-12):
+        if close(point, value):
             return index
     raise EventCheckError(f"{where}: {value:g} is not a point of the table's index {axis}")
 

@@ -109,22 +109,18 @@ class Simulator:
                 waves = read_raw(work / RAW)
             except RawError as error:
                 problem = str(error).replace(str(work / RAW), "raw file")
+        # the folder's gate makes this thread the only one at these names in the process,
+        # and the build folder's lock the only process
         if problem is not None:
             kept = folder.with_name(f"{folder.name}.failed")
-            with self.lock:
-                shutil.rmtree(kept, ignore_errors=True)
-                os.rename(work, kept)
+            shutil.rmtree(kept, ignore_errors=True)
+            os.rename(work, kept)
             said = ngspice_error(kept / "ngspice.log")
             raise SimulationError(f"{problem}{': ' + repr(said) if said else ''} "
                                   f"(run folder {kept})")
         (work / MARK).write_text(mark_text(work / RAW))
-        with self.lock:
-            if folder.exists():
-                if completed(folder) is not None:
-                    shutil.rmtree(work)
-                    return waves
-                shutil.rmtree(folder)
-            os.rename(work, folder)
+        shutil.rmtree(folder, ignore_errors=True)
+        os.rename(work, folder)
         return waves
 
 

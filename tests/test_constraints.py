@@ -366,6 +366,7 @@ class CurvedRunner:
 
     def run(self, job):
         skew, pin_slew, clock_slew = job
+        self.searched.append(job)
         if skew >= constraints.LONG_SKEW_PS:
             return 60e-12
         return 60e-12 * (1.0 + 0.2 * (skew < self.boundary(pin_slew, clock_slew)))
@@ -420,3 +421,15 @@ def test_a_direct_run_at_each_written_pulse_width_captures(runners, cell, edge, 
     assert run.run(run.job(probe, value, None, 5.0, "pulse written")) == 0.0
     assert math.isinf(run.run(run.job(probe, value - constraints.TOLERANCE_PS, None, 5.0,
                                       "pulse short")))
+
+
+def test_a_table_with_a_failed_search_is_neither_refined_nor_estimated():
+    probe = constraints.Probe("setup", "D", "CLK", "rise", ((0, 0), (1,)), "QN", -1, 0)
+    runner = CurvedRunner(lambda pin, clock: 0.001 * (clock - 5.0) ** 2)
+    points = [[constraints.Point(value) for value in (0.0, 1.2, 99.2)],
+              [constraints.Point(0.0), constraints.Point(reason="no boundary"),
+               constraints.Point(99.2)]]
+    table = constraints.Table(probe, [5.0, 40.0], [5.0, 40.0, 320.0], points)
+    constraints.refine(runner, constraints.References(runner), {"t": table}, 1)
+    assert table.added == {"first": 0, "second": 0} and table.misses() == []
+    assert runner.searched == []

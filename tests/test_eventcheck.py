@@ -133,3 +133,15 @@ def test_the_clock_entry_of_a_moving_state_is_held_by_its_arc_rows(tmp_path, lib
     clock = [problem for problem in problems
              if f"{arc['related_pin']} {arc['edge']}_power when" in problem]
     assert len(gone) == 7 and len(problems) == 2 * 7 + 2 and len(clock) == 2
+
+
+def test_a_grid_point_matches_to_a_millionth_and_no_further():
+    from pewter_arcs.kitenergy import KitEnergyError, close, table_points
+    from pewter_arcs.power import Table
+
+    assert close(80.0, 80.0 * (1 + 0.9e-6)) and close(80.0 * (1 + 0.9e-6), 80.0)
+    assert not close(80.0, 80.0 * (1 + 1.1e-6)) and not close(80.0 * (1 + 1.1e-6), 80.0)
+    with pytest.raises(KitEnergyError, match="no slew and load index"):
+        table_points(Table(["input_transition_time"], None, None, [[1.0]]))
+    with pytest.raises(KitEnergyError, match="no slew and load index"):
+        table_points(Table(["nokit_axis"], [5.0], None, [1.0]))
