@@ -225,8 +225,8 @@ class Plan:
         return state
 
     def saved_state(self, title, sequencer, cut):
-        """The state at cut of the sequence so far, made by a set-up run; None for a deck kind
-        that runs whole."""
+        """The state at cut of the sequence so far, which a set-up run makes when a restarted
+        deck first asks for it."""
         schedule = sequencer.schedule
         part = type(schedule)(dict(schedule.initial), schedule.vdd, schedule.slew_span,
                               list(schedule.edges), cut)

@@ -174,3 +174,11 @@ def test_a_signed_off_run_says_nothing_first(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     assert cli.main(["characterise", "DHLx1", "--build", str(tmp_path)]) == 2
     assert "not signed off" not in capsys.readouterr().err
+
+
+def test_constraint_tables_of_a_cell_the_run_lacks_are_refused(capsys, tmp_path):
+    assert cli.main(["characterise", "DHLx1", "--build", str(tmp_path),
+                     "--constraint-tables", "DHLx1:setup_D_rise", "DFFHQNX2:setup_D_rise"]) == 2
+    assert "names DFFHQNX2_ASAP7_75t_R, which this run does not characterise" in \
+        one_line(capsys.readouterr().err)
+    assert not (tmp_path / "runs").exists()
