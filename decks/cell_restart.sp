@@ -6,7 +6,7 @@ pewter-arcs ${title}
 * about 30 iterations a point on DHLx1 once its output has settled, ten times a whole run's.
 .include "${models}"
 .include "${netlist}"
-.option klu method=gear trtol=0.15 chgtol=1e-16 ${options}
+.option klu method=gear trtol=0.15 chgtol=1e-16 abstol=1e-11 ${options}
 .temp ${temperature}
 VDD vdd 0 ${vdd}
 VSS vss 0 0

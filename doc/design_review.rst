@@ -405,3 +405,26 @@ Found by measurement
      - ``tests/test_runs.py``: two ``characterise`` runs started together, of which one stops
        naming the other, and run folders without their mark, with a raw file cut short or
        altered, or half-made, which are run again.
+   * - M6
+     - Leakage at the operating point. Read at VDD it lay 6.3 to 9.4% above a 2 us hold in the
+       four CLK-low states of DFFHQNx2, and the sum of all source currents was 25 to 33 pA
+       instead of zero. On SDFHx1 the 200 ns hold failed with "timestep too small" in two
+       CLK-low states and ran over 9 minutes in the CLK-high states.
+     - high
+     - The DC solution lets current leave the nodes near VDD to ground through no element of
+       the deck. With every node raised by 1 V that current grew by 41 pA at VDD and 3 pA at
+       VSS, and with a 1 pS shunt from every node VDD's current rose by over 20% while the
+       current that returns through VSS and the low inputs moved under 1%. Leakage is read
+       there, at the operating point after a 5 ns set-up hold; a retry solves with the sparse
+       solver, which converges in a CLK-low state of SDFHx1 where KLU gives NaN. The state is
+       checked at every gate node that the set-up left at a rail.
+     - ``tests/test_leakage.py``: the shunt second simulation, the reading on both sides with
+       inputs high and low, a missing source current, and an operating point moved just
+       inside and just past a tenth of VDD at a gate node.
+   * - M7
+     - SDFHx1's transients took about 7.5 Newton iterations a time point long after their
+       last edge at the default abstol, so its set-up runs took 5 to 35 CPU s.
+     - medium
+     - ``abstol=1e-11`` in the transient templates: 2.8 iterations a point and 2.6 times less
+       CPU on the same set-up run. The leakage decks keep the corner's abstol.
+     - ``pewter-arcs check steps`` on every cell of the sample (``reports/step_settings.md``).

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import energy as energymodule
-from .measure import average, delay_and_slew
+from .measure import MeasureError, delay_and_slew
 from .harness import SavedState, tick_times
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
@@ -25,6 +25,9 @@ STILL_SETTLE = 400e-12
 LEAKAGE_HOLD = 200e-9
 LEAKAGE_SPAN = 20e-9
 LEAKAGE_GROWTH = 1.25
+LEAKAGE_SETTLE = 5e-9
+# a node within this share of VDD of a rail holds the state
+RAIL_SHARE = 0.1
 # a restarted arc run begins this long before its first edge, so that the static span before
 # the edge lies inside it
 RESTART_LEAD = 60e-12
@@ -304,10 +307,18 @@ class Plan:
                 found.append((node, following))
         return found
 
-    def still_job(self, pin, slew, load_pin, load, name):
+    def still_job(self, pin, slew, load_pin, load, name, when=None):
+        """The pin's edges that leave every output still, in every state, or in those where
+        the levels that when names hold."""
         sequencer = self.sequencer(self.settle(0.0))
         planned = []
-        for node, _ in sequencer.nearest_first(self.still_nodes(pin), lambda item: item[0],
+        inputs, outputs = self.navigator.inputs, self.navigator.outputs
+        nodes = [(node, following) for node, following in self.still_nodes(pin)
+                 if all(dict(zip(inputs + outputs, node[0] + node[1]))[other] == level
+                        for other, level in (when or {}).items())]
+        if not nodes:
+            raise CharacteriseError(f"no edge of {pin} leaves the outputs still with {when}")
+        for node, _ in sequencer.nearest_first(nodes, lambda item: item[0],
                                                lambda item: item[1]):
             sequencer.settled(node, self.clock)
             made, before, after = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
@@ -348,7 +359,47 @@ class Plan:
         return slews, results
 
     # leakage
-    def leakage_job(self, node, name, abstol, hold=LEAKAGE_HOLD):
+    def leakage_job(self, node, name, abstol):
+        """Leakage of one state at the DC operating point, from the node voltages of a set-up
+        run. A retry solves the same operating point with the sparse solver, because KLU gives
+        NaN at every node in some states of SDFHx1 where Sparse 1.3 converges, and Sparse
+        fails in a state of DFFHQNx2 where KLU converges."""
+        sequencer = self.sequencer(self.settle(0.0))
+        sequencer.go(node)
+        sequencer.schedule.wait(LEAKAGE_SETTLE)
+        start = self.saved_state(f"set-up leakage {name}", sequencer, sequencer.schedule.time)
+        levels = sequencer.schedule.levels()
+        setting = self.settings["leakage"]
+        options = "" if abstol is None else f"abstol={abstol:.3g}"
+        expected = dict(zip(self.navigator.outputs, node[1]))
+
+        def make(step):
+            solver = "klu " if step == setting.max_step else ""
+            return self.cell.operating_point_deck(f"leakage {name}", levels,
+                                                  start.voltages(setting.max_step),
+                                                  setting.template, solver + options)
+
+        def measure(waves):
+            # a gate node that the set-up run left at a rail, or past it, must stay at that
+            # rail; a node between two channels in series floats and settles elsewhere
+            rails = {f"v({pin.lower()})": level * self.vdd for pin, level in expected.items()}
+            for key, value in start.voltages(setting.max_step).items():
+                if key not in self.cell.gate_nodes:
+                    continue
+                if value < RAIL_SHARE * self.vdd or value > (1 - RAIL_SHARE) * self.vdd:
+                    rails.setdefault(key, 0.0 if value < self.vdd / 2 else self.vdd)
+            moved = sorted(key for key, rail in rails.items()
+                           if abs(waves[key][0] - rail) > RAIL_SHARE * self.vdd)
+            if moved:
+                raise MeasureError(f"{name}: the operating point left the state at "
+                                   f"{', '.join(moved[:4])}")
+            return energymodule.leakage_power(waves, levels, self.vdd)
+
+        return Job(name, self.cell.netlist, make, measure, setting.max_step)
+
+    def hold_job(self, node, name, abstol, hold):
+        """Leakage of one state at the end of a transient hold, which only approaches the
+        operating point: the reference of the step check and the leakage bench."""
         sequencer = self.sequencer(self.settle(0.0))
         sequencer.go(node)
         start = sequencer.schedule.time
@@ -356,23 +407,21 @@ class Plan:
         sequencer.checks.append((sequencer.schedule.time, node[1]))
         schedule = sequencer.schedule
         cell = self.cell
-
-        setting = self.settings["leakage"]
+        setting = self.settings["hold"]
         ticks = tick_times(schedule.edges, schedule.time, setting.fine, SHORT_WAIT, LEAKAGE_GROWTH,
                            setting.max_step)
         options = "" if abstol is None else f"abstol={abstol:.3g}"
 
         def make(step):
-            return cell.deck(f"leakage {name}", schedule, {}, schedule.time, step, ticks=ticks,
-                             template=setting.template, options=options)
+            return cell.deck(f"leakage hold {name}", schedule, {}, schedule.time, step,
+                             ticks=ticks, template=setting.template, options=options)
 
         def measure(waves):
             sequencer.verify(waves)
-            power = energymodule.supply_power(waves, self.vdd)
             stop = start + hold
             span = LEAKAGE_SPAN * hold / LEAKAGE_HOLD
-            return {"late": average(waves.time, power, stop - span, stop),
-                    "early": average(waves.time, power, stop - 2 * span, stop - span)}
+            inside = (waves.time >= stop - span) & (waves.time <= stop)
+            return energymodule.leakage_power(waves, schedule.levels(), self.vdd, inside)
 
         return Job(name, cell.netlist, make, measure, setting.max_step)
 
@@ -389,8 +438,9 @@ class Plan:
                 continue
             state = dict(zip(self.navigator.inputs, node[0]))
             state.update(zip(self.navigator.outputs, node[1]))
-            rows.append({"state": state, "power_pw": value["late"] * PICO,
-                         "drift_pw": (value["early"] - value["late"]) * PICO})
+            rows.append({"state": state, "power_pw": value["power"] * PICO,
+                         "supply_pw": value["supply"] * PICO,
+                         "residue_pa": value["residue"] * PICO})
         if rows:
             least = min(row["power_pw"] for row in rows) / PICO / self.vdd
             try:
@@ -443,6 +493,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
         names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_power", "fall_power")
         grids = {name: np.full((len(slews), len(loads)), np.nan) for name in names}
+        by_state = {}
         for position, found in enumerate(results):
             row, column = divmod(position, len(loads))
             slew, load = slews[row], loads[column]
@@ -469,19 +520,30 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                     row_data["clock_state"] = clock_state or ""
                     row_data["Q_pin_fC"] = event["charge"] * FEMTO
                     result.events.append(row_data)
+                    side = state_text({name: level for name, level in event["state"].items()
+                                       if name not in plan.navigator.outputs})
+                    group = by_state.setdefault(side, {})
+                    grid = group.setdefault(f"{output_edge}_power",
+                                            np.full((len(slews), len(loads)), np.nan))
+                    grid[row, column] = row_data["method_b_fJ"] if options.split_model \
+                        else row_data["method_a_fJ"]
                     if event is chosen_event:
                         grids[f"cell_{output_edge}"][row, column] = event["delay"] * PICO
                         grids[f"{output_edge}_transition"][row, column] = event["transition"] * PICO
                         chosen = row_data["method_b_fJ"] if options.split_model else row_data["method_a_fJ"]
                         grids[f"{output_edge}_power"][row, column] = chosen
-        result.tables[(output, pin, arc["timing_type"])] = {
-            "index_1": slews, "index_2": loads, "values": grids, "arc": arc}
+        table = {"index_1": slews, "index_2": loads, "values": grids, "arc": arc}
+        # an output edge with more than one sensitising state carries its energy by state,
+        # each group with its `when` on the side inputs
+        if any(len(states) > 1 for moves in arc["edges"].values() for states in moves.values()):
+            table["power_groups"] = by_state
+        result.tables[(output, pin, arc["timing_type"])] = table
 
     # pin power tables from still-output events
     for pin in cell.inputs:
         slews, _ = plan.pin_power_index(pin)
         role = description["pins"][pin].get("role")
-        written = role in ("clock", "enable", "data")
+        written = role in ("clock", "enable", "data", "select", "scan_data")
         clocked = role in ("clock", "enable")
         keyed = when_key(description, pin) if clocked else (lambda state: state)
         states = sorted({key[1] for (slew, key) in still[pin]})
@@ -581,11 +643,18 @@ def constraint_arcs(plan, result):
         tables = constraintmodule.constraint_tables(plan, axes, load, only=only)
     except constraintmodule.ConstraintError as error:
         raise CharacteriseError(f"{plan.cell.name}: {error}") from error
+    # a pulse class of several states is written as its worst-state table alone
+    hidden = {member.name for name, (probe, members) in constraintmodule.worst_groups(
+        plan, constraintmodule.probes(plan)).items() if probe.check == "pulse"
+        for member in members}
     for name, (probe, first, second, rows, misses, added) in sorted(tables.items()):
+        if name in hidden:
+            result.runs[name] = sum(point.runs for row in rows for point in row)
+            continue
         timing_type = "min_pulse_width" if probe.check == "pulse" else next(
             arc["timing_type"] for arc in plan.description["constraints"]
             if arc["pin"] == probe.pin and arc["timing_type"].startswith(probe.check))
-        when = state_text(probe.when) if probe.when else ""
+        when = probe.expression if probe.expression is not None else state_text(probe.when)
         key = (probe.pin, probe.clock, timing_type, when)
         entry = result.constraints.setdefault(key, {
             "index_1": second if probe.check == "pulse" else first,

@@ -111,6 +111,9 @@ def probe_name(pin, timing_type, when, table):
     if check is None:
         raise GateError(f"{timing_type} of {pin} is not gated yet")
     edge = table.split("_")[0]
+    # a pulse class is a sum of states, named by its expression
+    if when and "+" in when:
+        return f"{check} {pin} {edge} when {when}"
     state = " ".join(f"{name}={level}" for name, level in parse_when(when).items())
     return f"{check} {pin} {edge}" + (f" when {state}" if state else "")
 
@@ -166,8 +169,12 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
                                      characterise.Options(workers=workers), decks.WHOLE)
             load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
             runner = constraints.Runner(plan, load)
-            runners[cell_name] = (runner, {probe.name: probe
-                                           for probe in constraints.probes(plan)})
+            chosen = constraints.probes(plan)
+            # a worst-state table is searched in each of its states
+            probes = {probe.name: [probe] for probe in chosen}
+            probes.update({name: members for name, (_, members)
+                           in constraints.worst_groups(plan, chosen).items()})
+            runners[cell_name] = (runner, probes)
         runner, probes = runners[cell_name]
         if name not in probes:
             raise GateError(f"{cell_name} has no constraint table {name} to search")
@@ -176,16 +183,20 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
                               interpolated(first, second, values, pin_slew, clock_slew))
             work.append((runner, probes[name], point))
 
-    def direct(item):
-        runner, probe, point = item
-        found = constraints.search_point(runner, constraints.References(runner), probe,
-                                         point.pin_slew, point.clock_slew, point.written,
-                                         HALF_WIDTH_PS, point.pin_slew, TOLERANCE_PS)
-        point.direct, point.reason = found.value, found.reason
-        return point
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or cores()) as pool:
-        return list(pool.map(direct, work))
+        return list(pool.map(lambda item: direct(*item), work))
+
+
+def direct(runner, members, point):
+    """The direct value at a gate point: the worst (greatest) of the members' searches, each
+    with its own reference; a failed member fails the point."""
+    found = [constraints.search_point(runner, constraints.References(runner), probe,
+                                      point.pin_slew, point.clock_slew, point.written,
+                                      HALF_WIDTH_PS, point.pin_slew, TOLERANCE_PS)
+             for probe in members]
+    point.reason = next((item.reason for item in found if item.reason), None)
+    point.direct = None if point.reason else max(item.value for item in found)
+    return point
 
 
 def worst(points):

@@ -19,6 +19,7 @@ from dataclasses import dataclass, field
 from .measure import MeasureError, first_crossing, last_crossing, settled_level
 from .search import CRITERION, SearchError, search
 from .spice import Failure, Job, cores, execute
+from .tables import lookup
 
 PICO = 1e12
 TOLERANCE_PS = 0.5
@@ -58,9 +59,13 @@ class Probe:
     capture: str = "rise"          # the clock edge that setup and hold refer to
     origin: str = "clock"          # the delay runs from the clock's crossing, or the data's
     criterion: str = "delay"       # delay growth, or a still output (a latch's hold)
+    expression: str = None         # a worst-state table's Liberty when ("" for none)
 
     @property
     def name(self):
+        if self.expression is not None:
+            return f"{self.check} {self.pin} {self.edge}" + \
+                (f" when {self.expression}" if self.expression else "")
         when = " ".join(f"{pin}={level}" for pin, level in self.when.items())
         return f"{self.check} {self.pin} {self.edge}" + (f" when {when}" if when else "")
 
@@ -100,17 +105,65 @@ def probes(plan):
             latch = clock_kind(plan.description, arc["related_pin"]) == "latch"
             make = latch_probe if latch else setup_hold_probe
             for edge in ("rise", "fall"):
-                found.append(make(navigator, check, arc["pin"], arc["related_pin"], edge,
-                                  capture))
+                for side in arc.get("when", [{}]):
+                    found.append(make(navigator, check, arc["pin"], arc["related_pin"], edge,
+                                      capture, side))
         elif kind == "min_pulse_width":
             others = [pin for pin in inputs if pin != arc["pin"]]
+            states = [dict(zip(others, levels)) for levels in
+                      sorted({tuple(node[0][inputs.index(pin)] for pin in others)
+                              for node in navigator.nodes})]
+            if "classes" in arc:
+                states = [state for group in arc["classes"] for state in group["states"]]
             for edge in pulse_edges(plan.description, arc["pin"]):
-                for levels in sorted({tuple(node[0][inputs.index(pin)] for pin in others)
-                                      for node in navigator.nodes}):
-                    found.append(pulse_probe(navigator, arc["pin"], edge,
-                                             dict(zip(others, levels))))
+                for state in states:
+                    found.append(pulse_probe(navigator, arc["pin"], edge, state))
         else:
             raise ConstraintError(f"{kind} of {arc['pin']} is not searched yet")
+    return found
+
+
+def worst_groups(plan, chosen):
+    """{name: (worst-state probe, member probes)} of the tables that hold, at each point, the
+    worst of several side states: setup and hold without `when` over the states discovery
+    names, and each pulse class over its states. A class of one state is that state's table."""
+    by_name = {probe.name: probe for probe in chosen}
+    groups = {}
+    for arc in plan.description["constraints"]:
+        kind = arc["timing_type"]
+        if kind.startswith(("setup", "hold")) and len(arc.get("when", [{}])) > 1:
+            check = kind.split("_")[0]
+            for edge in ("rise", "fall"):
+                members = [probe for probe in chosen if probe.check == check and
+                           probe.pin == arc["pin"] and probe.edge == edge and
+                           probe.when in arc["when"]]
+                groups[f"{check} {arc['pin']} {edge}"] = members
+        elif kind == "min_pulse_width":
+            for group in arc.get("classes", []):
+                if len(group["states"]) < 2:
+                    continue
+                for edge in pulse_edges(plan.description, arc["pin"]):
+                    members = [probe for probe in chosen if probe.check == "pulse" and
+                               probe.edge == edge and probe.when in group["states"]]
+                    groups[f"pulse {arc['pin']} {edge} when {group['when']}"] = \
+                        (members, group["when"])
+    found = {}
+    for name, members in groups.items():
+        expression = ""
+        if isinstance(members, tuple):
+            members, expression = members
+        if not members:
+            raise ConstraintError(f"{name} has no member table")
+        head = members[0]
+        found[name] = (Probe(head.check, head.pin, head.clock, head.edge, head.node, head.output,
+                             head.direction, head.expected, {}, head.capture, head.origin,
+                             head.criterion, expression), members)
+        if found[name][0].name != name:
+            raise ConstraintError(f"worst-state table {name} is named {found[name][0].name}")
+    unknown = [probe.name for _, members in found.values() for probe in members
+               if probe.name not in by_name]
+    if unknown:
+        raise ConstraintError(f"worst-state members {unknown} are no tables")
     return found
 
 
@@ -122,12 +175,26 @@ def moved(before, after, outputs):
     return pin, (+1 if new > old else -1), new
 
 
-def setup_hold_probe(navigator, check, pin, clock, edge, capture):
+def holds(node, inputs, when):
+    return all(node[0][inputs.index(pin)] == level for pin, level in when.items())
+
+
+def setup_hold_probe(navigator, check, pin, clock, edge, capture, when=None):
+    """The first node, in sorted order, from which the capturing edge takes the pin's new
+    level (setup) or keeps its old one (hold), in the side state when names."""
     inputs = navigator.inputs
+    when = dict(when or {})
     old = 0 if edge == "rise" else 1
     before = 0 if capture == "rise" else 1
     for node in sorted(navigator.nodes):
-        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != before:
+        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != before or \
+                not holds(node, inputs, when):
+            continue
+        # the capture must take the pin: its old and new level give unlike outputs
+        flipped = navigator.edges.get((node, inputs.index(pin)))
+        kept = navigator.edges.get((node, inputs.index(clock)))
+        taken = None if flipped is None else navigator.edges.get((flipped, inputs.index(clock)))
+        if kept is None or taken is None or kept[1] == taken[1]:
             continue
         if check == "setup":
             start = navigator.edges.get((node, inputs.index(pin)))
@@ -139,21 +206,23 @@ def setup_hold_probe(navigator, check, pin, clock, edge, capture):
         if after is None or after[1] == start[1]:
             continue
         output, direction, expected = moved(start, after, navigator.outputs)
-        return Probe(check, pin, clock, edge, node, output, direction, expected,
+        return Probe(check, pin, clock, edge, node, output, direction, expected, when,
                      capture=capture)
     raise ConstraintError(f"no state where the {capture} of {clock} captures {pin} {edge} "
-                          f"({check})")
+                          f"({check}{', when ' + str(when) if when else ''})")
 
 
-def latch_probe(navigator, check, pin, clock, edge, capture):
+def latch_probe(navigator, check, pin, clock, edge, capture, when=None):
     """Setup: the pin's edge passes through the open latch and the closing edge keeps it; the
     delay runs from the pin's crossing. Hold: the pin moves after the closing edge and the
     output must stay at the value stored."""
     inputs = navigator.inputs
+    when = dict(when or {})
     old = 0 if edge == "rise" else 1
     open_level = 1 if capture == "fall" else 0
     for node in sorted(navigator.nodes):
-        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != open_level:
+        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != open_level or \
+                not holds(node, inputs, when):
             continue
         if check == "setup":
             start = navigator.edges.get((node, inputs.index(pin)))
@@ -163,7 +232,7 @@ def latch_probe(navigator, check, pin, clock, edge, capture):
             if closed is None or closed[1] != start[1]:
                 continue
             output, direction, expected = moved(node, start, navigator.outputs)
-            return Probe(check, pin, clock, edge, node, output, direction, expected,
+            return Probe(check, pin, clock, edge, node, output, direction, expected, when,
                          capture=capture, origin="data")
         closed = navigator.edges.get((node, inputs.index(clock)))
         if closed is None or closed[1] != node[1]:
@@ -175,7 +244,7 @@ def latch_probe(navigator, check, pin, clock, edge, capture):
         # the output that the pin would move through the open latch must hold its level
         output, direction, _ = moved(node, passed, navigator.outputs)
         level = node[1][navigator.outputs.index(output)]
-        return Probe(check, pin, clock, edge, node, output, direction, level,
+        return Probe(check, pin, clock, edge, node, output, direction, level, when,
                      capture=capture, criterion="still")
     raise ConstraintError(f"no state where the {capture} of {clock} closes on {pin} {edge} "
                           f"({check})")
@@ -472,12 +541,18 @@ def constraint_tables(plan, grid, load, workers=None, only=None):
     tables = {}
     waiting = {}
     chosen = probes(plan)
+    composites = worst_groups(plan, chosen)
     if only is not None:
-        unknown = sorted(set(only) - {probe.name for probe in chosen})
+        known = {probe.name for probe in chosen} | set(composites)
+        unknown = sorted(set(only) - known)
         if unknown:
             raise ConstraintError(f"no constraint table {', '.join(unknown)}; the cell has "
-                                  f"{', '.join(sorted(probe.name for probe in chosen))}")
-        chosen = [probe for probe in chosen if probe.name in only]
+                                  f"{', '.join(sorted(known))}")
+        wanted = set(only)
+        for name in only:
+            wanted |= {probe.name for probe in composites.get(name, (None, []))[1]}
+        chosen = [probe for probe in chosen if probe.name in wanted]
+        composites = {name: found for name, found in composites.items() if name in only}
     for probe in chosen:
         first, second = grid(probe)
         tables[probe.name] = (probe, first, second,
@@ -529,9 +604,66 @@ def constraint_tables(plan, grid, load, workers=None, only=None):
     refined = {name: Table(probe, list(first), list(second), points)
                for name, (probe, first, second, points) in tables.items()}
     refine(runner, references, refined, workers)
-    return {name: (table.probe, table.first, table.second, table.points, table.misses(),
-                   dict(table.added))
-            for name, table in refined.items()}
+    found = {name: (table.probe, table.first, table.second, table.points, table.misses(),
+                    dict(table.added))
+             for name, table in refined.items()}
+    for name, (probe, members) in sorted(composites.items()):
+        found[name] = worst_table(runner, references, probe,
+                                  [refined[member.name] for member in members], workers)
+    return found
+
+
+def worst_table(runner, references, probe, members, workers):
+    """The table that holds the worst member at each point, on the union of the members'
+    axes. A member lacking a point of the union is searched there, seeded from its own
+    bilinear value; a failed search or a member's miss leaves the table out with it."""
+    pulse = members[0].first == [None]
+    first = [None] if pulse else sorted(set().union(*(member.first for member in members)))
+    second = sorted(set().union(*(member.second for member in members)))
+    work = []
+    for member in members:
+        for row, pin_slew in enumerate(first):
+            for column, clock_slew in enumerate(second):
+                if (pulse or pin_slew in member.first) and clock_slew in member.second:
+                    continue
+                values = member.values()
+                if any(value is None for line in values for value in line):
+                    continue
+                if pulse:
+                    guess = lookup(member.second, None, values[0], clock_slew)
+                else:
+                    guess = lookup(member.first, member.second, values, pin_slew, clock_slew)
+                work.append((member, row, column, pin_slew, clock_slew, guess))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = [pool.submit(search_point, runner, references, member.probe, pin_slew,
+                            clock_slew, guess, SEED_HALF_WIDTH_PS, member.first[0])
+                for member, row, column, pin_slew, clock_slew, guess in work]
+        filled = {(id(member), row, column): job.result()
+                  for (member, row, column, *_), job in zip(work, jobs)}
+    points = []
+    for row, pin_slew in enumerate(first):
+        line = []
+        for column, clock_slew in enumerate(second):
+            point = Point()
+            found = []
+            for member in members:
+                if (pulse or pin_slew in member.first) and clock_slew in member.second:
+                    at = member.points[0 if pulse else member.first.index(pin_slew)][
+                        member.second.index(clock_slew)]
+                else:
+                    at = filled.get((id(member), row, column),
+                                    Point(reason=f"{member.probe.name} has a failed search"))
+                    point.runs += at.runs
+                found.append(at)
+            reasons = [at.reason for at in found if at.reason]
+            if reasons:
+                point.reason = reasons[0]
+            else:
+                point.value = max(at.value for at in found)
+            line.append(point)
+        points.append(line)
+    misses = [miss for member in members for miss in member.misses()]
+    return probe, first, second, points, misses, {"first": 0, "second": 0}
 
 
 # refinement between grid points

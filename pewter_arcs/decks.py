@@ -10,6 +10,7 @@ from dataclasses import dataclass
 TEMPLATE = "cell_transient.sp"
 RESTART_TEMPLATE = "cell_restart.sp"
 REFERENCE_TEMPLATE = "cell_transient_reference.sp"
+OPERATING_POINT_TEMPLATE = "cell_operating_point.sp"
 REFERENCE_STEP = 0.25e-12
 LEAKAGE_TOP_STEP = 1e-9
 
@@ -30,7 +31,7 @@ class DeckSetting:
     restart: bool = False
 
 
-# fine: the step held over each edge of a leakage deck before it grows to max_step
+# fine: the step held over each edge of a leakage hold before it grows to max_step
 # restart: the run starts from the state that a set-up run of kind "setup" left
 # A restarted arc run steps at most 7 ps: at 10 ps its output slew of DFFHQNx2 at 40 ps into
 # 11.52 fF read 0.52 ps from the fine-step run, over the 0.5 ps bound.
@@ -40,7 +41,9 @@ SETTINGS = {
     "discovery": DeckSetting(TEMPLATE, 10e-12),
     "constraint": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
     "setup": DeckSetting(TEMPLATE, 10e-12),
-    "leakage": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
+    # leakage is the operating point, whose nodesets come from a set-up run at this step
+    "leakage": DeckSetting(OPERATING_POINT_TEMPLATE, 10e-12),
+    "hold": DeckSetting(TEMPLATE, LEAKAGE_TOP_STEP, fine=10e-12),
 }
 
 # the same runs made whole, each from time zero with the same step cap, against which the
@@ -50,8 +53,7 @@ WHOLE = {kind: DeckSetting(TEMPLATE, setting.max_step, setting.fine) if setting.
 
 REFERENCE = {kind: DeckSetting(REFERENCE_TEMPLATE, REFERENCE_STEP, fine=REFERENCE_STEP)
              for kind in ("arc", "still", "discovery", "constraint", "setup")}
-# a leakage hold is a settled state: the reference holds 0.25 ps over every edge, then grows
-REFERENCE["leakage"] = DeckSetting(REFERENCE_TEMPLATE, LEAKAGE_TOP_STEP, fine=REFERENCE_STEP)
+REFERENCE["leakage"] = DeckSetting(OPERATING_POINT_TEMPLATE, REFERENCE_STEP)
 
 
 def abstol(corner):

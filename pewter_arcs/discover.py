@@ -312,9 +312,74 @@ def captured_function(machine, inputs, output_index, roles):
                              "data vectors")
     symbols = [sympy.Symbol(inputs[pin]) for pin in data]
     ones = [list(key) for key, value in table.items() if value == 1]
-    expression = sympy.simplify_logic(sympy.SOPform(symbols, ones), form="dnf") if ones \
-        else sympy.false
-    return liberty_expression(expression), [inputs[pin] for pin in data], table
+    return liberty_expression(minimised(symbols, ones)), [inputs[pin] for pin in data], table
+
+
+def minimised(symbols, ones):
+    return sympy.simplify_logic(sympy.SOPform(symbols, ones), form="dnf") if ones else sympy.false
+
+
+def cofactor(table, index, level):
+    return {key[:index] + key[index + 1:]: value for key, value in table.items()
+            if key[index] == level}
+
+
+def turned(key, index):
+    return key[:index] + (1 - key[index],) + key[index + 1:]
+
+
+def support(table):
+    """Positions of the inputs that a full table's value depends on."""
+    count = len(next(iter(table)))
+    return [index for index in range(count)
+            if any(value != table[turned(key, index)] for key, value in table.items())]
+
+
+def unate(table, index):
+    """+1 where the value only rises with input index, -1 where it only falls, else 0."""
+    changes = {(value, table[turned(key, index)]) for key, value in table.items()
+               if key[index] == 0}
+    rises, falls = (0, 1) in changes, (1, 0) in changes
+    return int(rises and not falls) - int(falls and not rises)
+
+
+def select_roles(table, data):
+    """Roles of the data inputs when the captured value is S ? A : B over them: S is the
+    select, A (taken while S is high) the scan data and B the data. Empty for any other
+    function."""
+    for index, name in enumerate(data):
+        others = data[:index] + data[index + 1:]
+        high = [others[position] for position in support(cofactor(table, index, 1))]
+        low = [others[position] for position in support(cofactor(table, index, 0))]
+        if len(high) == 1 and len(low) == 1 and high != low:
+            return {name: "select", high[0]: "scan_data", low[0]: "data"}
+    return {}
+
+
+def side_states(table, data, pin):
+    """Levels of the other data inputs in which a toggle of pin changes the captured value."""
+    index = data.index(pin)
+    others = data[:index] + data[index + 1:]
+    found = sorted(key[:index] + key[index + 1:] for key, value in table.items()
+                   if key[index] == 0 and value != table[turned(key, index)])
+    return [dict(zip(others, levels)) for levels in found]
+
+
+def pulse_classes(table, data):
+    """Data states grouped by the level the cell takes in, 1 first."""
+    # An output that falls with every data input it follows (QN) shows the complement of
+    # the level taken in, so its table is turned over before grouping.
+    senses = {unate(table, index) for index in support(table)}
+    flip = int(-1 in senses and +1 not in senses)
+    symbols = [sympy.Symbol(name) for name in data]
+    classes = []
+    for level in (1, 0):
+        keys = sorted(key for key, value in table.items()
+                      if value in (0, 1) and value ^ flip == level)
+        classes.append({"captured": level,
+                        "when": liberty_expression(minimised(symbols, [list(key) for key in keys])),
+                        "states": [dict(zip(data, key)) for key in keys]})
+    return classes
 
 
 def liberty_expression(expression):
@@ -429,14 +494,13 @@ def stateless(machine, inputs, output_index, output):
     if all(len(found) == 1 for found in by_vector.values()):
         symbols = [sympy.Symbol(name) for name in inputs]
         ones = [list(vector) for vector, found in by_vector.items() if found == {1}]
-        expression = sympy.simplify_logic(sympy.SOPform(symbols, ones), form="dnf") if ones \
-            else sympy.false
+        expression = minimised(symbols, ones)
         said.append(f"it takes one value at each input vector, {output} = "
                     f"{liberty_expression(expression)}, so it holds no state")
     return "; ".join(said)
 
 
-def constraint_arcs(inputs, roles, data):
+def constraint_arcs(inputs, roles, data, table):
     kind, clock, level = roles["clock"]
     found = []
     if kind == "edge":
@@ -448,14 +512,15 @@ def constraint_arcs(inputs, roles, data):
     for pin in data:
         for check in ("setup", "hold"):
             found.append({"pin": pin, "related_pin": inputs[clock],
-                          "timing_type": f"{check}_{suffix}"})
+                          "timing_type": f"{check}_{suffix}",
+                          "when": side_states(table, data, pin)})
     for pin, (active, _) in roles["asynchronous"].items():
         edge = "rising" if level > 0 else "falling"
         for check in ("recovery", "removal"):
             found.append({"pin": inputs[pin], "related_pin": inputs[clock],
                           "timing_type": f"{check}_{edge}"})
     found.append({"pin": inputs[clock], "related_pin": inputs[clock],
-                  "timing_type": "min_pulse_width"})
+                  "timing_type": "min_pulse_width", "classes": pulse_classes(table, data)})
     return found
 
 
@@ -496,13 +561,17 @@ def describe(cell, simulator, build, workers=None, setting=None):
         kind, clock, level = roles["clock"]
         function, data, table = captured_function(machine, cell.inputs, index, roles)
         clock_name = cell.inputs[clock]
+        pins = description["pins"]
         for pin, (active, forced) in roles["asynchronous"].items():
-            description["pins"][cell.inputs[pin]]["role"] = "set" if forced == 1 else "reset"
-            description["pins"][cell.inputs[pin]]["active_level"] = active
-        description["pins"][clock_name]["role"] = {"edge": "clock", "latch": "enable",
-                                                   "gate": "clock"}[kind]
+            pins[cell.inputs[pin]]["role"] = "set" if forced == 1 else "reset"
+            pins[cell.inputs[pin]]["active_level"] = active
+            pins[cell.inputs[pin]]["role_source"] = "function"
+        pins[clock_name]["role"] = {"edge": "clock", "latch": "enable", "gate": "clock"}[kind]
+        pins[clock_name]["role_source"] = "function"
+        selecting = select_roles(table, data)
         for name in data:
-            description["pins"][name].setdefault("role", "data")
+            pins[name].setdefault("role", selecting.get(name, "data"))
+            pins[name]["role_source"] = "function"
         description["pins"][output]["role"] = "output"
         state = f"I{output}"
         if kind == "edge":
@@ -523,7 +592,7 @@ def describe(cell, simulator, build, workers=None, setting=None):
                                           "clock": clock_name, "clock_kind": kind,
                                           "active": level, "data": data}
         description["arcs"] += arcs_for(machine, cell.inputs, cell.outputs, index, roles)
-        description["constraints"] += constraint_arcs(cell.inputs, roles, data)
+        description["constraints"] += constraint_arcs(cell.inputs, roles, data, table)
     description["machine"] = {
         "inputs": cell.inputs, "outputs": cell.outputs,
         "start": [list(machine.start[0]), list(machine.start[1])],

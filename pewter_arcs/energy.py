@@ -130,3 +130,32 @@ def split_results(cell_energy, output_edge, load_farads, vdd):
     if output_edge == "still":
         return cell_energy, cell_energy
     raise ValueError(f"unknown output edge {output_edge!r}")
+
+
+def leakage_power(waves, levels, vdd, inside=None):
+    """Leakage of a held state in W (at the operating point, or averaged where inside), with the power all sources deliver and the sum of their
+    currents (nil by Kirchhoff's law where current leaves only through sources).
+
+    The DC solution of the BSIM-CMG models lets about 30 pA leave the nodes near VDD through
+    no element of the deck (DFFHQNx2 with CLK low: raising every node by 1 V adds 41 pA at VDD
+    and 3 pA at VSS), so leakage is taken where the current returns, at VSS and at the inputs
+    held low, and not at VDD.
+    """
+    def current(name):
+        values = waves[name] if inside is None else waves[name][inside]
+        if len(values) == 0:
+            raise MeasureError(f"no time point to read {name} at")
+        return float(values.mean()) if inside is not None else float(values[0])
+
+    returned = current("i(vss)")
+    delivered = -vdd * current("i(vdd)")
+    residue = current("i(vdd)") + returned
+    for pin, level in levels.items():
+        flowing = current(f"i(vin_{pin.lower()})")
+        residue += flowing
+        if level:
+            delivered -= vdd * flowing
+        else:
+            returned += flowing
+    return {"power": vdd * returned, "supply": delivered, "residue": residue}
+

@@ -69,13 +69,14 @@ def entry(table, slew, load, where):
 
 
 def library_entry(cell, row):
-    """The entry that holds the row: the output's table from the related pin, or the clock
-    pin's table whose when holds in the row's state."""
+    """The entry that holds the row: the output's table from the related pin whose when, if
+    any, holds in the row's state, or the clock pin's table whose when holds there."""
     edge = row["output_edge"] if row["kind"] == "arc" else row["edge"]
     where = f"{row['where']} ({row['kind']} {row['related_pin']} {edge})"
     if row["kind"] == "arc":
         groups = [group for group in cell.internal.get(row["pin"], [])
-                  if group.related_pin == row["related_pin"]]
+                  if group.related_pin == row["related_pin"] and
+                  (group.when is None or powermodule.when_holds(group.when, row["parsed_state"]))]
     else:
         groups = [group for group in cell.internal.get(row["related_pin"], [])
                   if group.when is not None and

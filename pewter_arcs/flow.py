@@ -52,9 +52,13 @@ def table_failures(result):
     """Names of tables that hold a point with no value."""
     missing = []
     for key, table in result.tables.items():
-        for name, grid in table.get("values", {}).items():
+        grids = [("", name, grid) for name, grid in table.get("values", {}).items()]
+        grids += [(f" when {state}", name, grid)
+                  for state, group in table.get("power_groups", {}).items()
+                  for name, grid in group.items()]
+        for when, name, grid in grids:
             if any(math.isnan(value) for value in grid.flat):
-                missing.append(f"{'/'.join(part for part in key if part)} {name}")
+                missing.append(f"{'/'.join(part for part in key if part)} {name}{when}")
     return missing
 
 

@@ -18,6 +18,7 @@ class Cell:
         found = netlistmodule.structure(self.netlist.read_text(), self.name)
         self.ports = found["ports"]
         self.roles = found["roles"]
+        self.gate_nodes = {f"v(xdut.{node})" for node in found["gate_nodes"]}
         self.inputs = [port for port in self.ports if self.roles[port] == "input"]
         self.outputs = [port for port in self.ports if self.roles[port] == "output"]
         self.power = [port for port in self.ports if self.roles[port] == "power"]
@@ -64,6 +65,20 @@ class Cell:
                                         for name, value in sorted((initial or {}).items())),
                       stop=f"{stop + 1e-12:.9g}", max_step=f"{max_step:.4g}")
 
+
+    def operating_point_deck(self, title, levels, voltages, template, options=""):
+        """The DC operating point with the inputs held at levels, every node of voltages
+        given as a nodeset."""
+        nodes = {self.power[0]: "vdd", self.ground[0]: "vss"}
+        ports = " ".join(nodes.get(port, port.lower()) for port in self.ports)
+        netlist = Path("..") / ".." / self.netlist.relative_to(self.build)
+        sources = "\n".join(f"VIN_{pin} {pin.lower()} 0 {level * self.vdd:g}"
+                            for pin, level in sorted(levels.items()))
+        return render(template, title=title, models=self.kit.models, netlist=netlist,
+                      options=options, temperature=f"{self.temperature:g}", vdd=f"{self.vdd:g}",
+                      sources=sources, ports=ports, cell=self.name,
+                      nodesets="\n".join(f".nodeset {name}={value:.7g}"
+                                          for name, value in sorted(voltages.items())))
 
 class SavedState:
     """The node voltages that a set-up run leaves at its end, from which later runs start.

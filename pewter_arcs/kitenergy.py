@@ -137,8 +137,10 @@ def missing_rows(library, rows):
                         if not any(close(float(row["slew_ps"]), slew) and
                                    (load is None or close(float(row["load_fF"]), load))
                                    for row in moved):
-                            where = f"from {group.related_pin}" if group.related_pin else \
-                                f"when {group.when or '1'}"
+                            where = f"from {group.related_pin}" if group.related_pin else ""
+                            where += f" when {group.when}" if group.when else \
+                                ("" if group.related_pin else " when 1")
+                            where = where.strip()
                             at = f"{slew:g} ps" + ("" if load is None else f", {load:g} fF")
                             missing.append(f"{cell_name} {pin} {edge}_power {where} at {at}")
     return missing

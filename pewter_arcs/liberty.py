@@ -158,7 +158,8 @@ def cell_group(writer, cell, area, description, result):
             writer.line(f'related_pin : "{related}";')
             writer.line(f"timing_type : {timing_type};")
             if when:
-                writer.line(f'when : "{when_text(when)}";')
+                # a pulse class's when is already a Liberty expression
+                writer.line(f'when : "{when_text(when) if "=" in when else when}";')
             # a latch enable's pulse width has only the pulse that opens it
             for name in ("rise_constraint", "fall_constraint"):
                 if name in entry:
@@ -201,13 +202,18 @@ def cell_group(writer, cell, area, description, result):
                 writer.table(name, "delay_template_7x7", table["index_1"], table["index_2"],
                              values[name])
             writer.close()
-            writer.open("internal_power ()")
-            writer.line(f'related_pin : "{related}";')
-            writer.line("related_pg_pin : VDD;")
-            for name in ("rise_power", "fall_power"):
-                writer.table(name, "power_template_7x7", table["index_1"], table["index_2"],
-                             values[name])
-            writer.close()
+            groups = table.get("power_groups") or {"": values}
+            for state, group in sorted(groups.items()):
+                writer.open("internal_power ()")
+                writer.line(f'related_pin : "{related}";')
+                if state:
+                    writer.line(f'when : "{when_text(state)}";')
+                writer.line("related_pg_pin : VDD;")
+                for name in ("rise_power", "fall_power"):
+                    if name in group:
+                        writer.table(name, "power_template_7x7", table["index_1"],
+                                     table["index_2"], group[name])
+                writer.close()
         writer.close()
     writer.close()
 

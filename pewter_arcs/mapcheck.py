@@ -20,6 +20,10 @@ SCRIPT = ROOT / "yosys" / "map.tcl"
 
 # register kind of each cell, by its name without the kit's suffix
 KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge", "DHLx1": "high latch"}
+# Cells that no register of the design can map onto. Yosys infers no scan flip-flop from a
+# plain register, so the design holds no module for one, and such a cell is named as not
+# inferred rather than failed.
+NOT_INFERRED = {"SDFHx1": "scan flip-flop"}
 # the design module of each kind, and how many registers it holds
 MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4),
            "high latch": ("high_latch", 2)}
@@ -112,22 +116,31 @@ def netlist_problems(netlist, module, expected_cell, count, held, logic):
     return problems, counts
 
 
+def register_kinds(cells):
+    """({kind: first cell of that kind}, cells not inferred, problems) of the wanted cells."""
+    kinds, skipped, problems = {}, [], []
+    for cell in cells:
+        kind = KINDS.get(base_name(cell))
+        if kind is not None:
+            kinds.setdefault(kind, cell)
+        elif base_name(cell) in NOT_INFERRED:
+            skipped.append(cell)
+        else:
+            problems.append(f"{cell} has no register kind in the check's table")
+    return kinds, skipped, problems
+
+
 def check_map(library, kit, build, cells=None, yosys="yosys"):
-    """(problems, counts by module) of the design mapped onto library."""
+    """(problems, counts by module, cells not inferred) of the design mapped onto library."""
     library = Path(library)
     held = library_cells(library)
     wanted = sorted(cells) if cells else sorted(held)
     problems = [f"{cell} is not in {library.name}" for cell in wanted if cell not in held]
-    kinds = {}
-    for cell in wanted:
-        kind = KINDS.get(base_name(cell))
-        if kind is None:
-            problems.append(f"{cell} has no register kind in the check's table")
-        else:
-            kinds.setdefault(kind, cell)
+    kinds, skipped, found = register_kinds(wanted)
+    problems += found
     if not kinds:
         problems.append("no register kind to map")
-        return problems, {}
+        return problems, {}, skipped
     folder = Path(build) / "map"
     logic_paths = unpacked(kit.logic_libraries(), Path(build) / "kit")
     logic = set()
@@ -163,14 +176,17 @@ def check_map(library, kit, build, cells=None, yosys="yosys"):
         found, counts[module] = netlist_problems(json.loads(netlist_path.read_text()), module,
                                                  cell, count, held, logic)
         problems += found
-    return problems, counts
+    return problems, counts, skipped
 
 
 def map_command(library, kit, build, cells):
-    problems, counts = check_map(library, kit, build, cells)
+    problems, counts, skipped = check_map(library, kit, build, cells)
     for module, found in sorted(counts.items()):
         listed = ", ".join(f"{kind} {number}" for kind, number in sorted(found.items()))
         print(f"{module}: {listed}")
+    for cell in skipped:
+        print(f"{cell}: not inferred, Yosys maps no plain register onto a "
+              f"{NOT_INFERRED[base_name(cell)]}")
     for problem in problems:
         print(f"  {problem}")
     print(f"map: {'PASS' if not problems else 'FAIL'}, {Path(library).name}, "

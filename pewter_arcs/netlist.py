@@ -98,6 +98,8 @@ def structure(text, cell):
 
     A port on device bulks is a supply (VDD on p-type bulks, VSS on n-type), a port
     that reaches a drain or source is an output, and one that reaches only gates is an input.
+    gate_nodes are the internal nodes on a net that reaches a device gate; a node between
+    two channels in series is not one.
     """
     circuits = subcircuits(text)
     top = cell.lower()
@@ -154,9 +156,13 @@ def structure(text, cell):
         else:
             roles[port] = "unconnected"
     names = {port.lower(): port for port in _port_names(text, cell)}
+    gates = {union.find(device["gate"]) for device in devices}
+    inside = set(ports)
     return {"ports": [names[port] for port in ports],
             "roles": {names[port]: role for port, role in roles.items()},
-            "devices": len(devices)}
+            "devices": len(devices),
+            "gate_nodes": sorted(node for node in union.parent
+                                 if node not in inside and union.find(node) in gates)}
 
 
 def _port_names(text, cell):

@@ -1,12 +1,14 @@
 """Timed path check: whole register-to-register paths of written cells, timed by OpenSTA from
 our Liberty and a SPEF that we write, and by ngspice from the kit's netlists with the same
-wiring. Every path of the fixed list, rising and falling data, must agree within 10%.
+wiring. Every path of the fixed list, rising and falling data, must agree within 10%. Pins
+held at a level sit on a constant port of the design, driven by a source in ngspice and set
+by case analysis in OpenSTA.
 """
 
 import os
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -20,17 +22,31 @@ BOUND = 0.10
 PICO = 1e12
 FEMTO = 1e-15
 
-# clock, data and output pin of each cell
-PINS = {"DFFHQNx2": ("CLK", "D", "QN"), "DHLx1": ("CLK", "D", "Q")}
 
-# the design: a four-stage shift register, and a latch that drives a flip-flop, on one clock
+@dataclass(frozen=True)
+class Pins:
+    clock: str
+    data: str
+    output: str
+    ties: dict = field(default_factory=dict)
+
+
+# clock pin, the data pin that a path ends on, output pin, and the level of each tied pin
+PINS = {"DFFHQNx2": Pins("CLK", "D", "QN"), "DHLx1": Pins("CLK", "D", "Q"),
+        "SDFHx1": Pins("CLK", "SI", "QN", {"SE": 1, "D": 0})}
+
+# the design: a four-stage shift register, a latch that drives a flip-flop, and a scan chain
+# of two that shifts the data input, on one clock
 TOP = "shift_paths"
 CLOCK = "clock"
 DATA = "d"
+TIES = {0: "tie_low", 1: "tie_high"}
 INSTANCES = {"s1": ("DFFHQNx2", "d", "n1"), "s2": ("DFFHQNx2", "n1", "n2"),
              "s3": ("DFFHQNx2", "n2", "n3"), "s4": ("DFFHQNx2", "n3", "q"),
-             "l1": ("DHLx1", "d", "nl"), "f1": ("DFFHQNx2", "nl", "ql")}
-NETS = {"n1": 2.0, "n2": 10.0, "n3": 40.0, "q": 2.0, "nl": 10.0, "ql": 2.0}
+             "l1": ("DHLx1", "d", "nl"), "f1": ("DFFHQNx2", "nl", "ql"),
+             "c1": ("SDFHx1", "d", "nc"), "c2": ("SDFHx1", "nc", "qc")}
+NETS = {"n1": 2.0, "n2": 10.0, "n3": 40.0, "q": 2.0, "nl": 10.0, "ql": 2.0, "nc": 10.0,
+        "qc": 2.0}
 CELLS = sorted(PINS)
 
 CLOCK_SLEW_PS = 20.0
@@ -68,10 +84,44 @@ class TimedPath:
 
 
 def instance_pins(name):
-    """{pin: net} of an instance."""
+    """{pin: net} of an instance; a tied pin is on the port of its level."""
     cell, into, out = INSTANCES[name]
-    clock, data, output = PINS[cell]
-    return {clock: CLOCK, data: into, output: out}
+    pins = PINS[cell]
+    found = {pins.clock: CLOCK, pins.data: into, pins.output: out}
+    if len(found) != 3:
+        raise PathError(f"{cell} puts two of its clock, data and output on one pin")
+    for pin, level in pins.ties.items():
+        if pin in found:
+            raise PathError(f"{pin} of {cell} is tied and wired at once")
+        if level not in TIES:
+            raise PathError(f"{pin} of {cell} is tied to {level!r}, not to 0 or 1")
+        found[pin] = TIES[level]
+    return found
+
+
+def tie_ports():
+    """{port: level} of every tie level that the design uses."""
+    found = {}
+    for cell, _, _ in INSTANCES.values():
+        for level in PINS[cell].ties.values():
+            if level in TIES:
+                found[TIES[level]] = level
+    return dict(sorted(found.items()))
+
+
+def port_order(name, ports, power, ground):
+    """The nets of an instance in the order of the kit's ports; every port must be wired or
+    tied, and every pin of the map must be a port."""
+    cell = INSTANCES[name][0]
+    pins = instance_pins(name)
+    unknown = [pin for pin in pins if pin not in ports]
+    if unknown:
+        raise PathError(f"{cell} has no pin {', '.join(unknown)}")
+    pins.update({power: "vdd", ground: "vss"})
+    missing = [port for port in ports if port not in pins]
+    if missing:
+        raise PathError(f"{cell} has ports {missing} that are neither wired nor tied")
+    return [pins[port] for port in ports]
 
 
 def loads():
@@ -82,7 +132,7 @@ def loads():
             continue
         if into in found:
             raise PathError(f"{into} drives both {found[into][0]} and {name}")
-        found[into] = (name, PINS[cell][1])
+        found[into] = (name, PINS[cell].data)
     return found
 
 
@@ -94,9 +144,9 @@ def fixed_paths():
         if out not in NETS:
             raise PathError(f"{out} out of {name} has no capacitance")
         if out in ends:
-            clock, _, output = PINS[cell]
             end, data = ends[out]
-            found.append(TimedPath(name, cell, clock, output, end, data, out))
+            found.append(TimedPath(name, cell, PINS[cell].clock, PINS[cell].output, end, data,
+                                   out))
     return found
 
 
@@ -108,9 +158,10 @@ def outputs():
 def verilog(names):
     """The design, with names mapping each cell of PINS to its kit name."""
     inside = [net for net in NETS if net not in outputs()]
+    inputs = [CLOCK, DATA] + list(tie_ports())
     lines = ["// Written by pewter-arcs check paths; the design of the path check.",
-             f"module {TOP} ({', '.join([CLOCK, DATA] + outputs())});",
-             f"  input {CLOCK}, {DATA};", f"  output {', '.join(outputs())};",
+             f"module {TOP} ({', '.join(inputs + outputs())});",
+             f"  input {', '.join(inputs)};", f"  output {', '.join(outputs())};",
              f"  wire {', '.join(inside)};"]
     for name, (cell, _, _) in INSTANCES.items():
         pins = ", ".join(f".{pin}({net})" for pin, net in instance_pins(name).items())
@@ -130,7 +181,7 @@ def spef(names):
              "*L_UNIT 1 HENRY", ""]
     ends = loads()
     for name, (cell, _, net) in INSTANCES.items():
-        driver = f"{name}:{PINS[cell][2]}"
+        driver = f"{name}:{PINS[cell].output}"
         lines += [f"*D_NET {net} {NETS[net]:g}", "*CONN", f"*I {driver} O *D {names[cell]}"]
         if net in ends:
             end, data = ends[net]
@@ -201,17 +252,23 @@ def parse_sta(text):
     return found
 
 
-def run_sta(library, folder, names, sta="sta"):
-    """Arrivals of every fixed path; names maps each cell of PINS to its kit name."""
+def sta_environment(library, folder, names):
+    """The design and its parasitics written into folder, and the variables of sta/paths.tcl."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist, parasitics = folder / f"{TOP}.v", folder / f"{TOP}.spef"
     netlist.write_text(verilog(names))
     parasitics.write_text(spef(names))
     paths = ";".join(f"{path.source} {path.sink}" for path in fixed_paths())
-    environment = dict(os.environ, PEWTER_LIBERTY=str(Path(library).resolve()),
-                       PEWTER_VERILOG=str(netlist), PEWTER_SPEF=str(parasitics),
-                       PEWTER_TOP=TOP, PEWTER_CLOCK=CLOCK, PEWTER_PERIOD=f"{PERIOD_PS:g}",
-                       PEWTER_SLEW=f"{CLOCK_SLEW_PS:g}", PEWTER_PATHS=paths)
+    ties = ";".join(f"{port} {level}" for port, level in tie_ports().items())
+    return dict(os.environ, PEWTER_LIBERTY=str(Path(library).resolve()),
+                PEWTER_VERILOG=str(netlist), PEWTER_SPEF=str(parasitics), PEWTER_TOP=TOP,
+                PEWTER_CLOCK=CLOCK, PEWTER_PERIOD=f"{PERIOD_PS:g}",
+                PEWTER_SLEW=f"{CLOCK_SLEW_PS:g}", PEWTER_TIES=ties, PEWTER_PATHS=paths)
+
+
+def run_sta(library, folder, names, sta="sta"):
+    """Arrivals of every fixed path; names maps each cell of PINS to its kit name."""
+    environment = sta_environment(library, folder, names)
     try:
         done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)],
                               env=environment, capture_output=True, text=True)
@@ -270,13 +327,11 @@ def bench_deck(kit, cells, netlist):
     instances = []
     for name, (cell, _, _) in INSTANCES.items():
         prepared = cells[cell]
-        pins = dict(instance_pins(name))
-        pins.update({prepared.power[0]: "vdd", prepared.ground[0]: "vss"})
-        missing = [port for port in prepared.ports if port not in pins]
-        if missing:
-            raise PathError(f"{prepared.name} has ports {missing} that the bench does not drive")
-        instances.append(f"X{name.upper()} {' '.join(pins[port] for port in prepared.ports)} "
-                         f"{prepared.name}")
+        nets = port_order(name, prepared.ports, prepared.power[0], prepared.ground[0])
+        instances.append(f"X{name.upper()} {' '.join(nets)} {prepared.name}")
+    sources = [f"VCLOCK {CLOCK} 0 {pwl(clock)}", f"VDATA {DATA} 0 {pwl(data)}"]
+    sources += [f"V{port.upper()} {port} 0 {level * first.vdd:g}"
+                for port, level in tie_ports().items()]
     capacitors = [f"C{net.upper()} {net} 0 {farads * FEMTO:.6g}" for net, farads in NETS.items()]
     saves = " ".join(f"v({node})" for node in [CLOCK, DATA] + list(NETS))
 
@@ -284,7 +339,7 @@ def bench_deck(kit, cells, netlist):
     include = Path("..") / ".." / netlist.relative_to(first.build)
     deck = render("path_bench.sp", title=TOP, models=kit.models, netlist=include,
                   temperature=f"{first.temperature:g}", vdd=f"{first.vdd:g}",
-                  sources=f"VCLOCK {CLOCK} 0 {pwl(clock)}\nVDATA {DATA} 0 {pwl(data)}",
+                  sources="\n".join(sources),
                   instances="\n".join(instances), capacitors="\n".join(capacitors),
                   saves=saves, step=f"{MAX_STEP:.4g}", stop=f"{stop:.9g}",
                   max_step=f"{MAX_STEP:.4g}")
@@ -321,6 +376,7 @@ def spice_arrivals(waves, rises, vdd, threshold=0.5):
 class Comparison:
     start: str
     end: str
+    data: str
     net: str
     edge: str
     sta: float
@@ -346,7 +402,8 @@ def compare(sta, spice):
             if not spice.get((path.net, edge)):
                 raise PathError(f"ngspice shows no {edge} of {path.net} from {path.start} "
                                 f"to {path.end}")
-            found += [Comparison(path.start, path.end, path.net, edge, sta[key], value)
+            found += [Comparison(path.start, path.end, path.data, path.net, edge, sta[key],
+                                 value)
                       for value in spice[(path.net, edge)]]
     return found
 
@@ -361,9 +418,11 @@ def check_paths(library, kit, build, simulator):
     from .harness import Cell
 
     cells = {cell: Cell(kit, cell, build) for cell in CELLS}
-    sta = run_sta(library, Path(build) / "paths", {cell: cells[cell].name for cell in CELLS})
+
+    # the deck first, so that a pin the map gets wrong stops the check before either tool runs
     netlist = bench_netlist(cells, build)
     deck, rises = bench_deck(kit, cells, netlist)
+    sta = run_sta(library, Path(build) / "paths", {cell: cells[cell].name for cell in CELLS})
     waves = simulator.run(deck, netlist)
     first = cells[CELLS[0]]
     spice = spice_arrivals(waves, rises, first.vdd, first.thresholds["input"])
@@ -378,18 +437,18 @@ def paths_command(library, kit, build):
         comparisons = check_paths(library, kit, build, simulator)
     except SimulationError as error:
         raise PathError(f"path bench: {error}") from error
-    order = [(path.start, path.end, path.net, edge) for path in fixed_paths()
+    order = [(path.start, path.end, path.data, path.net, edge) for path in fixed_paths()
              for edge in ("rise", "fall")]
-    for start, end, net, edge in order:
+    for start, end, data, net, edge in order:
         group = [item for item in comparisons
                  if (item.start, item.end, item.net, item.edge) == (start, end, net, edge)]
         item = worst(group)
         print(f"  {'pass' if all(one.passed for one in group) else 'MISS'} {start} to {end} over "
-              f"{net} ({NETS[net]:g} fF), D {edge}: OpenSTA {item.sta:.2f} ps, ngspice "
+              f"{net} ({NETS[net]:g} fF), {data} {edge}: OpenSTA {item.sta:.2f} ps, ngspice "
               f"{item.spice:.2f} ps (worst of {len(group)} cycles), error {100 * item.error:+.2f}%")
     found = worst(comparisons)
-    print(f"  worst: {found.start} to {found.end}, D {found.edge}: OpenSTA {found.sta:.2f} ps, "
-          f"ngspice {found.spice:.2f} ps, error {100 * found.error:+.2f}%")
+    print(f"  worst: {found.start} to {found.end}, {found.data} {found.edge}: OpenSTA "
+          f"{found.sta:.2f} ps, ngspice {found.spice:.2f} ps, error {100 * found.error:+.2f}%")
     passed = all(item.passed for item in comparisons)
     print(f"paths: {'PASS' if passed else 'FAIL'}, {len(comparisons)} arrivals within "
           f"{100 * BOUND:g}%")

@@ -23,6 +23,8 @@ PICO = 1e12
 SEED = 8
 DRAWN_ARC_POINTS = 3
 DRAWN_STILL_POINTS = 1
+# a pin with more still states than this is replayed in one state of each class
+STILL_STATES = 8
 MAX_STEP = 0.5e-12
 FAST_SLEW = 20e-12
 HOLD = 300e-12
@@ -137,6 +139,32 @@ class Plan:
         return [node for (node, toggled), following in sorted(self.navigator.edges.items(), key=str)
                 if toggled == index and following[1] == node[1]]
 
+    def deciding(self, pin, node):
+        """Whether the node's side inputs are a state in which the pin decides the captured
+        value, as discovery's setup arcs of the pin name them."""
+        levels = dict(zip(self.inputs, node[0]))
+        for arc in self.description.get("constraints", []):
+            if arc["pin"] == pin and arc["timing_type"].startswith("setup"):
+                return any(all(levels[name] == level for name, level in state.items())
+                           for state in arc.get("when", [{}]))
+        return False
+
+    def classes(self, pin, nodes, keys):
+        """Every node where a pin has at most STILL_STATES of them, else one node of each
+        class that keys gives (the pin's edge, the clock's level, the stored outputs): the
+        first in sorted order in which the pin decides the captured value, or the first."""
+        if len(nodes) <= STILL_STATES:
+            return nodes
+        index = self.inputs.index(pin)
+        chosen = {}
+        for node in sorted(nodes, key=lambda node: (not self.deciding(pin, node), node)):
+            key = tuple(part for part in (node[0][index], node[0][self.inputs.index(self.clock)]
+                                          if "clock" in keys else None,
+                                          node[1] if "stored" in keys else None)
+                        if part is not None)
+            chosen.setdefault(key, node)
+        return [chosen[key] for key in sorted(chosen)]
+
     def data_pins(self):
         """Inputs other than the clock whose own internal_power the library writes."""
         return [pin for pin in self.inputs if pin != self.clock and any(
@@ -198,7 +226,7 @@ class Plan:
             found.append(Point(self.edge_name(edge), "fixed", [edge],
                                self.pin_table(self.clock).index_1[0], lightest))
         for pin in self.data_pins():
-            for node in self.still_nodes(pin):
+            for node in self.classes(pin, self.still_nodes(pin), ("clock", "stored")):
                 edge = self.measured(pin, node)
                 found.append(Point(self.edge_name(edge), "fixed", [edge],
                                    self.pin_table(pin).index_1[0], lightest))
@@ -212,14 +240,17 @@ class Plan:
                                "fixed, whole cycle", [first, second], table.index_1[0],
                                table.index_2[0]))
 
-        # drawn off the grid
+        # drawn off the grid: three a state where each output edge has one sensitising
+        # state, else one a state; stills in each class of edge and stored value
+        sensitising = max(sum(1 for other, _ in arcs if other == pin) for pin, _ in arcs)
+        drawn = DRAWN_ARC_POINTS if sensitising <= 2 else 1
         for pin, node in arcs:
             table = self.output_table(pin)
             edge = self.measured(pin, node)
-            for _ in range(DRAWN_ARC_POINTS):
+            for _ in range(drawn):
                 found.append(Point(self.edge_name(edge), f"drawn, seed {SEED}", [edge],
                                    off_grid(random, table.index_1), off_grid(random, table.index_2)))
-        for node in stills:
+        for node in self.classes(self.clock, stills, ("stored",)):
             edge = self.measured(self.clock, node)
             slews = self.pin_table(self.clock).index_1
             for _ in range(DRAWN_STILL_POINTS):
@@ -227,7 +258,7 @@ class Plan:
                                    off_grid(random, slews), lightest))
         for pin in self.data_pins():
             slews = self.pin_table(pin).index_1
-            for node in self.still_nodes(pin):
+            for node in self.classes(pin, self.still_nodes(pin), ()):
                 edge = self.measured(pin, node)
                 for _ in range(DRAWN_STILL_POINTS):
                     found.append(Point(self.edge_name(edge), f"drawn, seed {SEED}", [edge],

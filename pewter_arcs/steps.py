@@ -172,8 +172,8 @@ def run_check(kit, cell_name, build, workers=None):
         elif kind == "still":
             comparisons += still_comparisons(point, theirs, ours, description)
         else:
-            comparisons.append(compare("leakage", point, "leakage", theirs["late"] * PICO,
-                                       ours["late"] * PICO))
+            comparisons.append(compare("leakage", point, "leakage", theirs["power"] * PICO,
+                                       ours["power"] * PICO))
     found = constraint_checks(plans, lightest, workers)
     comparisons += found
     points = {"discovery": 1}
@@ -309,8 +309,8 @@ def report(comparisons, figures, cell_name, command, commit):
     lines = [f"## {cell_name}", "",
              f"Made by `{command}` at commit {commit}. Each deck kind runs a fixed list of points",
              "with its settings and again with `decks/cell_transient_reference.sp` (the simulator's",
-             "default tolerances, step capped at 0.25 ps; leakage holds 0.25 ps over every edge and",
-             "then grows). Arc and constraint runs start from the state that a set-up run left",
+             "default tolerances, step capped at 0.25 ps; leakage is the operating point after a",
+             "set-up run at that step). Arc and constraint runs start from the state that a set-up run left",
              "(`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs",
              "made whole from time zero with the same settings.",
              f"{figures['runs'] + figures['reused']} runs: {figures['runs']} simulated "

@@ -163,10 +163,10 @@ def test_discovery_failure_names_the_pending_row(monkeypatch, tmp_path):
 
 def test_a_run_of_what_is_not_signed_off_says_so_first(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert cli.main(["characterise", "SDFHx1", "--corner", "ff", "--build", str(tmp_path)]) == 2
+    assert cli.main(["characterise", "ICGx1", "--corner", "ff", "--build", str(tmp_path)]) == 2
     first = capsys.readouterr().err.splitlines()[0]
-    assert first == ("pewter-arcs: not signed off: SDFHx1_ASAP7_75t_R (signoff/pending: "
-                     "project:cell:SDFHx1_ASAP7_75t_R), corner ff (signoff/pending: "
+    assert first == ("pewter-arcs: not signed off: ICGx1_ASAP7_75t_R (signoff/pending: "
+                     "project:cell:ICGx1_ASAP7_75t_R), corner ff (signoff/pending: "
                      "project:corner:ff)")
 
 

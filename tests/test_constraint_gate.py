@@ -106,3 +106,31 @@ def test_added_slews_are_those_the_template_lacks(kit):
     rows = constraintgate.added_points(tables, kit.header()["templates"])
     assert rows == [("C pulse CLK rise when D=1", [], [60.0]),
                     ("C setup D rise", [240.0], [120.0])]
+
+
+@pytest.mark.parametrize("values", [(4.0, 7.5), (7.5, 4.0)])
+def test_a_worst_state_point_takes_the_greatest_member_in_either_order(monkeypatch, values):
+    found = iter(values)
+    monkeypatch.setattr(constraintgate.constraints, "search_point",
+                        lambda *arguments: constraintgate.constraints.Point(next(found), 5))
+    point = constraintgate.GatePoint("made-up", 10.0, 20.0, 7.0)
+    constraintgate.direct(None, ["first", "second"], point)
+    assert point.direct == 7.5 and point.reason is None
+
+
+def test_a_failed_member_fails_the_worst_state_point(monkeypatch):
+    found = iter([constraintgate.constraints.Point(9.0, 5),
+                  constraintgate.constraints.Point(None, 5, "no boundary")])
+    monkeypatch.setattr(constraintgate.constraints, "search_point",
+                        lambda *arguments: next(found))
+    point = constraintgate.GatePoint("made-up", 10.0, 20.0, 7.0)
+    constraintgate.direct(None, ["first", "second"], point)
+    assert point.reason == "no boundary" and not point.passed
+
+
+def test_a_pulse_class_is_named_by_its_expression():
+    when = "(D * SE * SI) + (D * !SE)"
+    assert constraintgate.probe_name("CLK", "min_pulse_width", when, "rise_constraint") == \
+        f"pulse CLK rise when {when}"
+    assert constraintgate.probe_name("CLK", "min_pulse_width", "D", "fall_constraint") == \
+        "pulse CLK fall when D=1"

@@ -311,6 +311,8 @@ def test_the_tables_do_not_depend_on_the_order_runs_end(monkeypatch):
     axis = [5.0, 10.0, 20.0, 40.0, 80.0]
 
     class Plan:
+        description = {"constraints": []}
+
         class options:
             workers = None
 

@@ -58,6 +58,15 @@ def reset_flop(start=1):
                        lambda state, vector: (0 if vector[2] == 0 else state,), start)
 
 
+def scan_flop(start=1):
+    def next_state(state, before, after):
+        if before["CLK"] == 0 and after["CLK"] == 1:
+            return after["SI"] if after["SE"] else after["D"]
+        return state
+    return ModelWalker(["CLK", "SE", "D", "SI"], ["QN"], next_state,
+                       lambda state, vector: (1 - state,), start)
+
+
 def test_euler_walk_takes_every_toggle_once():
     for count in (1, 2, 3, 4):
         walk = discover.euler_walk(count)
@@ -117,7 +126,7 @@ def test_latch_enable_level(start):
     machine = discover.explore(walker)
     roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
     assert roles["clock"] == ("latch", 0, 1)
-    function, _, _ = discover.captured_function(machine, walker.inputs, 0, roles)
+    function, _, table = discover.captured_function(machine, walker.inputs, 0, roles)
     assert function == "D"
     arcs = {(arc["related_pin"], arc["timing_type"], arc["timing_sense"]): arc["edges"]
             for arc in discover.arcs_for(machine, walker.inputs, walker.outputs, 0, roles)}
@@ -130,7 +139,7 @@ def test_latch_enable_level(start):
         "rise": {"rise": [{"CLK": 1, "Q": 0}], "fall": []},
         "fall": {"rise": [], "fall": [{"CLK": 1, "Q": 1}]}}
     kinds = {(found["pin"], found["timing_type"])
-             for found in discover.constraint_arcs(walker.inputs, roles, ["D"])}
+             for found in discover.constraint_arcs(walker.inputs, roles, ["D"], table)}
     assert kinds == {("D", "setup_falling"), ("D", "hold_falling"), ("CLK", "min_pulse_width")}
 
 
@@ -200,3 +209,35 @@ def test_leading_sequence_is_the_shortest_write_in_both_orders():
     assert len(discover.leading_sequence(reordered, 0, 0)) == len(best)
     # from QN = 1, QN = 0 is written by D up, then CLK up
     assert best == [1, 0]
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_scan_flop_select_side_states_and_pulse_classes(start):
+    walker = scan_flop(start)
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    assert roles["clock"] == ("edge", 0, +1)
+    function, data, table = discover.captured_function(machine, walker.inputs, 0, roles)
+    assert (function, data) == ("SE * !SI + !D * !SE", ["SE", "D", "SI"])
+    assert discover.select_roles(table, data) == {"SE": "select", "SI": "scan_data", "D": "data"}
+    checks = {(found["pin"], found["timing_type"]): found
+              for found in discover.constraint_arcs(walker.inputs, roles, data, table)}
+    assert checks[("D", "setup_rising")]["when"] == [{"SE": 0, "SI": 0}, {"SE": 0, "SI": 1}]
+    assert checks[("SE", "hold_rising")]["when"] == [{"D": 0, "SI": 1}, {"D": 1, "SI": 0}]
+    assert checks[("SI", "setup_rising")]["when"] == [{"SE": 1, "D": 0}, {"SE": 1, "D": 1}]
+    classes = checks[("CLK", "min_pulse_width")]["classes"]
+    assert [(found["captured"], found["when"]) for found in classes] == \
+        [(1, "D * !SE + SE * SI"), (0, "SE * !SI + !D * !SE")]
+
+
+def test_single_data_input_keeps_its_roles_and_gets_one_side_state():
+    walker = flip_flop(+1, 1)
+    machine = discover.explore(walker)
+    roles = discover.classify(machine, walker.inputs, walker.outputs, 0)
+    _, data, table = discover.captured_function(machine, walker.inputs, 0, roles)
+    assert discover.select_roles(table, data) == {}
+    assert [found.get("when", found.get("classes"))
+            for found in discover.constraint_arcs(walker.inputs, roles, data, table)] == [
+        [{}], [{}],
+        [{"captured": 1, "when": "D", "states": [{"D": 1}]},
+         {"captured": 0, "when": "!D", "states": [{"D": 0}]}]]

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from pewter_arcs import power
-from pewter_arcs.eventcheck import EventCheckError, check, half_unit, read_rows, same
+from pewter_arcs.eventcheck import (EventCheckError, check, half_unit, library_entry,
+                                   read_rows, same)
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
 EVENTS = LIB / "pewter_asap7_R_tt_sample_events.csv"
@@ -145,3 +146,43 @@ def test_a_grid_point_matches_to_a_millionth_and_no_further():
         table_points(Table(["input_transition_time"], None, None, [[1.0]]))
     with pytest.raises(KitEnergyError, match="no slew and load index"):
         table_points(Table(["nokit_axis"], [5.0], None, [1.0]))
+
+
+
+def scan_rows():
+    return [row for row in read_rows(EVENTS)
+            if row["cell"].startswith("SDFHx1") and row["kind"] == "arc"]
+
+
+def test_each_sensitising_state_of_a_point_has_its_own_entry(libraries):
+    rows = scan_rows()
+    point = (rows[0]["slew_ps"], rows[0]["load_fF"], rows[0]["output_edge"])
+    states = [row for row in rows
+              if (row["slew_ps"], row["load_fF"], row["output_edge"]) == point]
+    assert len(states) == 4
+    cell = libraries[0].cell(rows[0]["cell"])
+    entries = [library_entry(cell, row) for row in states]
+    assert all(same(entry, row["method_a_fJ"]) for entry, row in zip(entries, states))
+    # capture through D and through SI draw different energy
+    assert len(set(entries)) == 4
+
+
+def test_a_row_under_another_state_of_its_edge_fails(libraries):
+    rows = scan_rows()
+    first = rows[0]
+    other = next(row for row in rows if row["output_edge"] == first["output_edge"] and
+                 row["state"] != first["state"] and row["slew_ps"] == first["slew_ps"] and
+                 row["load_fF"] == first["load_fF"])
+    moved = dict(first, state=other["state"], parsed_state=other["parsed_state"])
+    cell = libraries[0].cell(first["cell"])
+    assert same(library_entry(cell, first), first["method_a_fJ"])
+    assert not same(library_entry(cell, moved), first["method_a_fJ"])
+
+
+def test_a_row_in_a_state_that_moves_the_output_the_other_way_fails(libraries):
+    rows = scan_rows()
+    first = rows[0]
+    other = next(row for row in rows if row["output_edge"] != first["output_edge"])
+    moved = dict(first, state=other["state"], parsed_state=other["parsed_state"])
+    with pytest.raises(EventCheckError, match=f"no {first['output_edge']}_power"):
+        library_entry(libraries[0].cell(first["cell"]), moved)

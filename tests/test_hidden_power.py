@@ -1,9 +1,12 @@
-"""Hidden power of D on DFFHQNx2 and on the closed DHLx1, rising and falling, against a second
-simulation with a 0.25 ps step cap and the simulator's default tolerances (design review C4)."""
+"""Hidden power of D on DFFHQNx2 and on the closed DHLx1, and of D, SE and SI on SDFHx1, rising
+and falling, against a second simulation with a 0.25 ps step cap and the simulator's default
+tolerances (design review C4)."""
+
+import pytest
 
 from pewter_arcs import characterise, decks, discover
 from pewter_arcs.harness import Cell
-from pewter_arcs.spice import Failure, execute
+from pewter_arcs.spice import Failure, execute, run_jobs
 
 SLEW = 5e-12
 LOAD = 1.44e-15
@@ -44,3 +47,40 @@ def test_hidden_power_of_the_closed_latch_against_a_fine_step_run(kit, build, si
                                            for stored in (0, 1)}
     for key, value in reference.items():
         assert abs(ours[key] - value) <= max(SHARE * abs(value), FLOOR_FJ), key
+
+
+
+# one state a pin where its edge moves the master's input, with the master open (CLK low)
+SCAN_STATES = {"D": {"CLK": 0, "SE": 0, "SI": 0, "QN": 1},
+               "SE": {"CLK": 0, "D": 0, "SI": 1, "QN": 1},
+               "SI": {"CLK": 0, "SE": 1, "D": 0, "QN": 1}}
+
+
+@pytest.fixture(scope="module")
+def scan_events(kit, build, simulator):
+    """Each scan flop input's still events in its state, with the step settings and with the
+    fine-step reference, all six runs on the pool at once."""
+    cell = Cell(kit, "SDFHx1", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    jobs = []
+    for settings in (decks.SETTINGS, decks.REFERENCE):
+        plan = characterise.Plan(cell, description, simulator, kit.header(),
+                                 kit.cell_tables(cell.name), characterise.Options(),
+                                 settings)
+        jobs += [plan.still_job(pin, SLEW, "QN", LOAD, "second simulation", state)
+                 for pin, state in sorted(SCAN_STATES.items())]
+    results = run_jobs(simulator, jobs, label="scan flop hidden power")
+    for result in results:
+        assert not isinstance(result, Failure), result
+    found = [{event["edge"]: event["energy"].total for event in result} for result in results]
+    pins = sorted(SCAN_STATES)
+    return {pin: (found[position], found[position + len(pins)])
+            for position, pin in enumerate(pins)}
+
+
+@pytest.mark.parametrize("pin", sorted(SCAN_STATES))
+def test_hidden_power_of_each_scan_flop_input_against_a_fine_step_run(scan_events, pin):
+    ours, reference = scan_events[pin]
+    assert set(ours) == set(reference) == {"rise", "fall"}
+    for edge, value in reference.items():
+        assert abs(ours[edge] - value) <= max(SHARE * abs(value), FLOOR_FJ), (pin, edge)

@@ -2,15 +2,17 @@ from pathlib import Path
 
 import pytest
 
-from pewter_arcs.mapcheck import MapError, check_map, log_problems, netlist_problems
+from pewter_arcs.mapcheck import (MapError, check_map, log_problems, map_command,
+                                  netlist_problems, register_kinds)
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
+SCAN = "SDFHx1_ASAP7_75t_R"
 
 
 def test_the_design_maps_on_the_sample(kit, build):
-    problems, counts = check_map(SAMPLE, kit, build, [CELL])
+    problems, counts, _ = check_map(SAMPLE, kit, build, [CELL])
     assert problems == []
     assert counts["rising_shift"][CELL] == 4
 
@@ -18,12 +20,12 @@ def test_the_design_maps_on_the_sample(kit, build):
 def test_a_sample_with_the_cell_renamed_fails_naming_the_register(kit, build, tmp_path):
     renamed = tmp_path / "renamed.lib"
     renamed.write_text(SAMPLE.read_text().replace(f"cell ({CELL})", "cell (DFFHQNx2_RENAMED)"))
-    problems, _ = check_map(renamed, kit, build, [CELL])
+    problems, _, _ = check_map(renamed, kit, build, [CELL])
     assert f"{CELL} is not in renamed.lib" in problems
     assert any(problem.startswith("register stage[0] of rising_shift maps onto "
                                   "DFFHQNx2_RENAMED") for problem in problems)
     # keyed by what the library holds, the renamed cell has no register kind
-    problems, _ = check_map(renamed, kit, build)
+    problems, _, _ = check_map(renamed, kit, build)
     assert "DFFHQNx2_RENAMED has no register kind in the check's table" in problems
 
 
@@ -39,7 +41,7 @@ def without_cell(text, cell):
 
 
 def test_the_latch_maps_on_the_sample(kit, build):
-    problems, counts = check_map(SAMPLE, kit, build, [LATCH])
+    problems, counts, _ = check_map(SAMPLE, kit, build, [LATCH])
     assert problems == []
     assert counts["high_latch"][LATCH] == 2
 
@@ -48,10 +50,37 @@ def test_a_sample_without_the_latch_fails_naming_the_latch(kit, build, tmp_path)
     cut = tmp_path / "no_latch.lib"
     cut.write_text(without_cell(SAMPLE.read_text(), LATCH))
     assert f"cell ({LATCH})" not in cut.read_text() and f"cell ({CELL})" in cut.read_text()
-    problems, _ = check_map(cut, kit, build, [CELL, LATCH])
+    problems, _, _ = check_map(cut, kit, build, [CELL, LATCH])
     assert f"{LATCH} is not in no_latch.lib" in problems
     assert any(problem.startswith("latch held[0] of high_latch is left as Yosys's $_DLATCH")
                for problem in problems), problems
+
+
+def test_the_scan_cell_is_named_as_not_inferred(kit, build, capsys):
+    assert map_command(SAMPLE, kit, build, [CELL, LATCH, SCAN]) == 0
+    printed = capsys.readouterr().out
+    assert f"{SCAN}: not inferred, Yosys maps no plain register onto a scan flip-flop" in printed
+    assert "map: PASS" in printed
+    problems, counts, skipped = check_map(SAMPLE, kit, build, [SCAN, CELL])
+    assert problems == [] and skipped == [SCAN]
+    assert counts["rising_shift"][CELL] == 4
+    assert all(SCAN not in found for found in counts.values())
+
+
+def test_a_scan_cell_alone_leaves_nothing_to_map(kit, build):
+    problems, counts, skipped = check_map(SAMPLE, kit, build, [SCAN])
+    assert problems == ["no register kind to map"]
+    assert counts == {} and skipped == [SCAN]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_register_kinds_keep_the_first_cell_of_a_kind_and_skip_the_scan_cell(reverse):
+    other = "DFFHQNx2_ASAP7_75t_L"
+    cells = [CELL, SCAN, other, "SDFHx2_ASAP7_75t_R"]
+    kinds, skipped, problems = register_kinds(cells[::-1] if reverse else cells)
+    assert kinds == {"rising edge": other if reverse else CELL}
+    assert skipped == [SCAN]
+    assert problems == ["SDFHx2_ASAP7_75t_R has no register kind in the check's table"]
 
 
 def test_a_missing_library_fails(kit, build, tmp_path):

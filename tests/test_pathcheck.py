@@ -1,21 +1,24 @@
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from pewter_arcs import characterise, discover, pathcheck, power
 from pewter_arcs.harness import Cell
-from pewter_arcs.pathcheck import Comparison, PathError, TimedPath, compare, parse_sta, worst
+from pewter_arcs.pathcheck import (Comparison, PathError, Pins, TimedPath, compare, parse_sta,
+                                   worst)
 from pewter_arcs.tables import lookup
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
-NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH}
+SCAN = "SDFHx1_ASAP7_75t_R"
+NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH, "SDFHx1": SCAN}
 
 
-def arrival(value, start="s1", end="s2", net="n1"):
-    return Comparison(start, end, net, "rise", value, 100.0)
+def arrival(value, start="s1", end="s2", net="n1", data="D"):
+    return Comparison(start, end, data, net, "rise", value, 100.0)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -27,13 +30,91 @@ def test_worst_path_in_both_orders(reverse):
         worst([])
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_scan_path_is_picked_as_worst_in_both_orders(reverse):
+    shift, scan = arrival(104.0), arrival(104.01, "c1", "c2", "nc", "SI")
+    found = [scan, shift] if reverse else [shift, scan]
+    assert worst(found) is scan
+
+
 def test_the_latch_drives_a_flip_flop_in_the_path_list():
     paths = pathcheck.fixed_paths()
     assert TimedPath("l1", "DHLx1", "CLK", "Q", "f1", "D", "nl") in paths
     assert TimedPath("s1", "DFFHQNx2", "CLK", "QN", "s2", "D", "n1") in paths
-    assert len(paths) == 4
+    assert len(paths) == 5
     assert f"{LATCH} l1 (.CLK(clock), .D(d), .Q(nl));" in pathcheck.verilog(NAMES)
     assert "1 l1:Q f1:D 0.001" in pathcheck.spef(NAMES)
+
+
+def test_the_scan_chain_ends_on_si_with_its_other_pins_tied():
+    assert pathcheck.fixed_paths()[-1] == TimedPath("c1", "SDFHx1", "CLK", "QN", "c2", "SI", "nc")
+    design = pathcheck.verilog(NAMES)
+    assert "input clock, d, tie_high, tie_low;" in design
+    assert f"{SCAN} c1 (.CLK(clock), .SI(d), .QN(nc), .SE(tie_high), .D(tie_low));" in design
+    assert f"{SCAN} c2 (.CLK(clock), .SI(nc), .QN(qc), .SE(tie_high), .D(tie_low));" in design
+    assert "*I c2:SI I *D SDFHx1_ASAP7_75t_R" in pathcheck.spef(NAMES)
+    assert "1 c1:QN c2:SI 0.001" in pathcheck.spef(NAMES)
+
+
+@pytest.fixture(scope="module")
+def cells(kit, build):
+    return {cell: Cell(kit, cell, build) for cell in pathcheck.CELLS}
+
+
+def test_the_tied_pins_are_held_in_the_deck(kit, build, cells):
+    assert cells["SDFHx1"].ports == ["VSS", "VDD", "CLK", "SE", "D", "SI", "QN"]
+    deck, _ = pathcheck.bench_deck(kit, cells, pathcheck.bench_netlist(cells, build))
+    vdd = cells["SDFHx1"].vdd
+    assert f"\nVTIE_HIGH tie_high 0 {vdd:g}\n" in deck
+    assert "\nVTIE_LOW tie_low 0 0\n" in deck
+    assert f"\nXC1 vss vdd clock tie_high tie_low d nc {SCAN}\n" in deck
+    assert f"\nXC2 vss vdd clock tie_high tie_low nc qc {SCAN}\n" in deck
+    assert f"\nXS1 vss vdd clock d n1 {CELL}\n" in deck
+
+
+def test_the_tied_pins_are_held_by_case_analysis(kit, tmp_path):
+    # the kit's own Liberty holds the same cells and pins, so this needs no written library
+    environment = pathcheck.sta_environment(kit.liberty, tmp_path, NAMES)
+    assert environment["PEWTER_TIES"] == "tie_high 1;tie_low 0"
+    script = tmp_path / "constants.tcl"
+    script.write_text(f"source {pathcheck.SCRIPT}\n"
+                      + "".join(f"report_constant [get_cells {name}]\n"
+                                for name in ("c1", "c2", "s1")))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0 and not done.stderr.strip(), done.stderr
+    constants = done.stdout[done.stdout.rindex("slack"):].split("\n")
+    levels = [line.split() for line in constants if re.match(r"^(SE|D|SI) \S+$", line)]
+    assert levels == [["D", "0"], ["SE", "1"], ["SI", "X"]] * 2 + [["D", "X"]]
+
+
+def test_a_path_that_ends_on_si_is_reported_by_sta(kit, tmp_path):
+    found = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
+    assert set(found) == {(path.source, path.sink, edge) for path in pathcheck.fixed_paths()
+                          for edge in ("rise", "fall")}
+    assert 0 < found[("c1/CLK", "c2/SI", "rise")] < 300
+    assert 0 < found[("c1/CLK", "c2/SI", "fall")] < 300
+
+
+def scan_pins(ties, data="SI"):
+    return Pins("CLK", data, "QN", ties)
+
+
+@pytest.mark.parametrize("pins, message", [
+    (scan_pins({"SE": 1}), r"SDFHx1 has ports \['D'\] that are neither wired nor tied"),
+    (scan_pins({"SE": 1, "D": None}), "D of SDFHx1 is tied to None, not to 0 or 1"),
+    (scan_pins({"SE": "high", "D": 0}), "SE of SDFHx1 is tied to 'high', not to 0 or 1"),
+    (scan_pins({"SE": 1, "D": 0, "TE": 1}), "SDFHx1 has no pin TE"),
+    (scan_pins({"SE": 1, "D": 0}, "SJ"), "SDFHx1 has no pin SJ"),
+    (scan_pins({"SE": 1, "D": 0, "SI": 0}), "SI of SDFHx1 is tied and wired at once"),
+])
+def test_a_missing_tie_level_or_unknown_pin_fails(cells, monkeypatch, pins, message):
+    scan = cells["SDFHx1"]
+    assert pathcheck.port_order("c1", scan.ports, "VDD", "VSS") == \
+        ["vss", "vdd", "clock", "tie_high", "tie_low", "d", "nc"]
+    monkeypatch.setitem(pathcheck.PINS, "SDFHx1", pins)
+    with pytest.raises(PathError, match=message):
+        pathcheck.port_order("c1", scan.ports, "VDD", "VSS")
 
 
 def test_data_moves_away_from_every_clock_edge():
@@ -43,12 +124,15 @@ def test_data_moves_away_from_every_clock_edge():
     assert min(abs(toggle - edge) for toggle in toggles for edge in edges) > 100e-12
 
 
-def test_a_path_just_past_ten_percent_fails():
-    assert arrival(109.99).passed and arrival(90.01).passed
-    assert not arrival(110.01).passed and not arrival(89.99).passed
+@pytest.mark.parametrize("data", ["D", "SI"])
+def test_a_path_just_past_ten_percent_fails(data):
+    path = ("c1", "c2", "nc", data) if data == "SI" else ("s1", "s2", "n1", data)
+    assert arrival(109.99, *path).passed and arrival(90.01, *path).passed
+    assert not arrival(110.01, *path).passed and not arrival(89.99, *path).passed
 
 
-KINDS = {"DFFHQNx2": "rising edge-triggered flip-flop", "DHLx1": "positive level-sensitive latch"}
+KINDS = {"DFFHQNx2": "rising edge-triggered flip-flop", "DHLx1": "positive level-sensitive latch",
+         "SDFHx1": "rising edge-triggered flip-flop"}
 
 
 def report(paths):
@@ -56,6 +140,7 @@ def report(paths):
     for path, edge, value in paths:
         mark = "^" if edge == "rise" else "v"
         cell = NAMES[path.cell]
+        sink = NAMES[pathcheck.INSTANCES[path.end][0]]
         blocks.append(f"""path {path.source} {path.sink} {edge}
 Startpoint: {path.start} ({KINDS[path.cell]} clocked by clock)
 Endpoint: {path.sink} (internal pin)
@@ -68,7 +153,7 @@ Path Type: max
    0.000000    0.000000   clock network delay (ideal)
    0.000000    0.000000 ^ {path.source} ({cell})
   {value:.6f}   {value:.6f} {mark} {path.start}/{path.output} ({cell})
-   0.000000   {value:.6f} {mark} {path.sink} ({CELL})
+   0.000000   {value:.6f} {mark} {path.sink} ({sink})
               {value:.6f}   data arrival time
 -------------------------------------------------------------
 (Path is unconstrained)
@@ -84,24 +169,29 @@ def test_report_parsed_and_a_missing_path_or_an_unparsed_line_fails():
     found = parse_sta(report(every_path()))
     assert found[("s1/CLK", "s2/D", "rise")] == 60.0
     assert found[("l1/CLK", "f1/D", "fall")] == 60.0
+    assert found[("c1/CLK", "c2/SI", "rise")] == 60.0
     spice = {(path.net, edge): [61.0] for path in pathcheck.fixed_paths()
              for edge in ("rise", "fall")}
-    assert len(compare(found, spice)) == 8
-    with pytest.raises(PathError, match="no fall path from l1/CLK"):
+    assert len(compare(found, spice)) == 10
+    assert [item.data for item in compare(found, spice)][-2:] == ["SI", "SI"]
+    with pytest.raises(PathError, match="no fall path from c1/CLK to c2/SI"):
         compare(parse_sta(report(every_path()[:-1])), spice)
     with pytest.raises(PathError, match="cannot be placed"):
         parse_sta(report(every_path()).replace("Path Type: max", "Path Type: max\nsomething new"))
     with pytest.raises(PathError, match="no arrival"):
         parse_sta("path s1/CLK s2/D rise\nNo paths found.\n")
+    del spice[("nc", "rise")]
+    with pytest.raises(PathError, match="ngspice shows no rise of nc from c1 to c2"):
+        compare(found, spice)
     del spice[("n2", "fall")]
     with pytest.raises(PathError, match="ngspice shows no fall of n2"):
         compare(found, spice)
 
 
-def rise_capacitance(text, cell, pin):
+def pin_capacitance(text, cell, pin, edge="rise"):
     block = text[text.index(f"cell ({cell})"):]
     block = block[block.index(f"pin ({pin})"):]
-    return float(re.search(r"rise_capacitance : ([\d.e-]+);", block).group(1))
+    return float(re.search(rf"{edge}_capacitance : ([\d.e-]+);", block).group(1))
 
 
 @pytest.fixture(scope="module")
@@ -113,7 +203,7 @@ def test_one_sta_arrival_is_the_liberty_entry_it_uses(sta_arrivals):
     found = sta_arrivals
     text = SAMPLE.read_text()
     table = power.read_library(SAMPLE).cell(CELL).delays[("QN", "CLK")]["cell_rise"]
-    load = pathcheck.NETS["n2"] + rise_capacitance(text, CELL, "D")
+    load = pathcheck.NETS["n2"] + pin_capacitance(text, CELL, "D")
     expected = lookup(table.index_1, table.index_2, table.values, pathcheck.CLOCK_SLEW_PS, load)
     assert found[("s2/CLK", "s3/D", "rise")] == pytest.approx(expected, abs=0.01)
     falling = power.read_library(SAMPLE).cell(CELL).delays[("QN", "CLK")]["cell_fall"]
@@ -124,13 +214,23 @@ def test_one_sta_arrival_is_the_liberty_entry_it_uses(sta_arrivals):
 def test_the_latch_arrival_is_its_clock_to_q_entry(sta_arrivals):
     text = SAMPLE.read_text()
     delays = power.read_library(SAMPLE).cell(LATCH).delays[("Q", "CLK")]
-    load = pathcheck.NETS["nl"] + rise_capacitance(text, CELL, "D")
+    load = pathcheck.NETS["nl"] + pin_capacitance(text, CELL, "D")
     table = delays["cell_rise"]
     expected = lookup(table.index_1, table.index_2, table.values, pathcheck.CLOCK_SLEW_PS, load)
     assert sta_arrivals[("l1/CLK", "f1/D", "rise")] == pytest.approx(expected, abs=0.01)
     falling = delays["cell_fall"]
     other = lookup(falling.index_1, falling.index_2, falling.values, pathcheck.CLOCK_SLEW_PS, load)
     assert abs(other - expected) > 1.0
+
+
+def test_the_scan_arrival_is_its_clock_to_qn_entry(sta_arrivals):
+    delays = power.read_library(SAMPLE).cell(SCAN).delays[("QN", "CLK")]
+    for edge in ("rise", "fall"):
+        load = pathcheck.NETS["nc"] + pin_capacitance(SAMPLE.read_text(), SCAN, "SI", edge)
+        table = delays[f"cell_{edge}"]
+        expected = lookup(table.index_1, table.index_2, table.values, pathcheck.CLOCK_SLEW_PS,
+                          load)
+        assert sta_arrivals[("c1/CLK", "c2/SI", edge)] == pytest.approx(expected, abs=0.01)
 
 
 @pytest.fixture(scope="module")
@@ -155,7 +255,7 @@ def test_one_bench_arrival_against_the_characterisation_run(kit, build, simulato
     description = discover.discover(cell, simulator, build, workers=2)
     plan = characterise.Plan(cell, description, simulator, kit.header(),
                              kit.cell_tables(cell.name), characterise.Options(workers=2))
-    load = (pathcheck.NETS["n2"] + rise_capacitance(SAMPLE.read_text(), CELL, "D")) * 1e-15
+    load = (pathcheck.NETS["n2"] + pin_capacitance(SAMPLE.read_text(), CELL, "D")) * 1e-15
     arc = plan.clock_arcs()[0]
     job = plan.arc_job(arc, pathcheck.CLOCK_SLEW_PS * 1e-12, load, 40e-12, "path check")
     events = job.measure(simulator.run(job.make(job.max_step), cell.netlist))
@@ -237,3 +337,42 @@ def test_a_latch_report_is_read_and_a_borrow_line_is_not_placed():
     assert "time borrowed" in borrowed
     with pytest.raises(PathError, match="cannot be placed"):
         parse_sta(borrowed)
+
+
+SCANNED = """path c1/CLK c2/SI rise
+Startpoint: c1 (rising edge-triggered flip-flop clocked by clock)
+Endpoint: c2 (rising edge-triggered flip-flop clocked by clock)
+Path Group: clock
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock clock (rise edge)
+   0.000000    0.000000   clock network delay (ideal)
+   0.000000    0.000000 ^ c1/CLK (SDFHx1_ASAP7_75t_R)
+  99.132416   99.132416 ^ c1/QN (SDFHx1_ASAP7_75t_R)
+   0.000000   99.132416 ^ c2/SI (SDFHx1_ASAP7_75t_R)
+              99.132416   data arrival time
+
+ 600.000000  600.000000   clock clock (rise edge)
+   0.000000  600.000000   clock network delay (ideal)
+   0.000000  600.000000   clock reconvergence pessimism
+             600.000000 ^ c2/CLK (SDFHx1_ASAP7_75t_R)
+ -27.306564  572.693420   library setup time
+             572.693420   data required time
+-----------------------------------------------------------------
+             572.693420   data required time
+             -99.132416   data arrival time
+-----------------------------------------------------------------
+             473.561035   slack (MET)
+"""
+
+
+def test_a_scan_report_is_read_and_a_garbled_one_fails():
+    assert parse_sta(SCANNED) == {("c1/CLK", "c2/SI", "rise"): 99.132416}
+    with pytest.raises(PathError, match="c2/SI falls, asked rise"):
+        parse_sta(SCANNED.replace("^ c2/SI", "v c2/SI"))
+    with pytest.raises(PathError, match="cannot be placed"):
+        parse_sta(SCANNED.replace("^ c2/SI (SDFHx1_ASAP7_75t_R)", "^ c2/SI"))
+    with pytest.raises(PathError, match="no arrival"):
+        parse_sta(SCANNED.replace("c2/SI (SDFHx1", "c2/D (SDFHx1"))

@@ -8,13 +8,14 @@ from pewter_arcs.pending import PendingError
 
 
 def test_built_cells_at_the_built_corner_are_signed_off():
-    assert pending.unsigned(["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"], "R", "tt") == []
+    assert pending.unsigned(["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"],
+                            "R", "tt") == []
     assert pending.warning([]) == ""
 
 
 @pytest.mark.parametrize("cells, flavour, corner, expected", [
-    (["SDFHx1_ASAP7_75t_R"], "R", "tt",
-     [("SDFHx1_ASAP7_75t_R", "project:cell:SDFHx1_ASAP7_75t_R")]),
+    (["ICGx1_ASAP7_75t_R"], "R", "tt",
+     [("ICGx1_ASAP7_75t_R", "project:cell:ICGx1_ASAP7_75t_R")]),
     (["DFFHQNx2_ASAP7_75t_R"], "R", "ff", [("corner ff", "project:corner:ff")]),
     (["DFFHQNx2_ASAP7_75t_L"], "L", "tt", [("flavour L", "project:flavour:L")]),
     (["ICGx1_ASAP7_75t_SL"], "SL", "ss",

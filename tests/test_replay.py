@@ -221,3 +221,40 @@ def test_latch_points_hold_data_to_output_and_the_closing_edge(latch_description
     assert len(data) == 4 and all(point.edges[0].before[0][0] == 0 for point in data)
     terms, _ = plan.predict(sample, point_of(plan, "D rise, Q rise", 5.0, 0.72))
     assert [label.split(",")[0] for label, _ in terms] == ["Q rise_power from D"]
+
+
+SCAN = Path(__file__).parent / "cases" / "SDFHx1_ASAP7_75t_R.json"
+
+
+@pytest.fixture
+def scan_plan():
+    import json
+
+    description = json.loads(SCAN.read_text())
+    return Plan(SimpleNamespace(name="SDFHx1_ASAP7_75t_R"), description, None, 0.7)
+
+
+def test_a_pin_with_eight_still_states_keeps_them_all(scan_plan):
+    nodes = scan_plan.still_nodes("SI")[:replay.STILL_STATES]
+    assert scan_plan.classes("SI", nodes, ("clock", "stored")) == nodes
+    more = scan_plan.still_nodes("SI")[:replay.STILL_STATES + 1]
+    assert len(scan_plan.classes("SI", more, ("clock", "stored"))) < len(more)
+
+
+def test_scan_inputs_are_replayed_where_they_decide_the_capture(scan_plan):
+    inputs = scan_plan.inputs
+    for pin, side in (("SI", {"SE": 1}), ("SE", {}), ("D", {"SE": 0})):
+        chosen = scan_plan.classes(pin, scan_plan.still_nodes(pin), ("clock", "stored"))
+        # every edge, clock level and stored value once
+        assert len(chosen) == 8
+        assert len({(node[0][inputs.index(pin)], node[0][0], node[1]) for node in chosen}) == 8
+        for node in chosen:
+            levels = dict(zip(inputs, node[0]))
+            assert all(levels[name] == level for name, level in side.items())
+            if pin == "SE":
+                assert levels["D"] != levels["SI"]
+
+
+def test_no_class_key_gives_one_node_an_edge(scan_plan):
+    nodes = scan_plan.still_nodes("D")
+    assert len(scan_plan.classes("D", nodes, ())) == 2

@@ -75,7 +75,7 @@ def test_leakage_plan_check_fails_below_a_hundred_times_abstol(flop_description,
     # least current just under 100 times abstol at 0.7 V
     power = 0.99 * 100 * tolerance * 0.7
     monkeypatch.setattr(characterise, "run_jobs", lambda simulator, jobs, workers, label:
-                        [{"late": power, "early": power} for _ in jobs])
+                        [{"power": power, "supply": power, "residue": 0.0} for _ in jobs])
     with pytest.raises(characterise.CharacteriseError, match="over 1%"):
         plan.leakage()
     power = 1.01 * 100 * tolerance * 0.7
@@ -89,7 +89,7 @@ def dff(kit, build):
 
 def test_decks_carry_the_step_options(dff):
     deck = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 10e-12)
-    assert ".option klu method=gear trtol=0.15 chgtol=1e-16" in deck
+    assert ".option klu method=gear trtol=0.15 chgtol=1e-16 abstol=1e-11" in deck
     assert deck.rstrip().splitlines()[-2].endswith(" 1e-11")
     reference = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 0.25e-12,
                          template=decks.REFERENCE_TEMPLATE)
@@ -98,7 +98,7 @@ def test_decks_carry_the_step_options(dff):
         assert decks.SETTINGS[kind].template == decks.TEMPLATE
     restarted = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 10e-12,
                          template=decks.RESTART_TEMPLATE, initial={"v(xdut.n_m0_g)": 0.7})
-    assert ".option klu method=gear trtol=0.15 chgtol=1e-16" in restarted
+    assert ".option klu method=gear trtol=0.15 chgtol=1e-16 abstol=1e-11" in restarted
     assert ".ic v(xdut.n_m0_g)=0.7" in restarted
     for kind in ("arc", "constraint"):
         assert decks.SETTINGS[kind].template == decks.RESTART_TEMPLATE

@@ -102,11 +102,16 @@ is not built or not met yet. No release is made while that list holds a row.
 
 The replay simulates single edges and whole clock cycles with its own deck template
 (`decks/replay_edge.sp`), each after a clock cycle that held the outputs, and judges each
-against what a power engine adds up from the library. Its fixed list holds the rising and falling
-output edges at the lightest load, every clock-only edge (among them the falling clock with D
-unlike the stored value, which flips the master while QN holds) and, for each edge that toggles
-the output, the toggle with the clock edge after it. Further points are drawn off the grid with
-a fixed seed. A single toggling edge carries the excess that the library books to its arc but
+against what a power engine adds up from the library. Its fixed list holds the output edge of
+every sensitising state at the lightest load, every clock-only edge (among them the falling
+clock with D unlike the stored value, which flips the master while QN holds), each data pin's
+edges that leave the outputs still and, for each edge that toggles the output, the toggle with
+the clock edge after it. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32)
+is replayed in one state of each edge, clock level and stored value, one in which the pin
+decides the captured value. Further points are drawn off the grid with a fixed seed: three a
+sensitising state where an output edge has at most two of them (one a state on SDFHx1), one a
+clock-only state (one of each edge and stored value on SDFHx1) and one a data pin's still
+state (one of each edge on SDFHx1). A single toggling edge carries the excess that the library books to its arc but
 that flows at the next clock edge, up to 0.030 fJ on QN's fall, so the whole cycle is where that
 booking is judged.
 `make energy-reports` remakes `reports/energy_replay.md`, `reports/energy_vs_kit.md` and
@@ -120,22 +125,32 @@ shift register for DFFHQNx2, a falling-edge one for DFFLQNx1 and two latches tra
 while their enable is high for DHLx1), and a register or latch left as a Yosys cell, one on
 another cell, a warning or a line of Yosys's output that the check cannot place fails it. The
 design is read with `read_slang`, because `read_verilog` warns of every latch, even one
-written as `always_latch`. `make lib` runs the check on the full library.
+written as `always_latch`. `make lib` runs the check on the full library. Yosys infers no scan
+flip-flop from a plain register, so the design has no register for SDFHx1; the check names
+such a cell as not inferred instead of failing on it.
 
-The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register and a
-DHLx1 latch that drives a DFFHQNx2 flip-flop as Verilog, and their nets as a SPEF of lumped
-capacitors (2, 10 and 40 fF between the stages, 10 fF from the latch to the flip-flop). It times
-the data arrival at each capturing D pin with OpenSTA (`sta/paths.tcl`, an ideal clock with a
-20 ps slew), and runs the same cells and capacitors in ngspice from the kit's netlists
-(`decks/path_bench.sp`, default tolerances, 1 ps step cap). The data moves both ways every
-cycle, a quarter period after the falling clock edge, clear of the latch's hold against that
-edge, so the latch opens with D unlike Q at every rising edge. Each path and edge in every
-judged cycle must agree within 10%. `reports/paths.md` holds the figures.
+The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register, a
+DHLx1 latch that drives a DFFHQNx2 flip-flop and a scan chain of two SDFHx1 as Verilog, and
+their nets as a SPEF of lumped capacitors (2, 10 and 40 fF between the stages, 10 fF from the
+latch to the flip-flop, 10 fF from the first SDFHx1's QN to the second's SI). The first SDFHx1
+takes the data input on SI. SE of both sits on a port held high and D on a port held low, by
+`set_case_analysis` in OpenSTA and by constant sources in ngspice. The check's pin map names the
+data pin that each path ends on (SI for SDFHx1) and the level of each tied pin, and a cell port
+that is neither wired nor tied fails the check. It times the data arrival at each capturing
+data pin with OpenSTA (`sta/paths.tcl`, an ideal clock with a 20 ps slew), and runs the same
+cells and capacitors in ngspice from the kit's netlists (`decks/path_bench.sp`, default
+tolerances but abstol 1e-11 A, 1 ps step cap). The data moves both ways every cycle, a quarter
+period after the falling clock edge, clear of the latch's hold against that edge, so the latch
+opens with D unlike Q at every rising edge. Each path and edge in every judged cycle must agree
+within 10%. `reports/paths.md` holds the figures.
 
 ## Simulator settings
 
 Every characterisation deck comes from `decks/cell_transient.sp`, or for the kinds that start
-from a saved state from `decks/cell_restart.sp`, and both set `.option trtol=0.15 chgtol=1e-16`. With ngspice's default chgtol (1e-14 C, far above these
+from a saved state from `decks/cell_restart.sp`, and both set `.option trtol=0.15 chgtol=1e-16
+abstol=1e-11`. At the default abstol (1e-12 A) Newton takes about 7.5 iterations a time point on
+SDFHx1 long after its last edge, because the device currents do not settle to a picoampere, and
+2.8 at 1e-11 (a set-up run of 6.4 ns, 8,326 against 2,867 iterations). With ngspice's default chgtol (1e-14 C, far above these
 devices' gate charges) the step doubles after a ramp until Newton fails and ngspice reports
 "timestep too small" at the first internal node it checks. With the two options the step can
 grow to the cap below. A failed run is retried once with a quarter of the cap.
@@ -147,18 +162,20 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
 | still output (clock-only and hidden-power events, pin charge) | 10 ps | |
 | discovery walks | 10 ps | |
-| leakage (200 ns hold) | 10 ps over each edge, then growing to 1 ns | abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it (DFFHQNx2's is 264 pA in `make sample` at commit ec3a9d7) |
+| leakage (the DC operating point of each state, `decks/cell_operating_point.sp`) | the set-up run into the state and 5 ns after its last edge, 10 ps | every node of the set-up run as a `.nodeset`; abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it; a retry solves with the sparse solver instead of KLU |
 
 Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances,
 `decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
 delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hidden power within
-2% or 3 aJ, leakage within 1%, and the discovered description unchanged. The kinds that start
+2% or 3 aJ, leakage within 1% of the operating point after a set-up run at the fine step, and
+the discovered description unchanged. The kinds that start
 from a saved state are held as well against the same runs made whole with the same settings:
 the arc kind to the limits above, and each constraint table's search at its first and last
 corner to within the search's 0.5 ps. `make step-report` runs the check on every cell of the
 sample, at points taken from each cell's own description, and writes
 `reports/step_settings.md`. The energy replay keeps its own template
-and a 0.5 ps cap with default tolerances, so it judges these settings too.
+and a 0.5 ps cap with default tolerances but abstol (1e-11 A, because at 1e-12 A SDFHx1's
+replay runs stop with "timestep too small" or take 150 CPU s), so it judges these settings too.
 
 ## Outputs
 
@@ -310,6 +327,27 @@ event only between the output's 10% and 90% crossings, in time order. The load's
 (upper less lower threshold) C VDD² on a rising output, 0.8 with the kit's thresholds, and the
 clock-only energy is taken over the same interval from the clock's 50% crossing. Still-output
 events keep the full window.
+
+## Leakage
+
+Leakage is the supply power of each state at the DC operating point. A set-up run walks the
+cell into the state and holds it 5 ns, and every node it saved is given to `.op` as a
+`.nodeset`. The state is checked after `.op`: every output, and every internal node on a net
+that reaches a transistor gate and that the set-up run left within a tenth of VDD of a rail (or
+past it), must lie within a tenth of VDD of that rail. A node between two channels in series is
+not checked, because it floats and its operating point lies far from where a 5 ns hold leaves
+it (DFFHQNx2's `n_m2_d` with CLK high: 0.68 V after the hold, 0.027 V at the operating point).
+A state that lands elsewhere is a failed point.
+
+The current is read where it returns, at VSS and at the inputs held low, and not at VDD. The DC
+solution of the BSIM-CMG models lets 25 to 30 pA leave the nodes near VDD through no element of
+the deck (the sum of all source currents is not zero), and that current passes VDD only. With
+every node raised by 1 V it grew by 41 pA at VDD and by 3 pA at VSS (DFFHQNx2, CLK and D low), and
+with `.option rshunt=1e12` added (1 pS from every node to ground) VDD's current rose by over 20%
+while the reading stayed within 1% (`tests/test_leakage.py` makes that second simulation). Read
+this way the operating point of DFFHQNx2 lies within 0.2% of a 2 us transient hold in its four
+CLK-low states (`bench/leakage_operating_point.py`); in the CLK-high states the hold itself loses
+3 to 113 pA to ground, and the operating point lies within 0.7% of the hold's VDD current there.
 
 ## Cells
 

@@ -1,72 +1,108 @@
 # Discovered arcs against the kit
 
-Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge.
+Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge. A role's source is `function` where the captured function decided it and `name` otherwise. Side states of a setup or hold arc are the levels of the other data inputs in which the pin changes the captured value, held against the kit's `when` groups of that arc; the kit's group without `when` stands for the table without `when` that is written here as well. A pulse width arc has one class of data states per captured level.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R` at commit 5d2429f.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R` at commit 3082674 with uncommitted changes.
 
 ## DFFHQNx2_ASAP7_75t_R
 
-| pin | direction here | role here | direction in kit | kit attribute |
+| pin | direction here | role here (source) | direction in kit | kit attribute |
 |---|---|---|---|---|
-| CLK | input | clock | input | clock |
-| D | input | data | input |  |
-| QN | output | output | output |  |
+| CLK | input | clock (function) | input | clock |
+| D | input | data (function) | input |  |
+| QN | output | output (name) | output |  |
+
+QN next_state here `!D`; in the kit QN function `IQN` with ff (IQN, IQNN) next_state `!D`: equal.
 
 | related pin | pin | timing type | sense here | sense in kit | sensitising states here |
 |---|---|---|---|---|---|
 | CLK | QN | rising_edge | non_unate | non_unate | CLK rise, QN fall: D=1 QN=1; CLK rise, QN rise: D=0 QN=0 |
 
-| related pin | pin | constraint | discovered here | in kit |
-|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
-| CLK | D | hold_rising | listed | yes (when: none) |
-| CLK | D | setup_rising | listed | yes (when: none) |
+| related pin | pin | constraint | discovered here | in kit | side states here | side states against kit |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) | captured 1 (D); captured 0 (!D) | same |
+| CLK | D | hold_rising | listed | yes (when: none) | any | same |
+| CLK | D | setup_rising | listed | yes (when: none) | any | same |
 
 Mismatches:
 
-- none: pins, arcs, timing types, senses and constraint arcs agree with the kit.
+- none: pins, next state, arcs, timing types, senses, constraint arcs and their side states agree with the kit.
 
 ## DFFLQNx1_ASAP7_75t_R
 
-| pin | direction here | role here | direction in kit | kit attribute |
+| pin | direction here | role here (source) | direction in kit | kit attribute |
 |---|---|---|---|---|
-| CLK | input | clock | input | clock |
-| D | input | data | input |  |
-| QN | output | output | output |  |
+| CLK | input | clock (function) | input | clock |
+| D | input | data (function) | input |  |
+| QN | output | output (name) | output |  |
+
+QN next_state here `!D`; in the kit QN function `IQN` with ff (IQN, IQNN) next_state `!D`: equal.
 
 | related pin | pin | timing type | sense here | sense in kit | sensitising states here |
 |---|---|---|---|---|---|
 | CLK | QN | falling_edge | non_unate | non_unate | CLK fall, QN fall: D=1 QN=1; CLK fall, QN rise: D=0 QN=0 |
 
-| related pin | pin | constraint | discovered here | in kit |
-|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
-| CLK | D | hold_falling | listed | yes (when: none) |
-| CLK | D | setup_falling | listed | yes (when: none) |
+| related pin | pin | constraint | discovered here | in kit | side states here | side states against kit |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) | captured 1 (D); captured 0 (!D) | same |
+| CLK | D | hold_falling | listed | yes (when: none) | any | same |
+| CLK | D | setup_falling | listed | yes (when: none) | any | same |
 
 Mismatches:
 
-- none: pins, arcs, timing types, senses and constraint arcs agree with the kit.
+- none: pins, next state, arcs, timing types, senses, constraint arcs and their side states agree with the kit.
 
 ## DHLx1_ASAP7_75t_R
 
-| pin | direction here | role here | direction in kit | kit attribute |
+| pin | direction here | role here (source) | direction in kit | kit attribute |
 |---|---|---|---|---|
-| CLK | input | enable | input | clock |
-| D | input | data | input |  |
-| Q | output | output | output |  |
+| CLK | input | enable (function) | input | clock |
+| D | input | data (function) | input |  |
+| Q | output | output (name) | output |  |
+
+Q data_in here `D`; in the kit Q function `IQ` with latch (IQ, IQN) data_in `D`: equal.
 
 | related pin | pin | timing type | sense here | sense in kit | sensitising states here |
 |---|---|---|---|---|---|
 | CLK | Q | rising_edge | non_unate | non_unate | CLK rise, Q fall: D=0 Q=1; CLK rise, Q rise: D=1 Q=0 |
 | D | Q | combinational | positive_unate | positive_unate | D fall, Q fall: CLK=1 Q=1; D rise, Q rise: CLK=1 Q=0 |
 
-| related pin | pin | constraint | discovered here | in kit |
-|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) |
-| CLK | D | hold_falling | listed | yes (when: none) |
-| CLK | D | setup_falling | listed | yes (when: none) |
+| related pin | pin | constraint | discovered here | in kit | side states here | side states against kit |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: D, !D) | captured 1 (D); captured 0 (!D) | same |
+| CLK | D | hold_falling | listed | yes (when: none) | any | same |
+| CLK | D | setup_falling | listed | yes (when: none) | any | same |
 
 Mismatches:
 
-- none: pins, arcs, timing types, senses and constraint arcs agree with the kit.
+- none: pins, next state, arcs, timing types, senses, constraint arcs and their side states agree with the kit.
+
+## SDFHx1_ASAP7_75t_R
+
+| pin | direction here | role here (source) | direction in kit | kit attribute |
+|---|---|---|---|---|
+| CLK | input | clock (function) | input | clock |
+| D | input | data (function) | input |  |
+| QN | output | output (name) | output |  |
+| SE | input | select (function) | input |  |
+| SI | input | scan_data (function) | input |  |
+
+QN next_state here `SE * !SI + !D * !SE`; in the kit QN function `IQN` with ff (IQN, IQNN) next_state `(!D * !SE) + (!D * !SI) + (SE * !SI)`: equal.
+
+| related pin | pin | timing type | sense here | sense in kit | sensitising states here |
+|---|---|---|---|---|---|
+| CLK | QN | rising_edge | non_unate | non_unate | CLK rise, QN fall: D=1 QN=1 SE=0 SI=0, D=1 QN=1 SE=0 SI=1, D=0 QN=1 SE=1 SI=1, D=1 QN=1 SE=1 SI=1; CLK rise, QN rise: D=0 QN=0 SE=0 SI=0, D=0 QN=0 SE=0 SI=1, D=0 QN=0 SE=1 SI=0, D=1 QN=0 SE=1 SI=0 |
+
+| related pin | pin | constraint | discovered here | in kit | side states here | side states against kit |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: (D * SE * SI) + (D * !SE) + (!D * SE * SI), (D * SE * !SI) + (!D * SE * !SI) + (!D * !SE)) | captured 1 (D * !SE + SE * SI); captured 0 (SE * !SI + !D * !SE) | same |
+| CLK | D | hold_rising | listed | yes (when: (!SE * SI), (!SE * !SI), none) | SE=0 SI=0; SE=0 SI=1 | same |
+| CLK | D | setup_rising | listed | yes (when: (!SE * SI), (!SE * !SI), none) | SE=0 SI=0; SE=0 SI=1 | same |
+| CLK | SE | hold_rising | listed | yes (when: (D * !SI), (!D * SI), none) | D=0 SI=1; D=1 SI=0 | same |
+| CLK | SE | setup_rising | listed | yes (when: (D * !SI), (!D * SI), none) | D=0 SI=1; D=1 SI=0 | same |
+| CLK | SI | hold_rising | listed | yes (when: (D * SE), (!D * SE), none) | SE=1 D=0; SE=1 D=1 | same |
+| CLK | SI | setup_rising | listed | yes (when: (D * SE), (!D * SE), none) | SE=1 D=0; SE=1 D=1 | same |
+
+Mismatches:
+
+- none: pins, next state, arcs, timing types, senses, constraint arcs and their side states agree with the kit.
