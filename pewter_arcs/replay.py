@@ -511,7 +511,8 @@ def replay_command(kit, libraries, arguments, command, commit, stream=None):
 REPORT_INTRODUCTION = """\
 Each point is a single edge, or a whole clock cycle (an edge that toggles the output and the
 clock edge after it), simulated directly after a clock cycle that held the outputs, with its own
-deck template (`decks/replay_edge.sp`, 0.5 ps step cap, default tolerances). The
+deck template (`decks/replay_edge.sp`, 0.5 ps step cap, default tolerances but abstol
+1e-11 A). The
 measured part of the cell is the VDD energy over the window less the load's C VDD² on a rising
 output and less the library's leakage. The library's part is what a power engine adds for the
 same edges: the arc's internal power, the internal power of every pin that moved in that

@@ -164,7 +164,8 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | discovery walks | 10 ps | |
 | leakage (the DC operating point of each state, `decks/cell_operating_point.sp`) | the set-up run into the state and 5 ns after its last edge, 10 ps | every node of the set-up run as a `.nodeset`; abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it; a retry solves with the sparse solver instead of KLU |
 
-Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances,
+Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances but
+abstol 1e-11 A, because at 1e-12 A SDFHx1's runs stop with "timestep too small",
 `decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
 delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hidden power within
 2% or 3 aJ, leakage within 1% of the operating point after a set-up run at the fine step, and
