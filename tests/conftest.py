@@ -25,6 +25,34 @@ def simulator(kit, build):
     return Simulator(kit, build)
 
 
+@pytest.fixture(scope="session")
+def dff_plan(kit, build, simulator):
+    """DFFHQNx2's discovery and measurement plan, shared by the tests that simulate it."""
+    from pewter_arcs import characterise, discover
+    from pewter_arcs.harness import Cell
+
+    cell = Cell(kit, "DFFHQNx2", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    return characterise.Plan(cell, description, simulator, kit.header(),
+                             kit.cell_tables(cell.name), characterise.Options(workers=2))
+
+
+class MadeUpRunner:
+    """A constraint runner whose probes are judged by a made-up boundary: run(job) gives the
+    delay of a probe from (probe, skew, pin slew, clock slew)."""
+    load = 1.44e-15
+
+    class cell:
+        vdd = 0.7
+        slew_span = 0.8
+
+    def __init__(self, plan, load):
+        pass
+
+    def job(self, probe, skew, pin_slew, clock_slew, name):
+        return probe, skew, pin_slew, clock_slew
+
+
 def pytest_configure(config):
     os.environ.setdefault("OMP_NUM_THREADS", "1")
 

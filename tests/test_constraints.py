@@ -9,6 +9,8 @@ import pytest
 from pewter_arcs import characterise, constraints, discover
 from pewter_arcs.harness import Cell
 
+from conftest import MadeUpRunner
+
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 
 
@@ -285,21 +287,12 @@ def test_the_tables_do_not_depend_on_the_order_runs_end(monkeypatch):
     def boundary(pin_slew, clock_slew):
         return 3.0 + 0.11 * pin_slew - 0.07 * clock_slew + 0.0004 * pin_slew * clock_slew
 
-    class Runner:
-        load = 1.44e-15
-
-        class cell:
-            vdd = 0.7
-            slew_span = 0.8
-
+    class Runner(MadeUpRunner):
         def __init__(self, plan, load):
             self.random = random.Random(7)
 
-        def job(self, probe, skew, pin_slew, clock_slew, name):
-            return skew, pin_slew, clock_slew
-
         def run(self, job):
-            skew, pin_slew, clock_slew = job
+            _, skew, pin_slew, clock_slew = job
             time.sleep(self.random.random() * 0.002)
             if skew >= constraints.LONG_SKEW_PS:
                 return 60e-12

@@ -3,9 +3,7 @@
 import numpy as np
 import pytest
 
-from pewter_arcs import characterise, discover
 from pewter_arcs.energy import leakage_power
-from pewter_arcs.harness import Cell
 from pewter_arcs.measure import MeasureError
 from pewter_arcs.netlist import structure
 from pewter_arcs.raw import RawError, Waveforms
@@ -71,11 +69,8 @@ M5 q y_2 vdd vdd pmos_rvt
 
 
 @pytest.fixture(scope="module")
-def plan(kit, build, simulator):
-    cell = Cell(kit, "DFFHQNx2", build)
-    description = discover.discover(cell, simulator, build, workers=2)
-    return characterise.Plan(cell, description, simulator, kit.header(),
-                             kit.cell_tables(cell.name), characterise.Options(workers=2))
+def plan(dff_plan):
+    return dff_plan
 
 
 def test_a_shunt_to_ground_moves_vdd_and_not_the_reading(plan):

@@ -339,37 +339,13 @@ def test_a_latch_report_is_read_and_a_borrow_line_is_not_placed():
         parse_sta(borrowed)
 
 
-SCANNED = """path c1/CLK c2/SI rise
-Startpoint: c1 (rising edge-triggered flip-flop clocked by clock)
-Endpoint: c2 (rising edge-triggered flip-flop clocked by clock)
-Path Group: clock
-Path Type: max
-
-      Delay        Time   Description
------------------------------------------------------------------
-   0.000000    0.000000   clock clock (rise edge)
-   0.000000    0.000000   clock network delay (ideal)
-   0.000000    0.000000 ^ c1/CLK (SDFHx1_ASAP7_75t_R)
-  99.132416   99.132416 ^ c1/QN (SDFHx1_ASAP7_75t_R)
-   0.000000   99.132416 ^ c2/SI (SDFHx1_ASAP7_75t_R)
-              99.132416   data arrival time
-
- 600.000000  600.000000   clock clock (rise edge)
-   0.000000  600.000000   clock network delay (ideal)
-   0.000000  600.000000   clock reconvergence pessimism
-             600.000000 ^ c2/CLK (SDFHx1_ASAP7_75t_R)
- -27.306564  572.693420   library setup time
-             572.693420   data required time
------------------------------------------------------------------
-             572.693420   data required time
-             -99.132416   data arrival time
------------------------------------------------------------------
-             473.561035   slack (MET)
-"""
+SCANNED = CONSTRAINED.replace("s2/D (DFFHQNx2", "c2/SI (SDFHx1").replace(
+    "s2/D rise", "c2/SI rise").replace("s1", "c1").replace("s2", "c2").replace(
+    "DFFHQNx2", "SDFHx1")
 
 
 def test_a_scan_report_is_read_and_a_garbled_one_fails():
-    assert parse_sta(SCANNED) == {("c1/CLK", "c2/SI", "rise"): 99.132416}
+    assert parse_sta(SCANNED) == {("c1/CLK", "c2/SI", "rise"): 65.578377}
     with pytest.raises(PathError, match="c2/SI falls, asked rise"):
         parse_sta(SCANNED.replace("^ c2/SI", "v c2/SI"))
     with pytest.raises(PathError, match="cannot be placed"):

@@ -4,6 +4,8 @@ import pytest
 
 from pewter_arcs import characterise, constraints
 
+from conftest import MadeUpRunner
+
 
 def scan_machine():
     """Transition table of a rising-edge scan flip-flop, QN = !(SE ? SI : D) after the edge."""
@@ -77,19 +79,7 @@ def made_up_tables(monkeypatch, bent):
         (0.006 * pin * pin if bent else 0.0),
         "SE=0 SI=1": lambda pin, clock: 6.0 + 0.02 * pin - 0.05 * clock}
 
-    class Runner:
-        load = 1.44e-15
-
-        class cell:
-            vdd = 0.7
-            slew_span = 0.8
-
-        def __init__(self, plan, load):
-            pass
-
-        def job(self, probe, skew, pin_slew, clock_slew, name):
-            return probe, skew, pin_slew, clock_slew
-
+    class Runner(MadeUpRunner):
         def run(self, job):
             probe, skew, pin_slew, clock_slew = job
             if skew >= constraints.LONG_SKEW_PS:

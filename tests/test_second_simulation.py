@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pewter_arcs import characterise, discover
-from pewter_arcs.harness import Cell
+from pewter_arcs import characterise
 from pewter_arcs.raw import read_raw
 from pewter_arcs.spice import Failure, execute
 
@@ -20,11 +19,8 @@ SLEW = 5e-12
 
 
 @pytest.fixture(scope="module")
-def plan(kit, build, simulator):
-    cell = Cell(kit, "DFFHQNx2", build)
-    description = discover.discover(cell, simulator, build, workers=2)
-    return characterise.Plan(cell, description, simulator, kit.header(),
-                             kit.cell_tables(cell.name), characterise.Options(workers=2))
+def plan(dff_plan):
+    return dff_plan
 
 
 def direct(kit, cell, folder, clock, data, window, before, after, stop):

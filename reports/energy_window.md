@@ -1,4 +1,4 @@
-# Integration windows on DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R
+# Integration windows on DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R
 
 The library integrates every event over its full window, from the start of the input ramp to
 the end of its settling interval. The 10 to 90% window, an option of the characterisation
@@ -10,19 +10,19 @@ method A entry of the table: E_cell less E_clock, plus in the full window the to
 the next clock edge, which flows outside the 10 to 90% window. That window also leaves out what
 flows before the output moves, such as the clock buffers and the master latch.
 
-Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 7405668.
+Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 4bb2ac3.
 
 | cell | related pin | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| DFFHQNx2_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.152 | 0.489 | 0.668 | 0.345 | -0.008 | 0.353 | 0.53 |
+| DFFHQNx2_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.152 | 0.489 | 0.668 | 0.344 | -0.008 | 0.352 | 0.53 |
 | DFFHQNx2_ASAP7_75t_R | CLK | rise | 5 | 92.16 | 1.178 | 0.489 | 0.694 | 0.163 | -0.001 | 0.164 | 0.24 |
-| DFFHQNx2_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.127 | 0.466 | 0.666 | 0.346 | -0.008 | 0.354 | 0.53 |
-| DFFHQNx2_ASAP7_75t_R | CLK | rise | 40 | 92.16 | 1.154 | 0.466 | 0.693 | 0.162 | -0.001 | 0.163 | 0.24 |
+| DFFHQNx2_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.127 | 0.466 | 0.666 | 0.348 | -0.008 | 0.355 | 0.53 |
+| DFFHQNx2_ASAP7_75t_R | CLK | rise | 40 | 92.16 | 1.154 | 0.466 | 0.693 | 0.164 | -0.001 | 0.165 | 0.24 |
 | DFFHQNx2_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.198 | 0.526 | 0.677 | 0.348 | -0.008 | 0.356 | 0.53 |
 | DFFHQNx2_ASAP7_75t_R | CLK | rise | 320 | 92.16 | 1.229 | 0.526 | 0.707 | 0.165 | -0.002 | 0.167 | 0.24 |
 | DFFLQNx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.179 | 0.714 | 0.470 | 0.291 | 0.007 | 0.285 | 0.61 |
 | DFFLQNx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.207 | 0.714 | 0.498 | 0.197 | 0.000 | 0.196 | 0.39 |
-| DFFLQNx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 1.157 | 0.693 | 0.469 | 0.292 | 0.007 | 0.284 | 0.61 |
+| DFFLQNx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 1.158 | 0.693 | 0.470 | 0.292 | 0.007 | 0.284 | 0.61 |
 | DFFLQNx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.185 | 0.693 | 0.497 | 0.197 | 0.000 | 0.196 | 0.39 |
 | DFFLQNx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.218 | 0.761 | 0.460 | 0.318 | 0.034 | 0.284 | 0.62 |
 | DFFLQNx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.241 | 0.761 | 0.484 | 0.225 | 0.027 | 0.199 | 0.41 |
@@ -30,18 +30,42 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DHLx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 0.873 | 0.369 | 0.531 | 0.155 | 0.000 | 0.155 | 0.29 |
 | DHLx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.832 | 0.347 | 0.512 | 0.284 | 0.000 | 0.284 | 0.55 |
 | DHLx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.855 | 0.347 | 0.535 | 0.155 | 0.000 | 0.155 | 0.29 |
-| DHLx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 0.911 | 0.415 | 0.523 | 0.288 | 0.018 | 0.271 | 0.52 |
-| DHLx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 0.936 | 0.415 | 0.548 | 0.151 | 0.001 | 0.150 | 0.27 |
+| DHLx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 0.911 | 0.416 | 0.523 | 0.288 | 0.018 | 0.271 | 0.52 |
+| DHLx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 0.936 | 0.416 | 0.548 | 0.151 | 0.001 | 0.150 | 0.27 |
 | DHLx1_ASAP7_75t_R | D | rise | 5 | 0.72 | 0.489 | none | 0.516 | 0.281 | none | 0.281 | 0.54 |
 | DHLx1_ASAP7_75t_R | D | rise | 5 | 11.52 | 0.514 | none | 0.541 | 0.153 | none | 0.153 | 0.28 |
-| DHLx1_ASAP7_75t_R | D | rise | 40 | 0.72 | 0.477 | none | 0.504 | 0.285 | none | 0.285 | 0.57 |
+| DHLx1_ASAP7_75t_R | D | rise | 40 | 0.72 | 0.477 | none | 0.505 | 0.285 | none | 0.285 | 0.57 |
 | DHLx1_ASAP7_75t_R | D | rise | 40 | 11.52 | 0.504 | none | 0.531 | 0.155 | none | 0.155 | 0.29 |
-| DHLx1_ASAP7_75t_R | D | rise | 320 | 0.72 | 0.544 | none | 0.571 | 0.309 | none | 0.309 | 0.54 |
+| DHLx1_ASAP7_75t_R | D | rise | 320 | 0.72 | 0.544 | none | 0.571 | 0.308 | none | 0.308 | 0.54 |
 | DHLx1_ASAP7_75t_R | D | rise | 320 | 11.52 | 0.562 | none | 0.589 | 0.173 | none | 0.173 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.007 | 0.516 | 0.496 | 0.274 | -0.004 | 0.278 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.006 | 0.515 | 0.499 | 0.274 | -0.004 | 0.278 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.001 | 0.508 | 0.497 | 0.277 | -0.004 | 0.280 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.000 | 0.516 | 0.490 | 0.276 | -0.004 | 0.279 | 0.57 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.032 | 0.516 | 0.521 | 0.187 | -0.004 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.030 | 0.515 | 0.523 | 0.187 | -0.005 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.026 | 0.508 | 0.523 | 0.187 | -0.004 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.025 | 0.516 | 0.514 | 0.188 | -0.004 | 0.192 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.981 | 0.491 | 0.495 | 0.275 | -0.003 | 0.278 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.980 | 0.490 | 0.497 | 0.274 | -0.003 | 0.277 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.975 | 0.483 | 0.497 | 0.277 | -0.003 | 0.280 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.974 | 0.491 | 0.488 | 0.276 | -0.003 | 0.279 | 0.57 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.007 | 0.491 | 0.520 | 0.186 | -0.004 | 0.190 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.004 | 0.490 | 0.521 | 0.186 | -0.005 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.001 | 0.483 | 0.522 | 0.187 | -0.004 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.999 | 0.491 | 0.512 | 0.187 | -0.004 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.049 | 0.548 | 0.506 | 0.279 | 0.004 | 0.275 | 0.54 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.046 | 0.547 | 0.506 | 0.279 | 0.004 | 0.275 | 0.54 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.044 | 0.541 | 0.507 | 0.281 | 0.004 | 0.277 | 0.55 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.041 | 0.548 | 0.497 | 0.280 | 0.004 | 0.276 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.075 | 0.548 | 0.531 | 0.186 | -0.006 | 0.191 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.071 | 0.547 | 0.531 | 0.185 | -0.006 | 0.192 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.069 | 0.541 | 0.533 | 0.187 | -0.006 | 0.192 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.065 | 0.548 | 0.522 | 0.187 | -0.006 | 0.192 | 0.37 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.203 | 0.482 | 0.751 | 0.297 | 0.001 | 0.297 | 0.39 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 5 | 92.16 | 1.224 | 0.482 | 0.771 | 0.162 | 0.000 | 0.162 | 0.21 |
-| DFFHQNx2_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.178 | 0.458 | 0.751 | 0.297 | 0.001 | 0.296 | 0.39 |
-| DFFHQNx2_ASAP7_75t_R | CLK | fall | 40 | 92.16 | 1.199 | 0.458 | 0.771 | 0.162 | 0.000 | 0.162 | 0.21 |
+| DFFHQNx2_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.178 | 0.458 | 0.750 | 0.297 | 0.001 | 0.296 | 0.39 |
+| DFFHQNx2_ASAP7_75t_R | CLK | fall | 40 | 92.16 | 1.199 | 0.458 | 0.770 | 0.162 | 0.000 | 0.162 | 0.21 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.226 | 0.518 | 0.737 | 0.296 | -0.001 | 0.297 | 0.40 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 320 | 92.16 | 1.249 | 0.518 | 0.759 | 0.161 | -0.001 | 0.162 | 0.21 |
 | DFFLQNx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.218 | 0.700 | 0.547 | 0.176 | 0.002 | 0.175 | 0.32 |
@@ -50,10 +74,10 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DFFLQNx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.218 | 0.681 | 0.567 | 0.155 | -0.000 | 0.155 | 0.27 |
 | DFFLQNx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.280 | 0.750 | 0.561 | 0.198 | 0.026 | 0.171 | 0.31 |
 | DFFLQNx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.300 | 0.750 | 0.581 | 0.181 | 0.025 | 0.156 | 0.27 |
-| DHLx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.931 | 0.339 | 0.597 | 0.218 | 0.008 | 0.210 | 0.35 |
+| DHLx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.931 | 0.339 | 0.597 | 0.218 | 0.009 | 0.210 | 0.35 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 0.959 | 0.339 | 0.624 | 0.124 | -0.000 | 0.124 | 0.20 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 0.904 | 0.317 | 0.590 | 0.219 | 0.009 | 0.209 | 0.35 |
-| DHLx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.932 | 0.317 | 0.618 | 0.124 | 0.000 | 0.124 | 0.20 |
+| DHLx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.931 | 0.317 | 0.618 | 0.124 | 0.000 | 0.124 | 0.20 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 0.960 | 0.386 | 0.578 | 0.256 | 0.013 | 0.243 | 0.42 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 0.986 | 0.386 | 0.605 | 0.133 | -0.002 | 0.136 | 0.22 |
 | DHLx1_ASAP7_75t_R | D | fall | 5 | 0.72 | 0.724 | none | 0.729 | 0.212 | none | 0.212 | 0.29 |
@@ -62,10 +86,34 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DHLx1_ASAP7_75t_R | D | fall | 40 | 11.52 | 0.742 | none | 0.746 | 0.124 | none | 0.124 | 0.17 |
 | DHLx1_ASAP7_75t_R | D | fall | 320 | 0.72 | 0.798 | none | 0.803 | 0.235 | none | 0.235 | 0.29 |
 | DHLx1_ASAP7_75t_R | D | fall | 320 | 11.52 | 0.816 | none | 0.821 | 0.181 | none | 0.181 | 0.22 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.006 | 0.491 | 0.546 | 0.196 | 0.001 | 0.195 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.005 | 0.490 | 0.545 | 0.194 | 0.001 | 0.194 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.997 | 0.490 | 0.538 | 0.192 | 0.001 | 0.191 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.998 | 0.486 | 0.542 | 0.192 | 0.000 | 0.192 | 0.35 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.027 | 0.491 | 0.567 | 0.159 | -0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.026 | 0.490 | 0.566 | 0.159 | -0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.019 | 0.490 | 0.560 | 0.159 | -0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.019 | 0.486 | 0.564 | 0.159 | -0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 0.978 | 0.466 | 0.544 | 0.196 | 0.002 | 0.195 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 0.977 | 0.465 | 0.542 | 0.195 | 0.001 | 0.194 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 0.970 | 0.465 | 0.536 | 0.193 | 0.002 | 0.191 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 0.970 | 0.460 | 0.540 | 0.193 | 0.001 | 0.192 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.999 | 0.466 | 0.565 | 0.159 | 0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.998 | 0.465 | 0.563 | 0.159 | 0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.992 | 0.465 | 0.558 | 0.159 | 0.000 | 0.159 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.992 | 0.460 | 0.562 | 0.159 | 0.000 | 0.159 | 0.28 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.026 | 0.525 | 0.531 | 0.201 | 0.007 | 0.195 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.024 | 0.524 | 0.530 | 0.200 | 0.007 | 0.194 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.020 | 0.524 | 0.527 | 0.198 | 0.007 | 0.191 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.020 | 0.519 | 0.532 | 0.198 | 0.006 | 0.192 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.044 | 0.525 | 0.550 | 0.157 | -0.003 | 0.160 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.042 | 0.524 | 0.548 | 0.157 | -0.003 | 0.160 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.039 | 0.524 | 0.546 | 0.157 | -0.003 | 0.160 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.039 | 0.519 | 0.551 | 0.157 | -0.002 | 0.160 | 0.29 |
 
 | output edge | events | median arc 10-90 / full | median E_load 10-90 / full |
 |---|---|---|---|
-| rise | 196 | 0.47 | 0.800 |
-| fall | 196 | 0.32 | no load share (0 on a fall) |
+| rise | 392 | 0.52 | 0.800 |
+| fall | 392 | 0.33 | no load share (0 on a fall) |
 
 Clock-only and hidden-power events keep the full window in both runs; they differ by at most 0 fJ between the two files.
