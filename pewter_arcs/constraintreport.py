@@ -58,13 +58,37 @@ def position(axis, value, where):
     raise ConstraintReportError(f"{where}: {value:g} is not on the kit's axis {axis}")
 
 
+def same_when(first, second):
+    """Two Liberty `when` texts that hold in the same states of the pins they name."""
+    from .compare import WhenError, names_of, parse_when, when_states
+
+    if first == second:
+        return True
+    if not first or not second:
+        return False
+    try:
+        pins = sorted(names_of(parse_when(first)) | names_of(parse_when(second)))
+        return when_states(first, pins) == when_states(second, pins)
+    except WhenError as error:
+        raise ConstraintReportError(str(error)) from error
+
+
+def kit_table(kit, key):
+    """The kit's table of the same arc and a `when` that holds in the same states."""
+    if key in kit:
+        return kit[key]
+    found = [table for other, table in kit.items()
+             if other[:4] == key[:4] and other[5] == key[5] and same_when(other[4], key[4])]
+    if len(found) != 1:
+        raise ConstraintReportError(f"the kit has {len(found) or 'no'} tables {key}")
+    return found[0]
+
+
 def compare(ours, kit):
     """Per table: (key, errors in ps at every point, the worst point)."""
     rows = []
     for key, (first, second, values) in sorted(ours.items()):
-        if key not in kit:
-            raise ConstraintReportError(f"the kit has no table {key}")
-        kit_first, kit_second, kit_values = kit[key]
+        kit_first, kit_second, kit_values = kit_table(kit, key)
         errors = []
         for row, slew in enumerate(first):
             # points that refinement added lie between the kit's points and are not compared

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from pewter_arcs import constraintreport
 from pewter_arcs.constraintreport import ConstraintReportError, compare, report
 
 KEY = ("FLOP", "D", "CLK", "setup_rising", "", "rise_constraint")
@@ -35,3 +36,15 @@ def test_points_that_refinement_added_are_passed_over():
                   np.array([[11.0, 8.0], [50.0, 50.0], [12.5, 9.0]]))}
     ((key, errors, worst),) = compare(ours, KIT)
     assert len(errors) == 4 and worst[1] == 0.5 and worst[0] == (10.0, 5.0)
+
+
+@pytest.mark.parametrize("first, second", [("(!D * SE)", "SE * !D"), ("SE * !D", "(!D * SE)")])
+def test_a_when_matches_in_any_order_and_bracketing(first, second):
+    assert constraintreport.same_when(first, second)
+
+
+def test_an_unlike_or_garbled_when_does_not_match():
+    assert not constraintreport.same_when("(D * SE)", "SE * !D")
+    assert not constraintreport.same_when("", "SE * !D")
+    with pytest.raises(constraintreport.ConstraintReportError):
+        constraintreport.same_when("(D * ", "D")
