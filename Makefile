@@ -18,8 +18,7 @@ SAMPLE_CONSTRAINTS := DFFHQNx2:setup_D_rise DFFHQNx2:setup_D_fall \
 	DHLx1:setup_D_rise DHLx1:setup_D_fall DHLx1:hold_D_rise DHLx1:hold_D_fall \
 	DFFHQNx2:pulse_CLK_rise_when_D=1 DFFHQNx2:pulse_CLK_fall_when_D=1 \
 	DFFLQNx1:pulse_CLK_rise_when_D=0 DFFLQNx1:pulse_CLK_fall_when_D=0 \
-	DHLx1:pulse_CLK_rise_when_D=1 \
-	SDFHx1:setup_SI_rise SDFHx1:hold_SE_fall_when_D=1_SI=0
+	DHLx1:pulse_CLK_rise_when_D=1 SDFHx1:setup_SI_rise
 SAMPLE_SETTINGS := $(SETTINGS) --constraint-tables $(SAMPLE_CONSTRAINTS)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 
@@ -98,7 +97,7 @@ check-map:
 	$(RUN) check map $(SAMPLE_LIB) $(SETTINGS) --cells $(SAMPLE_CELLS)
 
 check-paths:
-	$(RUN) check paths $(SAMPLE_LIB) $(SETTINGS)
+	$(RUN) check paths $(SAMPLE_LIB) $(SETTINGS) --build build/paths
 
 constraints-report: install
 	$(RUN) report-constraints $(SAMPLE_LIB) $(SETTINGS) --output reports/constraints_vs_kit.md

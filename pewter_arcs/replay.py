@@ -37,6 +37,8 @@ TAIL_SHARE = 0.01
 BOUND_SHARE = 0.05
 BOUND_FLOOR_FJ = 0.05
 GRID_CLEARANCE = 0.02
+SETUP_STEP = 10e-12
+RESTART_LEAD = 100e-12
 
 
 class ReplayError(Exception):
@@ -95,8 +97,9 @@ def worst(verdicts):
 
 # points
 class Plan:
-    def __init__(self, cell, description, library_cell, vdd):
+    def __init__(self, cell, description, library_cell, vdd, simulator=None):
         self.cell = cell
+        self.simulator = simulator
         self.description = description
         self.library_cell = library_cell
         self.vdd = vdd
@@ -226,7 +229,7 @@ class Plan:
             found.append(Point(self.edge_name(edge), "fixed", [edge],
                                self.pin_table(self.clock).index_1[0], lightest))
         for pin in self.data_pins():
-            for node in self.classes(pin, self.still_nodes(pin), ("clock", "stored")):
+            for node in self.classes(pin, self.still_nodes(pin), ("clock",)):
                 edge = self.measured(pin, node)
                 found.append(Point(self.edge_name(edge), "fixed", [edge],
                                    self.pin_table(pin).index_1[0], lightest))
@@ -321,7 +324,9 @@ class Plan:
             slowest = max(slowest, tables[f"{move.edge}_transition"].at(point.slew, point.load))
         return ARC_SETTLE + ARC_SETTLE_SLEWS * slowest / PICO
 
-    def job(self, kit, point, title):
+    def job(self, kit, point, title, whole=False):
+        """The point's run, from the state a set-up run left shortly before its measured
+        edge; whole makes it from time zero, against which the restart is tested."""
         thresholds = self.cell.thresholds
         schedule = Schedule({pin: 0 for pin in self.inputs}, self.vdd, self.cell.slew_span)
         schedule.wait(HOLD)
@@ -347,17 +352,39 @@ class Plan:
         saves = [f"v({pin.lower()})" for pin in self.inputs + self.outputs] + ["i(VSUPPLY)"]
         output = self.outputs[0].lower()
         netlist = Path("..") / ".." / cell.netlist.relative_to(cell.build)
-        end = schedule.time
+        fields = dict(models=kit.models, netlist=netlist, temperature=f"{cell.temperature:g}",
+                      vdd=f"{self.vdd:g}", ports=ports, cell=cell.name, output=output,
+                      load=f"{point.load * 1e-15:.6g}")
+
+        # the walk into the state runs once at SETUP_STEP, and the replay from RESTART_LEAD
+        # before its measured edge
+        cut = measured[0].start - RESTART_LEAD
+        walk = Schedule(dict(schedule.initial), schedule.vdd, schedule.slew_span,
+                        list(schedule.edges), cut)
+        setup = render("replay_setup.sp", title=f"{cell.name} {point.edges[0].before}",
+                       sources=walk.sources(), step=f"{SETUP_STEP:.4g}",
+                       stop=f"{cut + 1e-12:.9g}", max_step=f"{SETUP_STEP:.4g}", **fields)
+        part = schedule.after(cut)
 
         def make(step):
-            return render("replay_edge.sp", title=title, models=kit.models, netlist=netlist,
-                          temperature=f"{cell.temperature:g}", vdd=f"{self.vdd:g}",
-                          sources=schedule.sources(), ports=ports, cell=cell.name,
-                          output=output, load=f"{point.load * 1e-15:.6g}",
-                          saves=" ".join(saves), step=f"{min(step, 1e-12):.4g}",
-                          stop=f"{end + 1e-12:.9g}", max_step=f"{step:.4g}")
+            if whole:
+                return render("replay_edge.sp", title=title, sources=schedule.sources(),
+                              saves=" ".join(saves), initial="",
+                              step=f"{min(step, 1e-12):.4g}", stop=f"{schedule.time + 1e-12:.9g}",
+                              max_step=f"{step:.4g}", **fields)
+            waves = self.simulator.run(setup, cell.netlist)
+            kept = {f"v({pin.lower()})" for pin in self.outputs}
+            initial = "\n".join(
+                f".ic {name}={float(waves.data[-1, index]):.7g}"
+                for index, name in sorted(enumerate(waves.names), key=lambda item: item[1])
+                if (name.startswith("v(xcell.") and "#" not in name) or name in kept)
+            return render("replay_edge.sp", title=title, sources=part.sources(),
+                          saves=" ".join(saves), initial=initial, step=f"{step:.4g}",
+                          stop=f"{part.time + 1e-12:.9g}", max_step=f"{step:.4g}", **fields)
 
         def measure(waves):
+            if not whole:
+                waves = waves.shifted(cut)
             for time, outs in checks:
                 for pin, expected in zip(self.outputs, outs):
                     seen = settled_level(waves.time, waves[f"v({pin.lower()})"], self.vdd,
@@ -427,7 +454,7 @@ def replay(kit, simulator, libraries, build, workers=None, stream=None):
             except json.JSONDecodeError as error:
                 raise ReplayError(f"{path} does not parse: {error}") from error
             cell = Cell(kit, name, build)
-            plan = Plan(cell, description, library_cell, header_vdd)
+            plan = Plan(cell, description, library_cell, header_vdd, simulator)
             points = plan.points()
             for point in points:
                 point.cell = name

@@ -244,10 +244,10 @@ def test_a_pin_with_eight_still_states_keeps_them_all(scan_plan):
 def test_scan_inputs_are_replayed_where_they_decide_the_capture(scan_plan):
     inputs = scan_plan.inputs
     for pin, side in (("SI", {"SE": 1}), ("SE", {}), ("D", {"SE": 0})):
-        chosen = scan_plan.classes(pin, scan_plan.still_nodes(pin), ("clock", "stored"))
-        # every edge, clock level and stored value once
-        assert len(chosen) == 8
-        assert len({(node[0][inputs.index(pin)], node[0][0], node[1]) for node in chosen}) == 8
+        chosen = scan_plan.classes(pin, scan_plan.still_nodes(pin), ("clock",))
+        # every edge and clock level once
+        assert len(chosen) == 4
+        assert len({(node[0][inputs.index(pin)], node[0][0]) for node in chosen}) == 4
         for node in chosen:
             levels = dict(zip(inputs, node[0]))
             assert all(levels[name] == level for name, level in side.items())
@@ -258,3 +258,23 @@ def test_scan_inputs_are_replayed_where_they_decide_the_capture(scan_plan):
 def test_no_class_key_gives_one_node_an_edge(scan_plan):
     nodes = scan_plan.still_nodes("D")
     assert len(scan_plan.classes("D", nodes, ())) == 2
+
+
+def test_a_restarted_point_measures_what_the_whole_run_does(kit, build, simulator):
+    # a second simulation of one fixed point of each kind: from time zero at the same step cap
+    from pewter_arcs import discover
+    from pewter_arcs.harness import Cell
+    from pewter_arcs.spice import execute
+
+    library = power.read_library(SAMPLE)
+    cell = Cell(kit, "DFFHQNx2", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    plan = Plan(cell, description, library.cell(cell.name), VDD, simulator)
+    points = plan.points()
+    chosen = [next(point for point in points if point.origin == origin)
+              for origin in ("fixed, lightest load", "fixed", "fixed, whole cycle")]
+    for point in chosen:
+        restarted, whole = (execute(simulator, plan.job(kit, point, f"test {point.name}", flag))
+                            for flag in (False, True))
+        assert abs(restarted["energy"] - whole["energy"]) * 1e15 < 0.002, point.name
+        assert restarted["start"] == whole["start"] and restarted["stop"] == whole["stop"]

@@ -14,7 +14,7 @@ Two commands, from the repository's root:
 
 | purpose | command |
 |---|---|
-| install and run the main job on the default sample (DFFHQNx2, DFFLQNx1 and DHLx1 at TT), writing the Liberty | `make sample` |
+| install and run the main job on the default sample (DFFHQNx2, DFFLQNx1, DHLx1 and SDFHx1 at TT), writing the Liberty | `make sample` |
 | install and pass the tests | `make test` |
 
 Both create `build/venv` and install the package into it. They need the tools listed below on
@@ -102,13 +102,19 @@ is not built or not met yet. No release is made while that list holds a row.
 
 The replay simulates single edges and whole clock cycles with its own deck template
 (`decks/replay_edge.sp`), each after a clock cycle that held the outputs, and judges each
-against what a power engine adds up from the library. Its fixed list holds the output edge of
+against what a power engine adds up from the library. The walk into a point's state runs once
+(`decks/replay_setup.sp`, 10 ps step cap), and the replay's run starts from its node voltages
+100 ps before the measured edge (`.ic`) at the replay's 0.5 ps cap. Against the same points
+run whole from time zero, the measured energy of all 364 points of the sample agreed within
+0.0001 fJ (`pewter-arcs check energy` on the sample of commit 4bb2ac3, before and after the
+change), and the restarted replay took 529 CPU s where the whole runs took 1,635 for 388
+points; `tests/test_replay.py` holds one point of each fixed kind to 0.002 fJ of its whole run. Its fixed list holds the output edge of
 every sensitising state at the lightest load, every clock-only edge (among them the falling
 clock with D unlike the stored value, which flips the master while QN holds), each data pin's
 edges that leave the outputs still and, for each edge that toggles the output, the toggle with
 the clock edge after it. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32)
-is replayed in one state of each edge, clock level and stored value, one in which the pin
-decides the captured value. Further points are drawn off the grid with a fixed seed: three a
+is replayed in one state of each edge and clock level, one in which the pin decides the
+captured value. Further points are drawn off the grid with a fixed seed: three a
 sensitising state where an output edge has at most two of them (one a state on SDFHx1), one a
 clock-only state (one of each edge and stored value on SDFHx1) and one a data pin's still
 state (one of each edge on SDFHx1). A single toggling edge carries the excess that the library books to its arc but
@@ -199,10 +205,19 @@ replay runs stop with "timestep too small" or take 150 CPU s), so it judges thes
 
 ## Constraints
 
-Setup and hold of D, rising and falling, against the capturing clock edge, and the clock's
-minimum pulse width high and low in each state of D, are boundary searches of short ngspice
-runs (`pewter_arcs/constraints.py`, `pewter_arcs/search.py`). A latch's setup and hold refer to
-its closing edge (the falling CLK of DHLx1).
+Setup and hold of each captured input, rising and falling, against the capturing clock edge,
+and the clock's minimum pulse width high and low, are boundary searches of short ngspice runs
+(`pewter_arcs/constraints.py`, `pewter_arcs/search.py`). A latch's setup and hold refer to its
+closing edge (the falling CLK of DHLx1).
+
+Each table is searched in a side state that discovery names: the levels of the other captured
+inputs in which the pin decides the captured value (SDFHx1: D when SE=0 with SI at either
+level, SE when D is unlike SI, SI when SE=1 with D at either level). Where a pin has more than
+one side state, a table without `when` holds the worst (greatest) of them at each point, on the
+union of their axes; a side state that lacks a point of the union is searched there. Pulse
+widths are written per class of the captured value (`when` D and !D on DFFHQNx2, the
+next-state function and its complement on SDFHx1), each class the worst of its states. The
+gate searches such a table in every state it holds and takes the greatest.
 
 | arc | criterion | search |
 |---|---|---|
@@ -263,7 +278,7 @@ value must lie within 5% or 2 ps of the direct value, whichever is larger, and a
 the gate. `--tables` names tables that the library must hold.
 
 CI's sample writes a fixed list of constraint tables, each on the full grid, refined and gated,
-because every table of the three cells would not fit CI's time. The list holds each constraint
+because every table of the four cells would not fit CI's time. The list holds each constraint
 kind, criterion and capturing clock edge of the sample's cells at least once:
 
 | table | kind and criterion |
@@ -275,6 +290,7 @@ kind, criterion and capturing clock edge of the sample's cells at least once:
 | DFFHQNx2 pulse of CLK, high and low, when D | pulse widths of a rising-edge flip-flop |
 | DFFLQNx1 pulse of CLK, high and low, when !D | pulse widths of a falling-edge flip-flop |
 | DHLx1 pulse of CLK, high, when D | the pulse that opens a latch |
+| SDFHx1 setup of SI, rise, without `when` and when SE * !D and SE * D | a scan pin's table that holds the worst of its side states at each point, with its two side states |
 
 `--constraint-tables` selects tables this way for any run. `make lib` writes every table of every
 cell and gates them all (`reports/constraint_gate_lib.md`). `--constraint-grid 3x3` writes the
@@ -347,8 +363,11 @@ every node raised by 1 V it grew by 41 pA at VDD and by 3 pA at VSS (DFFHQNx2, C
 with `.option rshunt=1e12` added (1 pS from every node to ground) VDD's current rose by over 20%
 while the reading stayed within 1% (`tests/test_leakage.py` makes that second simulation). Read
 this way the operating point of DFFHQNx2 lies within 0.2% of a 2 us transient hold in its four
-CLK-low states (`bench/leakage_operating_point.py`); in the CLK-high states the hold itself loses
-3 to 113 pA to ground, and the operating point lies within 0.7% of the hold's VDD current there.
+CLK-low states (`bench/leakage_operating_point.py` at commit 4bb2ac3); in the CLK-high states the
+hold itself loses 36 to 124 pA to ground, and the operating point lies within 0.8% of the hold's
+VDD current there. A state costs 0.89 CPU s at the median and 1.00 at worst on DFFHQNx2, and
+1.45 and 2.92 on SDFHx1, whose worst states are those where KLU fails and the sparse solver
+solves the retry.
 
 ## Cells
 
@@ -363,8 +382,17 @@ $ pewter-arcs characterise ASYNC_DFFHx1
 pewter-arcs: ASYNC_DFFHx1_ASAP7_75t_R is not in asap7sc7p5t_28_R.sp; nearest kit cells: SDFHx1_ASAP7_75t_R, ...
 ```
 
-DFFHQNx2, the falling-edge DFFLQNx1 and the high-transparent latch DHLx1 are built at TT with
-the R flavour, all three in the CI sample. `signoff/pending` lists the rest.
+DFFHQNx2, the falling-edge DFFLQNx1, the high-transparent latch DHLx1 and the scan flip-flop
+SDFHx1 are built at TT with the R flavour, all four in the CI sample. `signoff/pending` lists
+the rest.
+
+SDFHx1's roles come from its captured function, not from its pin names: the function is
+SE ? SI : D, so SE is a select, SI (taken while SE is high) the scan data and D the data. Its
+CLK-to-QN arc has four sensitising states an output edge. The delay and slew tables hold the
+slowest at each point, and QN's internal_power has one group a side state (`when` on D, SE and
+SI), because capture through D and through SI draw different energy. CLK's own groups name D,
+SE, SI and QN, and D, SE and SI carry hidden power in every state in which their edge leaves QN
+still, with `when` on the other inputs, CLK and QN.
 
 DHLx1 is found as a latch from its netlist: Q follows D only while CLK is high, so CLK is its
 enable (`latch` with `enable : "CLK"` and `data_in : "D"`). Its arcs are CLK to Q

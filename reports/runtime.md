@@ -10,6 +10,59 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## SDFHx1, leakage at the operating point and the restarted replay
+
+SDFHx1 joined the CI sample at commit 260f96c, with the table of SI's setup, rising, that holds
+the worst of its two side states, and those two tables. Its runs in the 2-core CI at that commit
+(`build/reports/pewter_asap7_R_tt_sample.json` of `HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run` in a clean clone, nothing reused), with a second table then, SE's hold, falling, when
+D=1 SI=0, which the list dropped at CI_COMMIT:
+
+| table kind | runs | CPU s |
+|---|---|---|
+| still output (clock-only and hidden power, 4 pins, 7 slews) | 28 | 498 |
+| CLK to QN arcs (49 points, 8 sensitising states a point) | 49 | 341 |
+| constraint searches (3 tables and the worst-state table) | 698 | 301 |
+| discovery | 67 | 88 |
+| set-up runs | 37 | 61 |
+| calibration | 2 | 21 |
+| leakage (32 operating points) | 36 | 10 |
+| whole cell | 917 | 1,319 (702 s wall) |
+
+Every transient template sets `abstol=1e-11` since 260f96c (README, Simulator settings),
+because Newton took about 7.5 iterations a time point on SDFHx1 long after its last edge at the
+default 1e-12 A, and the fine-step reference and the replay's templates followed, because at
+1e-12 A SDFHx1's runs stopped with "timestep too small". On the three earlier cells the change
+moved the sample by at most 0.043 ps of delay, 0.164 ps of slew, 0.0007 fJ of energy, 0.26 ps of
+constraint and 0.0005 fF of capacitance (`pewter-arcs report-change` of the sample at 3082674
+against that of 260f96c without SDFHx1).
+
+`make lib` at 4bb2ac3 (cores 2 to 7, 5 workers, a fresh build folder) wrote every table of the
+four cells and left none out; the gate passed on all 172 points (`reports/constraint_gate_lib.md`),
+in 1,497 s of characterisation and 645 s of gate, wall:
+
+| cell | runs | CPU s | of which constraint searches |
+|---|---|---|---|
+| DFFHQNx2 | 1,400 | 526 | |
+| DFFLQNx1 | 1,398 | 482 | |
+| DHLx1 | 1,530 | 314 | |
+| SDFHx1 | 7,973 | 3,931 | 7,717 runs, 3,081 CPU s, 56 tables |
+
+SDFHx1's 56 tables are 24 setup and hold tables in a side state, 12 that hold the worst of two
+(their own runs are the searches at the slews that one side state's refinement added and the
+other's did not: 41 to 261 a table), 16 pulse tables in a state and the 4 pulse classes made of
+them.
+
+Leakage is the operating point since 260f96c (README, Leakage). `bench/leakage_operating_point.py`
+at 4bb2ac3 in fresh build folders: a state costs 0.89 CPU s at the median and 1.00 at worst on
+DFFHQNx2 (8 states), where the 200 ns hold took 49.9 CPU s at worst, and 1.45 and 2.92 on SDFHx1
+(32 states); the worst SDFHx1 states are those where KLU gives NaN and the sparse solver solves
+the retry, so the target of 2 CPU s at worst is unmet there.
+
+The energy replay starts each point from a set-up run since CI_COMMIT (README, Sign-off). On the
+sample at 4bb2ac3 it took 529 CPU s for 364 points (both libraries), against 1,635 CPU s for 388
+points of whole runs, and the measured energy of every common point agreed within 0.0001 fJ.
+
 ## Constraint tables on the full grid, refined and gated
 
 Since commit cfc326d each search writes the passing end of its final bracket, every constraint
