@@ -155,19 +155,25 @@ def test_unsettled_window_fails(tmp_path, flop_description):
         replay.measured_cell_part(plan, library, point, found)
 
 
-def test_replay_deck_is_its_own(kit, build, flop_description):
+def test_replay_deck_is_its_own(kit, build, simulator, flop_description):
     from pewter_arcs.harness import Cell
 
     library = power.read_library(SAMPLE)
     cell = Cell(kit, "DFFHQNx2", build)
     description = dict(flop_description, cell=cell.name)
-    plan = Plan(cell, description, library.cell(cell.name), VDD)
+    plan = Plan(cell, description, library.cell(cell.name), VDD, simulator)
     point = plan.points()[0]
-    deck = plan.job(kit, point, "deck test").make(replay.MAX_STEP)
-    assert deck.startswith("pewter-arcs energy replay deck test")
-    assert ".tran 5e-13" in deck and "0 5e-13" in deck
-    assert "chgtol" not in deck and "method=gear" not in deck
-    assert "i(VSUPPLY)" in deck and f"CLOAD qn 0 {point.load * 1e-15:.6g}" in deck
+    stops = []
+    for whole in (True, False):
+        deck = plan.job(kit, point, "deck test", whole).make(replay.MAX_STEP)
+        assert deck.startswith("pewter-arcs energy replay deck test")
+        assert ".tran 5e-13 " in deck and " 0 5e-13" in deck
+        assert "chgtol" not in deck and "method=gear" not in deck
+        assert "i(VSUPPLY)" in deck and f"CLOAD qn 0 {point.load * 1e-15:.6g}" in deck
+        # the restarted run starts from the set-up run's nodes
+        assert (".ic v(xcell." in deck) is not whole
+        stops.append(float(deck.split(".tran 5e-13 ")[1].split()[0]))
+    assert stops[1] < stops[0]
 
 
 def test_missing_discovery_fails(kit, tmp_path):

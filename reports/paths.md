@@ -1,33 +1,46 @@
 # Mapping and timed paths on the sample
 
 The mapping check maps `tests/cases/map_design.v` onto the written library with
-`yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register and a DHLx1 latch
-that drives a DFFHQNx2 flip-flop with OpenSTA (`sta/paths.tcl`, our Liberty, a SPEF of lumped
-net capacitors that the check writes, an ideal clock with a 20 ps slew) and with ngspice
-(`decks/path_bench.sp`, the kit's netlists of the same cells and capacitors, default
-tolerances, 1 ps step cap). Arrivals run from the clock's 50% crossing to the capturing D pin's
-50% crossing. The data toggles every cycle, a quarter period after the falling clock edge, so
-every stage moves both ways and the latch opens with D unlike Q at every rising edge. Cycles 4
-to 9 are judged, each against the bound of 10%.
+`yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register, a DHLx1 latch that
+drives a DFFHQNx2 flip-flop, and a scan chain of two SDFHx1 (the first takes the data input on
+SI, its QN drives the second's SI over 10 fF, SE held high and D held low) with OpenSTA
+(`sta/paths.tcl`, our Liberty, a SPEF of lumped net capacitors that the check writes, case
+analysis on the two tie ports, an ideal clock with a 20 ps slew) and with ngspice
+(`decks/path_bench.sp`, the kit's netlists of the same cells and capacitors, constant sources on
+the tie ports, default tolerances but abstol 1e-11 A, 1 ps step cap). Arrivals run from the
+clock's 50% crossing to the capturing data pin's 50% crossing (D, or SI for SDFHx1). The data
+toggles every cycle, a quarter period after the falling clock edge, so every stage moves both
+ways and the latch opens with D unlike Q at every rising edge. Cycles 4 to 9 are judged, each
+against the bound of 10%.
 
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt`) at commit 5d2429f. ngspice gave the same arrival in every judged cycle
-of a path and edge to 0.01 ps.
+--flavour R --corner tt`) in the 2-core CI of commit 260f96c (a clean clone, nothing reused).
+ngspice gave the same arrival in every judged cycle of a path and edge to 0.01 ps.
 
-| path | net | D edge | OpenSTA ps | ngspice ps | error |
+| path | net | data edge | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.26 | +0.49% |
-| s1/CLK to s2/D | n1, 2 fF | fall | 70.06 | 69.82 | +0.34% |
-| s2/CLK to s3/D | n2, 10 fF | rise | 88.51 | 88.36 | +0.18% |
+| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.26 | +0.50% |
+| s1/CLK to s2/D | n1, 2 fF | fall | 70.05 | 69.82 | +0.33% |
+| s2/CLK to s3/D | n2, 10 fF | rise | 88.52 | 88.36 | +0.18% |
 | s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
-| s3/CLK to s4/D | n3, 40 fF | rise | 152.37 | 152.17 | +0.13% |
-| s3/CLK to s4/D | n3, 40 fF | fall | 150.25 | 150.29 | -0.02% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.61 | 83.03 | +0.70% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.08 | 75.97 | +0.14% |
+| s3/CLK to s4/D | n3, 40 fF | rise | 152.33 | 152.17 | +0.11% |
+| s3/CLK to s4/D | n3, 40 fF | fall | 150.18 | 150.29 | -0.07% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.58 | 83.03 | +0.66% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.05 | 75.97 | +0.10% |
+| c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | rise | 102.46 | 102.17 | +0.29% |
+| c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.25% |
 
-Worst: l1/CLK to f1/D, D rising, +0.70%. Until commit 381ce56 the data toggled at the falling
+The scan chain hangs off the data input, which is an ideal source in ngspice and an ideal input
+port in OpenSTA, so it adds no load to any judged net: on the same library the design without
+the chain gave the same OpenSTA arrivals and ngspice arrivals within 3e-5 ps. The other paths
+moved from the figures at 5d2429f by at most 0.07 ps with the rebuilt library. OpenSTA times the
+scan path through SDFHx1's single CLK to QN arc, whose tables hold the slowest side state;
+`tests/test_pathcheck.py` holds that arrival against the written cell_rise and cell_fall at
+20 ps and 10 fF plus SI's capacitance, to 0.01 ps.
+
+Worst: l1/CLK to f1/D, D rising, +0.66%. Until commit 381ce56 the data toggled at the falling
 clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
 rising_edge arc (CLK to Q). No latch is an endpoint, so OpenSTA prints no time-borrowing lines.
 
@@ -41,7 +54,7 @@ CLK to QN at 20 ps and 10.55 fF (to 1%).
 ## Mapped cells
 
 From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --cells DFFHQNx2 DFFLQNx1 DHLx1`) at commit 5d2429f.
+--flavour R --corner tt --cells DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1`) in the same CI run.
 
 | design module | register kind | cells |
 |---|---|---|
@@ -49,7 +62,8 @@ From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample
 | falling_shift | falling edge | DFFLQNx1_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 4, NOR2xp33_ASAP7_75t_R 1 |
 | high_latch | latch, transparent while high | DHLx1_ASAP7_75t_R 2, XOR2xp5_ASAP7_75t_R 1 |
 
-The written flip-flops have QN only, so the logic that abc maps around them holds inverters.
+SDFHx1 is named as not inferred: Yosys infers no scan flip-flop from a plain register, and
+dfflibmap puts no register on it. The written flip-flops have QN only, so the logic that abc maps around them holds inverters.
 The design is read with `read_slang`, because `read_verilog` warns of every latch, even one
 written as `always_latch`, and the check fails on any warning. A copy of the sample without
 DHLx1 fails with `latch held[0] of high_latch is left as Yosys's $_DLATCH_P_` (from Yosys's
@@ -75,3 +89,9 @@ The path bench is one single-thread run, so more cores do not shorten it. The te
 with the checks run the bench once more in their own folder. The whole `.ci/run` at commit
 5eb304e took 446 s on 2 cores and 363 s on 8 (clean clones, empty HOME), against 411 s on 2
 cores at 7c517d3 before the checks; the 8-core figure before them was not measured.
+
+With the scan chain the path bench's single ngspice run took 178 s of analysis at the default
+abstol against 53 s without it (`.option acct`: 42,060 transient iterations against 17,463, on
+the uncommitted tree over 3082674); at abstol 1e-11, the bench's setting since 260f96c, it was
+not timed on its own. Since commit ea2e034 CI runs the path check in its own build folder
+(`build/paths`) beside the energy replay, because its single ngspice run holds one core.

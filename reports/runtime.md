@@ -16,7 +16,7 @@ SDFHx1 joined the CI sample at commit 260f96c, with the table of SI's setup, ris
 the worst of its two side states, and those two tables. Its runs in the 2-core CI at that commit
 (`build/reports/pewter_asap7_R_tt_sample.json` of `HOME=$(mktemp -d) taskset -c 0,1 bash
 .ci/run` in a clean clone, nothing reused), with a second table then, SE's hold, falling, when
-D=1 SI=0, which the list dropped at CI_COMMIT:
+D=1 SI=0, which the list dropped at 5b48002:
 
 | table kind | runs | CPU s |
 |---|---|---|
@@ -59,7 +59,7 @@ DFFHQNx2 (8 states), where the 200 ns hold took 49.9 CPU s at worst, and 1.45 an
 (32 states); the worst SDFHx1 states are those where KLU gives NaN and the sparse solver solves
 the retry, so the target of 2 CPU s at worst is unmet there.
 
-The energy replay starts each point from a set-up run since CI_COMMIT (README, Sign-off). On the
+The energy replay starts each point from a set-up run since ea2e034 (README, Sign-off). On the
 sample at 4bb2ac3 it took 529 CPU s for 364 points (both libraries), against 1,635 CPU s for 388
 points of whole runs, and the measured energy of every common point agreed within 0.0001 fJ.
 
