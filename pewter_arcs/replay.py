@@ -243,8 +243,9 @@ class Plan:
                                "fixed, whole cycle", [first, second], table.index_1[0],
                                table.index_2[0]))
 
-        # drawn off the grid: three a state where each output edge has one sensitising
-        # state, else one a state; stills in each class of edge and stored value
+        # drawn off the grid: three a sensitising state where a related pin has at most two,
+        # else one; clock-only edges one of each edge and stored value and data pins' one of
+        # each edge where a pin has more than STILL_STATES still states
         sensitising = max(sum(1 for other, _ in arcs if other == pin) for pin, _ in arcs)
         drawn = DRAWN_ARC_POINTS if sensitising <= 2 else 1
         for pin, node in arcs:
