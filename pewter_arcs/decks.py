@@ -37,7 +37,8 @@ class DeckSetting:
 # 11.52 fF read 0.52 ps from the fine-step run, over the 0.5 ps bound.
 SETTINGS = {
     "arc": DeckSetting(RESTART_TEMPLATE, 7e-12, restart=True),
-    "still": DeckSetting(TEMPLATE, 10e-12),
+    # at 10 ps SDFHx1's hidden power of SI read 3.16 aJ from the fine-step run, over 3 aJ
+    "still": DeckSetting(TEMPLATE, 5e-12),
     "discovery": DeckSetting(TEMPLATE, 10e-12),
     "constraint": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
     "setup": DeckSetting(TEMPLATE, 10e-12),

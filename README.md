@@ -166,7 +166,7 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | set-up (the walk into a state, saving every node at its end) | 10 ps | `.save all` |
 | arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 7 ps | `.ic` of every node; the first step is the cap. At 10 ps the output slew of DFFHQNx2 at 40 ps into 11.52 fF read 0.52 ps from the fine-step run |
 | constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
-| still output (clock-only and hidden-power events, pin charge) | 10 ps | |
+| still output (clock-only and hidden-power events, pin charge) | 5 ps | at 10 ps SDFHx1's hidden power of SI (5 ps, falling, with CLK, SE, D and QN low) read 3.16 aJ from the fine-step run, over the bound of 3 aJ |
 | discovery walks | 10 ps | |
 | leakage (the DC operating point of each state, `decks/cell_operating_point.sp`) | the set-up run into the state and 5 ns after its last edge, 10 ps | every node of the set-up run as a `.nodeset`; abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it; a retry solves with the sparse solver instead of KLU |
 
