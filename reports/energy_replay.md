@@ -13,406 +13,382 @@ must be within max(5%, 0.05 fJ) of the measured part. The library books to each 
 excess that the first clock edge after the toggle costs, so a single toggling edge reads that
 excess high, and the whole cycle judges the booking.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 4bb2ac3.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit a6931b8.
 
 ## pewter_asap7_R_tt_sample.lib
 
-switching_power_split_model false (method A), 194 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7535 fJ, library 0.7964 fJ, error +0.0429 fJ against a bound of 0.0500 fJ.
+switching_power_split_model false (method A), 182 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 1.44 | 1.1399 | 1.1399 | -0.0000 | 0.0570 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 1.44 | 1.1994 | 1.2254 | +0.0260 | 0.0600 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 1.44 | 1.1994 | 1.2251 | +0.0257 | 0.0600 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 1.44 | 0.4849 | 0.4824 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.4920 | 0.4895 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | fixed | 5 | 1.44 | 1.1380 | 1.1326 | -0.0054 | 0.0569 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.4920 | 0.4896 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | fixed | 5 | 1.44 | 1.1380 | 1.1330 | -0.0050 | 0.0569 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 1.44 | 0.7219 | 0.7188 | -0.0031 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.7091 | 0.7059 | -0.0032 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | fixed | 5 | 1.44 | 0.9838 | 0.9802 | -0.0036 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.2688 | 0.2641 | -0.0047 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.2834 | 0.2738 | -0.0096 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.5130 | 0.5052 | -0.0078 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.4698 | 0.4617 | -0.0081 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | -0.0802 | -0.0811 | -0.0009 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | -0.0414 | -0.0420 | -0.0006 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | 0.0995 | 0.0984 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | 0.0881 | 0.0857 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.7091 | 0.7062 | -0.0028 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | fixed | 5 | 1.44 | 0.9838 | 0.9806 | -0.0033 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.2688 | 0.2642 | -0.0046 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.2834 | 0.2740 | -0.0094 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.5130 | 0.5053 | -0.0077 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.4699 | 0.4618 | -0.0081 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | -0.0802 | -0.0814 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | -0.0414 | -0.0420 | -0.0007 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | 0.0995 | 0.0983 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | 0.0881 | 0.0857 | -0.0023 | 0.0500 | pass |
 | DFFHQNx2_ASAP7_75t_R | cycle: CLK rise, QN rise, D=0 QN=0, then CLK fall, outputs still, D=0 QN=1 | fixed, whole cycle | 5 | 1.44 | 1.8676 | 1.8587 | -0.0089 | 0.0934 | pass |
 | DFFHQNx2_ASAP7_75t_R | cycle: CLK rise, QN fall, D=1 QN=1, then CLK fall, outputs still, D=1 QN=0 | fixed, whole cycle | 5 | 1.44 | 1.9397 | 1.9313 | -0.0084 | 0.0970 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 87.41 | 1.1762 | 1.1688 | -0.0074 | 0.0588 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 38.249 | 1.1680 | 1.1735 | +0.0055 | 0.0584 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 7.324 | 1.1562 | 1.1470 | -0.0093 | 0.0578 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 6.786 | 1.1769 | 1.2040 | +0.0272 | 0.0588 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 10.555 | 1.2022 | 1.2286 | +0.0264 | 0.0601 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 4.196 | 1.1832 | 1.2110 | +0.0277 | 0.0592 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 10.78 | 1.44 | 0.4779 | 0.4751 | -0.0028 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 11.198 | 1.44 | 0.4852 | 0.4827 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | drawn, seed 8 | 147.533 | 1.44 | 1.1218 | 1.1168 | -0.0050 | 0.0561 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 29.037 | 1.44 | 0.7009 | 0.6994 | -0.0015 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 14.495 | 1.44 | 0.6978 | 0.6950 | -0.0028 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 87.41 | 1.1762 | 1.1691 | -0.0071 | 0.0588 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 38.249 | 1.1680 | 1.1737 | +0.0057 | 0.0584 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 7.324 | 1.1562 | 1.1467 | -0.0095 | 0.0578 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 6.786 | 1.1769 | 1.2037 | +0.0268 | 0.0588 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 10.555 | 1.2021 | 1.2283 | +0.0262 | 0.0601 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 4.196 | 1.1832 | 1.2107 | +0.0275 | 0.0592 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 10.78 | 1.44 | 0.4779 | 0.4752 | -0.0027 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 11.198 | 1.44 | 0.4852 | 0.4828 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | drawn, seed 8 | 147.533 | 1.44 | 1.1218 | 1.1171 | -0.0047 | 0.0561 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 29.037 | 1.44 | 0.7009 | 0.6993 | -0.0016 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 14.495 | 1.44 | 0.6978 | 0.6952 | -0.0025 | 0.0500 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | drawn, seed 8 | 58.378 | 1.44 | 0.9528 | 0.9513 | -0.0015 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 1.44 | 0.2604 | 0.2566 | -0.0038 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 1.44 | 0.2750 | 0.2674 | -0.0075 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 1.44 | 0.5529 | 0.5495 | -0.0034 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 1.44 | 0.4662 | 0.4585 | -0.0078 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 1.44 | -0.0829 | -0.0840 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 1.44 | -0.0415 | -0.0417 | -0.0002 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 1.44 | 0.0994 | 0.0983 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 1.44 | 0.0866 | 0.0847 | -0.0019 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.1857 | 1.1840 | -0.0017 | 0.0593 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.2238 | 1.2473 | +0.0235 | 0.0612 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | fixed | 5 | 0.72 | 0.8525 | 0.8490 | -0.0035 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.4915 | 0.4893 | -0.0022 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.4784 | 0.4766 | -0.0018 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | fixed | 5 | 0.72 | 0.7830 | 0.7802 | -0.0028 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.7046 | 0.7002 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.7174 | 0.7138 | -0.0036 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | -0.0759 | -0.0767 | -0.0008 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | -0.0449 | -0.0471 | -0.0023 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | 0.0952 | 0.0941 | -0.0011 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | 0.0850 | 0.0823 | -0.0027 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.2667 | 0.2619 | -0.0048 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.2767 | 0.2719 | -0.0048 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.5186 | 0.5105 | -0.0081 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.4753 | 0.4669 | -0.0084 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 1.44 | 0.2604 | 0.2569 | -0.0035 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 1.44 | 0.2750 | 0.2679 | -0.0071 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 1.44 | 0.5529 | 0.5498 | -0.0031 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 1.44 | 0.4663 | 0.4585 | -0.0078 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 1.44 | -0.0829 | -0.0843 | -0.0013 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 1.44 | -0.0415 | -0.0417 | -0.0001 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 1.44 | 0.0994 | 0.0982 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 1.44 | 0.0866 | 0.0850 | -0.0017 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.1857 | 1.1837 | -0.0020 | 0.0593 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.2238 | 1.2473 | +0.0236 | 0.0612 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | fixed | 5 | 0.72 | 0.8525 | 0.8491 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.4915 | 0.4896 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.4784 | 0.4765 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | fixed | 5 | 0.72 | 0.7830 | 0.7804 | -0.0026 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.7046 | 0.7005 | -0.0041 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.7174 | 0.7140 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | -0.0759 | -0.0771 | -0.0013 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | -0.0449 | -0.0469 | -0.0021 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | 0.0952 | 0.0940 | -0.0012 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | 0.0850 | 0.0825 | -0.0025 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.2667 | 0.2620 | -0.0047 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.2767 | 0.2719 | -0.0047 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.5186 | 0.5108 | -0.0078 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.4753 | 0.4669 | -0.0085 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | cycle: CLK fall, QN rise, D=0 QN=0, then CLK rise, outputs still, D=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.6820 | 1.6733 | -0.0087 | 0.0841 | pass |
 | DFFLQNx1_ASAP7_75t_R | cycle: CLK fall, QN fall, D=1 QN=1, then CLK rise, outputs still, D=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7333 | 1.7239 | -0.0094 | 0.0867 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.2062 | 1.1980 | -0.0082 | 0.0603 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.2035 | 1.2025 | -0.0010 | 0.0602 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.1961 | 1.1882 | -0.0079 | 0.0598 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 3.393 | 1.2155 | 1.2404 | +0.0250 | 0.0608 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.2061 | 1.1975 | -0.0087 | 0.0603 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.2035 | 1.2020 | -0.0014 | 0.0602 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.1961 | 1.1884 | -0.0078 | 0.0598 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 3.393 | 1.2155 | 1.2405 | +0.0250 | 0.0608 | pass |
 | DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.2339 | 1.2583 | +0.0245 | 0.0617 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.2199 | 1.2447 | +0.0248 | 0.0610 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | drawn, seed 8 | 10.78 | 0.72 | 0.8462 | 0.8429 | -0.0033 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 11.198 | 0.72 | 0.4852 | 0.4828 | -0.0024 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 147.533 | 0.72 | 0.4690 | 0.4682 | -0.0008 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | drawn, seed 8 | 29.037 | 0.72 | 0.7669 | 0.7649 | -0.0020 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 14.495 | 0.72 | 0.6953 | 0.6919 | -0.0034 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 58.378 | 0.72 | 0.6960 | 0.6935 | -0.0026 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.2199 | 1.2447 | +0.0249 | 0.0610 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | drawn, seed 8 | 10.78 | 0.72 | 0.8462 | 0.8428 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 11.198 | 0.72 | 0.4852 | 0.4833 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 147.533 | 0.72 | 0.4690 | 0.4671 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | drawn, seed 8 | 29.037 | 0.72 | 0.7669 | 0.7650 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 14.495 | 0.72 | 0.6953 | 0.6921 | -0.0032 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 58.378 | 0.72 | 0.6960 | 0.6937 | -0.0023 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | -0.0797 | -0.0809 | -0.0012 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | -0.0455 | -0.0475 | -0.0020 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.0925 | 0.0908 | -0.0017 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 0.72 | 0.0837 | 0.0815 | -0.0021 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2589 | 0.2546 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2662 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5102 | -0.0079 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4708 | 0.4630 | -0.0078 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8774 | +0.0235 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9354 | -0.0014 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7285 | -0.0030 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5160 | +0.0234 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3691 | -0.0015 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3386 | -0.0021 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5630 | -0.0033 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5891 | -0.0024 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0457 | -0.0023 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0772 | -0.0011 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | -0.0455 | -0.0473 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.0925 | 0.0910 | -0.0016 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 0.72 | 0.0837 | 0.0819 | -0.0018 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2589 | 0.2547 | -0.0042 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2665 | -0.0041 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5105 | -0.0077 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4709 | 0.4630 | -0.0079 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8772 | +0.0234 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9352 | -0.0016 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7283 | -0.0033 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5159 | +0.0233 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3692 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3387 | -0.0019 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5632 | -0.0031 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5892 | -0.0023 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0455 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0774 | -0.0013 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | 0.0842 | 0.0815 | -0.0027 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0947 | -0.0007 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0946 | -0.0009 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | cycle: CLK rise, Q rise, D=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.4739 | 1.4664 | -0.0075 | 0.0737 | pass |
 | DHLx1_ASAP7_75t_R | cycle: CLK rise, Q fall, D=0 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.5075 | 1.4984 | -0.0091 | 0.0754 | pass |
 | DHLx1_ASAP7_75t_R | cycle: D fall, Q fall, CLK=1 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.3022 | 1.2916 | -0.0107 | 0.0651 | pass |
 | DHLx1_ASAP7_75t_R | cycle: D rise, Q rise, CLK=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.1127 | 1.1051 | -0.0076 | 0.0556 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8897 | +0.0206 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8665 | 0.8910 | +0.0245 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9047 | +0.0194 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9319 | +0.0000 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9550 | -0.0011 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9387 | -0.0011 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7348 | -0.0019 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7476 | -0.0000 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7491 | -0.0021 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5281 | +0.0226 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5382 | +0.0257 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5172 | +0.0192 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0015 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3319 | -0.0022 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5482 | -0.0020 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5725 | -0.0017 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0460 | -0.0020 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0805 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8899 | +0.0207 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8665 | 0.8912 | +0.0246 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9041 | +0.0187 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9316 | -0.0002 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9549 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9385 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7346 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7476 | -0.0001 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7489 | -0.0024 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5285 | +0.0230 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5375 | +0.0251 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5173 | +0.0193 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0014 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3322 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5485 | -0.0017 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5725 | -0.0018 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0459 | -0.0019 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0807 | -0.0014 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0117 | +0.0012 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0134 | +0.0033 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0052 | +0.0008 | 0.0502 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0042 | 1.0053 | +0.0011 | 0.0502 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0087 | 1.0369 | +0.0282 | 0.0504 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0090 | 1.0354 | +0.0263 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0014 | 1.0279 | +0.0265 | 0.0501 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0018 | 1.0277 | +0.0259 | 0.0501 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4928 | 0.4910 | -0.0018 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4921 | 0.4904 | -0.0018 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0013 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0114 | +0.0009 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0131 | +0.0030 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0051 | +0.0007 | 0.0502 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0042 | 1.0051 | +0.0009 | 0.0502 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0087 | 1.0364 | +0.0277 | 0.0504 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0090 | 1.0350 | +0.0260 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0014 | 1.0276 | +0.0262 | 0.0501 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0018 | 1.0274 | +0.0255 | 0.0501 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4928 | 0.4912 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4921 | 0.4905 | -0.0016 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.5169 | 0.5158 | -0.0011 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5174 | 0.5148 | -0.0026 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4872 | 0.4855 | -0.0016 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5094 | 0.5078 | -0.0016 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5174 | 0.5148 | -0.0025 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4872 | 0.4855 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5094 | 0.5077 | -0.0016 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4869 | 0.4855 | -0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5098 | 0.5075 | -0.0024 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1279 | 1.1224 | -0.0055 | 0.0564 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7530 | 0.7494 | -0.0036 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 1.1817 | 1.1763 | -0.0054 | 0.0591 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.7533 | 0.7494 | -0.0040 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7318 | 0.7273 | -0.0045 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 1.0273 | 1.0216 | -0.0057 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7319 | 0.7277 | -0.0042 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0277 | 1.0226 | -0.0052 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1316 | 1.1268 | -0.0049 | 0.0566 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7584 | 0.7549 | -0.0034 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7321 | -0.0043 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0178 | 1.0138 | -0.0039 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1846 | 1.1765 | -0.0081 | 0.0592 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7595 | 0.7569 | -0.0025 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7329 | -0.0036 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0183 | 1.0138 | -0.0045 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.3266 | 0.3227 | -0.0039 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.3450 | 0.3389 | -0.0061 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | -0.0120 | -0.0120 | +0.0000 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | -0.0114 | -0.0101 | +0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.9857 | 0.9675 | -0.0182 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.9312 | 0.9145 | -0.0167 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5232 | 0.5121 | -0.0111 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4156 | 0.4060 | -0.0096 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.2691 | 0.2638 | -0.0053 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.2800 | 0.2729 | -0.0071 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | -0.0591 | -0.0591 | -0.0000 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | -0.0594 | -0.0589 | +0.0005 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7535 | 0.7964 | +0.0429 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7007 | 0.6780 | -0.0227 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.3188 | 0.2948 | -0.0240 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.0704 | 0.0629 | -0.0075 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.2500 | 0.2455 | -0.0045 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.2602 | 0.2540 | -0.0063 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | -0.0789 | -0.0786 | +0.0003 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | -0.0811 | -0.0791 | +0.0020 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.6179 | 0.6044 | -0.0135 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.5695 | 0.5554 | -0.0141 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.1931 | 0.1804 | -0.0128 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.0908 | 0.0829 | -0.0079 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5098 | 0.5074 | -0.0025 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1279 | 1.1231 | -0.0048 | 0.0564 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7530 | 0.7497 | -0.0033 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 1.1817 | 1.1769 | -0.0047 | 0.0591 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.7533 | 0.7497 | -0.0037 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7318 | 0.7277 | -0.0041 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 1.0273 | 1.0220 | -0.0053 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7319 | 0.7281 | -0.0038 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0278 | 1.0229 | -0.0048 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1316 | 1.1270 | -0.0047 | 0.0566 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7584 | 0.7551 | -0.0033 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7325 | -0.0040 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0178 | 1.0142 | -0.0036 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1846 | 1.1772 | -0.0074 | 0.0592 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7594 | 0.7571 | -0.0023 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7332 | -0.0032 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0183 | 1.0141 | -0.0042 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.3266 | 0.3231 | -0.0035 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | -0.0120 | -0.0119 | +0.0001 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.9857 | 0.9683 | -0.0174 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5233 | 0.5124 | -0.0108 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.2691 | 0.2640 | -0.0051 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | -0.0591 | -0.0593 | -0.0002 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7536 | 0.7969 | +0.0434 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.3188 | 0.2945 | -0.0243 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.2500 | 0.2458 | -0.0042 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | -0.0789 | -0.0788 | +0.0002 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.6179 | 0.6048 | -0.0131 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.1932 | 0.1802 | -0.0130 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=0 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7685 | 1.7611 | -0.0074 | 0.0884 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=0 D=0 SI=1 QN=0, then CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7708 | 1.7628 | -0.0080 | 0.0885 | pass |
-| SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7677 | 1.7602 | -0.0076 | 0.0884 | pass |
+| SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7677 | 1.7602 | -0.0075 | 0.0884 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=1 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7702 | 1.7623 | -0.0079 | 0.0885 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=0 D=1 SI=0 QN=1, then CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7723 | 1.7642 | -0.0082 | 0.0886 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=0 D=1 SI=1 QN=1, then CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7724 | 1.7631 | -0.0093 | 0.0886 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=1 D=0 SI=1 QN=1, then CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7694 | 1.7600 | -0.0093 | 0.0885 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=1 D=1 SI=1 QN=1, then CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7698 | 1.7606 | -0.0092 | 0.0885 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.0271 | 1.0244 | -0.0027 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.0224 | 1.0260 | +0.0036 | 0.0511 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.0184 | 1.0131 | -0.0052 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | drawn, seed 8 | 30.893 | 3.393 | 0.9928 | 0.9895 | -0.0033 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.0223 | 1.0499 | +0.0276 | 0.0511 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.0068 | 1.0327 | +0.0259 | 0.0503 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | drawn, seed 8 | 10.78 | 1.612 | 0.9995 | 1.0261 | +0.0266 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | drawn, seed 8 | 147.533 | 4.181 | 0.9923 | 1.0186 | +0.0262 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | drawn, seed 8 | 14.495 | 0.72 | 0.5069 | 0.5061 | -0.0009 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 58.378 | 0.72 | 0.4667 | 0.4660 | -0.0007 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | 1.1018 | 1.0979 | -0.0040 | 0.0551 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | 0.7298 | 0.7275 | -0.0022 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.3344 | 0.3328 | -0.0016 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 9.338 | 0.72 | 0.9789 | 0.9609 | -0.0180 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2595 | 0.2544 | -0.0051 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 16.332 | 0.72 | 0.7457 | 0.7882 | +0.0425 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.2495 | 0.2451 | -0.0044 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 10.639 | 0.72 | 0.6132 | 0.5995 | -0.0137 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.0271 | 1.0236 | -0.0035 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.0224 | 1.0257 | +0.0033 | 0.0511 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.0184 | 1.0127 | -0.0057 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | drawn, seed 8 | 30.893 | 3.393 | 0.9928 | 0.9893 | -0.0035 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.0223 | 1.0495 | +0.0272 | 0.0511 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.0068 | 1.0323 | +0.0255 | 0.0503 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | drawn, seed 8 | 10.78 | 1.612 | 0.9995 | 1.0257 | +0.0262 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | drawn, seed 8 | 147.533 | 4.181 | 0.9923 | 1.0179 | +0.0256 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | drawn, seed 8 | 14.495 | 0.72 | 0.5069 | 0.5060 | -0.0009 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 58.378 | 0.72 | 0.4667 | 0.4658 | -0.0009 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | 1.1018 | 1.0980 | -0.0038 | 0.0551 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | 0.7298 | 0.7271 | -0.0026 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.3344 | 0.3327 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 9.338 | 0.72 | 0.9789 | 0.9615 | -0.0174 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2596 | 0.2547 | -0.0048 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 16.332 | 0.72 | 0.7457 | 0.7886 | +0.0429 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.2495 | 0.2454 | -0.0041 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 10.639 | 0.72 | 0.6132 | 0.6000 | -0.0133 | 0.0500 | pass |
 
 ## pewter_asap7_R_tt_sample_split.lib
 
-switching_power_split_model true (method B), 194 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7535 fJ, library 0.7964 fJ, error +0.0429 fJ against a bound of 0.0500 fJ.
+switching_power_split_model true (method B), 182 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
 | DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 1.44 | 1.1399 | 1.1399 | -0.0000 | 0.0570 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 1.44 | 1.1994 | 1.2254 | +0.0260 | 0.0600 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 1.44 | 1.1994 | 1.2251 | +0.0257 | 0.0600 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 1.44 | 0.4849 | 0.4824 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.4920 | 0.4895 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | fixed | 5 | 1.44 | 1.1380 | 1.1326 | -0.0054 | 0.0569 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.4920 | 0.4896 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | fixed | 5 | 1.44 | 1.1380 | 1.1330 | -0.0050 | 0.0569 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 1.44 | 0.7219 | 0.7188 | -0.0031 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.7091 | 0.7059 | -0.0032 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | fixed | 5 | 1.44 | 0.9838 | 0.9802 | -0.0036 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.2688 | 0.2641 | -0.0047 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.2834 | 0.2738 | -0.0096 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.5130 | 0.5052 | -0.0078 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.4698 | 0.4617 | -0.0081 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | -0.0802 | -0.0811 | -0.0009 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | -0.0414 | -0.0420 | -0.0006 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | 0.0995 | 0.0984 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | 0.0881 | 0.0857 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 1.44 | 0.7091 | 0.7062 | -0.0028 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | fixed | 5 | 1.44 | 0.9838 | 0.9806 | -0.0033 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.2688 | 0.2642 | -0.0046 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.2834 | 0.2740 | -0.0094 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 1.44 | 0.5130 | 0.5053 | -0.0077 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 1.44 | 0.4699 | 0.4618 | -0.0081 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | -0.0802 | -0.0814 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | -0.0414 | -0.0420 | -0.0007 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 1.44 | 0.0995 | 0.0983 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 1.44 | 0.0881 | 0.0857 | -0.0023 | 0.0500 | pass |
 | DFFHQNx2_ASAP7_75t_R | cycle: CLK rise, QN rise, D=0 QN=0, then CLK fall, outputs still, D=0 QN=1 | fixed, whole cycle | 5 | 1.44 | 1.8676 | 1.8587 | -0.0089 | 0.0934 | pass |
 | DFFHQNx2_ASAP7_75t_R | cycle: CLK rise, QN fall, D=1 QN=1, then CLK fall, outputs still, D=1 QN=0 | fixed, whole cycle | 5 | 1.44 | 1.9397 | 1.9313 | -0.0084 | 0.0970 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 87.41 | 1.1762 | 1.1688 | -0.0074 | 0.0588 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 38.249 | 1.1680 | 1.1735 | +0.0055 | 0.0584 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 7.324 | 1.1562 | 1.1470 | -0.0093 | 0.0578 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 6.786 | 1.1769 | 1.2040 | +0.0272 | 0.0588 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 10.555 | 1.2022 | 1.2286 | +0.0264 | 0.0601 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 4.196 | 1.1832 | 1.2110 | +0.0277 | 0.0592 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 10.78 | 1.44 | 0.4779 | 0.4751 | -0.0028 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 11.198 | 1.44 | 0.4852 | 0.4827 | -0.0025 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | drawn, seed 8 | 147.533 | 1.44 | 1.1218 | 1.1168 | -0.0050 | 0.0561 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 29.037 | 1.44 | 0.7009 | 0.6994 | -0.0015 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 14.495 | 1.44 | 0.6978 | 0.6950 | -0.0028 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 87.41 | 1.1762 | 1.1690 | -0.0071 | 0.0588 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 38.249 | 1.1680 | 1.1737 | +0.0057 | 0.0584 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 7.324 | 1.1562 | 1.1467 | -0.0095 | 0.0578 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 6.786 | 1.1769 | 1.2037 | +0.0268 | 0.0588 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 10.555 | 1.2021 | 1.2283 | +0.0262 | 0.0601 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 4.196 | 1.1832 | 1.2107 | +0.0275 | 0.0592 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 10.78 | 1.44 | 0.4779 | 0.4752 | -0.0027 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 11.198 | 1.44 | 0.4852 | 0.4828 | -0.0024 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=0 | drawn, seed 8 | 147.533 | 1.44 | 1.1218 | 1.1171 | -0.0047 | 0.0561 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 29.037 | 1.44 | 0.7009 | 0.6993 | -0.0016 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 14.495 | 1.44 | 0.6978 | 0.6952 | -0.0025 | 0.0500 | pass |
 | DFFHQNx2_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=1 | drawn, seed 8 | 58.378 | 1.44 | 0.9528 | 0.9513 | -0.0015 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 1.44 | 0.2604 | 0.2566 | -0.0038 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 1.44 | 0.2750 | 0.2674 | -0.0075 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 1.44 | 0.5529 | 0.5495 | -0.0034 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 1.44 | 0.4662 | 0.4585 | -0.0078 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 1.44 | -0.0829 | -0.0840 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 1.44 | -0.0415 | -0.0417 | -0.0002 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 1.44 | 0.0994 | 0.0983 | -0.0011 | 0.0500 | pass |
-| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 1.44 | 0.0866 | 0.0847 | -0.0019 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.1857 | 1.1840 | -0.0017 | 0.0593 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.2238 | 1.2473 | +0.0235 | 0.0612 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | fixed | 5 | 0.72 | 0.8525 | 0.8490 | -0.0035 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.4915 | 0.4893 | -0.0022 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.4784 | 0.4766 | -0.0018 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | fixed | 5 | 0.72 | 0.7830 | 0.7802 | -0.0028 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.7046 | 0.7002 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.7174 | 0.7138 | -0.0036 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | -0.0759 | -0.0767 | -0.0008 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | -0.0449 | -0.0471 | -0.0023 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | 0.0952 | 0.0941 | -0.0011 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | 0.0850 | 0.0823 | -0.0027 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.2667 | 0.2619 | -0.0048 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.2767 | 0.2719 | -0.0048 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.5186 | 0.5105 | -0.0081 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.4753 | 0.4669 | -0.0084 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 1.44 | 0.2604 | 0.2569 | -0.0035 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 1.44 | 0.2750 | 0.2679 | -0.0071 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 1.44 | 0.5529 | 0.5498 | -0.0031 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 1.44 | 0.4663 | 0.4585 | -0.0078 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 1.44 | -0.0829 | -0.0843 | -0.0013 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 1.44 | -0.0415 | -0.0417 | -0.0001 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 1.44 | 0.0994 | 0.0982 | -0.0012 | 0.0500 | pass |
+| DFFHQNx2_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 1.44 | 0.0866 | 0.0850 | -0.0017 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.1857 | 1.1837 | -0.0020 | 0.0593 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.2238 | 1.2473 | +0.0236 | 0.0612 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | fixed | 5 | 0.72 | 0.8525 | 0.8491 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.4915 | 0.4896 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.4784 | 0.4765 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | fixed | 5 | 0.72 | 0.7830 | 0.7804 | -0.0026 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | fixed | 5 | 0.72 | 0.7046 | 0.7005 | -0.0041 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | fixed | 5 | 0.72 | 0.7174 | 0.7140 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | -0.0759 | -0.0771 | -0.0013 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | -0.0449 | -0.0469 | -0.0021 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | fixed | 5 | 0.72 | 0.0952 | 0.0940 | -0.0012 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | fixed | 5 | 0.72 | 0.0850 | 0.0825 | -0.0025 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.2667 | 0.2620 | -0.0047 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.2767 | 0.2719 | -0.0047 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | fixed | 5 | 0.72 | 0.5186 | 0.5108 | -0.0078 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | fixed | 5 | 0.72 | 0.4753 | 0.4669 | -0.0085 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | cycle: CLK fall, QN rise, D=0 QN=0, then CLK rise, outputs still, D=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.6820 | 1.6733 | -0.0087 | 0.0841 | pass |
 | DFFLQNx1_ASAP7_75t_R | cycle: CLK fall, QN fall, D=1 QN=1, then CLK rise, outputs still, D=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7333 | 1.7239 | -0.0094 | 0.0867 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.2062 | 1.1980 | -0.0082 | 0.0603 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.2035 | 1.2025 | -0.0010 | 0.0602 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.1961 | 1.1882 | -0.0079 | 0.0598 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 3.393 | 1.2155 | 1.2404 | +0.0250 | 0.0608 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.2061 | 1.1975 | -0.0087 | 0.0603 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.2035 | 1.2020 | -0.0014 | 0.0602 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN rise, D=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.1961 | 1.1884 | -0.0078 | 0.0598 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 30.893 | 3.393 | 1.2155 | 1.2405 | +0.0250 | 0.0608 | pass |
 | DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.2339 | 1.2583 | +0.0245 | 0.0617 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.2199 | 1.2447 | +0.0248 | 0.0610 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | drawn, seed 8 | 10.78 | 0.72 | 0.8462 | 0.8429 | -0.0033 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 11.198 | 0.72 | 0.4852 | 0.4828 | -0.0024 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 147.533 | 0.72 | 0.4690 | 0.4682 | -0.0008 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | drawn, seed 8 | 29.037 | 0.72 | 0.7669 | 0.7649 | -0.0020 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 14.495 | 0.72 | 0.6953 | 0.6919 | -0.0034 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 58.378 | 0.72 | 0.6960 | 0.6935 | -0.0026 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, QN fall, D=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.2199 | 1.2447 | +0.0249 | 0.0610 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=0 | drawn, seed 8 | 10.78 | 0.72 | 0.8462 | 0.8428 | -0.0034 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=0 QN=1 | drawn, seed 8 | 11.198 | 0.72 | 0.4852 | 0.4833 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=0 | drawn, seed 8 | 147.533 | 0.72 | 0.4690 | 0.4671 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK rise, outputs still, D=1 QN=1 | drawn, seed 8 | 29.037 | 0.72 | 0.7669 | 0.7650 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=0 QN=1 | drawn, seed 8 | 14.495 | 0.72 | 0.6953 | 0.6921 | -0.0032 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | CLK fall, outputs still, D=1 QN=0 | drawn, seed 8 | 58.378 | 0.72 | 0.6960 | 0.6937 | -0.0023 | 0.0500 | pass |
 | DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | -0.0797 | -0.0809 | -0.0012 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | -0.0455 | -0.0475 | -0.0020 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.0925 | 0.0908 | -0.0017 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 0.72 | 0.0837 | 0.0815 | -0.0021 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2589 | 0.2546 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2662 | -0.0043 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5102 | -0.0079 | 0.0500 | pass |
-| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4708 | 0.4630 | -0.0078 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8774 | +0.0235 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9354 | -0.0014 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7285 | -0.0030 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5160 | +0.0234 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3691 | -0.0015 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3386 | -0.0021 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5630 | -0.0033 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5891 | -0.0024 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0457 | -0.0023 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0772 | -0.0011 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | -0.0455 | -0.0473 | -0.0019 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.0925 | 0.0910 | -0.0016 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=0 QN=1 | drawn, seed 8 | 9.338 | 0.72 | 0.0837 | 0.0819 | -0.0018 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2589 | 0.2547 | -0.0042 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D rise, outputs still, CLK=1 QN=1 | drawn, seed 8 | 16.332 | 0.72 | 0.2706 | 0.2665 | -0.0041 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.5182 | 0.5105 | -0.0077 | 0.0500 | pass |
+| DFFLQNx1_ASAP7_75t_R | D fall, outputs still, CLK=1 QN=1 | drawn, seed 8 | 10.639 | 0.72 | 0.4709 | 0.4630 | -0.0079 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.8538 | 0.8772 | +0.0234 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | fixed, lightest load | 5 | 0.72 | 0.9368 | 0.9352 | -0.0016 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | fixed, lightest load | 5 | 0.72 | 0.7316 | 0.7283 | -0.0033 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | fixed, lightest load | 5 | 0.72 | 0.4926 | 0.5159 | +0.0233 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.3707 | 0.3692 | -0.0015 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.3406 | 0.3387 | -0.0019 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | fixed | 5 | 0.72 | 0.5663 | 0.5632 | -0.0031 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | fixed | 5 | 0.72 | 0.5915 | 0.5892 | -0.0023 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | -0.0434 | -0.0455 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | -0.0762 | -0.0774 | -0.0013 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | fixed | 5 | 0.72 | 0.0842 | 0.0815 | -0.0027 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0947 | -0.0007 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | fixed | 5 | 0.72 | 0.0955 | 0.0946 | -0.0009 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | cycle: CLK rise, Q rise, D=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.4739 | 1.4664 | -0.0075 | 0.0737 | pass |
 | DHLx1_ASAP7_75t_R | cycle: CLK rise, Q fall, D=0 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.5075 | 1.4984 | -0.0091 | 0.0754 | pass |
 | DHLx1_ASAP7_75t_R | cycle: D fall, Q fall, CLK=1 Q=1, then CLK fall, outputs still, D=0 Q=0 | fixed, whole cycle | 5 | 0.72 | 1.3022 | 1.2916 | -0.0107 | 0.0651 | pass |
 | DHLx1_ASAP7_75t_R | cycle: D rise, Q rise, CLK=1 Q=0, then CLK fall, outputs still, D=1 Q=1 | fixed, whole cycle | 5 | 0.72 | 1.1127 | 1.1051 | -0.0076 | 0.0556 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8897 | +0.0205 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8665 | 0.8910 | +0.0245 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9047 | +0.0194 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9319 | +0.0000 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9550 | -0.0011 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9387 | -0.0011 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7348 | -0.0019 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7476 | -0.0000 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7491 | -0.0021 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5281 | +0.0226 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5382 | +0.0257 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5172 | +0.0192 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0015 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3319 | -0.0022 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5482 | -0.0020 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5725 | -0.0017 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0460 | -0.0020 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0805 | -0.0012 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 19.478 | 43.705 | 0.8692 | 0.8899 | +0.0207 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 18.82 | 19.125 | 0.8665 | 0.8912 | +0.0246 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q rise, D=1 Q=0 | drawn, seed 8 | 186.277 | 3.662 | 0.8854 | 0.9041 | +0.0187 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 30.893 | 3.393 | 0.9318 | 0.9316 | -0.0002 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 7.801 | 5.278 | 0.9561 | 0.9549 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, Q fall, D=0 Q=1 | drawn, seed 8 | 13.643 | 2.098 | 0.9398 | 0.9385 | -0.0013 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 10.78 | 1.612 | 0.7367 | 0.7346 | -0.0021 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 147.533 | 4.181 | 0.7476 | 0.7476 | -0.0001 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, Q fall, CLK=1 Q=1 | drawn, seed 8 | 14.495 | 8.406 | 0.7512 | 0.7489 | -0.0024 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 61.716 | 10.609 | 0.5056 | 0.5285 | +0.0229 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 221.332 | 1.345 | 0.5124 | 0.5375 | +0.0251 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, Q rise, CLK=1 Q=0 | drawn, seed 8 | 23.429 | 2.352 | 0.4980 | 0.5173 | +0.0193 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=0 Q=0 | drawn, seed 8 | 5.361 | 0.72 | 0.3701 | 0.3687 | -0.0014 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK rise, outputs still, D=1 Q=1 | drawn, seed 8 | 10.639 | 0.72 | 0.3341 | 0.3322 | -0.0020 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=0 Q=0 | drawn, seed 8 | 25.811 | 0.72 | 0.5502 | 0.5485 | -0.0017 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | CLK fall, outputs still, D=1 Q=1 | drawn, seed 8 | 25.666 | 0.72 | 0.5742 | 0.5725 | -0.0018 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=0 | drawn, seed 8 | 64.997 | 0.72 | -0.0440 | -0.0459 | -0.0019 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0807 | -0.0014 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
-| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0117 | +0.0012 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0134 | +0.0033 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0052 | +0.0008 | 0.0502 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0042 | 1.0053 | +0.0011 | 0.0502 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0087 | 1.0369 | +0.0282 | 0.0504 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0090 | 1.0354 | +0.0263 | 0.0505 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0014 | 1.0279 | +0.0265 | 0.0501 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0018 | 1.0277 | +0.0259 | 0.0501 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4928 | 0.4910 | -0.0018 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4921 | 0.4904 | -0.0018 | 0.0500 | pass |
+| DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0013 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0114 | +0.0009 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0131 | +0.0030 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0051 | +0.0007 | 0.0502 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0042 | 1.0051 | +0.0009 | 0.0502 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0087 | 1.0364 | +0.0277 | 0.0504 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0090 | 1.0350 | +0.0260 | 0.0505 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0014 | 1.0276 | +0.0262 | 0.0501 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | fixed, lightest load | 5 | 0.72 | 1.0018 | 1.0274 | +0.0255 | 0.0501 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4928 | 0.4912 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4921 | 0.4905 | -0.0016 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.5169 | 0.5158 | -0.0011 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5174 | 0.5148 | -0.0026 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4872 | 0.4855 | -0.0016 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5094 | 0.5078 | -0.0016 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5174 | 0.5148 | -0.0025 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4872 | 0.4855 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5094 | 0.5077 | -0.0016 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.4869 | 0.4855 | -0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5098 | 0.5075 | -0.0024 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1279 | 1.1224 | -0.0055 | 0.0564 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7530 | 0.7494 | -0.0036 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 1.1817 | 1.1763 | -0.0054 | 0.0591 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.7533 | 0.7494 | -0.0040 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7318 | 0.7273 | -0.0045 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 1.0273 | 1.0216 | -0.0057 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7319 | 0.7277 | -0.0042 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0277 | 1.0226 | -0.0052 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1316 | 1.1268 | -0.0049 | 0.0566 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7584 | 0.7549 | -0.0034 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7321 | -0.0043 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0178 | 1.0138 | -0.0039 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1846 | 1.1765 | -0.0081 | 0.0592 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7595 | 0.7569 | -0.0025 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7329 | -0.0036 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0183 | 1.0138 | -0.0045 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.3266 | 0.3227 | -0.0039 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.3450 | 0.3389 | -0.0061 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | -0.0120 | -0.0120 | +0.0000 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | -0.0114 | -0.0101 | +0.0014 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.9857 | 0.9675 | -0.0182 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.9312 | 0.9145 | -0.0167 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5232 | 0.5121 | -0.0111 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.4156 | 0.4060 | -0.0096 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.2691 | 0.2638 | -0.0053 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.2800 | 0.2729 | -0.0071 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | -0.0591 | -0.0591 | -0.0000 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | -0.0594 | -0.0589 | +0.0005 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7535 | 0.7964 | +0.0429 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7007 | 0.6780 | -0.0227 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.3188 | 0.2948 | -0.0240 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.0704 | 0.0629 | -0.0075 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.2500 | 0.2455 | -0.0045 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.2602 | 0.2540 | -0.0063 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | -0.0789 | -0.0786 | +0.0003 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | -0.0811 | -0.0791 | +0.0020 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.6179 | 0.6044 | -0.0135 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.5695 | 0.5554 | -0.0141 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.1931 | 0.1804 | -0.0128 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=1 | fixed | 5 | 0.72 | 0.0908 | 0.0829 | -0.0079 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5098 | 0.5074 | -0.0025 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1279 | 1.1231 | -0.0048 | 0.0564 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7530 | 0.7497 | -0.0033 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 1.1817 | 1.1769 | -0.0047 | 0.0591 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 0.7533 | 0.7497 | -0.0037 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7318 | 0.7277 | -0.0041 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 1.0273 | 1.0220 | -0.0053 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7319 | 0.7281 | -0.0038 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0278 | 1.0229 | -0.0048 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1316 | 1.1270 | -0.0047 | 0.0566 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7584 | 0.7551 | -0.0033 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7325 | -0.0040 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=0 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0178 | 1.0142 | -0.0036 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=0 | fixed | 5 | 0.72 | 1.1846 | 1.1772 | -0.0074 | 0.0592 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed | 5 | 0.72 | 0.7594 | 0.7571 | -0.0023 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed | 5 | 0.72 | 0.7364 | 0.7332 | -0.0032 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=1 D=1 SI=1 QN=1 | fixed | 5 | 0.72 | 1.0183 | 1.0141 | -0.0042 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.3266 | 0.3231 | -0.0035 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | -0.0120 | -0.0119 | +0.0001 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.9857 | 0.9683 | -0.0174 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=1 D=0 SI=1 QN=0 | fixed | 5 | 0.72 | 0.5233 | 0.5124 | -0.0108 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.2691 | 0.2640 | -0.0051 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | -0.0591 | -0.0593 | -0.0002 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.7536 | 0.7969 | +0.0434 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=1 SE=0 SI=0 QN=0 | fixed | 5 | 0.72 | 0.3188 | 0.2945 | -0.0243 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.2500 | 0.2458 | -0.0042 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | -0.0789 | -0.0788 | +0.0002 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.6179 | 0.6048 | -0.0131 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=1 SE=1 D=0 QN=0 | fixed | 5 | 0.72 | 0.1932 | 0.1802 | -0.0130 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=0 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7685 | 1.7611 | -0.0074 | 0.0884 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=0 D=0 SI=1 QN=0, then CLK fall, outputs still, SE=0 D=0 SI=1 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7708 | 1.7628 | -0.0080 | 0.0885 | pass |
-| SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7677 | 1.7602 | -0.0076 | 0.0884 | pass |
+| SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=0 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=0 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7677 | 1.7602 | -0.0075 | 0.0884 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN rise, SE=1 D=1 SI=0 QN=0, then CLK fall, outputs still, SE=1 D=1 SI=0 QN=1 | fixed, whole cycle | 5 | 0.72 | 1.7702 | 1.7623 | -0.0079 | 0.0885 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=0 D=1 SI=0 QN=1, then CLK fall, outputs still, SE=0 D=1 SI=0 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7723 | 1.7642 | -0.0082 | 0.0886 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=0 D=1 SI=1 QN=1, then CLK fall, outputs still, SE=0 D=1 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7724 | 1.7631 | -0.0093 | 0.0886 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=1 D=0 SI=1 QN=1, then CLK fall, outputs still, SE=1 D=0 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7694 | 1.7600 | -0.0093 | 0.0885 | pass |
 | SDFHx1_ASAP7_75t_R | cycle: CLK rise, QN fall, SE=1 D=1 SI=1 QN=1, then CLK fall, outputs still, SE=1 D=1 SI=1 QN=0 | fixed, whole cycle | 5 | 0.72 | 1.7698 | 1.7606 | -0.0092 | 0.0885 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.0271 | 1.0244 | -0.0027 | 0.0514 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.0224 | 1.0260 | +0.0036 | 0.0511 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.0184 | 1.0131 | -0.0052 | 0.0509 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | drawn, seed 8 | 30.893 | 3.393 | 0.9928 | 0.9895 | -0.0033 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.0223 | 1.0499 | +0.0276 | 0.0511 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.0068 | 1.0327 | +0.0259 | 0.0503 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | drawn, seed 8 | 10.78 | 1.612 | 0.9995 | 1.0261 | +0.0266 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | drawn, seed 8 | 147.533 | 4.181 | 0.9923 | 1.0186 | +0.0262 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | drawn, seed 8 | 14.495 | 0.72 | 0.5069 | 0.5061 | -0.0009 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 58.378 | 0.72 | 0.4667 | 0.4660 | -0.0007 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | 1.1018 | 1.0979 | -0.0040 | 0.0551 | pass |
-| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | 0.7298 | 0.7275 | -0.0022 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.3344 | 0.3328 | -0.0016 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 9.338 | 0.72 | 0.9789 | 0.9609 | -0.0180 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2595 | 0.2544 | -0.0051 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 16.332 | 0.72 | 0.7457 | 0.7882 | +0.0425 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.2495 | 0.2451 | -0.0044 | 0.0500 | pass |
-| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 10.639 | 0.72 | 0.6132 | 0.5995 | -0.0137 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 19.478 | 43.705 | 1.0271 | 1.0235 | -0.0036 | 0.0514 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | drawn, seed 8 | 18.82 | 19.125 | 1.0224 | 1.0257 | +0.0033 | 0.0511 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | drawn, seed 8 | 186.277 | 3.662 | 1.0184 | 1.0127 | -0.0057 | 0.0509 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=1 SI=0 QN=0 | drawn, seed 8 | 30.893 | 3.393 | 0.9928 | 0.9893 | -0.0035 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=0 QN=1 | drawn, seed 8 | 7.801 | 5.278 | 1.0223 | 1.0495 | +0.0272 | 0.0511 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=0 D=1 SI=1 QN=1 | drawn, seed 8 | 13.643 | 2.098 | 1.0068 | 1.0323 | +0.0255 | 0.0503 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=0 SI=1 QN=1 | drawn, seed 8 | 10.78 | 1.612 | 0.9995 | 1.0257 | +0.0262 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, QN fall, SE=1 D=1 SI=1 QN=1 | drawn, seed 8 | 147.533 | 4.181 | 0.9923 | 1.0179 | +0.0256 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=1 SI=0 QN=0 | drawn, seed 8 | 14.495 | 0.72 | 0.5069 | 0.5060 | -0.0009 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK rise, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 58.378 | 0.72 | 0.4667 | 0.4658 | -0.0009 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=0 | drawn, seed 8 | 61.716 | 0.72 | 1.1018 | 1.0980 | -0.0038 | 0.0551 | pass |
+| SDFHx1_ASAP7_75t_R | CLK fall, outputs still, SE=0 D=0 SI=0 QN=1 | drawn, seed 8 | 73.674 | 0.72 | 0.7298 | 0.7271 | -0.0026 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE rise, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 221.332 | 0.72 | 0.3344 | 0.3327 | -0.0017 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SE fall, outputs still, CLK=0 D=0 SI=1 QN=0 | drawn, seed 8 | 9.338 | 0.72 | 0.9789 | 0.9615 | -0.0174 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D rise, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 23.429 | 0.72 | 0.2596 | 0.2547 | -0.0048 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | D fall, outputs still, CLK=0 SE=0 SI=0 QN=0 | drawn, seed 8 | 16.332 | 0.72 | 0.7457 | 0.7886 | +0.0429 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI rise, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 5.361 | 0.72 | 0.2495 | 0.2454 | -0.0041 | 0.0500 | pass |
+| SDFHx1_ASAP7_75t_R | SI fall, outputs still, CLK=0 SE=1 D=0 QN=0 | drawn, seed 8 | 10.639 | 0.72 | 0.6132 | 0.6000 | -0.0133 | 0.0500 | pass |
