@@ -63,6 +63,20 @@ The energy replay starts each point from a set-up run since ea2e034 (README, Sig
 sample at 4bb2ac3 it took 529 CPU s for 364 points (both libraries), against 1,635 CPU s for 388
 points of whole runs, and the measured energy of every common point agreed within 0.0001 fJ.
 
+Still-output decks step at most 5 ps since 8c26c32, because at 10 ps the step check missed on
+SDFHx1's hidden power of SI (`reports/step_settings.md`). `make sample` at 8c26c32 on cores 2 to
+7 ran the still decks again in 52, 50, 22 and 567 CPU s for DFFHQNx2, DFFLQNx1, DHLx1 and
+SDFHx1, where the 2-core CI at 260f96c took 33, 52, 17 and 498 at 10 ps (other runs shared
+cores 2 to 7, so the figures are not a bench).
+
+2-core CI (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in clean clones, other runs on cores 2
+to 7):
+
+| commit | CI s | what it held |
+|---|---|---|
+| 260f96c | 3,163 | SDFHx1 in the sample with two scan tables, replay of whole runs, every step one after the other; tests 572 s |
+| d8a566f | 2,544 | one scan table, the replay from set-up runs (516 CPU s), still decks at 5 ps, the tests beside the sample build (their 431 took 639 s there) and the path check beside the replay; SIGNOFF PASS, faults 201 s |
+
 ## Constraint tables on the full grid, refined and gated
 
 Since commit cfc326d each search writes the passing end of its final bracket, every constraint
