@@ -227,6 +227,8 @@ def side_check(description, item, whens):
                      for states, when in kit.items() if states not in ours]
         return "; ".join(ours.values()), problems
     if item["timing_type"].startswith(("setup", "hold", "min_pulse_width")):
+        # a description from before side states were recorded cannot be compared
+        problems.append("no side states recorded; discover the cell again")
         return "not recorded", problems
     return "", problems
 

@@ -18,20 +18,31 @@ def description_of_a_flip_flop():
                  "D": {"direction": "input", "role": "data"},
                  "QN": {"direction": "output", "role": "output"},
                  "VDD": {"direction": "power"}, "VSS": {"direction": "ground"}},
-        "outputs": {"QN": {"group": {"type": "ff", "variables": ["IQN", "IQNN"],
+        "outputs": {"QN": {"clock": "CLK", "data": ["D"],
+                           "group": {"type": "ff", "variables": ["IQN", "IQNN"],
                                      "clocked_on": "CLK", "next_state": "!D"}}},
         "arcs": [{"related_pin": "CLK", "pin": "QN", "timing_type": "rising_edge",
                   "timing_sense": "non_unate",
                   "edges": {"rise": {"rise": [{"D": 0, "QN": 0}], "fall": [{"D": 1, "QN": 1}]}}}],
-        "constraints": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising"},
-                        {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising"},
-                        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width"}]}
+        "constraints": [
+            {"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "when": [{}]},
+            {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "when": [{}]},
+            {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+             "classes": [{"captured": 1, "when": "D", "states": [{"D": 1}]},
+                         {"captured": 0, "when": "!D", "states": [{"D": 0}]}]}]}
 
 
 def test_agreeing_cell_has_no_mismatch(kit):
     lines, mismatches = compare_cell(kit, "DFFHQNx2_ASAP7_75t_R", description_of_a_flip_flop())
     assert mismatches == []
     assert any(line.startswith("- none") for line in lines)
+
+
+def test_a_description_without_side_states_is_a_mismatch(kit):
+    description = description_of_a_flip_flop()
+    del description["constraints"][0]["when"]
+    _, mismatches = compare_cell(kit, "DFFHQNx2_ASAP7_75t_R", description)
+    assert len(mismatches) == 1 and "no side states recorded" in mismatches[0]
 
 
 def test_each_kind_of_mismatch_is_listed(kit):
