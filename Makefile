@@ -4,21 +4,25 @@ BIN := $(VENV)/bin
 RUN := $(BIN)/python -m pewter_arcs.cli
 CORNER := tt
 FLAVOUR := R
-SAMPLE_CELLS := DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1
-LIB_CELLS := DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1
+SAMPLE_CELLS := DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1
+LIB_CELLS := DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1
 SAMPLE_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 SPLIT_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
 WINDOW_LIB := build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_10_90.lib
 SETTINGS := --flavour $(FLAVOUR) --corner $(CORNER)
 # The sample writes a fixed list of constraint tables, on the kit's full grid, refined: each
-# constraint kind, criterion and capturing clock edge of the sample's cells at least once, and a
-# scan pin's table without `when`, which holds the worst of its side states.
+# constraint kind, criterion and capturing clock edge of the sample's cells at least once, a
+# scan pin's table without `when`, which holds the worst of its side states, and the clock gate's
+# enable with its still output (the path check's setup report takes both its edges) and its
+# clock's pulse that GCLK must follow.
 SAMPLE_CONSTRAINTS := DFFHQNx2:setup_D_rise DFFHQNx2:setup_D_fall \
 	DFFLQNx1:hold_D_rise DFFLQNx1:hold_D_fall \
 	DHLx1:setup_D_rise DHLx1:setup_D_fall DHLx1:hold_D_rise DHLx1:hold_D_fall \
 	DFFHQNx2:pulse_CLK_rise_when_D=1 DFFHQNx2:pulse_CLK_fall_when_D=1 \
 	DFFLQNx1:pulse_CLK_rise_when_D=0 DFFLQNx1:pulse_CLK_fall_when_D=0 \
-	DHLx1:pulse_CLK_rise_when_D=1 SDFHx1:setup_SI_rise
+	DHLx1:pulse_CLK_rise_when_D=1 SDFHx1:setup_SI_rise \
+	ICGx1:setup_ENA_rise_when_SE=0 ICGx1:setup_ENA_fall_when_SE=0 ICGx1:hold_ENA_rise_when_SE=0 \
+	ICGx1:pulse_CLK_rise_when_ENA_+_SE
 SAMPLE_SETTINGS := $(SETTINGS) --constraint-tables $(SAMPLE_CONSTRAINTS)
 EVENTS = $(foreach cell,$(SAMPLE_CELLS),build/data/$(cell)_ASAP7_75t_$(FLAVOUR)_$(CORNER)$(1)_events.csv)
 

@@ -29,8 +29,10 @@ First review
      - Asynchronous pins are classified first. A clock must hold the output at its other edge
        and while it is steady, in every state. The clock-gate form is a case of its own.
      - ``tests/test_discover_logic.py`` (a reset flip-flop, where RESETN is found as
-       asynchronous before CLK as the clock). ICGx1 and DFFASRHQNx1 against the kit wait for
-       their cells: ``project:cell:ICGx1_ASAP7_75t_R`` and
+       asynchronous before CLK as the clock). ``tests/test_clock_gate.py``: ICGx1's CLK, which
+       forces GCLK low as an active-low reset would, is the clock of the clock-gate form once
+       that form fits, and a latch's reset stays asynchronous; ``reports/arcs_vs_kit.md`` holds
+       ICGx1 against the kit with no mismatch. DFFASRHQNx1 against the kit waits for its cell:
        ``project:cell:DFFASRHQNx1_ASAP7_75t_R``.
    * - R2
      - At a setup skew that brackets the boundary QN never switches, so the failed-point rule
@@ -148,7 +150,8 @@ Second review
        leave out and list a cell that misses. Every required timed path that CI does not time
        keeps a pending row. Today ``make lib`` builds only DFFHQNx2, the CI sample.
      - ``project:check:make_lib_gates``, and the paths that CI does not time yet:
-       ``project:check:paths/latch_into_flip_flop`` and ``project:check:paths/gated_clock``.
+       ``project:check:paths/latch_into_flip_flop`` and ``project:check:paths/gated_clock``
+       (both timed in CI now, the latter since ICGx1).
    * - S3
      - Where the right result is a still output (removal against an active reset, ICGx1 setup
        of a falling ENA and hold of a rising ENA), a delay-growth criterion has nothing to grow
@@ -156,7 +159,9 @@ Second review
      - high
      - Such a search judges the final stored state and the output's excursion, held below a
        stated share of VDD.
-     - ``project:arcs:constraints/still_output``.
+     - ICGx1's enable probes in ``tests/test_clock_gate.py`` and its setup of a falling ENA and
+       hold of a rising ENA in the CI sample's constraint gate; removal waits for DFFASRHQNx1
+       (``project:arcs:constraints/still_output``).
    * - S4
      - Which of the written figures does anything re-simulate? signoff's arcs item simulates
        pin capacitance, leakage and each pin's rise plus fall energy again, within a factor of
@@ -210,8 +215,8 @@ Review of the changes after the first cell
        ``when`` names D, RESETN, SE, SI and QN, a holding and a moving state get different
        groups, and a function of an unknown pin fails). The energy replay covers DHLx1's edges
        in each side state, with the groups that carry rise_power only where D is unlike Q.
-       The replay of SDFHx1 and ICGx1 edges in each side state comes with their cells: ``project:cell:SDFHx1_ASAP7_75t_R`` and
-       ``project:cell:ICGx1_ASAP7_75t_R``.
+       The replay covers SDFHx1's and ICGx1's edges in each side state, ICGx1's enabled clock
+       cycles among them, with no clock energy taken off its CLK to GCLK arc.
    * - C2
      - Mapping and timed paths are CI checks at every landing, yet the order of work put them
        after four more cells, although DFFHQNx2 alone supports a shift register.
@@ -221,8 +226,8 @@ Review of the changes after the first cell
        four-stage shift register onto the sample, and its three register-to-register paths,
        OpenSTA against ngspice), with ``tests/test_mapcheck.py`` and
        ``tests/test_pathcheck.py``. The design gained two latches on DHLx1, and the path
-       check a DHLx1 latch into a DFFHQNx2 flip-flop. The gated-clock path comes with its
-       cell: ``project:check:paths/gated_clock``.
+       check a DHLx1 latch into a DFFHQNx2 flip-flop, a scan chain of two SDFHx1 and two
+       DFFHQNx2 on a clock gated by ICGx1.
    * - C3
      - With full constraint grids, DFFHQNx2, DHLx1 and ICGx1 need 90 to 110 CPU minutes, 45 to
        55 minutes on 2 cores before any check (the reviewer's estimate at 1.2 s a run).

@@ -90,10 +90,17 @@ class Plan:
         if len(clocks) != 1:
             raise CharacteriseError(f"{cell.name}: expected one clock, found {sorted(clocks)}")
         self.clock = clocks.pop()
+        self.gate = any(found.get("clock_kind") == "gate"
+                        for found in description["outputs"].values())
 
     # indices
     def arc_indices(self, arc):
         match = {0: arc["pin"], 1: arc["related_pin"], 2: "timing", 3: arc["timing_type"], 6: "cell_rise"}
+        if arc["timing_type"] == "combinational" and not any(
+                all(key[position] == value for position, value in match.items())
+                for key in self.kit_tables):
+            # the kit leaves out the default timing type
+            match[3] = ""
         delay, source = kit_index(self.kit_tables, self.header, match, "delay_template_7x7")
         match = {0: arc["pin"], 1: arc["related_pin"], 2: "internal_power", 6: "rise_power"}
         power, _ = kit_index(self.kit_tables, self.header, match, "power_template_7x7")
@@ -126,16 +133,19 @@ class Plan:
         return SETTLE_BASE + SETTLE_SLEWS * slew_out
 
     def sequencer(self, long_wait):
-        return Sequencer(self.cell, self.navigator, FAST_SLEW, SHORT_WAIT, long_wait)
+        return Sequencer(self.cell, self.navigator, FAST_SLEW, SHORT_WAIT, long_wait, self.gate)
 
     def clock_arcs(self):
+        """Edge arcs of the clock, or a clock gate's clock to its output."""
         return [arc for arc in self.description["arcs"]
-                if arc["timing_type"] in ("rising_edge", "falling_edge")]
+                if arc["timing_type"] in ("rising_edge", "falling_edge")
+                or (self.gate and arc["related_pin"] == self.clock)]
 
     def timed_arcs(self):
         """Clock arcs first, then combinational arcs (a latch's data to output)."""
-        return self.clock_arcs() + [arc for arc in self.description["arcs"]
-                                    if arc["timing_type"] == "combinational"]
+        clocked = self.clock_arcs()
+        return clocked + [arc for arc in self.description["arcs"]
+                          if arc["timing_type"] == "combinational" and arc not in clocked]
 
     @staticmethod
     def arc_events(arc):
@@ -494,6 +504,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                  "rise_power", "fall_power")
         grids = {name: np.full((len(slews), len(loads)), np.nan) for name in names}
         by_state = {}
+        conditioned = {}
         for position, found in enumerate(results):
             row, column = divmod(position, len(loads))
             slew, load = slews[row], loads[column]
@@ -507,7 +518,8 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                 chosen_event = slowest(events)
                 for event in events:
                     clock_state, clock_energy = None, None
-                    if pin == plan.clock:
+                    # a clock gate's clock energy is its arc's own where the output follows
+                    if pin == plan.clock and not plan.gate:
                         clock_state, clock_energy = plan_clock_energy(plan, still, pin, event,
                                                                       slew)
                     excess = toggle_excess(still, plan.clock, event, slew, options.window)
@@ -527,6 +539,17 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                                             np.full((len(slews), len(loads)), np.nan))
                     grid[row, column] = row_data["method_b_fJ"] if options.split_model \
                         else row_data["method_a_fJ"]
+                    for condition in arc.get("conditions", {}).get(output_edge, []):
+                        if event is not slowest_in(events, condition["states"]):
+                            continue
+                        grid = conditioned.setdefault(condition["when"], {
+                            "output_edge": output_edge, "states": condition["states"],
+                            "values": {name: np.full((len(slews), len(loads)), np.nan)
+                                       for name in (f"cell_{output_edge}",
+                                                    f"{output_edge}_transition")}})
+                        grid["values"][f"cell_{output_edge}"][row, column] = event["delay"] * PICO
+                        grid["values"][f"{output_edge}_transition"][row, column] = \
+                            event["transition"] * PICO
                     if event is chosen_event:
                         grids[f"cell_{output_edge}"][row, column] = event["delay"] * PICO
                         grids[f"{output_edge}_transition"][row, column] = event["transition"] * PICO
@@ -537,13 +560,16 @@ def characterise(cell, description, simulator, header, kit_tables, options):
         # each group with its `when` on the side inputs
         if any(len(states) > 1 for moves in arc["edges"].values() for states in moves.values()):
             table["power_groups"] = by_state
+        if conditioned:
+            table["conditions"] = conditioned
         result.tables[(output, pin, arc["timing_type"])] = table
 
     # pin power tables from still-output events
     for pin in cell.inputs:
         slews, _ = plan.pin_power_index(pin)
         role = description["pins"][pin].get("role")
-        written = role in ("clock", "enable", "data", "select", "scan_data")
+        written = role in ("clock", "enable", "data", "select", "scan_data", "gate_enable",
+                           "test_enable")
         clocked = role in ("clock", "enable")
         keyed = when_key(description, pin) if clocked else (lambda state: state)
         states = sorted({key[1] for (slew, key) in still[pin]})
@@ -561,7 +587,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
     # clock pin energy in the states where its edge moves an output: the clock-only
     # energy that was taken off the arc, so arc and pin add up to the measured event
     for row in result.events:
-        if row["kind"] != "arc" or row["related_pin"] != plan.clock:
+        if row["kind"] != "arc" or row["related_pin"] != plan.clock or plan.gate:
             continue
         keyed = when_key(description, row["related_pin"])
         table = result.tables[(row["related_pin"], "", "internal_power")]
@@ -579,7 +605,8 @@ def characterise(cell, description, simulator, header, kit_tables, options):
             continue
         clocked = description["pins"][pin].get("role") in ("clock", "enable")
         keyed = when_key(description, pin) if clocked else (lambda state: state)
-        problems = missing_edges(plan.navigator, pin, table["groups"], keyed, clocked)
+        problems = missing_edges(plan.navigator, pin, table["groups"], keyed,
+                                 clocked and not plan.gate)
         if problems:
             raise CharacteriseError(f"{pin} internal_power: {'; '.join(problems)}")
 
@@ -730,6 +757,12 @@ def slowest(events):
     if not events:
         raise CharacteriseError("no event to pick the slowest from")
     return max(events, key=lambda event: event["delay"])
+
+
+def slowest_in(events, states):
+    """The slowest of the events whose sensitising state is one of states, or None."""
+    members = [event for event in events if event["state"] in states]
+    return slowest(members) if members else None
 
 
 def largest(values, what):

@@ -7,7 +7,7 @@ import subprocess
 
 import sympy
 
-from .kit import parse_liberty_file
+from .kit import KitError, parse_liberty_file
 
 
 def provenance(command):
@@ -141,9 +141,38 @@ def levels_text(pins, levels):
     return " ".join(f"{pin}={level}" for pin, level in zip(pins, levels)) or "any"
 
 
+STATETABLE_INPUTS = {"L": 0, "H": 1, "-": None}
+STATETABLE_NEXT = {"L": 0, "H": 1, "N": "hold"}
+
+
+def statetable_rows(text, inputs, internal):
+    """Rows of a Liberty statetable as (input levels, current levels, next levels), with None
+    for a level that does not matter."""
+    rows = []
+    for number, row in enumerate(re.sub(r"\\\s*\n", " ", text).strip().strip('"').split(","), 1):
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(internal),
+                                                                  len(internal)]:
+            raise KitError(f"statetable ({' '.join(inputs)} : {' '.join(internal)}) row {number} "
+                           f"`{row.strip()}` is not {len(inputs)} input levels, "
+                           f"{len(internal)} current and {len(internal)} next")
+        levels, current, following = parts
+        if any(item not in STATETABLE_INPUTS for item in levels + current) or \
+                any(item not in STATETABLE_NEXT for item in following):
+            raise KitError(f"statetable row {number} `{row.strip()}` has a level other than "
+                           "L, H or - before the next state and L, H or N in it")
+        rows.append(([STATETABLE_INPUTS[item] for item in levels],
+                     [STATETABLE_INPUTS[item] for item in current],
+                     [STATETABLE_NEXT[item] for item in following]))
+    return rows
+
+
 def kit_cell(kit, cell):
     library = parse_liberty_file(kit.liberty)
-    group = library.get_group("cell", cell)
+    found_cells = library.get_groups("cell", cell)
+    if len(found_cells) != 1:
+        raise KitError(f"{cell} is in {kit.liberty} {len(found_cells)} times, not once")
+    group = found_cells[0]
     pins = {}
     arcs = []
     constraints = []
@@ -152,7 +181,12 @@ def kit_cell(kit, cell):
         name = str(pin.args[0])
         pins[name] = {"direction": str(pin["direction"]),
                       "clock": str(pin["clock"]) == "true",
-                      "function": str(pin["function"] or "").strip('"')}
+                      "function": str(pin["function"] or "").strip('"'),
+                      "state_function": str(pin["state_function"] or "").strip('"'),
+                      "internal_node": str(pin["internal_node"] or "").strip('"'),
+                      "clock_gate": sorted(str(attribute.name) for attribute in pin.attributes
+                                           if str(attribute.name).startswith("clock_gate_")
+                                           and str(attribute.value) == "true")}
         for timing in pin.get_groups("timing"):
             entry = {"pin": name, "related_pin": str(timing["related_pin"]).strip('"'),
                      "timing_type": str(timing["timing_type"] or "combinational"),
@@ -168,6 +202,19 @@ def kit_cell(kit, cell):
             for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):
                 if found[key] is not None:
                     sequential[key] = str(found[key]).strip('"')
+    tables = group.get_groups("statetable")
+    if len(tables) > 1:
+        raise KitError(f"{cell} has {len(tables)} statetables; one is read here")
+    for found in tables:
+        inputs, internal = [str(item).strip('"').split() for item in found.args]
+        if found["table"] is None:
+            raise KitError(f"{cell}: statetable ({' '.join(inputs)} : {' '.join(internal)}) "
+                           "has no table")
+        sequential = {"type": "statetable", "inputs": inputs, "variables": internal,
+                      "rows": statetable_rows(str(found["table"]), inputs, internal)}
+    gating = group["clock_gating_integrated_cell"]
+    if gating is not None:
+        sequential["clock_gating_integrated_cell"] = str(gating).strip('"')
     return pins, arcs, constraints, sequential
 
 
@@ -233,22 +280,208 @@ def side_check(description, item, whens):
     return "", problems
 
 
+GATE_ATTRIBUTES = {"clock": "clock_gate_clock_pin", "gate_enable": "clock_gate_enable_pin",
+                   "test_enable": "clock_gate_test_pin"}
+OPEN_LEVELS = {"latch_posedge": 0, "latch_negedge": 1}
+
+
+def gate_attributes(description, name):
+    """The clock_gate_* attributes a pin of ours stands for; none outside a clock gate."""
+    outputs = description["outputs"]
+    if not any(found.get("clock_kind") == "gate" for found in outputs.values()):
+        return []
+    if name in outputs:
+        return ["clock_gate_out_pin"] if outputs[name].get("clock_kind") == "gate" else []
+    role = description["pins"][name].get("role")
+    return [GATE_ATTRIBUTES[role]] if role in GATE_ATTRIBUTES else []
+
+
+def liberty_function(text):
+    """A state_function with & | ~ in the * + ! form that expression() reads."""
+    return text.replace("&", "*").replace("|", "+").replace("~", "!")
+
+
+def sop_text(symbols, minterms):
+    if not minterms:
+        return "0"
+    found = sympy.SOPform(symbols, minterms)
+    return str(found).replace("~", "!").replace("&", "*").replace("|", "+")
+
+
+def kit_latched(sequential, clock, inputs, open_level):
+    """What the kit's statetable latches while the clock is at open_level, as {levels of
+    inputs: value}, and each place where the table is not such a latch."""
+    names, variables = sequential["inputs"], sequential["variables"]
+    heading = f"the kit's statetable ({' '.join(names)} : {' '.join(variables)})"
+    if sorted(names) != sorted([clock, *inputs]) or len(variables) != 1:
+        return {}, [f"{heading} is not one internal node latched from "
+                    f"{', '.join(inputs)} on {clock}"]
+    latched, problems = {}, []
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        at = dict(zip(names, levels))
+        following = []
+        for current in (0, 1):
+            found = {current if level == "hold" else level
+                     for row_levels, (row_current,), (level,) in sequential["rows"]
+                     if all(wanted in (None, given) for wanted, given in zip(row_levels, levels))
+                     and row_current in (None, current)}
+            if len(found) != 1:
+                problems.append(f"{heading} has {'conflicting rows' if found else 'no row'} at "
+                                f"{levels_text(names, levels)} {variables[0]}={current}")
+            following.append(found.pop() if len(found) == 1 else None)
+        if at[clock] == open_level:
+            if following[0] is None or following[0] != following[1]:
+                problems.append(f"{heading} does not follow its inputs at "
+                                f"{levels_text(names, levels)}")
+            else:
+                latched[tuple(at[name] for name in inputs)] = following[0]
+        elif following != [0, 1]:
+            problems.append(f"{heading} does not hold at {levels_text(names, levels)}")
+    return latched, problems
+
+
+def gate_check(output, found, kit_pins, kit_sequential):
+    """Paragraphs and mismatches of a clock gate's output function and latched enable."""
+    group = found["group"]
+    clock, inputs = group["clock"], group["inputs"]
+    paragraphs, mismatches = [], []
+
+    # output function
+    mine = found["function"]
+    theirs = kit_pins[output]["state_function"] or kit_pins[output]["function"]
+    said = f"{output} function here `{mine}`; in the kit {output} state_function `{theirs}`"
+    if not theirs:
+        said += ": the kit gives neither a state_function nor a function"
+        mismatches.append(f"{output}: the kit gives no state_function")
+    elif same_function(mine, liberty_function(theirs)):
+        said += ": equal"
+    else:
+        said += ": they differ at " + "; ".join(
+            f"{' '.join(f'{pin}={level}' for pin, level in levels.items())} "
+            f"(here {ours}, kit {kits})"
+            for levels, ours, kits in differences(mine, liberty_function(theirs)))
+        mismatches.append(f"{output}: function {mine} here, state_function {theirs} in the kit")
+    paragraphs.append(said + ".")
+
+    # latched enable
+    if group["variables"] != kit_sequential["variables"]:
+        mismatches.append(f"{output}: internal state {', '.join(group['variables'])} here, "
+                          f"{', '.join(kit_sequential['variables'])} in the kit")
+    kind = group.get("clock_gating_integrated_cell", "")
+    open_level = next((level for prefix, level in OPEN_LEVELS.items()
+                       if kind.startswith(prefix)), None)
+    if open_level is None:
+        mismatches.append(f"{output}: clock_gating_integrated_cell `{kind}` here has no latch "
+                          "level read here")
+        return paragraphs, mismatches
+    latched, problems = kit_latched(kit_sequential, clock, inputs, open_level)
+    mismatches += [f"{output}: {problem}" for problem in problems]
+    enable = group["enable_function"]
+    ours = expression(enable)
+    unknown = {symbol.name for symbol in ours.free_symbols} - set(inputs)
+    if unknown:
+        mismatches.append(f"{output}: enable `{enable}` names {', '.join(sorted(unknown))}, "
+                          f"outside {', '.join(inputs)}")
+        return paragraphs, mismatches
+    table = {tuple(levels): value for levels, value in group["table"]}
+    apart, inconsistent = [], []
+    for levels in itertools.product((0, 1), repeat=len(inputs)):
+        value = int(bool(ours.subs({sympy.Symbol(name): bool(level)
+                                    for name, level in zip(inputs, levels)})))
+        if table.get(levels) != value:
+            inconsistent.append(levels_text(inputs, levels))
+        if levels in latched and latched[levels] != value:
+            apart.append(f"{levels_text(inputs, levels)} (here {value}, kit {latched[levels]})")
+    if inconsistent:
+        mismatches.append(f"{output}: enable `{enable}` here disagrees with its own table at "
+                          f"{'; '.join(inconsistent)}")
+    level = "low" if open_level == 0 else "high"
+    kit_text = sop_text([sympy.Symbol(name) for name in inputs],
+                        [list(levels) for levels, value in sorted(latched.items()) if value])
+    said = (f"{group['variables'][0]} latched while {clock} is {level} here `{enable}`; in the "
+            f"kit statetable ({' '.join(kit_sequential['inputs'])} : "
+            f"{' '.join(kit_sequential['variables'])}) latches `{kit_text}` then and holds "
+            f"otherwise")
+    if problems:
+        said += ": the kit's table is not such a latch"
+    elif apart:
+        said += ": they differ at " + "; ".join(apart)
+        mismatches.append(f"{output}: enable {enable} here, {kit_text} latched in the kit")
+    else:
+        said += ": equal"
+    paragraphs.append(said + ".")
+    return paragraphs, mismatches
+
+
+def condition_check(description, key, conditions, whens):
+    """Table rows and mismatches of our conditions of one arc against the kit's `when`
+    groups of the same timing type. The output is left out of our states, as the kit's
+    `when` does not name it."""
+    side = description["outputs"][key[0]]["data"]
+    arc = f"arc {key[2]} of {key[0]} from {key[1]}"
+    rows, mismatches = [], []
+    kit = {}
+    for when in whens:
+        if not when:
+            mismatches.append(f"{arc}: the kit has a group without when")
+            continue
+        try:
+            kit[when] = frozenset(when_states(when, side))
+        except WhenError as error:
+            mismatches.append(f"{arc}: kit when {error}")
+    matched = set()
+    for condition in conditions:
+        states = frozenset(tuple(state[name] for name in side) for state in condition["states"])
+        text = "; ".join(levels_text(side, levels) for levels in sorted(states))
+        try:
+            covered = when_states(condition["when"], side)
+        except WhenError as error:
+            mismatches.append(f"{arc}: when {error}")
+            covered = None
+        if covered is not None and covered != states:
+            said = "; ".join(levels_text(side, levels) for levels in sorted(covered))
+            mismatches.append(f"{arc}: when `{condition['when']}` here covers {said}, "
+                              f"its states {text}")
+        partner = [when for when, found in kit.items() if found == states]
+        matched.update(partner)
+        rows.append(f"| {key[1]} | {key[0]} | {key[2]} | {condition['when']} | {text} | "
+                    f"{', '.join(partner) or 'none over the same states'} | "
+                    f"{'same' if partner else 'differ'} |")
+        if not partner:
+            mismatches.append(f"{arc}: when `{condition['when']}` ({text}) has no kit group "
+                              "over the same side states")
+    for when in kit:
+        if when not in matched:
+            rows.append(f"| {key[1]} | {key[0]} | {key[2]} | missing |  | {when} | differ |")
+            mismatches.append(f"{arc}: kit when `{when}` matches no condition here")
+    return rows, mismatches
+
+
 def compare_cell(kit, cell, description):
     kit_pins, kit_arcs, kit_constraints, kit_sequential = kit_cell(kit, cell)
     mismatches = []
     rows = []
+    gate = any(found.get("clock_kind") == "gate" for found in description["outputs"].values())
 
     ours = {name: found for name, found in description["pins"].items()
             if found["direction"] in ("input", "output")}
+    internal = {name for name, found in kit_pins.items() if found["direction"] == "internal"}
+    variables = {name for found in description["outputs"].values()
+                 for name in found["group"].get("variables", [])}
     for name in sorted(set(ours) | set(kit_pins)):
         mine = ours.get(name)
         theirs = kit_pins.get(name)
+        if name in internal and not mine:
+            rows.append(f"| {name} | {'state variable' if name in variables else 'none'} |  | "
+                        f"internal | internal_node {theirs['internal_node'] or 'not given'} |")
+            continue
         role = mine.get("role", "") if mine else ""
         if role:
             role = f"{role} ({mine.get('role_source', 'name')})"
+        attributes = (["clock"] if theirs and theirs["clock"] else []) + \
+            (theirs["clock_gate"] if theirs else [])
         rows.append(f"| {name} | {mine['direction'] if mine else 'missing'} | {role} | "
-                    f"{theirs['direction'] if theirs else 'missing'} | "
-                    f"{'clock' if theirs and theirs['clock'] else ''} |")
+                    f"{theirs['direction'] if theirs else 'missing'} | {', '.join(attributes)} |")
         if not mine or not theirs:
             mismatches.append(f"pin {name} is {'missing here' if not mine else 'not in the kit'}")
             continue
@@ -259,13 +492,41 @@ def compare_cell(kit, cell, description):
         if clock != theirs["clock"]:
             mismatches.append(f"pin {name}: clock attribute {clock} here, "
                               f"{theirs['clock']} in the kit")
+        expected = gate_attributes(description, name)
+        if expected != theirs["clock_gate"]:
+            mismatches.append(f"pin {name}: {', '.join(expected) or 'no clock_gate attribute'} "
+                              f"here, {', '.join(theirs['clock_gate']) or 'none'} in the kit")
 
-    function_lines = []
+    paragraphs = []
+    named = [name for name, found in sorted(ours.items())
+             if gate and found.get("role") in ("gate_enable", "test_enable")
+             and found.get("role_source") == "name"]
+    if named:
+        paragraphs.append(f"The enable inputs {' and '.join(named)} of this clock gate enter "
+                          "its enable only through an OR, so their names decided which is the "
+                          "enable and which the test enable.")
+    gating = {found["group"]["clock_gating_integrated_cell"]
+              for found in description["outputs"].values()
+              if "clock_gating_integrated_cell" in found["group"]}
+    kit_gating = kit_sequential.get("clock_gating_integrated_cell")
+    if gating or kit_gating:
+        here = ", ".join(sorted(gating)) or "none"
+        verdict = "equal" if gating == {kit_gating} else "they differ"
+        paragraphs.append(f"clock_gating_integrated_cell here `{here}`; in the kit "
+                          f"`{kit_gating or 'none'}`: {verdict}.")
+        if gating != {kit_gating}:
+            mismatches.append(f"clock_gating_integrated_cell {here} here, {kit_gating or 'none'} "
+                              "in the kit")
     for output, found in description["outputs"].items():
         group = found["group"]
         if group["type"] != kit_sequential.get("type"):
             mismatches.append(f"{output}: group {group['type']} here, "
                               f"{kit_sequential.get('type')} in the kit")
+            continue
+        if group["type"] == "statetable":
+            said, problems = gate_check(output, found, kit_pins, kit_sequential)
+            paragraphs += said
+            mismatches += problems
             continue
         # our variables name the output's own value; the kit's may name its complement
         kit_state = kit_sequential["variables"][0]
@@ -292,7 +553,7 @@ def compare_cell(kit, cell, description):
                 f"{' '.join(f'{pin}={level}' for pin, level in levels.items())} "
                 f"(here {ours}, kit {kits})"
                 for levels, ours, kits in differences(mine_function, target))
-        function_lines.append(said + ".")
+        paragraphs.append(said + ".")
         if target is None or not same_function(mine_function, target):
             mismatches.append(f"{output}: captured value {mine_function} here, "
                               f"{theirs} with {theirs_function} in the kit")
@@ -303,8 +564,19 @@ def compare_cell(kit, cell, description):
                                   f"{kit_sequential.get(key)} in the kit")
 
     arc_rows = []
-    mine_arcs = {(arc["pin"], arc["related_pin"], arc["timing_type"]): arc
-                 for arc in description["arcs"]}
+    condition_rows = []
+    mine_arcs = {}
+    for arc in description["arcs"]:
+        mine_arcs[(arc["pin"], arc["related_pin"], arc["timing_type"])] = arc
+        for output_edge, conditions in arc.get("conditions", {}).items():
+            if arc["timing_type"] != "combinational":
+                mismatches.append(f"arc {arc['related_pin']} to {arc['pin']} "
+                                  f"{arc['timing_type']}: conditions are compared here only on "
+                                  "a combinational arc")
+                continue
+            # a conditional group stands for one output edge, as the kit's combinational_fall
+            mine_arcs[(arc["pin"], arc["related_pin"], f"combinational_{output_edge}")] = {
+                "timing_sense": arc["timing_sense"], "conditional": conditions}
     kit_by_key = {}
     for arc in kit_arcs:
         kit_by_key.setdefault((arc["pin"], arc["related_pin"], arc["timing_type"]), []).append(arc)
@@ -313,7 +585,13 @@ def compare_cell(kit, cell, description):
         theirs = kit_by_key.get(key, [])
         kit_senses = sorted({arc["timing_sense"] for arc in theirs})
         states = ""
-        if mine:
+        if mine and "conditional" in mine:
+            states = "; ".join(
+                f"when {condition['when']}: " + ", ".join(
+                    " ".join(f"{pin}={level}" for pin, level in state.items())
+                    for state in condition["states"])
+                for condition in mine["conditional"])
+        elif mine:
             states = "; ".join(
                 f"{key[1]} {edge}, {key[0]} {out}: " + ", ".join(
                     " ".join(f"{pin}={level}" for pin, level in state.items()) for state in found)
@@ -322,11 +600,21 @@ def compare_cell(kit, cell, description):
                         f"{', '.join(kit_senses) if theirs else 'missing'} | {states} |")
         if not mine:
             mismatches.append(f"arc {key[1]} to {key[0]} {key[2]} is in the kit only")
-        elif not theirs:
+            continue
+        if not theirs:
             mismatches.append(f"arc {key[1]} to {key[0]} {key[2]} is found here only")
-        elif any(sense and sense != mine["timing_sense"] for sense in kit_senses):
+            continue
+        if any(sense and sense != mine["timing_sense"] for sense in kit_senses):
             mismatches.append(f"arc {key[1]} to {key[0]} {key[2]}: sense {mine['timing_sense']} "
                               f"here, {', '.join(kit_senses)} in the kit")
+        if "conditional" in mine:
+            found_rows, problems = condition_check(description, key, mine["conditional"],
+                                                   [arc["when"] for arc in theirs])
+            condition_rows += found_rows
+            mismatches += problems
+        else:
+            mismatches += [f"arc {key[1]} to {key[0]} {key[2]}: kit when `{arc['when']}` has no "
+                           "condition here" for arc in theirs if arc["when"]]
 
     constraint_rows = []
     mine_checks = {(item["pin"], item["related_pin"], item["timing_type"]): item
@@ -354,17 +642,25 @@ def compare_cell(kit, cell, description):
         elif key not in kit_checks:
             mismatches.append(f"constraint {key[2]} of {key[0]} against {key[1]} is found here only")
 
+    body = [line for paragraph in paragraphs for line in (paragraph, "")][:-1]
+    conditions = []
+    if condition_rows:
+        conditions = ["| related pin | pin | timing type | when here | side states here | "
+                      "kit when | against kit |", "|---|---|---|---|---|---|---|",
+                      *condition_rows, ""]
     lines = [f"## {cell}", "",
              "| pin | direction here | role here (source) | direction in kit | kit attribute |",
-             "|---|---|---|---|---|", *rows, "", *function_lines, "",
+             "|---|---|---|---|---|", *rows, "", *body, "",
              "| related pin | pin | timing type | sense here | sense in kit | sensitising states here |",
-             "|---|---|---|---|---|---|", *arc_rows, "",
+             "|---|---|---|---|---|---|", *arc_rows, "", *conditions,
              "| related pin | pin | constraint | discovered here | in kit | side states here "
              "| side states against kit |", "|---|---|---|---|---|---|---|",
              *constraint_rows, "", "Mismatches:", ""]
-    lines += [f"- {item}" for item in mismatches] or [
-        "- none: pins, next state, arcs, timing types, senses, constraint arcs and their side "
-        "states agree with the kit."]
+    agreed = ("pins, clock-gate attributes, output function, latched enable, arcs, timing "
+              "types, senses, conditions, constraint arcs and their side states" if gate else
+              "pins, next state, arcs, timing types, senses, constraint arcs and their side "
+              "states")
+    lines += [f"- {item}" for item in mismatches] or [f"- none: {agreed} agree with the kit."]
     return lines, mismatches
 
 

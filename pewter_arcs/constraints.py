@@ -5,8 +5,10 @@ Setup and hold: the criterion is a 10% growth of the clock-to-output delay over 
 a long skew. A latch's setup against its closing edge grows the data-to-output delay instead,
 and its hold has a still output: the stored value must stay and the output's excursion must
 stay under a tenth of VDD, which the search reads as growth reaching 10% at that excursion.
-Pulse width: the shortest pulse at which the cell still captures and the output settles
-within 10% of a rail. Every search of a table row starts from its neighbour's result with a
+A clock gate's enable that falls before the edge, or rises after it, must leave GCLK low in
+the same way. Pulse width: the shortest pulse at which the cell still captures and the output
+settles within 10% of a rail; an enabled clock gate's GCLK must follow a high pulse to within
+a tenth of VDD of the rail. Every search of a table row starts from its neighbour's result with a
 narrow bracket; the first point of a row starts wider.
 """
 
@@ -82,10 +84,14 @@ def clock_kind(description, clock):
     return kinds.pop()
 
 
-def pulse_edges(description, clock):
+def pulse_edges(description, clock, captured=None):
     """High and low pulses of an edge clock. A latch enable has only the pulse that opens it:
-    a pulse that closes it and opens it again moves nothing."""
-    if clock_kind(description, clock) != "latch":
+    a pulse that closes it and opens it again moves nothing. A disabled clock gate has only the
+    low pulse, in which its latch takes the enable in; its output never follows a high one."""
+    kind = clock_kind(description, clock)
+    if kind == "gate" and captured == 0:
+        return ("fall",)
+    if kind != "latch":
         return ("rise", "fall")
     active = {found["active"] for found in description["outputs"].values()
               if found.get("clock") == clock}
@@ -113,11 +119,15 @@ def probes(plan):
             states = [dict(zip(others, levels)) for levels in
                       sorted({tuple(node[0][inputs.index(pin)] for pin in others)
                               for node in navigator.nodes})]
+            groups = [(None, states)]
             if "classes" in arc:
-                states = [state for group in arc["classes"] for state in group["states"]]
-            for edge in pulse_edges(plan.description, arc["pin"]):
-                for state in states:
-                    found.append(pulse_probe(navigator, arc["pin"], edge, state))
+                groups = [(group["captured"], group["states"]) for group in arc["classes"]]
+            for edge in ("rise", "fall"):
+                for captured, members in groups:
+                    if edge not in pulse_edges(plan.description, arc["pin"], captured):
+                        continue
+                    for state in members:
+                        found.append(pulse_probe(navigator, arc["pin"], edge, state))
         else:
             raise ConstraintError(f"{kind} of {arc['pin']} is not searched yet")
     return found
@@ -142,7 +152,7 @@ def worst_groups(plan, chosen):
             for group in arc.get("classes", []):
                 if len(group["states"]) < 2:
                     continue
-                for edge in pulse_edges(plan.description, arc["pin"]):
+                for edge in pulse_edges(plan.description, arc["pin"], group["captured"]):
                     members = [probe for probe in chosen if probe.check == "pulse" and
                                probe.edge == edge and probe.when in group["states"]]
                     groups[f"pulse {arc['pin']} {edge} when {group['when']}"] = \
@@ -186,28 +196,38 @@ def setup_hold_probe(navigator, check, pin, clock, edge, capture, when=None):
     when = dict(when or {})
     old = 0 if edge == "rise" else 1
     before = 0 if capture == "rise" else 1
-    for node in sorted(navigator.nodes):
-        if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != before or \
-                not holds(node, inputs, when):
-            continue
-        # the capture must take the pin: its old and new level give unlike outputs
-        flipped = navigator.edges.get((node, inputs.index(pin)))
-        kept = navigator.edges.get((node, inputs.index(clock)))
-        taken = None if flipped is None else navigator.edges.get((flipped, inputs.index(clock)))
-        if kept is None or taken is None or kept[1] == taken[1]:
-            continue
-        if check == "setup":
-            start = navigator.edges.get((node, inputs.index(pin)))
-            if start is None or start[1] != node[1]:
+    # A still output is the right result only where no state gives a move: a clock gate's
+    # enable that falls before the edge, or rises after it, leaves GCLK low.
+    for still in (False, True):
+        for node in sorted(navigator.nodes):
+            if node[0][inputs.index(pin)] != old or node[0][inputs.index(clock)] != before or \
+                    not holds(node, inputs, when):
                 continue
-        else:
-            start = node
-        after = navigator.edges.get((start, inputs.index(clock)))
-        if after is None or after[1] == start[1]:
-            continue
-        output, direction, expected = moved(start, after, navigator.outputs)
-        return Probe(check, pin, clock, edge, node, output, direction, expected, when,
-                     capture=capture)
+            # the capture must take the pin: its old and new level give unlike outputs
+            flipped = navigator.edges.get((node, inputs.index(pin)))
+            kept = navigator.edges.get((node, inputs.index(clock)))
+            taken = None if flipped is None else navigator.edges.get((flipped, inputs.index(clock)))
+            if kept is None or taken is None or kept[1] == taken[1]:
+                continue
+            if check == "setup":
+                start = navigator.edges.get((node, inputs.index(pin)))
+                if start is None or start[1] != node[1]:
+                    continue
+            else:
+                start = node
+            after = navigator.edges.get((start, inputs.index(clock)))
+            if after is None or (after[1] == start[1]) != still:
+                continue
+            if not still:
+                output, direction, expected = moved(start, after, navigator.outputs)
+                return Probe(check, pin, clock, edge, node, output, direction, expected, when,
+                             capture=capture)
+            # the wrong capture would move the output that the right one holds
+            wrong = kept if check == "setup" else taken
+            output, direction, _ = moved(after, wrong, navigator.outputs)
+            level = after[1][navigator.outputs.index(output)]
+            return Probe(check, pin, clock, edge, node, output, direction, level, when,
+                         capture=capture, criterion="still")
     raise ConstraintError(f"no state where the {capture} of {clock} captures {pin} {edge} "
                           f"({check}{', when ' + str(when) if when else ''})")
 
@@ -265,6 +285,20 @@ def pulse_probe(navigator, clock, edge, when):
             continue
         output, direction, expected = moved(node, after, navigator.outputs)
         return Probe("pulse", clock, clock, edge, node, output, direction, expected, dict(when))
+    # a clock gate's enabled output follows the pulse and comes back
+    for node in sorted(navigator.nodes):
+        if node[0][inputs.index(clock)] != before or \
+                any(node[0][inputs.index(pin)] != level for pin, level in when.items()):
+            continue
+        middle = navigator.edges.get((node, inputs.index(clock)))
+        if middle is None or middle[1] == node[1]:
+            continue
+        if navigator.edges.get((middle, inputs.index(clock))) != node:
+            continue
+        output, direction, _ = moved(node, middle, navigator.outputs)
+        level = node[1][navigator.outputs.index(output)]
+        return Probe("pulse", clock, clock, edge, node, output, direction, level, dict(when),
+                     criterion="follow")
     raise ConstraintError(f"no state where a {edge} pulse of {clock} moves an output "
                           f"with {when}")
 
@@ -342,6 +376,9 @@ class Runner:
                 sequencer.verify(waves, after=start.time)
             output = waves[f"v({probe.output.lower()})"]
             level = settled_level(waves.time, output, cell.vdd, stop - 50e-12, stop)
+            if probe.check == "pulse" and probe.criterion == "follow":
+                return 0.0 if level == probe.expected and followed(
+                    waves.time, output, probe.direction, cell.vdd, first, end) else math.inf
             if probe.check == "pulse":
                 return 0.0 if level == probe.expected else math.inf
             if level != probe.expected:
@@ -373,6 +410,17 @@ class Runner:
         if isinstance(found, Failure):
             raise ConstraintError(f"{found.name}: {found.reason}")
         return found
+
+
+def followed(time, values, direction, vdd, start, stop):
+    """The output reached within a tenth of VDD of the rail it moved to, between start and
+    the settling time after stop."""
+    inside = (time >= start) & (time <= stop + PROBE_SETTLE)
+    if not inside.any():
+        raise ConstraintError(f"no time point between {start:.4g} and {stop:.4g} s")
+    if direction > 0:
+        return float(values[inside].max()) >= (1.0 - STILL_SHARE) * vdd
+    return float(values[inside].min()) <= STILL_SHARE * vdd
 
 
 def excursion(time, values, level, start):

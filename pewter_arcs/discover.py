@@ -7,6 +7,7 @@ question that follows (memory, asynchronous pins, clocks, enables, captured func
 
 import itertools
 import json
+import re
 from pathlib import Path
 
 import sympy
@@ -217,21 +218,9 @@ def _moves(machine, node, pin, output):
     return following is not None and following[1][output] != node[1][output]
 
 
-def classify(machine, inputs, outputs, output_index):
-    """Roles of the inputs for one output."""
-    nodes = machine.nodes()
-    count = len(inputs)
-    roles = {}
-
-    # asynchronous pins
-    asynchronous = {}
-    for pin in range(count):
-        for level in (0, 1):
-            seen = {node[1][output_index] for node in nodes if node[0][pin] == level}
-            vectors = {node[0] for node in nodes if node[0][pin] == level}
-            if len(seen) == 1 and "x" not in seen and len(vectors) == 1 << (count - 1):
-                if any(node[0][pin] != level for node in nodes):
-                    asynchronous[pin] = (level, seen.pop())
+def find_clock(machine, nodes, count, output_index, asynchronous):
+    """The clock, latch enable or clock gate's clock among the pins that are not
+    asynchronous, as (kind, pin, level), or None."""
     quiet = [node for node in nodes
              if all(node[0][pin] != level for pin, (level, _) in asynchronous.items())]
 
@@ -279,6 +268,34 @@ def classify(machine, inputs, outputs, output_index):
             high_steady = any(toggles_move(other, (pin, 1)) for other in others)
             if rising and falling and low_out == {0} and not high_steady:
                 clock = ("gate", pin, +1)
+                break
+    return clock
+
+
+def classify(machine, inputs, outputs, output_index):
+    """Roles of the inputs for one output."""
+    nodes = machine.nodes()
+    count = len(inputs)
+    roles = {}
+
+    # asynchronous pins
+    asynchronous = {}
+    for pin in range(count):
+        for level in (0, 1):
+            seen = {node[1][output_index] for node in nodes if node[0][pin] == level}
+            vectors = {node[0] for node in nodes if node[0][pin] == level}
+            if len(seen) == 1 and "x" not in seen and len(vectors) == 1 << (count - 1):
+                if any(node[0][pin] != level for node in nodes):
+                    asynchronous[pin] = (level, seen.pop())
+    clock = find_clock(machine, nodes, count, output_index, asynchronous)
+    if clock is None:
+        # A clock gate's clock forces GCLK low at one level, as a reset would. It is the clock
+        # where the gate form fits once it is no longer taken as asynchronous.
+        for pin, (level, forced) in sorted(asynchronous.items()):
+            others = {other: found for other, found in asynchronous.items() if other != pin}
+            found = find_clock(machine, nodes, count, output_index, others)
+            if (level, forced) == (0, 0) and found is not None and found[:2] == ("gate", pin):
+                asynchronous, clock = others, found
                 break
     roles["asynchronous"] = asynchronous
     roles["clock"] = clock
@@ -380,6 +397,51 @@ def pulse_classes(table, data):
                         "when": liberty_expression(minimised(symbols, [list(key) for key in keys])),
                         "states": [dict(zip(data, key)) for key in keys]})
     return classes
+
+
+# ENA and SE of a clock gate enter the enable only as an OR, so no function tells them apart
+TEST_NAMES = re.compile(r"^(SE|TE|SCAN_?EN(ABLE)?|TEST_?EN(ABLE)?)$", re.IGNORECASE)
+ENABLE_NAMES = re.compile(r"^(ENA?|E|GATE|CLK_?EN(ABLE)?|ENABLE)$", re.IGNORECASE)
+
+
+def gate_roles(data):
+    """Roles of a clock gate's enable inputs by name: one gate_enable, at most one
+    test_enable."""
+    roles = {}
+    for name in data:
+        tests, enables = bool(TEST_NAMES.match(name)), bool(ENABLE_NAMES.match(name))
+        if tests == enables:
+            raise DiscoveryError(f"clock gate input {name}: its name tells neither the enable "
+                                 "nor the test enable")
+        roles[name] = "test_enable" if tests else "gate_enable"
+    if list(roles.values()).count("gate_enable") != 1 or \
+            list(roles.values()).count("test_enable") > 1:
+        raise DiscoveryError(f"clock gate inputs {', '.join(data)} name "
+                             f"{list(roles.values()).count('gate_enable')} enables and "
+                             f"{list(roles.values()).count('test_enable')} test enables by name")
+    return roles
+
+
+def enable_conditions(arc, table, data):
+    """A clock gate's output edges grouped by the enable's value in the state before the
+    edge: {output edge: [{when, states}]}, for an edge whose states fall in both groups."""
+    symbols = [sympy.Symbol(name) for name in data]
+    found = {}
+    for edge, moves in arc["edges"].items():
+        for output_edge, states in moves.items():
+            classes = {}
+            for state in states:
+                key = tuple(state[name] for name in data)
+                classes.setdefault(table[key], []).append(state)
+            if len(classes) < 2:
+                continue
+            for level in (1, 0):
+                keys = sorted(key for key, value in table.items() if value == level)
+                found.setdefault(output_edge, []).append({
+                    "enable": level,
+                    "when": liberty_expression(minimised(symbols, [list(key) for key in keys])),
+                    "states": classes.get(level, [])})
+    return found
 
 
 def liberty_expression(expression):
@@ -568,10 +630,15 @@ def describe(cell, simulator, build, workers=None, setting=None):
             pins[cell.inputs[pin]]["role_source"] = "function"
         pins[clock_name]["role"] = {"edge": "clock", "latch": "enable", "gate": "clock"}[kind]
         pins[clock_name]["role_source"] = "function"
-        selecting = select_roles(table, data)
-        for name in data:
-            pins[name].setdefault("role", selecting.get(name, "data"))
-            pins[name]["role_source"] = "function"
+        if kind == "gate":
+            for name, role in gate_roles(data).items():
+                pins[name]["role"] = role
+                pins[name]["role_source"] = "name"
+        else:
+            selecting = select_roles(table, data)
+            for name in data:
+                pins[name].setdefault("role", selecting.get(name, "data"))
+                pins[name]["role_source"] = "function"
         description["pins"][output]["role"] = "output"
         state = f"I{output}"
         if kind == "edge":
@@ -583,15 +650,25 @@ def describe(cell, simulator, build, workers=None, setting=None):
                      "enable": clock_name if level == 1 else f"!{clock_name}",
                      "data_in": function}
         else:
+            # the enable latched while the clock is low, ANDed with the clock
+            state = "IQ"
             group = {"type": "statetable", "clock_gating_integrated_cell": "latch_posedge_precontrol",
-                     "enable_function": function}
+                     "variables": [state], "clock": clock_name, "enable_function": function,
+                     "inputs": data, "table": [[list(key), value]
+                                               for key, value in sorted(table.items())]}
         for pin, (active, forced) in roles["asynchronous"].items():
             name = cell.inputs[pin]
             group["preset" if forced == 1 else "clear"] = name if active else f"!{name}"
-        description["outputs"][output] = {"function": state, "group": group,
+        function_text = f"{clock_name} * {state}" if kind == "gate" else state
+        description["outputs"][output] = {"function": function_text, "group": group,
                                           "clock": clock_name, "clock_kind": kind,
                                           "active": level, "data": data}
-        description["arcs"] += arcs_for(machine, cell.inputs, cell.outputs, index, roles)
+        arcs = arcs_for(machine, cell.inputs, cell.outputs, index, roles)
+        if kind == "gate":
+            for arc in arcs:
+                if arc["related_pin"] == clock_name:
+                    arc["conditions"] = enable_conditions(arc, table, data)
+        description["arcs"] += arcs
         description["constraints"] += constraint_arcs(cell.inputs, roles, data, table)
     description["machine"] = {
         "inputs": cell.inputs, "outputs": cell.outputs,

@@ -32,6 +32,7 @@ class Comparison:
     ours: float
     kit: float
     written: bool
+    comparable: bool = True
 
     @property
     def error(self):
@@ -187,9 +188,21 @@ def compare(ours, kit, rows, vdd):
         kit_cell = kit.cell(row["cell"])
         written = bool(our_cell.internal.get(row["related_pin"])) or row["kind"] == "arc"
         _, mine = prediction(our_cell, row)
-        _, theirs = prediction(kit_cell, row)
+        terms, theirs = prediction(kit_cell, row)
+        # The kit writes ICGx1's CLK to GCLK rise_power as a zero scalar in both pg groups,
+        # and an error relative to an entry left at zero says nothing about ours.
+        comparable = not terms or any(value != 0 for _, value in terms)
         found.append(Comparison(table_name(row), row, mine + pin_charge_term(row, vdd), theirs,
-                                written))
+                                written, comparable))
+    return found
+
+
+def left_at_zero(comparisons):
+    """{table kind: events} of the written tables whose kit entries are all zero."""
+    found = {}
+    for item in comparisons:
+        if item.written and not item.comparable:
+            found[item.table] = found.get(item.table, 0) + 1
     return found
 
 
@@ -200,8 +213,9 @@ def median_error(comparisons):
 
 
 def judge(comparisons):
-    """Median absolute error per table kind and overall, over the tables our library writes."""
-    written = [item for item in comparisons if item.written]
+    """Median absolute error per table kind and overall, over the tables our library writes
+    and the events that the kit gives a nonzero entry."""
+    written = [item for item in comparisons if item.written and item.comparable]
     groups = {}
     for item in written:
         groups.setdefault(item.table, []).append(item)
@@ -246,7 +260,7 @@ def plot(comparisons, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    written = [item for item in comparisons if item.written]
+    written = [item for item in comparisons if item.written and item.comparable]
     names = sorted({item.table for item in written})
     figure, axes = pyplot.subplots(1, len(names) + 1, figsize=(4 * (len(names) + 1), 3.2),
                                    sharey=False)
@@ -276,6 +290,7 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
     comparisons = compare(ours, theirs, rows, kit.header()["operating_conditions"]["voltage"])
     verdicts = judge(comparisons)
     unwritten = sorted({item.table for item in comparisons if not item.written})
+    zeros = left_at_zero(comparisons)
 
     lines = ["# Event energy against the kit", "", INTRODUCTION.format(kit=Path(kit.liberty).name),
              f"Made by `{command}` at commit {commit}.", "",
@@ -286,12 +301,18 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
     if unwritten:
         lines += ["", "Not compared, because our library does not write these tables yet "
                   "(each has its row in `signoff/pending`): " + ", ".join(unwritten) + "."]
+    if zeros:
+        lines += ["", "Not compared, because every kit entry that a power engine adds for the "
+                  "event is zero, so the error has no meaning there (the energy replay judges "
+                  "these events against ngspice): " + ", ".join(
+                      f"{name} ({count} events)" for name, count in sorted(zeros.items())) + "."]
+    compared = [item for item in comparisons if item.written and item.comparable]
     lines += ["", "## Error histogram, all compared events", "", "```"]
-    lines += histogram([item.error for item in comparisons if item.written])
+    lines += histogram([item.error for item in compared])
     lines += ["```", ""]
-    for name in sorted({item.table for item in comparisons if item.written}):
+    for name in sorted({item.table for item in compared}):
         lines += [f"### {name}", "", "```"]
-        lines += histogram([item.error for item in comparisons if item.table == name])
+        lines += histogram([item.error for item in compared if item.table == name])
         lines += ["```", ""]
     lines += ["## Pin tables where the output stays still, entry by entry", "",
               "Each entry is ours/kit in fJ at that slew, with the error.", "",
@@ -309,6 +330,9 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
               f"over {count} events", file=stream)
     for name in unwritten:
         print(f"  not compared, not written in {ours.path}: {name}", file=stream)
+    for name, count in sorted(zeros.items()):
+        print(f"  not compared, the kit's entries are zero: {name}, {count} events",
+              file=stream)
     if all(passed for *_, passed in verdicts):
         print(f"energy vs kit: PASS, every median within {BOUND:.0%}", file=stream)
         return 0

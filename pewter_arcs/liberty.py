@@ -15,6 +15,10 @@ THRESHOLDS = [
 ]
 
 
+GATE_PINS = {"clock": "clock_gate_clock_pin", "gate_enable": "clock_gate_enable_pin",
+             "test_enable": "clock_gate_test_pin"}
+
+
 class LibertyError(Exception):
     pass
 
@@ -108,6 +112,12 @@ def header(writer, name, kit_header, comment):
 def cell_group(writer, cell, area, description, result):
     writer.open(f"cell ({cell})")
     writer.line(f"area : {number(area)};")
+    gates = {found["group"].get("clock_gating_integrated_cell")
+             for found in description["outputs"].values()} - {None}
+    if len(gates) > 1:
+        raise LibertyError(f"{cell}: outputs disagree on the clock gate, {sorted(gates)}")
+    for kind in gates:
+        writer.line(f"clock_gating_integrated_cell : {kind};")
     leakage = result.leakage
     writer.line(f"cell_leakage_power : {number(np.mean([row['power_pw'] for row in leakage]))};")
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -133,6 +143,9 @@ def cell_group(writer, cell, area, description, result):
             writer.open(f"latch ({', '.join(group['variables'])})")
             writer.line(f'enable : "{group["enable"]}";')
             writer.line(f'data_in : "{group["data_in"]}";')
+        elif group["type"] == "statetable":
+            statetable(writer, group)
+            continue
         else:
             raise LibertyError(f"{cell}: group {group['type']} is not written yet")
         for key in ("clear", "preset"):
@@ -145,6 +158,8 @@ def cell_group(writer, cell, area, description, result):
         writer.line("direction : input;")
         if pins[pin].get("role") in ("clock", "enable"):
             writer.line("clock : true;")
+        if gates and pins[pin].get("role") in GATE_PINS:
+            writer.line(f"{GATE_PINS[pins[pin]['role']]} : true;")
         writer.line("related_power_pin : VDD;")
         writer.line("related_ground_pin : VSS;")
         capacitance = result.capacitance[pin]
@@ -185,7 +200,11 @@ def cell_group(writer, cell, area, description, result):
     for output in description["machine"]["outputs"]:
         writer.open(f"pin ({output})")
         writer.line("direction : output;")
-        writer.line(f'function : "{description["outputs"][output]["function"]}";')
+        if gates:
+            writer.line("clock_gate_out_pin : true;")
+            writer.line(f'state_function : "{description["outputs"][output]["function"]}";')
+        else:
+            writer.line(f'function : "{description["outputs"][output]["function"]}";')
         writer.line("related_power_pin : VDD;")
         writer.line("related_ground_pin : VSS;")
         arcs = [(key, table) for key, table in result.tables.items()
@@ -202,6 +221,18 @@ def cell_group(writer, cell, area, description, result):
                 writer.table(name, "delay_template_7x7", table["index_1"], table["index_2"],
                              values[name])
             writer.close()
+            # a clock gate's falling output in each enable state, as the kit has it
+            for when, condition in sorted(table.get("conditions", {}).items()):
+                edge = condition["output_edge"]
+                writer.open("timing ()")
+                writer.line(f'related_pin : "{related}";')
+                writer.line(f"timing_sense : {table['arc']['timing_sense']};")
+                writer.line(f"timing_type : {timing_type}_{edge};")
+                writer.line(f'when : "{when}";')
+                for name in (f"cell_{edge}", f"{edge}_transition"):
+                    writer.table(name, "delay_template_7x7", table["index_1"], table["index_2"],
+                                 condition["values"][name])
+                writer.close()
             groups = table.get("power_groups") or {"": values}
             for state, group in sorted(groups.items()):
                 writer.open("internal_power ()")
@@ -215,6 +246,31 @@ def cell_group(writer, cell, area, description, result):
                                      table["index_2"], group[name])
                 writer.close()
         writer.close()
+    writer.close()
+
+
+def statetable(writer, group):
+    """A clock gate's latch as the kit writes it: the enable taken in while the clock is low,
+    held while it is high, and the internal pin it drives."""
+    clock, inputs, (state,) = group["clock"], group["inputs"], group["variables"]
+    rows = []
+    for levels, value in group["table"]:
+        if len(levels) != len(inputs) or value not in (0, 1):
+            raise LibertyError(f"statetable row {levels} : {value} does not fit {inputs}")
+        rows.append(" ".join(["L"] + ["H" if level else "L" for level in levels]) +
+                    f" : - : {'H' if value else 'L'}")
+    if len(rows) != 1 << len(inputs):
+        raise LibertyError(f"statetable holds {len(rows)} of {1 << len(inputs)} enable rows")
+    rows.append(" ".join(["H"] + ["-"] * len(inputs)) + " : - : N")
+    writer.open(f'statetable ("{" ".join([clock] + inputs)}", "{state}")')
+    writer.line(f'table : "{rows[0]}, \\')
+    for row in rows[1:-1]:
+        writer.line(f"  {row}, \\")
+    writer.line(f'  {rows[-1]}";')
+    writer.close()
+    writer.open(f"pin ({state})")
+    writer.line("direction : internal;")
+    writer.line(f'internal_node : "{state}";')
     writer.close()
 
 

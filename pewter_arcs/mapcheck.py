@@ -21,9 +21,9 @@ SCRIPT = ROOT / "yosys" / "map.tcl"
 # register kind of each cell, by its name without the kit's suffix
 KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge", "DHLx1": "high latch"}
 # Cells that no register of the design can map onto. Yosys infers no scan flip-flop from a
-# plain register, so the design holds no module for one, and such a cell is named as not
-# inferred rather than failed.
-NOT_INFERRED = {"SDFHx1": "scan flip-flop"}
+# plain register and no clock gate at all, so the design holds no module for either, and such
+# a cell is named as not inferred rather than failed.
+NOT_INFERRED = {"SDFHx1": "scan flip-flop", "ICGx1": "clock gate"}
 # the design module of each kind, and how many registers it holds
 MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4),
            "high latch": ("high_latch", 2)}

@@ -347,6 +347,11 @@ def internal_terms(cell, state, inputs, outputs):
             if group.related_pin not in (None, move.pin) or not _applies(group, state, move.pin):
                 continue
             where = f"{cell.name} {move.pin} internal_power when {group.when} ({group.pg_pin})"
+            # a clock gate's clock has no entry of its own where the edge moves the output,
+            # whose arc carries the energy
+            if (group.rise if move.edge == "rise" else group.fall) is None and any(
+                    output.related_pin == move.pin for output in outputs):
+                continue
             value = _pick(group, move.edge, where).at(move.slew)
             terms.append((f"{move.pin} {move.edge}_power, when {group.when or '1'}, "
                           f"{group.pg_pin}", value))

@@ -14,7 +14,7 @@ import numpy as np
 
 from . import power as powermodule
 from .measure import MeasureError, first_crossing, integrate, settled_level
-from .sequence import Navigator
+from .sequence import Navigator, SequenceError
 from .spice import Failure, Job, render, run_jobs
 from .stimulus import Schedule
 
@@ -110,6 +110,8 @@ class Plan:
         if len(clocks) != 1:
             raise ReplayError(f"{cell.name}: expected one clock, found {sorted(clocks)}")
         self.clock = clocks.pop()
+        self.gate = any(found.get("clock_kind") == "gate"
+                        for found in description["outputs"].values())
 
     def state(self, node, without=None):
         found = {pin: level for pin, level in zip(self.inputs, node[0]) if pin != without}
@@ -174,27 +176,19 @@ class Plan:
             group.rise is not None and group.rise.index_1 is not None
             for group in self.library_cell.internal.get(pin, []))]
 
-    def holds_a_cycle(self, node):
-        index = self.inputs.index(self.clock)
-        middle = self.navigator.edges.get((node, index))
-        if middle is None or middle[1] != node[1]:
-            return False
-        back = self.navigator.edges.get((middle, index))
-        return back == node
-
     def approach(self, target):
         """Toggles from the all-zero vector to target, ending with a clock cycle that held every
-        output, right before target or one toggle of another input before it."""
+        output (for a clock gate's enabled state, one that came back), right before target or
+        after the fewest toggles of other inputs that leave the outputs still."""
         zero = tuple(0 for _ in self.inputs)
         toggles, start = self.navigator.synchronising(zero)
-        if self.holds_a_cycle(target):
-            return toggles + self.navigator.path(start, target) + [self.clock, self.clock]
-        for (node, pin), following in sorted(self.navigator.edges.items(), key=str):
-            if following == target and self.inputs[pin] != self.clock and \
-                    node[1] == target[1] and self.holds_a_cycle(node):
-                return toggles + self.navigator.path(start, node) + \
-                    [self.clock, self.clock, self.inputs[pin]]
-        raise ReplayError(f"{self.cell.name}: no settled clock cycle leads to {target}")
+        try:
+            entries = self.navigator.settled_entries(target, self.clock, self.gate)
+        except SequenceError as error:
+            raise ReplayError(f"{self.cell.name}: no settled clock cycle leads to {target}") \
+                from error
+        node, after = entries[0]
+        return toggles + self.navigator.path(start, node) + [self.clock, self.clock] + after
 
     def output_table(self, move_pin):
         for pin in self.outputs:

@@ -62,21 +62,52 @@ class Navigator:
             return False
         return self.edges.get((middle, self.inputs.index(pin))) == node
 
-    def settled_entries(self, target, clock):
+    def settled_entries(self, target, clock, returning=False):
         """Ways into target whose last clock cycle held every output: (node, toggles after the
         cycle). target itself when its own cycle holds, else a neighbour with the same outputs
-        that one toggle of another input turns into target."""
+        that one toggle of another input turns into target. A clock gate's enabled output
+        follows every clock edge, so there (returning) the last cycle is one that comes back
+        to target, as in use, and a state reached only by several still toggles takes the
+        fewest."""
         if self.holds_cycle(target, clock):
             return [(target, [])]
-        found = []
-        for (node, pin), following in sorted(self.edges.items(), key=str):
-            name = self.inputs[pin]
-            if following == target and name != clock and node[1] == target[1] and \
-                    self.holds_cycle(node, clock):
-                found.append((node, [name]))
+        found = self.still_entries(target, clock, self.holds_cycle)
+        if found or not returning:
+            if not found:
+                raise SequenceError(f"no clock cycle that holds the outputs leads to {target}")
+            return found
+        if self.returns_cycle(target, clock):
+            return [(target, [])]
+        found = self.still_entries(target, clock, self.returns_cycle) or \
+            self.still_entries(target, clock, self.holds_cycle, longest=len(self.inputs))
         if not found:
             raise SequenceError(f"no clock cycle that holds the outputs leads to {target}")
         return found
+
+    def still_entries(self, target, clock, cycle, longest=1):
+        """Nodes with target's outputs whose cycle passes the test, from which the fewest
+        toggles of other inputs, up to longest, reach target with every output still."""
+        clock_index = self.inputs.index(clock)
+        toggles = {target: []}
+        layer = [target]
+        for _ in range(longest):
+            reached = []
+            for (node, pin), following in sorted(self.edges.items(), key=str):
+                if pin == clock_index or node in toggles or node[1] != target[1] or \
+                        following not in layer:
+                    continue
+                toggles[node] = [self.inputs[pin]] + toggles[following]
+                reached.append(node)
+            found = [(node, toggles[node]) for node in reached if cycle(node, clock)]
+            if found:
+                return found
+            layer = reached
+        return []
+
+    def returns_cycle(self, node, pin):
+        """Two toggles of pin from node come back to node."""
+        middle = self.edges.get((node, self.inputs.index(pin)))
+        return middle is not None and self.edges.get((middle, self.inputs.index(pin))) == node
 
     def path(self, source, target):
         toggles = shortest_toggles(self.edges, len(self.inputs), source, target)
@@ -118,8 +149,9 @@ class Sequencer:
     it expects, so a run whose cell did not follow the table is rejected.
     """
 
-    def __init__(self, cell, navigator, fast_slew, short_wait, long_wait):
+    def __init__(self, cell, navigator, fast_slew, short_wait, long_wait, returning=False):
         self.cell = cell
+        self.returning = returning
         self.navigator = navigator
         self.fast_slew = fast_slew
         self.short_wait = short_wait
@@ -178,7 +210,7 @@ class Sequencer:
     def settled(self, target, clock):
         """Go to target through a clock cycle that held every output, so that every measured
         edge has the same history: a clock edge costs more right after an output toggle."""
-        entries = self.navigator.settled_entries(target, clock)
+        entries = self.navigator.settled_entries(target, clock, self.returning)
         node, toggles = min(entries, key=lambda entry: (self.cost(entry[0]), str(entry)))
         self.go(node)
         self._toggle(clock, self.fast_slew)

@@ -149,3 +149,14 @@ def test_power_groups_hold_every_edge_of_their_state(latch_description, flop_des
     assert characterise.missing_edges(flop, "CLK", groups, flop_keyed, True) == []
     groups["D=0 QN=0"] = {"rise_power": table}
     assert characterise.missing_edges(flop, "CLK", groups, flop_keyed, True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_slowest_within_a_condition_in_both_orders(reverse):
+    enabled = [{"ENA": 1, "SE": 0, "GCLK": 1}, {"ENA": 0, "SE": 1, "GCLK": 1}]
+    events = [{"delay": 30e-12, "state": enabled[0]}, {"delay": 31e-12, "state": enabled[1]},
+              {"delay": 40e-12, "state": {"ENA": 0, "SE": 0, "GCLK": 1}}]
+    if reverse:
+        events.reverse()
+    assert characterise.slowest_in(events, enabled)["delay"] == 31e-12
+    assert characterise.slowest_in(events, [{"ENA": 1, "SE": 1, "GCLK": 1}]) is None

@@ -155,17 +155,17 @@ def test_discovery_failure_names_the_pending_row(monkeypatch, tmp_path):
     from pewter_arcs import discover
 
     class Stub:
-        name = "ICGx1_ASAP7_75t_R"
+        name = "DFFASRHQNx1_ASAP7_75t_R"
 
     def fails(*arguments):
-        raise discover.DiscoveryError("GCLK holds state but no clock or enable was recognised")
+        raise discover.DiscoveryError("QN holds state but no clock or enable was recognised")
 
     monkeypatch.setattr(discover, "describe", fails)
     with pytest.raises(discover.DiscoveryError) as caught:
         discover.discover(Stub(), None, tmp_path)
     assert str(caught.value) == (
-        "ICGx1_ASAP7_75t_R: GCLK holds state but no clock or enable was recognised; the cell "
-        "is not built yet (signoff/pending: project:cell:ICGx1_ASAP7_75t_R)")
+        "DFFASRHQNx1_ASAP7_75t_R: QN holds state but no clock or enable was recognised; the "
+        "cell is not built yet (signoff/pending: project:cell:DFFASRHQNx1_ASAP7_75t_R)")
     Stub.name = "DFFHQNx2_ASAP7_75t_R"
     with pytest.raises(discover.DiscoveryError) as caught:
         discover.discover(Stub(), None, tmp_path)
@@ -174,10 +174,11 @@ def test_discovery_failure_names_the_pending_row(monkeypatch, tmp_path):
 
 def test_a_run_of_what_is_not_signed_off_says_so_first(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert cli.main(["characterise", "ICGx1", "--corner", "ff", "--build", str(tmp_path)]) == 2
+    assert cli.main(["characterise", "DFFASRHQNx1", "--corner", "ff", "--build",
+                     str(tmp_path)]) == 2
     first = capsys.readouterr().err.splitlines()[0]
-    assert first == ("pewter-arcs: not signed off: ICGx1_ASAP7_75t_R (signoff/pending: "
-                     "project:cell:ICGx1_ASAP7_75t_R), corner ff (signoff/pending: "
+    assert first == ("pewter-arcs: not signed off: DFFASRHQNx1_ASAP7_75t_R (signoff/pending: "
+                     "project:cell:DFFASRHQNx1_ASAP7_75t_R), corner ff (signoff/pending: "
                      "project:corner:ff)")
 
 

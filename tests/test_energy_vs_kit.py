@@ -210,3 +210,46 @@ def test_the_whole_events_file_is_taken(tmp_path, capsys):
     assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
                      str(events)]) == 0
     assert "energy vs kit: PASS" in capsys.readouterr().out
+
+
+class GroupStub:
+    def __init__(self, values):
+        self.values = values
+
+
+def test_events_the_kit_leaves_at_zero_are_counted_apart(monkeypatch):
+    """The kit writes ICGx1's CLK to GCLK rise_power as zero scalars in both pg groups."""
+    kit_terms = {"zero": [("VDD", 0.0), ("VSS", 0.0)], "cancelling": [("VDD", 0.2), ("VSS", -0.2)],
+                 "none": [], "some": [("VDD", 0.5)]}
+
+    class Library:
+        def cell(self, name):
+            return name
+
+    def prediction(cell, row):
+        if cell == "kit":
+            terms = kit_terms[row["case"]]
+            return terms, sum(value for _, value in terms)
+        return [("ours", 0.45)], 0.45
+
+    monkeypatch.setattr(kitenergy, "prediction", prediction)
+    monkeypatch.setattr(kitenergy, "pin_charge_term", lambda row, vdd: 0.0)
+
+    class Ours:
+        def cell(self, name):
+            class Cell:
+                internal = {"CLK": [object()]}
+            return Cell()
+
+    class Kit:
+        def cell(self, name):
+            return "kit"
+
+    rows = [{"cell": "X", "kind": "arc", "related_pin": "CLK", "pin": "GCLK", "output_edge": "rise",
+             "case": case} for case in ("zero", "cancelling", "none", "some")]
+    found = kitenergy.compare(Ours(), Kit(), rows, 0.7)
+    assert [item.comparable for item in found] == [False, True, True, True]
+    assert kitenergy.left_at_zero(found) == {"CLK to GCLK rise_power": 1}
+    verdicts = kitenergy.judge(found)
+    assert verdicts[-1][:2] == ("overall", 3)
+    assert not verdicts[-1][3]

@@ -1,6 +1,6 @@
-"""Hidden power of D on DFFHQNx2 and on the closed DHLx1, and of D, SE and SI on SDFHx1, rising
-and falling, against a second simulation with a 0.25 ps step cap and the simulator's default
-tolerances (design review C4)."""
+"""Hidden power of D on DFFHQNx2 and on the closed DHLx1, of D, SE and SI on SDFHx1 and of ENA
+and SE on ICGx1, rising and falling, against a second simulation with a 0.25 ps step cap and the
+simulator's default tolerances (design review C4)."""
 
 import pytest
 
@@ -84,3 +84,39 @@ def test_hidden_power_of_each_scan_flop_input_against_a_fine_step_run(scan_event
     assert set(ours) == set(reference) == {"rise", "fall"}
     for edge, value in reference.items():
         assert abs(ours[edge] - value) <= max(SHARE * abs(value), FLOOR_FJ), (pin, edge)
+
+
+# the latch open (CLK low) and the other enable low, so the pin moves what the latch takes in
+GATE_STATES = {"ENA": {"CLK": 0, "SE": 0, "GCLK": 0}, "SE": {"CLK": 0, "ENA": 0, "GCLK": 0}}
+
+
+@pytest.fixture(scope="module")
+def gate_events(kit, build, simulator):
+    """ICGx1's enables' still events in their state, with the step settings and with the
+    fine-step reference."""
+    cell = Cell(kit, "ICGx1", build)
+    description = discover.discover(cell, simulator, build, workers=2)
+    jobs = []
+    for settings in (decks.SETTINGS, decks.REFERENCE):
+        plan = characterise.Plan(cell, description, simulator, kit.header(),
+                                 kit.cell_tables(cell.name), characterise.Options(),
+                                 settings)
+        jobs += [plan.still_job(pin, SLEW, "GCLK", LOAD, "second simulation", state)
+                 for pin, state in sorted(GATE_STATES.items())]
+    results = run_jobs(simulator, jobs, label="clock gate hidden power")
+    for result in results:
+        assert not isinstance(result, Failure), result
+    found = [{event["edge"]: event["energy"].total for event in result} for result in results]
+    pins = sorted(GATE_STATES)
+    return {pin: (found[position], found[position + len(pins)])
+            for position, pin in enumerate(pins)}
+
+
+@pytest.mark.parametrize("pin", sorted(GATE_STATES))
+def test_hidden_power_of_each_clock_gate_enable_against_a_fine_step_run(gate_events, pin):
+    ours, reference = gate_events[pin]
+    assert set(ours) == set(reference) == {"rise", "fall"}
+    for edge, value in reference.items():
+        assert abs(ours[edge] - value) <= max(SHARE * abs(value), FLOOR_FJ), (pin, edge)
+    # the latch's input node moves, so both edges cost well over the floor
+    assert min(reference.values()) > 0.1

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,7 @@ SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sam
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
 SCAN = "SDFHx1_ASAP7_75t_R"
+GATE = "ICGx1_ASAP7_75t_R"
 
 
 def test_the_design_maps_on_the_sample(kit, build):
@@ -29,15 +31,21 @@ def test_a_sample_with_the_cell_renamed_fails_naming_the_register(kit, build, tm
     assert "DFFHQNx2_RENAMED has no register kind in the check's table" in problems
 
 
-def without_cell(text, cell):
-    """The Liberty text with one cell group cut out, braces counted."""
+def cell_span(text, cell):
+    """(start, end) of one cell group of a Liberty text, braces counted."""
     start = text.index(f"  cell ({cell})")
     depth, position = 0, text.index("{", start)
     while True:
         depth += {"{": 1, "}": -1}.get(text[position], 0)
         position += 1
         if depth == 0:
-            return text[:start] + text[text.index("\n", position) + 1:]
+            return start, text.index("\n", position) + 1
+
+
+def without_cell(text, cell):
+    """The Liberty text with one cell group cut out."""
+    start, end = cell_span(text, cell)
+    return text[:start] + text[end:]
 
 
 def test_the_latch_maps_on_the_sample(kit, build):
@@ -81,6 +89,56 @@ def test_register_kinds_keep_the_first_cell_of_a_kind_and_skip_the_scan_cell(rev
     assert kinds == {"rising edge": other if reverse else CELL}
     assert skipped == [SCAN]
     assert problems == ["SDFHx2_ASAP7_75t_R has no register kind in the check's table"]
+
+
+def with_gate(kit, tmp_path, latch):
+    """The sample with the kit's ICGx1 added, its state as the kit's statetable or as a latch
+    group with a GCLK function."""
+    text = Path(kit.liberty).read_text()
+    start, end = cell_span(text, GATE)
+    gate = text[start:end]
+    if latch:
+        gate = re.sub(r"statetable \(.*?\}", 'latch (IQ, IQN) {\n      enable : "!CLK";\n'
+                      '      data_in : "ENA + SE";\n    }', gate, count=1, flags=re.S)
+        gate = re.sub(r"\s*pin \(IQ\) \{[^}]*\}", "", gate, count=1)
+        gate = gate.replace('state_function : "CLK & IQ";', 'function : "CLK * IQ";')
+        assert "statetable" not in gate and "pin (IQ)" not in gate and "CLK * IQ" in gate
+    # a clock gate that the sample holds gives way to this one
+    text = SAMPLE.read_text()
+    if f"  cell ({GATE})" in text:
+        text = without_cell(text, GATE)
+    end = text.rstrip().rindex("}")
+    library = tmp_path / ("latch_gate.lib" if latch else "statetable_gate.lib")
+    library.write_text(text[:end] + gate + text[end:])
+    return library
+
+
+@pytest.mark.parametrize("latch", [False, True])
+def test_the_clock_gate_is_named_as_not_inferred(kit, build, tmp_path, capsys, latch):
+    library = with_gate(kit, tmp_path, latch)
+    assert map_command(library, kit, build, [CELL, LATCH, SCAN, GATE]) == 0
+    printed = capsys.readouterr().out
+    assert f"{GATE}: not inferred, Yosys maps no plain register onto a clock gate" in printed
+    assert "map: PASS" in printed
+    problems, counts, skipped = check_map(library, kit, build)
+    assert problems == [] and skipped == [GATE, SCAN]
+    assert all(GATE not in found for found in counts.values())
+
+
+def test_a_library_without_the_clock_gate_fails_naming_it(kit, build, tmp_path):
+    cut = tmp_path / "no_gate.lib"
+    cut.write_text(without_cell(with_gate(kit, tmp_path, False).read_text(), GATE))
+    problems, _, skipped = check_map(cut, kit, build, [CELL, GATE])
+    assert problems == [f"{GATE} is not in no_gate.lib"] and skipped == [GATE]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_clock_gate_and_the_scan_cell_are_skipped_in_either_order(reverse):
+    cells = [GATE, CELL, SCAN, "ICGx2_ASAP7_75t_R"]
+    kinds, skipped, problems = register_kinds(cells[::-1] if reverse else cells)
+    assert kinds == {"rising edge": CELL}
+    assert skipped == ([SCAN, GATE] if reverse else [GATE, SCAN])
+    assert problems == ["ICGx2_ASAP7_75t_R has no register kind in the check's table"]
 
 
 def test_a_missing_library_fails(kit, build, tmp_path):

@@ -6,15 +6,18 @@ import pytest
 
 from pewter_arcs import characterise, discover, pathcheck, power
 from pewter_arcs.harness import Cell
-from pewter_arcs.pathcheck import (Comparison, PathError, Pins, TimedPath, compare, parse_sta,
-                                   worst)
+from pewter_arcs.pathcheck import (Comparison, GateComparison, GateSetup, PathError, Pins,
+                                   TimedPath, compare, compare_gates, parse_report, parse_sta,
+                                   worst, written_setups)
 from pewter_arcs.tables import lookup
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
 SCAN = "SDFHx1_ASAP7_75t_R"
-NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH, "SDFHx1": SCAN}
+GATE = "ICGx1_ASAP7_75t_R"
+NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH, "SDFHx1": SCAN, "ICGx1": GATE}
+SETUPS = Path(__file__).resolve().parent / "cases" / "clock_gate_setup.lib"
 
 
 def arrival(value, start="s1", end="s2", net="n1", data="D"):
@@ -41,15 +44,15 @@ def test_the_latch_drives_a_flip_flop_in_the_path_list():
     paths = pathcheck.fixed_paths()
     assert TimedPath("l1", "DHLx1", "CLK", "Q", "f1", "D", "nl") in paths
     assert TimedPath("s1", "DFFHQNx2", "CLK", "QN", "s2", "D", "n1") in paths
-    assert len(paths) == 5
+    assert len(paths) == 6
     assert f"{LATCH} l1 (.CLK(clock), .D(d), .Q(nl));" in pathcheck.verilog(NAMES)
     assert "1 l1:Q f1:D 0.001" in pathcheck.spef(NAMES)
 
 
 def test_the_scan_chain_ends_on_si_with_its_other_pins_tied():
-    assert pathcheck.fixed_paths()[-1] == TimedPath("c1", "SDFHx1", "CLK", "QN", "c2", "SI", "nc")
+    assert TimedPath("c1", "SDFHx1", "CLK", "QN", "c2", "SI", "nc") in pathcheck.fixed_paths()
     design = pathcheck.verilog(NAMES)
-    assert "input clock, d, tie_high, tie_low;" in design
+    assert "input clock, d, enable, tie_high, tie_low;" in design
     assert f"{SCAN} c1 (.CLK(clock), .SI(d), .QN(nc), .SE(tie_high), .D(tie_low));" in design
     assert f"{SCAN} c2 (.CLK(clock), .SI(nc), .QN(qc), .SE(tie_high), .D(tie_low));" in design
     assert "*I c2:SI I *D SDFHx1_ASAP7_75t_R" in pathcheck.spef(NAMES)
@@ -89,7 +92,7 @@ def test_the_tied_pins_are_held_by_case_analysis(kit, tmp_path):
 
 
 def test_a_path_that_ends_on_si_is_reported_by_sta(kit, tmp_path):
-    found = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
+    found, _ = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
     assert set(found) == {(path.source, path.sink, edge) for path in pathcheck.fixed_paths()
                           for edge in ("rise", "fall")}
     assert 0 < found[("c1/CLK", "c2/SI", "rise")] < 300
@@ -172,9 +175,11 @@ def test_report_parsed_and_a_missing_path_or_an_unparsed_line_fails():
     assert found[("c1/CLK", "c2/SI", "rise")] == 60.0
     spice = {(path.net, edge): [61.0] for path in pathcheck.fixed_paths()
              for edge in ("rise", "fall")}
-    assert len(compare(found, spice)) == 10
-    assert [item.data for item in compare(found, spice)][-2:] == ["SI", "SI"]
+    assert len(compare(found, spice)) == 12
+    assert [item.data for item in compare(found, spice)][-4:] == ["SI", "SI", "D", "D"]
     with pytest.raises(PathError, match="no fall path from c1/CLK to c2/SI"):
+        compare(parse_sta(report(every_path()[:-3] + every_path()[-2:])), spice)
+    with pytest.raises(PathError, match="no fall path from h1/CLK to h2/D"):
         compare(parse_sta(report(every_path()[:-1])), spice)
     with pytest.raises(PathError, match="cannot be placed"):
         parse_sta(report(every_path()).replace("Path Type: max", "Path Type: max\nsomething new"))
@@ -196,7 +201,7 @@ def pin_capacitance(text, cell, pin, edge="rise"):
 
 @pytest.fixture(scope="module")
 def sta_arrivals(tmp_path_factory):
-    return pathcheck.run_sta(SAMPLE, tmp_path_factory.mktemp("sta"), NAMES)
+    return pathcheck.run_sta(SAMPLE, tmp_path_factory.mktemp("sta"), NAMES)[0]
 
 
 def test_one_sta_arrival_is_the_liberty_entry_it_uses(sta_arrivals):
@@ -352,3 +357,245 @@ def test_a_scan_report_is_read_and_a_garbled_one_fails():
         parse_sta(SCANNED.replace("^ c2/SI (SDFHx1_ASAP7_75t_R)", "^ c2/SI"))
     with pytest.raises(PathError, match="no arrival"):
         parse_sta(SCANNED.replace("c2/SI (SDFHx1", "c2/D (SDFHx1"))
+
+
+def test_the_clock_gate_clocks_a_flip_flop_into_another():
+    assert pathcheck.fixed_paths()[-1] == TimedPath("h1", "DFFHQNx2", "CLK", "QN", "h2", "D", "nh")
+    assert pathcheck.clock_gates() == [("g1", "ENA")]
+    assert "gclk" not in pathcheck.outputs()
+    design = pathcheck.verilog(NAMES)
+    assert f"{GATE} g1 (.CLK(clock), .ENA(enable), .GCLK(gclk), .SE(tie_low));" in design
+    assert f"{CELL} h1 (.CLK(gclk), .D(d), .QN(nh));" in design
+    assert f"{CELL} h2 (.CLK(gclk), .D(nh), .QN(qh));" in design
+    parasitics = pathcheck.spef(NAMES)
+    net = parasitics[parasitics.index("*D_NET gclk"):]
+    net = net[:net.index("*END")]
+    assert "*I h1:CLK I *D DFFHQNx2_ASAP7_75t_R\n*I h2:CLK I *D DFFHQNx2_ASAP7_75t_R" in net
+    assert "*RES\n1 g1:GCLK h1:CLK 0.001\n2 g1:GCLK h2:CLK 0.001\n" in net
+
+
+def test_a_gated_clock_without_a_driver_fails(monkeypatch):
+    monkeypatch.setitem(pathcheck.GATED, "h2", "gclk2")
+    with pytest.raises(PathError, match="gclk2 clocks h2 but nothing in the design drives it"):
+        pathcheck.clock_gates()
+
+
+def test_the_enable_is_held_high_and_the_gate_sits_in_the_deck(kit, build, cells):
+    assert cells["ICGx1"].ports == ["VSS", "VDD", "ENA", "SE", "CLK", "GCLK"]
+    deck, _ = pathcheck.bench_deck(kit, cells, pathcheck.bench_netlist(cells, build))
+    assert f"\nVENABLE enable 0 {cells['ICGx1'].vdd:g}\n" in deck
+    assert f"\nXG1 vss vdd enable tie_low clock gclk {GATE}\n" in deck
+    assert f"\nXH1 vss vdd gclk d nh {CELL}\n" in deck
+    assert f"\nXH2 vss vdd gclk nh qh {CELL}\n" in deck
+    assert "\nCGCLK gclk 0 1e-14\n" in deck
+
+
+def section(log, heading):
+    block = log[log.index(heading):]
+    return block[:block.index("slack")]
+
+
+def test_the_gated_arrival_holds_the_clock_gate_delay(kit, tmp_path):
+    # the kit's own Liberty holds the clock gate, so this needs no written library
+    found, gates = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
+    text = Path(kit.liberty).read_text()
+    load = pathcheck.NETS["gclk"] + 2 * pin_capacitance(text, CELL, "CLK")
+    gate = power.read_library(kit.liberty).cell(GATE).delays[("GCLK", "CLK")]["cell_rise"]
+    expected = lookup(gate.index_1, gate.index_2, gate.values, pathcheck.CLOCK_SLEW_PS, load)
+    block = section((tmp_path / "sta.log").read_text(), "path h1/CLK h2/D rise")
+    latency = re.search(r"^\s*(-?[\d.]+)\s+-?[\d.]+\s+clock network delay \(propagated\)$",
+                        block, re.M)
+    assert float(latency.group(1)) == pytest.approx(expected, abs=0.01)
+    assert found[("h1/CLK", "h2/D", "rise")] > float(latency.group(1)) + 20
+    # the ungated clock pins see the port's slew and no delay, as the ideal clock gave them
+    block = section((tmp_path / "sta.log").read_text(), "path s1/CLK s2/D rise")
+    assert "   0.000000    0.000000   clock network delay (propagated)" in block
+    assert set(gates) == {("g1/ENA", "rise"), ("g1/ENA", "fall")}
+    assert all(item.check == "library setup time" and item.endpoint.startswith(
+        "rising clock gating-check end-point") for item in gates.values())
+
+
+def group_end(text, start):
+    depth, position = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+        if depth == 0:
+            return position
+
+
+def scaled_setup(text, conditional, factor):
+    """The kit's Liberty text with the values of one setup_rising group of ICGx1's ENA
+    scaled."""
+    pin = text.index("pin (ENA)", text.index(f"cell ({GATE})"))
+    start = pin
+    while True:
+        start = text.index("timing () {", start, group_end(text, pin))
+        end = group_end(text, start)
+        group = text[start:end]
+        if "setup_rising" in group and ('when : "!SE"' in group) == conditional:
+            break
+        start = end
+    group = re.sub(r'(?m)^(\s*)"([-\d., ]+)"',
+                   lambda found: found.group(1) + '"' + ", ".join(
+                       f"{float(value) * factor:.6g}" for value in found.group(2).split(",")) + '"',
+                   group)
+    return text[:start] + group + text[end:]
+
+
+@pytest.mark.parametrize("conditional", [True, False])
+def test_opensta_takes_the_enable_table_whose_when_holds_in_both_orders(kit, tmp_path,
+                                                                      conditional):
+    library = tmp_path / "scaled.lib"
+    library.write_text(scaled_setup(Path(kit.liberty).read_text(), conditional, 1.5))
+    _, gates = pathcheck.run_sta(library, tmp_path, NAMES)
+    written = written_setups(library, NAMES)
+    for item in compare_gates(gates, written):
+        assert abs(item.written["!SE"] - item.written[""]) > 5.0
+        assert item.table == "!SE" and item.passed
+        assert item.sta.setup == pytest.approx(item.written["!SE"], abs=0.01)
+
+
+GATED = """gate g1/ENA rise
+Startpoint: enable (input port clocked by clock)
+Endpoint: g1 (rising clock gating-check end-point clocked by clock)
+Path Group: clock
+Path Type: max
+
+      Delay        Time   Description
+-----------------------------------------------------------------
+   0.000000    0.000000   clock clock (rise edge)
+   0.000000    0.000000   clock network delay (propagated)
+   0.000000    0.000000 ^ input external delay
+   0.000000    0.000000 ^ enable (in)
+   0.000000    0.000000 ^ g1/ENA (ICGx1_ASAP7_75t_R)
+               0.000000   data arrival time
+
+ 600.000000  600.000000   clock clock (rise edge)
+   0.000000  600.000000   clock network delay (propagated)
+   0.000000  600.000000   clock reconvergence pessimism
+             600.000000 ^ g1/CLK (ICGx1_ASAP7_75t_R)
+ -40.000000  560.000000   library setup time
+             560.000000   data required time
+-----------------------------------------------------------------
+             560.000000   data required time
+              -0.000000   data arrival time
+-----------------------------------------------------------------
+             560.000000   slack (MET)
+"""
+
+
+def both_edges(text=GATED):
+    return text + "\n" + text.replace("gate g1/ENA rise", "gate g1/ENA fall").replace(
+        "^ g1/ENA", "v g1/ENA")
+
+
+def test_an_enable_setup_is_read_from_the_report():
+    arrivals, gates = parse_report(report(every_path()) + "\n" + both_edges())
+    assert len(arrivals) == 12
+    found = gates[("g1/ENA", "rise")]
+    assert (found.arrival, found.required, found.setup, found.slack) == (0.0, 560.0, 40.0, 560.0)
+    assert found.check == "library setup time"
+    assert gates[("g1/ENA", "fall")].edge == "fall"
+    written = {key: {"!SE": 40.0, "": 45.0} for key in gates}
+    assert all(item.passed for item in compare_gates(gates, written))
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Endpoint: g1 (rising clock gating-check end-point clocked by clock)",
+      "Endpoint: g1 (negative level-sensitive latch clocked by clock)"),
+     "OpenSTA does not take g1 as a clock gate"),
+    (("library setup time", "library setup margin"), "cannot be placed"),
+    ((" -40.000000  560.000000   library setup time\n", ""), "no setup for the setup of g1/ENA"),
+    (("             560.000000   slack (MET)\n", ""), "no slack for the setup of g1/ENA"),
+    (("Path Type: max", "Path Type: min"), "a min path for the setup of g1/ENA"),
+    (("^ g1/ENA", "v g1/ENA"), "g1/ENA falls, asked rise"),
+])
+def test_a_garbled_enable_setup_fails(change, message):
+    with pytest.raises(PathError, match=re.escape(message)):
+        parse_report(both_edges(GATED.replace(*change)))
+
+
+def test_a_report_without_the_enable_setup_fails():
+    arrivals, gates = parse_report(report(every_path()))
+    assert gates == {}
+    written = written_setups(SETUPS, NAMES)
+    with pytest.raises(PathError, match="OpenSTA reports no setup check on g1/ENA rise"):
+        compare_gates(gates, written)
+    _, gates = parse_report(GATED)
+    with pytest.raises(PathError, match="OpenSTA reports no setup check on g1/ENA fall"):
+        compare_gates(gates, written)
+    with pytest.raises(PathError, match="no arrival, endpoint"):
+        parse_report("gate g1/ENA rise\nNo paths found.\n")
+
+
+def setup_check(value):
+    return GateSetup("g1/ENA", "rise", 0.0, 600.0 - value, value, 600.0 - value,
+                     "rising clock gating-check end-point clocked by clock",
+                     "library setup time")
+
+
+def test_an_enable_setup_just_past_the_match_fails():
+    written = {"!SE": 40.0}
+    assert GateComparison(setup_check(40.0099), written).passed
+    assert GateComparison(setup_check(39.9901), written).passed
+    assert not GateComparison(setup_check(40.0101), written).passed
+    assert not GateComparison(setup_check(39.9899), written).passed
+
+
+@pytest.mark.parametrize("plain, conditional", [(50.0, 40.0), (40.0, 50.0)])
+def test_the_table_whose_when_holds_is_taken_in_both_orders(plain, conditional):
+    item = GateComparison(setup_check(40.0), {"": plain, "!SE": conditional})
+    assert item.table == "!SE"
+    assert item.passed == (conditional == 40.0)
+    alone = GateComparison(setup_check(40.0), {"": plain})
+    assert alone.table == "" and alone.passed == (plain == 40.0)
+    with pytest.raises(PathError, match="tables when !SE and SE' both hold"):
+        GateComparison(setup_check(40.0), {"!SE": 40.0, "SE'": 40.0}).table
+
+
+def test_written_enable_setups_are_read_at_the_slews_of_the_check(tmp_path):
+    found = written_setups(SETUPS, NAMES)
+    assert found == {("g1/ENA", "rise"): {"!SE": 36.0, "": 46.0},
+                     ("g1/ENA", "fall"): {"!SE": 23.0, "": 23.0}}
+    text = SETUPS.read_text()
+
+    # the axes follow the template's variables
+    swapped = tmp_path / "swapped.lib"
+    swapped.write_text(text.replace("variable_1 : constrained_pin_transition;\n"
+                                    "    variable_2 : related_pin_transition;",
+                                    "variable_1 : related_pin_transition;\n"
+                                    "    variable_2 : constrained_pin_transition;"))
+    assert written_setups(swapped, NAMES)[("g1/ENA", "rise")] == {"!SE": 36.0, "": 46.0}
+    skewed = tmp_path / "skewed.lib"
+    skewed.write_text(text.replace('values ("30, 36", "42, 48")', 'values ("30, 42", "36, 48")'))
+    assert written_setups(skewed, NAMES)[("g1/ENA", "rise")]["!SE"] == 36.0
+    swapped.write_text(skewed.read_text().replace(
+        "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+        "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"))
+    assert written_setups(swapped, NAMES)[("g1/ENA", "rise")]["!SE"] == 36.0
+
+    # a when that fails with SE low, or names a pin that is not tied, is left aside
+    other = tmp_path / "other.lib"
+    for when in ("SE", "!SE * CLK"):
+        other.write_text(text.replace('when : "!SE";\n        rise',
+                                      f'when : "{when}";\n        rise'))
+        assert written_setups(other, NAMES)[("g1/ENA", "rise")] == {"": 46.0}
+
+
+@pytest.mark.parametrize("change, message", [
+    (("timing_type : setup_rising;", "timing_type : setup_falling;"),
+     "has no rise_constraint of setup_rising on ENA against CLK, without when or with SE=0"),
+    (("cell (ICGx1_ASAP7_75t_R)", "cell (ICGx2_ASAP7_75t_R)"), "has no cell ICGx1_ASAP7_75t_R"),
+    (("pin (ENA)", "pin (EN)"), "ICGx1_ASAP7_75t_R has no pin ENA"),
+    (("variable_1 : constrained_pin_transition;", "variable_1 : total_output_net_capacitance;"),
+     "is not one this check reads"),
+    (('when : "!SE";\n        rise', 'when : "!SE +";\n        rise'), "ICGx1_ASAP7_75t_R ENA"),
+])
+def test_a_missing_or_garbled_enable_table_fails(tmp_path, change, message):
+    library = tmp_path / "changed.lib"
+    library.write_text(SETUPS.read_text().replace(*change))
+    with pytest.raises(PathError, match=re.escape(message)):
+        written_setups(library, NAMES)
+    with pytest.raises(PathError, match="missing"):
+        written_setups(tmp_path / "none.lib", NAMES)

@@ -8,18 +8,19 @@ from pewter_arcs.pending import PendingError
 
 
 def test_built_cells_at_the_built_corner_are_signed_off():
-    assert pending.unsigned(["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R"],
-                            "R", "tt") == []
+    assert pending.unsigned(["DFFHQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R",
+                             "ICGx1_ASAP7_75t_R"], "R", "tt") == []
     assert pending.warning([]) == ""
 
 
 @pytest.mark.parametrize("cells, flavour, corner, expected", [
-    (["ICGx1_ASAP7_75t_R"], "R", "tt",
-     [("ICGx1_ASAP7_75t_R", "project:cell:ICGx1_ASAP7_75t_R")]),
+    (["DFFASRHQNx1_ASAP7_75t_R"], "R", "tt",
+     [("DFFASRHQNx1_ASAP7_75t_R", "project:cell:DFFASRHQNx1_ASAP7_75t_R")]),
     (["DFFHQNx2_ASAP7_75t_R"], "R", "ff", [("corner ff", "project:corner:ff")]),
     (["DFFHQNx2_ASAP7_75t_L"], "L", "tt", [("flavour L", "project:flavour:L")]),
-    (["ICGx1_ASAP7_75t_SL"], "SL", "ss",
-     [("ICGx1_ASAP7_75t_SL", "project:cell:ICGx1_ASAP7_75t_R"), ("corner ss", "project:corner:ss"),
+    (["DFFASRHQNx1_ASAP7_75t_SL"], "SL", "ss",
+     [("DFFASRHQNx1_ASAP7_75t_SL", "project:cell:DFFASRHQNx1_ASAP7_75t_R"),
+      ("corner ss", "project:corner:ss"),
       ("flavour SL", "project:flavour:SL")]),
     (["DFFHQx4_ASAP7_75t_R"], "R", "tt", [("DFFHQx4_ASAP7_75t_R", None)]),
 ])

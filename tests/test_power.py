@@ -116,3 +116,28 @@ def test_output_move_without_its_arc_fails(tiny):
     with pytest.raises(PowerError, match="no internal_power of QN from D"):
         internal_terms(cell, {"CLK": 0, "D": 0, "QN": 0}, [Edge("D", "rise", 10.0)],
                        [OutputMove("QN", "rise", "D", 10.0, 1.0)])
+
+
+def without_rise_power(tmp_path):
+    """tiny_flop.lib with the CLK group of D * QN holding fall_power only, as a clock gate's
+    clock group does where its rising edge moves the output."""
+    text = TINY.read_text()
+    start = text.index('when : "D * QN";')
+    cut = text.index("rise_power (passive_3)", start)
+    end = text.index("}", cut) + 1
+    path = tmp_path / "gate_like.lib"
+    path.write_text(text[:cut] + text[end:])
+    return power.read_library(path).cell("FLOP")
+
+
+def test_an_edge_that_moves_the_output_adds_only_its_arc_where_the_pin_has_no_entry(tmp_path):
+    cell = without_rise_power(tmp_path)
+    terms = internal_terms(cell, {"CLK": 0, "D": 1, "QN": 1}, [Edge("CLK", "rise", 20.0)],
+                           [OutputMove("QN", "fall", "CLK", 20.0, 2.0)])
+    assert dict(terms) == pytest.approx({"QN fall_power from CLK, VDD": 1.20})
+
+
+def test_a_still_edge_without_its_entry_fails(tmp_path):
+    cell = without_rise_power(tmp_path)
+    with pytest.raises(PowerError, match="when D \\* QN \\(VDD\\) has no rise_power"):
+        internal_terms(cell, {"CLK": 0, "D": 1, "QN": 1}, [Edge("CLK", "rise", 20.0)], [])

@@ -14,7 +14,7 @@ Two commands, from the repository's root:
 
 | purpose | command |
 |---|---|
-| install and run the main job on the default sample (DFFHQNx2, DFFLQNx1, DHLx1 and SDFHx1 at TT), writing the Liberty | `make sample` |
+| install and run the main job on the default sample (DFFHQNx2, DFFLQNx1, DHLx1, SDFHx1 and ICGx1 at TT), writing the Liberty | `make sample` |
 | install and pass the tests | `make test` |
 
 Both create `build/venv` and install the package into it. They need the tools listed below on
@@ -133,22 +133,31 @@ another cell, a warning or a line of Yosys's output that the check cannot place 
 design is read with `read_slang`, because `read_verilog` warns of every latch, even one
 written as `always_latch`. `make lib` runs the check on the full library. Yosys infers no scan
 flip-flop from a plain register, so the design has no register for SDFHx1; the check names
-such a cell as not inferred instead of failing on it.
+such a cell as not inferred instead of failing on it. Yosys infers no clock gate either, and
+ICGx1 is named as not inferred in the same way.
 
 The path check (`pewter-arcs check paths LIB`) writes a four-stage DFFHQNx2 shift register, a
-DHLx1 latch that drives a DFFHQNx2 flip-flop and a scan chain of two SDFHx1 as Verilog, and
-their nets as a SPEF of lumped capacitors (2, 10 and 40 fF between the stages, 10 fF from the
-latch to the flip-flop, 10 fF from the first SDFHx1's QN to the second's SI). The first SDFHx1
-takes the data input on SI. SE of both sits on a port held high and D on a port held low, by
-`set_case_analysis` in OpenSTA and by constant sources in ngspice. The check's pin map names the
-data pin that each path ends on (SI for SDFHx1) and the level of each tied pin, and a cell port
-that is neither wired nor tied fails the check. It times the data arrival at each capturing
-data pin with OpenSTA (`sta/paths.tcl`, an ideal clock with a 20 ps slew), and runs the same
-cells and capacitors in ngspice from the kit's netlists (`decks/path_bench.sp`, default
-tolerances but abstol 1e-11 A, 1 ps step cap). The data moves both ways every cycle, a quarter
-period after the falling clock edge, clear of the latch's hold against that edge, so the latch
-opens with D unlike Q at every rising edge. Each path and edge in every judged cycle must agree
-within 10%. `reports/paths.md` holds the figures.
+DHLx1 latch that drives a DFFHQNx2 flip-flop, a scan chain of two SDFHx1 and two DFFHQNx2 on a
+clock gated by ICGx1 as Verilog, and their nets as a SPEF of lumped capacitors (2, 10 and 40 fF
+between the stages, 10 fF from the latch to the flip-flop, 10 fF from the first SDFHx1's QN to
+the second's SI, 10 fF from GCLK to both gated CLK pins and 10 fF from the first gated
+flip-flop's QN to the second's D). The first SDFHx1 takes the data input on SI. SE of both sits
+on a port held high and D on a port held low, by `set_case_analysis` in OpenSTA and by constant
+sources in ngspice. SE of ICGx1 sits on the low port in the same way. Its ENA sits on a port
+that ngspice holds high but OpenSTA times as an input at the clock's rising edge, because a pin
+held by case analysis carries no setup check. The check's pin map names the data pin that each
+path ends on (SI for SDFHx1) and the level of each tied pin, and a cell port that is neither
+wired nor tied fails the check. It times the data arrival at each capturing data pin with
+OpenSTA (`sta/paths.tcl`, the clock propagated from its port, which has a 20 ps slew), and runs
+the same cells and capacitors in ngspice from the kit's netlists (`decks/path_bench.sp`, default
+tolerances but abstol 1e-11 A, 1 ps step cap). Arrivals run from the clock port, so the gated
+path's arrival includes ICGx1's CLK to GCLK delay. The data moves both ways every cycle, a
+quarter period after the falling clock edge, clear of the latch's hold against that edge, so
+the latch opens with D unlike Q at every rising edge. Each path and edge in every judged cycle
+must agree within 10%. The check also reads OpenSTA's setup check on ENA, both edges, at a
+20 ps slew on ENA and on CLK. Its setup time must be the written setup_rising table of ENA
+whose `when` holds with SE low, or the table without `when` where there is none, to 0.01 ps.
+`reports/paths.md` holds the figures.
 
 ## Simulator settings
 
@@ -224,10 +233,18 @@ gate searches such a table in every state it holds and takes the greatest.
 | setup, hold of a flip-flop | the clock-to-output delay grows by 10% over its value at a 400 ps skew; a probe that does not capture, or captures the wrong value, has unbounded growth | bracket around a seed from the points before it (below), up to 5 widenings that double it, then Brent's method (SciPy) until the bracket is under 0.5 ps; the bracket's passing end is written, so the cell works at the written value |
 | setup of a latch | D passes the open latch and the closing edge keeps it; the D-to-Q delay, from D's crossing, grows by 10% over its value at a 400 ps skew | the same search |
 | hold of a latch | D moves after the closing edge and Q must keep the stored value; the largest excursion of Q from its rail is read as growth, 10% at a tenth of VDD, and a wrong final value is unbounded | the same search |
+| setup of a falling enable, hold of a rising enable (clock gate) | GCLK must stay low: its largest excursion from the rail is read as growth, 10% at a tenth of VDD, and a high final GCLK is unbounded | the same search |
 | min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
+| min_pulse_width, high, of an enabled clock gate | GCLK follows the pulse: it comes within a tenth of VDD of the high rail and ends low | the same search |
 
 A latch has only the pulse that opens it (high on DHLx1, in each state of D). A low pulse closes
-it and opens it again with D unchanged, so it moves nothing and has no failure to find.
+it and opens it again with D unchanged, so it moves nothing and has no failure to find. A
+disabled clock gate likewise has only the low pulse, in which its latch takes the low enable in
+(GCLK high before it, low after), while the enabled class has both.
+
+Where no side state gives an output move (the setup of ICGx1's falling enable and the hold of
+its rising enable leave GCLK low when they are met), the probe's right result is a still output,
+judged as a latch's hold is.
 
 The points of a table are searched in a fixed order, each seeded from points already found:
 
@@ -278,7 +295,7 @@ value must lie within 5% or 2 ps of the direct value, whichever is larger, and a
 the gate. `--tables` names tables that the library must hold.
 
 CI's sample writes a fixed list of constraint tables, each on the full grid, refined and gated,
-because every table of the four cells would not fit CI's time. The list holds each constraint
+because every table of the five cells would not fit CI's time. The list holds each constraint
 kind, criterion and capturing clock edge of the sample's cells at least once:
 
 | table | kind and criterion |
@@ -291,6 +308,9 @@ kind, criterion and capturing clock edge of the sample's cells at least once:
 | DFFLQNx1 pulse of CLK, high and low, when !D | pulse widths of a falling-edge flip-flop |
 | DHLx1 pulse of CLK, high, when D | the pulse that opens a latch |
 | SDFHx1 setup of SI, rise, without `when` and when SE * !D and SE * D | a scan pin's table that holds the worst of its side states at each point, with its two side states |
+| ICGx1 setup of ENA, rise and fall, when !SE | a clock gate's enable against the rising clock, GCLK's delay rising and a still GCLK falling (the path check's setup report takes both) |
+| ICGx1 hold of ENA, rise, when !SE | the same, on the hold side |
+| ICGx1 pulse of CLK, high, when ENA + SE | a pulse that GCLK must follow, the worst of three states |
 
 `--constraint-tables` selects tables this way for any run. `make lib` writes every table of every
 cell and gates them all (`reports/constraint_gate_lib.md`). `--constraint-grid 3x3` writes the
@@ -382,9 +402,9 @@ $ pewter-arcs characterise ASYNC_DFFHx1
 pewter-arcs: ASYNC_DFFHx1_ASAP7_75t_R is not in asap7sc7p5t_28_R.sp; nearest kit cells: SDFHx1_ASAP7_75t_R, ...
 ```
 
-DFFHQNx2, the falling-edge DFFLQNx1, the high-transparent latch DHLx1 and the scan flip-flop
-SDFHx1 are built at TT with the R flavour, all four in the CI sample. `signoff/pending` lists
-the rest.
+DFFHQNx2, the falling-edge DFFLQNx1, the high-transparent latch DHLx1, the scan flip-flop
+SDFHx1 and the clock gate ICGx1 are built at TT with the R flavour, all five in the CI sample.
+`signoff/pending` lists the rest.
 
 SDFHx1's roles come from its captured function, not from its pin names: the function is
 SE ? SI : D, so SE is a select, SI (taken while SE is high) the scan data and D the data. Its
@@ -404,3 +424,36 @@ the opening edge exists, so that group carries rise_power only. Before a library
 every power group of an input is held against the transition table: it must have a table for
 each edge that the pin has in its state, and no other, so a missing table stops the run
 instead of being left out.
+
+ICGx1 is the clock gate: GCLK follows CLK while the enable that its latch took in during CLK
+low (ENA or SE) is high, and stays low otherwise. CLK low forces GCLK low at every level of ENA
+and SE, as an active-low reset would, but GCLK also moves at both CLK edges and nothing else
+moves it while CLK is high, so discovery takes CLK as the clock of the clock-gate form
+(`clock_gating_integrated_cell : latch_posedge_precontrol`). ENA and SE enter the enable only as
+ENA + SE, so no function tells them apart, and their roles come from their names: ENA is the
+`clock_gate_enable_pin` and SE the `clock_gate_test_pin` (`reports/arcs_vs_kit.md` gives `name`
+as the source of both). The state is written as the kit writes it, a `statetable` over CLK, ENA
+and SE with the internal pin IQ and GCLK's `state_function : "CLK * IQ"`. OpenSTA 3.1.0 reads
+that form without a warning, Yosys reads it with `read_liberty -lib` and `dfflibmap`, and
+signoff's logic check follows it through every state. A `latch` group with `function` on GCLK
+would serve as well, but it would differ from the kit's cell for every tool that compares the
+two, and Yosys's `read_liberty` without `-lib` rejects the statetable form ("Missing function
+on output IQ") either way it is written for the kit.
+
+CLK to GCLK is one positive_unate combinational arc, rising in the three enabled states and
+falling in all four states with GCLK high. Its unconditional tables hold the slowest state, and
+two `combinational_fall` groups hold GCLK's fall `when` ENA + SE and `when` !ENA * !SE, as in
+the kit. Its internal_power has one group a side state, `when` on ENA and SE. In the enabled
+state GCLK follows every clock edge, so the clock's energy is the arc's own and nothing is taken
+off it, and each of its edges is measured after a clock cycle that GCLK followed, as in use. A
+clock-only event exists only where GCLK stays still: both CLK edges when !ENA * !SE with GCLK
+low, and the falling CLK with GCLK low and an enable high, where the latch opens onto the new
+enable. ENA and SE carry hidden power in all their states, because neither ever moves GCLK.
+Setup and hold of ENA (`when` !SE) and SE (`when` !ENA) are searched against the rising CLK; a
+falling enable's setup and a rising enable's hold have a still GCLK as their right result.
+
+The kit writes CLK to GCLK's rise_power as a zero scalar in both its VDD and VSS groups and puts
+nothing on CLK for that edge, while our rise_power is the VDD energy less the load's C VDD²
+(0.10 fJ at 5 ps and 0.72 fF, against 0.35 fJ for the load). The energy check against the kit
+therefore leaves those events out and names them, and the energy replay judges them against
+ngspice with the rest.

@@ -2,7 +2,7 @@
 
 Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge. A role's source is `function` where the captured function decided it and `name` otherwise. Side states of a setup or hold arc are the levels of the other data inputs in which the pin changes the captured value, held against the kit's `when` groups of that arc; the kit's group without `when` stands for the table without `when` that is written here as well. A pulse width arc has one class of data states per captured level.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R` at commit 318d88e.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R` at commit d425502 with uncommitted changes.
 
 ## DFFHQNx2_ASAP7_75t_R
 
@@ -106,3 +106,43 @@ QN next_state here `SE * !SI + !D * !SE`; in the kit QN function `IQN` with ff (
 Mismatches:
 
 - none: pins, next state, arcs, timing types, senses, constraint arcs and their side states agree with the kit.
+
+## ICGx1_ASAP7_75t_R
+
+| pin | direction here | role here (source) | direction in kit | kit attribute |
+|---|---|---|---|---|
+| CLK | input | clock (function) | input | clock, clock_gate_clock_pin |
+| ENA | input | gate_enable (name) | input | clock_gate_enable_pin |
+| GCLK | output | output (name) | output | clock_gate_out_pin |
+| IQ | state variable |  | internal | internal_node IQ |
+| SE | input | test_enable (name) | input | clock_gate_test_pin |
+
+The enable inputs ENA and SE of this clock gate enter its enable only through an OR, so their names decided which is the enable and which the test enable.
+
+clock_gating_integrated_cell here `latch_posedge_precontrol`; in the kit `latch_posedge_precontrol`: equal.
+
+GCLK function here `CLK * IQ`; in the kit GCLK state_function `CLK & IQ`: equal.
+
+IQ latched while CLK is low here `ENA + SE`; in the kit statetable (CLK ENA SE : IQ) latches `ENA + SE` then and holds otherwise: equal.
+
+| related pin | pin | timing type | sense here | sense in kit | sensitising states here |
+|---|---|---|---|---|---|
+| CLK | GCLK | combinational | positive_unate | positive_unate | CLK fall, GCLK fall: ENA=0 GCLK=1 SE=0, ENA=0 GCLK=1 SE=1, ENA=1 GCLK=1 SE=0, ENA=1 GCLK=1 SE=1; CLK rise, GCLK rise: ENA=0 GCLK=0 SE=1, ENA=1 GCLK=0 SE=0, ENA=1 GCLK=0 SE=1 |
+| CLK | GCLK | combinational_fall | positive_unate | positive_unate | when ENA + SE: ENA=0 GCLK=1 SE=1, ENA=1 GCLK=1 SE=0, ENA=1 GCLK=1 SE=1; when !ENA * !SE: ENA=0 GCLK=1 SE=0 |
+
+| related pin | pin | timing type | when here | side states here | kit when | against kit |
+|---|---|---|---|---|---|---|
+| CLK | GCLK | combinational_fall | ENA + SE | ENA=0 SE=1; ENA=1 SE=0; ENA=1 SE=1 | (ENA) + (!ENA * SE) | same |
+| CLK | GCLK | combinational_fall | !ENA * !SE | ENA=0 SE=0 | (!ENA * !SE) | same |
+
+| related pin | pin | constraint | discovered here | in kit | side states here | side states against kit |
+|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | listed | yes (when: (ENA) + (!ENA * SE), (!ENA * !SE)) | captured 1 (ENA + SE); captured 0 (!ENA * !SE) | same |
+| CLK | ENA | hold_rising | listed | yes (when: !SE, none) | SE=0 | same |
+| CLK | ENA | setup_rising | listed | yes (when: !SE, none) | SE=0 | same |
+| CLK | SE | hold_rising | listed | yes (when: !ENA, none) | ENA=0 | same |
+| CLK | SE | setup_rising | listed | yes (when: !ENA, none) | ENA=0 | same |
+
+Mismatches:
+
+- none: pins, clock-gate attributes, output function, latched enable, arcs, timing types, senses, conditions, constraint arcs and their side states agree with the kit.
