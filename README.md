@@ -454,6 +454,6 @@ falling enable's setup and a rising enable's hold have a still GCLK as their rig
 
 The kit writes CLK to GCLK's rise_power as a zero scalar in both its VDD and VSS groups and puts
 nothing on CLK for that edge, while our rise_power is the VDD energy less the load's C VDD²
-(0.10 fJ at 5 ps and 0.72 fF, against 0.35 fJ for the load). The energy check against the kit
+(0.10 fJ at 5 ps and 0.72 fF, against 0.35 fJ for the load, in the sample of commit 965db3a). The energy check against the kit
 therefore leaves those events out and names them, and the energy replay judges them against
 ngspice with the rest.

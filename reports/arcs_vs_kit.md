@@ -2,7 +2,7 @@
 
 Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge. A role's source is `function` where the captured function decided it and `name` otherwise. Side states of a setup or hold arc are the levels of the other data inputs in which the pin changes the captured value, held against the kit's `when` groups of that arc; the kit's group without `when` stands for the table without `when` that is written here as well. A pulse width arc has one class of data states per captured level.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R` at commit d425502 with uncommitted changes.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R` at commit 965db3a.
 
 ## DFFHQNx2_ASAP7_75t_R
 

@@ -13,11 +13,11 @@ must be within max(5%, 0.05 fJ) of the measured part. The library books to each 
 excess that the first clock edge after the toggle costs, so a single toggling edge reads that
 excess high, and the whole cycle judges the booking.
 
-Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit a6931b8.
+Made by `pewter-arcs check energy --flavour R --corner tt --library build/lib/pewter_asap7_R_tt_sample.lib --library build/lib/pewter_asap7_R_tt_sample_split.lib --report reports/energy_replay.md` at commit 965db3a.
 
 ## pewter_asap7_R_tt_sample.lib
 
-switching_power_split_model false (method A), 182 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
+switching_power_split_model false (method A), 225 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -133,6 +133,49 @@ switching_power_split_model false (method A), 182 points, cells DFFHQNx2_ASAP7_7
 | DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0807 | -0.0014 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0013 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.5220 | 1.5647 | +0.0427 | 0.0761 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0520 | 1.0479 | -0.0041 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0520 | 1.0479 | -0.0041 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0518 | 1.0475 | -0.0043 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.1074 | 0.1032 | -0.0042 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.1074 | 0.1031 | -0.0043 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.0925 | 0.0886 | -0.0039 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | fixed | 5 | 0.72 | -0.2767 | -0.2773 | -0.0006 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=0 GCLK=0 | fixed | 5 | 0.72 | 0.6354 | 0.6311 | -0.0042 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=1 GCLK=0 | fixed | 5 | 0.72 | 1.3130 | 1.3039 | -0.0091 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=0 GCLK=0 | fixed | 5 | 0.72 | 1.3130 | 1.3014 | -0.0116 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=1 GCLK=0 | fixed | 5 | 0.72 | 1.3132 | 1.3013 | -0.0119 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.7940 | 0.7837 | -0.0103 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.0889 | 0.0764 | -0.0125 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.8827 | 0.8738 | -0.0089 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.3556 | 0.3515 | -0.0041 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.7927 | 0.7820 | -0.0107 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.0889 | 0.0761 | -0.0127 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.9210 | 0.9098 | -0.0112 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.3940 | 0.3878 | -0.0062 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1, then CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.3012 | 1.2874 | -0.0138 | 0.0651 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1, then CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1441 | 1.1511 | +0.0070 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1, then CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1441 | 1.1511 | +0.0070 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1, then CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1438 | 1.1361 | -0.0077 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0, then CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1601 | 1.1511 | -0.0090 | 0.0580 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0, then CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1601 | 1.1511 | -0.0090 | 0.0580 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0, then CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1443 | 1.1361 | -0.0082 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1 | drawn, seed 8 | 19.478 | 43.705 | 1.5094 | 1.5449 | +0.0355 | 0.0755 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | drawn, seed 8 | 18.82 | 19.125 | 1.0252 | 1.0200 | -0.0052 | 0.0513 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | drawn, seed 8 | 186.277 | 3.662 | 1.1876 | 1.1869 | -0.0008 | 0.0594 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | drawn, seed 8 | 30.893 | 3.393 | 1.0165 | 1.0143 | -0.0022 | 0.0508 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | drawn, seed 8 | 7.801 | 5.278 | 0.1058 | 0.0985 | -0.0073 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | drawn, seed 8 | 13.643 | 2.098 | 0.0810 | 0.0763 | -0.0047 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | drawn, seed 8 | 10.78 | 1.612 | 0.0711 | 0.0664 | -0.0047 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | drawn, seed 8 | 147.533 | 0.72 | -0.2480 | -0.2469 | +0.0011 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=0 GCLK=0 | drawn, seed 8 | 29.037 | 0.72 | 0.6255 | 0.6238 | -0.0017 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=1 GCLK=0 | drawn, seed 8 | 14.495 | 0.72 | 1.2945 | 1.2883 | -0.0063 | 0.0647 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=0 GCLK=0 | drawn, seed 8 | 58.378 | 0.72 | 1.2876 | 1.2803 | -0.0073 | 0.0644 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=1 GCLK=0 | drawn, seed 8 | 61.716 | 0.72 | 1.2886 | 1.2815 | -0.0072 | 0.0644 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=0 GCLK=0 | drawn, seed 8 | 73.674 | 0.72 | 0.7727 | 0.7630 | -0.0097 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=0 GCLK=0 | drawn, seed 8 | 221.332 | 0.72 | 0.9111 | 0.9015 | -0.0095 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=0 GCLK=0 | drawn, seed 8 | 9.338 | 0.72 | 0.7893 | 0.7789 | -0.0104 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=0 GCLK=0 | drawn, seed 8 | 23.429 | 0.72 | 0.9111 | 0.9006 | -0.0104 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0114 | +0.0009 | 0.0505 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0131 | +0.0030 | 0.0505 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0051 | +0.0007 | 0.0502 | pass |
@@ -206,7 +249,7 @@ switching_power_split_model false (method A), 182 points, cells DFFHQNx2_ASAP7_7
 
 ## pewter_asap7_R_tt_sample_split.lib
 
-switching_power_split_model true (method B), 182 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
+switching_power_split_model true (method B), 225 points, cells DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R. Worst point: SDFHx1_ASAP7_75t_R, D fall, outputs still, CLK=0 SE=0 SI=0 QN=0, slew 5 ps, load 0.72 fF: measured 0.7536 fJ, library 0.7969 fJ, error +0.0434 fJ against a bound of 0.0500 fJ.
 
 | cell | edge and state before it | origin | slew ps | load fF | measured fJ | library fJ | error fJ | bound fJ | result |
 |---|---|---|---|---|---|---|---|---|---|
@@ -322,6 +365,49 @@ switching_power_split_model true (method B), 182 points, cells DFFHQNx2_ASAP7_75
 | DHLx1_ASAP7_75t_R | D rise, outputs still, CLK=0 Q=1 | drawn, seed 8 | 32.798 | 0.72 | -0.0793 | -0.0807 | -0.0014 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=0 | drawn, seed 8 | 62.506 | 0.72 | 0.0809 | 0.0797 | -0.0012 | 0.0500 | pass |
 | DHLx1_ASAP7_75t_R | D fall, outputs still, CLK=0 Q=1 | drawn, seed 8 | 12.643 | 0.72 | 0.0945 | 0.0931 | -0.0013 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.5220 | 1.5647 | +0.0427 | 0.0761 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0520 | 1.0479 | -0.0041 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0520 | 1.0479 | -0.0041 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | fixed, lightest load | 5 | 0.72 | 1.0518 | 1.0475 | -0.0043 | 0.0526 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.1074 | 0.1032 | -0.0042 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.1074 | 0.1031 | -0.0043 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | fixed, lightest load | 5 | 0.72 | 0.0925 | 0.0886 | -0.0039 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | fixed | 5 | 0.72 | -0.2767 | -0.2773 | -0.0006 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=0 GCLK=0 | fixed | 5 | 0.72 | 0.6354 | 0.6311 | -0.0042 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=1 GCLK=0 | fixed | 5 | 0.72 | 1.3130 | 1.3039 | -0.0091 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=0 GCLK=0 | fixed | 5 | 0.72 | 1.3130 | 1.3014 | -0.0116 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=1 GCLK=0 | fixed | 5 | 0.72 | 1.3132 | 1.3013 | -0.0119 | 0.0657 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.7940 | 0.7837 | -0.0103 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.0889 | 0.0764 | -0.0125 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.8827 | 0.8738 | -0.0089 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.3556 | 0.3515 | -0.0041 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.7927 | 0.7820 | -0.0107 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.0889 | 0.0761 | -0.0127 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=0 GCLK=0 | fixed | 5 | 0.72 | 0.9210 | 0.9098 | -0.0112 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=1 GCLK=0 | fixed | 5 | 0.72 | 0.3940 | 0.3878 | -0.0062 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1, then CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.3012 | 1.2874 | -0.0138 | 0.0651 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1, then CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1441 | 1.1511 | +0.0070 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1, then CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1441 | 1.1511 | +0.0070 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1, then CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | fixed, whole cycle | 5 | 0.72 | 1.1438 | 1.1361 | -0.0077 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0, then CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1601 | 1.1511 | -0.0090 | 0.0580 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0, then CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1601 | 1.1511 | -0.0090 | 0.0580 | pass |
+| ICGx1_ASAP7_75t_R | cycle: CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0, then CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | fixed, whole cycle | 5 | 0.72 | 1.1443 | 1.1361 | -0.0082 | 0.0572 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=0 GCLK=1 | drawn, seed 8 | 19.478 | 43.705 | 1.5094 | 1.5449 | +0.0355 | 0.0755 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=0 SE=1 GCLK=1 | drawn, seed 8 | 18.82 | 19.125 | 1.0252 | 1.0200 | -0.0052 | 0.0513 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=0 GCLK=1 | drawn, seed 8 | 186.277 | 3.662 | 1.1876 | 1.1869 | -0.0008 | 0.0594 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, GCLK fall, ENA=1 SE=1 GCLK=1 | drawn, seed 8 | 30.893 | 3.393 | 1.0165 | 1.0143 | -0.0022 | 0.0508 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=0 SE=1 GCLK=0 | drawn, seed 8 | 7.801 | 5.278 | 0.1058 | 0.0985 | -0.0073 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=0 GCLK=0 | drawn, seed 8 | 13.643 | 2.098 | 0.0810 | 0.0763 | -0.0047 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, GCLK rise, ENA=1 SE=1 GCLK=0 | drawn, seed 8 | 10.78 | 1.612 | 0.0711 | 0.0664 | -0.0047 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK rise, outputs still, ENA=0 SE=0 GCLK=0 | drawn, seed 8 | 147.533 | 0.72 | -0.2480 | -0.2469 | +0.0011 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=0 GCLK=0 | drawn, seed 8 | 29.037 | 0.72 | 0.6255 | 0.6238 | -0.0017 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=0 SE=1 GCLK=0 | drawn, seed 8 | 14.495 | 0.72 | 1.2945 | 1.2883 | -0.0063 | 0.0647 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=0 GCLK=0 | drawn, seed 8 | 58.378 | 0.72 | 1.2876 | 1.2803 | -0.0073 | 0.0644 | pass |
+| ICGx1_ASAP7_75t_R | CLK fall, outputs still, ENA=1 SE=1 GCLK=0 | drawn, seed 8 | 61.716 | 0.72 | 1.2886 | 1.2815 | -0.0072 | 0.0644 | pass |
+| ICGx1_ASAP7_75t_R | ENA rise, outputs still, SE=0 CLK=0 GCLK=0 | drawn, seed 8 | 73.674 | 0.72 | 0.7727 | 0.7630 | -0.0097 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | ENA fall, outputs still, SE=0 CLK=0 GCLK=0 | drawn, seed 8 | 221.332 | 0.72 | 0.9111 | 0.9015 | -0.0095 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE rise, outputs still, ENA=0 CLK=0 GCLK=0 | drawn, seed 8 | 9.338 | 0.72 | 0.7893 | 0.7789 | -0.0104 | 0.0500 | pass |
+| ICGx1_ASAP7_75t_R | SE fall, outputs still, ENA=0 CLK=0 GCLK=0 | drawn, seed 8 | 23.429 | 0.72 | 0.9111 | 0.9006 | -0.0104 | 0.0500 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0106 | 1.0114 | +0.0009 | 0.0505 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=0 D=0 SI=1 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0101 | 1.0131 | +0.0030 | 0.0505 | pass |
 | SDFHx1_ASAP7_75t_R | CLK rise, QN rise, SE=1 D=0 SI=0 QN=0 | fixed, lightest load | 5 | 0.72 | 1.0044 | 1.0051 | +0.0007 | 0.0502 | pass |

@@ -1,4 +1,4 @@
-# Integration windows on DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R
+# Integration windows on DFFHQNx2_ASAP7_75t_R, DFFLQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R
 
 The library integrates every event over its full window, from the start of the input ramp to
 the end of its settling interval. The 10 to 90% window, an option of the characterisation
@@ -10,7 +10,7 @@ method A entry of the table: E_cell less E_clock, plus in the full window the to
 the next clock edge, which flows outside the 10 to 90% window. That window also leaves out what
 flows before the output moves, such as the clock buffers and the master latch.
 
-Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit a6931b8.
+Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_events.csv build/data/ICGx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_10_90_events.csv build/data/ICGx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 965db3a.
 
 | cell | related pin | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,6 +38,24 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DHLx1_ASAP7_75t_R | D | rise | 40 | 11.52 | 0.504 | none | 0.531 | 0.155 | none | 0.155 | 0.29 |
 | DHLx1_ASAP7_75t_R | D | rise | 320 | 0.72 | 0.544 | none | 0.571 | 0.308 | none | 0.308 | 0.54 |
 | DHLx1_ASAP7_75t_R | D | rise | 320 | 11.52 | 0.562 | none | 0.589 | 0.173 | none | 0.173 | 0.29 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 0.103 | none | 0.103 | 0.141 | none | 0.141 | 1.37 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 0.089 | none | 0.089 | 0.138 | none | 0.138 | 1.56 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 0.103 | none | 0.103 | 0.141 | none | 0.141 | 1.37 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 0.117 | none | 0.117 | 0.155 | none | 0.155 | 1.32 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 0.103 | none | 0.103 | 0.148 | none | 0.148 | 1.43 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 0.117 | none | 0.117 | 0.157 | none | 0.157 | 1.34 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.056 | none | 0.056 | 0.141 | none | 0.141 | 2.54 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.042 | none | 0.042 | 0.139 | none | 0.139 | 3.32 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.056 | none | 0.056 | 0.141 | none | 0.141 | 2.51 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.081 | none | 0.081 | 0.172 | none | 0.172 | 2.12 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.067 | none | 0.067 | 0.161 | none | 0.161 | 2.42 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.080 | none | 0.080 | 0.171 | none | 0.171 | 2.13 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 0.382 | none | 0.382 | 0.220 | none | 0.220 | 0.58 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 0.374 | none | 0.374 | 0.220 | none | 0.220 | 0.59 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 0.383 | none | 0.383 | 0.221 | none | 0.221 | 0.58 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 0.405 | none | 0.405 | 0.179 | none | 0.179 | 0.44 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 0.397 | none | 0.397 | 0.173 | none | 0.173 | 0.44 |
+| ICGx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 0.405 | none | 0.405 | 0.178 | none | 0.178 | 0.44 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.007 | 0.516 | 0.496 | 0.274 | -0.003 | 0.278 | 0.56 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.006 | 0.515 | 0.498 | 0.274 | -0.004 | 0.278 | 0.56 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.001 | 0.508 | 0.497 | 0.277 | -0.004 | 0.280 | 0.56 |
@@ -86,6 +104,30 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DHLx1_ASAP7_75t_R | D | fall | 40 | 11.52 | 0.742 | none | 0.746 | 0.124 | none | 0.124 | 0.17 |
 | DHLx1_ASAP7_75t_R | D | fall | 320 | 0.72 | 0.798 | none | 0.802 | 0.235 | none | 0.235 | 0.29 |
 | DHLx1_ASAP7_75t_R | D | fall | 320 | 11.52 | 0.816 | none | 0.821 | 0.181 | none | 0.181 | 0.22 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.048 | none | 1.048 | 0.095 | none | 0.095 | 0.09 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.047 | none | 1.047 | 0.094 | none | 0.094 | 0.09 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.048 | none | 1.048 | 0.095 | none | 0.095 | 0.09 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.513 | none | 1.565 | 0.191 | none | 0.191 | 0.12 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.525 | none | 1.575 | 0.440 | none | 0.440 | 0.28 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.224 | none | 0.224 | 0.22 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.223 | none | 0.223 | 0.22 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.224 | none | 0.224 | 0.22 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.481 | none | 1.532 | 0.314 | none | 0.314 | 0.21 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.025 | none | 1.025 | 0.064 | none | 0.064 | 0.06 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.024 | none | 1.024 | 0.064 | none | 0.064 | 0.06 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.025 | none | 1.025 | 0.064 | none | 0.064 | 0.06 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.505 | none | 1.555 | 0.444 | none | 0.444 | 0.29 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.860 | none | 1.907 | 0.385 | none | 0.385 | 0.20 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.884 | none | 1.930 | 0.567 | none | 0.567 | 0.29 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.006 | 0.491 | 0.545 | 0.196 | 0.001 | 0.195 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.005 | 0.491 | 0.544 | 0.194 | 0.001 | 0.194 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.997 | 0.491 | 0.537 | 0.192 | 0.001 | 0.191 | 0.36 |
@@ -113,7 +155,7 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 
 | output edge | events | median arc 10-90 / full | median E_load 10-90 / full |
 |---|---|---|---|
-| rise | 392 | 0.52 | 0.800 |
-| fall | 392 | 0.33 | no load share (0 on a fall) |
+| rise | 539 | 0.56 | 0.800 |
+| fall | 588 | 0.26 | no load share (0 on a fall) |
 
 Clock-only and hidden-power events keep the full window in both runs; they differ by at most 0 fJ between the two files.
