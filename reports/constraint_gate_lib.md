@@ -1,6 +1,6 @@
 # Constraint gate
 
-Made by `pewter-arcs check constraints /tmp/libb/lib/pewter_asap7_R_tt.lib --build /tmp/libb --workers 5 --report /tmp/libb/constraint_gate_lib.md` at commit d80024a, on `pewter_asap7_R_tt.lib`. Each point is a direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a point the table never saw; the written value is the table's bilinear value there. The bound is 5% or 2 ps of the direct value, whichever is larger.
+Made by `pewter-arcs check constraints /tmp/libc/lib/pewter_asap7_R_tt.lib --build /tmp/libc --workers 4 --report /tmp/libc/constraint_gate_lib.md` at commit 17367bd, on `pewter_asap7_R_tt.lib`. Each point is a direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a point the table never saw; the written value is the table's bilinear value there. The bound is 5% or 2 ps of the direct value, whichever is larger.
 
 | table | constrained-pin slew, ps | related-pin slew, ps | written, ps | direct, ps | error, ps | bound, ps | verdict |
 |---|---|---|---|---|---|---|---|
@@ -60,6 +60,36 @@ Made by `pewter-arcs check constraints /tmp/libb/lib/pewter_asap7_R_tt.lib --bui
 | DHLx1_ASAP7_75t_R setup D rise | 56.57 | 97.98 | -12.983 | -13.180 | +0.196 | 2.000 | pass |
 | DHLx1_ASAP7_75t_R setup D rise | 5.25 | 316 | -46.667 | -46.621 | -0.046 | 2.331 | pass |
 | DHLx1_ASAP7_75t_R setup D rise | 316 | 5.25 | 40.462 | 40.376 | +0.086 | 2.019 | pass |
+| ICGx1_ASAP7_75t_R hold ENA fall when SE=0 | 56.57 | 56.57 | -32.875 | -33.152 | +0.276 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R hold ENA fall when SE=0 | 5.25 | 312 | -18.183 | -18.282 | +0.098 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R hold ENA fall when SE=0 | 312 | 5.25 | -67.276 | -67.449 | +0.172 | 3.372 | pass |
+| ICGx1_ASAP7_75t_R hold ENA rise when SE=0 | 56.57 | 56.57 | -55.450 | -56.049 | +0.599 | 2.802 | pass |
+| ICGx1_ASAP7_75t_R hold ENA rise when SE=0 | 5.25 | 312 | -83.911 | -84.260 | +0.349 | 4.213 | pass |
+| ICGx1_ASAP7_75t_R hold ENA rise when SE=0 | 312 | 5.25 | -68.002 | -68.217 | +0.215 | 3.411 | pass |
+| ICGx1_ASAP7_75t_R hold SE fall when ENA=0 | 56.57 | 56.57 | -31.087 | -31.186 | +0.099 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R hold SE fall when ENA=0 | 5.25 | 312 | -18.588 | -18.687 | +0.099 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R hold SE fall when ENA=0 | 312 | 5.25 | -60.783 | -61.050 | +0.267 | 3.052 | pass |
+| ICGx1_ASAP7_75t_R hold SE rise when ENA=0 | 56.57 | 56.57 | -56.504 | -57.296 | +0.791 | 2.865 | pass |
+| ICGx1_ASAP7_75t_R hold SE rise when ENA=0 | 5.25 | 312 | -84.506 | -84.730 | +0.224 | 4.237 | pass |
+| ICGx1_ASAP7_75t_R hold SE rise when ENA=0 | 312 | 5.25 | -71.628 | -71.843 | +0.215 | 3.592 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA + SE |  | 56.57 | 49.023 | 48.910 | +0.113 | 2.446 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA + SE |  | 312 | 195.548 | 195.054 | +0.494 | 9.753 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA=0 SE=0 |  | 56.57 | 41.529 | 41.226 | +0.303 | 2.061 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA=0 SE=0 |  | 312 | 199.255 | 199.143 | +0.113 | 9.957 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK rise when ENA + SE |  | 56.57 | 39.397 | 39.285 | +0.113 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R pulse CLK rise when ENA + SE |  | 312 | 195.175 | 195.062 | +0.113 | 9.753 | pass |
+| ICGx1_ASAP7_75t_R setup ENA fall when SE=0 | 56.57 | 56.57 | 41.019 | 41.225 | -0.207 | 2.061 | pass |
+| ICGx1_ASAP7_75t_R setup ENA fall when SE=0 | 5.25 | 312 | 27.819 | 27.473 | +0.345 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R setup ENA fall when SE=0 | 312 | 5.25 | 78.966 | 79.180 | -0.214 | 3.959 | pass |
+| ICGx1_ASAP7_75t_R setup ENA rise when SE=0 | 56.57 | 56.57 | 61.171 | 61.443 | -0.272 | 3.072 | pass |
+| ICGx1_ASAP7_75t_R setup ENA rise when SE=0 | 5.25 | 312 | 96.289 | 96.509 | -0.220 | 4.825 | pass |
+| ICGx1_ASAP7_75t_R setup ENA rise when SE=0 | 312 | 5.25 | 74.762 | 74.926 | -0.164 | 3.746 | pass |
+| ICGx1_ASAP7_75t_R setup SE fall when ENA=0 | 56.57 | 56.57 | 39.232 | 39.133 | +0.099 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R setup SE fall when ENA=0 | 5.25 | 312 | 27.937 | 27.995 | -0.058 | 2.000 | pass |
+| ICGx1_ASAP7_75t_R setup SE fall when ENA=0 | 312 | 5.25 | 72.672 | 72.456 | +0.216 | 3.623 | pass |
+| ICGx1_ASAP7_75t_R setup SE rise when ENA=0 | 56.57 | 56.57 | 62.330 | 62.636 | -0.306 | 3.132 | pass |
+| ICGx1_ASAP7_75t_R setup SE rise when ENA=0 | 5.25 | 312 | 96.770 | 96.923 | -0.153 | 4.846 | pass |
+| ICGx1_ASAP7_75t_R setup SE rise when ENA=0 | 312 | 5.25 | 78.394 | 78.462 | -0.068 | 3.923 | pass |
 | SDFHx1_ASAP7_75t_R hold D fall | 56.57 | 56.57 | 7.539 | 7.589 | -0.049 | 2.000 | pass |
 | SDFHx1_ASAP7_75t_R hold D fall | 5.25 | 316 | 47.877 | 47.645 | +0.232 | 2.382 | pass |
 | SDFHx1_ASAP7_75t_R hold D fall | 316 | 5.25 | -17.109 | -17.137 | +0.028 | 2.000 | pass |
@@ -203,6 +233,17 @@ Slews that refinement added to each table, beyond the header's template:
 | DHLx1_ASAP7_75t_R pulse CLK rise when D=1 | none | none |
 | DHLx1_ASAP7_75t_R setup D fall | none | 240 |
 | DHLx1_ASAP7_75t_R setup D rise | 240 | 120, 240 |
+| ICGx1_ASAP7_75t_R hold ENA fall when SE=0 | none | none |
+| ICGx1_ASAP7_75t_R hold ENA rise when SE=0 | none | none |
+| ICGx1_ASAP7_75t_R hold SE fall when ENA=0 | none | none |
+| ICGx1_ASAP7_75t_R hold SE rise when ENA=0 | none | none |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA + SE | none | none |
+| ICGx1_ASAP7_75t_R pulse CLK fall when ENA=0 SE=0 | none | none |
+| ICGx1_ASAP7_75t_R pulse CLK rise when ENA + SE | none | none |
+| ICGx1_ASAP7_75t_R setup ENA fall when SE=0 | none | none |
+| ICGx1_ASAP7_75t_R setup ENA rise when SE=0 | none | none |
+| ICGx1_ASAP7_75t_R setup SE fall when ENA=0 | none | none |
+| ICGx1_ASAP7_75t_R setup SE rise when ENA=0 | none | none |
 | SDFHx1_ASAP7_75t_R hold D fall | 240 | 240 |
 | SDFHx1_ASAP7_75t_R hold D fall when SE=0 SI=0 | 240 | 240 |
 | SDFHx1_ASAP7_75t_R hold D fall when SE=0 SI=1 | none | 240 |

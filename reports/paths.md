@@ -2,13 +2,16 @@
 
 The mapping check maps `tests/cases/map_design.v` onto the written library with
 `yosys/map.tcl`. The path check times a four-stage DFFHQNx2 shift register, a DHLx1 latch that
-drives a DFFHQNx2 flip-flop, and a scan chain of two SDFHx1 (the first takes the data input on
-SI, its QN drives the second's SI over 10 fF, SE held high and D held low) with OpenSTA
-(`sta/paths.tcl`, our Liberty, a SPEF of lumped net capacitors that the check writes, case
-analysis on the two tie ports, an ideal clock with a 20 ps slew) and with ngspice
-(`decks/path_bench.sp`, the kit's netlists of the same cells and capacitors, constant sources on
-the tie ports, default tolerances but abstol 1e-11 A, 1 ps step cap). Arrivals run from the
-clock's 50% crossing to the capturing data pin's 50% crossing (D, or SI for SDFHx1). The data
+drives a DFFHQNx2 flip-flop, a scan chain of two SDFHx1 (the first takes the data input on SI,
+its QN drives the second's SI over 10 fF, SE held high and D held low) and two DFFHQNx2 on a
+clock gated by ICGx1 (GCLK drives both CLK pins over 10 fF, the first flip-flop's QN drives the
+second's D over 10 fF, SE held low) with OpenSTA (`sta/paths.tcl`, our Liberty, a SPEF of lumped
+net capacitors that the check writes, case analysis on the two tie ports, the clock propagated
+from its port with a 20 ps slew) and with ngspice (`decks/path_bench.sp`, the kit's netlists of
+the same cells and capacitors, constant sources on the tie ports and on ICGx1's enable port,
+default tolerances but abstol 1e-11 A, 1 ps step cap). Arrivals run from the clock port's 50%
+crossing to the capturing data pin's 50% crossing (D, or SI for SDFHx1), so the gated path's
+arrival holds ICGx1's CLK to GCLK delay and the GCLK net. The data
 toggles every cycle, a quarter period after the falling clock edge, so every stage moves both
 ways and the latch opens with D unlike Q at every rising edge. Cycles 4 to 9 are judged, each
 against the bound of 10%.
@@ -16,21 +19,28 @@ against the bound of 10%.
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt`) in the 2-core CI of commit 260f96c (a clean clone, nothing reused).
-ngspice gave the same arrival in every judged cycle of a path and edge to 0.01 ps.
+--flavour R --corner tt --build build/paths`) in the 2-core CI of commit 965db3a (a clean clone,
+nothing reused).
 
 | path | net | data edge | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| s1/CLK to s2/D | n1, 2 fF | rise | 65.58 | 65.26 | +0.50% |
+| s1/CLK to s2/D | n1, 2 fF | rise | 65.59 | 65.26 | +0.50% |
 | s1/CLK to s2/D | n1, 2 fF | fall | 70.05 | 69.82 | +0.33% |
 | s2/CLK to s3/D | n2, 10 fF | rise | 88.52 | 88.36 | +0.18% |
 | s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
-| s3/CLK to s4/D | n3, 40 fF | rise | 152.33 | 152.17 | +0.11% |
+| s3/CLK to s4/D | n3, 40 fF | rise | 152.34 | 152.17 | +0.11% |
 | s3/CLK to s4/D | n3, 40 fF | fall | 150.18 | 150.29 | -0.07% |
 | l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.58 | 83.03 | +0.66% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.05 | 75.97 | +0.10% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.05 | 75.97 | +0.11% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | rise | 102.46 | 102.17 | +0.29% |
-| c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.25% |
+| c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.26% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.74% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.46 | 169.56 | +0.53% |
+
+Propagating the clock changed no OpenSTA arrival of the other paths: on the sample of commit
+d425502 they were the same to six decimals with the ideal clock and with the propagated one.
+set_clock_transition holds for an ideal clock only, so the clock port takes the same 20 ps as an
+input transition, and its net carries no delay.
 
 The scan chain hangs off the data input, which is an ideal source in ngspice and an ideal input
 port in OpenSTA, so it adds no load to any judged net: on the same library the design without
@@ -40,8 +50,9 @@ scan path through SDFHx1's single CLK to QN arc, whose tables hold the slowest s
 `tests/test_pathcheck.py` holds that arrival against the written cell_rise and cell_fall at
 20 ps and 10 fF plus SI's capacitance, to 0.01 ps.
 
-Worst: l1/CLK to f1/D, D rising, +0.66%. Until commit 381ce56 the data toggled at the falling
-clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
+Worst: h1/CLK to h2/D, D rising, +0.74%, where the arrival holds ICGx1's CLK to GCLK delay
+into 10 fF and both gated CLK pins. Before ICGx1 the worst was l1/CLK to f1/D, D rising,
++0.66%. Until commit 381ce56 the data toggled at the falling clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
 rising_edge arc (CLK to Q). No latch is an endpoint, so OpenSTA prints no time-borrowing lines.
 
 The SPEF joins each driving pin to its load pin with a resistance of 1 milliohm. Without it the
@@ -51,10 +62,35 @@ load: the s2 to s3 arrival read 87.10 ps where the table at 20 ps and 10.55 fF g
 cell_rise table (to 0.01 ps), and the ngspice arrival against the characterisation's own run of
 CLK to QN at 20 ps and 10.55 fF (to 1%).
 
+## Setup of the clock gate's enable
+
+ICGx1's ENA sits on a port that ngspice holds high. OpenSTA times that port as an input at the
+clock's rising edge with a 20 ps slew, since a pin held by case analysis carries no setup check.
+From the same run:
+
+| ENA edge | arrival ps | required ps | slack ps | OpenSTA setup ps | written setup, when !SE, ps |
+|---|---|---|---|---|---|
+| rise | 0.00 | 555.90 | 555.90 | 44.10 | 44.10 |
+| fall | 0.00 | 566.23 | 566.23 | 33.77 | 33.77 |
+
+OpenSTA 3.1.0 makes no inferred clock-gating check on ICGx1. It infers one only where the enable
+reaches the gated clock through a combinational arc and the output's function names both the
+clock and the enable, as on an AND gate in a clock path, and ICGx1's ENA has only setup and hold
+arcs to CLK while GCLK's state function names CLK and the internal IQ. What OpenSTA makes is a
+setup check on ENA against the rising CLK from the library's setup_rising arc. The report names
+ICGx1 a "rising clock gating-check end-point", because the cell carries
+clock_gating_integrated_cell, but the check line reads "library setup time" and the path sits in
+the clock's path group. The check fails if that end-point name or any line of the check is
+missing. With SE held low, OpenSTA takes the table with when !SE over the one without when,
+whichever is larger (tried on copies of the kit's Liberty with either table raised by half,
+which `tests/test_pathcheck.py` holds), and its setup time must be that table's value at 20 ps on
+both pins, to 0.01 ps. Our library writes only the table with when !SE, because ENA has no setup
+while SE is high.
+
 ## Mapped cells
 
 From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --cells DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1`) in the same CI run.
+--flavour R --corner tt --cells DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1`) in the same CI run.
 
 | design module | register kind | cells |
 |---|---|---|
@@ -62,8 +98,8 @@ From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample
 | falling_shift | falling edge | DFFLQNx1_ASAP7_75t_R 4, INVx1_ASAP7_75t_R 4, NOR2xp33_ASAP7_75t_R 1 |
 | high_latch | latch, transparent while high | DHLx1_ASAP7_75t_R 2, XOR2xp5_ASAP7_75t_R 1 |
 
-SDFHx1 is named as not inferred: Yosys infers no scan flip-flop from a plain register, and
-dfflibmap puts no register on it. The written flip-flops have QN only, so the logic that abc maps around them holds inverters.
+SDFHx1 and ICGx1 are named as not inferred: Yosys infers no scan flip-flop from a plain
+register and no clock gate at all, and dfflibmap puts no register on either. The written flip-flops have QN only, so the logic that abc maps around them holds inverters.
 The design is read with `read_slang`, because `read_verilog` warns of every latch, even one
 written as `always_latch`, and the check fails on any warning. A copy of the sample without
 DHLx1 fails with `latch held[0] of high_latch is left as Yosys's $_DLATCH_P_` (from Yosys's
@@ -95,3 +131,7 @@ abstol against 53 s without it (`.option acct`: 42,060 transient iterations agai
 the uncommitted tree over 3082674); at abstol 1e-11, the bench's setting since 260f96c, it was
 not timed on its own. Since commit ea2e034 CI runs the path check in its own build folder
 (`build/paths`) beside the energy replay, because its single ngspice run holds one core.
+
+With the gated pair, `pewter-arcs check paths` on the sample of commit 17367bd from fresh build
+folders took 112 s of wall time at the median of three runs (97, 112 and 130 s), each on its own
+core (5, 6 and 7) at the same time, with no warm-up run.

@@ -10,6 +10,45 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## ICGx1
+
+ICGx1 joined the CI sample at commit 965db3a, with four constraint tables of its own: ENA's
+setup, rising and falling, and hold, rising, each when !SE, and CLK's high pulse when ENA + SE,
+which holds the worst of three states whose tables are searched but not written. Its runs in
+the 2-core CI at that commit (`build/reports/pewter_asap7_R_tt_sample.json` of
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone, nothing reused, while
+other characterisations ran on cores 2 to 7):
+
+| table kind | runs | CPU s |
+|---|---|---|
+| CLK to GCLK arcs (49 points, 7 sensitising states a point) | 49 | 184 |
+| still output (clock-only and hidden power, 3 pins, 7 slews) | 21 | 123 |
+| constraint searches (3 tables and the 3 pulse states) | 887 | 288 |
+| calibration | 2 | 22 |
+| set-up runs | 19 | 15 |
+| discovery | 15 | 11 |
+| leakage (12 operating points) | 12 | 1 |
+| whole cell | 1,005 | 644 (340 s wall) |
+
+The `make lib` commands at 17367bd (`characterise` of the five cells, `check constraints` and
+`check map` on its library, cores 2 to 5, 4 workers, a fresh build folder) wrote every table and
+left none out, and the gate passed on all 202 points (`reports/constraint_gate_lib.md`); the
+three commands took 2,679 s of wall time, 1,973 s of it characterisation:
+
+| cell | runs | CPU s | constraint searches |
+|---|---|---|---|
+| DFFHQNx2 | 1,400 | 594 | 1,298 runs, 428 CPU s |
+| DFFLQNx1 | 1,398 | 532 | 1,296 runs, 380 CPU s |
+| DHLx1 | 1,530 | 377 | 1,385 runs, 259 CPU s |
+| SDFHx1 | 7,973 | 4,594 | 7,717 runs, 3,368 CPU s |
+| ICGx1 | 2,406 | 1,087 | 2,279 runs, 705 CPU s |
+
+ICGx1's constraint tables are setup and hold of ENA and SE, rising and falling, in their one
+side state each (8 tables, 1,892 runs), the pulse class when ENA + SE, high and low, made of
+three states each (387 runs), and the low pulse when !ENA * !SE (59 runs). Refinement added no
+point to any of them. The same cell on its own (`characterise ICGx1 --made-by "make lib"` at
+965db3a, 5 workers on cores 2 to 6) took 253 s of wall time and 1,076 CPU s.
+
 ## SDFHx1, leakage at the operating point and the restarted replay
 
 SDFHx1 joined the CI sample at commit 260f96c, with the table of SI's setup, rising, that holds

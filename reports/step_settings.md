@@ -2,7 +2,7 @@
 
 ## DFFHQNx2_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 --build /tmp/steps_all --workers 6 --report reports/step_settings.md` at commit 8c26c32. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1 --build /tmp/steps_all --workers 2 --report reports/step_settings.md` at commit 17367bd. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the
 operating point after a
@@ -47,7 +47,7 @@ Misses: 0.
 
 ## DFFLQNx1_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 --build /tmp/steps_all --workers 6 --report reports/step_settings.md` at commit 8c26c32. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1 --build /tmp/steps_all --workers 2 --report reports/step_settings.md` at commit 17367bd. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the
 operating point after a
@@ -92,7 +92,7 @@ Misses: 0.
 
 ## DHLx1_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 --build /tmp/steps_all --workers 6 --report reports/step_settings.md` at commit 8c26c32. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1 --build /tmp/steps_all --workers 2 --report reports/step_settings.md` at commit 17367bd. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the
 operating point after a
@@ -137,14 +137,14 @@ Misses: 0.
 
 ## SDFHx1_ASAP7_75t_R
 
-Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 --build /tmp/steps_all --workers 6 --report reports/step_settings.md` at commit 8c26c32. Each deck kind runs a fixed list of points
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1 --build /tmp/steps_all --workers 2 --report reports/step_settings.md` at commit 17367bd. Each deck kind runs a fixed list of points
 with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
 default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the
 operating point after a
 set-up run at that step). Arc and constraint runs start from the state that a set-up run left
 (`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs
 made whole from time zero with the same settings.
-2232 runs: 9 simulated in this call (22 CPU s), 2223 reused from the run cache.
+2232 runs: 9 simulated in this call (20 CPU s), 2223 reused from the run cache.
 
 | deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
 |---|---|---|---|---|---|---|---|---|---|
@@ -180,3 +180,48 @@ Worst of each quantity:
 
 Misses: 1.
 - leakage, CLK1_SE0_D1_SI1_QN0, leakage: error 2.088 pW against 1.642 pW
+
+## ICGx1_ASAP7_75t_R
+
+Made by `pewter-arcs check steps DFFHQNx2 DFFLQNx1 DHLx1 SDFHx1 ICGx1 --build /tmp/steps_all --workers 2 --report reports/step_settings.md` at commit 17367bd. Each deck kind runs a fixed list of points
+with its settings and again with `decks/cell_transient_reference.sp` (the simulator's
+default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the
+operating point after a
+set-up run at that step). Arc and constraint runs start from the state that a set-up run left
+(`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs
+made whole from time zero with the same settings.
+885 runs: 0 simulated in this call (0 CPU s), 885 reused from the run cache.
+
+| deck kind | template | step cap | points | worst quantity | reference | ours | error | bound | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| discovery | cell_transient.sp | 10 ps | 1 | description, cell description | 0 differing fields | 0 differing fields | 0 differing fields | 0 differing fields | pass |
+| arc | cell_restart.sp | 7 ps | 5 | slew, CLK to GCLK 40 ps 5.76 fF, rise to rise ENA=1 SE=0 GCLK=0 | 54.56 ps | 54.86 ps | 0.2964 ps | 0.5 ps | pass |
+| arc restart | cell_restart.sp | 7 ps | 5 | slew, CLK to GCLK 40 ps 5.76 fF, rise to rise ENA=1 SE=1 GCLK=0 | 54.72 ps | 54.61 ps | -0.1117 ps | 0.5 ps | pass |
+| still | cell_transient.sp | 5 ps | 9 | hidden-power energy, ENA 40 ps, fall SE=0 CLK=1 GCLK=0 | 0.3423 fJ | 0.3395 fJ | -0.002762 fJ | 0.006846 fJ | pass |
+| constraint | cell_restart.sp | 10 ps | 6 | delay, setup ENA rise when SE=0 at 39.47 ps, slews 5 and 5 ps | 14.09 ps | 14.1 ps | 0.004847 ps | 0.5 ps | pass |
+| constraint restart | cell_restart.sp | 10 ps | 30 | boundary, setup ENA fall when SE=0, slews 320 and 320 ps | 72.75 ps | 73.16 ps | 0.4023 ps | 0.5 ps | pass |
+| leakage | cell_operating_point.sp | 10 ps | 12 | leakage, ENA1_SE1_CLK0_GCLK0 | 209.9 pW | 210 pW | 0.0972 pW | 2.099 pW | pass |
+
+Points, all taken from the cell's own description: discovery runs every walk of the cell with both settings and compares the descriptions; arc runs the corners and the middle of each timed arc's table; still runs each input at its first, middle and last slew; constraint restart searches every constraint table at its first and last corner; constraint runs, for the first table of each kind, probes 2 ps and 15 ps past the boundary found; leakage runs every state.
+
+Worst of each quantity:
+
+| deck kind | quantity | compared | worst point | error | bound |
+|---|---|---|---|---|---|
+| discovery | description | 1 | cell description | 0 differing fields | 0 differing fields |
+| arc | delay | 35 | CLK to GCLK 320 ps 0.72 fF, rise to rise ENA=0 SE=1 GCLK=0 | -0.1486 ps | 0.5 ps |
+| arc | slew | 35 | CLK to GCLK 40 ps 5.76 fF, rise to rise ENA=1 SE=0 GCLK=0 | 0.2964 ps | 0.5 ps |
+| arc | arc energy | 35 | CLK to GCLK 5 ps 46.08 fF, fall to fall ENA=0 SE=0 GCLK=1 | -0.006988 fJ | 0.01535 fJ |
+| arc | clock-only energy | 5 | CLK to GCLK 320 ps 46.08 fF, fall to fall ENA=0 SE=0 GCLK=1, next clock edge | 0.0009244 fJ | 0.01 fJ |
+| arc restart | delay | 35 | CLK to GCLK 40 ps 5.76 fF, rise to rise ENA=1 SE=1 GCLK=0 | -0.02498 ps | 0.5 ps |
+| arc restart | slew | 35 | CLK to GCLK 40 ps 5.76 fF, rise to rise ENA=1 SE=1 GCLK=0 | -0.1117 ps | 0.5 ps |
+| arc restart | arc energy | 35 | CLK to GCLK 40 ps 5.76 fF, fall to fall ENA=0 SE=1 GCLK=1 | 0.0003697 fJ | 0.01021 fJ |
+| arc restart | clock-only energy | 5 | CLK to GCLK 5 ps 46.08 fF, fall to fall ENA=0 SE=0 GCLK=1, next clock edge | 0.0003627 fJ | 0.01 fJ |
+| still | clock-only energy | 15 | CLK 5 ps, fall ENA=0 SE=1 GCLK=0 | -0.004877 fJ | 0.01309 fJ |
+| still | hidden-power energy | 72 | ENA 40 ps, fall SE=0 CLK=1 GCLK=0 | -0.002762 fJ | 0.006846 fJ |
+| constraint | delay | 2 | setup ENA rise when SE=0 at 39.47 ps, slews 5 and 5 ps | 0.004847 ps | 0.5 ps |
+| constraint | description | 4 | hold ENA rise when SE=0 at -28.9 ps, slews 5 and 5 ps | 0 differing fields | 0 differing fields |
+| constraint restart | boundary | 30 | setup ENA fall when SE=0, slews 320 and 320 ps | 0.4023 ps | 0.5 ps |
+| leakage | leakage | 12 | ENA1_SE1_CLK0_GCLK0 | 0.0972 pW | 2.099 pW |
+
+Misses: 0.
