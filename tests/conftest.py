@@ -53,6 +53,19 @@ class MadeUpRunner:
         return probe, skew, pin_slew, clock_slew
 
 
+def stored_machine(description):
+    """The discovery Machine that a stored description's transition table came from."""
+    from pewter_arcs import discover
+
+    stored = description["machine"]
+    machine = discover.Machine(len(stored["inputs"]))
+    machine.start = (tuple(stored["start"][0]), tuple(stored["start"][1]))
+    for vector, outs, pin, next_vector, next_outs in stored["edges"]:
+        machine.edges[((tuple(vector), tuple(outs)), stored["inputs"].index(pin))] = \
+            (tuple(next_vector), tuple(next_outs))
+    return machine
+
+
 def pytest_configure(config):
     os.environ.setdefault("OMP_NUM_THREADS", "1")
 

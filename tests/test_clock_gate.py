@@ -8,28 +8,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import stored_machine
 from pewter_arcs import constraints, discover, liberty
 from pewter_arcs.sequence import Navigator, SequenceError
 
-# Written by `pewter-arcs discover ICGx1 --build /tmp/icg` at d425502 with the clock-gate
-# changes of this tree.
+# Written by `pewter-arcs discover ICGx1 --build /tmp/icg` on the working tree over d425502
+# that became 965db3a; the same command there writes the same file.
 GATE_CASE = Path(__file__).parent / "cases" / "ICGx1_ASAP7_75t_R.json"
 
 
 @pytest.fixture
 def gate():
     return json.loads(GATE_CASE.read_text())
-
-
-def machine_of(description):
-    """The discovery Machine that the case's transition table came from."""
-    found = description["machine"]
-    machine = discover.Machine(len(found["inputs"]))
-    machine.start = (tuple(found["start"][0]), tuple(found["start"][1]))
-    for vector, outs, pin, next_vector, next_outs in found["edges"]:
-        machine.edges[((tuple(vector), tuple(outs)), found["inputs"].index(pin))] = \
-            (tuple(next_vector), tuple(next_outs))
-    return machine
 
 
 class Plan:
@@ -48,7 +38,7 @@ def node_of(navigator, **levels):
 def test_the_gate_clock_is_no_reset(gate):
     """CLK low forces GCLK low at every level of ENA and SE, as a reset would, but its rising
     edge moves GCLK."""
-    machine = machine_of(gate)
+    machine = stored_machine(gate)
     inputs = gate["machine"]["inputs"]
     roles = discover.classify(machine, inputs, ["GCLK"], 0)
     assert roles["asynchronous"] == {}

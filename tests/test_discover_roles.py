@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import stored_machine
 from pewter_arcs import discover
 from pewter_arcs.compare import WhenError, compare_cell, when_states
 
@@ -140,11 +141,7 @@ def scan_description():
 
 def test_stored_keys_follow_from_the_stored_machine(scan_description):
     stored = scan_description["machine"]
-    machine = discover.Machine(len(stored["inputs"]))
-    machine.start = (tuple(stored["start"][0]), tuple(stored["start"][1]))
-    for vector, outs, pin, next_vector, next_outs in stored["edges"]:
-        machine.edges[((tuple(vector), tuple(outs)), stored["inputs"].index(pin))] = \
-            (tuple(next_vector), tuple(next_outs))
+    machine = stored_machine(scan_description)
     roles = discover.classify(machine, stored["inputs"], stored["outputs"], 0)
     _, data, table = discover.captured_function(machine, stored["inputs"], 0, roles)
     assert discover.select_roles(table, data) == {"SE": "select", "SI": "scan_data", "D": "data"}

@@ -56,26 +56,30 @@ SCAN_STATES = {"D": {"CLK": 0, "SE": 0, "SI": 0, "QN": 1},
                "SI": {"CLK": 0, "SE": 1, "D": 0, "QN": 1}}
 
 
-@pytest.fixture(scope="module")
-def scan_events(kit, build, simulator):
-    """Each scan flop input's still events in its state, with the step settings and with the
-    fine-step reference, all six runs on the pool at once."""
-    cell = Cell(kit, "SDFHx1", build)
+def fine_step_pairs(kit, build, simulator, name, output, states):
+    """{pin: (ours, reference)}: each pin's still events in its state, with the step settings and
+    with the fine-step reference, all runs on the pool at once."""
+    cell = Cell(kit, name, build)
     description = discover.discover(cell, simulator, build, workers=2)
     jobs = []
     for settings in (decks.SETTINGS, decks.REFERENCE):
         plan = characterise.Plan(cell, description, simulator, kit.header(),
                                  kit.cell_tables(cell.name), characterise.Options(),
                                  settings)
-        jobs += [plan.still_job(pin, SLEW, "QN", LOAD, "second simulation", state)
-                 for pin, state in sorted(SCAN_STATES.items())]
-    results = run_jobs(simulator, jobs, label="scan flop hidden power")
+        jobs += [plan.still_job(pin, SLEW, output, LOAD, "second simulation", state)
+                 for pin, state in sorted(states.items())]
+    results = run_jobs(simulator, jobs, label=f"{name} hidden power")
     for result in results:
         assert not isinstance(result, Failure), result
     found = [{event["edge"]: event["energy"].total for event in result} for result in results]
-    pins = sorted(SCAN_STATES)
+    pins = sorted(states)
     return {pin: (found[position], found[position + len(pins)])
             for position, pin in enumerate(pins)}
+
+
+@pytest.fixture(scope="module")
+def scan_events(kit, build, simulator):
+    return fine_step_pairs(kit, build, simulator, "SDFHx1", "QN", SCAN_STATES)
 
 
 @pytest.mark.parametrize("pin", sorted(SCAN_STATES))
@@ -92,24 +96,7 @@ GATE_STATES = {"ENA": {"CLK": 0, "SE": 0, "GCLK": 0}, "SE": {"CLK": 0, "ENA": 0,
 
 @pytest.fixture(scope="module")
 def gate_events(kit, build, simulator):
-    """ICGx1's enables' still events in their state, with the step settings and with the
-    fine-step reference."""
-    cell = Cell(kit, "ICGx1", build)
-    description = discover.discover(cell, simulator, build, workers=2)
-    jobs = []
-    for settings in (decks.SETTINGS, decks.REFERENCE):
-        plan = characterise.Plan(cell, description, simulator, kit.header(),
-                                 kit.cell_tables(cell.name), characterise.Options(),
-                                 settings)
-        jobs += [plan.still_job(pin, SLEW, "GCLK", LOAD, "second simulation", state)
-                 for pin, state in sorted(GATE_STATES.items())]
-    results = run_jobs(simulator, jobs, label="clock gate hidden power")
-    for result in results:
-        assert not isinstance(result, Failure), result
-    found = [{event["edge"]: event["energy"].total for event in result} for result in results]
-    pins = sorted(GATE_STATES)
-    return {pin: (found[position], found[position + len(pins)])
-            for position, pin in enumerate(pins)}
+    return fine_step_pairs(kit, build, simulator, "ICGx1", "GCLK", GATE_STATES)
 
 
 @pytest.mark.parametrize("pin", sorted(GATE_STATES))
