@@ -94,7 +94,7 @@ is not built or not met yet. No release is made while that list holds a row.
 | the sample built again with one worker, from the same run folders | `make check-workers` | byte-equal to the sample as CI built it |
 | constraint tables against direct searches at points they never saw, on the sample's fixed list | `make check-constraints` | every point within 5% or 2 ps, whichever is larger |
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
-| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused |
+| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused, and events whose every kit entry is zero (ICGx1's rising GCLK) are named and left out |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
 | event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding, and every internal_power entry of both libraries held by a row |
 | a small design mapped by Yosys onto the sample | `make check-map` | every register and latch on a written cell, no warning, every log line placed |
@@ -112,10 +112,10 @@ points; `tests/test_replay.py` holds one point of each fixed kind to 0.002 fJ of
 every sensitising state at the lightest load, every clock-only edge (among them the falling
 clock with D unlike the stored value, which flips the master while QN holds), each data pin's
 edges that leave the outputs still and, for each edge that toggles the output, the toggle with
-the clock edge after it. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32)
+the clock edge after it. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32, ENA and SE of ICGx1 12)
 is replayed in one state of each edge and clock level, one in which the pin decides the
 captured value. Further points are drawn off the grid with a fixed seed: three a
-sensitising state where an output edge has at most two of them (one a state on SDFHx1), one a
+sensitising state where an output edge has at most two of them (one a state on SDFHx1 and ICGx1), one a
 clock-only state (one of each edge and stored value on SDFHx1) and one a data pin's still
 state (one of each edge on SDFHx1). A single toggling edge carries the excess that the library books to its arc but
 that flows at the next clock edge, up to 0.030 fJ on QN's fall, so the whole cycle is where that

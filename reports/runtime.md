@@ -49,6 +49,16 @@ three states each (387 runs), and the low pulse when !ENA * !SE (59 runs). Refin
 point to any of them. The same cell on its own (`characterise ICGx1 --made-by "make lib"` at
 965db3a, 5 workers on cores 2 to 6) took 253 s of wall time and 1,076 CPU s.
 
+2-core CI with ICGx1 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in clean clones):
+
+| commit | CI s | what it held |
+|---|---|---|
+| 965db3a | 3,070 | ICGx1 in the sample with its four tables, the gated pair in the path check; `make lib` and the step check ran on cores 2 to 7 throughout, and the tests took 788 s beside the sample build |
+| 867842c | 2,646 | the same code with the reports and two test helpers, nothing else running on the machine; tests 581 s (502 tests) beside the sample build, whose five cells took 1,652 s of wall time (ICGx1 330 s), the replay 450 points, SIGNOFF PASS with faults 201 s, every check PASS |
+
+The quiet run holds the 45 minutes with 54 s to spare, so the next cell or table that CI takes
+on must come with a saving.
+
 ## SDFHx1, leakage at the operating point and the restarted replay
 
 SDFHx1 joined the CI sample at commit 260f96c, with the table of SI's setup, rising, that holds
