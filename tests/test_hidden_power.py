@@ -82,14 +82,6 @@ def scan_events(kit, build, simulator):
     return fine_step_pairs(kit, build, simulator, "SDFHx1", "QN", SCAN_STATES)
 
 
-@pytest.mark.parametrize("pin", sorted(SCAN_STATES))
-def test_hidden_power_of_each_scan_flop_input_against_a_fine_step_run(scan_events, pin):
-    ours, reference = scan_events[pin]
-    assert set(ours) == set(reference) == {"rise", "fall"}
-    for edge, value in reference.items():
-        assert abs(ours[edge] - value) <= max(SHARE * abs(value), FLOOR_FJ), (pin, edge)
-
-
 # the latch open (CLK low) and the other enable low, so the pin moves what the latch takes in
 GATE_STATES = {"ENA": {"CLK": 0, "SE": 0, "GCLK": 0}, "SE": {"CLK": 0, "ENA": 0, "GCLK": 0}}
 
@@ -99,11 +91,17 @@ def gate_events(kit, build, simulator):
     return fine_step_pairs(kit, build, simulator, "ICGx1", "GCLK", GATE_STATES)
 
 
-@pytest.mark.parametrize("pin", sorted(GATE_STATES))
-def test_hidden_power_of_each_clock_gate_enable_against_a_fine_step_run(gate_events, pin):
-    ours, reference = gate_events[pin]
+@pytest.mark.parametrize("events, pin", [("scan_events", pin) for pin in sorted(SCAN_STATES)] +
+                         [("gate_events", pin) for pin in sorted(GATE_STATES)])
+def test_hidden_power_of_each_input_against_a_fine_step_run(request, events, pin):
+    ours, reference = request.getfixturevalue(events)[pin]
     assert set(ours) == set(reference) == {"rise", "fall"}
     for edge, value in reference.items():
         assert abs(ours[edge] - value) <= max(SHARE * abs(value), FLOOR_FJ), (pin, edge)
-    # the latch's input node moves, so both edges cost well over the floor
+
+
+@pytest.mark.parametrize("pin", sorted(GATE_STATES))
+def test_a_clock_gate_enable_moves_the_latch_input(gate_events, pin):
+    """The latch's input node moves, so both edges cost well over the floor."""
+    _, reference = gate_events[pin]
     assert min(reference.values()) > 0.1

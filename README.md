@@ -435,10 +435,10 @@ ENA + SE, so no function tells them apart, and their roles come from their names
 as the source of both). The state is written as the kit writes it, a `statetable` over CLK, ENA
 and SE with the internal pin IQ and GCLK's `state_function : "CLK * IQ"`. OpenSTA 3.1.0 reads
 that form without a warning, Yosys reads it with `read_liberty -lib` and `dfflibmap`, and
-signoff's logic check follows it through every state. A `latch` group with `function` on GCLK
-would serve as well, but it would differ from the kit's cell for every tool that compares the
-two, and Yosys's `read_liberty` without `-lib` rejects the statetable form ("Missing function
-on output IQ") either way it is written for the kit.
+signoff's logic check follows it through every state (all three in CI). We did not write a
+`latch` group instead, so that the cell keeps the kit's structure for every tool that compares
+the two. Yosys's `read_liberty` without `-lib` rejects the statetable form ("Missing function on
+output IQ"), as it rejects the kit's own cell.
 
 CLK to GCLK is one positive_unate combinational arc, rising in the three enabled states and
 falling in all four states with GCLK high. Its unconditional tables hold the slowest state, and
