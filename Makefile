@@ -56,8 +56,7 @@ check-workers:
 sample: sample-build split-lib
 	cp $(SAMPLE_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample.lib
 	cp $(SPLIT_LIB) lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_split.lib
-	head -n 1 $(firstword $(call EVENTS,)) > lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv
-	tail -q -n +2 $(call EVENTS,) >> lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv
+	$(RUN) join-events lib/pewter_asap7_$(FLAVOUR)_$(CORNER)_sample_events.csv $(call EVENTS,)
 
 # Energy tables of both split settings, remade from the cached runs. These targets take the
 # installed venv as it is, because signoff's planted faults run them in a copy of the project,
@@ -93,6 +92,9 @@ energy-reports: sample-build energy-libs
 	$(RUN) check energy-vs-kit $(SETTINGS) --library $(SAMPLE_LIB) \
 	  $(addprefix --events ,$(call EVENTS,)) --report reports/energy_vs_kit.md \
 	  --plot build/reports/energy_vs_kit.png
+	$(BIN)/python bench/kit_energy_event.py $(SETTINGS) --library $(SAMPLE_LIB) \
+	  --events build/data/DHLx1_ASAP7_75t_$(FLAVOUR)_$(CORNER)_events.csv --node n_m2_d --node n_m3_d \
+	  --report reports/energy_vs_kit.md
 	$(RUN) report-window --full $(call EVENTS,) --windowed $(call EVENTS,_10_90) \
 	  --output reports/energy_window.md
 
@@ -111,7 +113,8 @@ step-report: install
 	$(RUN) check steps $(SAMPLE_CELLS) $(SETTINGS) --report reports/step_settings.md
 
 lib: install
-	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --made-by "make lib"
+	$(RUN) characterise $(LIB_CELLS) $(SETTINGS) --heavy-load-constraints --made-by "make lib"
+	$(RUN) report-history $(LIB_CELLS) $(SETTINGS) --report reports/energy_history.md
 	$(RUN) check constraints build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) \
 	  --report reports/constraint_gate_lib.md
 	$(RUN) check map build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) --cells $(LIB_CELLS)

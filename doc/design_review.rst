@@ -391,9 +391,9 @@ Found by measurement
      - Not reproduced here. Direct whole runs of our own probe capture at every written pulse
        width of the sample's pulse tables at 5 ps and fail 0.5 ps short of it, and the gate's
        direct searches agree within 0.31 ps on DFFHQNx2's pulse tables and within 0.75 ps on
-       every pulse table of the sample (``make check-constraints`` in CI at commit ab16297). The second simulation's decks are not in the project, so the
-       difference between its probe and ours was not found; it is listed in
-       ``signoff/pending``.
+       every pulse table of the sample (``make check-constraints`` in CI at commit ab16297).
+       The fourth review found the cause, the output load (M9 and E4 of the review after the
+       fifth cell): the second simulation ran at 0.72 fF and our probes at 1.44 fF.
      - ``tests/test_constraints.py``: a direct run at each written pulse width of the sample
        (DFFHQNx2 high and low, DFFLQNx1 high and low, DHLx1 high) captures.
    * - M5
@@ -433,3 +433,154 @@ Found by measurement
      - ``abstol=1e-11`` in the transient templates: 2.8 iterations a point and 2.6 times less
        CPU on the same set-up run. The leakage decks keep the corner's abstol.
      - ``pewter-arcs check steps`` on every cell of the sample (``reports/step_settings.md``).
+
+Review of the changes after the fifth cell
+------------------------------------------
+
+After SDFHx1 and ICGx1 landed, a fourth review simulated the cells at commit 7e917f1 with decks,
+a raw reader and a bisection written apart from the project, and read the changed plan against
+the brief. Its ids are kept here. Its M7 to M12 are its own and are not the M6 and M7 of
+"Found by measurement" above, which this project found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The replay kept a history of its own (a settled cycle into the state) where the
+       library's decks chose another, so a right library could fail the replay.
+     - high
+     - One function, ``Navigator.history``, gives the lead-in of every measured edge, and the
+       still-output decks, the arc decks, the constraint probes' set-up runs and the replay
+       all walk it. The spread over other histories is measured by ``make lib``
+       (``pewter-arcs report-history``) and reported, not gated.
+     - ``tests/test_history.py``: the replay and the still deck take one lead-in for SDFHx1's
+       rising SE; ``tests/test_replay.py``: every replay point ends with the lead-in of its
+       measured edge; ``reports/energy_history.md``.
+   * - E2
+     - A held cycle at the pin's opposite level writes the stored value where the edge moves
+       the input towards it (DFFHQNx2's D rising with QN at 0), so the deck would land in the
+       other state unseen.
+     - high
+     - The opposite edge comes after the cycle's capturing edge there, and where the stored
+       value was captured from a level that another input no longer holds, that input moves
+       after the capture as well. Every deck checks the outputs just before the measured edge.
+     - ``tests/test_history.py``: D rising with one stored keeps it through the lead-in on a
+       rising and a falling flip-flop, a latch, the scan flip-flop and the clock gate; the
+       lead-ins of a falling-edge flip-flop; no lead-in is an error; a deck whose output is
+       wrong just before the measured edge fails.
+   * - E3
+     - Kit sums near zero in the per-kind medians reach several hundred percent.
+     - low
+     - Not taken: the per-kind medians pass on the sample, and the gate is the overall median.
+     - The histograms of ``reports/energy_vs_kit.md``.
+   * - E4
+     - The constraint load was checked at the wrong end. A flip-flop driving one D pin sees
+       about 0.5 fF, below DFFHQNx2's lightest table load of 1.44 fF, where the probes ran.
+     - high
+     - Probes drive the smallest input capacitance written in the library, taken after every
+       cell's pin capacitance is measured and stated in the library's comment. The gate reads
+       the same figure from the file's pins. ``make lib`` also runs each pulse-width and
+       still-output point at the cell's max_capacitance, waiting 200 ps plus three of the
+       slowest output transitions there, searches that load where the probe-load value fails,
+       writes the worse value, and the gate judges those tables at both loads.
+     - ``tests/test_probe_load.py``: one direct run at the written high pulse of DFFHQNx2 at a
+       5 ps clock slew captures at the probe load, 1.44 fF and 92.16 fF;
+       ``make check-constraints`` in CI at the probe load.
+   * - E5
+     - DFFASRHQNx1 adds about 650 s to the 2-core CI before its constraints, and the history
+       spread and heavy-load searches would add more.
+     - high
+     - The history spread and the heavy-load searches run in ``make lib`` only. The saving
+       that makes room for DFFASRHQNx1 comes with that cell (``signoff/pending``:
+       project:cell:DFFASRHQNx1_ASAP7_75t_R).
+     - ``reports/runtime.md``: the 2-core CI of this change.
+   * - M7
+     - Hidden power depends on history. SDFHx1's rising SE missed the replay bound at two
+       drawn points, and its falling D with CLK, SE, SI and QN low took 0.681 to 0.819 fJ
+       over 20 lead-ins.
+     - high
+     - E1 and E2. Both points join the replay's fixed list (``replay.NAMED_POINTS``).
+     - The replay in CI (``make check-energy``, REPLAY_FIGURE); ``reports/energy_history.md``
+       (SPREAD_FIGURE).
+   * - M8
+     - SDFHx1's QN groups held one edge each, because their ``when`` named D, so OpenSTA gave
+       each QN toggle half its energy.
+     - high
+     - Output groups hold both edges, and their ``when`` names only pins that hold still and
+       do not decide the edge. The one group whose state allows one edge only (ICGx1's GCLK
+       when !ENA * !SE) is named in the README.
+     - ``tests/test_output_groups.py``: OpenSTA's output internal power of one instance of
+       each sample cell against a hand sum, within 1%, and a copy with one group cut to one
+       edge fails. ICGx1's instance is a listed miss (``signoff/pending``:
+       project:check:output_power_ICGx1).
+   * - M9
+     - The load explains M4. The third review's second simulation ran at 0.72 fF and our
+       probes at 1.44 fF. Our direct searches of DFFHQNx2's high pulse at a 5 ps clock slew
+       give 54.3 ps at 0.414 fF, 53.9 ps at 0.5 fF, 49.8 ps at 1.44 fF and 43.1 ps at
+       92.16 fF, against 50.2 ps written at 7e917f1. A run that ends 400 ps after the pulse at
+       92.16 fF leaves QN still falling and seems to need 68.1 ps.
+     - medium
+     - E4.
+     - As E4.
+   * - M10
+     - ICGx1's setup of a falling enable was searched after a disabled cycle, where in use it
+       follows an enabled one; the review found it 1.1 to 1.9 ps shorter after the enabled
+       cycle.
+     - medium
+     - The lead-in of a falling ENA is its rising edge and then an enabled cycle, in which
+       GCLK comes back. With our probe the table moved the other way: after the enabled
+       cycle it is 0.14 to 1.25 ps longer at every point (0.64 ps at the median) (``pewter-arcs report-change`` of the
+       sample at 7e917f1 against a build of the same code with only the lead-in changed).
+     - ``reports/constraints_vs_kit.md`` and the gate on the rebuilt sample.
+   * - M11
+     - The leakage residue is rounding: near 0.7 V the netlist's 10 uOhm resistors and the
+       model's 1 mOhm clamp leave a node's current known to about 11 pA.
+     - medium
+     - Leakage is still read at VSS and the inputs held low; the README gives the cause and
+       says that the inputs held high are included (0 to 7.27 pA, up to 2.83% on SDFHx1, at
+       7e917f1). The step check's miss on SDFHx1 is the same rounding inside the cell and
+       stays listed (``signoff/pending``: project:check:leakage_steps_SDFHx1).
+     - ``tests/test_leakage_bench.py``: 250 pA through two 10 uOhm wires reads +2.14% at VDD
+       with KLU and -1.05% with the sparse solver, and exactly at VSS.
+   * - M12
+     - ICGx1's CLK to GCLK rise_power is zero in the kit, and its 147 events were left out of
+       every median.
+     - low
+     - Events whose every kit entry is zero count as misses in the overall median and are
+       listed apart in the per-kind table with the reason.
+     - ``tests/test_energy_vs_kit.py``: two zero entries move an overall median from 39.99%
+       to 40.01%, which fails, and another set leaves it at 30%, which passes.
+
+Found by a new user's trial
+---------------------------
+
+A trial of commit 7e917f1 from a fresh clone, with the README alone, found the case below; the
+other cases of that trial were faults of the command line and are covered by its tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - A library of DHLx1 alone fails the kit comparison on D's rise_power with the output
+       still (median 68.5% at commit e94791a). The kit writes one group of D, when !CLK, for
+       both levels of Q. With Q low the node between D's NMOS and the clocked NMOS holds
+       0.52 V from the last open phase and D's rise discharges it into VSS.
+     - low
+     - None to our entries: a second simulation with a 0.25 ps step agrees with both states
+       within 0.001 fJ, and the kit's VDD and VSS groups lie within 5% and 8% of our Q-high
+       event. The per-kind gate stays, and the report lists medians per cell with a mark over
+       40%.
+     - ``tests/test_kit_energy_event.py``, ``tests/test_energy_vs_kit.py`` (medians per cell),
+       and the second-simulation section of ``reports/energy_vs_kit.md``.

@@ -8,6 +8,7 @@ import numpy as np
 from . import energy as energymodule
 from .measure import MeasureError, delay_and_slew
 from .harness import SavedState, tick_times
+from .liberty import number as liberty_number
 from .sequence import Navigator, Sequencer
 from .spice import Failure, Job, run_jobs
 from . import decks as decksmodule
@@ -44,6 +45,7 @@ class Options:
     workers: int = None
     constraint_grid: str = "full"
     constraint_tables: tuple = None
+    heavy_load_constraints: bool = False
 
 
 @dataclass
@@ -177,7 +179,7 @@ class Plan:
             lambda item: self.navigator.step(self.pre_node(pin, item[0], item[2]), pin))
         start = None
         for edge, output_edge, state in events:
-            sequencer.settled(self.pre_node(pin, edge, state), self.clock)
+            sequencer.lead_in(self.pre_node(pin, edge, state), pin, self.clock)
             if start is None:
                 start = self.saved_state(f"set-up arc {pin} to {output}", sequencer,
                                          sequencer.schedule.time - RESTART_LEAD)
@@ -317,9 +319,10 @@ class Plan:
                 found.append((node, following))
         return found
 
-    def still_job(self, pin, slew, load_pin, load, name, when=None):
+    def still_job(self, pin, slew, load_pin, load, name, when=None, lead=None):
         """The pin's edges that leave every output still, in every state, or in those where
-        the levels that when names hold."""
+        the levels that when names hold. Each edge follows the pin's own lead-in, or the one
+        that lead(sequencer, node, pin) walks."""
         sequencer = self.sequencer(self.settle(0.0))
         planned = []
         inputs, outputs = self.navigator.inputs, self.navigator.outputs
@@ -330,7 +333,10 @@ class Plan:
             raise CharacteriseError(f"no edge of {pin} leaves the outputs still with {when}")
         for node, _ in sequencer.nearest_first(nodes, lambda item: item[0],
                                                lambda item: item[1]):
-            sequencer.settled(node, self.clock)
+            if lead is None:
+                sequencer.lead_in(node, pin, self.clock)
+            else:
+                lead(sequencer, node, pin)
             made, before, after = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
             planned.append(("rise" if made.direction > 0 else "fall", self.still_state(node, pin),
                             made))
@@ -503,7 +509,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
         names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                  "rise_power", "fall_power")
         grids = {name: np.full((len(slews), len(loads)), np.nan) for name in names}
-        by_state = {}
+        energies = {}
         conditioned = {}
         for position, found in enumerate(results):
             row, column = divmod(position, len(loads))
@@ -532,11 +538,9 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                     row_data["clock_state"] = clock_state or ""
                     row_data["Q_pin_fC"] = event["charge"] * FEMTO
                     result.events.append(row_data)
-                    side = state_text({name: level for name, level in event["state"].items()
-                                       if name not in plan.navigator.outputs})
-                    group = by_state.setdefault(side, {})
-                    grid = group.setdefault(f"{output_edge}_power",
-                                            np.full((len(slews), len(loads)), np.nan))
+                    key = (output_edge, side_state(event["state"], plan.navigator.inputs),
+                           state_text(event["state"]))
+                    grid = energies.setdefault(key, np.full((len(slews), len(loads)), np.nan))
                     grid[row, column] = row_data["method_b_fJ"] if options.split_model \
                         else row_data["method_a_fJ"]
                     for condition in arc.get("conditions", {}).get(output_edge, []):
@@ -556,10 +560,11 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                         chosen = row_data["method_b_fJ"] if options.split_model else row_data["method_a_fJ"]
                         grids[f"{output_edge}_power"][row, column] = chosen
         table = {"index_1": slews, "index_2": loads, "values": grids, "arc": arc}
-        # an output edge with more than one sensitising state carries its energy by state,
-        # each group with its `when` on the side inputs
-        if any(len(states) > 1 for moves in arc["edges"].values() for states in moves.values()):
-            table["power_groups"] = by_state
+        groups = output_groups(energies, output_group_keys(arc, plan.navigator.inputs))
+        # a lone group holds in every state of the arc and is written from the values,
+        # which hold the same energies, without a when
+        if len(groups) > 1:
+            table["power_groups"] = groups
         if conditioned:
             table["conditions"] = conditioned
         result.tables[(output, pin, arc["timing_type"])] = table
@@ -610,9 +615,97 @@ def characterise(cell, description, simulator, header, kit_tables, options):
         if problems:
             raise CharacteriseError(f"{pin} internal_power: {'; '.join(problems)}")
 
-    constraint_arcs(plan, result)
     result.leakage = plan.leakage()
     return result, plan
+
+
+def side_state(state, inputs):
+    """State text of the inputs of a state, in the machine's order."""
+    return state_text({name: state[name] for name in inputs if name in state})
+
+
+def output_group_keys(arc, inputs):
+    """The `when` state of each sensitising state of an arc, as {(output edge, side state):
+    state text}, empty where no pin is left.
+
+    A pin decides the output edge in a state where flipping it alone gives a state of the other
+    edge, and the when names the other side inputs. Each state is paired with one such
+    neighbour, because a state can have two deciding pins (SE on SDFHx1 where D and SI differ)
+    and a when that left out both would overlap its neighbours' groups. A state that
+    sensitises both edges is decided by the related pin's edge (a clock gate) and pairs with
+    itself. A state without a partner keeps a group of one edge.
+    """
+    pins = None
+    sides = {"rise": set(), "fall": set()}
+    for moves in arc["edges"].values():
+        for edge in sides:
+            for state in moves.get(edge, []):
+                named = [name for name in inputs if name in state]
+                if pins is not None and named != pins:
+                    raise CharacteriseError(f"{arc['related_pin']} to {arc['pin']}: sensitising "
+                                            f"states name {pins} and {named}")
+                pins = named
+                sides[edge].add(tuple(state[name] for name in pins))
+
+    def text(levels, left_out=None):
+        return state_text({name: level for position, (name, level)
+                           in enumerate(zip(pins, levels)) if position != left_out})
+
+    keys = {}
+    for levels in sides["rise"] & sides["fall"]:
+        keys[("rise", text(levels))] = keys[("fall", text(levels))] = text(levels)
+
+    # pair the rest across one deciding pin, by augmenting paths
+    rising = sorted(sides["rise"] - sides["fall"])
+    falling = sides["fall"] - sides["rise"]
+    neighbours = {}
+    for levels in rising:
+        neighbours[levels] = []
+        for position in range(len(levels)):
+            flipped = levels[:position] + (1 - levels[position],) + levels[position + 1:]
+            if flipped in falling:
+                neighbours[levels].append(flipped)
+    partner = {}
+
+    def place(levels, seen):
+        for other in neighbours[levels]:
+            if other in seen:
+                continue
+            seen.add(other)
+            if other not in partner or place(partner[other], seen):
+                partner[other] = levels
+                return True
+        return False
+
+    for levels in rising:
+        place(levels, set())
+    for fall, rise in partner.items():
+        deciding = next(position for position, (first, second) in enumerate(zip(rise, fall))
+                        if first != second)
+        keys[("rise", text(rise))] = keys[("fall", text(fall))] = text(rise, deciding)
+    for edge, found in (("rise", rising), ("fall", falling)):
+        for levels in found:
+            keys.setdefault((edge, text(levels)), text(levels))
+    return keys
+
+
+def output_groups(energies, keys):
+    """Output power groups of an arc, {when state: {"rise_power": grid, "fall_power": grid}},
+    from energies {(output edge, side state, state): grid}. States under one when and edge
+    must hold the same grid, because a group has one table an edge."""
+    groups = {}
+    held = {}
+    for (edge, side, state), grid in sorted(energies.items()):
+        if (edge, side) not in keys:
+            raise CharacteriseError(f"{state} is no sensitising state of the arc")
+        key = keys[(edge, side)]
+        name = f"{edge}_power"
+        if (key, name) in held and not np.array_equal(groups[key][name], grid, equal_nan=True):
+            raise CharacteriseError(f"{held[(key, name)]} and {state} fall under when "
+                                    f"{key or '1'} with unlike {name}")
+        groups.setdefault(key, {})[name] = grid
+        held.setdefault((key, name), state)
+    return groups
 
 
 def missing_edges(navigator, pin, groups, keyed, moving):
@@ -648,8 +741,39 @@ def sampled(axis, grid):
     raise CharacteriseError(f"unknown constraint grid {grid!r}")
 
 
-def constraint_arcs(plan, result):
-    """Setup, hold and pulse-width tables; a table with a failed search leaves its arc out."""
+def probe_load(results):
+    """Output load of every constraint probe, in F: one fanout and no wire, the smallest input
+    capacitance (rise or fall) of the cells written into the library. The figures are rounded
+    as the file holds them, so the gate reads the same load back from the file."""
+    figures = [float(liberty_number(figure)) for result in results
+               for found in result.capacitance.values() for figure in found.values()]
+    if not figures:
+        raise CharacteriseError("no input capacitance to load the constraint probes with")
+    return min(figures) * 1e-15
+
+
+def heaviest_load(plan):
+    """The heaviest load of the cell's delay tables, in F, which max_capacitance gives."""
+    return max(max(plan.arc_indices(arc)[0]["index_2"]) for arc in plan.timed_arcs()) * 1e-15
+
+
+def heavy_settle(plan, result, load):
+    """(how long a probe at load waits for its output, the slowest output transition in the
+    cell's delay tables at that load), in s: the wait is the arc runs' rule applied to it."""
+    femto = load * FEMTO
+    slews = [value for table in result.tables.values() if "values" in table
+             for column, point in enumerate(table["index_2"]) if abs(point - femto) < 1e-6
+             for name in ("rise_transition", "fall_transition")
+             for value in table["values"][name][:, column] if np.isfinite(value)]
+    if not slews:
+        raise CharacteriseError(f"{plan.cell.name}: no output transition at {femto:g} fF")
+    return plan.settle(max(slews) / PICO), max(slews) / PICO
+
+
+def constraint_arcs(plan, result, load, heavy=None):
+    """Setup, hold and pulse-width tables at the probe load, in F; where heavy is given, pulse
+    widths and still outputs are also searched at that load. A table with a failed search
+    leaves its arc out."""
     from . import constraints as constraintmodule
 
     grid = plan.options.constraint_grid
@@ -665,9 +789,10 @@ def constraint_arcs(plan, result):
             cell, _, table = name.partition(":")
             if plan.cell.name in (cell, plan.cell.kit.full_name(cell)):
                 only.add(table.replace("_", " "))
-    load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
     try:
-        tables = constraintmodule.constraint_tables(plan, axes, load, only=only)
+        tables = constraintmodule.constraint_tables(
+            plan, axes, load, only=only,
+            heavy=None if heavy is None else (heavy, *heavy_settle(plan, result, heavy)))
     except constraintmodule.ConstraintError as error:
         raise CharacteriseError(f"{plan.cell.name}: {error}") from error
     # a pulse class of several states is written as its worst-state table alone

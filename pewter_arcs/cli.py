@@ -1,6 +1,7 @@
 """pewter-arcs command line."""
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -19,14 +20,14 @@ from .pathcheck import PathError
 from .pending import PendingError
 from .power import PowerError
 from .replay import ReplayError
-from .spice import SimulationError, cores
+from .spice import SimulationError, Stopped, cores, stopped_by_signals
 from .steps import StepError
 
 ERRORS = (KitError, PowerError, ReplayError, StepError, DiffError, MapError, PathError,
           ConstraintReportError, DiscoveryError, CharacteriseError, SimulationError, NetlistError,
           DeckError, PendingError, BuildFolderError, LibertyError, GateError)
 
-SAMPLE = ["DFFHQNx2", "DFFLQNx1", "DHLx1"]
+SAMPLE = ["DFFHQNx2", "DFFLQNx1", "DHLx1", "SDFHx1", "ICGx1"]
 
 
 def count_of_workers(text):
@@ -83,12 +84,17 @@ def build_parser():
     add_workers(run)
     run.add_argument("--constraint-grid", choices=("full", "3x3"), default="full",
                      help="constraint tables on the kit's full grid (default) or on 3x3, its "
-                     "first, middle and last points, which make sample uses")
+                     "first, middle and last points; make sample keeps the full grid and takes "
+                     "a fixed list of tables")
     run.add_argument("--constraint-tables", nargs="+", metavar="CELL:TABLE",
                      help="only these constraint tables, each a cell and a table with its "
                      "words joined by underscores (DFFHQNx2:setup_D_rise, "
                      "DHLx1:pulse_CLK_rise_when_D=1); a cell named in none gets no constraint "
                      "tables (default: every table)")
+    run.add_argument("--heavy-load-constraints", action="store_true",
+                     help="search pulse widths and still outputs also at each cell's heaviest "
+                     "delay-table load and write the worse value; make lib sets it, the CI "
+                     "sample does not")
     run.add_argument("--made-by", default="pewter-arcs characterise",
                      help="command named in the file's banner (default pewter-arcs characterise)")
 
@@ -121,11 +127,29 @@ def build_parser():
     constraint_report.add_argument("--output", default="reports/constraints_vs_kit.md",
                                    help="markdown report (default reports/constraints_vs_kit.md)")
 
+    spread = commands.add_parser("report-history", help="spread of hidden power over a fixed "
+                                 "list of histories")
+    spread.add_argument("cells", nargs="+", help="cell names, short or the kit's full name")
+    add_kit(spread)
+    add_build(spread)
+    add_workers(spread)
+    spread.add_argument("--report", default="reports/energy_history.md",
+                        help="markdown report (default reports/energy_history.md)")
+
     change = commands.add_parser("report-change", help="change of every table between two "
                                  "Liberty files of the same cells")
     change.add_argument("before", help="the earlier Liberty file")
     change.add_argument("after", help="the later Liberty file")
     change.add_argument("--full", action="store_true", help="every table, not only the summary")
+    change.add_argument("--common", action="store_true",
+                        help="compare the tables that both files hold and list the others apart "
+                        "(default: files that hold different tables fail)")
+
+    join = commands.add_parser("join-events", help="events files of several cells into one, "
+                               "each checked by its closing line")
+    join.add_argument("joined", help="the events file to write")
+    join.add_argument("events", nargs="+", help="events files, in the order their rows are "
+                      "wanted")
 
     check = commands.add_parser("check", help="acceptance checks of a written library")
     checks = check.add_subparsers(dest="check", required=True, metavar="CHECK",
@@ -193,13 +217,19 @@ def main(argv=None):
     arguments = build_parser().parse_args(argv)
     arguments.words = list(sys.argv[1:] if argv is None else argv)
     try:
-        for name in ("output", "report", "plot"):
-            if getattr(arguments, name, None):
-                writable_file(getattr(arguments, name), f"--{name}")
-        return dispatch(arguments)
+        with stopped_by_signals():
+            for name in ("output", "report", "plot"):
+                if getattr(arguments, name, None):
+                    writable_file(getattr(arguments, name), f"--{name}")
+            return dispatch(arguments)
     except ERRORS as error:
         print(f"pewter-arcs: {error}", file=sys.stderr)
         return 2
+    except Stopped as stop:
+        print(f"pewter-arcs: stopped by {signal.Signals(stop.signum).name}; runs in flight were "
+              "discarded, finished runs stay in the build folder for the next command",
+              file=sys.stderr)
+        return 128 + stop.signum
 
 
 def dispatch(arguments):
@@ -207,12 +237,25 @@ def dispatch(arguments):
             "report-arcs": report_arcs_command, "report-window": report_window_command,
             "report-constraints": report_constraints_command,
             "report-change": report_change_command,
+            "report-history": report_history_command,
+            "join-events": join_events_command,
             "check": check_command}[arguments.command](arguments)
 
 
 def claim(arguments):
     """The build folder, held for the rest of the command; simulating commands take it."""
     return BuildFolder(arguments.build, " ".join(["pewter-arcs"] + arguments.words))
+
+
+def refuse_unbuilt(kit):
+    """A corner that no characterisation can finish yet stops before any run, in one line."""
+    from . import decks, pending
+
+    if kit.corner not in decks.ABSTOL:
+        key = f"project:corner:{kit.corner}"
+        row = f" (signoff/pending: {key})" if key in pending.rows() else ""
+        raise DeckError(f"corner {kit.corner} is not built: no leakage abstol is set for it, so "
+                        f"a characterisation would stop at its leakage{row}")
 
 
 def announce(cells, flavour, corner):
@@ -229,6 +272,7 @@ def characterise_command(arguments):
     from .flow import library_name, run
 
     kit = Kit(arguments.flavour, arguments.corner)
+    refuse_unbuilt(kit)
     cells = [kit.confirm(name) for name in (arguments.cells or SAMPLE)]
     notice = announce(cells, kit.flavour, kit.corner)
     output = Path(arguments.output or Path(arguments.build) / "lib" /
@@ -236,8 +280,9 @@ def characterise_command(arguments):
     options = Options(split_model=arguments.split_model, window=arguments.window,
                       workers=arguments.workers, constraint_grid=arguments.constraint_grid,
                       constraint_tables=tuple(arguments.constraint_tables)
-                      if arguments.constraint_tables else None)
-    named = {kit.full_name(name.partition(":")[0]) for name in arguments.constraint_tables or ()}
+                      if arguments.constraint_tables else None,
+                      heavy_load_constraints=arguments.heavy_load_constraints)
+    named = {kit.confirm(name.partition(":")[0]) for name in arguments.constraint_tables or ()}
     if named - set(cells):
         raise CharacteriseError(f"--constraint-tables names {', '.join(sorted(named - set(cells)))},"
                                 " which this run does not characterise")
@@ -249,7 +294,7 @@ def characterise_command(arguments):
     if report["failed"]:
         print(f"pewter-arcs: cells left out: {', '.join(report['failed'])}", file=sys.stderr)
         return 1
-    print(f"wrote {output}")
+    print(f"wrote {output}" + (f" ({notice})" if notice else ""))
     return 0
 
 
@@ -282,10 +327,40 @@ def report_constraints_command(arguments):
 def report_change_command(arguments):
     from .libdiff import changes, report
 
-    summary, lines = report(changes(arguments.before, arguments.after), arguments.before,
-                            arguments.after)
-    print("\n".join(summary + ([""] + lines if arguments.full else [])))
+    found = changes(arguments.before, arguments.after, common=arguments.common)
+    rows, only = found if arguments.common else (found, ([], []))
+    summary, lines = report(rows, arguments.before, arguments.after)
+    apart = [f"only in {name}: {' '.join(key)}"
+             for name, keys in zip((arguments.before, arguments.after), only) for key in keys]
+    print("\n".join(summary + ([""] + lines if arguments.full else []) +
+                    ([""] + apart if apart else [])))
     return 0
+
+
+def report_history_command(arguments):
+    import subprocess
+
+    from .history import HistoryError, history_command
+
+    command, commit = provenance(arguments)
+    try:
+        changed = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
+                                 text=True).stdout.strip()
+    except OSError:
+        changed = ""
+    if changed:
+        commit += " with uncommitted changes in the working tree"
+    kit = Kit(arguments.flavour, arguments.corner)
+    refuse_unbuilt(kit)
+    cells = [kit.confirm(name) for name in arguments.cells]
+    announce(cells, kit.flavour, kit.corner)
+    try:
+        with claim(arguments):
+            return history_command(kit, cells, arguments.build, arguments.workers,
+                                   arguments.report, command, commit)
+    except HistoryError as error:
+        print(f"pewter-arcs: {error}", file=sys.stderr)
+        return 2
 
 
 def report_window_command(arguments):
@@ -295,6 +370,15 @@ def report_window_command(arguments):
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}")
+    return 0
+
+
+def join_events_command(arguments):
+    from .flow import join_events
+
+    writable_file(arguments.joined, "joined events file")
+    count = join_events(arguments.joined, arguments.events)
+    print(f"wrote {arguments.joined}: {count} rows from {len(arguments.events)} files")
     return 0
 
 
@@ -309,8 +393,14 @@ def check_command(arguments):
             raise EventCheckError("give the method A library, then the method B library")
         return events_command(arguments.events, *[power.read_library(path)
                                                   for path in arguments.library])
+    if arguments.check in ("paths", "constraints", "steps", "energy"):
+        refuse_unbuilt(kit)
     if arguments.check == "paths":
-        from .pathcheck import paths_command
+        from .pathcheck import missing_cells, paths_command
+        missing = missing_cells(arguments.library, kit)
+        if missing:
+            raise PathError(f"{Path(arguments.library).name} has no cell {', '.join(missing)}; "
+                            "the path bench needs them all")
         with claim(arguments):
             return paths_command(arguments.library, kit, arguments.build)
     if arguments.check == "map":

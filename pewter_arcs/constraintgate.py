@@ -8,13 +8,17 @@ none of the shortcuts of the searches that made the table.
 
 import concurrent.futures
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from . import characterise, constraints, decks, discover
 from .constraintreport import constraint_tables
 from .harness import Cell
-from .kit import KitError
+from .kit import KitError, parse_liberty_file
+from .liberty import number
 from .spice import Simulator, cores
 from .tables import TableError, lookup
 
@@ -23,6 +27,8 @@ HALF_WIDTH_PS = 10.0
 CHECKS = {"setup": "setup", "hold": "hold", "min_pulse_width": "pulse"}
 # how far through the last interval the corner points sit
 LATE = 0.95
+STATED_LOAD = re.compile(r"constraint probe load ([0-9.eE+-]+) fF")
+STATED_HEAVY = "also searched at each cell's max_capacitance"
 
 
 class GateError(Exception):
@@ -139,6 +145,51 @@ def written_tables(path):
     return tables
 
 
+def library_loads(path):
+    """(probe load in F, heavy-load search stated) of a library. The load is the smallest input
+    capacitance written in it, as characterisation chose it; a comment that states another
+    load means the file no longer holds the cells it was made with."""
+    try:
+        library = parse_liberty_file(str(path))
+    except KitError as error:
+        raise GateError(str(error)) from error
+    figures = [float(pin[key]) for cell in library.get_groups("cell")
+               for pin in cell.get_groups("pin")
+               for key in ("rise_capacitance", "fall_capacitance") if pin[key] is not None]
+    if not figures:
+        raise GateError(f"{path}: no input capacitance to load the probes with")
+    load = min(figures) * 1e-15
+    comment = str(library["comment"] or "")
+    stated = STATED_LOAD.search(comment)
+    if stated and stated.group(1) != number(load * 1e15):
+        raise GateError(f"{path}: the comment gives a probe load of {stated.group(1)} fF, but "
+                        f"the smallest input capacitance in it is {number(load * 1e15)} fF; "
+                        "characterise its cells again")
+    return load, STATED_HEAVY in comment
+
+
+def written_settle(path, cell, plan, load):
+    """A probe's wait at load, by the characterisation's rule, from the slowest output
+    transition that the library holds for the cell at that load."""
+    femto = load * 1e15
+    slews = []
+    for found in parse_liberty_file(str(path)).get_groups("cell"):
+        if str(found.args[0]) != cell:
+            continue
+        for pin in found.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    if table.group_name not in ("rise_transition", "fall_transition"):
+                        continue
+                    loads = np.array(table.get_array("index_2"), dtype=float).reshape(-1)
+                    values = np.array(table.get_array("values"), dtype=float)
+                    slews += [float(value) for column, point in enumerate(loads)
+                              if abs(point - femto) < 1e-6 for value in values[:, column]]
+    if not slews:
+        raise GateError(f"{path}: {cell} has no output transition at {femto:g} fF")
+    return plan.settle(max(slews) * 1e-12)
+
+
 def interpolated(first, second, values, pin_slew, clock_slew):
     try:
         if first is None:
@@ -155,6 +206,7 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
     missing = sorted(set(required) - {f"{cell}:{name}" for cell, name in tables})
     if missing:
         raise GateError(f"{library} lacks {', '.join(missing)}")
+    load, heavy = library_loads(library)
     simulator = Simulator(kit, build)
     runners = {}
     work = []
@@ -167,33 +219,41 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
             plan = characterise.Plan(cell, description, simulator, kit.header(),
                                      kit.cell_tables(cell.name),
                                      characterise.Options(workers=workers), decks.WHOLE)
-            load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
             runner = constraints.Runner(plan, load)
+            heavy_runner = None
+            if heavy:
+                heaviest = characterise.heaviest_load(plan)
+                heavy_runner = constraints.Runner(
+                    plan, heaviest, written_settle(library, cell_name, plan, heaviest))
             chosen = constraints.probes(plan)
             # a worst-state table is searched in each of its states
             probes = {probe.name: [probe] for probe in chosen}
             probes.update({name: members for name, (_, members)
                            in constraints.worst_groups(plan, chosen).items()})
-            runners[cell_name] = (runner, probes)
-        runner, probes = runners[cell_name]
+            runners[cell_name] = (runner, heavy_runner, probes)
+        runner, heavy_runner, probes = runners[cell_name]
         if name not in probes:
             raise GateError(f"{cell_name} has no constraint table {name} to search")
         for pin_slew, clock_slew in gate_points(first, second):
             point = GatePoint(f"{cell_name} {name}", pin_slew, clock_slew,
                               interpolated(first, second, values, pin_slew, clock_slew))
-            work.append((runner, probes[name], point))
+            work.append((runner, probes[name], point, heavy_runner))
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers or cores()) as pool:
         return list(pool.map(lambda item: direct(*item), work))
 
 
-def direct(runner, members, point):
+def direct(runner, members, point, heavy=None):
     """The direct value at a gate point: the worst (greatest) of the members' searches, each
-    with its own reference; a failed member fails the point."""
-    found = [constraints.search_point(runner, constraints.References(runner), probe,
+    with its own reference; a failed member fails the point. Where heavy gives a runner at the
+    heavy load, pulse widths and still outputs are searched there too, as the table was."""
+    searches = [(runner, probe) for probe in members]
+    if heavy is not None:
+        searches += [(heavy, probe) for probe in members if constraints.heavy_criterion(probe)]
+    found = [constraints.search_point(at, constraints.References(at), probe,
                                       point.pin_slew, point.clock_slew, point.written,
                                       HALF_WIDTH_PS, point.pin_slew, TOLERANCE_PS)
-             for probe in members]
+             for at, probe in searches]
     point.reason = next((item.reason for item in found if item.reason), None)
     point.direct = None if point.reason else max(item.value for item in found)
     return point
@@ -229,12 +289,22 @@ def added_points(tables, templates):
     return rows
 
 
-def report(points, library, command, commit, added=()):
+def load_text(load, heavy):
+    text = f"Every probe drives {number(load * 1e15)} fF, the smallest input capacitance in the " \
+        "library."
+    if heavy:
+        text += " Pulse widths and still outputs are also searched at each cell's " \
+            "max_capacitance, and the direct value is the worse of the two, as in the table."
+    return text
+
+
+def report(points, library, command, commit, added=(), loads=None):
     lines = ["# Constraint gate", "",
              f"Made by `{command}` at commit {commit}, on `{Path(library).name}`. Each point is a "
              "direct search (whole runs, its own reference probe, a 10 ps bracket, 0.25 ps) at a "
              "point the table never saw; the written value is the table's bilinear value there. "
-             "The bound is 5% or 2 ps of the direct value, whichever is larger.", "",
+             "The bound is 5% or 2 ps of the direct value, whichever is larger." +
+             ("" if loads is None else " " + load_text(*loads)), "",
              "| table | constrained-pin slew, ps | related-pin slew, ps | written, ps | direct, "
              "ps | error, ps | bound, ps | verdict |", "|---|---|---|---|---|---|---|---|"]
     for point in points:
@@ -257,12 +327,14 @@ def report(points, library, command, commit, added=()):
 
 
 def gate_command(kit, library, build, workers, required, report_path, command, commit):
+    loads = library_loads(library)
+    print(f"  {load_text(*loads)}")
     points = run_gate(kit, library, build, workers, required)
     for point in points:
         print(f"  {'pass' if point.passed else 'MISS'} {point.text()}")
     if report_path:
         added = added_points(written_tables(library), kit.header()["templates"])
-        Path(report_path).write_text(report(points, library, command, commit, added))
+        Path(report_path).write_text(report(points, library, command, commit, added, loads))
     print(f"  worst: {worst(points).text()}")
     if all(point.passed for point in points):
         print(f"constraints: PASS, {len(points)} points within 5% or 2 ps")

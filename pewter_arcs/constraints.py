@@ -306,10 +306,11 @@ def pulse_probe(navigator, clock, edge, when):
 class Runner:
     """Probe runs of one cell: each builds a deck with the plan's sequencer and settings."""
 
-    def __init__(self, plan, load):
+    def __init__(self, plan, load, settle=PROBE_SETTLE):
         self.plan = plan
         self.cell = plan.cell
         self.load = load
+        self.settle = settle
         self.starts = {}
         self.lock = threading.Lock()
 
@@ -324,8 +325,9 @@ class Runner:
 
     def job(self, probe, skew_ps, pin_slew_ps, clock_slew_ps, name):
         plan, cell = self.plan, self.cell
-        sequencer = plan.sequencer(PROBE_SETTLE)
-        sequencer.settled(probe.node, plan.clock)
+        # an output that moves into a heavy load needs the heavy wait on the way in as well
+        sequencer = plan.sequencer(max(PROBE_SETTLE, self.settle))
+        sequencer.lead_in(probe.node, probe.pin, plan.clock)
         start = self.start(probe, sequencer)
         schedule = sequencer.schedule
         base = schedule.time + LEAD
@@ -352,7 +354,7 @@ class Runner:
             schedule.edge(probe.clock, capture, clock_slew_ps * 1e-12,
                           start=clock_middle - 0.5 * clock_ramp)
             end = max(data_middle + 0.5 * pin_ramp, clock_middle + 0.5 * clock_ramp)
-        schedule.time = end + PROBE_SETTLE
+        schedule.time = end + self.settle
         stop = schedule.time
         setting = plan.settings["constraint"]
         loads = {probe.output: self.load}
@@ -378,7 +380,8 @@ class Runner:
             level = settled_level(waves.time, output, cell.vdd, stop - 50e-12, stop)
             if probe.check == "pulse" and probe.criterion == "follow":
                 return 0.0 if level == probe.expected and followed(
-                    waves.time, output, probe.direction, cell.vdd, first, end) else math.inf
+                    waves.time, output, probe.direction, cell.vdd, first, end,
+                    self.settle) else math.inf
             if probe.check == "pulse":
                 return 0.0 if level == probe.expected else math.inf
             if level != probe.expected:
@@ -412,10 +415,10 @@ class Runner:
         return found
 
 
-def followed(time, values, direction, vdd, start, stop):
+def followed(time, values, direction, vdd, start, stop, settle=PROBE_SETTLE):
     """The output reached within a tenth of VDD of the rail it moved to, between start and
     the settling time after stop."""
-    inside = (time >= start) & (time <= stop + PROBE_SETTLE)
+    inside = (time >= start) & (time <= stop + settle)
     if not inside.any():
         raise ConstraintError(f"no time point between {start:.4g} and {stop:.4g} s")
     if direction > 0:
@@ -445,6 +448,13 @@ class Point:
     value: float = None
     runs: int = 0
     reason: str = None
+    heavy: float = None
+
+
+def heavy_criterion(probe):
+    """Pulse widths and still outputs, whose criterion is not relative to a delay, so a heavy
+    load can need more than the probe load."""
+    return probe.check == "pulse" or probe.criterion == "still"
 
 
 def reference_key(probe, load, clock_slew, pin_slew):
@@ -575,17 +585,66 @@ def search_point(runner, references, probe, pin_slew, clock_slew, start, half,
     return point
 
 
-def constraint_tables(plan, grid, load, workers=None, only=None):
+def passes_at(runner, probe, pin_slew, clock_slew, skew):
+    """Whether one run at skew captures the pulse or keeps the output still; a failed run
+    counts as no."""
+    row = f"{pin_slew:g}ps " if pin_slew is not None else ""
+    try:
+        value = runner.run(runner.job(probe, skew, pin_slew, clock_slew,
+                                      f"{row}{clock_slew:g}ps {skew:.4f}"))
+    except ConstraintError:
+        return False
+    if probe.check == "pulse":
+        return value == 0.0
+    return still_growth(value, runner.cell.vdd) <= CRITERION
+
+
+def worse_point(runner, references, probe, pin_slew, clock_slew, start, half,
+                reference_pin_slew=None, heavy=None):
+    """One point at the probe load and, where heavy gives a runner and its references and the
+    criterion allows, at that heavier load too; the worse of the two. The heavy load is
+    searched only where one run at the first value fails there, because otherwise the first
+    value holds at both loads."""
+    point = search_point(runner, references, probe, pin_slew, clock_slew, start, half,
+                         reference_pin_slew)
+    if heavy is None or not heavy_criterion(probe) or point.reason:
+        return point
+    heavy_runner, heavy_references, width = heavy
+    point.runs += 1
+    if passes_at(heavy_runner, probe, pin_slew, clock_slew, point.value):
+        return point
+    # the bracket opens by the output's slowest transition at the heavy load, because a clock
+    # gate's output there needs a pulse of about that width to reach the rail
+    found = search_point(heavy_runner, heavy_references, probe, pin_slew, clock_slew,
+                         point.value + width, width, reference_pin_slew)
+    point.runs += found.runs
+    if found.reason:
+        point.reason = f"{found.reason} at {heavy_runner.load * 1e15:g} fF"
+        point.value = None
+        return point
+    point.heavy = found.value
+    point.value = max(point.value, found.value)
+    return point
+
+
+def constraint_tables(plan, grid, load, workers=None, only=None, heavy=None):
     """{probe name: (probe, index_1, index_2, points)}, refined between points, with the
     intervals that refinement could not bring within the bound.
 
     grid(probe) gives (constrained-pin slews, related-pin slews); a pulse table has one axis.
     Every point's search is seeded from the neighbours that the fixed order names and waits
     for them, so no value depends on which run of the pool ends first. only, where given,
-    names the tables to search.
+    names the tables to search. heavy, where given, is (load, settle) of a second output load at
+    which pulse widths and still outputs are searched too, each of their points holding the
+    worse of the two.
     """
     runner = Runner(plan, load)
     references = References(runner)
+    if heavy is not None:
+        heavy_load, heavy_wait, *transition = heavy
+        heavy_runner = Runner(plan, heavy_load, heavy_wait)
+        heavy = (heavy_runner, References(heavy_runner),
+                 max([SEED_HALF_WIDTH_PS] + [value * 1e12 for value in transition]))
     tables = {}
     waiting = {}
     chosen = probes(plan)
@@ -620,8 +679,8 @@ def constraint_tables(plan, grid, load, workers=None, only=None):
         seeded = seed(values, row, column, first, second)
         if seeded is None:
             seeded = FIRST_SEED_PS[probe.check], FIRST_HALF_WIDTH_PS
-        return pool.submit(search_point, runner, references, probe, first[row], second[column],
-                           *seeded, first[0])
+        return pool.submit(worse_point, runner, references, probe, first[row], second[column],
+                           *seeded, first[0], heavy)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {}
@@ -640,7 +699,11 @@ def constraint_tables(plan, grid, load, workers=None, only=None):
                 probe, first, second, points = tables[name]
                 if counts[name] == len(first) * len(second):
                     failed = sum(point.reason is not None for line in points for point in line)
-                    print(f"constraint tables: {name} done, {failed} failed searches",
+                    heavier = sum(point.heavy is not None and point.heavy >= point.value
+                                  for line in points for point in line)
+                    print(f"constraint tables: {name} done, {failed} failed searches"
+                          + (f", {heavier} points from the heavy load"
+                             if heavy is not None and heavy_criterion(probe) else ""),
                           file=sys.stderr, flush=True)
             ready = sorted((key for key, needs in waiting.items() if needs <= done),
                            key=lambda item: (item[1] + item[2], item))
@@ -651,17 +714,17 @@ def constraint_tables(plan, grid, load, workers=None, only=None):
         raise ConstraintError(f"{len(waiting)} constraint points never became ready")
     refined = {name: Table(probe, list(first), list(second), points)
                for name, (probe, first, second, points) in tables.items()}
-    refine(runner, references, refined, workers)
+    refine(runner, references, refined, workers, heavy)
     found = {name: (table.probe, table.first, table.second, table.points, table.misses(),
                     dict(table.added))
              for name, table in refined.items()}
     for name, (probe, members) in sorted(composites.items()):
         found[name] = worst_table(runner, references, probe,
-                                  [refined[member.name] for member in members], workers)
+                                  [refined[member.name] for member in members], workers, heavy)
     return found
 
 
-def worst_table(runner, references, probe, members, workers):
+def worst_table(runner, references, probe, members, workers, heavy=None):
     """The table that holds the worst member at each point, on the union of the members'
     axes. A member lacking a point of the union is searched there, seeded from its own
     bilinear value; a failed search or a member's miss leaves the table out with it."""
@@ -683,8 +746,8 @@ def worst_table(runner, references, probe, members, workers):
                     guess = lookup(member.first, member.second, values, pin_slew, clock_slew)
                 work.append((member, row, column, pin_slew, clock_slew, guess))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = [pool.submit(search_point, runner, references, member.probe, pin_slew,
-                            clock_slew, guess, SEED_HALF_WIDTH_PS, member.first[0])
+        jobs = [pool.submit(worse_point, runner, references, member.probe, pin_slew,
+                            clock_slew, guess, SEED_HALF_WIDTH_PS, member.first[0], heavy)
                 for member, row, column, pin_slew, clock_slew, guess in work]
         filled = {(id(member), row, column): job.result()
                   for (member, row, column, *_), job in zip(work, jobs)}
@@ -815,7 +878,7 @@ class Table:
         return found
 
 
-def refine(runner, references, tables, workers):
+def refine(runner, references, tables, workers, heavy=None):
     """Adds the centre of the interval that most needs it to each table, up to two points an
     axis, while an estimate is over half the bound; each added line is searched from the
     parabola's values. Rounds run over every table at once, in a fixed order."""
@@ -843,9 +906,9 @@ def refine(runner, references, tables, workers):
                 for position, value in enumerate(seeds):
                     pin_slew = centre if axis == "first" else other[position]
                     clock_slew = other[position] if axis == "first" else centre
-                    jobs.append(pool.submit(search_point, runner, references, table.probe,
+                    jobs.append(pool.submit(worse_point, runner, references, table.probe,
                                             pin_slew, clock_slew, value, LINE_HALF_WIDTH_PS,
-                                            table.first[0]))
+                                            table.first[0], heavy))
             found = iter([job.result() for job in jobs])
         for name, axis, k, centre, seeds in work:
             table = tables[name]

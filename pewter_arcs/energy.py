@@ -133,13 +133,12 @@ def split_results(cell_energy, output_edge, load_farads, vdd):
 
 
 def leakage_power(waves, levels, vdd, inside=None):
-    """Leakage of a held state in W (at the operating point, or averaged where inside), with the power all sources deliver and the sum of their
-    currents (nil by Kirchhoff's law where current leaves only through sources).
+    """Leakage of a held state in W (at the operating point, or averaged where inside), with
+    the power all sources deliver and the sum of their currents.
 
-    The DC solution of the BSIM-CMG models lets about 30 pA leave the nodes near VDD through
-    no element of the deck (DFFHQNx2 with CLK low: raising every node by 1 V adds 41 pA at VDD
-    and 3 pA at VSS), so leakage is taken where the current returns, at VSS and at the inputs
-    held low, and not at VDD.
+    Near 0.7 V the netlist's 10 uOhm resistors and the model's 1 mOhm clamp leave a node's
+    current known only to about 11 pA, so leakage is read where the current returns, at VSS
+    and at the inputs held low, whose terminals sit at 0 V.
     """
     def current(name):
         values = waves[name] if inside is None else waves[name][inside]

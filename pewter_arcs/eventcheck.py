@@ -23,9 +23,10 @@ class EventCheckError(powermodule.PowerError):
 
 
 def read_rows(path):
+    """Rows of an events file with their numbers read; the file's closing line must hold."""
     required = [name for name in COLUMNS if name not in OPTIONAL]
-    rows = event_rows(path, required, OPTIONAL, EventCheckError)
-    for row in rows:
+    rows = []
+    for row in event_rows(path, required, OPTIONAL, EventCheckError):
         try:
             for name in NUMBERS:
                 row[name] = float(row[name])
@@ -33,6 +34,7 @@ def read_rows(path):
                 row[name] = float(row[name]) if row[name] else 0.0
         except ValueError as error:
             raise EventCheckError(f"{row['where']}: {error}") from error
+        rows.append(row)
     if not rows:
         raise EventCheckError(f"no events in {path}")
     return rows

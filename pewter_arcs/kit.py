@@ -80,13 +80,19 @@ class Kit:
         return cell if cell.endswith(suffix) else cell + suffix
 
     def confirm(self, cell):
-        """The kit's name for a requested cell; an unknown name stops with the nearest kit cells."""
-        name = self.full_name(cell)
+        """The kit's name for a requested cell, matched without regard to case; a full name of
+        another flavour, or an unknown name, stops with what to give instead."""
+        other = re.search(r"_ASAP7_75t_(R|L|SL)$", cell, re.I)
+        if other and other.group(1).upper() != self.flavour:
+            raise KitError(f"{cell} is a cell of flavour {other.group(1).upper()}; pass "
+                           f"--flavour {other.group(1).upper()} or the short name")
+        name = self.full_name(cell[:other.start()] if other else cell)
         cells = netlist_cells(self.netlist)
-        if name in cells:
-            return name
-        near = difflib.get_close_matches(name, sorted(cells), n=5, cutoff=0.5)
-        hint = ", ".join(near) if near else "none close"
+        by_case = {known.lower(): known for known in cells}
+        if name.lower() in by_case:
+            return by_case[name.lower()]
+        near = difflib.get_close_matches(name.lower(), sorted(by_case), n=5, cutoff=0.5)
+        hint = ", ".join(by_case[known] for known in near) if near else "none close"
         raise KitError(f"{name} is not in {self.netlist.name}; nearest kit cells: {hint}")
 
     def area(self, cell):

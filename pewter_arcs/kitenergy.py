@@ -8,6 +8,10 @@ over every internal_power group of every pg pin, and compare the two sums.
 
 import bisect
 import csv
+import hashlib
+import io
+import math
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +44,12 @@ class Comparison:
             return float("inf") if self.ours != 0 else 0.0
         return (self.ours - self.kit) / abs(self.kit)
 
+    @property
+    def overall_error(self):
+        """The absolute error as the overall median takes it, where an event whose kit
+        entries are all zero is a miss."""
+        return abs(self.error) if self.comparable else float("inf")
+
 
 def parse_state(text, where):
     state = {}
@@ -53,26 +63,73 @@ def parse_state(text, where):
     return state
 
 
-def event_rows(path, required, optional=(), error=KitEnergyError):
+CLOSING = re.compile(rb"# end: (\d+) rows sha256 ([0-9a-f]{64})\r\n")
+
+
+def closing_line(body, count):
+    """The last line of an events file: the count of rows and the digest of every byte
+    before the line, header included."""
+    return f"# end: {count} rows sha256 {hashlib.sha256(body).hexdigest()}\r\n".encode()
+
+
+def split_closing(data):
+    """The bytes before the last line and the last line, where that line begins as a
+    closing line does; otherwise the whole file and None, so that every line is read as a
+    row and a cut row is named."""
+    start = data.rfind(b"\n", 0, len(data) - 1) + 1
+    if data[start:].startswith(b"# end:"):
+        return data[:start], data[start:]
+    return data, None
+
+
+def leading_notices(body):
+    """(notice lines, the rest) of an events file's body: a run of what is not signed off
+    marks the file with lines that begin with "# " above the header."""
+    notices = []
+    while body.startswith(b"# "):
+        line, _, body = body.partition(b"\n")
+        notices.append(line + b"\n")
+    return notices, body
+
+
+def check_closing(path, body, closing, count, error=KitEnergyError):
+    if closing is None:
+        raise error(f"{path}: no closing line after the last row; the file is cut short or was "
+                    "written before events files had one")
+    found = CLOSING.fullmatch(closing)
+    if found is None:
+        raise error(f"{path}: the closing line is cut or garbled: {closing[:120]!r}")
+    if int(found[1]) != count:
+        raise error(f"{path}: the closing line counts {int(found[1])} rows, the file holds {count}")
+    if closing != closing_line(body, count):
+        raise error(f"{path}: the rows do not match the digest of the closing line")
+
+
+def event_rows(path, required, optional=(), error=KitEnergyError, data=None):
     """Rows of one events file with every required column filled, each with its place in the
-    file and its parsed state."""
+    file and its parsed state. Rows are yielded as they are read, and the closing line is
+    checked after the last, so that a garbled row is named before a missing closing line."""
     path = Path(path)
-    if not path.is_file():
-        raise error(f"events file missing: {path}")
-    rows = []
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [name for name in [*required, *optional] if name not in (reader.fieldnames or [])]
-        if missing:
-            raise error(f"{path}: columns missing: {', '.join(sorted(missing))}")
-        for number, row in enumerate(reader, start=2):
-            where = f"{path}:{number}"
-            if None in row or any(row[key] in (None, "") for key in required):
-                raise error(f"{where}: row is garbled or short")
-            row["parsed_state"] = parse_state(row["state"], where)
-            row["where"] = where
-            rows.append(row)
-    return rows
+    if data is None:
+        if not path.is_file():
+            raise error(f"events file missing: {path}")
+        data = path.read_bytes()
+    body, closing = split_closing(data)
+    notices, table = leading_notices(body)
+    reader = csv.DictReader(io.StringIO(table.decode(errors="replace"), newline=""))
+    missing = [name for name in [*required, *optional] if name not in (reader.fieldnames or [])]
+    if missing:
+        raise error(f"{path}: columns missing: {', '.join(sorted(missing))}")
+    count = 0
+    for number, row in enumerate(reader, start=2 + len(notices)):
+        where = f"{path}:{number}"
+        if None in row or any(row[key] in (None, "") for key in required):
+            raise error(f"{where}: row is garbled or short")
+        row["parsed_state"] = parse_state(row["state"], where)
+        row["where"] = where
+        count += 1
+        yield row
+    check_closing(path, body, closing, count, error)
 
 
 def read_events(paths):
@@ -206,22 +263,59 @@ def left_at_zero(comparisons):
     return found
 
 
-def median_error(comparisons):
+def median_error(comparisons, overall=False):
     if not comparisons:
         raise KitEnergyError("no event to take a median of")
+    if overall:
+        return statistics.median(item.overall_error for item in comparisons)
     return statistics.median(abs(item.error) for item in comparisons)
 
 
 def judge(comparisons):
-    """Median absolute error per table kind and overall, over the tables our library writes
-    and the events that the kit gives a nonzero entry."""
-    written = [item for item in comparisons if item.written and item.comparable]
+    """Median absolute error of the tables our library writes, per table kind and overall.
+
+    An event whose kit entries are all zero has no error of its own, so it stays out of its
+    kind's median and counts as a miss in the overall one.
+    """
+    written = [item for item in comparisons if item.written]
     groups = {}
     for item in written:
-        groups.setdefault(item.table, []).append(item)
+        if item.comparable:
+            groups.setdefault(item.table, []).append(item)
     rows = [(name, len(items), median_error(items)) for name, items in sorted(groups.items())]
-    rows.append(("overall", len(written), median_error(written)))
+    rows.append(("overall", len(written), median_error(written, overall=True)))
     return [(name, count, median, median <= BOUND) for name, count, median in rows]
+
+
+def cell_medians(comparisons):
+    """(cell, table kind, events, median of abs(error), over the bound) of each cell's own
+    compared events, with the events that judge keeps out of a kind's median kept out here."""
+    groups = {}
+    for item in comparisons:
+        if not (item.written and item.comparable):
+            continue
+        where = item.row.get("where", "an event")
+        cell = item.row.get("cell")
+        if not cell:
+            raise KitEnergyError(f"{where}: no cell named")
+        if math.isnan(item.error):
+            raise KitEnergyError(f"{where}: {cell} {item.table} has no error "
+                                 f"(ours {item.ours}, kit {item.kit})")
+        groups.setdefault((cell, item.table), []).append(item)
+    found = []
+    for (cell, name), items in sorted(groups.items()):
+        median = median_error(items)
+        found.append((cell, name, len(items), median, median > BOUND))
+    return found
+
+
+def cell_table(rows):
+    lines = ["| cell | table kind | events | median of abs(error) | own median |",
+             "|---|---|---|---|---|"]
+    for cell, name, count, median, over in rows:
+        lines.append(f"| {cell} | {name} | {count} | {median:.1%} | "
+                     f"{f'over {BOUND:.0%}' if over else ''} |")
+    return lines
 
 
 def histogram(errors, width=40):
@@ -243,14 +337,14 @@ def entry_table(comparisons):
     for item in comparisons:
         if item.row["kind"] == "arc" or not item.written:
             continue
-        key = (item.row["related_pin"], item.row["edge"], item.row["state"])
+        key = (item.row["cell"], item.row["related_pin"], item.row["edge"], item.row["state"])
         rows.setdefault(key, []).append(item)
     lines = []
-    for (pin, edge, state), items in sorted(rows.items()):
+    for (cell, pin, edge, state), items in sorted(rows.items()):
         items.sort(key=lambda item: item.row["slew"])
-        cells = ", ".join(f"{item.row['slew']:g} ps {item.ours:.3f}/{item.kit:.3f} "
-                          f"({item.error:+.0%})" for item in items)
-        lines.append(f"| {pin} {edge}_power | {state} | {cells} |")
+        entries = ", ".join(f"{item.row['slew']:g} ps {item.ours:.3f}/{item.kit:.3f} "
+                            f"({item.error:+.0%})" for item in items)
+        lines.append(f"| {cell} | {pin} {edge}_power | {state} | {entries} |")
     return lines
 
 
@@ -289,23 +383,34 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
     refuse_short(ours, rows)
     comparisons = compare(ours, theirs, rows, kit.header()["operating_conditions"]["voltage"])
     verdicts = judge(comparisons)
+    per_cell = cell_medians(comparisons)
     unwritten = sorted({item.table for item in comparisons if not item.written})
     zeros = left_at_zero(comparisons)
 
     lines = ["# Event energy against the kit", "", INTRODUCTION.format(kit=Path(kit.liberty).name),
              f"Made by `{command}` at commit {commit}.", "",
              "| table kind | events | median of abs(error) | bound | result |", "|---|---|---|---|---|"]
-    for name, count, median, passed in verdicts:
+    *kinds, overall = verdicts
+    for name, count, median, passed in kinds:
         lines.append(f"| {name} | {count} | {median:.1%} | {BOUND:.0%} | "
                      f"{'pass' if passed else 'MISS'} |")
+    for name, count in sorted(zeros.items()):
+        lines.append(f"| {name} | {count} | kit entries zero | {BOUND:.0%} | "
+                     "misses in overall |")
+    name, count, median, passed = overall
+    lines.append(f"| {name} | {count} | {median:.1%} | {BOUND:.0%} | "
+                 f"{'pass' if passed else 'MISS'} |")
     if unwritten:
         lines += ["", "Not compared, because our library does not write these tables yet "
                   "(each has its row in `signoff/pending`): " + ", ".join(unwritten) + "."]
     if zeros:
-        lines += ["", "Not compared, because every kit entry that a power engine adds for the "
-                  "event is zero, so the error has no meaning there (the energy replay judges "
-                  "these events against ngspice): " + ", ".join(
+        lines += ["", "Every kit entry that a power engine adds for these events is zero, so "
+                  "their error has no meaning. They are kept out of their own kind's median and "
+                  "count as misses in the overall median, and the energy replay judges them "
+                  "against ngspice: " + ", ".join(
                       f"{name} ({count} events)" for name, count in sorted(zeros.items())) + "."]
+    lines += ["", "## Medians per cell", "", CELLS.format(bound=f"{BOUND:.0%}"), ""]
+    lines += cell_table(per_cell)
     compared = [item for item in comparisons if item.written and item.comparable]
     lines += ["", "## Error histogram, all compared events", "", "```"]
     lines += histogram([item.error for item in compared])
@@ -316,7 +421,7 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
         lines += ["```", ""]
     lines += ["## Pin tables where the output stays still, entry by entry", "",
               "Each entry is ours/kit in fJ at that slew, with the error.", "",
-              "| table | state | entries |", "|---|---|---|"]
+              "| cell | table | state | entries |", "|---|---|---|---|"]
     lines += entry_table(comparisons)
     text = "\n".join(lines) + "\n"
     if arguments.report:
@@ -331,8 +436,12 @@ def energy_vs_kit_command(kit, ours, arguments, command, commit, stream=None):
     for name in unwritten:
         print(f"  not compared, not written in {ours.path}: {name}", file=stream)
     for name, count in sorted(zeros.items()):
-        print(f"  not compared, the kit's entries are zero: {name}, {count} events",
+        print(f"  kit entries zero, misses in the overall median: {name}, {count} events",
               file=stream)
+    for cell, name, count, median, over in per_cell:
+        if over:
+            print(f"  over {BOUND:.0%} in one cell, not gated: {cell} {name}: median of "
+                  f"abs(error) {median:.1%} over {count} events", file=stream)
     if all(passed for *_, passed in verdicts):
         print(f"energy vs kit: PASS, every median within {BOUND:.0%}", file=stream)
         return 0
@@ -350,5 +459,12 @@ source. The kit's VSS group counts the current into VSS at VDD, so its two group
 the VDD energy plus half of VDD times the charge that the moving input pin passed into the cell;
 we add that term, measured in the same run (`Q_pin_fC`), to our prediction. The error is ours
 less the kit's, over the kit's. The median of its absolute value must be at most 40% in every
-table kind and overall.
+table kind and overall. An event whose kit entries are all zero counts as a miss in the
+overall median.
 """
+
+
+CELLS = """\
+The gate above pools every cell of the library in each table kind. Each cell's own median is
+listed here as well, so that a cell whose events disagree with the kit shows even where the
+pooled median passes. A cell's own median over {bound} is marked and not gated."""

@@ -2,7 +2,8 @@
 
 import numpy as np
 
-from .kit import parse_liberty_file
+from .kit import _indices, parse_liberty_file
+from .tables import lookup
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
           "fall_power", "rise_constraint", "fall_constraint")
@@ -29,12 +30,13 @@ def figures(path):
         name = str(cell.args[0])
         for group in cell.get_groups("leakage_power"):
             found[(name, "", f"when {_text(group['when'])}", "leakage")] = \
-                ("leakage", np.array([float(group["value"])]))
+                ("leakage", np.array([float(group["value"])]), None, None)
         for pin in cell.get_groups("pin"):
             pin_name = str(pin.args[0])
             for key in ("rise_capacitance", "fall_capacitance"):
                 if pin[key] is not None:
-                    found[(name, pin_name, "", key)] = ("capacitance", np.array([float(pin[key])]))
+                    found[(name, pin_name, "", key)] = ("capacitance", np.array([float(pin[key])]),
+                                                        None, None)
             for kind in ("timing", "internal_power"):
                 for group in pin.get_groups(kind):
                     label = f"{kind} {_text(group['timing_type']) or ''} from " \
@@ -45,24 +47,29 @@ def figures(path):
                             key = (name, pin_name, label, table.group_name)
                             if key in found:
                                 raise DiffError(f"{path}: {key} is written twice")
+                            indices = _indices(table, path)
                             found[key] = (KINDS[table.group_name],
-                                          np.array(table.get_array("values"), dtype=float))
+                                          np.array(table.get_array("values"), dtype=float),
+                                          indices.get("index_1"), indices.get("index_2"))
     if not found:
         raise DiffError(f"{path}: no table")
     return found
 
 
-def changes(before_path, after_path):
+def changes(before_path, after_path, common=False):
+    """Worst change of every table; with common, of the tables that both hold, and the keys
+    that only one holds are returned apart as (only before, only after)."""
     before, after = figures(before_path), figures(after_path)
-    if set(before) != set(after):
-        only = sorted(set(before) ^ set(after))
-        raise DiffError(f"the libraries hold different tables, for example {only[:2]}")
+    only = (sorted(set(before) - set(after)), sorted(set(after) - set(before)))
+    if (only[0] or only[1]) and not common:
+        first = sorted(set(before) ^ set(after))
+        raise DiffError(f"the libraries hold different tables, for example {first[:2]}")
     rows = []
-    for key in sorted(before):
-        kind, old = before[key]
-        _, new = after[key]
-        if old.shape != new.shape:
-            raise DiffError(f"{key}: shape {old.shape} against {new.shape}")
+    for key in sorted(set(before) & set(after)):
+        kind, old, *old_axes = before[key]
+        _, new, *new_axes = after[key]
+        if old.shape != new.shape or old_axes != new_axes:
+            old, new = on_union(key, (old, *old_axes), (new, *new_axes))
         change = new - old
         worst = int(np.argmax(np.abs(change)))
         reference = old.reshape(-1)[worst]
@@ -70,7 +77,34 @@ def changes(before_path, after_path):
                      "before": float(reference),
                      "share": float(abs(change.reshape(-1)[worst]) / abs(reference))
                      if reference else float("inf")})
-    return rows
+    return (rows, only) if common else rows
+
+
+def on_union(key, before, after):
+    """Both tables on the union of their index points, each by its own interpolation."""
+    cell, pin, label, table = key
+    tables = []
+    for grid, *axes in (before, after):
+        axes = [axis for axis in axes if axis is not None]
+        if not axes or grid.size != int(np.prod([len(axis) for axis in axes])):
+            raise DiffError(f"{cell} {pin} {label} {table}: index {before[1:]} against "
+                            f"{after[1:]}, and a table without its own index cannot be "
+                            "compared point by point")
+        tables.append((grid.reshape([len(axis) for axis in axes]), axes))
+    if len(tables[0][1]) != len(tables[1][1]):
+        raise DiffError(f"{cell} {pin} {label} {table}: one axis against two")
+    union = [sorted(set(first) | set(second)) for first, second in zip(tables[0][1],
+                                                                       tables[1][1])]
+    if len(union) == 1:
+        points = [(first, None) for first in union[0]]
+    else:
+        points = [(first, second) for first in union[0] for second in union[1]]
+
+    def values(grid, axes):
+        second = axes[1] if len(axes) == 2 else None
+        return np.array([lookup(axes[0], second, grid, *point) for point in points])
+
+    return values(*tables[0]), values(*tables[1])
 
 
 def report(rows, before_name, after_name):
@@ -88,5 +122,5 @@ def report(rows, before_name, after_name):
             continue
         row = max(found, key=lambda item: abs(item["change"]))
         summary.append(f"| {kind} | {len(found)} | {row['change']:+.4g} {UNITS[kind]} | "
-                       f"{row['key'][1]} {row['key'][2]} {row['key'][3]} |")
+                       f"{row['key'][0]} {row['key'][1]} {row['key'][2]} {row['key'][3]} |")
     return summary, lines

@@ -394,6 +394,16 @@ def table_value(group, templates, coordinates, where):
         raise PathError(f"{where}: {error}") from error
 
 
+def missing_cells(library, kit):
+    """Every cell of the bench that the library lacks, read before anything is written."""
+    try:
+        parsed = parse_liberty_file(library)
+    except KitError as error:
+        raise PathError(str(error)) from error
+    held = {str(cell.args[0]) for cell in parsed.get_groups("cell")}
+    return [kit.full_name(cell) for cell in CELLS if kit.full_name(cell) not in held]
+
+
 def written_setups(library, names, pin_slew=DATA_SLEW_PS, clock_slew=CLOCK_SLEW_PS):
     """{(enable pin, edge): {when: setup in ps}} of each clock gate's setup_rising tables that
     apply with its tied pins at their levels, without when or with a when that holds there."""

@@ -74,8 +74,8 @@ def warning(found):
     """One line on what a run builds that is not signed off; empty where all of it is."""
     if not found:
         return ""
-    named = [f"{what} (signoff/pending: {key})" if key else f"{what} (past the brief, in no row "
-             "of signoff/pending)" for what, key in found]
+    named = [f"{what} (signoff/pending: {key})" if key else f"{what} (not among the cells the "
+             "project signs off)" for what, key in found]
     return f"not signed off: {', '.join(named)}"
 
 

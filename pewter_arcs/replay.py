@@ -39,6 +39,12 @@ BOUND_FLOOR_FJ = 0.05
 GRID_CLEARANCE = 0.02
 SETUP_STEP = 10e-12
 RESTART_LEAD = 100e-12
+# points of the fixed list past the lightest load: SDFHx1's rising SE at the two drawn points
+# that missed under the earlier lead-in (design review after the fifth cell, finding M7)
+NAMED_POINTS = {
+    "SDFHx1_ASAP7_75t_R": [
+        ("SE", {"CLK": 0, "SE": 0, "D": 1, "SI": 0, "QN": 0}, 70.31, 12.33),
+        ("SE", {"CLK": 1, "SE": 0, "D": 1, "SI": 0, "QN": 0}, 7.19, 4.508)]}
 
 
 class ReplayError(Exception):
@@ -176,19 +182,16 @@ class Plan:
             group.rise is not None and group.rise.index_1 is not None
             for group in self.library_cell.internal.get(pin, []))]
 
-    def approach(self, target):
-        """Toggles from the all-zero vector to target, ending with a clock cycle that held every
-        output (for a clock gate's enabled state, one that came back), right before target or
-        after the fewest toggles of other inputs that leave the outputs still."""
+    def approach(self, target, pin):
+        """Toggles from the all-zero vector to target, ending with the lead-in of pin's
+        measured edge that the library's own decks take (Navigator.history)."""
         zero = tuple(0 for _ in self.inputs)
         toggles, start = self.navigator.synchronising(zero)
         try:
-            entries = self.navigator.settled_entries(target, self.clock, self.gate)
+            node, lead_in = self.navigator.history(target, pin, self.clock, self.gate)
         except SequenceError as error:
-            raise ReplayError(f"{self.cell.name}: no settled clock cycle leads to {target}") \
-                from error
-        node, after = entries[0]
-        return toggles + self.navigator.path(start, node) + [self.clock, self.clock] + after
+            raise ReplayError(f"{self.cell.name}: no lead-in of {pin} into {target}") from error
+        return toggles + self.navigator.path(start, node) + lead_in
 
     def output_table(self, move_pin):
         for pin in self.outputs:
@@ -227,6 +230,12 @@ class Plan:
                 edge = self.measured(pin, node)
                 found.append(Point(self.edge_name(edge), "fixed", [edge],
                                    self.pin_table(pin).index_1[0], lightest))
+
+        for pin, state, slew, load in NAMED_POINTS.get(self.cell.name, []):
+            levels = {name: level for name, level in state.items() if name in self.inputs}
+            node = self.navigator.node(levels, {name: state[name] for name in self.outputs})
+            edge = self.measured(pin, node)
+            found.append(Point(self.edge_name(edge), "fixed, named", [edge], slew, load))
 
         # every toggling edge with the clock edge after it, whose excess the arc carries
         for pin, node in arcs:
@@ -326,7 +335,7 @@ class Plan:
         schedule = Schedule({pin: 0 for pin in self.inputs}, self.vdd, self.cell.slew_span)
         schedule.wait(HOLD)
         checks = []
-        for pin in self.approach(point.edges[0].before):
+        for pin in self.approach(point.edges[0].before, point.edges[0].pin):
             schedule.set(pin, 1 - schedule.level(pin), FAST_SLEW)
             schedule.wait(schedule.ramp(FAST_SLEW) + MOVE_HOLD)
         checks.append((schedule.time, point.edges[0].before[1]))
@@ -521,8 +530,9 @@ def replay_command(kit, libraries, arguments, command, commit, stream=None):
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.report).write_text(text)
     total = sum(len(verdicts) for verdicts in results.values())
-    print(f"energy replay: {simulator.runs} runs, {simulator.cpu_seconds:.1f} CPU s, "
-          f"{simulator.reused} reused", file=stream)
+    print(f"energy replay: {simulator.runs} ngspice runs, {simulator.cpu_seconds:.1f} CPU s; "
+          f"{simulator.reused} more read from finished run folders (the same deck for another "
+          "library, or a run of an earlier command)", file=stream)
     if failed:
         print(f"energy replay: FAIL, {failed} of {total} points miss max(5%, 0.05 fJ)", file=stream)
         return 1

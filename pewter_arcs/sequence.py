@@ -1,5 +1,6 @@
 """Navigation over the discovered transition table, and schedules built from it."""
 
+import itertools
 from collections import deque
 
 from .measure import MeasureError, settled_level
@@ -104,6 +105,61 @@ class Navigator:
             layer = reached
         return []
 
+    def history(self, target, pin, clock, returning=False):
+        """The lead-in of pin's measured edge at target: (entry node, toggles from it to target).
+
+        The pin's opposite edge comes one held clock cycle before the measured edge. Where a held
+        cycle at that level would change the stored value, the opposite edge comes after the
+        cycle's last capturing edge instead. The clock's own edges follow a held cycle. One
+        lead-in per event, whatever came before the entry, so every deck kind and the replay
+        measure the same thing."""
+        if pin == clock:
+            node, after = min(self.settled_entries(target, clock, returning), key=str)
+            return node, [clock, clock] + after
+        held = ("still", "returning") if returning else ("still",)
+        # the enabled output of a clock gate follows the cycle and comes back, and a latch's
+        # data edge moves the output when the latch is open
+        for rules in (held, ("moving",)):
+            for toggles in self.lead_ins(pin, clock):
+                vector = list(target[0])
+                for toggled in toggles:
+                    if toggled != clock:
+                        vector[self.inputs.index(toggled)] ^= 1
+                entries = sorted(node for node in self.nodes if node[0] == tuple(vector))
+                for entry in entries:
+                    if any(self.leads_in(entry, toggles, target, pin, rule) for rule in rules):
+                        return entry, toggles
+        raise SequenceError(f"no held cycle around {pin}'s opposite edge leads into {target}")
+
+    def lead_ins(self, pin, clock):
+        """Toggle orders in the order of preference: the pin's opposite edge before the cycle,
+        inside it or after it; then with the fewest other inputs moved as well, where the
+        stored value was captured from a level that they no longer hold."""
+        yield [pin, clock, clock]
+        yield [clock, pin, clock]
+        yield [clock, clock, pin]
+        others = [name for name in self.inputs if name not in (pin, clock)]
+        for count in range(1, len(others) + 1):
+            for moved in itertools.permutations(others, count):
+                yield [clock, *moved, pin, clock]
+                yield [clock, clock, *moved, pin]
+                yield [pin, clock, clock, *moved]
+
+    def leads_in(self, node, toggles, target, pin, rule):
+        """The toggles take node to target, and only what rule allows moves an output: nothing
+        (still), the clock when the cycle comes back (returning) or the pin (moving)."""
+        if rule != "moving" and node[1] != target[1]:
+            return False
+        for toggled in toggles:
+            following = self.edges.get((node, self.inputs.index(toggled)))
+            if following is None:
+                return False
+            moved = following[1] != node[1]
+            if moved and (rule == "still" or (rule == "returning") == (toggled == pin)):
+                return False
+            node = following
+        return node == target
+
     def returns_cycle(self, node, pin):
         """Two toggles of pin from node come back to node."""
         middle = self.edges.get((node, self.inputs.index(pin)))
@@ -207,18 +263,14 @@ class Sequencer:
         for pin in self.navigator.path(self.node, target):
             self._toggle(pin, self.fast_slew)
 
-    def settled(self, target, clock):
-        """Go to target through a clock cycle that held every output, so that every measured
-        edge has the same history: a clock edge costs more right after an output toggle."""
-        entries = self.navigator.settled_entries(target, clock, self.returning)
-        node, toggles = min(entries, key=lambda entry: (self.cost(entry[0]), str(entry)))
+    def lead_in(self, target, pin, clock):
+        """Go to target along the history of pin's measured edge (Navigator.history)."""
+        node, toggles = self.navigator.history(target, pin, clock, self.returning)
         self.go(node)
-        self._toggle(clock, self.fast_slew)
-        self._toggle(clock, self.fast_slew)
-        for pin in toggles:
-            self._toggle(pin, self.fast_slew)
+        for toggled in toggles:
+            self._toggle(toggled, self.fast_slew)
         if self.node != target:
-            raise SequenceError(f"settled approach ends at {self.node}, not {target}")
+            raise SequenceError(f"lead-in of {pin} ends at {self.node}, not {target}")
 
     def event(self, pin, slew, wait):
         """The measured edge; returns the edge, the node before and the node after."""

@@ -66,6 +66,39 @@ def stored_machine(description):
     return machine
 
 
+class StubKit:
+    corner = "tt"
+
+
+class StubCell:
+    """A cell whose decks are kept as schedules and never simulated."""
+    name = "FLOP"
+    vdd = 0.7
+    netlist = None
+    kit = StubKit()
+    thresholds = {}
+
+    def __init__(self):
+        self.decks = []
+
+    def schedule(self, initial):
+        from pewter_arcs.stimulus import Schedule
+
+        return Schedule(dict(initial), self.vdd, 0.8)
+
+    def deck(self, title, schedule, loads, stop, step, **options):
+        self.decks.append(schedule)
+        return title
+
+
+def stored_case(name):
+    """A stored discovery description of tests/cases."""
+    import json
+    from pathlib import Path
+
+    return json.loads((Path(__file__).parent / "cases" / f"{name}_ASAP7_75t_R.json").read_text())
+
+
 def pytest_configure(config):
     os.environ.setdefault("OMP_NUM_THREADS", "1")
 

@@ -86,7 +86,7 @@ def subcommands(parser, words=()):
 
 def test_help_of_the_command_and_every_subcommand(capsys):
     lines = list(subcommands(cli.build_parser()))
-    assert ["check", "steps"] in lines and ["check", "constraints"] in lines and len(lines) == 15
+    assert ["check", "steps"] in lines and ["check", "constraints"] in lines and len(lines) == 17
     for words in lines:
         with pytest.raises(SystemExit) as caught:
             cli.main([*words, "--help"])
@@ -174,12 +174,12 @@ def test_discovery_failure_names_the_pending_row(monkeypatch, tmp_path):
 
 def test_a_run_of_what_is_not_signed_off_says_so_first(capsys, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert cli.main(["characterise", "DFFASRHQNx1", "--corner", "ff", "--build",
+    assert cli.main(["characterise", "DFFASRHQNx1", "--flavour", "L", "--build",
                      str(tmp_path)]) == 2
     first = capsys.readouterr().err.splitlines()[0]
-    assert first == ("pewter-arcs: not signed off: DFFASRHQNx1_ASAP7_75t_R (signoff/pending: "
-                     "project:cell:DFFASRHQNx1_ASAP7_75t_R), corner ff (signoff/pending: "
-                     "project:corner:ff)")
+    assert first == ("pewter-arcs: not signed off: DFFASRHQNx1_ASAP7_75t_L (signoff/pending: "
+                     "project:cell:DFFASRHQNx1_ASAP7_75t_R), flavour L (signoff/pending: "
+                     "project:flavour:L)")
 
 
 def test_a_signed_off_run_says_nothing_first(capsys, tmp_path, monkeypatch):
@@ -191,6 +191,57 @@ def test_a_signed_off_run_says_nothing_first(capsys, tmp_path, monkeypatch):
 def test_constraint_tables_of_a_cell_the_run_lacks_are_refused(capsys, tmp_path):
     assert cli.main(["characterise", "DHLx1", "--build", str(tmp_path),
                      "--constraint-tables", "DHLx1:setup_D_rise", "DFFHQNX2:setup_D_rise"]) == 2
-    assert "names DFFHQNX2_ASAP7_75t_R, which this run does not characterise" in \
+    assert "names DFFHQNx2_ASAP7_75t_R, which this run does not characterise" in \
         one_line(capsys.readouterr().err)
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("words", [["characterise", "DHLx1"], ["report-history", "DHLx1"],
+                                   ["check", "steps", "DHLx1"]])
+@pytest.mark.parametrize("corner", ["ff", "ss"])
+def test_a_corner_that_is_not_built_is_refused_before_any_run(tmp_path, corner, words):
+    import subprocess
+    import sys
+
+    done = subprocess.run([sys.executable, "-m", "pewter_arcs.cli", *words, "--corner", corner,
+                           "--build", str(tmp_path)], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert done.stderr.count("\n") == 1, done.stderr
+    assert f"corner {corner} is not built" in done.stderr
+    assert f"(signoff/pending: project:corner:{corner})" in done.stderr
+    assert not (tmp_path / "runs").exists()
+
+
+def test_check_paths_names_every_missing_cell_and_makes_no_build_folder(tmp_path, capsys):
+    from pathlib import Path
+
+    from test_mapcheck import without_cell
+
+    sample = Path(__file__).parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
+    text = sample.read_text()
+    for cell in ("SDFHx1_ASAP7_75t_R", "ICGx1_ASAP7_75t_R"):
+        text = without_cell(text, cell)
+    library = tmp_path / "cut.lib"
+    library.write_text(text)
+    build = tmp_path / "build"
+    assert cli.main(["check", "paths", str(library), "--build", str(build)]) == 2
+    message = one_line(capsys.readouterr().err)
+    assert "cut.lib has no cell ICGx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R" in message
+    assert not build.exists()
+
+
+def test_the_default_cells_are_the_sample_of_the_makefile():
+    import re
+    from pathlib import Path
+
+    makefile = (Path(__file__).parent.parent / "Makefile").read_text()
+    cells = re.search(r"^SAMPLE_CELLS := (.*)$", makefile, re.M).group(1).split()
+    assert cli.SAMPLE == cells
+    for words in (["characterise"], ["check", "steps"]):
+        parser = cli.build_parser()
+        action = parser._subparsers._group_actions[0].choices[words[0]]
+        if len(words) == 2:
+            action = action._subparsers._group_actions[0].choices[words[1]]
+        assert f"default: the CI sample, {' '.join(cells)}" in " ".join(action.format_help().split())
+    grid = cli.build_parser()._subparsers._group_actions[0].choices["characterise"]
+    assert "which make sample uses" not in " ".join(grid.format_help().split())

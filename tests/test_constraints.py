@@ -120,8 +120,10 @@ def written(kind, edge, cell="DFFHQNx2", when=None):
 @pytest.fixture(scope="module")
 def runners(kit, build, simulator):
     """A plan and probe runner of a cell, made once a cell, whose probes run whole from time
-    zero, not from the saved state that characterisation uses."""
-    from pewter_arcs import decks
+    zero, not from the saved state that characterisation uses, at the sample's probe load."""
+    from pewter_arcs import constraintgate, decks
+
+    load = constraintgate.library_loads(SAMPLE)[0]
 
     made = {}
 
@@ -132,7 +134,6 @@ def runners(kit, build, simulator):
             plan = characterise.Plan(cell, description, simulator, kit.header(),
                                      kit.cell_tables(cell.name), characterise.Options(workers=2),
                                      decks.WHOLE)
-            load = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
             made[name] = (plan, constraints.Runner(plan, load))
         return made[name]
 

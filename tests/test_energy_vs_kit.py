@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from pewter_arcs import cli, kitenergy, power
-from pewter_arcs.kitenergy import Comparison, KitEnergyError
+from pewter_arcs.flow import write_closed
+from pewter_arcs.kitenergy import Comparison, KitEnergyError, split_closing
 
 ROOT = Path(__file__).parent.parent
 SAMPLE = ROOT / "lib" / "pewter_asap7_R_tt_sample.lib"
@@ -25,9 +26,14 @@ def kit_library(kit):
     return power.read_library(kit.liberty)
 
 
+def closed(path, text):
+    """An events file of the header and rows given, closed as the writer closes one."""
+    write_closed(path, text.encode(), len(text.splitlines()) - 1)
+    return path
+
+
 def row_of(text, tmp_path):
-    path = tmp_path / "events.csv"
-    path.write_text(HEADER + "\n" + text + "\n")
+    path = closed(tmp_path / "events.csv", HEADER + "\n" + text + "\n")
     return kitenergy.read_events([path])[0]
 
 
@@ -99,7 +105,7 @@ def test_events_file_missing_or_without_columns_fails(tmp_path):
     path.write_text("cell,kind\nX,arc\n")
     with pytest.raises(KitEnergyError, match="columns missing"):
         kitenergy.read_events([path])
-    path.write_text(HEADER + "\n")
+    closed(path, HEADER + "\n")
     with pytest.raises(KitEnergyError, match="no events"):
         kitenergy.read_events([path])
 
@@ -110,8 +116,7 @@ def test_cli_fails_on_a_library_with_no_internal_power(tmp_path, capsys):
     cell = text.index(f"cell ({CELL})")
     bare.write_text(text[:cell] + f"cell ({CELL}) {{\n area : 0.3;\n pin (CLK) {{ direction : input; }}\n"
                     " pin (D) { direction : input; }\n pin (QN) { direction : output; }\n}\n}\n")
-    events = tmp_path / "events.csv"
-    events.write_text(HEADER + "\n" + CLOCK_ROW + "\n")
+    events = closed(tmp_path / "events.csv", HEADER + "\n" + CLOCK_ROW + "\n")
     assert cli.main(["check", "energy-vs-kit", "--library", str(bare), "--events", str(events)]) == 2
     assert f"{CELL} has no internal_power" in capsys.readouterr().err
 
@@ -186,13 +191,17 @@ def test_our_prediction_carries_half_vdd_times_the_pin_charge(kit_library, tmp_p
     assert item.ours == pytest.approx(plain - 0.1155, abs=1e-9)
 
 
+def sample_lines():
+    """Header and rows of the committed events file, without its closing line."""
+    body, _ = split_closing((ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv").read_bytes())
+    return body.decode().splitlines(keepends=True)
+
+
 def shortened_events(tmp_path, keep):
-    lines = (ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv").read_text() \
-        .splitlines(keepends=True)
-    path = tmp_path / "shortened.csv"
-    path.write_text(lines[0] + "".join(row for position, row in enumerate(lines[1:])
-                                       if keep(position, len(lines) - 1)))
-    return path
+    lines = sample_lines()
+    return closed(tmp_path / "shortened.csv",
+                  lines[0] + "".join(row for position, row in enumerate(lines[1:])
+                                     if keep(position, len(lines) - 1)))
 
 
 @pytest.mark.parametrize("keep", [lambda position, count: position < count // 2,
@@ -251,5 +260,183 @@ def test_events_the_kit_leaves_at_zero_are_counted_apart(monkeypatch):
     assert [item.comparable for item in found] == [False, True, True, True]
     assert kitenergy.left_at_zero(found) == {"CLK to GCLK rise_power": 1}
     verdicts = kitenergy.judge(found)
+    assert verdicts[-1][:2] == ("overall", 4)
+    assert not verdicts[-1][3]
+
+
+# zero kit entries in the overall median
+
+def zero_entry(ours=0.45, table="CLK to GCLK rise_power"):
+    return Comparison(table, {"kind": "arc"}, ours, 0.0, True, comparable=False)
+
+
+def errors_of(*errors, table="CLK fall_power, output still"):
+    return [comparison(1.0 + error, table=table) for error in errors]
+
+
+@pytest.mark.parametrize("zeros, median, passed", [
+    (0, 0.3999, True),
+    (2, 0.4001, False),
+])
+def test_zero_entries_turn_the_overall_median_from_pass_to_fail(zeros, median, passed):
+    # seven events with the median just inside the bound; two zero entries push the middle
+    # of nine onto an error just outside it
+    items = errors_of(0.1, 0.1, 0.1, 0.3999, 0.4001, 0.4001, 0.4001)
+    items += [zero_entry() for _ in range(zeros)]
+    verdicts = {name: (count, found, verdict) for name, count, found, verdict in
+                kitenergy.judge(items)}
+    assert verdicts["overall"] == (7 + zeros, pytest.approx(median, abs=1e-9), passed)
+    assert verdicts["CLK fall_power, output still"] == (7, pytest.approx(0.3999, abs=1e-9), True)
+    assert "CLK to GCLK rise_power" not in verdicts
+
+
+def test_zero_entries_that_leave_the_overall_median_inside_the_bound():
+    items = errors_of(0.05, 0.1, 0.1, 0.2, 0.3, 0.35, 0.3999) + [zero_entry(), zero_entry()]
+    verdicts = kitenergy.judge(items)
+    assert verdicts[-1] == ("overall", 9, pytest.approx(0.3, abs=1e-9), True)
+    assert kitenergy.left_at_zero(items) == {"CLK to GCLK rise_power": 2}
+
+
+def test_a_zero_entry_is_a_miss_even_where_ours_is_zero():
+    assert zero_entry(ours=0.0).error == 0.0
+    verdicts = kitenergy.judge(errors_of(0.1) + [zero_entry(ours=0.0) for _ in range(2)])
     assert verdicts[-1][:2] == ("overall", 3)
     assert not verdicts[-1][3]
+
+
+def test_only_zero_entries_fail_and_nothing_written_is_refused():
+    verdicts = kitenergy.judge([zero_entry(), zero_entry()])
+    assert verdicts == [("overall", 2, float("inf"), False)]
+    with pytest.raises(KitEnergyError, match="no event"):
+        kitenergy.judge([])
+    unwritten = Comparison("D rise_power, output still", {"kind": "hidden"}, 0.0, 0.03, False)
+    with pytest.raises(KitEnergyError, match="no event"):
+        kitenergy.judge([unwritten])
+
+
+def test_the_sample_report_names_the_zero_entries_apart(tmp_path, capsys):
+    report = tmp_path / "energy_vs_kit.md"
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv"),
+                     "--report", str(report)]) == 0
+    said = capsys.readouterr().out
+    assert "kit entries zero, misses in the overall median: CLK to GCLK rise_power" in said
+    text = report.read_text()
+    verdict_table = text[text.index("| table kind |"):].split("\n\n")[0].splitlines()[2:]
+    rows = {cells[0]: cells[1:] for cells in
+            ([cell.strip() for cell in line.strip("|").split("|")] for line in verdict_table)}
+    assert rows["CLK to GCLK rise_power"][1:] == ["kit entries zero", "40%", "misses in overall"]
+    zeros = int(rows["CLK to GCLK rise_power"][0])
+    kinds = sum(int(cells[0]) for name, cells in rows.items()
+                if name not in ("overall", "CLK to GCLK rise_power"))
+    assert zeros > 0
+    assert int(rows["overall"][0]) == kinds + zeros
+
+
+# medians per cell
+
+TABLE = "D rise_power, output still"
+
+
+def cell_events(cell, *errors, table=TABLE):
+    return [Comparison(table, {"kind": "hidden", "cell": cell, "where": f"events.csv:{index}"},
+                       1.0 + error, 1.0, True) for index, error in enumerate(errors, start=2)]
+
+
+def test_a_cell_over_the_bound_is_marked_and_one_just_under_is_not():
+    items = cell_events("DHLx1", 0.1, 0.4001, 0.9) + cell_events("DFFHQNx2", 0.0, 0.3999, 0.6) + \
+        cell_events("DFFLQNx1", 0.0, 0.0, 0.05)
+    rows = kitenergy.cell_medians(items)
+    assert [(cell, name, count, over) for cell, name, count, _, over in rows] == [
+        ("DFFHQNx2", TABLE, 3, False), ("DFFLQNx1", TABLE, 3, False), ("DHLx1", TABLE, 3, True)]
+    assert [median for *_, median, _ in rows] == pytest.approx([0.3999, 0.0, 0.4001])
+    # the pooled kind passes, so only the cell table shows DHLx1
+    assert kitenergy.judge(items)[0] == (TABLE, 9, pytest.approx(0.1), True)
+    lines = kitenergy.cell_table(rows)
+    assert lines[2] == f"| DFFHQNx2 | {TABLE} | 3 | 40.0% |  |"
+    assert lines[4] == f"| DHLx1 | {TABLE} | 3 | 40.0% | over 40% |"
+
+
+def test_cells_are_kept_apart_by_table_kind_and_zero_entries_left_out():
+    items = cell_events("DHLx1", 0.5, 0.6) + cell_events("DHLx1", 0.1, table="D fall_power") + \
+        [Comparison("CLK to GCLK rise_power", {"kind": "arc", "cell": "ICGx1"}, 0.4, 0.0, True,
+                    comparable=False),
+         Comparison(TABLE, {"kind": "hidden", "cell": "SDFHx1"}, 0.0, 0.03, False)]
+    rows = kitenergy.cell_medians(items)
+    assert [(cell, name, count, over) for cell, name, count, _, over in rows] == [
+        ("DHLx1", "D fall_power", 1, False), ("DHLx1", TABLE, 2, True)]
+
+
+@pytest.mark.parametrize("row, ours, message", [
+    ({"kind": "hidden", "where": "events.csv:7"}, 1.2, "events.csv:7: no cell named"),
+    ({"kind": "hidden", "cell": "", "where": "events.csv:7"}, 1.2, "no cell named"),
+    ({"kind": "hidden", "cell": "DHLx1", "where": "events.csv:7"}, float("nan"),
+     "events.csv:7: DHLx1 .* has no error"),
+])
+def test_a_garbled_comparison_stops_the_cell_table(row, ours, message):
+    items = cell_events("DFFHQNx2", 0.1) + [Comparison(TABLE, row, ours, 1.0, True)]
+    with pytest.raises(KitEnergyError, match=message):
+        kitenergy.cell_medians(items)
+
+
+def test_a_value_that_is_not_a_number_writes_no_report(tmp_path, capsys, monkeypatch):
+    """A pin charge of nan passes the reader as a float and would sort anywhere in a median."""
+    reader = kitenergy.read_events
+
+    def with_nan(paths):
+        rows = reader(paths)
+        target = next(row for row in rows if row["cell"] == "DHLx1_ASAP7_75t_R" and
+                      row["kind"] == "hidden" and row["state"] == "CLK=0 Q=0")
+        target["charge_fC"] = float("nan")
+        return rows
+
+    monkeypatch.setattr(kitenergy, "read_events", with_nan)
+    report = tmp_path / "energy_vs_kit.md"
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv"),
+                     "--report", str(report)]) == 2
+    assert "DHLx1_ASAP7_75t_R D" in capsys.readouterr().err
+    assert not report.exists()
+
+
+def report_table(text, heading):
+    """Rows of the first table at or after heading, without its header."""
+    lines = text[text.index(heading):].splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("|"))
+    table = []
+    for line in lines[first + 2:]:
+        if not line.startswith("|"):
+            break
+        table.append([cell.strip() for cell in line.strip("|").split("|")])
+    return table
+
+
+def test_the_sample_report_marks_a_cell_whose_own_median_is_over(tmp_path, capsys):
+    """DHLx1's rising D with the latch closed reads about twice the kit's sum where Q is low,
+    so its own median is over the bound while the kind, pooled over four cells, passes."""
+    report = tmp_path / "energy_vs_kit.md"
+    assert cli.main(["check", "energy-vs-kit", "--library", str(SAMPLE), "--events",
+                     str(ROOT / "lib" / "pewter_asap7_R_tt_sample_events.csv"),
+                     "--report", str(report)]) == 0
+    said = capsys.readouterr().out
+    text = report.read_text()
+    kinds = {cells[0]: cells[1:] for cells in report_table(text, "| table kind |")}
+    cells = {(cells[0], cells[1]): cells[2:] for cells in report_table(text, "## Medians per cell")}
+    pooled = kinds[TABLE]
+    own = cells[("DHLx1_ASAP7_75t_R", TABLE)]
+    assert pooled[-1] == "pass" and float(pooled[1].rstrip("%")) <= 40
+    assert own[-1] == "over 40%" and float(own[1].rstrip("%")) > 40
+    assert f"over 40% in one cell, not gated: DHLx1_ASAP7_75t_R {TABLE}" in said
+    assert int(pooled[0]) == sum(int(found[0]) for (cell, name), found in cells.items()
+                                 if name == TABLE)
+    for found in cells.values():
+        assert (found[-1] == "over 40%") == (float(found[1].rstrip("%")) > 40)
+
+
+def test_entries_of_two_cells_in_one_state_are_kept_apart():
+    row = {"kind": "hidden", "related_pin": "D", "edge": "rise", "state": "CLK=0 QN=1", "slew": 5.0}
+    items = [Comparison(TABLE, dict(row, cell="DFFHQNx2"), 0.407, 0.416, True),
+             Comparison(TABLE, dict(row, cell="DFFLQNx1"), 0.072, 0.036, True)]
+    assert kitenergy.entry_table(items) == [
+        "| DFFHQNx2 | D rise_power | CLK=0 QN=1 | 5 ps 0.407/0.416 (-2%) |",
+        "| DFFLQNx1 | D rise_power | CLK=0 QN=1 | 5 ps 0.072/0.036 (+100%) |"]

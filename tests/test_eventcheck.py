@@ -1,6 +1,7 @@
 """The committed sample's event data against its method A and method B libraries."""
 
 import csv
+import io
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,8 @@ import pytest
 from pewter_arcs import power
 from pewter_arcs.eventcheck import (EventCheckError, check, half_unit, library_entry,
                                    read_rows, same)
+from pewter_arcs.flow import write_closed
+from pewter_arcs.kitenergy import split_closing
 
 LIB = Path(__file__).resolve().parent.parent / "lib"
 EVENTS = LIB / "pewter_asap7_R_tt_sample_events.csv"
@@ -20,19 +23,28 @@ def libraries():
     return power.read_library(LIBRARY_A), power.read_library(LIBRARY_B)
 
 
+def sample_lines():
+    """Header and rows of the committed events file, without its closing line."""
+    body, _ = split_closing(EVENTS.read_bytes())
+    return body.decode().splitlines(keepends=True)
+
+
+def closed(path, lines):
+    """An events file of the header and rows given, closed as the writer closes one."""
+    write_closed(path, "".join(lines).encode(), len(lines) - 1)
+    return path
+
+
 def altered(tmp_path, column, change, kind="arc"):
-    with open(EVENTS, newline="") as handle:
-        reader = csv.DictReader(handle)
-        rows = list(reader)
-        names = reader.fieldnames
+    reader = csv.DictReader(io.StringIO("".join(sample_lines()), newline=""))
+    rows = list(reader)
     target = next(row for row in rows if row["kind"] == kind)
     target[column] = change(target[column])
-    path = tmp_path / "altered.csv"
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=names)
-        writer.writeheader()
-        writer.writerows(rows)
-    return path
+    text = io.StringIO(newline="")
+    writer = csv.DictWriter(text, fieldnames=reader.fieldnames)
+    writer.writeheader()
+    writer.writerows(rows)
+    return closed(tmp_path / "altered.csv", text.getvalue().splitlines(keepends=True))
 
 
 def test_every_row_is_an_entry_of_both_libraries(libraries):
@@ -82,12 +94,10 @@ def test_rounding_bound():
 
 def shortened(tmp_path, keep):
     """A copy of the events file with only the rows that keep(position, count) chooses."""
-    lines = EVENTS.read_text().splitlines(keepends=True)
+    lines = sample_lines()
     rows = lines[1:]
-    path = tmp_path / "shortened.csv"
-    path.write_text(lines[0] + "".join(row for position, row in enumerate(rows)
-                                       if keep(position, len(rows))))
-    return path
+    return closed(tmp_path / "shortened.csv",
+                  lines[:1] + [row for position, row in enumerate(rows) if keep(position, len(rows))])
 
 
 def test_a_file_cut_at_a_line_boundary_fails(tmp_path, libraries):
@@ -180,9 +190,10 @@ def test_a_row_under_another_state_of_its_edge_fails(libraries):
 
 
 def test_a_row_in_a_state_that_moves_the_output_the_other_way_fails(libraries):
-    rows = scan_rows()
-    first = rows[0]
-    other = next(row for row in rows if row["output_edge"] != first["output_edge"])
-    moved = dict(first, state=other["state"], parsed_state=other["parsed_state"])
-    with pytest.raises(EventCheckError, match=f"no {first['output_edge']}_power"):
-        library_entry(libraries[0].cell(first["cell"]), moved)
+    # GCLK rising in ICGx1's disabled state, whose group holds fall_power alone
+    rows = [row for row in read_rows(EVENTS)
+            if row["cell"].startswith("ICGx1") and row["kind"] == "arc"]
+    rising = next(row for row in rows if row["output_edge"] == "rise")
+    moved = dict(rising, parsed_state=dict(rising["parsed_state"], ENA=0, SE=0))
+    with pytest.raises(EventCheckError, match="no rise_power"):
+        library_entry(libraries[0].cell(rising["cell"]), moved)

@@ -87,3 +87,21 @@ def test_lef_without_the_cell_or_its_size_fails(tmp_path):
         kitmodule.lef_area(lef, "A_ASAP7_75t_R")
     with pytest.raises(KitError, match="no MACRO"):
         kitmodule.lef_area(lef, "B_ASAP7_75t_R")
+
+
+@pytest.mark.parametrize("name", ["dhlx1", "DHLX1", "dhlx1_asap7_75t_r", "DHLx1_ASAP7_75t_R"])
+def test_names_match_without_regard_to_case(kit, name):
+    assert kit.confirm(name) == "DHLx1_ASAP7_75t_R"
+
+
+def test_suggestions_match_without_regard_to_case(kit):
+    with pytest.raises(KitError, match=r"nearest kit cells: DHLx1_ASAP7_75t_R"):
+        kit.confirm("dhlxx1")
+
+
+@pytest.mark.parametrize("name, flavour", [("DHLx1_ASAP7_75t_L", "L"),
+                                           ("DHLx1_ASAP7_75t_SL", "SL")])
+def test_a_full_name_of_another_flavour_says_which_flavour_to_pass(kit, name, flavour):
+    with pytest.raises(KitError, match=f"{name} is a cell of flavour {flavour}; pass "
+                                       f"--flavour {flavour}"):
+        kit.confirm(name)

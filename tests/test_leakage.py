@@ -20,7 +20,7 @@ def point(currents):
 
 def test_leakage_is_read_at_the_zero_volt_sources():
     # 300 pA in at VDD and 2 pA in at CLK (high); 250 pA out at VSS, 12 pA out at D (low),
-    # so 40 pA leave through no source
+    # and the 40 pA between them stand for VDD's rounding
     waves = point({"i(vdd)": -300e-12, "i(vss)": 250e-12, "i(vin_clk)": -2e-12,
                    "i(vin_d)": 12e-12})
     found = leakage_power(waves, {"CLK": 1, "D": 0}, VDD)

@@ -26,9 +26,9 @@ def test_a_sample_with_the_cell_renamed_fails_naming_the_register(kit, build, tm
     assert f"{CELL} is not in renamed.lib" in problems
     assert any(problem.startswith("register stage[0] of rising_shift maps onto "
                                   "DFFHQNx2_RENAMED") for problem in problems)
-    # keyed by what the library holds, the renamed cell has no register kind
-    problems, _, _ = check_map(renamed, kit, build)
-    assert "DFFHQNx2_RENAMED has no register kind in the check's table" in problems
+    # keyed by what the library holds, the renamed cell has no register kind and is named
+    problems, _, skipped = check_map(renamed, kit, build)
+    assert "DFFHQNx2_RENAMED" in skipped and "DFFHQNx2_RENAMED" not in str(problems)
 
 
 def cell_span(text, cell):
@@ -85,10 +85,10 @@ def test_a_scan_cell_alone_leaves_nothing_to_map(kit, build):
 def test_register_kinds_keep_the_first_cell_of_a_kind_and_skip_the_scan_cell(reverse):
     other = "DFFHQNx2_ASAP7_75t_L"
     cells = [CELL, SCAN, other, "SDFHx2_ASAP7_75t_R"]
-    kinds, skipped, problems = register_kinds(cells[::-1] if reverse else cells)
+    kinds, skipped, unjudged = register_kinds(cells[::-1] if reverse else cells)
     assert kinds == {"rising edge": other if reverse else CELL}
     assert skipped == [SCAN]
-    assert problems == ["SDFHx2_ASAP7_75t_R has no register kind in the check's table"]
+    assert unjudged == ["SDFHx2_ASAP7_75t_R"]
 
 
 def with_gate(kit, tmp_path, latch):
@@ -135,10 +135,10 @@ def test_a_library_without_the_clock_gate_fails_naming_it(kit, build, tmp_path):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_the_clock_gate_and_the_scan_cell_are_skipped_in_either_order(reverse):
     cells = [GATE, CELL, SCAN, "ICGx2_ASAP7_75t_R"]
-    kinds, skipped, problems = register_kinds(cells[::-1] if reverse else cells)
+    kinds, skipped, unjudged = register_kinds(cells[::-1] if reverse else cells)
     assert kinds == {"rising edge": CELL}
     assert skipped == ([SCAN, GATE] if reverse else [GATE, SCAN])
-    assert problems == ["ICGx2_ASAP7_75t_R has no register kind in the check's table"]
+    assert unjudged == ["ICGx2_ASAP7_75t_R"]
 
 
 def test_a_missing_library_fails(kit, build, tmp_path):
@@ -173,3 +173,31 @@ def test_registers_left_internal_or_short_fail():
     assert problems == []
     with pytest.raises(MapError, match="no module"):
         netlist_problems(netlist(), "other", CELL, 2, held, logic)
+
+
+def low_latch_library(tmp_path, name):
+    """The sample with DHLx1 turned into a latch that is transparent while CLK is low."""
+    text = SAMPLE.read_text()
+    start, end = cell_span(text, LATCH)
+    cell = text[start:end].replace(f"cell ({LATCH})", f"cell ({name})")
+    assert 'enable : "CLK";' in cell
+    cell = cell.replace('enable : "CLK";', 'enable : "!CLK";')
+    library = tmp_path / "low_latch.lib"
+    library.write_text(text[:start] + cell + text[end:])
+    return library
+
+
+def test_a_low_transparent_latch_maps_onto_its_cell(kit, build, tmp_path):
+    low = "DLLx1_ASAP7_75t_R"
+    library = low_latch_library(tmp_path, low)
+    problems, counts, skipped = check_map(library, kit, build, [CELL, low])
+    assert problems == [] and skipped == []
+    assert counts["low_latch"][low] == 2
+
+
+def test_a_register_kind_the_design_lacks_is_named_as_not_judged(kit, build, tmp_path, capsys):
+    library = low_latch_library(tmp_path, "nokit")
+    assert map_command(library, kit, build, [CELL, "nokit"]) == 0
+    printed = capsys.readouterr().out
+    assert "nokit: not judged, the check's design holds no register of its kind" in printed
+    assert "map: PASS" in printed

@@ -28,10 +28,10 @@ def test_what_is_not_built_is_named_with_its_row(cells, flavour, corner, expecte
     assert pending.unsigned(cells, flavour, corner) == expected
 
 
-def test_warning_names_rows_and_cells_past_the_brief():
+def test_warning_names_rows_and_cells_the_project_does_not_sign_off():
     text = pending.warning([("corner ss", "project:corner:ss"), ("DFFHQx4_ASAP7_75t_R", None)])
     assert text == ("not signed off: corner ss (signoff/pending: project:corner:ss), "
-                    "DFFHQx4_ASAP7_75t_R (past the brief, in no row of signoff/pending)")
+                    "DFFHQx4_ASAP7_75t_R (not among the cells the project signs off)")
 
 
 def test_a_missing_or_garbled_list_fails(tmp_path):

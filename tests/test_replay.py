@@ -84,22 +84,20 @@ def test_fixed_list(tmp_path, flop_description):
         assert second.pin == "CLK" and second.edge != first.edge
 
 
-def test_every_point_follows_a_clock_cycle_that_held_the_output(tmp_path, flop_description):
+def test_every_point_ends_with_the_lead_in_of_its_measured_edge(tmp_path, flop_description):
     plan = plan_of(tiny(tmp_path, False), flop_description)
     for point in plan.points():
-        toggles = plan.approach(point.edges[0].before)
+        first = point.edges[0]
+        toggles = plan.approach(first.before, first.pin)
+        entry, lead_in = plan.navigator.history(first.before, first.pin, "CLK")
+        assert toggles[-len(lead_in):] == lead_in
+        assert lead_in.count("CLK") == 2
+        if first.pin != "CLK":
+            assert lead_in.count(first.pin) == 1
         node = plan.navigator.synchronising((0, 0))[1]
         for pin in toggles[len(plan.navigator.synchronising((0, 0))[0]):]:
             node = plan.navigator.step(node, pin)
-        assert node == point.edges[0].before
-        tail = toggles[-2:] if toggles[-1] == "CLK" else toggles[-3:-1]
-        assert tail == ["CLK", "CLK"], (point.name, toggles)
-        position = len(toggles) - (2 if toggles[-1] == "CLK" else 3)
-        node = plan.navigator.synchronising((0, 0))[1]
-        for pin in toggles[len(plan.navigator.synchronising((0, 0))[0]):position]:
-            node = plan.navigator.step(node, pin)
-        middle = plan.navigator.step(node, "CLK")
-        assert middle[1] == node[1] and plan.navigator.step(middle, "CLK") == node
+        assert node == first.before
 
 
 def test_drawn_points_are_off_the_grid_and_repeat(tmp_path, flop_description):
@@ -284,3 +282,18 @@ def test_a_restarted_point_measures_what_the_whole_run_does(kit, build, simulato
                             for flag in (False, True))
         assert abs(restarted["energy"] - whole["energy"]) * 1e15 < 0.002, point.name
         assert restarted["start"] == whole["start"] and restarted["stop"] == whole["stop"]
+
+
+def test_review_points_of_the_scan_enable_join_the_fixed_list():
+    import json
+
+    description = json.loads((CASES / "SDFHx1_ASAP7_75t_R.json").read_text())
+    library = power.read_library(SAMPLE)
+    plan = Plan(SimpleNamespace(name="SDFHx1_ASAP7_75t_R"), description,
+                library.cell("SDFHx1_ASAP7_75t_R"), VDD)
+    named = [point for point in plan.points() if point.origin == "fixed, named"]
+    assert [(point.slew, point.load) for point in named] == [(70.31, 12.33), (7.19, 4.508)]
+    for point, clock in zip(named, (0, 1)):
+        edge, = point.edges
+        assert edge.pin == "SE" and edge.edge == "rise" and edge.before[1] == edge.after[1]
+        assert point.name.endswith(f"CLK={clock} D=1 SI=0 QN=0"), point.name

@@ -3,7 +3,7 @@ import pytest
 
 from pewter_arcs import energy, kitenergy, window
 from pewter_arcs.characterise import CharacteriseError, Options, clock_energy_between
-from pewter_arcs.flow import events_name
+from pewter_arcs.flow import events_name, write_closed
 from pewter_arcs.kit import thresholds
 from pewter_arcs.measure import edge_times
 from pewter_arcs.spice import Job, Simulator, execute, render
@@ -103,12 +103,17 @@ HEADER = ("cell,kind,related_pin,pin,edge,output_edge,state,slew_ps,load_fF,wind
           "E_total_fJ,E_load_fJ,E_clock_fJ,E_cell_fJ,method_a_fJ,Q_pin_fC")
 
 
-def events(path, window_name, arc_total):
-    path.write_text(HEADER + "\n" +
-                    f"X,arc,CLK,QN,rise,rise,D=0 QN=0,5,1.44,{window_name},{arc_total},0.7,0.5,1.1,0.6,"
-                    "0.33\n"
-                    f"X,clock,CLK,CLK,rise,still,D=1 QN=0,5,1.44,full,0.49,0,,0.49,0.49,0.33\n")
+def closed(path, text):
+    """An events file of the header and rows given, closed as the writer closes one."""
+    write_closed(path, text.encode(), len(text.splitlines()) - 1)
     return path
+
+
+def events(path, window_name, arc_total):
+    return closed(path, HEADER + "\n" +
+                  f"X,arc,CLK,QN,rise,rise,D=0 QN=0,5,1.44,{window_name},{arc_total},0.7,0.5,1.1,0.6,"
+                  "0.33\n"
+                  f"X,clock,CLK,CLK,rise,still,D=1 QN=0,5,1.44,full,0.49,0,,0.49,0.49,0.33\n")
 
 
 def test_window_report_pairs_every_arc(tmp_path):
@@ -135,8 +140,7 @@ def test_a_windowed_arc_with_no_full_window_partner_fails(tmp_path):
 def still_rows(path, totals):
     lines = [HEADER] + [f"X,clock,CLK,CLK,rise,still,D=1 QN=0,{slew},1.44,full,{total},0,,"
                         f"{total},{total},0.33" for slew, total in totals]
-    path.write_text("\n".join(lines) + "\n")
-    return kitenergy.read_events([path])
+    return kitenergy.read_events([closed(path, "\n".join(lines) + "\n")])
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -39,3 +39,15 @@ module high_latch (enable, d, mode, q);
       held = {d[1] ^ mode, d[0]};
   assign q = held;
 endmodule
+
+// two latches, transparent while enable is low, one behind logic
+module low_latch (enable, d, mode, q);
+  input enable, mode;
+  input [1:0] d;
+  output [1:0] q;
+  reg [1:0] held;
+  always_latch
+    if (!enable)
+      held = {d[1] | mode, d[0]};
+  assign q = held;
+endmodule

@@ -24,15 +24,18 @@ Both create `build/venv` and install the package into it. They need the tools li
 |---|---|
 | Python 3.11 or newer, with `venv` | the package (NumPy, SciPy, SymPy, liberty-parser, Matplotlib, pytest) |
 | ngspice with OSDI and KLU | every simulation, with the kit's `bsimcmg.osdi` |
-| OpenSTA (`sta`) | the path check (`sta/paths.tcl`) and the tests' second sum of internal power (`sta/one_flop_power.tcl`) |
+| OpenSTA (`sta`) | the path check (`sta/paths.tcl`) and the tests' second sums of internal power (`sta/one_flop_power.tcl`, `sta/output_power.tcl`) |
 | Yosys | the mapping check (`yosys/map.tcl`) |
 | `signoff` | the project's sign-off of the written Liberty |
 
 `make sample` writes `build/lib/pewter_asap7_R_tt_sample.lib` and copies it to the committed
 sample `lib/pewter_asap7_R_tt_sample.lib`, with the method B library
 (`lib/pewter_asap7_R_tt_sample_split.lib`) and the event data of the same runs
-(`lib/pewter_asap7_R_tt_sample_events.csv`). `make lib` builds every cell that is built so far into
-`build/lib/pewter_asap7_R_tt.lib`, which is not committed.
+(`lib/pewter_asap7_R_tt_sample_events.csv`). From an empty build folder on two cores its
+characterisation took 1,507 s of wall time in the 2-core CI of commit e94791a, with the tests
+running beside it (`reports/runtime.md`). A second run reuses every finished ngspice run.
+`make lib` builds every cell that is built so far into `build/lib/pewter_asap7_R_tt.lib`, which
+is not committed.
 
 ## Running it
 
@@ -61,9 +64,24 @@ The build folder (`--build`, default `build`) holds the run cache `build/runs/`.
 run has a folder there named by a hash of its deck, models and netlist, and a finished folder
 is reused, so a run that was stopped repeats only the simulations it had not finished. A run
 folder is filled under a temporary name and renamed into place only when its raw file is
-complete, so a half-made folder is never read; one that ngspice failed is kept as
-`<hash>.failed` and named in the error. Do not edit or copy files into `build/runs/`. It can be
-deleted whole when no command is running, at the cost of running everything again.
+complete, so a half-made folder is never read. A run that ngspice failed (it exited with an
+error, wrote no raw file or wrote one that cannot be read) is kept as `<hash>.failed` and named
+in the error. Do not edit or copy files into `build/runs/`. It can be deleted whole when no
+command is running, at the cost of running everything again.
+
+A command can be stopped at any time with Ctrl-C (SIGINT) or SIGTERM. The ngspice runs in flight
+are killed and their folders deleted, no new run is started, and the command ends with one line
+on stderr and exit status 130 for SIGINT or 143 for SIGTERM. A stopped run is never kept as
+`<hash>.failed`. Every run that had finished stays in `build/runs/`, so the next command on the
+folder repeats only the runs that were stopped.
+
+Every events file ends with a closing line, `# end: N rows sha256 DIGEST`, which holds the count
+of rows and the SHA-256 of every byte before the line. `check events`, `check energy-vs-kit` and
+`report-window` refuse a file whose closing line is missing, cut or does not match its rows, so
+a file cut short never passes. Events files written by earlier versions lack the line and are
+refused until `characterise` writes them again from the cached runs. `pewter-arcs join-events
+OUT IN...` joins per-cell events files into one after checking each and writes a new closing
+line; `make sample` makes `lib/pewter_asap7_R_tt_sample_events.csv` this way.
 
 A build folder serves one command at a time. A second `characterise`, `discover`,
 `check constraints`, `check energy`, `check map`, `check paths` or `check steps` on a folder that
@@ -74,13 +92,17 @@ pewter-arcs: build folder build is in use by process 4711 (pewter-arcs character
 ```
 
 A run of a cell, corner or flavour that is not signed off yet (see `signoff/pending`) says so on
-its first line and in the written library's `comment`, naming the row of the pending list.
+its first line, beside its final `wrote` line and in the written library's `comment`, naming the
+row of the pending list; a cell in no row is named as not among the cells the project signs off.
+A corner that no characterisation can finish yet (FF and SS, which have no leakage abstol) is
+refused before any run, in one line that names its row.
 
 | exit status | meaning |
 |---|---|
 | 0 | the command did its work, or the check passed |
 | 1 | a check failed, or a cell was left out of the written library |
 | 2 | a usage error, or an error that stopped the run before it could finish (a missing tool, a path that cannot be written, a build folder in use, a netlist that ngspice rejects, a cell that discovery cannot place), told in one line |
+| 130 or 143 | stopped by SIGINT (Ctrl-C) or SIGTERM; finished runs are kept |
 
 ## Sign-off
 
@@ -94,25 +116,28 @@ is not built or not met yet. No release is made while that list holds a row.
 | the sample built again with one worker, from the same run folders | `make check-workers` | byte-equal to the sample as CI built it |
 | constraint tables against direct searches at points they never saw, on the sample's fixed list | `make check-constraints` | every point within 5% or 2 ps, whichever is larger |
 | energy replay, on the method A and the method B sample | `make check-energy` | the cell's part of every point within max(5%, 0.05 fJ) |
-| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused, and events whose every kit entry is zero (ICGx1's rising GCLK) are named and left out |
+| event energy against the kit | `make energy-vs-kit` | median error at most 40%, per table kind and overall; events files that lack an entry of the library are refused, and events whose every kit entry is zero (ICGx1's rising GCLK) are named apart and count as misses in the overall median |
 | planted faults of the energy bookkeeping | signoff's faults item | each must fail the replay |
 | event data against the method A and method B libraries | `make check-events` | every arc, clock-only and hidden-power row equal to its entry within rounding, and every internal_power entry of both libraries held by a row |
 | a small design mapped by Yosys onto the sample | `make check-map` | every register and latch on a written cell, no warning, every log line placed |
 | whole timed paths, OpenSTA against ngspice | `make check-paths` | every path and edge within 10% |
 
 The replay simulates single edges and whole clock cycles with its own deck template
-(`decks/replay_edge.sp`), each after a clock cycle that held the outputs, and judges each
+(`decks/replay_edge.sp`), each after the lead-in of its measured edge that the library's decks
+take (Energy), and judges each
 against what a power engine adds up from the library. The walk into a point's state runs once
 (`decks/replay_setup.sp`, 10 ps step cap), and the replay's run starts from its node voltages
 100 ps before the measured edge (`.ic`) at the replay's 0.5 ps cap. Against the same points
-run whole from time zero, the measured energy of all 364 points of the sample agreed within
+run whole from time zero, the measured energy of every point that both held agreed within
 0.0001 fJ (`pewter-arcs check energy` on the sample of commit 4bb2ac3, before and after the
-change), and the restarted replay took 529 CPU s where the whole runs took 1,635 for 388
-points; `tests/test_replay.py` holds one point of each fixed kind to 0.002 fJ of its whole run. Its fixed list holds the output edge of
+change). The restarted replay took 529 CPU s for its 364 points, and the replay of whole runs
+before the change took 1,635 CPU s for the 388 points of its list then; `tests/test_replay.py` holds one point of each fixed kind to 0.002 fJ of its whole run. Its fixed list holds the output edge of
 every sensitising state at the lightest load, every clock-only edge (among them the falling
 clock with D unlike the stored value, which flips the master while QN holds), each data pin's
 edges that leave the outputs still and, for each edge that toggles the output, the toggle with
-the clock edge after it. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32, ENA and SE of ICGx1 12)
+the clock edge after it, and two named points: SDFHx1's rising SE at 70.31 ps into 12.33 fF
+with CLK=0 SE=0 D=1 SI=0 QN=0 and at 7.19 ps into 4.508 fF with CLK=1 in the same state, which
+missed the bound in the fourth review under an earlier lead-in. A pin with more than 8 still states (D, SE and SI of SDFHx1 have 32, ENA and SE of ICGx1 12)
 is replayed in one state of each edge and clock level, one in which the pin decides the
 captured value. Further points are drawn off the grid with a fixed seed: three a
 sensitising state where an output edge has at most two of them (one a state on SDFHx1 and ICGx1), one a
@@ -173,14 +198,14 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | deck kind | step cap | other options |
 |---|---|---|
 | set-up (the walk into a state, saving every node at its end) | 10 ps | `.save all` |
-| arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 7 ps | `.ic` of every node; the first step is the cap. At 10 ps the output slew of DFFHQNx2 at 40 ps into 11.52 fF read 0.52 ps from the fine-step run |
+| arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 7 ps | `.ic` of every node; the first step is the cap. At 10 ps the output slew of DFFHQNx2 at 40 ps into 11.52 fF read 0.52 ps from the fine-step run (`pewter-arcs check steps` at commit 7405668) |
 | constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
-| still output (clock-only and hidden-power events, pin charge) | 5 ps | at 10 ps SDFHx1's hidden power of SI (5 ps, falling, with CLK, SE, D and QN low) read 3.16 aJ from the fine-step run, over the bound of 3 aJ |
+| still output (clock-only and hidden-power events, pin charge) | 5 ps | at 10 ps SDFHx1's hidden power of SI (5 ps, falling, with CLK, SE, D and QN low) read 3.16 aJ from the fine-step run, over the bound of 3 aJ (`pewter-arcs check steps` at commit 8c26c32) |
 | discovery walks | 10 ps | |
 | leakage (the DC operating point of each state, `decks/cell_operating_point.sp`) | the set-up run into the state and 5 ns after its last edge, 10 ps | every node of the set-up run as a `.nodeset`; abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it; a retry solves with the sparse solver instead of KLU |
 
 Each kind was checked against a fine-step run (0.25 ps cap, the simulator's default tolerances but
-abstol 1e-11 A, because at 1e-12 A SDFHx1's runs stop with "timestep too small",
+abstol 1e-11 A, because at 1e-12 A SDFHx1's runs stop with "timestep too small" at commit 4bb2ac3,
 `decks/cell_transient_reference.sp`) on a fixed list of points before it took these settings:
 delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hidden power within
 2% or 3 aJ, leakage within 1% of the operating point after a set-up run at the fine step, and
@@ -191,7 +216,8 @@ corner to within the search's 0.5 ps. `make step-report` runs the check on every
 sample, at points taken from each cell's own description, and writes
 `reports/step_settings.md`. The energy replay keeps its own template
 and a 0.5 ps cap with default tolerances but abstol (1e-11 A, because at 1e-12 A SDFHx1's
-replay runs stop with "timestep too small" or take 150 CPU s), so it judges these settings too.
+replay runs stopped with "timestep too small" or took 150 CPU s at commit 260f96c), so it judges
+these settings too.
 
 ## Outputs
 
@@ -236,6 +262,22 @@ gate searches such a table in every state it holds and takes the greatest.
 | setup of a falling enable, hold of a rising enable (clock gate) | GCLK must stay low: its largest excursion from the rail is read as growth, 10% at a tenth of VDD, and a high final GCLK is unbounded | the same search |
 | min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
 | min_pulse_width, high, of an enabled clock gate | GCLK follows the pulse: it comes within a tenth of VDD of the high rail and ends low | the same search |
+
+Constraint probes drive their output with the smallest input capacitance written in the
+library, one fanout and no wire, and the library's comment gives that load (0.413778 fF in the
+sample, the rise capacitance of ICGx1's SE). Every cell's pin capacitance is measured before any
+constraint table, so the load does not depend on the order of the cells. Setup and hold are
+worst at the lightest load, because their criterion is a 10% growth of a delay that is shortest
+there. Pulse widths and still outputs do not follow a delay, so `make lib` also runs each of
+their points at the cell's max_capacitance (`--heavy-load-constraints`), searches that load where
+the probe-load value fails, and writes the worse value; the gate then judges those tables at
+both loads. The constraints of a `make lib` library hold for output loads from the probe load up
+to max_capacitance. The CI sample makes no heavy-load search, so its pulse widths and still
+outputs are measured at the probe load alone. For DFFHQNx2's high pulse at a 5 ps clock slew,
+direct whole-run searches (0.25 ps, made with the gate's probe on commit 7e917f1 plus the
+probe-load change, by a script that is not kept in the project) give 54.3 ps at 0.414 fF,
+49.8 ps at 1.44 fF and 43.1 ps at 92.16 fF; `tests/test_probe_load.py` holds the written value
+of the sample at the three loads.
 
 A latch has only the pulse that opens it (high on DHLx1, in each state of D). A low pulse closes
 it and opens it again with D unchanged, so it moves nothing and has no failure to find. A
@@ -314,8 +356,9 @@ kind, criterion and capturing clock edge of the sample's cells at least once:
 
 `--constraint-tables` selects tables this way for any run. `make lib` writes every table of every
 cell and gates them all (`reports/constraint_gate_lib.md`). `--constraint-grid 3x3` writes the
-kit's first, middle and last index of each axis instead, and then refinement leaves out most
-tables. `pewter-arcs report-constraints LIB` compares the written values with the kit's at the
+kit's first, middle and last index of each axis instead. Refinement then adds up to two points an
+axis where the estimate asks for them, and a table whose estimate still exceeds the bound is left
+out, so how many tables a 3x3 run keeps depends on the cell. `pewter-arcs report-constraints LIB` compares the written values with the kit's at the
 same points (`reports/constraints_vs_kit.md`).
 
 ## Energy
@@ -329,15 +372,32 @@ and edge, so that a power engine adding both counts the clock once. Its `when` n
 of `next_state`, every asynchronous pin and the stored value (D and QN on DFFHQNx2), so that a
 state that holds the output and one that moves it never share a group.
 
-A clock edge costs more right after the output toggled. Every measured edge, clock-only or arc,
-therefore follows a clock cycle in which the outputs held (two clock edges, then at most one
-toggle of another input). In the arc's run the clock edge after the toggle is measured as well,
+Every measured edge has one lead-in, which one function (`Navigator.history`) builds for the
+library's decks, the set-up runs of the constraint probes and the energy replay alike. An input's
+measured edge follows its own opposite edge one clock cycle earlier, in a cycle that held the
+outputs, as in a design where the pin toggles. Where a held cycle at the opposite level would
+write the stored value (DFFHQNx2's D rising with QN at 0), the opposite edge comes after the
+cycle's capturing edge instead, and where the stored value was captured from a level that another
+input no longer holds, that input moves too, after the capture. A clock edge follows a held
+cycle, because it costs more right after the output toggled. On ICGx1 an enabled cycle counts as
+held, because GCLK comes back, so ENA's falling edge follows an enabled cycle as in use. Every
+deck checks the outputs just before the measured edge, and a deck that finds another value is a
+failed point. In the arc's run the clock edge after the toggle is measured as well,
 and its excess over the clock-only energy of the same edge, state and slew after a settled cycle
 (`E_excess_fJ`, 0.027 to 0.030 fJ on DFFHQNx2's QN fall and 0.004 to 0.006 fJ on its rise in
 `make sample` at commit ec3a9d7) is added to the arc's entry at that slew and load. A
 power engine that adds the toggling edge's arc and clock entries and then the next clock edge's
 entry thus adds up the measured cycle, which the energy replay's whole-cycle point judges. In
 the 10 to 90% mode the excess flows outside the window and is not added.
+
+Hidden power depends on which input moved last. Nodes that no clock edge refreshes, such as
+SDFHx1's scan multiplexer and a master latch's feedback, keep the voltage that input left
+behind, and one Liberty entry can hold only one history. `make lib` therefore also measures
+every hidden-power pin and state after three other histories (the opposite edge ten cycles
+earlier, another input's edge last, and a held cycle followed by 20 ns without an edge) and
+writes the spread, the greatest less the least energy, to `reports/energy_history.md`. Users of
+a power engine should read the spread as the uncertainty of that pin's hidden power in that
+state. The spread is reported and not gated; the report names its run and figures.
 
 D's hidden power is measured with the output still and the clock steady at each level, and
 written as D's internal_power with `when` on the clock and QN. On DHLx1 D moves Q whenever CLK
@@ -359,6 +419,41 @@ E_excess, the value that goes into rise_power or fall_power, and `method_b_fJ` a
 term. The setting and the integration window
 are written into the library's `comment`.
 
+The kit writes DHLx1's hidden power of D in one group a pg pin, `when` !CLK, for both levels of
+Q, and we write one group for each. With Q low, the node between D's NMOS and the clocked NMOS
+of the input stage holds about 0.5 V from the last open phase, and D's rise discharges it into
+VSS. With Q high it starts near 0 V, so the two states draw different energy (-0.047 and
+-0.077 fJ from VDD at 5 ps). A second simulation of both events with a 0.25 ps step agrees with
+our entries within 0.001 fJ (`bench/kit_energy_event.py`, its section of
+`reports/energy_vs_kit.md`). The kit's VDD and VSS groups lie within 5% and 8% of our Q-high
+event, so its one entry holds that state, and our Q-low entries read 112 to 155% over it. The
+comparison's gate pools each table kind over the library: the sample passes D's rise_power at
+22.2% while DHLx1's own median is 68.5%. A library of DHLx1 alone therefore fails `check
+energy-vs-kit`, and the report's medians per cell mark the cell in any library. DFFLQNx1's
+rising D with CLK low and QN high shows the same pattern (+99 to +143%).
+
+Every internal_power group of an output holds both rise_power and fall_power, because an
+engine that averages a group's two tables and weights the group by the probability of its
+`when`, as OpenSTA's `report_power` does, would give a group with one table half its energy.
+The `when` therefore names only side inputs that hold still through the event and do not decide
+which way the output moves. A pin decides in a sensitising state where flipping it alone gives
+a sensitising state of the other output edge, and each state is paired with exactly one such
+neighbour and keyed by the remaining inputs. On SDFHx1, where SE also decides wherever D and SI
+differ, this gives QN groups `when` !SE * !SI, !SE * SI, SE * !D and SE * D (SE and the
+unselected data input). On ICGx1 the clock's edge decides, so each state of ENA and SE is a
+group of its own. An arc with a single group (DFFHQNx2, DFFLQNx1 and both arcs of DHLx1) is
+written without a `when`, and two states under one `when` and edge with unlike energy stop the
+run. `tests/test_output_groups.py` holds OpenSTA's internal power of one instance of each sample
+cell, under fixed and unequal activities on every input (`sta/output_power.tcl`), within 1% of a
+hand sum of the written tables that follows OpenSTA's averaging and `when` weighting, and a copy
+with one group cut to one edge must fail that comparison.
+
+One group can hold only one edge, because its state allows only one output edge:
+
+| cell | pin | related pin | `when` | table | what an averaging engine makes of it |
+|---|---|---|---|---|---|
+| ICGx1 | GCLK | CLK | !ENA * !SE | fall_power | OpenSTA 3.1.0 takes the absent rise_power as zero, so the group counts half its fall energy, and it weights the group by the probability of !ENA * !SE like the enabled groups, although GCLK falls in that state only once, at the first falling CLK after the enable drops. In the test's activities GCLK's internal power in OpenSTA is 24.3% below the hand sum (8.945e-07 against 1.182e-06 W on the sample of this change), which is listed in `signoff/pending` (project:check:output_power_ICGx1). |
+
 The library integrates each event over its full window. `--window 10-90` integrates a switching
 event only between the output's 10% and 90% crossings, in time order. The load's share is then
 (upper less lower threshold) C VDD² on a rising output, 0.8 with the kit's thresholds, and the
@@ -373,21 +468,40 @@ cell into the state and holds it 5 ns, and every node it saved is given to `.op`
 that reaches a transistor gate and that the set-up run left within a tenth of VDD of a rail (or
 past it), must lie within a tenth of VDD of that rail. A node between two channels in series is
 not checked, because it floats and its operating point lies far from where a 5 ns hold leaves
-it (DFFHQNx2's `n_m2_d` with CLK high: 0.68 V after the hold, 0.027 V at the operating point).
+it (DFFHQNx2's `n_m2_d` with CLK high: 0.68 V after the hold, 0.027 V at the operating point,
+in the leakage runs of commit 260f96c).
 A state that lands elsewhere is a failed point.
 
-The current is read where it returns, at VSS and at the inputs held low, and not at VDD. The DC
-solution of the BSIM-CMG models lets 25 to 30 pA leave the nodes near VDD through no element of
-the deck (the sum of all source currents is not zero), and that current passes VDD only. With
-every node raised by 1 V it grew by 41 pA at VDD and by 3 pA at VSS (DFFHQNx2, CLK and D low), and
-with `.option rshunt=1e12` added (1 pS from every node to ground) VDD's current rose by over 20%
-while the reading stayed within 1% (`tests/test_leakage.py` makes that second simulation). Read
-this way the operating point of DFFHQNx2 lies within 0.2% of a 2 us transient hold in its four
-CLK-low states (`bench/leakage_operating_point.py` at commit 4bb2ac3); in the CLK-high states the
-hold itself loses 36 to 124 pA to ground, and the operating point lies within 0.8% of the hold's
-VDD current there. A state costs 0.89 CPU s at the median and 1.00 at worst on DFFHQNx2, and
-1.45 and 2.92 on SDFHx1, whose worst states are those where KLU fails and the sparse solver
-solves the retry.
+The current is read where it returns, at VSS and at the inputs held low, and not at VDD. By
+Kirchhoff's law it equals what VDD and the inputs held high deliver, but only terminals near 0 V
+read it exactly. The review after the fifth cell traced this to rounding. The kit netlist joins
+internal nets through 10 µΩ resistors and the model clamps source and drain resistance at 1 mΩ,
+so near 0.7 V a current through such an element is known only to about 11 pA (one rounding step
+of a double at 0.7 V across 10 µΩ), while near 0 V it is exact. The sum of all source currents
+at an operating point is therefore not zero. The bench in `tests/test_leakage_bench.py` drives
+250 pA from VDD to VSS through two 10 µΩ wires. VDD reads 255.35 pA with KLU and 247.38 pA with
+the sparse solver, and VSS reads 250.0000 pA with both.
+
+The written leakage includes the current that the inputs held high deliver, because it returns
+through VSS with the rest. Read at the input sources of the leakage runs of every state of the
+five cells at commit 7e917f1, the inputs held high deliver 0 to 7.27 pA. That is at most 2.17% of
+a state's leakage on ICGx1 (ENA, SE, CLK and GCLK high) and 2.83% on SDFHx1 (CLK, SE, D and SI
+high, QN low), and at most 1.41% on the other three cells. The review after the fifth cell found
+0 to 7.3 pA and at most 2.2% (ICGx1 with GCLK high).
+
+A transient hold only approaches the operating point. Read at VSS, the operating point of
+DFFHQNx2 lies within 0.2% of a 2 µs hold in its four CLK-low states
+(`bench/leakage_operating_point.py` at commit 4bb2ac3). The review after the fifth cell found a
+2.5 µs hold still unsettled in 10 of 34 states of four cells, and every state within 0.36% of a
+20 µs hold once the inputs held high were taken out.
+
+The same rounding inside the cell moves the operating point a little with the nodesets that the
+set-up run gives it. On SDFHx1 this takes one state past the 1% of the step check, so the row
+`project:check:leakage_steps_SDFHx1` of the pending list stands, and it holds the figures.
+
+A state costs 0.89 CPU s at the median and 1.00 at worst on DFFHQNx2, and 1.45 and 2.92 on
+SDFHx1, whose worst states are those where KLU fails and the sparse solver solves the retry
+(`bench/leakage_operating_point.py` at commit 4bb2ac3).
 
 ## Cells
 
@@ -454,6 +568,11 @@ falling enable's setup and a rising enable's hold have a still GCLK as their rig
 
 The kit writes CLK to GCLK's rise_power as a zero scalar in both its VDD and VSS groups and puts
 nothing on CLK for that edge, while our rise_power is the VDD energy less the load's C VDD²
-(0.10 fJ at 5 ps and 0.72 fF, against 0.35 fJ for the load, in the sample of commit 965db3a). The energy check against the kit
-therefore leaves those events out and names them, and the energy replay judges them against
-ngspice with the rest.
+(0.10 fJ at 5 ps and 0.72 fF, against 0.35 fJ for the load, in the sample of commit 965db3a). An
+error against a zero entry has no meaning, so the energy check against the kit names those
+events apart, keeps them out of their own kind's median and counts each as a miss in the overall
+median. On the committed sample of commit 7e917f1 the 147 such events raise the overall median
+from 3.7% over 2,275 events to 4.2% over 2,422 (`pewter-arcs check energy-vs-kit --flavour R
+--corner tt --library lib/pewter_asap7_R_tt_sample.lib --events
+lib/pewter_asap7_R_tt_sample_events.csv`). The energy replay judges them against ngspice with
+the rest.

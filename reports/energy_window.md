@@ -10,7 +10,7 @@ method A entry of the table: E_cell less E_clock, plus in the full window the to
 the next clock edge, which flows outside the 10 to 90% window. That window also leaves out what
 flows before the output moves, such as the clock buffers and the master latch.
 
-Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_events.csv build/data/ICGx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_10_90_events.csv build/data/ICGx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit 965db3a.
+Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_events.csv build/data/DHLx1_ASAP7_75t_R_tt_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_events.csv build/data/ICGx1_ASAP7_75t_R_tt_events.csv --windowed build/data/DFFHQNx2_ASAP7_75t_R_tt_10_90_events.csv build/data/DFFLQNx1_ASAP7_75t_R_tt_10_90_events.csv build/data/DHLx1_ASAP7_75t_R_tt_10_90_events.csv build/data/SDFHx1_ASAP7_75t_R_tt_10_90_events.csv build/data/ICGx1_ASAP7_75t_R_tt_10_90_events.csv --output reports/energy_window.md` at commit ad0eed7.
 
 | cell | related pin | output edge | slew ps | load fF | E_cell full | E_clock full | arc full | E_cell 10-90 | E_clock 10-90 | arc 10-90 | arc 10-90 / full |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -59,9 +59,9 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.007 | 0.516 | 0.496 | 0.274 | -0.003 | 0.278 | 0.56 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.006 | 0.515 | 0.498 | 0.274 | -0.004 | 0.278 | 0.56 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.001 | 0.508 | 0.497 | 0.277 | -0.004 | 0.280 | 0.56 |
-| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.000 | 0.516 | 0.489 | 0.276 | -0.003 | 0.279 | 0.57 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 0.72 | 1.000 | 0.516 | 0.490 | 0.276 | -0.003 | 0.279 | 0.57 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.032 | 0.516 | 0.521 | 0.187 | -0.004 | 0.191 | 0.37 |
-| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.030 | 0.515 | 0.523 | 0.187 | -0.005 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.031 | 0.515 | 0.523 | 0.187 | -0.005 | 0.191 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.026 | 0.508 | 0.523 | 0.187 | -0.004 | 0.191 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 5 | 11.52 | 1.025 | 0.516 | 0.514 | 0.188 | -0.004 | 0.192 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 0.72 | 0.981 | 0.491 | 0.494 | 0.275 | -0.003 | 0.278 | 0.56 |
@@ -71,15 +71,15 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.007 | 0.491 | 0.520 | 0.186 | -0.004 | 0.190 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.004 | 0.490 | 0.521 | 0.186 | -0.005 | 0.191 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 1.001 | 0.483 | 0.522 | 0.187 | -0.004 | 0.191 | 0.37 |
-| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.999 | 0.491 | 0.512 | 0.187 | -0.004 | 0.191 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 40 | 11.52 | 0.999 | 0.491 | 0.513 | 0.187 | -0.004 | 0.191 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.049 | 0.547 | 0.506 | 0.279 | 0.004 | 0.275 | 0.54 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.046 | 0.546 | 0.506 | 0.279 | 0.004 | 0.275 | 0.54 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.044 | 0.540 | 0.508 | 0.281 | 0.004 | 0.277 | 0.54 |
-| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.041 | 0.547 | 0.497 | 0.280 | 0.004 | 0.276 | 0.56 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 0.72 | 1.040 | 0.547 | 0.496 | 0.281 | 0.004 | 0.276 | 0.56 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.075 | 0.547 | 0.531 | 0.186 | -0.005 | 0.191 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.071 | 0.546 | 0.531 | 0.185 | -0.006 | 0.191 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.069 | 0.540 | 0.533 | 0.187 | -0.005 | 0.192 | 0.36 |
-| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.065 | 0.547 | 0.522 | 0.187 | -0.005 | 0.192 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | rise | 320 | 11.52 | 1.064 | 0.547 | 0.521 | 0.186 | -0.005 | 0.192 | 0.37 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.203 | 0.482 | 0.751 | 0.297 | 0.001 | 0.297 | 0.40 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 5 | 92.16 | 1.224 | 0.482 | 0.771 | 0.162 | 0.000 | 0.161 | 0.21 |
 | DFFHQNx2_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.178 | 0.458 | 0.750 | 0.297 | 0.001 | 0.296 | 0.40 |
@@ -98,40 +98,40 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | DHLx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.931 | 0.318 | 0.617 | 0.124 | 0.000 | 0.124 | 0.20 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 0.960 | 0.385 | 0.578 | 0.256 | 0.014 | 0.242 | 0.42 |
 | DHLx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 0.986 | 0.385 | 0.605 | 0.133 | -0.002 | 0.135 | 0.22 |
-| DHLx1_ASAP7_75t_R | D | fall | 5 | 0.72 | 0.724 | none | 0.728 | 0.212 | none | 0.212 | 0.29 |
-| DHLx1_ASAP7_75t_R | D | fall | 5 | 11.52 | 0.752 | none | 0.756 | 0.124 | none | 0.124 | 0.16 |
-| DHLx1_ASAP7_75t_R | D | fall | 40 | 0.72 | 0.714 | none | 0.717 | 0.214 | none | 0.214 | 0.30 |
-| DHLx1_ASAP7_75t_R | D | fall | 40 | 11.52 | 0.742 | none | 0.746 | 0.124 | none | 0.124 | 0.17 |
-| DHLx1_ASAP7_75t_R | D | fall | 320 | 0.72 | 0.798 | none | 0.802 | 0.235 | none | 0.235 | 0.29 |
-| DHLx1_ASAP7_75t_R | D | fall | 320 | 11.52 | 0.816 | none | 0.821 | 0.181 | none | 0.181 | 0.22 |
+| DHLx1_ASAP7_75t_R | D | fall | 5 | 0.72 | 0.722 | none | 0.725 | 0.212 | none | 0.212 | 0.29 |
+| DHLx1_ASAP7_75t_R | D | fall | 5 | 11.52 | 0.750 | none | 0.753 | 0.123 | none | 0.123 | 0.16 |
+| DHLx1_ASAP7_75t_R | D | fall | 40 | 0.72 | 0.711 | none | 0.715 | 0.214 | none | 0.214 | 0.30 |
+| DHLx1_ASAP7_75t_R | D | fall | 40 | 11.52 | 0.739 | none | 0.743 | 0.123 | none | 0.123 | 0.17 |
+| DHLx1_ASAP7_75t_R | D | fall | 320 | 0.72 | 0.796 | none | 0.799 | 0.235 | none | 0.235 | 0.29 |
+| DHLx1_ASAP7_75t_R | D | fall | 320 | 11.52 | 0.814 | none | 0.818 | 0.180 | none | 0.180 | 0.22 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.048 | none | 1.048 | 0.095 | none | 0.095 | 0.09 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.047 | none | 1.047 | 0.094 | none | 0.094 | 0.09 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.048 | none | 1.048 | 0.095 | none | 0.095 | 0.09 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.513 | none | 1.565 | 0.191 | none | 0.191 | 0.12 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.513 | none | 1.564 | 0.191 | none | 0.191 | 0.12 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.057 | none | 1.057 | 0.053 | none | 0.053 | 0.05 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.525 | none | 1.575 | 0.440 | none | 0.440 | 0.28 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.524 | none | 1.574 | 0.440 | none | 0.440 | 0.28 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.224 | none | 0.224 | 0.22 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.223 | none | 0.223 | 0.22 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.003 | none | 1.003 | 0.224 | none | 0.224 | 0.22 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.481 | none | 1.532 | 0.314 | none | 0.314 | 0.21 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 0.72 | 1.480 | none | 1.532 | 0.314 | none | 0.314 | 0.20 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.025 | none | 1.025 | 0.064 | none | 0.064 | 0.06 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.024 | none | 1.024 | 0.064 | none | 0.064 | 0.06 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.025 | none | 1.025 | 0.064 | none | 0.064 | 0.06 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.505 | none | 1.555 | 0.444 | none | 0.444 | 0.29 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 1.505 | none | 1.554 | 0.444 | none | 0.444 | 0.29 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.357 | none | 1.357 | 0.214 | none | 0.214 | 0.16 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.860 | none | 1.907 | 0.385 | none | 0.385 | 0.20 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.860 | none | 1.906 | 0.385 | none | 0.385 | 0.20 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
 | ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.378 | none | 1.378 | 0.208 | none | 0.208 | 0.15 |
-| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.884 | none | 1.930 | 0.567 | none | 0.567 | 0.29 |
+| ICGx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.883 | none | 1.930 | 0.566 | none | 0.566 | 0.29 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.006 | 0.491 | 0.545 | 0.196 | 0.001 | 0.195 | 0.36 |
-| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.005 | 0.491 | 0.544 | 0.194 | 0.001 | 0.194 | 0.36 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 1.005 | 0.491 | 0.544 | 0.195 | 0.001 | 0.194 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.997 | 0.491 | 0.537 | 0.192 | 0.001 | 0.191 | 0.36 |
-| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.998 | 0.486 | 0.542 | 0.192 | 0.000 | 0.192 | 0.35 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 0.72 | 0.997 | 0.486 | 0.542 | 0.192 | 0.000 | 0.192 | 0.35 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.027 | 0.491 | 0.567 | 0.159 | -0.000 | 0.159 | 0.28 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.026 | 0.491 | 0.566 | 0.159 | -0.000 | 0.159 | 0.28 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 5 | 11.52 | 1.019 | 0.491 | 0.559 | 0.159 | -0.000 | 0.159 | 0.28 |
@@ -144,13 +144,13 @@ Made by `pewter-arcs report-window --full build/data/DFFHQNx2_ASAP7_75t_R_tt_eve
 | SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.998 | 0.465 | 0.563 | 0.159 | 0.000 | 0.159 | 0.28 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.992 | 0.465 | 0.558 | 0.159 | 0.000 | 0.159 | 0.29 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 40 | 11.52 | 0.992 | 0.460 | 0.561 | 0.159 | 0.000 | 0.159 | 0.28 |
-| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.026 | 0.524 | 0.530 | 0.201 | 0.007 | 0.194 | 0.37 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.025 | 0.524 | 0.530 | 0.201 | 0.007 | 0.194 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.024 | 0.524 | 0.528 | 0.200 | 0.007 | 0.193 | 0.37 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.020 | 0.524 | 0.525 | 0.198 | 0.007 | 0.191 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 0.72 | 1.020 | 0.518 | 0.530 | 0.198 | 0.006 | 0.191 | 0.36 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.044 | 0.524 | 0.549 | 0.157 | -0.002 | 0.160 | 0.29 |
-| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.042 | 0.524 | 0.547 | 0.157 | -0.002 | 0.159 | 0.29 |
-| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.039 | 0.524 | 0.545 | 0.157 | -0.002 | 0.160 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.043 | 0.524 | 0.547 | 0.157 | -0.002 | 0.159 | 0.29 |
+| SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.040 | 0.524 | 0.545 | 0.157 | -0.002 | 0.160 | 0.29 |
 | SDFHx1_ASAP7_75t_R | CLK | fall | 320 | 11.52 | 1.039 | 0.518 | 0.550 | 0.157 | -0.002 | 0.160 | 0.29 |
 
 | output edge | events | median arc 10-90 / full | median E_load 10-90 / full |

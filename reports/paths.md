@@ -19,22 +19,22 @@ against the bound of 10%.
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --build build/paths`) in the 2-core CI of commit 965db3a (a clean clone,
+--flavour R --corner tt --build build/paths`) in the 2-core CI of commit e94791a (a clean clone,
 nothing reused).
 
 | path | net | data edge | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| s1/CLK to s2/D | n1, 2 fF | rise | 65.59 | 65.26 | +0.50% |
-| s1/CLK to s2/D | n1, 2 fF | fall | 70.05 | 69.82 | +0.33% |
-| s2/CLK to s3/D | n2, 10 fF | rise | 88.52 | 88.36 | +0.18% |
+| s1/CLK to s2/D | n1, 2 fF | rise | 65.59 | 65.26 | +0.51% |
+| s1/CLK to s2/D | n1, 2 fF | fall | 70.06 | 69.82 | +0.34% |
+| s2/CLK to s3/D | n2, 10 fF | rise | 88.52 | 88.36 | +0.19% |
 | s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
 | s3/CLK to s4/D | n3, 40 fF | rise | 152.34 | 152.17 | +0.11% |
 | s3/CLK to s4/D | n3, 40 fF | fall | 150.18 | 150.29 | -0.07% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.58 | 83.03 | +0.66% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.05 | 75.97 | +0.11% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.59 | 83.03 | +0.67% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.06 | 75.97 | +0.11% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | rise | 102.46 | 102.17 | +0.29% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.26% |
-| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.74% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.75% |
 | h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.46 | 169.56 | +0.53% |
 
 Propagating the clock changed no OpenSTA arrival of the other paths: on the sample of commit
@@ -50,9 +50,9 @@ scan path through SDFHx1's single CLK to QN arc, whose tables hold the slowest s
 `tests/test_pathcheck.py` holds that arrival against the written cell_rise and cell_fall at
 20 ps and 10 fF plus SI's capacitance, to 0.01 ps.
 
-Worst: h1/CLK to h2/D, D rising, +0.74%, where the arrival holds ICGx1's CLK to GCLK delay
+Worst: h1/CLK to h2/D, D rising, +0.75%, where the arrival holds ICGx1's CLK to GCLK delay
 into 10 fF and both gated CLK pins. Before ICGx1 the worst was l1/CLK to f1/D, D rising,
-+0.66%. Until commit 381ce56 the data toggled at the falling clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
++0.66% (+0.67% at e94791a). Until commit 381ce56 the data toggled at the falling clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
 rising_edge arc (CLK to Q). No latch is an endpoint, so OpenSTA prints no time-borrowing lines.
 
 The SPEF joins each driving pin to its load pin with a resistance of 1 milliohm. Without it the
@@ -70,8 +70,8 @@ From the same run:
 
 | ENA edge | arrival ps | required ps | slack ps | OpenSTA setup ps | written setup, when !SE, ps |
 |---|---|---|---|---|---|
-| rise | 0.00 | 555.90 | 555.90 | 44.10 | 44.10 |
-| fall | 0.00 | 566.23 | 566.23 | 33.77 | 33.77 |
+| rise | 0.00 | 556.10 | 556.10 | 43.90 | 43.90 |
+| fall | 0.00 | 565.41 | 565.41 | 34.59 | 34.59 |
 
 OpenSTA 3.1.0 makes no inferred clock-gating check on ICGx1. It infers one only where the enable
 reaches the gated clock through a combinational arc and the output's function names both the

@@ -10,6 +10,47 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## Lead-ins, output groups and the probe load
+
+At commit e94791a every measured edge follows its own lead-in (README, Energy), constraint
+probes drive the library's smallest pin capacitance (0.413778 fF in the sample), every cell's
+tables but the constraints are made before any constraint table, and the replay holds two more
+fixed points. The 2-core CI at that commit (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run` in a clean clone, nothing else running on the machine) passed in 2,364 s, against
+2,646 s at 867842c. Its sample (`build/reports/pewter_asap7_R_tt_sample.json`) took 1,507 s of
+wall time and 2,443 CPU s in all, beside the tests (584 passed, 610 s):
+
+| cell | runs | CPU s | wall s | still-output runs, CPU s | constraint runs, CPU s |
+|---|---|---|---|---|---|
+| DFFHQNx2 | 744 | 281 | 181 | 14, 53 | 646, 163 |
+| DFFLQNx1 | 730 | 244 | 153 | 14, 51 | 632, 128 |
+| DHLx1 | 1,540 | 280 | 164 | 14, 15 | 1,396, 197 |
+| SDFHx1 | 677 | 1,081 | 719 | 28, 510 | 459, 148 |
+| ICGx1 | 1,026 | 556 | 290 | 21, 115 | 908, 197 |
+
+The replay took 472.5 CPU s for its 454 points (both libraries), signoff's planted faults
+188 s, and every check passed.
+
+The same CI at 294d985, which adds the new user's repairs (issue 27) and their tests, passed in
+2,648 s (44.1 min), again with nothing else running: its 627 tests took 888 s beside the sample
+(610 s for 584 at e94791a), among them a stopped characterisation, the second simulation of
+DHLx1's hidden power and the OpenSTA sums of output power, and the sample took 1,719 s of wall
+time and 2,750 CPU s for the same decks. The replay took 519.5 CPU s and the planted faults
+197 s. That leaves 52 s under the 45 minutes, so the next work that CI takes on must come with
+a saving. The lead-in adds the pin's opposite edge to each still-output
+event, and SDFHx1's still-output runs stay the largest single item (510 CPU s in 28 runs).
+
+`make lib` of the same code, run as its four commands in a worktree of e94791a on cores 0 to 3
+with 4 workers, its build folder seeded with the sample's run folders: `characterise` with
+`--heavy-load-constraints` took 13 min 53 s of wall time and 10,773 new runs (3,053 CPU s, of
+which SDFHx1's constraint searches 7,209 runs and 2,155 CPU s), `report-history` 5 min 49 s,
+and `check map` passed. The library left out ICGx1's min_pulse_width of CLK when ENA + SE, whose
+heavy-load search found no boundary (signoff/pending: project:check:heavy_load_pulse_ICGx1).
+The first `check constraints` on it failed 32 of 198 points, all of them whole runs at the
+heavy load whose lead-in moved the output into that load with a light probe's wait; with the
+wait fixed at ad0eed7 the gate passed all 198 points (`reports/constraint_gate_lib.md`, 10
+min of wall time on cores 2 to 5).
+
 ## ICGx1
 
 ICGx1 joined the CI sample at commit 965db3a, with four constraint tables of its own: ENA's
