@@ -32,6 +32,7 @@ RAIL_SHARE = 0.1
 # a restarted arc run begins this long before its first edge, so that the static span before
 # the edge lies inside it
 RESTART_LEAD = 60e-12
+ASYNCHRONOUS = ("preset", "clear")
 
 
 class CharacteriseError(Exception):
@@ -76,6 +77,34 @@ def kit_index(kit_tables, header, match, template):
         f"template {template}"
 
 
+class StillRuns(Job):
+    """The still edges of one pin at one slew, one run a state. A pool takes the parts side by
+    side and gathers them; run as one job, the parts run in turn at the job's step, and the
+    result is every part's event, as one run of every state would give."""
+
+    def __init__(self, name, simulator, parts):
+        self.parts = parts
+        done = []
+
+        def make(step):
+            done.clear()
+            for part in parts[:-1]:
+                done.extend(part.measure(simulator.run(part.make(step), part.netlist)))
+            return parts[-1].make(step)
+
+        def measure(waves):
+            return done + parts[-1].measure(waves)
+
+        super().__init__(name, parts[0].netlist, make, measure, parts[0].max_step)
+
+    def gather(self, results):
+        """Every part's event, or one Failure that names each part that failed."""
+        failed = [found for found in results if isinstance(found, Failure)]
+        if failed:
+            return Failure(self.name, "; ".join(f"{found.name}: {found.reason}" for found in failed))
+        return [event for found in results for event in found]
+
+
 class Plan:
     def __init__(self, cell, description, simulator, header, kit_tables, options, settings=None):
         self.cell = cell
@@ -85,7 +114,7 @@ class Plan:
         self.header = header
         self.kit_tables = kit_tables
         self.options = options
-        self.navigator = Navigator(description["machine"])
+        self.navigator = Navigator.of(description)
         self.vdd = cell.vdd
         self.result = Result(cell.name)
         clocks = {found["clock"] for found in description["outputs"].values() if found.get("clock")}
@@ -94,17 +123,20 @@ class Plan:
         self.clock = clocks.pop()
         self.gate = any(found.get("clock_kind") == "gate"
                         for found in description["outputs"].values())
+        self.still_starts = {}
 
     # indices
     def arc_indices(self, arc):
-        match = {0: arc["pin"], 1: arc["related_pin"], 2: "timing", 3: arc["timing_type"], 6: "cell_rise"}
+        edge = output_edges(arc)[0]
+        match = {0: arc["pin"], 1: arc["related_pin"], 2: "timing", 3: arc["timing_type"],
+                 6: f"cell_{edge}"}
         if arc["timing_type"] == "combinational" and not any(
                 all(key[position] == value for position, value in match.items())
                 for key in self.kit_tables):
             # the kit leaves out the default timing type
             match[3] = ""
         delay, source = kit_index(self.kit_tables, self.header, match, "delay_template_7x7")
-        match = {0: arc["pin"], 1: arc["related_pin"], 2: "internal_power", 6: "rise_power"}
+        match = {0: arc["pin"], 1: arc["related_pin"], 2: "internal_power", 6: f"{edge}_power"}
         power, _ = kit_index(self.kit_tables, self.header, match, "power_template_7x7")
         if power != delay:
             raise CharacteriseError(f"{self.cell.name}: power and delay indices of "
@@ -144,10 +176,12 @@ class Plan:
                 or (self.gate and arc["related_pin"] == self.clock)]
 
     def timed_arcs(self):
-        """Clock arcs first, then combinational arcs (a latch's data to output)."""
+        """Clock arcs first, then combinational arcs (a latch's data to output), then the arcs
+        of set and reset pins."""
         clocked = self.clock_arcs()
         return clocked + [arc for arc in self.description["arcs"]
-                          if arc["timing_type"] == "combinational" and arc not in clocked]
+                          if arc["timing_type"] == "combinational" and arc not in clocked] + \
+            [arc for arc in self.description["arcs"] if arc["timing_type"] in ASYNCHRONOUS]
 
     @staticmethod
     def arc_events(arc):
@@ -249,11 +283,11 @@ class Plan:
                           lambda waves: sequencer.verify(waves, until=cut),
                           self.settings["setup"])
 
-    def job(self, title, sequencer, loads, measure, kind, start=None):
-        """A run that ends the sequence with a short hold and checks the outputs it expects.
+    def job(self, title, sequencer, loads, measure, kind, start=None, hold=SHORT_WAIT):
+        """A run that ends the sequence with a hold and checks the outputs it expects.
         A deck kind that restarts begins at start, the state its set-up run left."""
         schedule = sequencer.schedule
-        schedule.wait(SHORT_WAIT)
+        schedule.wait(hold)
         setting = self.settings[kind]
         if not setting.restart:
             start = None
@@ -321,56 +355,80 @@ class Plan:
 
     def still_job(self, pin, slew, load_pin, load, name, when=None, lead=None):
         """The pin's edges that leave every output still, in every state, or in those where
-        the levels that when names hold. Each edge follows the pin's own lead-in, or the one
-        that lead(sequencer, node, pin) walks."""
-        sequencer = self.sequencer(self.settle(0.0))
-        planned = []
+        the levels that when names hold: one restarted run a state (StillRuns). Each state's
+        set-up run walks from the synchronising walk along the pin's own lead-in, or the one
+        that lead(sequencer, node, pin) walks, and is the same at every slew."""
         inputs, outputs = self.navigator.inputs, self.navigator.outputs
-        nodes = [(node, following) for node, following in self.still_nodes(pin)
+        nodes = [node for node, _ in self.still_nodes(pin)
                  if all(dict(zip(inputs + outputs, node[0] + node[1]))[other] == level
                         for other, level in (when or {}).items())]
         if not nodes:
             raise CharacteriseError(f"no edge of {pin} leaves the outputs still with {when}")
-        for node, _ in sequencer.nearest_first(nodes, lambda item: item[0],
-                                               lambda item: item[1]):
-            if lead is None:
-                sequencer.lead_in(node, pin, self.clock)
-            else:
-                lead(sequencer, node, pin)
-            made, before, after = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
-            planned.append(("rise" if made.direction > 0 else "fall", self.still_state(node, pin),
-                            made))
+        parts = [self.still_part(pin, node, slew, load_pin, load, name, lead) for node in nodes]
+        return StillRuns(f"still output {pin} {name}", self.simulator, parts)
+
+    def still_part(self, pin, node, slew, load_pin, load, name, lead):
+        """One still edge, restarted from the state its set-up run leaves shortly before it."""
+        sequencer = self.sequencer(self.settle(0.0))
+        if lead is None:
+            sequencer.lead_in(node, pin, self.clock)
+        else:
+            lead(sequencer, node, pin)
+        state = self.still_state(node, pin)
+        # a set-up run serves every slew, so its title keeps what follows the slew (a history)
+        _, _, history = name.partition(" ")
+        title = " ".join(filter(None, [f"still output {pin} {state_text(state)} set-up",
+                                       history]))
+        start = self.shared_state(title, sequencer, sequencer.schedule.time - RESTART_LEAD)
+        made, _, _ = sequencer.event(pin, slew, STILL_SETTLE + QUIET + STATIC_SPAN)
+        edge = "rise" if made.direction > 0 else "fall"
 
         def measure(waves):
             power = energymodule.supply_power(waves, self.vdd)
-            current = -waves[f"i(vin_{pin.lower()})"]
-            found = []
-            for edge, state, made in planned:
-                stop = made.end + STILL_SETTLE
-                event = energymodule.event_energy(
-                    waves.time, power, made.start, stop, made.middle,
-                    (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))
-                charge = energymodule.less_static(
-                    waves.time, current, made.start, stop, made.middle,
-                    (made.start - STATIC_SPAN, made.start), (stop + QUIET, stop + QUIET + STATIC_SPAN))[0]
-                profile = None
-                if self.options.window != "full":
-                    inside = (waves.time >= made.start - STATIC_SPAN) & \
-                        (waves.time <= stop + QUIET + STATIC_SPAN)
-                    profile = (waves.time[inside] - made.middle, power[inside])
-                found.append({"edge": edge, "state": state, "energy": event, "profile": profile,
-                              "capacitance": abs(charge) / self.vdd, "charge": charge})
-            return found
+            stop = made.end + STILL_SETTLE
+            before = (made.start - STATIC_SPAN, made.start)
+            after = (stop + QUIET, stop + QUIET + STATIC_SPAN)
+            event = energymodule.event_energy(waves.time, power, made.start, stop, made.middle,
+                                              before, after)
+            charge = energymodule.less_static(waves.time, -waves[f"i(vin_{pin.lower()})"],
+                                              made.start, stop, made.middle, before, after)[0]
+            profile = None
+            if self.options.window != "full":
+                inside = (waves.time >= before[0]) & (waves.time <= after[1])
+                profile = (waves.time[inside] - made.middle, power[inside])
+            return [{"edge": edge, "state": state, "energy": event, "profile": profile,
+                     "capacitance": abs(charge) / self.vdd, "charge": charge}]
 
-        return self.job(f"still output {pin} {name}", sequencer, {load_pin: load}, measure,
-                        "still")
+        # the static span after the edge ends the run, so no hold follows it
+        job = self.job(f"still output {pin} {state_text(state)} {name}", sequencer,
+                       {load_pin: load}, measure, "still", start, hold=0.0)
+        job.start = start
+        return job
+
+    def shared_state(self, title, sequencer, cut):
+        """The saved state of this walk up to cut, one object for every run that starts
+        from it, so that its set-up run is made and read once."""
+        schedule = sequencer.schedule
+        key = (title, tuple(sorted(schedule.initial.items())),
+               tuple((edge.pin, edge.start, edge.direction, edge.slew) for edge in schedule.edges),
+               cut)
+        if key not in self.still_starts:
+            self.still_starts[key] = self.saved_state(title, sequencer, cut)
+        return self.still_starts[key]
 
     def still_tables(self, pin, load_pin, load):
         slews, source = self.pin_power_index(pin)
-        jobs = [self.still_job(pin, slew * 1e-12, load_pin, load, f"{slew:g}ps") for slew in slews]
+        runs = [self.still_job(pin, slew * 1e-12, load_pin, load, f"{slew:g}ps") for slew in slews]
+
+        # slew by slew, so that the pool starts every state's set-up run first
+        parts = [part for run in runs for part in run.parts]
         label = f"{pin} still output"
-        results = run_jobs(self.simulator, jobs, self.options.workers, label=label)
-        self.result.runs[label] = len(jobs)
+        found = run_jobs(self.simulator, parts, self.options.workers, label=label)
+        results = []
+        for run in runs:
+            results.append(run.gather(found[:len(run.parts)]))
+            found = found[len(run.parts):]
+        self.result.runs[label] = len(parts)
         self.result.indices[(pin, "", "internal_power")] = {"index_1": slews, "source": source}
         return slews, results
 
@@ -502,15 +560,19 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                            if key[0] == edge], f"{pin} {edge} capacitance") * FEMTO
             for edge in ("rise", "fall")}
 
-    # clock arcs, then a latch's data to output
+    # clock arcs, then a latch's data to output, then set and reset
+    merged = {}
     for arc in plan.timed_arcs():
         pin, output = arc["related_pin"], arc["pin"]
         slews, loads, results = plan.arc_tables(arc)
-        names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                 "rise_power", "fall_power")
+        names = [f"{kind}_{edge}" if kind == "cell" else f"{edge}_{kind}"
+                 for edge in output_edges(arc) for kind in ("cell", "transition", "power")]
         grids = {name: np.full((len(slews), len(loads)), np.nan) for name in names}
         energies = {}
         conditioned = {}
+        conditions = arc.get("conditions", {})
+        if arc["timing_type"] in ASYNCHRONOUS:
+            conditions = asynchronous_conditions(arc, plan.navigator.inputs)
         for position, found in enumerate(results):
             row, column = divmod(position, len(loads))
             slew, load = slews[row], loads[column]
@@ -543,11 +605,12 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                     grid = energies.setdefault(key, np.full((len(slews), len(loads)), np.nan))
                     grid[row, column] = row_data["method_b_fJ"] if options.split_model \
                         else row_data["method_a_fJ"]
-                    for condition in arc.get("conditions", {}).get(output_edge, []):
+                    for condition in conditions.get(output_edge, []):
                         if event is not slowest_in(events, condition["states"]):
                             continue
                         grid = conditioned.setdefault(condition["when"], {
                             "output_edge": output_edge, "states": condition["states"],
+                            "timing_type": condition.get("timing_type"),
                             "values": {name: np.full((len(slews), len(loads)), np.nan)
                                        for name in (f"cell_{output_edge}",
                                                     f"{output_edge}_transition")}})
@@ -560,21 +623,36 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                         chosen = row_data["method_b_fJ"] if options.split_model else row_data["method_a_fJ"]
                         grids[f"{output_edge}_power"][row, column] = chosen
         table = {"index_1": slews, "index_2": loads, "values": grids, "arc": arc}
-        groups = output_groups(energies, output_group_keys(arc, plan.navigator.inputs))
-        # a lone group holds in every state of the arc and is written from the values,
-        # which hold the same energies, without a when
-        if len(groups) > 1:
-            table["power_groups"] = groups
         if conditioned:
             table["conditions"] = conditioned
         result.tables[(output, pin, arc["timing_type"])] = table
+        merged.setdefault((output, pin), []).append((arc, table, energies))
+
+    # output power groups of a related pin, over all its arcs (a reset pin's clear and the
+    # preset of its release edge share them)
+    for (output, pin), found in merged.items():
+        arc = {"related_pin": pin, "pin": output, "edges": {}}
+        energies = {}
+        for part, _, held in found:
+            for edge, moves in part["edges"].items():
+                for output_edge, states in moves.items():
+                    arc["edges"].setdefault(edge, {}).setdefault(output_edge, []).extend(states)
+            energies.update(held)
+        groups = output_groups(energies, output_group_keys(arc, plan.navigator.inputs))
+        first = found[0][1]
+        # a lone group holds in every state of the arc and is written from the values,
+        # which hold the same energies, without a when
+        if len(groups) > 1 or len(found) > 1:
+            first["power_groups"] = groups
+        for _, table, _ in found[1:]:
+            table["power_groups"] = {}
 
     # pin power tables from still-output events
     for pin in cell.inputs:
         slews, _ = plan.pin_power_index(pin)
         role = description["pins"][pin].get("role")
         written = role in ("clock", "enable", "data", "select", "scan_data", "gate_enable",
-                           "test_enable")
+                           "test_enable", "set", "reset")
         clocked = role in ("clock", "enable")
         keyed = when_key(description, pin) if clocked else (lambda state: state)
         states = sorted({key[1] for (slew, key) in still[pin]})
@@ -617,6 +695,24 @@ def characterise(cell, description, simulator, header, kit_tables, options):
 
     result.leakage = plan.leakage()
     return result, plan
+
+
+def output_edges(arc):
+    """Output edges that an arc's sensitising states give, rise first."""
+    return [edge for edge in ("rise", "fall")
+            if any(moves.get(edge) for moves in arc["edges"].values())]
+
+
+def asynchronous_conditions(arc, inputs):
+    """One conditional table of a set or reset arc a sensitising state, as the kit writes them,
+    with the arc's own timing type."""
+    found = {}
+    for edge, output_edge, state in Plan.arc_events(arc):
+        side = {name: state[name] for name in inputs if name in state}
+        when = " * ".join(name if level else f"!{name}" for name, level in side.items())
+        found.setdefault(output_edge, []).append(
+            {"when": when, "states": [state], "timing_type": arc["timing_type"]})
+    return found
 
 
 def side_state(state, inputs):
@@ -763,7 +859,7 @@ def heavy_settle(plan, result, load):
     femto = load * FEMTO
     slews = [value for table in result.tables.values() if "values" in table
              for column, point in enumerate(table["index_2"]) if abs(point - femto) < 1e-6
-             for name in ("rise_transition", "fall_transition")
+             for name in ("rise_transition", "fall_transition") if name in table["values"]
              for value in table["values"][name][:, column] if np.isfinite(value)]
     if not slews:
         raise CharacteriseError(f"{plan.cell.name}: no output transition at {femto:g} fF")

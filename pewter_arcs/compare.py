@@ -195,11 +195,14 @@ def kit_cell(kit, cell):
             if pins[name]["direction"] == "output":
                 arcs.append(entry)
             else:
+                entry["tables"] = {kind for kind in ("rise_constraint", "fall_constraint")
+                                   if timing.get_groups(kind)}
                 constraints.append(entry)
     for kind in ("ff", "latch"):
         for found in group.get_groups(kind):
             sequential = {"type": kind, "variables": [str(item) for item in found.args]}
-            for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset"):
+            for key in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+                        "clear_preset_var1", "clear_preset_var2"):
                 if found[key] is not None:
                     sequential[key] = str(found[key]).strip('"')
     tables = group.get_groups("statetable")
@@ -226,11 +229,22 @@ def data_of(description, clock):
     return names
 
 
+def state_pins(states):
+    """Pins that a list of side states names, in the order they first appear."""
+    return list(dict.fromkeys(name for state in states for name in state))
+
+
 def side_check(description, item, whens):
     """Our side states of one constraint arc as text, and how they differ from the kit's
     `when` groups of the same arc."""
     pin, clock = item["pin"], item["related_pin"]
     data = data_of(description, clock)
+    # asynchronous pins held inactive, or the clock and data around an asynchronous pin
+    named = state_pins(item.get("when") or [state for found in item.get("classes", [])
+                                            for state in found["states"]])
+    order = description.get("machine", {}).get("inputs", named)
+    data = [name for name in data if name in named or not named] + \
+        sorted(set(named) - set(data), key=order.index)
     problems = []
     if "when" in item:
         side = [name for name in data if name != pin]
@@ -240,9 +254,17 @@ def side_check(description, item, whens):
             if not when:
                 continue
             try:
-                kit |= when_states(when, side)
+                found = when_states(when, side)
             except WhenError as error:
                 problems.append(f"kit when {error}")
+                continue
+            kit |= found
+            held = sorted(found & ours)
+            if len(held) > 1:
+                problems.append(f"kit when `{when}` holds {len(held)} side states that are "
+                                f"apart here ({'; '.join(levels_text(side, levels) for levels in held)}): "
+                                f"our side states split by {split_by(side, held)} where the "
+                                "kit's do not")
         # with no other data input, the table without `when` is the one side state there is
         if not side and "" in whens:
             kit.add(())
@@ -259,7 +281,8 @@ def side_check(description, item, whens):
         ours = {}
         for found in item["classes"]:
             states = frozenset(tuple(state[name] for name in data) for state in found["states"])
-            ours[states] = f"captured {found['captured']} ({found['when']})"
+            label = "captured" if "captured" in found else "forced"
+            ours[states] = f"{label} {found[label]} ({found['when']})"
         kit = {}
         for when in whens:
             if not when:
@@ -273,7 +296,8 @@ def side_check(description, item, whens):
         problems += [f"kit when `{when}` matches no class here"
                      for states, when in kit.items() if states not in ours]
         return "; ".join(ours.values()), problems
-    if item["timing_type"].startswith(("setup", "hold", "min_pulse_width")):
+    if item["timing_type"].startswith(("setup", "hold", "recovery", "removal", "non_seq",
+                                       "min_pulse_width")):
         # a description from before side states were recorded cannot be compared
         problems.append("no side states recorded; discover the cell again")
         return "not recorded", problems
@@ -457,6 +481,101 @@ def condition_check(description, key, conditions, whens):
     return rows, mismatches
 
 
+def names_in(text):
+    return set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text or ""))
+
+
+LIBERTY_BOTH_ACTIVE = {"L": "low", "H": "high", "N": "unchanged", "T": "toggled",
+                       "X": "unknown"}
+
+
+def asynchronous_check(output, group, kit_sequential, complemented):
+    """Paragraph and mismatches of the clear, the preset and the state while both are
+    active. complemented is true where the kit's output is its first variable's complement,
+    so that our first variable stands for the kit's second."""
+    keys = ("clear", "preset", "clear_preset_var1", "clear_preset_var2")
+    if not any(key in group or key in kit_sequential for key in keys):
+        return [], []
+    mine = {key: group.get(key) for key in keys}
+    if complemented:
+        mine["clear"], mine["preset"] = mine["preset"], mine["clear"]
+        mine["clear_preset_var1"], mine["clear_preset_var2"] = \
+            mine["clear_preset_var2"], mine["clear_preset_var1"]
+    theirs = {key: kit_sequential.get(key) for key in keys}
+
+    def said(found):
+        return ", ".join(f"{key} `{found[key]}`" if found[key] else f"no {key}" for key in keys)
+
+    differ = [key for key in keys if (mine[key] is None) != (theirs[key] is None) or
+              (mine[key] and (not same_function(mine[key], theirs[key]) if key in keys[:2]
+                              else mine[key] != theirs[key]))]
+    text = f"{output} here: {said(mine)}"
+    if group.get("clear_preset_var1"):
+        text += (f" ({output} {LIBERTY_BOTH_ACTIVE[group['clear_preset_var1']]} while both are "
+                 "active, as simulated; the second variable is its complement)")
+    text += f"; in the kit: {said(theirs)}"
+    text += f": they differ in {', '.join(differ)}." if differ else ": equal."
+    problems = []
+    for key in differ:
+        if key in keys[:2]:
+            continue
+        problem = f"{output}: {key} {mine[key]} here, {theirs[key]} in the kit"
+        if key == "clear_preset_var2" and "clear_preset_var1" not in differ:
+            problem += ("; no output shows the second variable, so it is written here as the "
+                        "complement of the first, which is simulated")
+        problems.append(problem)
+    return [text], problems
+
+
+def split_by(pins, states):
+    """The pins whose level differs among states, as text."""
+    return " and ".join(pin for index, pin in enumerate(pins)
+                        if len({levels[index] for levels in states}) > 1)
+
+
+def state_check(description, key, arc, whens):
+    """Table rows and mismatches of the sensitising states of an arc that has no condition
+    here against the kit's `when` groups of the same timing type. Each state here is a
+    `when` of its own; the stored output is left out, as the kit's `when` does not name it."""
+    states = [{name: level for name, level in state.items() if name != key[0]}
+              for moves in arc["edges"].values() for found in moves.values() for state in found]
+    order = description["machine"]["inputs"]
+    side = [name for name in order if name in state_pins(states)]
+    ours = sorted({tuple(state[name] for name in side) for state in states})
+    name = f"arc {key[2]} of {key[0]} from {key[1]}"
+    rows, mismatches = [], []
+    kit = {}
+    for when in whens:
+        if not when:
+            continue
+        try:
+            kit[when] = when_states(when, side)
+        except WhenError as error:
+            mismatches.append(f"{name}: kit when {error}")
+    for levels in ours:
+        here = " * ".join(pin if level else f"!{pin}" for pin, level in zip(side, levels))
+        holders = [when for when, found in kit.items() if levels in found]
+        alone = len(holders) == 1 and kit[holders[0]] & set(ours) == {levels}
+        rows.append(f"| {key[1]} | {key[0]} | {key[2]} | {here} | {levels_text(side, levels)} | "
+                    f"{', '.join(holders) or 'none'} | {'same' if alone else 'differ'} |")
+        if not holders:
+            mismatches.append(f"{name}: state {levels_text(side, levels)} here is under no kit "
+                              "when")
+    for when, found in kit.items():
+        held = sorted(found & set(ours))
+        if not held:
+            rows.append(f"| {key[1]} | {key[0]} | {key[2]} | missing |  | {when} | differ |")
+            mismatches.append(f"{name}: kit when `{when}` holds no sensitising state here")
+        elif len(held) > 1:
+            mismatches.append(f"{name}: kit when `{when}` holds {len(held)} states that are "
+                              f"apart here ({'; '.join(levels_text(side, levels) for levels in held)}): "
+                              f"our sensitising states split by {split_by(side, held)} where the "
+                              "kit's do not")
+    if "" not in whens:
+        mismatches.append(f"{name}: the kit has no group without when, and one is written here")
+    return rows, mismatches
+
+
 def compare_cell(kit, cell, description):
     kit_pins, kit_arcs, kit_constraints, kit_sequential = kit_cell(kit, cell)
     mismatches = []
@@ -476,10 +595,13 @@ def compare_cell(kit, cell, description):
                         f"internal | internal_node {theirs['internal_node'] or 'not given'} |")
             continue
         role = mine.get("role", "") if mine else ""
+        if role and "active_level" in mine:
+            role += f", active {'high' if mine['active_level'] else 'low'}"
         if role:
             role = f"{role} ({mine.get('role_source', 'name')})"
         attributes = (["clock"] if theirs and theirs["clock"] else []) + \
-            (theirs["clock_gate"] if theirs else [])
+            (theirs["clock_gate"] if theirs else []) + \
+            [key for key in ("clear", "preset") if name in names_in(kit_sequential.get(key, ""))]
         rows.append(f"| {name} | {mine['direction'] if mine else 'missing'} | {role} | "
                     f"{theirs['direction'] if theirs else 'missing'} | {', '.join(attributes)} |")
         if not mine or not theirs:
@@ -562,6 +684,10 @@ def compare_cell(kit, cell, description):
                     (group.get(key) and not same_function(group[key], kit_sequential[key])):
                 mismatches.append(f"{output}: {key} {group.get(key)} here, "
                                   f"{kit_sequential.get(key)} in the kit")
+        said, problems = asynchronous_check(output, group, kit_sequential,
+                                            target is not None and theirs != kit_state)
+        paragraphs += said
+        mismatches += problems
 
     arc_rows = []
     condition_rows = []
@@ -612,17 +738,20 @@ def compare_cell(kit, cell, description):
                                                    [arc["when"] for arc in theirs])
             condition_rows += found_rows
             mismatches += problems
-        else:
-            mismatches += [f"arc {key[1]} to {key[0]} {key[2]}: kit when `{arc['when']}` has no "
-                           "condition here" for arc in theirs if arc["when"]]
+        elif any(arc["when"] for arc in theirs):
+            found_rows, problems = state_check(description, key, mine,
+                                               [arc["when"] for arc in theirs])
+            condition_rows += found_rows
+            mismatches += problems
 
     constraint_rows = []
     mine_checks = {(item["pin"], item["related_pin"], item["timing_type"]): item
                    for item in description["constraints"]}
-    kit_checks = {}
+    kit_checks, kit_tables = {}, {}
     for item in kit_constraints:
-        kit_checks.setdefault((item["pin"], item["related_pin"], item["timing_type"]), []).append(
-            item["when"])
+        key = (item["pin"], item["related_pin"], item["timing_type"])
+        kit_checks.setdefault(key, []).append(item["when"])
+        kit_tables.setdefault(key, set()).update(item["tables"])
     for key in sorted(set(mine_checks) | set(kit_checks)):
         whens = ", ".join(when or "none" for when in kit_checks.get(key, []))
         side, verdict = "", ""
@@ -631,6 +760,14 @@ def compare_cell(kit, cell, description):
             side, problems = side_check(description, mine, kit_checks[key])
             if "when" in mine or "classes" in mine:
                 verdict = "differ" if problems else "same"
+            if "pulse" in mine:
+                # a low pulse is written as fall_constraint, a high one as rise_constraint
+                tables = {"low": {"fall_constraint"}, "high": {"rise_constraint"}}[mine["pulse"]]
+                side = f"{mine['pulse']} pulse; {side}"
+                if tables != kit_tables[key]:
+                    problems.append(f"{mine['pulse']} pulse here, "
+                                    f"{' and '.join(sorted(kit_tables[key]))} in the kit")
+                    verdict = "differ"
             mismatches += [f"constraint {key[2]} of {key[0]} against {key[1]}: {problem}"
                            for problem in problems]
         constraint_rows.append(f"| {key[1]} | {key[0]} | {key[2]} | "
@@ -660,6 +797,10 @@ def compare_cell(kit, cell, description):
               "types, senses, conditions, constraint arcs and their side states" if gate else
               "pins, next state, arcs, timing types, senses, constraint arcs and their side "
               "states")
+    if any("active_level" in found for found in ours.values()):
+        agreed = ("pins, asynchronous pins, next state, clear and preset with the state while "
+                  "both are active, arcs, timing types, senses, sensitising states, constraint "
+                  "arcs and their side states")
     lines += [f"- {item}" for item in mismatches] or [f"- none: {agreed} agree with the kit."]
     return lines, mismatches
 
@@ -673,7 +814,16 @@ def arcs_report(kit, cells, build):
              "the levels of the other data inputs in which the pin changes the captured value, "
              "held against the kit's `when` groups of that arc; the kit's group without `when` "
              "stands for the table without `when` that is written here as well. A pulse width "
-             "arc has one class of data states per captured level.", "",
+             "arc has one class of data states per captured level. Side states of a recovery or "
+             "removal arc are the levels of the data inputs in which the clock takes in another "
+             "value than the released pin forced, and those of a non-sequential arc between two "
+             "asynchronous pins are the levels of the other inputs in which the order of release "
+             "decides the stored value; both hold every other asynchronous pin at its inactive "
+             "level. An arc whose kit groups carry a `when` has each of its sensitising states "
+             "here held against them. A kit group that holds several sensitising or side states "
+             "is listed, because each of them is written as a `when` of its own; discovery keeps "
+             "apart every state that it simulated, even where a pin's level does not decide the "
+             "outcome, and the listing names the pin that splits them.", "",
              provenance("pewter-arcs report-arcs " + " ".join(cells)), ""]
     count = 0
     for cell in cells:

@@ -24,7 +24,9 @@ from .tables import TableError, lookup
 
 TOLERANCE_PS = 0.25
 HALF_WIDTH_PS = 10.0
-CHECKS = {"setup": "setup", "hold": "hold", "min_pulse_width": "pulse"}
+CHECKS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal",
+          "non_seq_setup": "non_seq_setup", "non_seq_hold": "non_seq_hold",
+          "min_pulse_width": "pulse"}
 # how far through the last interval the corner points sit
 LATE = 0.95
 STATED_LOAD = re.compile(r"constraint probe load ([0-9.eE+-]+) fF")
@@ -119,9 +121,30 @@ def probe_name(pin, timing_type, when, table):
     edge = table.split("_")[0]
     # a pulse class is a sum of states, named by its expression
     if when and "+" in when:
-        return f"{check} {pin} {edge} when {when}"
+        return f"{constraints.label(check)} {pin} {edge} when {when}"
     state = " ".join(f"{name}={level}" for name, level in parse_when(when).items())
-    return f"{check} {pin} {edge}" + (f" when {state}" if state else "")
+    return f"{constraints.label(check)} {pin} {edge}" + (f" when {state}" if state else "")
+
+
+def read_name(name):
+    """A table's name as the gate reads it from the file: a pulse class named by its product
+    (CLK * SETN) becomes the state that the product holds in (CLK=1 SETN=1)."""
+    head, found, when = name.partition(" when ")
+    if not found or "=" in when or "+" in when:
+        return name
+    return f"{head} when " + " ".join(f"{pin}={level}" for pin, level in parse_when(when).items())
+
+
+def class_names(composites):
+    """{name as the gate reads it from the file: name} of the worst-state tables of pulse
+    classes, whose `when` is a product that the file gives as written (CLK * SETN), while the
+    gate reads a product as a state (CLK=1 SETN=1)."""
+    found = {}
+    for name, (probe, _) in composites.items():
+        if probe.check != "pulse" or not probe.expression or "+" in probe.expression:
+            continue
+        found[read_name(name)] = name
+    return found
 
 
 def written_tables(path):
@@ -203,7 +226,8 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
     """Every gate point of every constraint table of a library, searched directly; select,
     where given, names the (cell, table) pairs to search."""
     tables = written_tables(library)
-    missing = sorted(set(required) - {f"{cell}:{name}" for cell, name in tables})
+    held = {f"{cell}:{name}" for cell, name in tables}
+    missing = sorted(name for name in required if read_name(name) not in held)
     if missing:
         raise GateError(f"{library} lacks {', '.join(missing)}")
     load, heavy = library_loads(library)
@@ -228,10 +252,12 @@ def run_gate(kit, library, build, workers=None, required=(), select=None):
             chosen = constraints.probes(plan)
             # a worst-state table is searched in each of its states
             probes = {probe.name: [probe] for probe in chosen}
-            probes.update({name: members for name, (_, members)
-                           in constraints.worst_groups(plan, chosen).items()})
-            runners[cell_name] = (runner, heavy_runner, probes)
-        runner, heavy_runner, probes = runners[cell_name]
+            composites = constraints.worst_groups(plan, chosen)
+            probes.update({name: members for name, (_, members) in composites.items()})
+            runners[cell_name] = (runner, heavy_runner, probes, class_names(composites))
+        runner, heavy_runner, probes, aliases = runners[cell_name]
+        if name not in probes and name in aliases:
+            name = aliases[name]
         if name not in probes:
             raise GateError(f"{cell_name} has no constraint table {name} to search")
         for pin_slew, clock_slew in gate_points(first, second):

@@ -6,7 +6,7 @@ import numpy as np
 
 from .kit import parse_liberty_file
 
-KINDS = ("setup", "hold", "recovery", "removal", "min_pulse_width")
+KINDS = ("setup", "hold", "recovery", "removal", "non_seq_setup", "non_seq_hold", "min_pulse_width")
 
 
 class ConstraintReportError(Exception):
@@ -79,9 +79,36 @@ def kit_table(kit, key):
         return kit[key]
     found = [table for other, table in kit.items()
              if other[:4] == key[:4] and other[5] == key[5] and same_when(other[4], key[4])]
+    if not found:
+        found = [kit[other] for other in narrowest(kit, key)]
     if len(found) != 1:
         raise ConstraintReportError(f"the kit has {len(found) or 'no'} tables {key}")
     return found[0]
+
+
+def covers(wider, narrower):
+    """A `when` that holds in every state where another holds; none holds in all."""
+    from .compare import WhenError, names_of, parse_when, when_states
+
+    if not wider:
+        return True
+    if not narrower:
+        return False
+    try:
+        pins = sorted(names_of(parse_when(wider)) | names_of(parse_when(narrower)))
+        return when_states(narrower, pins) <= when_states(wider, pins)
+    except WhenError as error:
+        raise ConstraintReportError(str(error)) from error
+
+
+def narrowest(kit, key):
+    """Keys of the kit's tables of the same arc whose `when` covers ours and no narrower one
+    does: the kit writes the non-sequential checks by CLK alone, where we split them by D."""
+    wider = [other for other in kit if other[:4] == key[:4] and other[5] == key[5] and
+             covers(other[4], key[4])]
+    return [other for other in wider
+            if not any(covers(other[4], rival[4]) and not covers(rival[4], other[4])
+                       for rival in wider)]
 
 
 def compare(ours, kit):
@@ -116,8 +143,8 @@ def compare(ours, kit):
 
 def kind_of(key):
     _, _, _, timing_type, _, table = key
-    return f"{timing_type.split('_')[0] if not timing_type.startswith('min') else 'min_pulse_width'} " \
-           f"{table.split('_')[0]}"
+    kind = next(kind for kind in KINDS if timing_type.startswith(kind))
+    return f"{kind} {table.split('_')[0]}"
 
 
 def report(rows, command, commit):

@@ -1,5 +1,7 @@
 """Constraint arcs: setup and hold of each captured input against the clock edge that captures
-it, and the clock's minimum pulse width, each a boundary search of short ngspice runs.
+it, recovery and removal of each set and reset pin against that edge, the non-sequential setup
+and hold of one asynchronous pin against another, and the minimum pulse width of the clock and
+of each asynchronous pin, each a boundary search of short ngspice runs.
 
 Setup and hold: the criterion is a 10% growth of the clock-to-output delay over its value at
 a long skew. A latch's setup against its closing edge grows the data-to-output delay instead,
@@ -8,8 +10,10 @@ stay under a tenth of VDD, which the search reads as growth reaching 10% at that
 A clock gate's enable that falls before the edge, or rises after it, must leave GCLK low in
 the same way. Pulse width: the shortest pulse at which the cell still captures and the output
 settles within 10% of a rail; an enabled clock gate's GCLK must follow a high pulse to within
-a tenth of VDD of the rail. Every search of a table row starts from its neighbour's result with a
-narrow bracket; the first point of a row starts wider.
+a tenth of VDD of the rail. Recovery, removal and the non-sequential pair take whichever of the
+two criteria their right order of release gives: growth of the delay from the edge that moves
+the output, or a still output. Every search of a table row starts from its neighbour's result
+with a narrow bracket; the first point of a row starts wider.
 """
 
 import concurrent.futures
@@ -34,7 +38,13 @@ LONG_SKEW_PS = 400.0
 LONG_PULSE_PS = 600.0
 LEAD = 30e-12
 PROBE_SETTLE = 400e-12
-FIRST_SEED_PS = {"setup": 20.0, "hold": 0.0, "pulse": 40.0}
+FIRST_SEED_PS = {"setup": 20.0, "hold": 0.0, "recovery": 20.0, "removal": 0.0,
+                 "non_seq_setup": 20.0, "non_seq_hold": 0.0, "pulse": 40.0}
+# the constrained pin moves before the related one by the skew; in the others, after it
+LEADING = ("setup", "recovery", "non_seq_setup")
+RELEASES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+CHECKS = ("non_seq_setup", "non_seq_hold", "setup", "hold", "recovery", "removal")
+PULSES = {"high": "rise", "low": "fall"}
 BOUND_SHARE = 0.05
 BOUND_PS = 2.0
 ADDED_POINTS = 2
@@ -49,27 +59,41 @@ class ConstraintError(Exception):
 @dataclass
 class Probe:
     """One constraint table: its kind, the pins and edges, and the node it starts from."""
-    check: str           # setup, hold or pulse
-    pin: str             # constrained pin (the clock itself for a pulse)
-    clock: str
+    check: str           # setup, hold, recovery, removal, non_seq_setup, non_seq_hold or pulse
+    pin: str             # constrained pin (the pulsed pin itself for a pulse)
+    clock: str           # related pin
     edge: str            # constrained pin's edge; for a pulse, rise is a high pulse
     node: tuple
     output: str
     direction: int       # the output's move when the cell captures
     expected: int        # the output's level after it
     when: dict = field(default_factory=dict)
-    capture: str = "rise"          # the clock edge that setup and hold refer to
-    origin: str = "clock"          # the delay runs from the clock's crossing, or the data's
-    criterion: str = "delay"       # delay growth, or a still output (a latch's hold)
+    capture: str = "rise"          # the related pin's edge that the check refers to
+    origin: str = "clock"          # the delay runs from the related pin's crossing, or the pin's
+    criterion: str = "delay"       # delay growth, or a still output (a latch's hold, removal)
     expression: str = None         # a worst-state table's Liberty when ("" for none)
 
     @property
     def name(self):
         if self.expression is not None:
-            return f"{self.check} {self.pin} {self.edge}" + \
+            return f"{label(self.check)} {self.pin} {self.edge}" + \
                 (f" when {self.expression}" if self.expression else "")
         when = " ".join(f"{pin}={level}" for pin, level in self.when.items())
-        return f"{self.check} {self.pin} {self.edge}" + (f" when {when}" if when else "")
+        return f"{label(self.check)} {self.pin} {self.edge}" + (f" when {when}" if when else "")
+
+
+def label(check):
+    """A check as table names spell it: words apart, because --constraint-tables joins them
+    with underscores."""
+    return check.replace("_", " ")
+
+
+def check_of(kind):
+    """(check, related-pin edge) of a constraint timing type."""
+    for check in CHECKS:
+        if kind.startswith(check + "_") and kind[len(check) + 1:] in ("rising", "falling"):
+            return check, clock_edge(kind)
+    raise ConstraintError(f"{kind} is not searched yet")
 
 
 def clock_edge(timing_type):
@@ -98,65 +122,107 @@ def pulse_edges(description, clock, captured=None):
     return ("rise",) if active == {1} else ("fall",)
 
 
+def class_edges(description, arc, group=None):
+    """The pulses of a pulse-width arc, for one of its classes where given. An asynchronous
+    pin has the one pulse that discovery names, its active level; a clock has those of
+    pulse_edges."""
+    if "pulse" in arc:
+        if arc["pulse"] not in PULSES:
+            raise ConstraintError(f"pulse width of {arc['pin']} has a {arc['pulse']!r} pulse")
+        return (PULSES[arc["pulse"]],)
+    return pulse_edges(description, arc["pin"], None if group is None else class_value(arc, group))
+
+
+def class_value(arc, group):
+    """What a pulse class leaves stored: the value a clock pulse captures or the value an
+    asynchronous pulse forces."""
+    key = "forced" if "pulse" in arc else "captured"
+    if key not in group:
+        raise ConstraintError(f"pulse class {group.get('when')} of {arc['pin']} has no {key} value")
+    return group[key]
+
+
 def probes(plan):
     """Every constraint table of the cell, with the node each probe starts from."""
     navigator = plan.navigator
-    inputs, outputs = navigator.inputs, navigator.outputs
+    inputs = navigator.inputs
     found = []
     for arc in plan.description["constraints"]:
-        kind = arc["timing_type"]
-        if kind.startswith(("setup", "hold")):
-            check = kind.split("_")[0]
-            capture = clock_edge(kind)
+        kind = arc.get("timing_type")
+        if not kind:
+            raise ConstraintError(f"constraint arc of {arc.get('pin')} has no timing type")
+        if kind == "min_pulse_width":
+            others = [pin for pin in inputs if pin != arc["pin"]]
+            states = [dict(zip(others, levels)) for levels in
+                      sorted({tuple(node[0][inputs.index(pin)] for pin in others)
+                              for node in navigator.nodes})]
+            groups = [(None, None, states)]
+            if "classes" in arc:
+                groups = [(group, class_value(arc, group), group["states"])
+                          for group in arc["classes"]]
+            for edge in ("rise", "fall"):
+                for group, value, members in groups:
+                    if edge not in class_edges(plan.description, arc, group):
+                        continue
+                    for state in members:
+                        probe = pulse_probe(navigator, arc["pin"], edge, state)
+                        if "pulse" in arc and group is not None and probe.expected != value:
+                            raise ConstraintError(
+                                f"{probe.name} leaves {probe.output} at {probe.expected}, its "
+                                f"class {group['when']} at {value}")
+                        found.append(probe)
+            continue
+        check, capture = check_of(kind)
+        if check in ("setup", "hold"):
             latch = clock_kind(plan.description, arc["related_pin"]) == "latch"
             make = latch_probe if latch else setup_hold_probe
             for edge in ("rise", "fall"):
                 for side in arc.get("when", [{}]):
                     found.append(make(navigator, check, arc["pin"], arc["related_pin"], edge,
                                       capture, side))
-        elif kind == "min_pulse_width":
-            others = [pin for pin in inputs if pin != arc["pin"]]
-            states = [dict(zip(others, levels)) for levels in
-                      sorted({tuple(node[0][inputs.index(pin)] for pin in others)
-                              for node in navigator.nodes})]
-            groups = [(None, states)]
-            if "classes" in arc:
-                groups = [(group["captured"], group["states"]) for group in arc["classes"]]
-            for edge in ("rise", "fall"):
-                for captured, members in groups:
-                    if edge not in pulse_edges(plan.description, arc["pin"], captured):
-                        continue
-                    for state in members:
-                        found.append(pulse_probe(navigator, arc["pin"], edge, state))
-        else:
-            raise ConstraintError(f"{kind} of {arc['pin']} is not searched yet")
+            continue
+        active = plan.description.get("pins", {}).get(arc["pin"], {}).get("active_level")
+        if active not in (0, 1):
+            raise ConstraintError(f"{kind} of {arc['pin']}, which has no active level")
+        for side in arc.get("when", [{}]):
+            found.append(release_probe(navigator, check, arc["pin"], arc["related_pin"],
+                                       "fall" if active else "rise", capture, side))
     return found
 
 
 def worst_groups(plan, chosen):
     """{name: (worst-state probe, member probes)} of the tables that hold, at each point, the
     worst of several side states: setup and hold without `when` over the states discovery
-    names, and each pulse class over its states. A class of one state is that state's table."""
+    names, recovery, removal and the non-sequential pair without `when` over theirs (as the
+    kit writes them, even of one state), and each pulse class over its states. A pulse class of
+    one state is that state's table."""
     by_name = {probe.name: probe for probe in chosen}
     groups = {}
     for arc in plan.description["constraints"]:
-        kind = arc["timing_type"]
-        if kind.startswith(("setup", "hold")) and len(arc.get("when", [{}])) > 1:
-            check = kind.split("_")[0]
-            for edge in ("rise", "fall"):
-                members = [probe for probe in chosen if probe.check == check and
-                           probe.pin == arc["pin"] and probe.edge == edge and
-                           probe.when in arc["when"]]
-                groups[f"{check} {arc['pin']} {edge}"] = members
-        elif kind == "min_pulse_width":
+        kind = arc.get("timing_type")
+        if kind == "min_pulse_width":
             for group in arc.get("classes", []):
                 if len(group["states"]) < 2:
                     continue
-                for edge in pulse_edges(plan.description, arc["pin"], group["captured"]):
+                for edge in class_edges(plan.description, arc, group):
                     members = [probe for probe in chosen if probe.check == "pulse" and
-                               probe.edge == edge and probe.when in group["states"]]
+                               probe.pin == arc["pin"] and probe.edge == edge and
+                               probe.when in group["states"]]
                     groups[f"pulse {arc['pin']} {edge} when {group['when']}"] = \
                         (members, group["when"])
+            continue
+        check, _ = check_of(kind)
+        if check in ("setup", "hold") and len(arc.get("when", [{}])) < 2:
+            continue
+        if check not in ("setup", "hold") and not arc.get("when"):
+            continue
+        for edge in ("rise", "fall"):
+            members = [probe for probe in chosen if probe.check == check and
+                       probe.pin == arc["pin"] and probe.edge == edge and
+                       probe.when in arc["when"]]
+            if check in RELEASES and not members:
+                continue
+            groups[f"{label(check)} {arc['pin']} {edge}"] = members
     found = {}
     for name, members in groups.items():
         expression = ""
@@ -270,6 +336,45 @@ def latch_probe(navigator, check, pin, clock, edge, capture, when=None):
                           f"({check})")
 
 
+def release_probe(navigator, check, pin, related, edge, capture, when=None):
+    """Recovery, removal or the non-sequential pair: the pin releases (edge) before the related
+    pin's edge (recovery, non_seq_setup) or after it, from a node where the pin is active. The
+    right order ends in another state than the wrong one. Where the right order moves the output,
+    the criterion is the growth of the delay from the edge that moves it (the related pin's for
+    recovery, the pin's own where the pin's release alone moves it); where it moves nothing, the
+    output must stay still."""
+    inputs, outputs = navigator.inputs, navigator.outputs
+    when = dict(when or {})
+    active = 1 if edge == "fall" else 0
+    before = 0 if capture == "rise" else 1
+    first, second = (pin, related) if check in LEADING else (related, pin)
+    for node in sorted(navigator.nodes):
+        if node[0][inputs.index(pin)] != active or node[0][inputs.index(related)] != before or \
+                not holds(node, inputs, when):
+            continue
+        middle = navigator.edges.get((node, inputs.index(first)))
+        right = None if middle is None else navigator.edges.get((middle, inputs.index(second)))
+        other = navigator.edges.get((node, inputs.index(second)))
+        wrong = None if other is None else navigator.edges.get((other, inputs.index(first)))
+        if right is None or wrong is None or right[1] == wrong[1]:
+            continue
+        if middle[1] == node[1] and right[1] == node[1]:
+            # the wrong order would move the output that the right one holds
+            output, direction, _ = moved(node, wrong, outputs)
+            level = node[1][outputs.index(output)]
+            return Probe(check, pin, related, edge, node, output, direction, level, when,
+                         capture=capture, criterion="still")
+        if middle[1] != node[1] and right[1] != middle[1]:
+            continue
+        mover = first if middle[1] != node[1] else second
+        output, direction, expected = moved(node, right, outputs)
+        return Probe(check, pin, related, edge, node, output, direction, expected, when,
+                     capture=capture, origin="data" if mover == pin else "clock")
+    raise ConstraintError(f"no state where the order of {pin} {edge} and the {capture} of "
+                          f"{related} decides the output ({check}"
+                          f"{', when ' + str(when) if when else ''})")
+
+
 def pulse_probe(navigator, clock, edge, when):
     inputs = navigator.inputs
     before = 0 if edge == "rise" else 1
@@ -346,7 +451,7 @@ class Runner:
             clock_middle = first
         else:
             pin_ramp = schedule.ramp(pin_slew_ps * 1e-12)
-            offset = skew if probe.check == "setup" else -skew
+            offset = skew if probe.check in LEADING else -skew
             clock_middle = base + max(0.5 * clock_ramp, 0.5 * pin_ramp + offset)
             data_middle = clock_middle - offset
             capture = +1 if probe.capture == "rise" else -1

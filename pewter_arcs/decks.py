@@ -38,7 +38,7 @@ class DeckSetting:
 SETTINGS = {
     "arc": DeckSetting(RESTART_TEMPLATE, 7e-12, restart=True),
     # at 10 ps SDFHx1's hidden power of SI read 3.16 aJ from the fine-step run, over 3 aJ
-    "still": DeckSetting(TEMPLATE, 5e-12),
+    "still": DeckSetting(RESTART_TEMPLATE, 5e-12, restart=True),
     "discovery": DeckSetting(TEMPLATE, 10e-12),
     "constraint": DeckSetting(RESTART_TEMPLATE, 10e-12, restart=True),
     "setup": DeckSetting(TEMPLATE, 10e-12),

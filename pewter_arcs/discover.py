@@ -166,10 +166,14 @@ def explore(walker):
     return machine
 
 
-def leading_sequence(machine, output, value):
-    """Toggles from the start that end where an output was just written to value."""
+def leading_sequence(machine, output, value, held=None):
+    """Toggles from the start that end where an output was just written to value, with
+    the pins of held at their levels there."""
+    held = held or {}
     best = None
     for (node, pin), following in machine.edges.items():
+        if any(following[0][other] != level for other, level in held.items()):
+            continue
         if node[1][output] != value and following[1][output] == value:
             path = machine.path_to(node)
             if path is not None and (best is None or len(path) + 1 < len(best)):
@@ -177,14 +181,22 @@ def leading_sequence(machine, output, value):
     return best
 
 
-def memory_walks(walker, machine):
-    """Gray walk after writing 0 and after writing 1; outputs that differ hold state."""
+def memory_walks(walker, machine, inactive=None):
+    """Gray walk after writing 0 and after writing 1; outputs that differ hold state.
+    inactive gives, for each output, its asynchronous pins at their inactive levels, which
+    the leading sequences end at and the walk keeps."""
     count = len(walker.inputs)
-    gray = gray_code(count) + [(0,) * count]
     holding = {}
     report = {}
     for output_index, output in enumerate(walker.outputs):
-        leads = {value: leading_sequence(machine, output_index, value) for value in (0, 1)}
+        held = (inactive or {}).get(output, {})
+        free = [pin for pin in range(count) if pin not in held]
+        gray = []
+        for code in gray_code(len(free)) + [(0,) * len(free)]:
+            levels = {**held, **dict(zip(free, code))}
+            gray.append(tuple(levels[pin] for pin in range(count)))
+        leads = {value: leading_sequence(machine, output_index, value, held)
+                 for value in (0, 1)}
         if any(lead is None for lead in leads.values()):
             holding[output] = False
             report[output] = "never written both ways"
@@ -272,21 +284,104 @@ def find_clock(machine, nodes, count, output_index, asynchronous):
     return clock
 
 
+def forcing(nodes, count, output_index, chosen):
+    """{pin: (active level, forced value)} when each pin of chosen, {pin: level}, forces the
+    output to one value at its level while the other chosen pins are away from theirs, over
+    every vector of the remaining inputs; None otherwise."""
+    found = {}
+    for pin, level in chosen.items():
+        seen, vectors = set(), set()
+        for vector, outs in nodes:
+            if vector[pin] != level or any(vector[other] == chosen[other]
+                                           for other in chosen if other != pin):
+                continue
+            seen.add(outs[output_index])
+            vectors.add(vector)
+        if len(seen) != 1 or "x" in seen or len(vectors) != 1 << (count - len(chosen)):
+            return None
+        if not any(vector[pin] != level for vector, _ in nodes):
+            return None
+        found[pin] = (level, seen.pop())
+    return found
+
+
+def written_while_quiet(machine, nodes, output_index, chosen):
+    """Whether, with every chosen pin away from its level, the output takes both values at
+    one vector and a toggle of another input moves it."""
+    quiet = [node for node in nodes
+             if all(node[0][pin] != level for pin, level in chosen.items())]
+    seen = {}
+    for vector, outs in quiet:
+        seen.setdefault(vector, set()).add(outs[output_index])
+    if not any({0, 1} <= found for found in seen.values()):
+        return False
+    return any(_moves(machine, node, pin, output_index)
+               for node in quiet for pin in range(len(node[0])) if pin not in chosen)
+
+
+def asynchronous_pins(machine, nodes, inputs, output_index):
+    """The largest set of pins that each force the output while the others are inactive,
+    and leave it to hold state and be written by the other inputs when all are inactive."""
+    # A set and a reset each win only while the other is inactive, so no pin of such a pair
+    # forces the output at every vector of the others, and every set of levels is tried.
+    # Two sets pass the forcing test that are no asynchronous pins: every input chosen, where
+    # each test shrinks to one vector, and a pair taken at its inactive levels, where each
+    # pin's test finds the other pin active. Neither leaves an output that the remaining
+    # inputs write.
+    best = []
+    for levels in itertools.product((None, 0, 1), repeat=len(inputs)):
+        chosen = {pin: level for pin, level in enumerate(levels) if level is not None}
+        if not chosen or (best and len(chosen) < len(best[0])):
+            continue
+        found = forcing(nodes, len(inputs), output_index, chosen)
+        if found is None or not written_while_quiet(machine, nodes, output_index, chosen):
+            continue
+        if best and len(found) > len(best[0]):
+            best = []
+        best.append(found)
+    if len(best) > 1:
+        raise DiscoveryError("the output is forced by " + " or by ".join(
+            ", ".join(f"{inputs[pin]} at {level}" for pin, (level, _) in sorted(found.items()))
+            for found in best) + "; no one set of asynchronous pins fits")
+    return best[0] if best else {}
+
+
+def both_active(machine, nodes, output_index, asynchronous):
+    """What the output does while a clear and a preset are both active, as Liberty's
+    clear_preset_var1 writes it (L, H, N, T or X), or None without such a pair."""
+    if {forced for _, forced in asynchronous.values()} != {0, 1}:
+        return None
+
+    def active(vector):
+        return all(vector[pin] == level for pin, (level, _) in asynchronous.items())
+
+    seen = {outs[output_index] for vector, outs in nodes if active(vector)}
+    if seen == {0}:
+        return "L"
+    if seen == {1}:
+        return "H"
+    entries = {(node[1][output_index], following[1][output_index])
+               for (node, pin), following in machine.edges.items()
+               if pin in asynchronous and not active(node[0]) and active(following[0])}
+    if not entries or any("x" in entry for entry in entries):
+        return "X"
+    if all(before == after for before, after in entries):
+        return "N"
+    if all(before != after for before, after in entries):
+        return "T"
+    return "X"
+
+
+COMPLEMENT = {"L": "H", "H": "L", "N": "N", "T": "T", "X": "X"}
+
+
 def classify(machine, inputs, outputs, output_index):
     """Roles of the inputs for one output."""
     nodes = machine.nodes()
     count = len(inputs)
     roles = {}
 
-    # asynchronous pins
-    asynchronous = {}
-    for pin in range(count):
-        for level in (0, 1):
-            seen = {node[1][output_index] for node in nodes if node[0][pin] == level}
-            vectors = {node[0] for node in nodes if node[0][pin] == level}
-            if len(seen) == 1 and "x" not in seen and len(vectors) == 1 << (count - 1):
-                if any(node[0][pin] != level for node in nodes):
-                    asynchronous[pin] = (level, seen.pop())
+    asynchronous = asynchronous_pins(machine, nodes, inputs, output_index)
     clock = find_clock(machine, nodes, count, output_index, asynchronous)
     if clock is None:
         # A clock gate's clock forces GCLK low at one level, as a reset would. It is the clock
@@ -299,6 +394,7 @@ def classify(machine, inputs, outputs, output_index):
                 break
     roles["asynchronous"] = asynchronous
     roles["clock"] = clock
+    roles["both_active"] = both_active(machine, nodes, output_index, asynchronous)
     return roles
 
 
@@ -382,8 +478,9 @@ def side_states(table, data, pin):
     return [dict(zip(others, levels)) for levels in found]
 
 
-def pulse_classes(table, data):
-    """Data states grouped by the level the cell takes in, 1 first."""
+def pulse_classes(table, data, held=None):
+    """Data states grouped by the level the cell takes in, 1 first. Pins of held, {name:
+    level}, keep that level in every state."""
     # An output that falls with every data input it follows (QN) shows the complement of
     # the level taken in, so its table is turned over before grouping.
     senses = {unate(table, index) for index in support(table)}
@@ -393,10 +490,17 @@ def pulse_classes(table, data):
     for level in (1, 0):
         keys = sorted(key for key, value in table.items()
                       if value in (0, 1) and value ^ flip == level)
-        classes.append({"captured": level,
-                        "when": liberty_expression(minimised(symbols, [list(key) for key in keys])),
-                        "states": [dict(zip(data, key)) for key in keys]})
+        when = minimised(symbols, [list(key) for key in keys])
+        if held:
+            when = sympy.And(when, *held_literals(held))
+        classes.append({"captured": level, "when": liberty_expression(when),
+                        "states": [dict(zip(data, key), **(held or {})) for key in keys]})
     return classes
+
+
+def held_literals(held):
+    return [sympy.Symbol(name) if level else sympy.Not(sympy.Symbol(name))
+            for name, level in held.items()]
 
 
 # ENA and SE of a clock gate enter the enable only as an OR, so no function tells them apart
@@ -470,6 +574,7 @@ def arcs_for(machine, inputs, outputs, output_index, roles):
     """Every input edge that moves the output, with its sensitising states."""
     output = outputs[output_index]
     kind, clock, level = roles["clock"] or (None, None, None)
+    asynchronous = roles["asynchronous"]
     found = []
     for pin in range(len(inputs)):
         for direction in (+1, -1):
@@ -477,6 +582,9 @@ def arcs_for(machine, inputs, outputs, output_index, roles):
             for node in sorted(machine.nodes(), key=str):
                 vector, outs = node
                 if vector[pin] == (1 if direction > 0 else 0):
+                    continue
+                if pin not in asynchronous and any(vector[other] == active for other, (active, _)
+                                                   in asynchronous.items()):
                     continue
                 following = machine.edges.get((node, pin))
                 if following is None or following[1][output_index] == outs[output_index]:
@@ -487,12 +595,18 @@ def arcs_for(machine, inputs, outputs, output_index, roles):
                 moves["rise" if following[1][output_index] == 1 else "fall"].append(state)
             if not moves["rise"] and not moves["fall"]:
                 continue
-            if pin in roles["asynchronous"]:
-                active, forced = roles["asynchronous"][pin]
-                if (1 if direction > 0 else 0) != active:
-                    continue
-                timing_type = "preset" if forced == 1 else "clear"
-            elif pin == clock and kind == "edge":
+            if pin in asynchronous:
+                # The output's direction gives the type, so a release edge that hands the
+                # output to another active pin is an arc of that pin's kind.
+                for output_edge, states in moves.items():
+                    if states:
+                        found.append({"related_pin": inputs[pin], "pin": output,
+                                      "edge": "rise" if direction > 0 else "fall",
+                                      "timing_type": "preset" if output_edge == "rise" else "clear",
+                                      "moves": {edge: states if edge == output_edge else []
+                                                for edge in moves}})
+                continue
+            if pin == clock and kind == "edge":
                 timing_type = "rising_edge" if direction > 0 else "falling_edge"
             elif pin == clock and kind == "latch":
                 timing_type = "rising_edge" if direction > 0 else "falling_edge"
@@ -562,8 +676,13 @@ def stateless(machine, inputs, output_index, output):
     return "; ".join(said)
 
 
-def constraint_arcs(inputs, roles, data, table):
+def constraint_arcs(inputs, roles, data, table, machine=None, output_index=0):
+    """Constraint arcs of one output with their side states. Side states hold every
+    asynchronous pin that is not the one checked at its inactive level; the machine is
+    needed only where there are asynchronous pins."""
     kind, clock, level = roles["clock"]
+    asynchronous = roles["asynchronous"]
+    held = {inputs[pin]: 1 - active for pin, (active, _) in sorted(asynchronous.items())}
     found = []
     if kind == "edge":
         suffix = "rising" if level > 0 else "falling"
@@ -575,14 +694,88 @@ def constraint_arcs(inputs, roles, data, table):
         for check in ("setup", "hold"):
             found.append({"pin": pin, "related_pin": inputs[clock],
                           "timing_type": f"{check}_{suffix}",
-                          "when": side_states(table, data, pin)})
-    for pin, (active, _) in roles["asynchronous"].items():
+                          "when": [dict(state, **held) for state in side_states(table, data, pin)]})
+    for pin, (active, forced) in sorted(asynchronous.items()):
         edge = "rising" if level > 0 else "falling"
+        others = {name: value for name, value in held.items() if name != inputs[pin]}
+        # data that the next capture would take against the forced value
+        states = [dict(zip(data, key), **others) for key, value in sorted(table.items())
+                  if value in (0, 1) and value != forced]
         for check in ("recovery", "removal"):
             found.append({"pin": inputs[pin], "related_pin": inputs[clock],
-                          "timing_type": f"{check}_{edge}"})
+                          "timing_type": f"{check}_{edge}", "when": states})
     found.append({"pin": inputs[clock], "related_pin": inputs[clock],
-                  "timing_type": "min_pulse_width", "classes": pulse_classes(table, data)})
+                  "timing_type": "min_pulse_width", "classes": pulse_classes(table, data, held)})
+    if asynchronous:
+        found += asynchronous_pulses(machine, inputs, output_index, asynchronous, clock)
+        found += release_races(machine, inputs, output_index, asynchronous)
+    return found
+
+
+def asynchronous_pulses(machine, inputs, output_index, asynchronous, clock):
+    """Pulse width of each asynchronous pin at its active level, over the states of the other
+    inputs in which the pulse leaves the forced value, one class per clock level."""
+    found = []
+    for pin, (active, forced) in sorted(asynchronous.items()):
+        others = [other for other in range(len(inputs)) if other != pin]
+        keys = set()
+        for node in machine.nodes():
+            vector, outs = node
+            if vector[pin] == active or outs[output_index] == forced or \
+                    any(vector[other] == level for other, (level, _) in asynchronous.items()
+                        if other != pin):
+                continue
+            middle = machine.edges.get((node, pin))
+            after = machine.edges.get((middle, pin)) if middle else None
+            if after is not None and after[1][output_index] == forced:
+                keys.add(tuple(vector[other] for other in others))
+        symbols = [sympy.Symbol(inputs[other]) for other in others]
+        position = others.index(clock)
+        # The clock's level decides which latch the pulse has to overwrite, so each level
+        # gets its own table.
+        classes = []
+        for level in (1, 0):
+            chosen = sorted(key for key in keys if key[position] == level)
+            if chosen:
+                classes.append({"forced": forced,
+                                "when": liberty_expression(minimised(symbols, [list(key) for key
+                                                                               in chosen])),
+                                "states": [dict(zip([inputs[other] for other in others], key))
+                                           for key in chosen]})
+        found.append({"pin": inputs[pin], "related_pin": inputs[pin],
+                      "timing_type": "min_pulse_width", "pulse": "high" if active else "low",
+                      "classes": classes})
+    return found
+
+
+def release_races(machine, inputs, output_index, asynchronous):
+    """Non-sequential setup and hold between two asynchronous pins released from both
+    active, in the states of the other inputs where the order of release decides the
+    stored value. The constrained pin is released against the related pin's release."""
+    side = [pin for pin in range(len(inputs)) if pin not in asynchronous]
+    found = []
+    for first, second in itertools.permutations(sorted(asynchronous), 2):
+        keys = set()
+        for node in machine.nodes():
+            vector = node[0]
+            if any((vector[pin] == level) != (pin in (first, second))
+                   for pin, (level, _) in asynchronous.items()):
+                continue
+            ends = []
+            for order in ((first, second), (second, first)):
+                reached = node
+                for pin in order:
+                    reached = machine.edges.get((reached, pin)) if reached else None
+                ends.append(reached[1][output_index] if reached else None)
+            if None not in ends and ends[0] != ends[1]:
+                keys.add(tuple(vector[pin] for pin in side))
+        if not keys:
+            continue
+        edge = "rising" if asynchronous[second][0] == 0 else "falling"
+        states = [dict(zip([inputs[pin] for pin in side], key)) for key in sorted(keys)]
+        for check in ("setup", "hold"):
+            found.append({"pin": inputs[first], "related_pin": inputs[second],
+                          "timing_type": f"non_seq_{check}_{edge}", "when": states})
     return found
 
 
@@ -604,7 +797,18 @@ def discover(cell, simulator, build, workers=None, setting=None):
 def describe(cell, simulator, build, workers=None, setting=None):
     walker = Walker(cell, simulator, workers, setting)
     machine = explore(walker)
-    holding, memory = memory_walks(walker, machine)
+
+    # roles before memory, whose walks keep the asynchronous pins inactive
+    found_roles, inactive = {}, {}
+    for index, output in enumerate(cell.outputs):
+        try:
+            found_roles[output] = classify(machine, cell.inputs, cell.outputs, index)
+        except DiscoveryError as error:
+            found_roles[output] = error
+            continue
+        inactive[output] = {pin: 1 - active for pin, (active, _)
+                            in found_roles[output]["asynchronous"].items()}
+    holding, memory = memory_walks(walker, machine, inactive)
     if machine.conflicts:
         raise DiscoveryError(f"outputs alone do not hold the state: {machine.conflicts[:3]}")
     description = {"cell": cell.name, "ports": cell.ports,
@@ -617,7 +821,9 @@ def describe(cell, simulator, build, workers=None, setting=None):
             raise DiscoveryError(f"{cell.name}: no sequential cell fits what discovery found: "
                                  f"{stateless(machine, cell.inputs, index, output)}; "
                                  "combinational cells are not handled")
-        roles = classify(machine, cell.inputs, cell.outputs, index)
+        roles = found_roles[output]
+        if isinstance(roles, DiscoveryError):
+            raise roles
         if roles["clock"] is None:
             raise DiscoveryError(f"{output} holds state but no clock or enable was recognised")
         kind, clock, level = roles["clock"]
@@ -627,6 +833,7 @@ def describe(cell, simulator, build, workers=None, setting=None):
         for pin, (active, forced) in roles["asynchronous"].items():
             pins[cell.inputs[pin]]["role"] = "set" if forced == 1 else "reset"
             pins[cell.inputs[pin]]["active_level"] = active
+            pins[cell.inputs[pin]].setdefault("forces", {})[output] = forced
             pins[cell.inputs[pin]]["role_source"] = "function"
         pins[clock_name]["role"] = {"edge": "clock", "latch": "enable", "gate": "clock"}[kind]
         pins[clock_name]["role_source"] = "function"
@@ -656,9 +863,15 @@ def describe(cell, simulator, build, workers=None, setting=None):
                      "variables": [state], "clock": clock_name, "enable_function": function,
                      "inputs": data, "table": [[list(key), value]
                                                for key, value in sorted(table.items())]}
-        for pin, (active, forced) in roles["asynchronous"].items():
+        for pin, (active, forced) in sorted(roles["asynchronous"].items()):
             name = cell.inputs[pin]
-            group["preset" if forced == 1 else "clear"] = name if active else f"!{name}"
+            key = "preset" if forced == 1 else "clear"
+            group[key] = " + ".join(filter(None, [group.get(key),
+                                                  name if active else f"!{name}"]))
+        if roles["both_active"]:
+            # Only the first variable is seen at an output; the second is its complement.
+            group["clear_preset_var1"] = roles["both_active"]
+            group["clear_preset_var2"] = COMPLEMENT[roles["both_active"]]
         function_text = f"{clock_name} * {state}" if kind == "gate" else state
         description["outputs"][output] = {"function": function_text, "group": group,
                                           "clock": clock_name, "clock_kind": kind,
@@ -669,7 +882,8 @@ def describe(cell, simulator, build, workers=None, setting=None):
                 if arc["related_pin"] == clock_name:
                     arc["conditions"] = enable_conditions(arc, table, data)
         description["arcs"] += arcs
-        description["constraints"] += constraint_arcs(cell.inputs, roles, data, table)
+        description["constraints"] += constraint_arcs(cell.inputs, roles, data, table,
+                                                      machine, index)
     description["machine"] = {
         "inputs": cell.inputs, "outputs": cell.outputs,
         "start": [list(machine.start[0]), list(machine.start[1])],

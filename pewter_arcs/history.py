@@ -202,9 +202,15 @@ def measure(plan, workers=None, stream=None):
                                      f"{slew:g}ps history {history.name}",
                                      lead=walker(history, plan.clock, skipped))
             work.append((pin, history, skipped, job))
-    print(f"{cell.name}: {len(work)} history runs", file=stream, flush=True)
-    results = run_jobs(plan.simulator, [job for *_, job in work], workers,
-                       label=f"{cell.name} histories", stream=stream)
+    # each job's states side by side on the pool
+    parts = [part for *_, job in work for part in job.parts]
+    print(f"{cell.name}: {len(parts)} history runs", file=stream, flush=True)
+    found = run_jobs(plan.simulator, parts, workers, label=f"{cell.name} histories",
+                     stream=stream)
+    results = []
+    for *_, job in work:
+        results.append(job.gather(found[:len(job.parts)]))
+        found = found[len(job.parts):]
 
     # one row a still edge
     rows = {}

@@ -151,6 +151,9 @@ def cell_group(writer, cell, area, description, result):
         for key in ("clear", "preset"):
             if key in group:
                 writer.line(f'{key} : "{group[key]}";')
+        for key in ("clear_preset_var1", "clear_preset_var2"):
+            if key in group:
+                writer.line(f"{key} : {group[key]};")
         writer.close()
 
     for pin in description["machine"]["inputs"]:
@@ -217,9 +220,11 @@ def cell_group(writer, cell, area, description, result):
             writer.line(f'related_pin : "{related}";')
             writer.line(f"timing_sense : {table['arc']['timing_sense']};")
             writer.line(f"timing_type : {timing_type};")
+            # a set or reset arc moves the output one way
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                writer.table(name, "delay_template_7x7", table["index_1"], table["index_2"],
-                             values[name])
+                if name in values:
+                    writer.table(name, "delay_template_7x7", table["index_1"],
+                                 table["index_2"], values[name])
             writer.close()
             # a clock gate's falling output in each enable state, as the kit has it
             for when, condition in sorted(table.get("conditions", {}).items()):
@@ -227,13 +232,15 @@ def cell_group(writer, cell, area, description, result):
                 writer.open("timing ()")
                 writer.line(f'related_pin : "{related}";')
                 writer.line(f"timing_sense : {table['arc']['timing_sense']};")
-                writer.line(f"timing_type : {timing_type}_{edge};")
+                kind = condition.get("timing_type") or f"{timing_type}_{edge}"
+                writer.line(f"timing_type : {kind};")
                 writer.line(f'when : "{when}";')
                 for name in (f"cell_{edge}", f"{edge}_transition"):
                     writer.table(name, "delay_template_7x7", table["index_1"], table["index_2"],
                                  condition["values"][name])
                 writer.close()
-            groups = table.get("power_groups") or {"": values}
+            # the power groups of a pin with several arcs are written once, with its first
+            groups = table["power_groups"] if "power_groups" in table else {"": values}
             for state, group in sorted(groups.items()):
                 writer.open("internal_power ()")
                 writer.line(f'related_pin : "{related}";')

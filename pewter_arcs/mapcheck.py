@@ -16,18 +16,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "tests" / "cases" / "map_design.v"
+SET_RESET_DESIGN = ROOT / "tests" / "cases" / "map_set_reset.v"
 SCRIPT = ROOT / "yosys" / "map.tcl"
 
 # register kind of each cell, by its name without the kit's suffix
 KINDS = {"DFFHQNx2": "rising edge", "DFFLQNx1": "falling edge", "DHLx1": "high latch",
-         "DLLx1": "low latch"}
+         "DLLx1": "low latch", "DFFASRHQNx1": "set and reset"}
 # Cells that no register of the design can map onto. Yosys infers no scan flip-flop from a
 # plain register and no clock gate at all, so the design holds no module for either, and such
 # a cell is named as not inferred rather than failed.
 NOT_INFERRED = {"SDFHx1": "scan flip-flop", "ICGx1": "clock gate"}
-# the design module of each kind, and how many registers it holds
-MODULES = {"rising edge": ("rising_shift", 4), "falling edge": ("falling_shift", 4),
-           "high latch": ("high_latch", 2), "low latch": ("low_latch", 2)}
+# the design module of each kind, how many registers it holds, its file and its reader
+MODULES = {"rising edge": ("rising_shift", 4, DESIGN, "slang"),
+           "falling edge": ("falling_shift", 4, DESIGN, "slang"),
+           "high latch": ("high_latch", 2, DESIGN, "slang"),
+           "low latch": ("low_latch", 2, DESIGN, "slang"),
+           "set and reset": ("set_reset_flop", 2, SET_RESET_DESIGN, "verilog")}
+# Yosys warns of every register with two asynchronous loads, which it builds as a $dffsr and
+# dfflibmap then maps; the warning is placed for that module only.
+EXPECTED_WARNINGS = {"set_reset_flop": re.compile(r"^Warning: Complex async reset for dff ")}
 
 CELL = re.compile(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", re.M)
 SUFFIX = re.compile(r"_ASAP7_75t_(R|L|SL)$")
@@ -68,11 +75,13 @@ def unpacked(paths, folder):
     return found
 
 
-def log_problems(text):
-    """Every line that Yosys prints under -q must be placed; warnings and errors fail."""
+def log_problems(text, module=None):
+    """Every line that Yosys prints under -q must be placed; warnings and errors fail, but for
+    the one that a module's register kind always draws."""
     problems = []
+    expected = EXPECTED_WARNINGS.get(module)
     for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip():
+        if not line.strip() or (expected is not None and expected.match(line)):
             continue
         if line.startswith("Warning:") or line.startswith("ERROR:"):
             problems.append(f"yosys: {line.strip()}")
@@ -150,12 +159,12 @@ def check_map(library, kit, build, cells=None, yosys="yosys"):
         logic |= library_cells(path)
     counts = {}
     for kind, cell in sorted(kinds.items()):
-        module, count = MODULES[kind]
+        module, count, design, reader = MODULES[kind]
         netlist_path = folder / f"{library.stem}_{module}.json"
         netlist_path.parent.mkdir(parents=True, exist_ok=True)
         netlist_path.unlink(missing_ok=True)
         environment = dict(os.environ, PEWTER_LIBERTY=str(library.resolve()),
-                           PEWTER_DESIGN=str(DESIGN), PEWTER_TOP=module,
+                           PEWTER_DESIGN=str(design), PEWTER_READER=reader, PEWTER_TOP=module,
                            PEWTER_NETLIST=str(netlist_path),
                            PEWTER_LOGIC=":".join(str(path) for path in logic_paths))
         try:
@@ -165,7 +174,7 @@ def check_map(library, kit, build, cells=None, yosys="yosys"):
             raise MapError(f"yosys cannot run: {error}") from error
         text = done.stdout + done.stderr
         (folder / f"{library.stem}_{module}.log").write_text(text)
-        problems += log_problems(text)
+        problems += log_problems(text, module)
         for name, kind in LEGALIZE.findall(text):
             problems.append(f"{storage(kind)} {register_name(name.split('.', 1)[-1])} of {module} "
                             f"is left as Yosys's {kind}: no cell of {library.name} takes it")

@@ -21,6 +21,7 @@ from .stimulus import Schedule
 FEMTO = 1e15
 PICO = 1e12
 SEED = 8
+ARC_TYPES = ("rising_edge", "falling_edge", "combinational", "preset", "clear")
 DRAWN_ARC_POINTS = 3
 DRAWN_STILL_POINTS = 1
 # a pin with more still states than this is replayed in one state of each class
@@ -109,7 +110,8 @@ class Plan:
         self.description = description
         self.library_cell = library_cell
         self.vdd = vdd
-        self.navigator = Navigator(description["machine"])
+        self.navigator = Navigator.of(description)
+        self.asynchronous = self.navigator.asynchronous
         self.inputs = self.navigator.inputs
         self.outputs = self.navigator.outputs
         clocks = {found["clock"] for found in description["outputs"].values()}
@@ -137,7 +139,7 @@ class Plan:
     def arc_nodes(self):
         found = []
         for arc in self.description["arcs"]:
-            if arc["timing_type"] not in ("rising_edge", "falling_edge", "combinational"):
+            if arc["timing_type"] not in ARC_TYPES:
                 continue
             for edge, moves in sorted(arc["edges"].items()):
                 for output_edge in ("rise", "fall"):
@@ -196,8 +198,8 @@ class Plan:
     def output_table(self, move_pin):
         for pin in self.outputs:
             for group in self.library_cell.internal.get(pin, []):
-                if group.related_pin == move_pin and group.rise is not None:
-                    return group.rise
+                if group.related_pin == move_pin and (group.rise or group.fall) is not None:
+                    return group.rise or group.fall
         raise ReplayError(f"{self.library_cell.name}: no internal_power from {move_pin}")
 
     def pin_table(self, pin):
@@ -226,7 +228,10 @@ class Plan:
             found.append(Point(self.edge_name(edge), "fixed", [edge],
                                self.pin_table(self.clock).index_1[0], lightest))
         for pin in self.data_pins():
-            for node in self.classes(pin, self.still_nodes(pin), ("clock",)):
+            nodes = self.still_nodes(pin)
+            if pin not in self.asynchronous:
+                nodes = self.classes(pin, nodes, ("clock",))
+            for node in nodes:
                 edge = self.measured(pin, node)
                 found.append(Point(self.edge_name(edge), "fixed", [edge],
                                    self.pin_table(pin).index_1[0], lightest))
@@ -248,7 +253,8 @@ class Plan:
 
         # drawn off the grid: three a sensitising state where a related pin has at most two,
         # else one; clock-only edges one of each edge and stored value and data pins' one of
-        # each edge where a pin has more than STILL_STATES still states
+        # each edge where a pin has more than STILL_STATES still states, set and reset pins
+        # one of each edge and stored value
         sensitising = max(sum(1 for other, _ in arcs if other == pin) for pin, _ in arcs)
         drawn = DRAWN_ARC_POINTS if sensitising <= 2 else 1
         for pin, node in arcs:
@@ -265,7 +271,8 @@ class Plan:
                                    off_grid(random, slews), lightest))
         for pin in self.data_pins():
             slews = self.pin_table(pin).index_1
-            for node in self.classes(pin, self.still_nodes(pin), ()):
+            keys = ("stored",) if pin in self.asynchronous else ()
+            for node in self.classes(pin, self.still_nodes(pin), keys):
                 edge = self.measured(pin, node)
                 for _ in range(DRAWN_STILL_POINTS):
                     found.append(Point(self.edge_name(edge), f"drawn, seed {SEED}", [edge],

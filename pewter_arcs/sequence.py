@@ -35,13 +35,21 @@ def shortest_toggles(edges, count, source, target):
 
 
 class Navigator:
-    def __init__(self, machine):
+    def __init__(self, machine, asynchronous=()):
+        self.asynchronous = set(asynchronous)
         self.inputs = list(machine["inputs"])
         self.outputs = list(machine["outputs"])
         self.edges = {}
         for vector, outs, pin, next_vector, next_outs in machine["edges"]:
             self.edges[(_node(vector, outs), self.inputs.index(pin))] = _node(next_vector, next_outs)
         self.nodes = {node for node, _ in self.edges} | set(self.edges.values())
+
+    @classmethod
+    def of(cls, description):
+        """The cell's navigator, which knows its set and reset pins."""
+        return cls(description["machine"], [
+            name for name, found in description["pins"].items()
+            if found.get("role") in ("set", "reset")])
 
     def node(self, levels, outs):
         """Node for a dict of input levels and a dict (or tuple) of output levels."""
@@ -114,22 +122,36 @@ class Navigator:
         lead-in per event, whatever came before the entry, so every deck kind and the replay
         measure the same thing."""
         if pin == clock:
-            node, after = min(self.settled_entries(target, clock, returning), key=str)
+            node, after = min(self.settled_entries(target, clock, returning),
+                              key=lambda entry: (self.moves_asynchronous(entry[1], pin),
+                                                 str(entry)))
             return node, [clock, clock] + after
         held = ("still", "returning") if returning else ("still",)
         # the enabled output of a clock gate follows the cycle and comes back, and a latch's
-        # data edge moves the output when the latch is open
-        for rules in (held, ("moving",)):
-            for toggles in self.lead_ins(pin, clock):
-                vector = list(target[0])
-                for toggled in toggles:
-                    if toggled != clock:
-                        vector[self.inputs.index(toggled)] ^= 1
-                entries = sorted(node for node in self.nodes if node[0] == tuple(vector))
-                for entry in entries:
-                    if any(self.leads_in(entry, toggles, target, pin, rule) for rule in rules):
-                        return entry, toggles
+        # data edge moves the output when the latch is open. An asynchronous pin at its
+        # opposite (active) level forces the other stored value, so there the cycle after its
+        # opposite edge captures the value that the measured edge starts from.
+        # set and reset pins move only where no other lead-in exists
+        for quiet in ((True, False) if self.asynchronous else (False,)):
+            tiers = (held, ("moving",), ("capturing",)) if pin in self.asynchronous else \
+                (held, ("moving",))
+            for rules in tiers:
+                for toggles in self.lead_ins(pin, clock):
+                    if quiet and self.moves_asynchronous(toggles, pin):
+                        continue
+                    vector = list(target[0])
+                    for toggled in toggles:
+                        if toggled != clock:
+                            vector[self.inputs.index(toggled)] ^= 1
+                    entries = sorted(node for node in self.nodes if node[0] == tuple(vector))
+                    for entry in entries:
+                        if any(self.leads_in(entry, toggles, target, pin, rule, clock)
+                               for rule in rules):
+                            return entry, toggles
         raise SequenceError(f"no held cycle around {pin}'s opposite edge leads into {target}")
+
+    def moves_asynchronous(self, toggles, pin):
+        return any(toggled in self.asynchronous and toggled != pin for toggled in toggles)
 
     def lead_ins(self, pin, clock):
         """Toggle orders in the order of preference: the pin's opposite edge before the cycle,
@@ -145,18 +167,24 @@ class Navigator:
                 yield [clock, clock, *moved, pin]
                 yield [pin, clock, clock, *moved]
 
-    def leads_in(self, node, toggles, target, pin, rule):
+    def leads_in(self, node, toggles, target, pin, rule, clock=None):
         """The toggles take node to target, and only what rule allows moves an output: nothing
-        (still), the clock when the cycle comes back (returning) or the pin (moving)."""
-        if rule != "moving" and node[1] != target[1]:
+        (still), the clock when the cycle comes back (returning), the pin (moving) or the clock
+        once the pin has made its opposite edge (capturing)."""
+        if rule in ("still", "returning") and node[1] != target[1]:
             return False
+        pin_moved = False
         for toggled in toggles:
             following = self.edges.get((node, self.inputs.index(toggled)))
             if following is None:
                 return False
             moved = following[1] != node[1]
-            if moved and (rule == "still" or (rule == "returning") == (toggled == pin)):
+            if rule == "capturing":
+                if moved and not (toggled == clock and pin_moved):
+                    return False
+            elif moved and (rule == "still" or (rule == "returning") == (toggled == pin)):
                 return False
+            pin_moved = pin_moved or toggled == pin
             node = following
         return node == target
 

@@ -108,10 +108,11 @@ def description_differences(first, second):
     return [key for key in keys if first.get(key) != second.get(key)]
 
 
-def run_check(kit, cell_name, build, workers=None):
-    """Comparisons of every deck kind of one cell, at points taken from its own description:
-    each kind's settings against fine-step runs, and each restarted kind against the same run
-    made whole."""
+def run_check(kit, cell_name, build, workers=None, kinds=None):
+    """Comparisons of every deck kind of one cell, or of the kinds named, at points taken from
+    its own description: each kind's settings against fine-step runs, and each restarted kind
+    against the same run made whole."""
+    kinds = kinds or KINDS
     build = Path(build)
     simulator = Simulator(kit, build)
     cell = Cell(kit, cell_name, build)
@@ -121,11 +122,12 @@ def run_check(kit, cell_name, build, workers=None):
 
     description = discover.discover(cell, simulator, build / "steps" / "production", workers,
                                     SETTINGS["discovery"])
-    reference = discover.discover(cell, simulator, build / "steps" / "reference", workers,
-                                  REFERENCE["discovery"])
-    differences = description_differences(reference, description)
-    comparisons.append(Comparison("discovery", "cell description", "description", 0.0,
-                                  float(len(differences))))
+    if "discovery" in kinds:
+        reference = discover.discover(cell, simulator, build / "steps" / "reference", workers,
+                                      REFERENCE["discovery"])
+        differences = description_differences(reference, description)
+        comparisons.append(Comparison("discovery", "cell description", "description", 0.0,
+                                      float(len(differences))))
 
     options = characterise.Options(workers=workers)
     plans = {name: characterise.Plan(cell, description, simulator, header, kit_tables, options,
@@ -137,7 +139,7 @@ def run_check(kit, cell_name, build, workers=None):
     output = production.clock_arcs()[0]["pin"]
 
     work = []
-    for arc in production.timed_arcs():
+    for arc in production.timed_arcs() if {"arc", "arc restart"} & set(kinds) else []:
         index, _ = production.arc_indices(arc)
         expected = production.calibrate(arc, index)
         for slew, load in arc_points(index["index_1"], index["index_2"]):
@@ -147,34 +149,43 @@ def run_check(kit, cell_name, build, workers=None):
                     for name in ("production", "reference", "whole")}
             work.append(("arc", point, [jobs["production"], jobs["reference"]]))
             work.append(("arc restart", point, [jobs["production"], jobs["whole"]]))
-    for pin in cell.inputs:
+    for pin in cell.inputs if {"still", "still restart"} & set(kinds) else []:
         slews, _ = production.pin_power_index(pin)
         for slew in still_slews(slews):
             point = f"{pin} {slew:g} ps"
-            work.append(("still", point, [plans[name].still_job(pin, slew * 1e-12, output, lightest,
-                                                                f"steps {point}")
-                                          for name in ("production", "reference")]))
+            jobs = {name: plans[name].still_job(pin, slew * 1e-12, output, lightest,
+                                                f"steps {point}")
+                    for name in ("production", "reference", "whole")}
+            work.append(("still", point, [jobs["production"], jobs["reference"]]))
+            work.append(("still restart", point, [jobs["production"], jobs["whole"]]))
     tolerance = abstol(kit.corner)
-    for node in sorted(production.navigator.nodes):
+    for node in sorted(production.navigator.nodes) if "leakage" in kinds else []:
         point = production.node_name(node)
         work.append(("leakage", point, [production.leakage_job(node, f"steps {point}", tolerance),
                                         plans["reference"].leakage_job(node, f"steps {point}",
                                                                        None)]))
-    jobs = [job for _, _, pair in work for job in pair]
-    results = run_jobs(simulator, jobs, workers, label="step settings")
-    failed = [result for result in results if isinstance(result, Failure)]
+    work = [item for item in work if item[0] in kinds]
+
+    # a still job runs as its parts, one a state; a job that two pairs hold runs once
+    jobs = list({id(job): job for _, _, pair in work for job in pair}.values())
+    parts = [part for job in jobs for part in getattr(job, "parts", [job])]
+    found = iter(run_jobs(simulator, parts, workers, label="step settings"))
+    results = {id(job): job.gather([next(found) for _ in job.parts]) if hasattr(job, "parts")
+               else next(found) for job in jobs}
+    failed = [result for result in results.values() if isinstance(result, Failure)]
     if failed:
         raise StepError(f"step settings check: {len(failed)} runs failed: {failed[:2]}")
-    for position, (kind, point, _) in enumerate(work):
-        ours, theirs = results[2 * position], results[2 * position + 1]
+    for kind, point, (first, second) in work:
+        ours, theirs = results[id(first)], results[id(second)]
         if kind in ("arc", "arc restart"):
             comparisons += arc_comparisons(point, theirs, ours, kind)
-        elif kind == "still":
-            comparisons += still_comparisons(point, theirs, ours, description)
+        elif kind in ("still", "still restart"):
+            comparisons += still_comparisons(point, theirs, ours, description, kind)
         else:
             comparisons.append(compare("leakage", point, "leakage", theirs["power"] * PICO,
                                        ours["power"] * PICO))
-    found = constraint_checks(plans, lightest, workers)
+    found = constraint_checks(plans, lightest, workers) \
+        if {"constraint", "constraint restart"} & set(kinds) else []
     comparisons += found
     points = {"discovery": 1}
     for kind, _, _ in work:
@@ -282,7 +293,7 @@ def constraint_comparison(point, reference, value, vdd=None):
     return compare("constraint", point, "delay", reference, value)
 
 
-def still_comparisons(point, reference, value, description):
+def still_comparisons(point, reference, value, description, kind="still"):
     found = []
     pin = point.split()[0]
     role = description["pins"][pin].get("role")
@@ -292,34 +303,35 @@ def still_comparisons(point, reference, value, description):
                                 point):
         name = f"{point}, {ours['edge']} " + \
             " ".join(f"{pin}={level}" for pin, level in ours["state"].items())
-        found.append(compare("still", name, quantity, theirs["energy"].total,
+        found.append(compare(kind, name, quantity, theirs["energy"].total,
                              ours["energy"].total))
     return found
 
 
-KINDS = ("discovery", "arc", "arc restart", "still", "constraint", "constraint restart",
-         "leakage")
+KINDS = ("discovery", "arc", "arc restart", "still", "still restart", "constraint",
+         "constraint restart", "leakage")
 # probes this far past the boundary that the production search found, in ps
 NEAR_PS = 2.0
 FAR_PS = 15.0
 
 
-def report(comparisons, figures, cell_name, command, commit):
-    verdicts = kind_verdicts(comparisons, KINDS)
+def report(comparisons, figures, cell_name, command, commit, kinds=None):
+    kinds = kinds or KINDS
+    verdicts = kind_verdicts(comparisons, kinds)
     lines = [f"## {cell_name}", "",
              f"Made by `{command}` at commit {commit}. Each deck kind runs a fixed list of points",
              "with its settings and again with `decks/cell_transient_reference.sp` (the simulator's",
              "default tolerances but abstol 1e-11 A, step capped at 0.25 ps; leakage is the",
              "operating point after a",
-             "set-up run at that step). Arc and constraint runs start from the state that a set-up run left",
-             "(`decks/cell_restart.sp`), and the rows marked restart hold them against the same runs",
-             "made whole from time zero with the same settings.",
+             "set-up run at that step). Arc, still and constraint runs start from the state that a",
+             "set-up run left (`decks/cell_restart.sp`), and the rows marked restart hold them against",
+             "the same runs made whole from time zero with the same settings.",
              f"{figures['runs'] + figures['reused']} runs: {figures['runs']} simulated "
              f"in this call ({figures['cpu_seconds']:.0f} CPU s), {figures['reused']} reused from "
              "the run cache.", "",
              "| deck kind | template | step cap | points | worst quantity | reference | ours | error "
              "| bound | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
-    for kind in KINDS:
+    for kind in kinds:
         passed, item, found = verdicts[kind]
         setting = SETTINGS[kind.split()[0]]
         unit = UNITS[item.quantity]
@@ -338,7 +350,7 @@ def report(comparisons, figures, cell_name, command, commit):
               "Worst of each quantity:", "",
               "| deck kind | quantity | compared | worst point | error | bound |",
               "|---|---|---|---|---|---|"]
-    for kind in KINDS:
+    for kind in kinds:
         for quantity in LIMITS:
             found = [item for item in comparisons if item.kind == kind and item.quantity == quantity]
             if not found:
@@ -353,4 +365,4 @@ def report(comparisons, figures, cell_name, command, commit):
         unit = UNITS[item.quantity]
         lines.append(f"- {item.kind}, {item.point}, {item.quantity}: error {item.shown(item.error)} "
                      f"{unit} against {item.shown(item.bound)} {unit}")
-    return "\n".join(lines) + "\n", all(verdicts[kind][0] for kind in KINDS)
+    return "\n".join(lines) + "\n", all(verdicts[kind][0] for kind in kinds)

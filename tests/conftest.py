@@ -121,6 +121,7 @@ def flop_description():
     return {
         "cell": "FLOP",
         "machine": rising_flop_machine(),
+        "pins": {"CLK": {"role": "clock"}, "D": {"role": "data"}, "QN": {"role": "output"}},
         "outputs": {"QN": {"clock": "CLK", "clock_kind": "edge", "active": 1, "data": ["D"],
                            "function": "IQN",
                            "group": {"type": "ff", "variables": ["IQN", "IQNN"],
@@ -146,6 +147,7 @@ def latch_description():
     return {"cell": "LATCH",
             "machine": {"inputs": ["CLK", "D"], "outputs": ["Q"], "start": [[0, 0], [0]],
                         "edges": edges},
+            "pins": {"CLK": {"role": "enable"}, "D": {"role": "data"}, "Q": {"role": "output"}},
             "outputs": {"Q": {"clock": "CLK", "clock_kind": "latch", "active": 1, "data": ["D"],
                               "function": "IQ",
                               "group": {"type": "latch", "variables": ["IQ", "IQN"],

@@ -55,8 +55,12 @@ def test_table_names_from_the_timing_groups():
     assert constraintgate.probe_name("D", "hold_falling", "", "fall_constraint") == "hold D fall"
     assert constraintgate.probe_name("CLK", "min_pulse_width", "!D", "fall_constraint") == \
         "pulse CLK fall when D=0"
+    assert constraintgate.probe_name("RN", "recovery_rising", "", "rise_constraint") == \
+        "recovery RN rise"
+    assert constraintgate.probe_name("RN", "non_seq_hold_rising", "CLK", "rise_constraint") == \
+        "non seq hold RN rise when CLK=1"
     with pytest.raises(GateError, match="not gated yet"):
-        constraintgate.probe_name("RN", "recovery_rising", "", "rise_constraint")
+        constraintgate.probe_name("RN", "skew_rising", "", "rise_constraint")
 
 
 def test_a_garbled_library_or_one_without_constraint_tables_fails(tmp_path):

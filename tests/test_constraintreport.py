@@ -48,3 +48,17 @@ def test_an_unlike_or_garbled_when_does_not_match():
     assert not constraintreport.same_when("", "SE * !D")
     with pytest.raises(constraintreport.ConstraintReportError):
         constraintreport.same_when("(D * ", "D")
+
+
+def test_a_non_seq_state_meets_the_narrowest_kit_table_that_holds_in_it():
+    def key(when):
+        return ("FLOP", "RN", "SN", "non_seq_setup_rising", when, "rise_constraint")
+
+    kit = {key(when): ([5.0], [5.0], np.array([[value]]))
+           for when, value in (("", 1.0), ("CLK", 2.0), ("!CLK", 3.0))}
+    ours = {key("CLK * !D"): ([5.0], [5.0], np.array([[2.5]])),
+            key("!CLK * D"): ([5.0], [5.0], np.array([[2.5]])),
+            key(""): ([5.0], [5.0], np.array([[2.5]]))}
+    found = {found_key[4]: worst[1] for found_key, _, worst in compare(ours, kit)}
+    assert found == {"CLK * !D": 0.5, "!CLK * D": -0.5, "": 1.5}
+    assert "| non_seq_setup rise | 3 | 3 |" in report(compare(ours, kit), "x", "abc")

@@ -101,8 +101,13 @@ def test_excursion_is_the_largest_in_either_order(reverse):
 def test_an_unsearched_constraint_fails(flop_description):
     description = dict(flop_description)
     description["constraints"] = [{"pin": "D", "related_pin": "CLK",
-                                   "timing_type": "recovery_rising"}]
+                                   "timing_type": "skew_rising"}]
     with pytest.raises(constraints.ConstraintError, match="not searched yet"):
+        constraints.probes(stub_plan(description))
+    # recovery needs a set or reset pin with its active level
+    description["constraints"] = [{"pin": "D", "related_pin": "CLK",
+                                   "timing_type": "recovery_rising"}]
+    with pytest.raises(constraints.ConstraintError, match="no active level"):
         constraints.probes(stub_plan(description))
 
 

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from pewter_arcs import discover
+from pewter_arcs import compare, discover
 from pewter_arcs.harness import Cell
 from pewter_arcs.netlist import structure
 
@@ -118,3 +118,45 @@ def test_latch_operating_point_alone_misleads(kit, build, simulator, latch):
     # the operating point leaves Q high with CLK and D low, a value nothing wrote
     assert description["machine"]["start"] == [[0, 0], [1]]
     assert description["memory"]["Q"]["after_writing_0"][0] == 0
+
+
+@pytest.fixture(scope="module")
+def set_reset(kit, build, simulator):
+    cell = Cell(kit, "DFFASRHQNx1", build)
+    return cell, discover.discover(cell, simulator, build, workers=2)
+
+
+def test_set_and_reset_against_the_kit(kit, set_reset):
+    cell, description = set_reset
+    pins = description["pins"]
+    assert {name: (pins[name]["role"], pins[name].get("active_level"), pins[name].get("forces"))
+            for name in cell.inputs} == {
+        "CLK": ("clock", None, None), "D": ("data", None, None),
+        "RESETN": ("set", 0, {"QN": 1}), "SETN": ("reset", 0, {"QN": 0})}
+    assert description["outputs"]["QN"]["group"] == {
+        "type": "ff", "variables": ["IQN", "IQNN"], "clocked_on": "CLK", "next_state": "!D",
+        "clear": "!SETN", "preset": "!RESETN", "clear_preset_var1": "L",
+        "clear_preset_var2": "H"}
+    memory = description["memory"]["QN"]
+    assert memory["after_writing_0"][0] == 0 and memory["after_writing_1"][0] == 1
+
+    # arcs, with the release of SETN while RESETN is low among the presets
+    arcs = {(arc["related_pin"], arc["timing_type"]): arc for arc in description["arcs"]}
+    assert {key: arc["timing_sense"] for key, arc in arcs.items()} == {
+        ("CLK", "rising_edge"): "non_unate", ("RESETN", "preset"): "negative_unate",
+        ("SETN", "clear"): "positive_unate", ("SETN", "preset"): "positive_unate"}
+    assert all(state["RESETN"] == 0 for state in arcs[("SETN", "preset")]["edges"]["rise"]["rise"])
+    assert all(state["RESETN"] == state["SETN"] == 1
+               for moves in arcs[("CLK", "rising_edge")]["edges"].values()
+               for states in moves.values() for state in states)
+
+    # constraint arcs and the kit comparison
+    kinds = {(item["pin"], item["related_pin"], item["timing_type"])
+             for item in description["constraints"]}
+    _, _, kit_constraints, _ = compare.kit_cell(kit, cell.name)
+    assert kinds == {(item["pin"], item["related_pin"], item["timing_type"])
+                     for item in kit_constraints}
+    _, mismatches = compare.compare_cell(kit, cell.name, description)
+    assert mismatches[0].startswith("QN: clear_preset_var2 H here, L in the kit")
+    assert len(mismatches) == 13
+    assert all(item.endswith("split by D where the kit's do not") for item in mismatches[1:])

@@ -49,13 +49,15 @@ def plan_of(description):
 def test_every_clock_only_edge_follows_a_held_cycle(flop_description):
     cell, plan = plan_of(flop_description)
     job = plan.still_job("CLK", SLEW, "QN", 1e-15, "history")
-    job.make(1e-11)
-    found = walked(flop_description, cell.decks[-1])
-    measured = [index for index, (edge, _, _) in enumerate(found) if edge.slew == SLEW]
-    # four falling edges and the two rising edges that capture the stored value
-    assert len(measured) == 6
+    # four falling edges and the two rising edges that capture the stored value, a run each
+    assert len(job.parts) == 6
     shapes = set()
-    for index in measured:
+    for part in job.parts:
+        part.make(1e-11)
+        found = walked(flop_description, cell.decks[-1])
+        measured = [index for index, (edge, _, _) in enumerate(found) if edge.slew == SLEW]
+        assert measured == [len(found) - 1]
+        index = measured[0]
         edge, before, after = found[index]
         assert before[1] == after[1]
         pins, times = history(found, index)
@@ -222,8 +224,10 @@ def test_replay_and_still_deck_take_one_lead_in():
     toggles = replayed.approach(target, "SE")
 
     cell, plan = plan_of(description)
-    plan.still_job("SE", SLEW, "QN", 1e-15, "lead-in",
-                   when={"CLK": 0, "D": 1, "SI": 0, "QN": 0}).make(1e-11)
+    job = plan.still_job("SE", SLEW, "QN", 1e-15, "lead-in",
+                         when={"CLK": 0, "SE": 0, "D": 1, "SI": 0, "QN": 0})
+    assert len(job.parts) == 1
+    job.parts[0].make(1e-11)
     schedule = cell.decks[-1]
     edges = sorted(schedule.edges, key=lambda edge: edge.start)
     measured = [index for index, edge in enumerate(edges)
@@ -234,3 +238,25 @@ def test_replay_and_still_deck_take_one_lead_in():
     assert before == lead_in == toggles[-len(lead_in):]
     assert lead_in == ["SE", "CLK", "CLK"]
     assert inputs == ["CLK", "SE", "D", "SI"]
+
+
+@pytest.mark.parametrize("name", ["SDFHx1", "ICGx1"])
+def test_each_still_set_up_run_walks_the_replay_approach(name):
+    from types import SimpleNamespace
+
+    from pewter_arcs import decks, replay
+
+    description = stored_case(name)
+    plan = characterise.Plan(StubCell(), description, None, {}, {}, characterise.Options(),
+                             decks.SETTINGS)
+    replayed = replay.Plan(SimpleNamespace(name=name), description, None, 0.7)
+    output = plan.navigator.outputs[0]
+    for pin in plan.navigator.inputs:
+        job = plan.still_job(pin, SLEW, output, 1e-15, "set-up")
+        nodes = [node for node, _ in plan.still_nodes(pin)]
+        assert len(job.parts) == len(nodes)
+        for part, node in zip(job.parts, nodes):
+            start = part.start
+            edges = sorted(start.schedule.edges, key=lambda edge: edge.start)
+            assert [edge.pin for edge in edges] == replayed.approach(node, pin)
+            assert all(edge.slew != SLEW and edge.end < start.time for edge in edges)

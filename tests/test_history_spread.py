@@ -191,14 +191,21 @@ def test_each_history_ends_at_its_state_after_the_edge_it_claims(name, history):
     for pin in pins:
         skipped = set()
         lead = None if history.kind == OWN else historymodule.walker(history, clock, skipped)
-        plan.still_job(pin, SLEW, navigator.outputs[0], 1e-15, "history", lead=lead).make(1e-11)
-        found = walked(description, cell.decks[-1])
-        measured = [index for index, (edge, _, _) in enumerate(found) if edge.slew == SLEW]
+        job = plan.still_job(pin, SLEW, navigator.outputs[0], 1e-15, "history", lead=lead)
+
+        # one run a still edge, which ends the run
+        walks = []
+        for part in job.parts:
+            part.make(1e-11)
+            found = walked(description, cell.decks[-1])
+            measured = [index for index, (edge, _, _) in enumerate(found) if edge.slew == SLEW]
+            assert measured == [len(found) - 1]
+            walks.append((found, measured[0]))
 
         # every still edge of the pin exactly once, from the state the table gives
-        targets = [found[index][1] for index in measured]
+        targets = [found[index][1] for found, index in walks]
         assert sorted(targets) == sorted(node for node, _ in plan.still_nodes(pin))
-        for index in measured:
+        for found, index in walks:
             edge, target, after = found[index]
             assert edge.pin == pin and after[1] == target[1]
             if index > 0:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pewter_arcs.mapcheck import (MapError, check_map, log_problems, map_command,
+from pewter_arcs.mapcheck import (MODULES, MapError, check_map, log_problems, map_command,
                                   netlist_problems, register_kinds)
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
@@ -152,6 +152,23 @@ def test_every_log_line_is_placed():
         ["yosys: Warning: Cell type DFF has no pin X."]
     assert log_problems("ERROR: Assertion failed.")[0].startswith("yosys: ERROR")
     assert "cannot be placed" in log_problems("3.1. Executing ABC pass.")[0]
+
+
+def test_the_two_load_warning_is_placed_for_the_set_and_reset_module_only():
+    line = "Warning: Complex async reset for dff `\\stage [0]'."
+    assert log_problems(line, "set_reset_flop") == []
+    assert log_problems(line, "rising_shift") == [f"yosys: {line}"]
+    assert log_problems(line) == [f"yosys: {line}"]
+    other = "Warning: Replacing memory \\stage with list of registers."
+    assert log_problems(other, "set_reset_flop") == [f"yosys: {other}"]
+
+
+def test_the_set_and_reset_kind_has_its_own_file_and_reader():
+    module, count, design, reader = MODULES["set and reset"]
+    assert (module, count, reader) == ("set_reset_flop", 2, "verilog")
+    assert f"module {module} " in design.read_text()
+    assert register_kinds(["DFFASRHQNx1_ASAP7_75t_R"])[0] == {
+        "set and reset": "DFFASRHQNx1_ASAP7_75t_R"}
 
 
 def netlist(*cells):

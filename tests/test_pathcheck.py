@@ -7,8 +7,9 @@ import pytest
 from pewter_arcs import characterise, discover, pathcheck, power
 from pewter_arcs.harness import Cell
 from pewter_arcs.pathcheck import (Comparison, GateComparison, GateSetup, PathError, Pins,
-                                   TimedPath, compare, compare_gates, parse_report, parse_sta,
-                                   worst, written_setups)
+                                   ReleaseCheck, ReleaseComparison, TimedPath, compare,
+                                   compare_gates, compare_releases, parse_report, parse_sta,
+                                   worst, written_releases, written_setups)
 from pewter_arcs.tables import lookup
 
 SAMPLE = Path(__file__).resolve().parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
@@ -16,8 +17,10 @@ CELL = "DFFHQNx2_ASAP7_75t_R"
 LATCH = "DHLx1_ASAP7_75t_R"
 SCAN = "SDFHx1_ASAP7_75t_R"
 GATE = "ICGx1_ASAP7_75t_R"
-NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH, "SDFHx1": SCAN, "ICGx1": GATE}
+RESET = "DFFASRHQNx1_ASAP7_75t_R"
+NAMES = {"DFFHQNx2": CELL, "DHLx1": LATCH, "SDFHx1": SCAN, "ICGx1": GATE, "DFFASRHQNx1": RESET}
 SETUPS = Path(__file__).resolve().parent / "cases" / "clock_gate_setup.lib"
+RELEASES = Path(__file__).resolve().parent / "cases" / "reset_release.lib"
 
 
 def arrival(value, start="s1", end="s2", net="n1", data="D"):
@@ -52,7 +55,7 @@ def test_the_latch_drives_a_flip_flop_in_the_path_list():
 def test_the_scan_chain_ends_on_si_with_its_other_pins_tied():
     assert TimedPath("c1", "SDFHx1", "CLK", "QN", "c2", "SI", "nc") in pathcheck.fixed_paths()
     design = pathcheck.verilog(NAMES)
-    assert "input clock, d, enable, tie_high, tie_low;" in design
+    assert "input clock, d, reset, enable, tie_high, tie_low;" in design
     assert f"{SCAN} c1 (.CLK(clock), .SI(d), .QN(nc), .SE(tie_high), .D(tie_low));" in design
     assert f"{SCAN} c2 (.CLK(clock), .SI(nc), .QN(qc), .SE(tie_high), .D(tie_low));" in design
     assert "*I c2:SI I *D SDFHx1_ASAP7_75t_R" in pathcheck.spef(NAMES)
@@ -92,9 +95,11 @@ def test_the_tied_pins_are_held_by_case_analysis(kit, tmp_path):
 
 
 def test_a_path_that_ends_on_si_is_reported_by_sta(kit, tmp_path):
-    found, _ = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
+    found = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)[0]
     assert set(found) == {(path.source, path.sink, edge) for path in pathcheck.fixed_paths()
-                          for edge in ("rise", "fall")}
+                          for edge in ("rise", "fall")} | {
+        (path.source, path.sink, path.edge) for path in pathcheck.release_paths()
+        if path.report != "recovery"}
     assert 0 < found[("c1/CLK", "c2/SI", "rise")] < 300
     assert 0 < found[("c1/CLK", "c2/SI", "fall")] < 300
 
@@ -200,8 +205,10 @@ def pin_capacitance(text, cell, pin, edge="rise"):
 
 
 @pytest.fixture(scope="module")
-def sta_arrivals(tmp_path_factory):
-    return pathcheck.run_sta(SAMPLE, tmp_path_factory.mktemp("sta"), NAMES)[0]
+def sta_arrivals(kit, tmp_path_factory):
+    instances, _ = pathcheck.timed_design(SAMPLE, kit)
+    return pathcheck.run_sta(SAMPLE, tmp_path_factory.mktemp("sta"), NAMES,
+                             instances=instances)[0]
 
 
 def test_one_sta_arrival_is_the_liberty_entry_it_uses(sta_arrivals):
@@ -245,18 +252,33 @@ def bench(kit, build, simulator):
     deck, rises = pathcheck.bench_deck(kit, cells, netlist)
     waves = simulator.run(deck, netlist)
     cell = cells["DFFHQNx2"]
-    return cell, pathcheck.spice_arrivals(waves, rises, cell.vdd, cell.thresholds["input"])
+    threshold = cell.thresholds["input"]
+    return (cell, pathcheck.spice_arrivals(waves, rises, cell.vdd, threshold),
+            pathcheck.release_arrivals(waves, rises, cell.vdd, threshold))
 
 
 def test_the_bench_moves_every_stage_both_ways(bench):
-    _, found = bench
+    _, found, _ = bench
     for path in pathcheck.fixed_paths():
         for edge in ("rise", "fall"):
             assert len(found[(path.net, edge)]) >= 2
 
 
+def test_the_reset_path_moves_at_its_events_only(bench):
+    # release_arrivals fails on any other move of its nets in a judged cycle
+    _, _, found = bench
+    keys = {(path.source, path.sink, path.edge) for path in pathcheck.release_paths()}
+    assert set(found) == keys | {("r2/RESETN", "r2/QN", "rise")}
+    assert all(len(values) == len(pathcheck.ASSERTED) for values in found.values())
+    through = found[("r1/CLK", "r3/D", "rise")]
+    for reset, arc, total in zip(found[("r1/CLK", "r2/RESETN", "fall")],
+                                 found[("r2/RESETN", "r2/QN", "rise")], through):
+        assert reset + arc == pytest.approx(total, abs=1e-6)
+        assert 30 < arc < 300
+
+
 def test_one_bench_arrival_against_the_characterisation_run(kit, build, simulator, bench):
-    cell, found = bench
+    cell, found, _ = bench
     description = discover.discover(cell, simulator, build, workers=2)
     plan = characterise.Plan(cell, description, simulator, kit.header(),
                              kit.cell_tables(cell.name), characterise.Options(workers=2))
@@ -397,7 +419,7 @@ def section(log, heading):
 
 def test_the_gated_arrival_holds_the_clock_gate_delay(kit, tmp_path):
     # the kit's own Liberty holds the clock gate, so this needs no written library
-    found, gates = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
+    found, gates, _ = pathcheck.run_sta(kit.liberty, tmp_path, NAMES)
     text = Path(kit.liberty).read_text()
     load = pathcheck.NETS["gclk"] + 2 * pin_capacitance(text, CELL, "CLK")
     gate = power.read_library(kit.liberty).cell(GATE).delays[("GCLK", "CLK")]["cell_rise"]
@@ -448,7 +470,7 @@ def test_opensta_takes_the_enable_table_whose_when_holds_in_both_orders(kit, tmp
                                                                       conditional):
     library = tmp_path / "scaled.lib"
     library.write_text(scaled_setup(Path(kit.liberty).read_text(), conditional, 1.5))
-    _, gates = pathcheck.run_sta(library, tmp_path, NAMES)
+    _, gates, _ = pathcheck.run_sta(library, tmp_path, NAMES)
     written = written_setups(library, NAMES)
     for item in compare_gates(gates, written):
         assert abs(item.written["!SE"] - item.written[""]) > 5.0
@@ -491,7 +513,7 @@ def both_edges(text=GATED):
 
 
 def test_an_enable_setup_is_read_from_the_report():
-    arrivals, gates = parse_report(report(every_path()) + "\n" + both_edges())
+    arrivals, gates, _ = parse_report(report(every_path()) + "\n" + both_edges())
     assert len(arrivals) == 12
     found = gates[("g1/ENA", "rise")]
     assert (found.arrival, found.required, found.setup, found.slack) == (0.0, 560.0, 40.0, 560.0)
@@ -517,12 +539,12 @@ def test_a_garbled_enable_setup_fails(change, message):
 
 
 def test_a_report_without_the_enable_setup_fails():
-    arrivals, gates = parse_report(report(every_path()))
+    arrivals, gates, _ = parse_report(report(every_path()))
     assert gates == {}
     written = written_setups(SETUPS, NAMES)
     with pytest.raises(PathError, match="OpenSTA reports no setup check on g1/ENA rise"):
         compare_gates(gates, written)
-    _, gates = parse_report(GATED)
+    _, gates, _ = parse_report(GATED)
     with pytest.raises(PathError, match="OpenSTA reports no setup check on g1/ENA fall"):
         compare_gates(gates, written)
     with pytest.raises(PathError, match="no arrival, endpoint"):
@@ -599,3 +621,234 @@ def test_a_missing_or_garbled_enable_table_fails(tmp_path, change, message):
         written_setups(library, NAMES)
     with pytest.raises(PathError, match="missing"):
         written_setups(tmp_path / "none.lib", NAMES)
+
+
+# reset release
+def released_report():
+    """The reset-release sections of a real run, without the line that says so."""
+    return (Path(__file__).resolve().parent / "cases" / "reset_release_sta.txt").read_text(
+        ).split("\n", 1)[1]
+
+
+def without_section(text, heading):
+    start = text.index(heading)
+    end = min((text.index(mark, start + 1) for mark in ("\npath ", "\nrecovery ", "\nremoval ")
+               if mark in text[start + 1:]), default=len(text))
+    return text[:start] + text[end + 1:]
+
+
+def test_the_reset_path_and_its_pins():
+    assert pathcheck.release_pins() == ("r2/RESETN", "r2/CLK", "rise")
+    assert pathcheck.release_arc() == ("r2/RESETN", "r2/QN", "rise")
+    assert TimedPath("r1", "DFFHQNx2", "CLK", "QN", "r2", "RESETN", "resetn") \
+        not in pathcheck.fixed_paths()
+    design = pathcheck.verilog(NAMES)
+    assert (f"{RESET} r2 (.CLK(clock), .RESETN(resetn), .QN(nr), .SETN(tie_high), "
+            f".D(tie_high));") in design
+    assert f"{CELL} r1 (.CLK(clock), .D(reset), .QN(resetn));" in design
+    assert "1 r1:QN r2:RESETN 0.001" in pathcheck.spef(NAMES)
+    assert pathcheck.release_events() == {
+        ("resetn", 4): "fall", ("resetn", 5): "rise", ("nr", 4): "rise", ("nr", 6): "fall",
+        ("resetn", 7): "fall", ("resetn", 8): "rise", ("nr", 7): "rise", ("nr", 9): "fall"}
+
+
+def test_the_reset_is_high_before_each_asserting_edge_only():
+    points = pathcheck.reset_schedule(0.7, 0.8)
+    _, _, rises, _ = pathcheck.bench_schedule(0.7, 0.8)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    for cycle, rise in enumerate(rises):
+        level = [value for time, value in points if time <= rise][-1]
+        assert level == (0.7 if cycle in pathcheck.ASSERTED else 0.0)
+        assert min(abs(time - rise) for time in times) > 100e-12
+
+
+@pytest.mark.parametrize("asserted, message", [
+    ((8,), "reset asserted at clock edge 8 moves nr at edge 10, outside the judged edges"),
+    ((4, 5), "resetn would rise and fall after clock edge 5"),
+])
+def test_a_reset_schedule_that_cannot_be_judged_fails(monkeypatch, asserted, message):
+    monkeypatch.setattr(pathcheck, "ASSERTED", asserted)
+    with pytest.raises(PathError, match=message):
+        pathcheck.release_events()
+
+
+def test_the_reset_deck_holds_the_path_and_starts_it_released(kit, build, cells):
+    assert cells["DFFASRHQNx1"].ports == ["VSS", "VDD", "CLK", "D", "RESETN", "SETN", "QN"]
+    deck, _ = pathcheck.bench_deck(kit, cells, pathcheck.bench_netlist(cells, build))
+    vdd = cells["DFFASRHQNx1"].vdd
+    assert f"\nXR2 vss vdd clock tie_high resetn tie_high nr {RESET}\n" in deck
+    assert f"\nXR1 vss vdd clock reset resetn {CELL}\n" in deck
+    assert f"\n.ic v(resetn)={vdd:g} v(nr)=0 v(qr)={vdd:g}\n" in deck
+    assert "\nVRESET reset 0 PWL(" in deck
+
+
+def test_recovery_and_removal_lines_are_read_from_a_real_report():
+    arrivals, gates, checks = parse_report(released_report())
+    assert gates == {}
+    assert arrivals == {("r1/CLK", "r2/RESETN", "fall"): 93.79306,
+                        ("r1/CLK", "r3/D", "rise"): 216.799164,
+                        ("r2/CLK", "r3/D", "fall"): 109.359467}
+    recovery = checks[("recovery", "r2/RESETN", "rise")]
+    assert (recovery.arrival, recovery.clock, recovery.required, recovery.check,
+            recovery.slack) == (89.024017, 600.0, 601.96759, -1.967565, 512.943604)
+    assert (recovery.pin_slew, recovery.clock_slew) == (64.201653, 20.0)
+    assert recovery.endpoint == "recovery check against rising-edge clock clock"
+    removal = checks[("removal", "r2/RESETN", "rise")]
+    assert (removal.arrival, removal.clock, removal.required, removal.check,
+            removal.slack) == (89.024017, 0.0, 28.249744, 28.249744, 60.774273)
+    # OpenSTA holds times in single precision
+    assert recovery.expected_slack(-1.967565) == pytest.approx(512.943604, abs=1e-4)
+    assert removal.expected_slack(28.249744) == pytest.approx(60.774273, abs=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("library recovery time", "library removal time"),
+     "a library removal time for the recovery of r2/RESETN rise"),
+    (("Path Type: max\n\n      Delay        Time   Description\n"
+      "-----------------------------------------------------------------\n"
+      "   0.000000    0.000000   clock clock (rise edge)\n"
+      "   0.000000    0.000000   clock network delay (propagated)\n"
+      "   0.000000    0.000000 ^ r1/CLK (DFFHQNx2_ASAP7_75t_R)\n"
+      "  89.024017", "Path Type: min\n\n      Delay        Time   Description\n"
+      "-----------------------------------------------------------------\n"
+      "   0.000000    0.000000   clock clock (rise edge)\n"
+      "   0.000000    0.000000   clock network delay (propagated)\n"
+      "   0.000000    0.000000 ^ r1/CLK (DFFHQNx2_ASAP7_75t_R)\n"
+      "  89.024017"), "a min path for the recovery of r2/RESETN rise"),
+    (("Endpoint: r2 (recovery check", "Endpoint: r2 (setup check"),
+     "OpenSTA's endpoint for the recovery of r2/RESETN rise"),
+    (("slew r2/RESETN rise 64.201653\nslew r2/CLK rise 20.000000\nremoval",
+      "slew r2/CLK rise 20.000000\nremoval"), "no slew of r2/RESETN for the recovery"),
+    (("             600.000000 ^ r2/CLK", "             600.000000 ^ r3/CLK"),
+     "no clock for the recovery of r2/RESETN rise"),
+])
+def test_a_garbled_recovery_check_fails(change, message):
+    text = released_report()
+    assert text.count(change[0]) >= 1
+    with pytest.raises(PathError, match=re.escape(message)):
+        parse_report(text.replace(*change, 1))
+
+
+def release_check(kind, slack, value=20.0, arrival=90.0):
+    clock = 600.0 if kind == "recovery" else 0.0
+    required = clock - value if kind == "recovery" else clock + value
+    return ReleaseCheck(kind, "r2/RESETN", "rise", arrival, clock, required, value, slack,
+                        64.0, 20.0, f"{kind} check against rising-edge clock clock")
+
+
+@pytest.mark.parametrize("kind, exact", [("recovery", 490.0), ("removal", 70.0)])
+def test_a_release_slack_just_past_the_match_fails(kind, exact):
+    written = {"D * SETN": 20.0}
+    for offset, passed in ((0.0099, True), (-0.0099, True), (0.0101, False), (-0.0101, False)):
+        item = ReleaseComparison(kind, "r2/RESETN", "rise", release_check(kind, exact + offset),
+                                 written, [])
+        assert item.expected == pytest.approx(exact)
+        assert item.passed == passed, (offset, item.error)
+    violated = ReleaseComparison(kind, "r2/RESETN", "rise", release_check(kind, -5.0, 20.0,
+                                 15.0 if kind == "removal" else 585.0), written, [])
+    assert abs(violated.error) < 1e-9 and not violated.passed
+
+
+@pytest.mark.parametrize("plain, conditional", [(25.0, 20.0), (20.0, 25.0)])
+def test_the_release_table_whose_when_holds_is_taken_in_both_orders(plain, conditional):
+    item = ReleaseComparison("recovery", "r2/RESETN", "rise", release_check("recovery", 490.0),
+                             {"": plain, "D * SETN": conditional}, [])
+    assert item.table == "D * SETN"
+    assert item.passed == (conditional == 20.0)
+    alone = ReleaseComparison("removal", "r2/RESETN", "rise", release_check("removal", 70.0),
+                              {"": plain}, [])
+    assert alone.table == "" and alone.passed == (plain == 20.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_reset_arrival_is_picked_as_worst_in_both_orders(reverse):
+    shift = arrival(104.0)
+    arc = Comparison("r2/RESETN", "r2/QN", "QN", "nr", "rise", 104.01, 100.0, "arc")
+    found = [arc, shift] if reverse else [shift, arc]
+    assert worst(found) is arc
+    reset = Comparison("r1/CLK", "r2/RESETN", "RESETN", "resetn", "fall", 95.0, 100.0, "reset")
+    found = [reset, shift] if reverse else [shift, reset]
+    assert worst(found) is reset
+
+
+def test_opensta_takes_the_release_tables_whose_when_holds(kit, tmp_path):
+    # in the test library the conditional recovery is the smaller and the conditional
+    # removal the larger, so one run covers both orders
+    _, _, checks = pathcheck.run_sta(RELEASES, tmp_path, NAMES)
+    written = written_releases(RELEASES, NAMES, checks)
+    recovery, removal = compare_releases(checks, written, RESET)
+    assert recovery.written["D * SETN"] < recovery.written[""] - 5
+    assert removal.written["D * SETN"] > removal.written[""] + 4
+    for item in (recovery, removal):
+        assert item.table == "D * SETN" and item.passed, pathcheck.release_line(item)
+        assert item.sta.check == pytest.approx(item.written["D * SETN"], abs=0.01)
+        assert item.sta.slack > 0
+
+
+def test_a_report_without_the_recovery_section_fails():
+    text = released_report()
+    _, _, checks = parse_report(text)
+    written = {key: {"D * SETN": value.check} for key, value in checks.items()}
+    assert all(item.passed for item in compare_releases(checks, written, RESET))
+
+    _, _, checks = parse_report(without_section(text, "recovery r2/RESETN"))
+    recovery, removal = compare_releases(checks, written, RESET)
+    assert not recovery.passed and removal.passed
+    assert recovery.missing == ["OpenSTA reports no recovery check on r2/RESETN rise"]
+
+    # a library without the table: OpenSTA finds no check, and the table is named
+    found = without_section(text, "removal r2/RESETN") + (
+        "removal r2/RESETN r2/CLK rise\nNo paths found.\n"
+        "slew r2/RESETN rise 64.201653\nslew r2/CLK rise 20.000000\n")
+    _, _, checks = parse_report(found)
+    assert checks[("removal", "r2/RESETN", "rise")] is None
+    del written[("removal", "r2/RESETN", "rise")]
+    _, removal = compare_releases(checks, written, RESET)
+    assert not removal.passed
+    assert removal.missing == [
+        "OpenSTA reports no removal check on r2/RESETN rise",
+        f"{RESET} has no rise_constraint of removal_rising on RESETN against CLK, without when "
+        "or with SETN=1 D=1"]
+    assert pathcheck.release_line(removal).startswith("  MISS removal of r2/RESETN rise: ")
+
+
+def test_a_library_without_the_release_tables_holds_none(tmp_path):
+    text = RELEASES.read_text()
+    library = tmp_path / "untabled.lib"
+    library.write_text(text.replace("timing_type : recovery_rising;",
+                                    "timing_type : recovery_falling;"))
+    found = written_releases(library, NAMES, {})
+    assert found[("recovery", "r2/RESETN", "rise")] == {}
+    assert set(found[("removal", "r2/RESETN", "rise")]) == {"D * SETN", ""}
+
+
+def test_a_library_without_the_reset_cell_lists_the_path_as_not_timed(kit, tmp_path,
+                                                                      monkeypatch, capsys):
+    assert RESET not in SAMPLE.read_text()
+    assert pathcheck.missing_cells(SAMPLE, kit) == []
+    instances, untimed = pathcheck.timed_design(SAMPLE, kit)
+    assert untimed == [f"reset release r1 to r2 to r3: {SAMPLE.name} has no {RESET}"]
+    assert set(pathcheck.INSTANCES) - set(instances) == {"r1", "r2", "r3"}
+    design = pathcheck.verilog(NAMES, instances)
+    assert RESET not in design and "reset" not in design
+    environment = pathcheck.sta_environment(SAMPLE, tmp_path, NAMES, instances)
+    assert environment["PEWTER_RELEASES"] == "" and "r1/" not in environment["PEWTER_PATHS"]
+    assert pathcheck.timed_design(RELEASES, kit) == (pathcheck.INSTANCES, [])
+
+    # the rest is timed and passes, with the path listed
+    monkeypatch.setattr(pathcheck, "check_paths", lambda *arguments: (
+        [arrival(101.0)], [GateComparison(setup_check(40.0), {"!SE": 40.0})], [], untimed))
+    monkeypatch.setattr("pewter_arcs.spice.Simulator", lambda kit, build: None)
+    assert pathcheck.paths_command(SAMPLE, kit, tmp_path) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[-2] == (f"  not timed: reset release r1 to r2 to r3: {SAMPLE.name} has no "
+                           f"{RESET}")
+    assert printed[-1].startswith("paths: PASS, 1 arrivals within 10%")
+    assert printed[-1].endswith(", 1 path not timed")
+
+
+def test_the_sample_is_timed_without_the_reset_path(kit, tmp_path):
+    instances, _ = pathcheck.timed_design(SAMPLE, kit)
+    arrivals, gates, checks = pathcheck.run_sta(SAMPLE, tmp_path, NAMES, instances=instances)
+    assert len(arrivals) == 12 and len(gates) == 2 and checks == {}

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -5,10 +6,19 @@ import pytest
 
 from pewter_arcs import power, replay
 from pewter_arcs.replay import Plan, Point, ReplayError, Verdict
+from pewter_arcs.sequence import Navigator
 
 CASES = Path(__file__).parent / "cases"
 SAMPLE = Path(__file__).parent.parent / "lib" / "pewter_asap7_R_tt_sample.lib"
 VDD = 0.7
+SET_RESET = "DFFASRHQNx1_ASAP7_75t_R"
+
+
+@pytest.fixture
+def set_reset_plan():
+    description = json.loads((CASES / f"{SET_RESET}.json").read_text())
+    library = power.read_library(CASES / "tiny_set_reset.lib")
+    return Plan(SimpleNamespace(name=SET_RESET), description, library.cell("SETRESET"), VDD)
 
 
 def tiny(tmp_path, split):
@@ -84,19 +94,27 @@ def test_fixed_list(tmp_path, flop_description):
         assert second.pin == "CLK" and second.edge != first.edge
 
 
-def test_every_point_ends_with_the_lead_in_of_its_measured_edge(tmp_path, flop_description):
-    plan = plan_of(tiny(tmp_path, False), flop_description)
+@pytest.mark.parametrize("cell", ["FLOP", SET_RESET])
+def test_every_point_ends_with_the_lead_in_of_its_measured_edge(tmp_path, flop_description,
+                                                                set_reset_plan, cell):
+    plan = plan_of(tiny(tmp_path, False), flop_description) if cell == "FLOP" \
+        else set_reset_plan
+    # the library's decks take their histories from a navigator that knows set and reset
+    navigator = Navigator.of(plan.description)
+    zero = tuple(0 for _ in plan.inputs)
+    asynchronous = {"SETN", "RESETN"} if cell == SET_RESET else set()
+    assert navigator.asynchronous == asynchronous
     for point in plan.points():
         first = point.edges[0]
         toggles = plan.approach(first.before, first.pin)
-        entry, lead_in = plan.navigator.history(first.before, first.pin, "CLK")
+        entry, lead_in = navigator.history(first.before, first.pin, "CLK")
         assert toggles[-len(lead_in):] == lead_in
         assert lead_in.count("CLK") == 2
         if first.pin != "CLK":
             assert lead_in.count(first.pin) == 1
-        node = plan.navigator.synchronising((0, 0))[1]
-        for pin in toggles[len(plan.navigator.synchronising((0, 0))[0]):]:
-            node = plan.navigator.step(node, pin)
+        node = navigator.synchronising(zero)[1]
+        for pin in toggles[len(navigator.synchronising(zero)[0]):]:
+            node = navigator.step(node, pin)
         assert node == first.before
 
 
@@ -297,3 +315,67 @@ def test_review_points_of_the_scan_enable_join_the_fixed_list():
         edge, = point.edges
         assert edge.pin == "SE" and edge.edge == "rise" and edge.before[1] == edge.after[1]
         assert point.name.endswith(f"CLK={clock} D=1 SI=0 QN=0"), point.name
+
+
+def test_set_and_reset_edges_join_the_fixed_list(set_reset_plan):
+    plan = set_reset_plan
+    fixed = [point for point in plan.points() if point.origin.startswith("fixed")]
+    single = {(point.origin, point.edges[0].pin, point.edges[0].before): point
+              for point in fixed if len(point.edges) == 1}
+    arcs = [arc for arc in plan.description["arcs"] if arc["timing_type"] in ("preset", "clear")]
+    # RESETN's preset, SETN's clear and SETN's preset in each of their states
+    assert sorted(sum(len(states) for moves in arc["edges"].values()
+                      for states in moves.values()) for arc in arcs) == [4, 4, 8]
+    for arc in arcs:
+        pin = arc["related_pin"]
+        for edge, moves in arc["edges"].items():
+            for output_edge, states in moves.items():
+                for state in states:
+                    point = single[("fixed, lightest load", pin, plan.node(pin, edge, state))]
+                    moved, = plan.output_moves(point.edges[0], point.slew, point.load)
+                    assert (point.edges[0].edge, moved.edge) == (edge, output_edge)
+                    assert (point.slew, point.load) == (10.0, 1.0)
+    # every still edge of each set and reset pin, with no class standing in for another
+    for pin, count in (("SETN", 8), ("RESETN", 16)):
+        nodes = plan.still_nodes(pin)
+        assert len(nodes) == count
+        for node in nodes:
+            point = single[("fixed", pin, node)]
+            assert point.edges[0].after[1] == node[1] and "outputs still" in point.name
+    # the clock-only edges of every state, those with SETN or RESETN low among them
+    stills = plan.still_nodes("CLK")
+    assert len(stills) == 18 and all(("fixed", "CLK", node) in single for node in stills)
+
+
+def test_drawn_points_cover_set_and_reset(set_reset_plan):
+    drawn = [point for point in set_reset_plan.points() if point.origin.startswith("drawn")]
+    moving = {(point.edges[0].pin, point.edges[0].edge) for point in drawn
+              if point.edges[0].before[1] != point.edges[0].after[1]}
+    assert moving == {("CLK", "rise"), ("RESETN", "fall"), ("SETN", "rise"), ("SETN", "fall")}
+    still = [point.edges[0] for point in drawn if "outputs still" in point.name]
+    # RESETN still with SETN low and with QN held high, both edges
+    assert {(edge.edge, edge.before[1]) for edge in still if edge.pin == "RESETN"} == \
+        {("rise", (0,)), ("fall", (0,)), ("rise", (1,)), ("fall", (1,))}
+
+
+def test_set_and_reset_arcs_carry_no_clock_term(set_reset_plan):
+    plan = set_reset_plan
+    library = power.read_library(CASES / "tiny_set_reset.lib")
+    chosen = [point for point in plan.points() if point.origin == "fixed, lightest load"
+              and point.edges[0].pin in ("SETN", "RESETN")]
+    assert len(chosen) == 16
+    for point in chosen:
+        edge, = point.edges
+        terms, predicted = plan.predict(library, point)
+        moved, = plan.output_moves(edge, point.slew, point.load)
+        assert [label.split(",")[0] for label, _ in terms] == \
+            [f"QN {moved.edge}_power from {edge.pin}"]
+        # plant the clock-only entry of the next clock edge in this state: a cell that
+        # measures exactly the honest prediction must then fail
+        level = dict(zip(plan.inputs, edge.before[0]))["CLK"]
+        planted = power.internal_terms(
+            plan.library_cell, plan.state(edge.before),
+            [power.Edge("CLK", "fall" if level else "rise", point.slew)], [])
+        assert len(planted) == 1
+        assert Verdict(point, predicted, predicted, terms).passed
+        assert not Verdict(point, predicted, predicted + planted[0][1], terms + planted).passed

@@ -94,13 +94,13 @@ def test_decks_carry_the_step_options(dff):
     reference = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 0.25e-12,
                          template=decks.REFERENCE_TEMPLATE)
     assert "trtol" not in reference and "chgtol" not in reference
-    for kind in ("still", "discovery", "setup"):
+    for kind in ("discovery", "setup"):
         assert decks.SETTINGS[kind].template == decks.TEMPLATE
     restarted = dff.deck("t", dff.schedule({pin: 0 for pin in dff.inputs}), {}, 1e-9, 10e-12,
                          template=decks.RESTART_TEMPLATE, initial={"v(xdut.n_m0_g)": 0.7})
     assert ".option klu method=gear trtol=0.15 chgtol=1e-16 abstol=1e-11" in restarted
     assert ".ic v(xdut.n_m0_g)=0.7" in restarted
-    for kind in ("arc", "constraint"):
+    for kind in ("arc", "still", "constraint"):
         assert decks.SETTINGS[kind].template == decks.RESTART_TEMPLATE
         assert decks.SETTINGS[kind].restart and not decks.WHOLE[kind].restart
 
@@ -164,6 +164,16 @@ def test_a_restarted_arc_run_matches_the_whole_run(dff_plans, simulator):
     comparisons = steps.arc_comparisons("40 ps 11.52 fF", found["whole"], found["restart"],
                                         "arc restart")
     assert len(comparisons) == 2 * 4 and all(item.passed for item in comparisons)
+
+
+def test_a_restarted_still_run_matches_the_whole_run(dff_plans, simulator):
+    """D's still edges at 20 ps, each from its saved state and whole."""
+    found = {name: execute(simulator, plan.still_job("D", 20e-12, "QN", 1.44e-15, "restart check"))
+             for name, plan in dff_plans.items()}
+    assert not any(isinstance(value, Failure) for value in found.values())
+    comparisons = steps.still_comparisons("D 20 ps", found["whole"], found["restart"],
+                                          dff_plans["restart"].description, "still restart")
+    assert comparisons and all(item.passed for item in comparisons)
 
 
 def test_a_restarted_probe_matches_the_whole_run(dff_plans, simulator):

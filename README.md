@@ -152,11 +152,12 @@ The mapping check (`pewter-arcs check map LIB`) maps `tests/cases/map_design.v` 
 `yosys/map.tcl`: registers by `dfflibmap` onto the written library, logic by `abc` onto the
 kit's combinational Liberty of the same flavour and corner. The register kinds that the design
 holds follow a table in the check keyed by the cells that the library holds (a rising-edge
-shift register for DFFHQNx2, a falling-edge one for DFFLQNx1 and two latches transparent
-while their enable is high for DHLx1), and a register or latch left as a Yosys cell, one on
+shift register for DFFHQNx2, a falling-edge one for DFFLQNx1, two latches transparent
+while their enable is high for DHLx1, two transparent while it is low for DLLx1, and two
+registers with active-low set and reset for DFFASRHQNx1), and a register or latch left as a Yosys cell, one on
 another cell, a warning or a line of Yosys's output that the check cannot place fails it. The
 design is read with `read_slang`, because `read_verilog` warns of every latch, even one
-written as `always_latch`. `make lib` runs the check on the full library. Yosys infers no scan
+written as `always_latch`, but for the set-and-reset registers (Cells). `make lib` runs the check on the full library. Yosys infers no scan
 flip-flop from a plain register, so the design has no register for SDFHx1; the check names
 such a cell as not inferred instead of failing on it. Yosys infers no clock gate either, and
 ICGx1 is named as not inferred in the same way.
@@ -200,7 +201,7 @@ grow to the cap below. A failed run is retried once with a quarter of the cap.
 | set-up (the walk into a state, saving every node at its end) | 10 ps | `.save all` |
 | arc (delay, slew, arc energy, the clock edge after the toggle), from the state a set-up run left 60 ps before the first edge | 7 ps | `.ic` of every node; the first step is the cap. At 10 ps the output slew of DFFHQNx2 at 40 ps into 11.52 fF read 0.52 ps from the fine-step run (`pewter-arcs check steps` at commit 7405668) |
 | constraint probe, from the state a set-up run left after its held cycle | 10 ps | `.ic` of every node; the first step is the cap |
-| still output (clock-only and hidden-power events, pin charge) | 5 ps | at 10 ps SDFHx1's hidden power of SI (5 ps, falling, with CLK, SE, D and QN low) read 3.16 aJ from the fine-step run, over the bound of 3 aJ (`pewter-arcs check steps` at commit 8c26c32) |
+| still output (clock-only and hidden-power events, pin charge), one run a state from the state its set-up run left 60 ps before the edge, one set-up run a state for every slew | 5 ps | `.ic` of every node. At 10 ps SDFHx1's hidden power of SI (5 ps, falling, with CLK, SE, D and QN low) read 3.16 aJ from the fine-step run, over the bound of 3 aJ (`pewter-arcs check steps` at commit 8c26c32) |
 | discovery walks | 10 ps | |
 | leakage (the DC operating point of each state, `decks/cell_operating_point.sp`) | the set-up run into the state and 5 ns after its last edge, 10 ps | every node of the set-up run as a `.nodeset`; abstol by corner, 1e-12 A at TT; the plan fails a cell whose least leakage current is below 100 times it; a retry solves with the sparse solver instead of KLU |
 
@@ -211,8 +212,8 @@ delay and slew within 0.5 ps, arc and clock-only energy within 1% or 0.01 fJ, hi
 2% or 3 aJ, leakage within 1% of the operating point after a set-up run at the fine step, and
 the discovered description unchanged. The kinds that start
 from a saved state are held as well against the same runs made whole with the same settings:
-the arc kind to the limits above, and each constraint table's search at its first and last
-corner to within the search's 0.5 ps. `make step-report` runs the check on every cell of the
+the arc and still-output kinds to the limits above, and each constraint table's search at its
+first and last corner to within the search's 0.5 ps. `make step-report` runs the check on every cell of the
 sample, at points taken from each cell's own description, and writes
 `reports/step_settings.md`. The energy replay keeps its own template
 and a 0.5 ps cap with default tolerances but abstol (1e-11 A, because at 1e-12 A SDFHx1's
@@ -518,6 +519,7 @@ pewter-arcs: ASYNC_DFFHx1_ASAP7_75t_R is not in asap7sc7p5t_28_R.sp; nearest kit
 
 DFFHQNx2, the falling-edge DFFLQNx1, the high-transparent latch DHLx1, the scan flip-flop
 SDFHx1 and the clock gate ICGx1 are built at TT with the R flavour, all five in the CI sample.
+DFFASRHQNx1 is built and gated by `make lib` but is not yet in the CI sample (below).
 `signoff/pending` lists the rest.
 
 SDFHx1's roles come from its captured function, not from its pin names: the function is
@@ -576,3 +578,64 @@ from 3.7% over 2,275 events to 4.2% over 2,422 (`pewter-arcs check energy-vs-kit
 --corner tt --library lib/pewter_asap7_R_tt_sample.lib --events
 lib/pewter_asap7_R_tt_sample_events.csv`). The energy replay judges them against ngspice with
 the rest.
+
+DFFASRHQNx1 captures D at the rising CLK and drives QN. Discovery finds SETN and RESETN as
+asynchronous pins because each forces QN whatever CLK and D do while the other is inactive: SETN
+low drives QN low and RESETN low drives QN high. With both low QN is low, so SETN wins, and the
+`ff (IQN, IQNN)` group holds `clear : "!SETN"`, `preset : "!RESETN"` and `clear_preset_var1 :
+L`. `clear_preset_var2` is written as H, the complement, because no output shows the second
+variable; the kit writes L (`reports/arcs_vs_kit.md`). CLK is the clock found with both pins
+inactive, and CLK's arcs, D's setup and hold and CLK's pulse classes hold them inactive.
+
+| related pin | timing_type | sense | QN | sensitising states |
+|---|---|---|---|---|
+| CLK | rising_edge | non_unate | rise and fall | RESETN and SETN high |
+| RESETN | preset | negative_unate | rise | SETN high, QN low, each level of CLK and D |
+| SETN | clear | positive_unate | fall | QN high, each level of CLK, D and RESETN |
+| SETN | preset | positive_unate | rise | RESETN low: the rising SETN hands QN to RESETN |
+
+Each set or reset arc has one conditional timing group a sensitising state, with the arc's own
+timing_type, and an unconditional table that holds the slowest state at each point; only the
+output edge that the arc has is written. Their energy carries no clock term. QN's
+internal_power related to SETN is one set of groups over both of SETN's arcs, so with RESETN low
+a group holds both edges, while with RESETN high SETN's rise leaves QN still and the group holds
+fall_power alone; RESETN's groups hold rise_power alone. OpenSTA 3.1.0 averages a group's two
+tables and takes an absent one as zero, so it gives those events half their energy, as for
+ICGx1's GCLK. A set or reset edge follows its own opposite edge one held cycle earlier. Where
+the pin's active level forces the other stored value (RESETN falling with QN low), the cycle
+after the pin's release captures the value that the edge starts from, and a lead-in moves
+another set or reset pin only where no other lead-in exists. SETN and RESETN carry hidden power
+in every state that leaves QN still, and CLK's clock-only groups name both.
+
+DFFASRHQNx1's constraint tables, each against the release (rising) edge of the constrained pin
+and each written with a table without `when` that holds its worst side state, as in the kit:
+
+| timing_type | constrained pin, related pin | side states | right result, criterion |
+|---|---|---|---|
+| recovery_rising | RESETN, CLK (SETN, CLK) | D=1 SETN=1 (D=0 RESETN=1) | CLK captures D: CLK-to-QN delay grown by 10% |
+| removal_rising | RESETN, CLK (SETN, CLK) | as recovery | CLK does not capture: a still QN at the pin's forced value |
+| min_pulse_width, fall_constraint | RESETN (SETN) | CLK * SETN and !CLK * SETN (CLK * RESETN and RESETN * !CLK) | QN settles at the forced value within 10% of a rail |
+| non_seq_setup_rising | RESETN, SETN | each level of CLK and D | RESETN released first leaves QN low: a still QN |
+| non_seq_setup_rising | SETN, RESETN | each level of CLK and D | SETN released first hands QN to RESETN: SETN-to-QN delay grown by 10% |
+| non_seq_hold_rising | RESETN, SETN | each level of CLK and D | SETN released first: SETN-to-QN delay grown by 10% |
+| non_seq_hold_rising | SETN, RESETN | each level of CLK and D | RESETN released first leaves QN low: a still QN |
+
+D's setup and hold and CLK's pulse widths hold SETN and RESETN high. The kit splits its
+non_seq tables by CLK alone, ours by CLK and D. At a 320 ps slew our low pulses are about
+200 to 217 ps, near half of the 400 ps ramp, below which the search counts a pulse as failed
+without running it, where the kit writes 321 ps (`reports/constraints_vs_kit.md` names every
+table against the kit's).
+
+The path check times a reset release: a DFFHQNx2 whose QN drives RESETN of a DFFASRHQNx1 over a
+10 fF net, through RESETN to QN into the D of a third flip-flop, with OpenSTA's recovery and
+removal checks on RESETN held to the written tables at OpenSTA's own slews within 0.01 ps.
+OpenSTA times through a preset or clear arc only with `sta_preset_clear_arcs_enabled` set, which
+`sta/paths.tcl` sets. On a library without DFFASRHQNx1, such as the CI sample today, the check
+names that path as not timed and times the rest.
+
+A register with active-low set and reset (`tests/cases/map_set_reset.v`, read by `read_verilog`,
+because `read_slang` takes one asynchronous load a register) maps onto DFFASRHQNx1 in the
+mapping check. Yosys's `$_DFFSR_` cells give the reset priority, so `dfflibmap` adds one gate a
+register that holds RESETN inactive while SETN is low, although the cell already lets SETN win.
+Yosys warns of every register with two asynchronous loads ("Complex async reset"), and the check
+places that line for this module only.
