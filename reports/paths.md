@@ -87,6 +87,44 @@ which `tests/test_pathcheck.py` holds), and its setup time must be that table's 
 both pins, to 0.01 ps. Our library writes only the table with when !SE, because ENA has no setup
 while SE is high.
 
+## Reset release
+
+The path check also holds a reset release when the library holds DFFASRHQNx1: r1, a DFFHQNx2
+whose D takes the `reset` port, drives RESETN of r2, a DFFASRHQNx1 with SETN and D tied high,
+over `resetn` (10 fF), and r2's QN drives the D of r3, a DFFHQNx2, over `nr` (10 fF), all on the
+ungated clock. The `reset` port is high only before clock edges 4 and 7, so RESETN falls after
+edges 4 and 7 and rises after 5 and 8, and r2 captures again at 6 and 9. OpenSTA times through
+the RESETN to QN arc with `sta_preset_clear_arcs_enabled` set, checks removal of the release
+against the same clock edge and recovery against the next, and each slack must equal the
+written table at OpenSTA's own slews within 0.01 ps. The bench starts the path's nets from `.ic`
+at their released levels, because its operating point failed with gmin and source stepping once
+these cells were added. On the committed sample, which lacks DFFASRHQNx1, the check prints
+`not timed: reset release r1 to r2 to r3` and times the rest.
+
+From `pewter-arcs check paths /tmp/six2/six.lib --flavour R --corner tt --build
+/tmp/paths_release` on a trial library of the code of commit a39c0be: the five sample cells with
+the sample's tables, and DFFASRHQNx1 with the recovery, removal and low-pulse tables of RESETN
+when D * SETN and CLK * SETN (2 resets judged):
+
+| path | net | edge | OpenSTA ps | ngspice ps | error |
+|---|---|---|---|---|---|
+| r1/CLK to r2/RESETN | resetn, 10 fF | RESETN fall | 93.79 | 93.76 | +0.04% |
+| r1/CLK to r2/RESETN | resetn, 10 fF | RESETN rise | 89.02 | 88.89 | +0.15% |
+| r1/CLK to r3/D, through RESETN to QN | nr, 10 fF | D rise | 216.80 | 215.05 | +0.81% |
+| r2/CLK to r3/D | nr, 10 fF | D fall | 109.36 | 109.41 | -0.05% |
+| r2/RESETN to r2/QN, the arc alone | nr, 10 fF | QN rise | 123.01 | 121.30 | +1.41% |
+
+| check on r2/RESETN rise | slews ps (RESETN, CLK) | OpenSTA time ps | written ps, when D * SETN | slack ps | slack by the written table ps |
+|---|---|---|---|---|---|
+| recovery | 64.20, 20.00 | -22.251 | -22.25 | 533.227 | 533.227 |
+| removal | 64.20, 20.00 | 30.074 | 30.07 | 58.951 | 58.951 |
+
+The check passed with 46 arrivals within 10% (the twelve of the table above unchanged) and both
+slacks within 0.01 ps, in 135 s of wall time on two cores. From fresh folders on shared cores,
+one run each: 78 and 94 s on the sample, 111 and 128 s with the path on a test library, so the
+path adds about 33 s once the sample holds DFFASRHQNx1; until then CI runs the same deck as
+before.
+
 ## Mapped cells
 
 From `make check-map` (`pewter-arcs check map build/lib/pewter_asap7_R_tt_sample.lib
