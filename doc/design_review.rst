@@ -584,3 +584,66 @@ other cases of that trial were faults of the command line and are covered by its
        40%.
      - ``tests/test_kit_energy_event.py``, ``tests/test_energy_vs_kit.py`` (medians per cell),
        and the second-simulation section of ``reports/energy_vs_kit.md``.
+
+Found while building DFFASRHQNx1
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - Discovery took a pin as asynchronous only where it forced the output at every vector of
+       the other inputs, so neither SETN nor RESETN qualified (each loses to the other while
+       both are low) and discovery stopped with no clock.
+     - high
+     - A set of pins is asynchronous where each forces a constant while the others are
+       inactive and, with all of them inactive, the output holds state that another input
+       writes. The value with both active is written as ``clear_preset_var1``.
+     - ``tests/test_discover_asynchronous.py``; ``test_set_and_reset_against_the_kit`` in
+       ``tests/test_discover_cell.py``.
+   * - A2
+     - RESETN falling with QN low has no lead-in under the held and moving rules, because
+       RESETN low forces QN high; the clock's lead-in into D=0 QN=0 moved SETN, the first in
+       string order, rather than D.
+     - medium
+     - A capturing tier for set and reset pins (the cycle after the release captures the
+       value), and lead-ins that move another set or reset pin only where no other exists.
+     - ``tests/test_asynchronous_arcs.py``.
+   * - A3
+     - The replay's single RESETN falling edge with CLK=1 D=0 SETN=1 misses by 0.065 fJ: the
+       arc carries the 0.0745 fJ excess of the CLK fall that follows, which a single edge does
+       not see; the whole cycle passes.
+     - medium
+     - Open (``signoff/pending``: project:check:replay_DFFASRHQNx1).
+     - The replay on a trial library.
+   * - A4
+     - SETN's and RESETN's still events miss the per-kind median against the kit (124.5%,
+       73.1%, 40.5%). Ours agree with a second simulation within 0.0011 fJ; the kit's sum holds
+       charge that SETN's edge moves through RESETN's source, which the comparison leaves out.
+     - medium
+     - Open (``signoff/pending``: project:check:energy_vs_kit_DFFASRHQNx1).
+     - ``bench/kit_energy_event.py`` on the trial library.
+   * - A5
+     - The memory walks compare the outputs after writing 0 and after writing 1 position by
+       position, and the two leading sequences can end at different input vectors, so the
+       first positions compare different inputs. ICGx1's verdict that GCLK holds state rests
+       on that comparison.
+     - low
+     - Open: found by reading, no case written yet. Every cell's discovered description
+       matches the kit's (``reports/arcs_vs_kit.md``).
+     - None yet.
+   * - A6
+     - The Budgets figure for ngspice's start-up (0.005 CPU s of a 0.14 CPU s probe) is low:
+       the restarted DFFLQNx1 hold probe with its transient removed took 0.022 CPU s against
+       0.148 for the whole probe, 20 runs each on one core, so several probes a process could
+       save up to about 15% a probe.
+     - low
+     - Not taken yet; the still-output runs restarted a state were the lever kept.
+     - ``reports/runtime.md``.
+

@@ -28,7 +28,8 @@ EXTRA_CYCLES = 9
 # take 5 to 9 us to reach their leakage, which no edge-by-edge run can afford.
 SETTLED_HOLD = 20e-9
 KINDS = ("discovery", OWN, TEN_CYCLES, OTHER_LAST, SETTLED)
-HIDDEN_ROLES = ("data", "select", "scan_data", "gate_enable", "test_enable", "enable")
+HIDDEN_ROLES = ("data", "select", "scan_data", "gate_enable", "test_enable", "enable", "set",
+                "reset")
 
 
 class HistoryError(Exception):

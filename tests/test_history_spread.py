@@ -169,9 +169,9 @@ def test_each_run_is_counted_under_its_history(title, kind):
 # lead-ins on stored transition tables
 def cases():
     found = {}
-    for name in ("SDFHx1", "ICGx1"):
+    for name in ("SDFHx1", "ICGx1", "DFFASRHQNx1"):
         description = stored_case(name)
-        navigator = Navigator(description["machine"])
+        navigator = Navigator.of(description)
         for history in {history for pin in navigator.inputs if pin != "CLK"
                         for history in historymodule.histories(navigator, pin, "CLK")}:
             found[f"{name} {history.name}"] = (name, history)
@@ -269,3 +269,9 @@ def test_ten_cycles_does_not_apply_only_where_a_held_cycle_would_write(name):
                 assert not navigator.holds_cycle(node, "CLK")
                 assert not (gate and navigator.returns_cycle(node, "CLK"))
     assert skipped
+
+
+def test_set_and_reset_pins_are_hidden_power_pins():
+    plan = characterise.Plan(StubCell(), stored_case("DFFASRHQNx1"), None, {}, {},
+                             characterise.Options(), decks.WHOLE)
+    assert historymodule.hidden_pins(plan) == ["D", "RESETN", "SETN"]

@@ -2,7 +2,7 @@
 
 Each cell below was discovered from its netlist by simulation alone and then compared with `asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib`. Sensitising states give the inputs and the stored output before the edge. A role's source is `function` where the captured function decided it and `name` otherwise. Side states of a setup or hold arc are the levels of the other data inputs in which the pin changes the captured value, held against the kit's `when` groups of that arc; the kit's group without `when` stands for the table without `when` that is written here as well. A pulse width arc has one class of data states per captured level. Side states of a recovery or removal arc are the levels of the data inputs in which the clock takes in another value than the released pin forced, and those of a non-sequential arc between two asynchronous pins are the levels of the other inputs in which the order of release decides the stored value; both hold every other asynchronous pin at its inactive level. An arc whose kit groups carry a `when` has each of its sensitising states here held against them. A kit group that holds several sensitising or side states is listed, because each of them is written as a `when` of its own; discovery keeps apart every state that it simulated, even where a pin's level does not decide the outcome, and the listing names the pin that splits them.
 
-Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R` at commit a39c0be with uncommitted changes.
+Made by `pewter-arcs report-arcs DFFHQNx2_ASAP7_75t_R DFFLQNx1_ASAP7_75t_R DHLx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R ICGx1_ASAP7_75t_R DFFASRHQNx1_ASAP7_75t_R` at commit aa7fa8e.
 
 ## DFFHQNx2_ASAP7_75t_R
 

@@ -10,6 +10,65 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## Still-output runs a state, and DFFASRHQNx1
+
+Since commit a39c0be a still-output table makes one run a state and slew, each restarted from
+the state that one set-up run left 60 ps before the edge; the set-up run walks the synchronising
+walk, the path to the history's entry and the lead-in, as the replay does, and serves every slew.
+Before it, one run a slew walked every state in turn. Runs and CPU s of the still-output runs
+(`by_kind` of the characterisation report, R TT, 3 workers on cores 2 to 4, fresh build folders,
+the working tree before a39c0be against 8766193; "after" counts the set-up runs):
+
+| cell | before: runs, CPU s | after: runs, CPU s |
+|---|---|---|
+| DFFHQNx2 | 14, 42.3 | 112, 21.7 |
+| DFFLQNx1 | 14, 40.5 | 112, 22.3 |
+| DHLx1 | 14, 13.2 | 64, 7.1 |
+| SDFHx1 | 28, 434.1 | 960, 259.4 |
+| ICGx1 | 21, 75.6 | 232, 39.7 |
+| total | 91, 605.8 | 1,480, 350.3 |
+
+SDFHx1's D table alone, all seven slews from a fresh build folder, with `farm-bench -n 5
+--warmup 1 --pin 2,3,4`, the two codes in turn: median 72.1 CPU s and 25.9 s of wall time
+after, 120.9 and 53.3 before, ratios 0.597 and 0.486. The restarted still runs were held against
+the same runs made whole on DFFHQNx2 and SDFHx1 (within 0.16 and 0.30 aJ) and the whole runs
+against fine-step runs (worst SDFHx1 SE, 40 ps, rising: 3.20 aJ against 3.34 aJ), with
+`steps.run_check` on those two kinds before a39c0be; the full `pewter-arcs check steps` was not
+run. The sample moved by at most 0.00399 fJ of energy and 0.245 ps of constraint
+(`pewter-arcs report-change` of the committed sample at 8766193 against a39c0be's), the
+constraint probe load from 0.413778 to 0.413508 fF with the pin capacitance.
+
+ngspice's start-up is a small lever. A restarted DFFLQNx1 hold probe took 0.148 CPU s, the same
+deck without its transient (the OSDI model, model card and netlist loaded) 0.022 and an empty
+deck 0.008, 20 runs each on one core, so several probes a process would save up to about 15% a
+probe. It was not built.
+
+DFFASRHQNx1 is in `make lib` and not in the CI sample. From an empty build folder at a39c0be on
+two cores (`taskset -c 0,1`, 2 workers, while `make lib` ran on cores 2 to 7), with the three
+tables the sample would take (recovery and removal of RESETN when D * SETN, RESETN's low pulse
+when CLK * SETN), it took 741 s of wall time and 1,411 CPU s:
+
+| table kind | runs | CPU s |
+|---|---|---|
+| arcs (CLK, RESETN and SETN to QN, 49 points each of four arcs) | 196 | 934 |
+| constraint searches (three tables) | 578 | 207 |
+| still output (4 pins, 7 slews, one run a state) | 496 | 147 |
+| calibration | 8 | 64 |
+| set-up runs | 31 | 36 |
+| discovery | 19 | 22 |
+| leakage (20 operating points) | 20 | 1 |
+| whole cell | 1,348 | 1,411 |
+
+With its replay (236 runs, 393 CPU s on a one-cell copy of a trial library), sign-off and path
+the cell would add about 1,000 s to the 2-core CI, against the 256 CPU s that the still runs
+saved, so it waits for a larger saving (`signoff/pending`: project:bench:ci_saving_DFFASRHQNx1).
+
+The 2-core CI of 8766193, the recovered work of issues 26 and 27 (`HOME=$(mktemp -d) CI=true
+taskset -c 0,1 bash .ci/run` in a clean clone, other runs on cores 2 to 7 for most of it),
+passed in 1,885 s with 627 tests in 565 s beside the sample. Commits e94791a, ad0eed7, 294d985
+and 2e51580, which the sections below name, were made in a session whose hand-in was cut off;
+their work landed as 8766193.
+
 ## Lead-ins, output groups and the probe load
 
 At commit e94791a every measured edge follows its own lead-in (README, Energy), constraint
