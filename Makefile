@@ -117,6 +117,8 @@ lib: install
 	$(RUN) report-history $(LIB_CELLS) $(SETTINGS) --report reports/energy_history.md
 	$(RUN) check constraints build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) \
 	  --report reports/constraint_gate_lib.md
+	$(RUN) report-constraints build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) \
+	  --output reports/constraints_vs_kit_lib.md
 	$(RUN) check map build/lib/pewter_asap7_$(FLAVOUR)_$(CORNER).lib $(SETTINGS) --cells $(LIB_CELLS)
 
 report-arcs: install

@@ -235,6 +235,7 @@ these settings too.
 | `reports/step_settings.md` | each deck kind against fine-step runs (`make step-report`) |
 | `reports/constraints_vs_kit.md` | written constraints against the kit's (`make constraints-report`) |
 | `reports/constraint_gate_lib.md` | the constraint gate on the full library of `make lib` |
+| `reports/constraints_vs_kit_lib.md` | every constraint table of the full library of `make lib` against the kit's |
 | `reports/energy_replay.md`, `reports/energy_vs_kit.md`, `reports/energy_window.md` | the energy checks and the two windows (`make energy-reports`) |
 | `build/reports/<library>.json` | runs, CPU seconds and indices of each cell of a `characterise` run, by table kind |
 | `build/reports/energy_vs_kit.png` | histograms of the error against the kit |
@@ -623,8 +624,8 @@ and each written with a table without `when` that holds its worst side state, as
 D's setup and hold and CLK's pulse widths hold SETN and RESETN high. The kit splits its
 non_seq tables by CLK alone, ours by CLK and D. At a 320 ps slew our low pulses are about
 200 to 217 ps, near half of the 400 ps ramp, below which the search counts a pulse as failed
-without running it, where the kit writes 321 ps (`reports/constraints_vs_kit.md` names every
-table against the kit's).
+without running it, where the kit writes 321 ps (`reports/constraints_vs_kit_lib.md`, which
+`make lib` writes, names every table of its library against the kit's).
 
 The path check times a reset release: a DFFHQNx2 whose QN drives RESETN of a DFFASRHQNx1 over a
 10 fF net, through RESETN to QN into the D of a third flip-flop, with OpenSTA's recovery and
