@@ -19,7 +19,7 @@ against the bound of 10%.
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --build build/paths`) in the 2-core CI of commit e94791a (a clean clone,
+--flavour R --corner tt --build build/paths`) in the 2-core CI of commit fe92ed4 (a clean clone,
 nothing reused).
 
 | path | net | data edge | OpenSTA ps | ngspice ps | error |
@@ -30,12 +30,12 @@ nothing reused).
 | s2/CLK to s3/D | n2, 10 fF | fall | 93.30 | 93.41 | -0.12% |
 | s3/CLK to s4/D | n3, 40 fF | rise | 152.34 | 152.17 | +0.11% |
 | s3/CLK to s4/D | n3, 40 fF | fall | 150.18 | 150.29 | -0.07% |
-| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.59 | 83.03 | +0.67% |
+| l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | rise | 83.58 | 83.03 | +0.67% |
 | l1/CLK to f1/D (DHLx1 into DFFHQNx2) | nl, 10 fF | fall | 76.06 | 75.97 | +0.11% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | rise | 102.46 | 102.17 | +0.29% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.26% |
-| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.75% |
-| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.46 | 169.56 | +0.53% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.74% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.45 | 169.56 | +0.53% |
 
 Propagating the clock changed no OpenSTA arrival of the other paths: on the sample of commit
 d425502 they were the same to six decimals with the ideal clock and with the propagated one.
@@ -50,9 +50,9 @@ scan path through SDFHx1's single CLK to QN arc, whose tables hold the slowest s
 `tests/test_pathcheck.py` holds that arrival against the written cell_rise and cell_fall at
 20 ps and 10 fF plus SI's capacitance, to 0.01 ps.
 
-Worst: h1/CLK to h2/D, D rising, +0.75%, where the arrival holds ICGx1's CLK to GCLK delay
+Worst: h1/CLK to h2/D, D rising, +0.74%, where the arrival holds ICGx1's CLK to GCLK delay
 into 10 fF and both gated CLK pins. Before ICGx1 the worst was l1/CLK to f1/D, D rising,
-+0.66% (+0.67% at e94791a). Until commit 381ce56 the data toggled at the falling clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
++0.66% (+0.67% at e94791a and fe92ed4). Until commit 381ce56 the data toggled at the falling clock edge, and s1 to s2 read 65.25 and 69.78 ps. OpenSTA times the latch path through DHLx1's
 rising_edge arc (CLK to Q). No latch is an endpoint, so OpenSTA prints no time-borrowing lines.
 
 The SPEF joins each driving pin to its load pin with a resistance of 1 milliohm. Without it the
@@ -142,6 +142,13 @@ The design is read with `read_slang`, because `read_verilog` warns of every latc
 written as `always_latch`, and the check fails on any warning. A copy of the sample without
 DHLx1 fails with `latch held[0] of high_latch is left as Yosys's $_DLATCH_P_` (from Yosys's
 error that it cannot legalize the latch), tested in `tests/test_mapcheck.py`.
+
+`make lib` at a39c0be ran the check on the six-cell library, where the set-and-reset module
+(`tests/cases/map_set_reset.v`, read by `read_verilog`) mapped as `set_reset_flop:
+DFFASRHQNx1_ASAP7_75t_R 2, HB1xp67_ASAP7_75t_R 2, INVx1_ASAP7_75t_R 3, NAND2xp33_ASAP7_75t_R 2,
+XOR2xp5_ASAP7_75t_R 1`. Among the gates around the registers is the logic that holds RESETN
+inactive while SETN is low (resetn | !setn in a one-register trial mapped with abc's generic
+gates), which Yosys adds because its `$_DFFSR_` cells give the reset priority.
 
 ## Time added to CI
 

@@ -63,6 +63,37 @@ With its replay (236 runs, 393 CPU s on a one-cell copy of a trial library), sig
 the cell would add about 1,000 s to the 2-core CI, against the 256 CPU s that the still runs
 saved, so it waits for a larger saving (`signoff/pending`: project:bench:ci_saving_DFFASRHQNx1).
 
+`make lib` of the six cells, as its commands at a39c0be in a clean clone on cores 2 to 7 with
+6 workers, its build folder seeded with the run folders of the rebuilt sample and of trial
+builds of DFFASRHQNx1, took 48 min 17 s of wall time for `characterise` with
+`--heavy-load-constraints`, `report-history`, `check constraints` and `check map`. New runs of
+`characterise` (the characterisation report's `runs` and `cpu_seconds`; runs read back from the
+seeded folders are not counted):
+
+| cell | new runs | CPU s | of which constraint searches, runs |
+|---|---|---|---|
+| DFFHQNx2 | 679 | 223 | 671 |
+| DFFLQNx1 | 714 | 203 | 706 |
+| DHLx1 | 217 | 45 | 212 |
+| SDFHx1 | 7,281 | 2,815 | 7,223 |
+| ICGx1 | 3,168 | 898 | 3,155 |
+| DFFASRHQNx1 | 7,395 | 2,973 | 7,376 |
+
+The constraint gate passed on all 310 points (`reports/constraint_gate_lib.md`, worst DFFHQNx2's
+high pulse when D at 56.57 ps, +2.367 ps against 2.969 ps), the mapping check passed with two
+set-and-reset registers on DFFASRHQNx1, and the library again left out ICGx1's min_pulse_width of
+CLK when ENA + SE (`signoff/pending`: project:check:heavy_load_pulse_ICGx1).
+`reports/energy_history.md` and `reports/constraints_vs_kit_lib.md` were made again at fe92ed4
+on the same build folder and library, after set and reset pins joined the hidden-power pins of
+the history report (each 1 to 2 min on cores 2 to 7).
+
+The 2-core CI of fe92ed4 (a clean clone, `taskset -c 0,1`) passed in 2,725 s while `make lib`
+and then `report-history` ran on cores 2 to 7 for its first 20 minutes: 715 tests in 1,147 s
+beside the sample, whose five cells took 1,617 s of wall time and 2,394 CPU s, and the replay
+671 CPU s. The same decks ran far slower than in the CI of 8766193 (SDFHx1's 49 arc runs 382
+against 222 CPU s, the replay's 454 runs 671 against 391), so that run measured the load more
+than the change.
+
 The 2-core CI of 8766193, the recovered work of issues 26 and 27 (`HOME=$(mktemp -d) CI=true
 taskset -c 0,1 bash .ci/run` in a clean clone, other runs on cores 2 to 7 for most of it),
 passed in 1,885 s with 627 tests in 565 s beside the sample. Commits e94791a, ad0eed7, 294d985
