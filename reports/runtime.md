@@ -87,6 +87,15 @@ CLK when ENA + SE (`signoff/pending`: project:check:heavy_load_pulse_ICGx1).
 on the same build folder and library, after set and reset pins joined the hidden-power pins of
 the history report (each 1 to 2 min on cores 2 to 7).
 
+The 2-core CI of ac58d5f (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean
+clone, nothing else running on the machine) passed in 2,924 s (48.7 min), over the 45 minutes
+that the project holds (`signoff/pending`: project:bench:ci_time). Its 715 tests took 1,167 s
+beside the sample build and 689 s alone on two cores; the sample's five cells took 1,698 s of
+wall time and 2,545 CPU s, and their runs stretched beside the tests (SDFHx1's 49 arc runs, the
+same decks as at 8766193, 399 CPU s against 222; its still-output runs 426 CPU s in 960 runs
+against 443 in 28, where the same lever measured 259 against 434 on three free cores). Every
+check passed, with `SIGNOFF PASS pewter: 6 passed; not applicable: lock, spec, goals`.
+
 The 2-core CI of fe92ed4 (a clean clone, `taskset -c 0,1`) passed in 2,725 s while `make lib`
 and then `report-history` ran on cores 2 to 7 for its first 20 minutes: 715 tests in 1,147 s
 beside the sample, whose five cells took 1,617 s of wall time and 2,394 CPU s, and the replay
