@@ -620,14 +620,16 @@ Found while building DFFASRHQNx1
        arc carries the 0.0745 fJ excess of the CLK fall that follows, which a single edge does
        not see; the whole cycle passes.
      - medium
-     - Open (``signoff/pending``: project:check:replay_DFFASRHQNx1).
+     - Open; the cell stays out of the CI sample (``signoff/pending``:
+       project:cell:DFFASRHQNx1_ASAP7_75t_R).
      - The replay on a trial library.
    * - A4
      - SETN's and RESETN's still events miss the per-kind median against the kit (124.5%,
        73.1%, 40.5%). Ours agree with a second simulation within 0.0011 fJ; the kit's sum holds
        charge that SETN's edge moves through RESETN's source, which the comparison leaves out.
      - medium
-     - Open (``signoff/pending``: project:check:energy_vs_kit_DFFASRHQNx1).
+     - Open; the cell stays out of the CI sample (``signoff/pending``:
+       project:cell:DFFASRHQNx1_ASAP7_75t_R).
      - ``bench/kit_energy_event.py`` on the trial library.
    * - A5
      - The memory walks compare the outputs after writing 0 and after writing 1 position by
