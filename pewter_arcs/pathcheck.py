@@ -1087,6 +1087,12 @@ def when_label(when):
     return f"when {when}" if when else "without when"
 
 
+def written_label(written):
+    """Each written table's value at the path's slews, the largest when first."""
+    return ", ".join(f"{value:.2f} ps {when_label(when)}"
+                     for when, value in sorted(written.items(), reverse=True))
+
+
 def arrival_line(group):
     item = worst(group)
     mark = "pass" if all(one.passed for one in group) else "MISS"
@@ -1103,8 +1109,7 @@ def release_line(item):
     if item.missing:
         return f"  MISS {item.kind} of {item.pin} {item.edge}: {'; '.join(item.missing)}"
     check = item.sta
-    written = ", ".join(f"{value:.2f} ps {when_label(when)}"
-                        for when, value in sorted(item.written.items(), reverse=True))
+    written = written_label(item.written)
     return (f"  {'pass' if item.passed else 'MISS'} {item.kind} of {check.pin} {check.edge} "
             f"({check.endpoint}): arrival {check.arrival:.2f} ps, clock {check.clock:.2f} ps, "
             f"required {check.required:.2f} ps, slack {check.slack:.3f} ps, OpenSTA "
@@ -1131,8 +1136,7 @@ def paths_command(library, kit, build):
           f"{found.sta:.2f} ps, ngspice {found.spice:.2f} ps, error {100 * found.error:+.2f}%")
     for item in setups:
         check = item.sta
-        written = ", ".join(f"{value:.2f} ps {when_label(when)}"
-                            for when, value in sorted(item.written.items(), reverse=True))
+        written = written_label(item.written)
         print(f"  {'pass' if item.passed else 'MISS'} setup of {check.pin} {check.edge} "
               f"({check.check}, {check.endpoint}): arrival {check.arrival:.2f} ps, required "
               f"{check.required:.2f} ps, slack {check.slack:.2f} ps, OpenSTA setup "
