@@ -649,3 +649,22 @@ Found while building DFFASRHQNx1
      - Not taken yet; the still-output runs restarted a state were the lever kept.
      - ``reports/runtime.md``.
 
+
+Found by a second simulation of pin charge
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - Pin capacitance came from still outputs alone, so ICGx1's enabled CLK was written 22.5%
+       low and DHLx1's open-latch D 15.5% low.
+     - high
+     - Arc runs' pin charge joins the largest.
+     - ``tests/test_pin_capacitance.py``.

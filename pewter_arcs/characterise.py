@@ -536,6 +536,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
 
     # still-output events on every input
     still = {}
+    charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
     for pin in cell.inputs:
         output = cell.outputs[0]
         lightest = plan.arc_indices(plan.clock_arcs()[0])[0]["index_2"][0] * 1e-15
@@ -555,10 +556,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                                 0.0, None, vdd)
                 row["Q_pin_fC"] = event["charge"] * FEMTO
                 result.events.append(row)
-        result.capacitance[pin] = {
-            edge: largest([event["capacitance"] for (slew, key), event in still[pin].items()
-                           if key[0] == edge], f"{pin} {edge} capacitance") * FEMTO
-            for edge in ("rise", "fall")}
+                charges[pin][event["edge"]].append(event["charge"])
 
     # clock arcs, then a latch's data to output, then set and reset
     merged = {}
@@ -585,6 +583,7 @@ def characterise(cell, description, simulator, header, kit_tables, options):
                     continue
                 chosen_event = slowest(events)
                 for event in events:
+                    charges[pin][event["edge"]].append(event["charge"])
                     clock_state, clock_energy = None, None
                     # a clock gate's clock energy is its arc's own where the output follows
                     if pin == plan.clock and not plan.gate:
@@ -627,6 +626,10 @@ def characterise(cell, description, simulator, header, kit_tables, options):
             table["conditions"] = conditioned
         result.tables[(output, pin, arc["timing_type"])] = table
         merged.setdefault((output, pin), []).append((arc, table, energies))
+
+    # pin capacitance, the largest charge of any state, the output's own swing included
+    for pin in cell.inputs:
+        result.capacitance[pin] = pin_capacitance(pin, charges[pin], vdd)
 
     # output power groups of a related pin, over all its arcs (a reset pin's clear and the
     # preset of its release edge share them)
@@ -990,6 +993,12 @@ def largest(values, what):
     if not values:
         raise CharacteriseError(f"no measurement of {what}")
     return max(values)
+
+
+def pin_capacitance(pin, charges, vdd):
+    """{edge: fF} of an input, the largest charge over VDD of its edges (C) in any state."""
+    return {edge: largest([abs(charge) / vdd for charge in charges[edge]],
+                          f"{pin} {edge} capacitance") * FEMTO for edge in ("rise", "fall")}
 
 
 def plan_clock_energy(plan, still, pin, event, slew):

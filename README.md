@@ -266,7 +266,7 @@ gate searches such a table in every state it holds and takes the greatest.
 | min_pulse_width, high, of an enabled clock gate | GCLK follows the pulse: it comes within a tenth of VDD of the high rail and ends low | the same search |
 
 Constraint probes drive their output with the smallest input capacitance written in the
-library, one fanout and no wire, and the library's comment gives that load (0.413778 fF in the
+library, one fanout and no wire, and the library's comment gives that load (0.413508 fF in the
 sample, the rise capacitance of ICGx1's SE). Every cell's pin capacitance is measured before any
 constraint table, so the load does not depend on the order of the cells. Setup and hold are
 worst at the lightest load, because their criterion is a 10% growth of a delay that is shortest
@@ -410,6 +410,10 @@ carry the charge that the moving pin passed into the cell (`Q_pin_fC`) as well. 
 Liberty counts the current into VSS at VDD in a second group, so its two groups together hold the
 VDD energy plus half of VDD times that charge; `pewter-arcs check energy-vs-kit` adds the same
 term to our prediction before it compares (design review M2). It cancels over a rise and a fall.
+
+A pin's rise and fall capacitance is the largest charge over VDD that its edge draws in any
+state, including those in which the output follows the edge (ICGx1's CLK when enabled, DHLx1's D
+while CLK is high).
 
 | `switching_power_split_model` | rise_power | fall_power |
 |---|---|---|
