@@ -262,7 +262,7 @@ gate searches such a table in every state it holds and takes the greatest.
 | setup of a latch | D passes the open latch and the closing edge keeps it; the D-to-Q delay, from D's crossing, grows by 10% over its value at a 400 ps skew | the same search |
 | hold of a latch | D moves after the closing edge and Q must keep the stored value; the largest excursion of Q from its rail is read as growth, 10% at a tenth of VDD, and a wrong final value is unbounded | the same search |
 | setup of a falling enable, hold of a rising enable (clock gate) | GCLK must stay low: its largest excursion from the rail is read as growth, 10% at a tenth of VDD, and a high final GCLK is unbounded | the same search |
-| min_pulse_width | the shortest pulse, between its 50% crossings, after which the output settles within 10% of the rail it must reach | the same search on pass or fail; a pulse narrower than half its ramp never reaches the threshold and fails |
+| min_pulse_width | the shortest pulse, between the 50% points of its two edges, after which the output settles within 10% of the rail it must reach. The pulse is two full ramps at the table's slew, their 50% points the width apart, added where they overlap, so a pulse narrower than its 0 to 100% ramp is cut flat at width/ramp of VDD, and one narrower than half the ramp never reaches 50% and fails. A pulse that peaks instead of flattening, such as a triangle of the same slew, works at narrower widths | the same search on pass or fail |
 | min_pulse_width, high, of an enabled clock gate | GCLK follows the pulse: it comes within a tenth of VDD of the high rail and ends low | the same search |
 
 Constraint probes drive their output with the smallest input capacitance written in the
@@ -397,9 +397,12 @@ SDFHx1's scan multiplexer and a master latch's feedback, keep the voltage that i
 behind, and one Liberty entry can hold only one history. `make lib` therefore also measures
 every hidden-power pin and state after three other histories (the opposite edge ten cycles
 earlier, another input's edge last, and a held cycle followed by 20 ns without an edge) and
-writes the spread, the greatest less the least energy, to `reports/energy_history.md`. Users of
-a power engine should read the spread as the uncertainty of that pin's hidden power in that
-state. The spread is reported and not gated; the report names its run and figures.
+writes the spread, the greatest less the least energy, to `reports/energy_history.md`. The spread
+is a lower bound of the uncertainty of that pin's hidden power in that state. Other histories
+move some entries further. SDFHx1's rising SE with CLK low after SI toggled while SE was low, as
+in a scan chain in functional mode, misses the replay bound, and so does a clock edge of
+DFFHQNx2, DFFLQNx1 or DHLx1 after a data pulse in the half cycle before it. The report covers no
+clock pin. The spread is reported and not gated; the report names its run and figures.
 
 D's hidden power is measured with the output still and the clock steady at each level, and
 written as D's internal_power with `when` on the clock and QN. On DHLx1 D moves Q whenever CLK
