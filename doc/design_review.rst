@@ -663,8 +663,8 @@ Found by a second simulation of pin charge
      - fix
      - covered by
    * - P1
-     - Pin capacitance came from still outputs alone, so ICGx1's enabled CLK was written 22.5%
-       low and DHLx1's open-latch D 15.5% low.
+     - Pin capacitance came from still outputs alone, so c2948af's sample wrote ICGx1's enabled
+       CLK 22.9% and DHLx1's open-latch D 16.1% below a second simulation.
      - high
      - Arc runs' pin charge joins the largest.
      - ``tests/test_pin_capacitance.py``.

@@ -1,5 +1,6 @@
 """Measurement plan of one cell at one corner, and its tables."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -997,8 +998,13 @@ def largest(values, what):
 
 def pin_capacitance(pin, charges, vdd):
     """{edge: fF} of an input, the largest charge over VDD of its edges (C) in any state."""
-    return {edge: largest([abs(charge) / vdd for charge in charges[edge]],
-                          f"{pin} {edge} capacitance") * FEMTO for edge in ("rise", "fall")}
+    found = {}
+    for edge in ("rise", "fall"):
+        if not all(math.isfinite(charge) for charge in charges[edge]):
+            raise CharacteriseError(f"{pin} {edge} capacitance: a charge is not a number")
+        found[edge] = largest([abs(charge) / vdd for charge in charges[edge]],
+                              f"{pin} {edge} capacitance") * FEMTO
+    return found
 
 
 def plan_clock_energy(plan, still, pin, event, slew):

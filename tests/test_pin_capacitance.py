@@ -17,8 +17,9 @@ LIBRARIES = [Path(__file__).parents[1] / "lib" / name
              for name in ("pewter_asap7_R_tt_sample.lib", "pewter_asap7_R_tt_sample_split.lib")]
 VDD = 0.7
 RAMP = 20e-12
-RISE, FALL = 300e-12, 800e-12
-SETTLE = 400e-12
+PERIOD = 1000e-12
+RISE, FALL = 1300e-12, 1800e-12
+SETTLE = 350e-12
 LIMIT = 0.05
 
 # cell, measured pin, ports in subcircuit order, held levels, output that follows the pin
@@ -29,13 +30,19 @@ FOLLOWING = [
 
 
 def pulse(high):
-    """A high pulse on the measured pin, ideal straight ramps."""
-    return f"0 0 {RISE:.6g} 0 {RISE + RAMP:.6g} {high} {FALL:.6g} {high} {FALL + RAMP:.6g} 0"
+    """Two high pulses on the measured pin, ideal straight ramps: the first is the lead-in of
+    the measured second, so each measured edge follows its own opposite edge a cycle earlier."""
+    points = ["0 0"]
+    for start in (RISE - PERIOD, RISE):
+        end = start + FALL - RISE
+        points += [f"{start:.6g} 0", f"{start + RAMP:.6g} {high}", f"{end:.6g} {high}",
+                   f"{end + RAMP:.6g} 0"]
+    return " ".join(points)
 
 
 def direct(kit, name, pin, ports, held, output, folder):
-    """(rise, fall) charge over VDD in fF and the output's levels before, between and after
-    the two edges of the pin."""
+    """(rise, fall) charge over VDD in fF of the second pulse, and the output's levels just
+    before each of its edges and at the end."""
     cell = Cell(kit, name, folder)
     sources = [f"V{level_pin.upper()} {level_pin} 0 {level * VDD:g}"
                for level_pin, level in held.items()]
@@ -55,7 +62,7 @@ def direct(kit, name, pin, ports, held, output, folder):
         return abs(np.trapezoid(current[inside], time[inside])) / VDD * 1e15
 
     levels = [float(np.interp(when, time, waves[f"v({output})"]))
-              for when in (RISE - 20e-12, FALL - 20e-12, 1190e-12)]
+              for when in (RISE - 20e-12, FALL - 20e-12, time[-1])]
     return (charge(RISE), charge(FALL)), levels
 
 
@@ -96,3 +103,10 @@ def test_an_edge_never_measured_fails():
 
     with pytest.raises(CharacteriseError, match="CLK fall capacitance"):
         pin_capacitance("CLK", {"rise": [0.35e-15], "fall": []}, 0.7)
+
+
+def test_a_charge_that_is_not_a_number_fails():
+    from pewter_arcs.characterise import CharacteriseError, pin_capacitance
+
+    with pytest.raises(CharacteriseError, match="D rise capacitance"):
+        pin_capacitance("D", {"rise": [0.35e-15, float("nan")], "fall": [-0.3e-15]}, 0.7)

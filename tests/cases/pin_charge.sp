@@ -9,5 +9,5 @@ ${sources}
 XCELL ${ports} ${cell}
 CLOAD ${output} 0 1f
 .save v(${output}) i(${probe})
-.tran 0.2p 1200p 0 0.2p
+.tran 0.2p 2200p 0 0.2p
 .end

@@ -32,7 +32,7 @@ Both create `build/venv` and install the package into it. They need the tools li
 sample `lib/pewter_asap7_R_tt_sample.lib`, with the method B library
 (`lib/pewter_asap7_R_tt_sample_split.lib`) and the event data of the same runs
 (`lib/pewter_asap7_R_tt_sample_events.csv`). From an empty build folder on two cores its
-characterisation took 1,698 s of wall time in the 2-core CI of commit ac58d5f, with the tests
+characterisation took 733 s of wall time in the 2-core CI of commit 7c97fa9, with the tests
 running beside it (`reports/runtime.md`). A second run reuses every finished ngspice run.
 `make lib` builds every cell that is built so far into `build/lib/pewter_asap7_R_tt.lib`, which
 is not committed.

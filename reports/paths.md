@@ -19,7 +19,7 @@ against the bound of 10%.
 ## Paths
 
 From `make check-paths` (`pewter-arcs check paths build/lib/pewter_asap7_R_tt_sample.lib
---flavour R --corner tt --build build/paths`) in the 2-core CI of commit fe92ed4 (a clean clone,
+--flavour R --corner tt --build build/paths`) in the 2-core CI of commit 7c97fa9 (a clean clone,
 nothing reused).
 
 | path | net | data edge | OpenSTA ps | ngspice ps | error |
@@ -35,7 +35,7 @@ nothing reused).
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | rise | 102.46 | 102.17 | +0.29% |
 | c1/CLK to c2/SI (SDFHx1 scan chain) | nc, 10 fF | fall | 100.19 | 99.93 | +0.26% |
 | h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | rise | 165.30 | 164.08 | +0.74% |
-| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.45 | 169.56 | +0.53% |
+| h1/CLK to h2/D (DFFHQNx2 on ICGx1's GCLK) | nh, 10 fF | fall | 170.46 | 169.56 | +0.53% |
 
 Propagating the clock changed no OpenSTA arrival of the other paths: on the sample of commit
 d425502 they were the same to six decimals with the ideal clock and with the propagated one.

@@ -10,6 +10,19 @@ arc event is followed by the next clock edge, whose excess over the settled cloc
 booked to the arc. An arc point now simulates 12 edges over 4.1 ns where it simulated 7 over
 2.5 ns (40 ps, 11.52 fF), which takes back part of what the step settings gain.
 
+## Pin capacitance from every state
+
+Since 7c97fa9 each input's rise and fall capacitance is the largest pin charge of its still and
+arc events. The arc runs already measured that charge, so no run was added: `make sample` on the
+run cache of c2948af's sample made no new run, and only 12 capacitance figures of each library
+moved.
+
+The 2-core CI of 7c97fa9 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean
+clone, nothing else running on the machine) passed in 1,213 s. Its 726 tests took 443 s beside
+the sample build, and the five cells took 733 s of wall time and 1,102 CPU s. The same decks took
+2,545 CPU s in the CI of ac58d5f below, so this session's machine runs them in 0.43 of the CPU
+time, and the two CI figures compare two machines, not two commits.
+
 ## Still-output runs a state, and DFFASRHQNx1
 
 Since commit a39c0be a still-output table makes one run a state and slew, each restarted from
@@ -60,8 +73,10 @@ when CLK * SETN), it took 741 s of wall time and 1,411 CPU s:
 | whole cell | 1,348 | 1,411 |
 
 With its replay (236 runs, 393 CPU s on a one-cell copy of a trial library), sign-off and path
-the cell would add about 1,000 s to the 2-core CI, against the 256 CPU s that the still runs
-saved, so it waits for a larger saving (`signoff/pending`: project:bench:ci_saving_DFFASRHQNx1).
+the cell would have added about 1,000 s to the 2-core CI on the machine of that session. The
+CI of 7c97fa9 (above) leaves 1,487 s under the 2,700 s that the project holds, so time no longer
+keeps the cell out of the sample; its two gate misses do (`signoff/pending`:
+project:cell:DFFASRHQNx1_ASAP7_75t_R).
 
 `make lib` of the six cells, as its commands at a39c0be in a clean clone on cores 2 to 7 with
 6 workers, its build folder seeded with the run folders of the rebuilt sample and of trial
@@ -89,7 +104,7 @@ the history report (each 1 to 2 min on cores 2 to 7).
 
 The 2-core CI of ac58d5f (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean
 clone, nothing else running on the machine) passed in 2,924 s (48.7 min), over the 45 minutes
-that the project holds (`signoff/pending`: project:bench:ci_time). Its 715 tests took 1,167 s
+that the project holds, on the machine of that session. Its 715 tests took 1,167 s
 beside the sample build and 689 s alone on two cores; the sample's five cells took 1,698 s of
 wall time and 2,545 CPU s, and their runs stretched beside the tests (SDFHx1's 49 arc runs, the
 same decks as at 8766193, 399 CPU s against 222; its still-output runs 426 CPU s in 960 runs
@@ -615,3 +630,5 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | the same, with seeded searches, shared references, saved states and the sample built again with one worker; benches on the other cores for part of the run | b98ed6c | 1,104 s |
 | 2 cores | the same, restarted arc runs at a 7 ps cap | 7405668 | 1,000 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` in a clean clone, with the sample's fixed list of full-grid constraint tables, refinement and the constraint gate; other runs on cores 0 to 5 for part of the run | ab16297 | 1,165 s |
+| 2 cores | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone, nothing else running | ac58d5f | 2,924 s |
+| 2 cores | the same, on this session's machine, with pin capacitance from every state | 7c97fa9 | 1,213 s |
