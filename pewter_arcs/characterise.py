@@ -398,7 +398,7 @@ class Plan:
                 inside = (waves.time >= before[0]) & (waves.time <= after[1])
                 profile = (waves.time[inside] - made.middle, power[inside])
             return [{"edge": edge, "state": state, "energy": event, "profile": profile,
-                     "capacitance": abs(charge) / self.vdd, "charge": charge}]
+                     "charge": charge}]
 
         # the static span after the edge ends the run, so no hold follows it
         job = self.job(f"still output {pin} {state_text(state)} {name}", sequencer,
