@@ -4,9 +4,13 @@ import fcntl
 import os
 import shutil
 import tempfile
+import time
 from pathlib import Path
 
 LOCK = "pewter-arcs.lock"
+# holder's line: reads before naming no process
+HOLDER_READS = 100
+HOLDER_WAIT = 0.01
 
 
 class BuildFolderError(Exception):
@@ -47,6 +51,36 @@ def writable_file(path, what):
         raise BuildFolderError(f"{what} {path} cannot be written: {problem}")
 
 
+def live_holder(text):
+    """(pid, command) of a whole line naming a live process; None for an empty, half-written,
+    garbled or stale line."""
+    if not text.endswith("\n") or text.count("\n") != 1:
+        return None
+    pid, _, command = text.strip().partition(" ")
+    if not pid.isdigit() or not command:
+        return None
+    try:
+        os.kill(int(pid), 0)
+    except ProcessLookupError:
+        return None
+    except PermissionError:
+        pass
+    return int(pid), command
+
+
+def read_holder(handle):
+    """The lock holder's line. The holder writes it just after taking the lock, and a line
+    left by a killed holder stays until the next one truncates it, so a read can fall in
+    either gap: read again, a fixed number of times."""
+    for read in range(HOLDER_READS):
+        if read:
+            time.sleep(HOLDER_WAIT)
+        holder = live_holder(os.pread(handle, 4096, 0).decode(errors="replace"))
+        if holder:
+            return holder
+    return None
+
+
 class BuildFolder:
     """Holds build/pewter-arcs.lock for the life of one command.
 
@@ -66,10 +100,9 @@ class BuildFolder:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            holder = os.read(handle, 4096).decode(errors="replace").strip()
+            holder = read_holder(handle)
             os.close(handle)
-            pid, _, command = holder.partition(" ")
-            who = f"process {pid} ({command})" if pid else "another pewter-arcs process"
+            who = f"process {holder[0]} ({holder[1]})" if holder else "another pewter-arcs process"
             raise BuildFolderError(f"build folder {self.path} is in use by {who}; wait for it "
                                    "to end or give another --build")
         os.ftruncate(handle, 0)

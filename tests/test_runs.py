@@ -97,6 +97,98 @@ def test_a_second_command_on_a_held_folder_stops(tmp_path):
         pass
 
 
+@pytest.fixture
+def held(tmp_path):
+    """The build folder's lock taken with no holder's line yet, as just after a flock."""
+    import fcntl
+
+    from pewter_arcs.buildfolder import LOCK
+
+    handle = os.open(tmp_path / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+    fcntl.flock(handle, fcntl.LOCK_EX)
+    yield handle
+    os.close(handle)
+
+
+def dead_pid():
+    process = subprocess.Popen([sys.executable, "-c", "pass"])
+    process.wait()
+    return process.pid
+
+
+def claim_error(tmp_path):
+    from pewter_arcs.buildfolder import BuildFolder, BuildFolderError
+
+    with pytest.raises(BuildFolderError) as caught:
+        with BuildFolder(tmp_path, "second"):
+            pass
+    return str(caught.value)
+
+
+def write_on_read(monkeypatch, handle, lines):
+    """Each wait between two reads of the holder's line writes the next of lines; None
+    writes nothing."""
+    from pewter_arcs import buildfolder
+
+    waits = []
+
+    def wait(_):
+        if len(waits) < len(lines) and lines[len(waits)] is not None:
+            os.ftruncate(handle, 0)
+            os.pwrite(handle, lines[len(waits)].encode(), 0)
+        waits.append(1)
+
+    monkeypatch.setattr(buildfolder.time, "sleep", wait)
+    return waits
+
+
+def test_a_holder_line_written_after_the_first_read_is_named(tmp_path, held, monkeypatch):
+    write_on_read(monkeypatch, held, [f"{os.getpid()} pewter-arcs make\n"])
+    assert f"in use by process {os.getpid()} (pewter-arcs make)" in claim_error(tmp_path)
+
+
+def test_a_stale_line_of_a_killed_holder_is_not_named(tmp_path, held, monkeypatch):
+    os.pwrite(held, f"{dead_pid()} pewter-arcs old\n".encode(), 0)
+    write_on_read(monkeypatch, held, [f"{dead_pid()} pewter-arcs old\n",
+                                      f"{os.getpid()} pewter-arcs new\n"])
+    assert f"in use by process {os.getpid()} (pewter-arcs new)" in claim_error(tmp_path)
+
+
+def test_a_holder_line_written_before_the_last_read_is_named(tmp_path, held, monkeypatch):
+    from pewter_arcs.buildfolder import HOLDER_READS
+
+    lines = [None] * (HOLDER_READS - 2) + [f"{os.getpid()} pewter-arcs make\n"]
+    waits = write_on_read(monkeypatch, held, lines)
+    assert f"in use by process {os.getpid()} (pewter-arcs make)" in claim_error(tmp_path)
+    assert len(waits) == HOLDER_READS - 1
+
+
+def test_a_holder_line_never_written_names_no_process(tmp_path, held, monkeypatch):
+    from pewter_arcs.buildfolder import HOLDER_READS
+
+    waits = write_on_read(monkeypatch, held, [])
+    assert "in use by another pewter-arcs process" in claim_error(tmp_path)
+    assert len(waits) == HOLDER_READS - 1
+
+
+@pytest.mark.parametrize("line", ["", "\n", "4242", f"{os.getpid()} make", f"{os.getpid()}\n",
+                                  "pid make\n", f"{os.getpid()} a\n{os.getpid()} b\n"],
+                         ids=["empty", "newline", "pid-half", "no-newline", "no-command",
+                              "pid-not-number", "two-lines"])
+def test_a_half_written_or_garbled_holder_line_is_not_read(line):
+    from pewter_arcs.buildfolder import live_holder
+
+    assert live_holder(line) is None
+
+
+def test_a_whole_holder_line_is_read():
+    from pewter_arcs.buildfolder import live_holder
+
+    assert live_holder(f"{os.getpid()} pewter-arcs make lib\n") == (os.getpid(),
+                                                                    "pewter-arcs make lib")
+    assert live_holder(f"{dead_pid()} pewter-arcs make lib\n") is None
+
+
 def test_a_claim_clears_half_made_runs(tmp_path):
     from pewter_arcs.buildfolder import BuildFolder
 
