@@ -20,7 +20,7 @@ moved.
 The 2-core CI of 7c97fa9 (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean
 clone, nothing else running on the machine) passed in 1,213 s. Its 726 tests took 443 s beside
 the sample build, and the five cells took 733 s of wall time and 1,102 CPU s. The same decks took
-2,545 CPU s in the CI of ac58d5f below, so this session's machine runs them in 0.43 of the CPU
+2,545 CPU s in the CI of ac58d5f below, so the machine of 7c97fa9's CI runs them in 0.43 of the CPU
 time, and the two CI figures compare two machines, not two commits.
 
 ## Still-output runs a state, and DFFASRHQNx1
@@ -631,4 +631,4 @@ method B libraries. Since ec3a9d7 the replay holds a whole cycle for each toggli
 | 2 cores | the same, restarted arc runs at a 7 ps cap | 7405668 | 1,000 s |
 | 2 cores | `HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` in a clean clone, with the sample's fixed list of full-grid constraint tables, refinement and the constraint gate; other runs on cores 0 to 5 for part of the run | ab16297 | 1,165 s |
 | 2 cores | `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` in a clean clone, nothing else running | ac58d5f | 2,924 s |
-| 2 cores | the same, on this session's machine, with pin capacitance from every state | 7c97fa9 | 1,213 s |
+| 2 cores | the same, on the machine of 7c97fa9's CI, with pin capacitance from every state | 7c97fa9 | 1,213 s |
